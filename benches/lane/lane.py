@@ -1,0 +1,383 @@
+#!/usr/bin/env python3
+"""The lane bench: characterise, choose codes, then carry PRBS7 through the whole lane on transistors.
+
+Under signoff it runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. By hand:
+python3 benches/lane/lane.py --corner tt --dir build/lane/tt
+"""
+import argparse
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "standins"))
+
+import corner_header  # noqa: E402
+
+MEASURE = ROOT / "build" / "measure"
+UI = 40e-12
+SLOT = 160e-12
+WORD = 1.28e-9
+BIT_RATE = 50e9
+ASSEMBLIES = ["tx_core", "tx_line", "tx_clock", "rx_clock", "rx_lane_clock", "rx_lane_load", "rx_data"]
+TAP_LSB = 10e-3 / 32
+MAIN_UNIT = 10e-3 / 3
+THRESHOLD_LSB = 2.5e-3
+
+
+class BenchError(Exception):
+    pass
+
+
+# run folder and corner
+
+def setting(name, default=None):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}", default)
+    if value is None:
+        raise BenchError(f"SIGNOFF_{name.upper()} is not set")
+    return value
+
+
+def lane_cells():
+    import tomllib
+    with open(ROOT / "signoff" / "lane.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    return next(bench["cell"] for bench in config["bench"] if bench["name"] == "lane")
+
+
+def prepare(args):
+    """Header, netlist and parameters, from signoff or written here for a run by hand."""
+    if args.corner:
+        folder = pathlib.Path(args.dir or ROOT / "build" / "lane" / args.corner).resolve()
+        corner_header.main_for(args.corner, folder)
+        netlist = folder / "cells.spice"
+        netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in lane_cells()))
+        corner = corner_header.corners()[args.corner]
+        params = {"vdd": corner["vdd"], "temp": corner["temp"], **corner["params"], "corner": args.corner}
+        return folder, folder / "header.spice", netlist, params
+    folder = pathlib.Path(setting("dir"))
+    params = {"vdd": float(setting("vdd")), "temp": float(setting("temp")), "corner": setting("corner")}
+    for name in ("rfactor", "cfactor", "cwire"):
+        params[name] = float(setting(name))
+    return folder, pathlib.Path(setting("header")), pathlib.Path(setting("netlist")), params
+
+
+# ngspice
+
+def simulate(folder, name, text, minutes):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    started = time.process_time()
+    with open(log, "w") as handle:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"ngspice run {name} passed its limit of {minutes} minutes") from None
+    used = resource_seconds()
+    output = log.read_text(errors="replace")
+    problems = [line for line in output.splitlines()
+                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                             r"Unable to open|Undefined parameter|Too (few|many) parameters", line)]
+    if done.returncode != 0 or problems:
+        raise BenchError(f"ngspice run {name} failed: {(problems or ['exit code %d' % done.returncode])[0]}; see {log}")
+    if "lane_run_done" not in output:
+        raise BenchError(f"ngspice run {name} ended before its analysis finished; see {log}")
+    return output, used - started
+
+
+def resource_seconds():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def tool(name, *arguments, stdin=None):
+    path = MEASURE / name
+    if not path.exists():
+        raise BenchError(f"{path} is missing; build the measurement tools with make measure")
+    done = subprocess.run([str(path), *map(str, arguments)], capture_output=True, text=True, input=stdin)
+    if done.returncode != 0:
+        raise BenchError(f"{name} failed: {done.stderr.strip() or 'exit code %d' % done.returncode}")
+    return done.stdout
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+# stimulus
+
+def words_from_tool(count, binary=False):
+    text = tool("prbs_words", "--words", count, *(["--binary"] if binary else []))
+    words = [int(line, 16) for line in text.split()]
+    if len(words) != count:
+        raise BenchError(f"prbs_words gave {len(words)} words, not {count}")
+    return words
+
+
+def symbols_of(words):
+    """Binary level bits (b1 b0) of each symbol, symbol 0 of word 0 first."""
+    return [((word >> (2 * k)) & 1) << 1 | ((word >> (2 * k + 1)) & 1) for word in words for k in range(32)]
+
+
+def levels_of(gray_words):
+    table = {0b00: -3, 0b01: -1, 0b11: 1, 0b10: 3}
+    return [table[((word >> (2 * k)) & 1) << 1 | ((word >> (2 * k + 1)) & 1)] for word in gray_words for k in range(32)]
+
+
+def words_from_symbols(symbols):
+    words = []
+    for start in range(0, len(symbols), 32):
+        word = 0
+        for k, symbol in enumerate(symbols[start:start + 32]):
+            word |= ((symbol >> 1) & 1) << (2 * k) | (symbol & 1) << (2 * k + 1)
+        words.append(word)
+    return words
+
+
+def pwl(points):
+    return " ".join(f"{time * 1e12:.2f}p {value:.4g}" for time, value in points)
+
+
+def bit_sources(prefix, node_prefix, words, first_change, vdd, resistance, edge=20e-12):
+    """One PWL source per word bit, through a resistor; word n holds from first_change + n*WORD."""
+    lines = []
+    for bit in range(64):
+        points, level = [(0.0, 0.0)], 0.0
+        for number, word in enumerate(words):
+            value = vdd * ((word >> bit) & 1)
+            if value != level:
+                start = first_change + number * WORD
+                points += [(start, level), (start + edge, value)]
+                level = value
+        lines.append(f"V{prefix}{bit} {prefix}s{bit} 0 pwl({pwl(points)})")
+        lines.append(f"R{prefix}{bit} {prefix}s{bit} {node_prefix}{bit} {resistance}")
+    return lines
+
+
+def aggressor_sources(name, levels, start, vdd):
+    """A neighbour pair driven through 50 ohm per side at the victim's launch swing, 10 ps edges."""
+    common = vdd - 0.32
+    points_p, points_n, previous = [(0.0, common)], [(0.0, common)], 0
+    for number, level in enumerate(levels):
+        if level != previous:
+            at = start + number * UI
+            points_p += [(at, common + previous / 3 * 0.25), (at + 10e-12, common + level / 3 * 0.25)]
+            points_n += [(at, common - previous / 3 * 0.25), (at + 10e-12, common - level / 3 * 0.25)]
+            previous = level
+    return [f"V{name}p {name}sp 0 pwl({pwl(points_p)})", f"R{name}p {name}sp {name}p {50}",
+            f"V{name}n {name}sn 0 pwl({pwl(points_n)})", f"R{name}n {name}sn {name}n {50}"]
+
+
+# decks
+
+class Lane:
+    """Timing of the bench: where the phases start, when each word must be applied and when symbol n opens its window."""
+
+    def __init__(self, params, standins):
+        self.params = params
+        self.vdd = params["vdd"]
+        self.standins = standins
+        self.phase_start = 200e-12
+        self.reset_end = self.phase_start + 4 * SLOT + 60e-12
+        # the serialiser's documented input timing: word n changes this long after the first wclk_tx rise
+        self.first_word_change = self.phase_start + 8 * SLOT + 100e-12
+        self.first_symbol = self.phase_start + 16 * SLOT
+
+    def symbol_time(self, number):
+        return self.first_symbol + number * UI
+
+    def includes(self, folder, header, netlist, codes):
+        lines = [f".include {header}", f".include {netlist}"]
+        written = folder / "standins.spice"
+        if self.standins:
+            import standins
+            text = []
+            for name in self.standins:
+                if name == "tx_core":
+                    text.append(standins.tx_core(self.vdd, self.symbol_time, self.symbols))
+                elif name == "tx_line":
+                    text.append(standins.tx_line(self.vdd))
+                elif name == "tx_clock":
+                    text.append(standins.tx_clock(self.vdd))
+                elif name == "rx_clock":
+                    text.append(standins.rx_clock(self.vdd))
+                elif name == "rx_lane_clock":
+                    text.append(standins.rx_lane_clock(self.vdd, 20e-12 + codes["delay"] * 0.87e-12))
+                elif name == "rx_lane_load":
+                    text.append(standins.rx_lane_load())
+                elif name == "rx_data":
+                    text.append(standins.rx_data(self.vdd, codes["threshold_volts"]))
+            written.write_text("\n".join(text))
+            lines.append(f".include {written}")
+        lines += [f".include {ROOT / 'circuits' / 'assembly' / (name + '.sp')}" for name in ASSEMBLIES if name not in self.standins]
+        lines.append(f".include {ROOT / 'channel' / 'channel.sp'}")
+        return lines
+
+    def deck(self, title, folder, header, netlist, words, symbols, codes, stop, probes):
+        vdd = self.vdd
+        self.symbols = symbols
+        tx_words = words_from_symbols(symbols)
+        lines = [f"* {title}", *self.includes(folder, header, netlist, codes), ""]
+
+        # supplies of the two dies
+        for die in ("a", "b"):
+            lines += [f"Vsup{die} vsrc{die} 0 {{vdd}}", f"Lpkg{die} vsrc{die} vdd{die} 0.3n",
+                      f"Rdec{die} vdd{die} dec{die} {{0.1*rfactor}}", f"Cdec{die} dec{die} 0 {{20p*cfactor}}"]
+
+        # bench phases, reset, word bits
+        for index in range(4):
+            lines.append(f"Vph{index} phs{index} 0 pulse(0 {{vdd}} {(self.phase_start + index * UI) * 1e12:.1f}p 10p 10p 70p 160p)")
+            lines.append(f"Rph{index} phs{index} ph_in{index} 50")
+        lines.append(f"Vrst rsts 0 pwl(0 {{vdd}} {self.reset_end * 1e12:.1f}p {{vdd}} {self.reset_end * 1e12 + 20:.1f}p 0)")
+        lines.append("Rrst rsts rst 200")
+        lines += bit_sources("w", "w", tx_words, self.first_word_change, vdd, 200)
+
+        # static controls
+        statics = {"zero": 0, "tx_en": vdd, "clk_en": vdd, "rx_clk_en": vdd, "rx_en": vdd}
+        for bit in range(4):
+            statics[f"tap1_{bit}"] = vdd * ((codes["post1"] >> bit) & 1)
+        for bit in range(3):
+            statics[f"tap2_{bit}"] = vdd * ((codes["post2"] >> bit) & 1)
+        for bit in range(7):
+            statics[f"dly{bit}"] = vdd * ((codes["delay"] >> bit) & 1)
+        for phase in range(4):
+            for slicer in range(3):
+                for bit in range(7):
+                    statics[f"thr_{phase}_{slicer}_{bit}"] = vdd * ((codes["threshold"][phase][slicer] >> bit) & 1)
+                for bit in range(6):
+                    statics[f"trim_{phase}_{slicer}_{bit}"] = vdd * ((codes["trim"][phase][slicer] >> bit) & 1)
+        for node, value in statics.items():
+            lines.append(f"V{node} {node}s 0 {value:.4g}")
+            lines.append(f"R{node} {node}s {node} 1k")
+        lines += [f"Vvref vrefs 0 {codes['vref']}", "Rvref vrefs vref 1k",
+                  f"Vvref_rx vref_rxs 0 {codes['vref_rx']}", "Rvref_rx vref_rxs vref_rx 1k"]
+
+        # die A
+        copies = " ".join(f"{kind}_b{bit}_{driver}" for driver in range(4) for kind in ("main", "post1", "post2") for bit in (1, 0))
+        wordbits = " ".join(f"w{bit}" for bit in range(64))
+        lines.append(f"xtxcore ph_in0 ph_in1 ph_in2 ph_in3 rst {wordbits} ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 wclk_tx {copies} vdda 0 tx_core")
+        taps = "tap1_0 tap1_1 tap1_2 tap1_3 tap2_0 tap2_1 tap2_2"
+        lines.append(f"xtxline ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 {copies} zero tx_en vref {taps} outp outn vdda 0 tx_line")
+        lines.append("xtxclock ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 clk_en vref clkp clkn vdda 0 tx_clock")
+
+        # package channels and neighbours
+        lines.append("xchannel agg1p agg1n outp outn agg2p agg2n agg1p_far agg1n_far inp inn agg2p_far agg2n_far 0 chan_lane")
+        lines.append("xclockchannel clkp clkn clkp_far clkn_far 0 chan_pair")
+        for name, shift in (("agg1", 41), ("agg2", 83)):
+            neighbour = self.aggressor_levels[shift:] + self.aggressor_levels[:shift]
+            lines += aggressor_sources(name, neighbour, self.first_symbol, vdd)
+            lines.append(f"x{name}term {name}p_far {name}n_far vddb 0 rx_term")
+
+        # die B
+        lines.append("xrxterm inp inn vddb 0 rx_term")
+        lines.append("xrxclock clkp_far clkn_far rx_clk_en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
+        for index in range(1, 8):
+            lines.append(f"xspine{index} rph0 rph1 rph2 rph3 vddb 0 rx_lane_load")
+        delays = " ".join(f"dly{bit}" for bit in range(7))
+        lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} rx_en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
+        thresholds = " ".join(f"thr_{p}_{s}_{b}" for p in range(4) for s in range(3) for b in range(7))
+        trims = " ".join(f"trim_{p}_{s}_{b}" for p in range(4) for s in range(3) for b in range(6))
+        received = " ".join(f"rw{bit}" for bit in range(64))
+        slots = " ".join(f"slot{slot}" for slot in range(8))
+        lines.append(f"Vrstrx rstrxs 0 pwl(0 {{vdd}} {self.rx_reset_end * 1e12:.1f}p {{vdd}} {self.rx_reset_end * 1e12 + 20:.1f}p 0)")
+        lines.append("Rrstrx rstrxs rst_rx 200")
+        lines.append(f"xrxdata inp inn sclk0 sclk1 sclk2 sclk3 ring_clk rst_rx vref_rx {thresholds} {trims} {received} {slots} vddb 0 rx_data")
+
+        # analysis
+        lines += ["", ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
+                  f".tran 0.5p {stop * 1e12:.1f}p 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
+                  "run", f"wrdata wave.txt {' '.join(probes)}", "echo lane_run_done", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+
+# codes
+
+def default_codes(lane):
+    return {"post1": 0, "post2": 0, "delay": 0, "vref": 0.3, "vref_rx": 0.3,
+            "threshold": [[0, 0, 0] for _ in range(4)], "trim": [[0, 0, 0] for _ in range(4)],
+            "threshold_volts": [[-0.1, 0.0, 0.1] for _ in range(4)]}
+
+
+def signed_code(value, bits):
+    """Two's complement code of a signed integer, clipped to the DAC's range."""
+    top = (1 << (bits - 1)) - 1
+    value = max(-top, min(top, value))
+    return value & ((1 << bits) - 1)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run by hand at this corner instead of under signoff")
+    parser.add_argument("--dir", help="run folder for a run by hand")
+    parser.add_argument("--standin", default="", help="comma-separated assemblies replaced by behavioural stand-ins")
+    parser.add_argument("--words", type=int, default=10)
+    parser.add_argument("--warmup-words", type=int, default=4)
+    args = parser.parse_args()
+    standins = [name for name in args.standin.split(",") if name]
+    if unknown := [name for name in standins if name not in ASSEMBLIES]:
+        raise BenchError(f"no assembly {unknown[0]}; assemblies are {', '.join(ASSEMBLIES)}")
+    folder, header, netlist, params = prepare(args)
+    folder.mkdir(parents=True, exist_ok=True)
+    lane = Lane(params, standins)
+    print(f"note: lane bench at {params['corner']}, stand-ins: {', '.join(standins) or 'none'}")
+    run_lane(lane, folder, header, netlist, args)
+
+
+def run_lane(lane, folder, header, netlist, args):
+    gray = words_from_tool(args.words)
+    lane.aggressor_levels = levels_of(gray)
+    lane.rx_reset_end = lane.phase_start + 8 * SLOT
+    codes = default_codes(lane)
+    symbols = symbols_of(words_from_tool(args.words, binary=True))
+    stop = lane.first_word_change + (args.words + 2) * WORD
+    probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), *(f"v(rw{bit})" for bit in range(64)),
+              *(f"v(slot{slot})" for slot in range(8)), "i(vsupa)", "i(vsupb)", "v(vsrca)", "v(vsrcb)", "v(vdda)", "v(vddb)"]
+    text = lane.deck(f"lane at {lane.params['corner']}", folder, header, netlist, gray, symbols, codes, stop, probes)
+    _, seconds = simulate(folder, "lane", text, 80)
+    print(f"note: lane run took {seconds:.0f} CPU seconds")
+    report(lane, folder, gray, args, stop)
+
+
+def report(lane, folder, gray, args, stop):
+    (folder / "sent.txt").write_text("".join(f"{word:016x}\n" for word in gray))
+    received = tool("word_sample", "--wave", folder / "wave.txt", "--prefix", "v(rw", "--strobe-low", "v(slot2)",
+                    "--strobe-high", "v(slot6)", "--vth", lane.vdd / 2, "--order", "low-first")
+    (folder / "received.txt").write_text(received)
+    compared = figures(tool("lane_compare", "--sent", folder / "sent.txt", "--received", folder / "received.txt",
+                            "--warmup", args.warmup_words))
+    start = lane.first_symbol + args.warmup_words * WORD
+    (folder / "levels.txt").write_text("".join(f"{level}\n" for level in levels_of(gray)))
+    eye = figures(tool("eye_measure", "--wave", folder / "wave.txt", "--plus", "v(inp)", "--minus", "v(inn)",
+                       "--clocks", "v(sclk0),v(sclk1),v(sclk2),v(sclk3)", "--vth", lane.vdd / 2,
+                       "--levels", folder / "levels.txt", "--from", start, "--to", stop - 2 * SLOT))
+    energy = figures(tool("supply_energy", "--wave", folder / "wave.txt", "--supplies", "i(vsupa):v(vsrca),i(vsupb):v(vsrcb)",
+                          "--from", start, "--to", stop - 2 * SLOT, "--bit-rate", BIT_RATE, "--ripple", "v(vdda),v(vddb)"))
+    print(f"errors = {compared['errors']:.0f}")
+    print(f"symbols = {compared['symbols']:.0f}")
+    print(f"eye_height_mv = {eye['eye_height_mv']:.2f}")
+    print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
+    print(f"energy_pj = {energy['energy_pj']:.4f}")
+    print(f"ripple_mv = {energy['ripple_mv']:.2f}")
+    (folder / "figures.json").write_text(json.dumps({**compared, **eye, **energy}, indent=1))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"lane bench: {error}", file=sys.stderr)
+        sys.exit(1)
