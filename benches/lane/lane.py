@@ -57,7 +57,11 @@ def prepare(args):
         folder = pathlib.Path(args.dir or ROOT / "build" / "lane" / args.corner).resolve()
         corner_header.main_for(args.corner, folder)
         netlist = folder / "cells.spice"
-        netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in lane_cells()))
+        files = [ROOT / "circuits" / f"{cell}.sp" for cell in lane_cells()]
+        missing = [file.name for file in files if not file.exists()]
+        if missing and not args.standin:
+            raise BenchError(f"circuits/{missing[0]} is missing")
+        netlist.write_text("\n".join(file.read_text() for file in files if file.exists()))
         corner = corner_header.corners()[args.corner]
         params = {"vdd": corner["vdd"], "temp": corner["temp"], **corner["params"], "corner": args.corner}
         return folder, folder / "header.spice", netlist, params
@@ -196,6 +200,9 @@ class Lane:
         # the serialiser's documented input timing: word n changes this long after the first wclk_tx rise
         self.first_word_change = self.phase_start + 8 * SLOT + 100e-12
         self.first_symbol = self.phase_start + 16 * SLOT
+        # the deserialiser holds the low half of the word during slots 4..7 and the high half during 0..3
+        self.low_half_slot = 6
+        self.high_half_slot = 2
 
     def symbol_time(self, number):
         return self.first_symbol + number * UI
@@ -227,7 +234,7 @@ class Lane:
         lines.append(f".include {ROOT / 'channel' / 'channel.sp'}")
         return lines
 
-    def deck(self, title, folder, header, netlist, words, symbols, codes, stop, probes):
+    def deck(self, title, folder, header, netlist, words, symbols, codes, stop, probes, output):
         vdd = self.vdd
         self.symbols = symbols
         tx_words = words_from_symbols(symbols)
@@ -300,7 +307,7 @@ class Lane:
         # analysis
         lines += ["", ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
                   f".tran 0.5p {stop * 1e12:.1f}p 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
-                  "run", f"wrdata wave.txt {' '.join(probes)}", "echo lane_run_done", ".endc", ".end"]
+                  "run", f"wrdata {output} {' '.join(probes)}", "echo lane_run_done", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
 
@@ -326,6 +333,7 @@ def main():
     parser.add_argument("--standin", default="", help="comma-separated assemblies replaced by behavioural stand-ins")
     parser.add_argument("--words", type=int, default=10)
     parser.add_argument("--warmup-words", type=int, default=4)
+    parser.add_argument("--report-only", action="store_true", help="measure the last run's waveforms again")
     args = parser.parse_args()
     standins = [name for name in args.standin.split(",") if name]
     if unknown := [name for name in standins if name not in ASSEMBLIES]:
@@ -341,31 +349,164 @@ def run_lane(lane, folder, header, netlist, args):
     gray = words_from_tool(args.words)
     lane.aggressor_levels = levels_of(gray)
     lane.rx_reset_end = lane.phase_start + 8 * SLOT
+    if args.report_only:
+        report(lane, folder, gray, args, lane.first_word_change + (args.words + 2) * WORD)
+        return
     codes = default_codes(lane)
+    cpu = 0.0
+
+    # characterisation on the whole lane: isolated pulses, taps off, delay code 0
+    pattern = [2 if number % 16 == 8 else 1 for number in range(4 * 32)]
+    stop = lane.first_symbol + len(pattern) * UI + 4 * SLOT
+    probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), "v(clkp_far)", "v(clkn_far)"]
+    text = lane.deck(f"lane characterisation at {lane.params['corner']}", folder, header, netlist,
+                     words_from_symbols(pattern), pattern, codes, stop, probes, "wave_char.txt")
+    _, seconds = simulate(folder, "lane_char", text, 60)
+    cpu += seconds
+    found = characterise(lane, folder / "wave_char.txt", pattern)
+
+    # delay per code of the lane's clock path
+    delays, seconds = delay_per_code(lane, folder, header, netlist, found["clock_swing"])
+    cpu += seconds
+    codes = choose_codes(lane, found, delays)
+    for name in ("h0_mv", "h1_mv", "h2_mv", "hm1_mv", "t0_ps", "clock_swing_mv"):
+        print(f"{name} = {found[name]:.3f}")
+    print(f"delay_step_mean_ps = {(delays[127] - delays[0]) / 127 * 1e12:.3f}")
+    print(f"post1_code = {codes['post1']}")
+    print(f"post2_code = {codes['post2']}")
+    print(f"delay_code = {codes['delay']}")
+    print(f"threshold_mv = {codes['threshold_volts'][0][2] * 1e3:.2f}")
+
+    # the PRBS run
     symbols = symbols_of(words_from_tool(args.words, binary=True))
     stop = lane.first_word_change + (args.words + 2) * WORD
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), *(f"v(rw{bit})" for bit in range(64)),
               *(f"v(slot{slot})" for slot in range(8)), "i(vsupa)", "i(vsupb)", "v(vsrca)", "v(vsrcb)", "v(vdda)", "v(vddb)"]
-    text = lane.deck(f"lane at {lane.params['corner']}", folder, header, netlist, gray, symbols, codes, stop, probes)
+    text = lane.deck(f"lane at {lane.params['corner']}", folder, header, netlist, gray, symbols, codes, stop, probes, "wave.txt")
     _, seconds = simulate(folder, "lane", text, 80)
-    print(f"note: lane run took {seconds:.0f} CPU seconds")
+    cpu += seconds
+    print(f"note: lane runs took {cpu:.0f} CPU seconds")
     report(lane, folder, gray, args, stop)
+
+
+def read_table(path):
+    import numpy
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            data = numpy.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BenchError(f"{path.name}: {error}") from None
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise BenchError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} columns under {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def rising(time, wave, level):
+    import numpy
+    above = wave > level
+    edges = numpy.nonzero(~above[:-1] & above[1:])[0]
+    return time[edges] + (level - wave[edges]) * (time[edges + 1] - time[edges]) / (wave[edges + 1] - wave[edges])
+
+
+def characterise(lane, path, pattern):
+    """Pulse response at the slicer input, the main cursor's time and t_0 against sclk0 at code 0."""
+    import numpy
+    table = read_table(path)
+    time = table["time"]
+    signal = table["v(inp)"] - table["v(inn)"]
+    grid = numpy.arange(time[0], time[-1], 1e-12)
+    signal = numpy.interp(grid, time, signal)
+    starts = [number for number, value in enumerate(pattern) if value == 2]
+    # the pulses arrive one every 16 UI; fold the record on that period after the first two words
+    period = 16 * UI
+    settle = lane.first_symbol + 32 * UI
+    folded = []
+    for index in range(int((grid[-1] - settle) / period) - 1):
+        window = (grid >= settle + index * period) & (grid < settle + (index + 1) * period)
+        folded.append(signal[window][: int(round(period / 1e-12))])
+    length = min(len(piece) for piece in folded)
+    average = numpy.mean([piece[:length] for piece in folded], axis=0)
+    if len(folded) < 2:
+        raise BenchError("the characterisation run holds fewer than two pulse periods")
+    baseline = numpy.median(average)
+    response = (average - baseline) / 2
+    peak = int(numpy.argmax(response))
+    step = int(round(UI / 1e-12))
+
+    def cursor(offset):
+        return float(response[(peak + offset * step) % length])
+
+    peak_time = settle + peak * 1e-12
+    clocks = rising(table["time"], table["v(sclk0)"], lane.vdd / 2)
+    clocks = clocks[clocks > settle]
+    if len(clocks) == 0:
+        raise BenchError("sclk0 never rose in the characterisation run")
+    t0 = float((clocks[0] - peak_time) % UI)
+    clock = table["v(clkp_far)"] - table["v(clkn_far)"]
+    late = table["time"] > settle
+    swing = float(numpy.max(clock[late]) - numpy.min(clock[late]))
+    if cursor(0) <= 0:
+        raise BenchError("the characterisation run shows no pulse at the slicer input")
+    return {"h0": cursor(0), "h1": cursor(1), "h2": cursor(2), "hm1": cursor(-1), "t0": t0,
+            "h0_mv": cursor(0) * 1e3, "h1_mv": cursor(1) * 1e3, "h2_mv": cursor(2) * 1e3, "hm1_mv": cursor(-1) * 1e3,
+            "t0_ps": t0 * 1e12, "clock_swing": swing, "clock_swing_mv": swing * 1e3}
+
+
+def choose_codes(lane, found, delays):
+    """Zero-forcing taps, thresholds at 0 and +-2/3 of the outer level, and the delay code that samples the main cursor."""
+    codes = default_codes(lane)
+    weight1 = found["h1"] / found["h0"]
+    codes["post1"] = max(0, min(15, round(32 * weight1)))
+    weight1 = codes["post1"] / 32
+    weight2 = (found["h2"] - weight1 * found["h1"]) / found["h0"]
+    codes["post2"] = max(0, min(7, round(32 * weight2)))
+    weight2 = codes["post2"] / 32
+    main = found["h0"] - weight1 * found["hm1"]
+    outer = 3 * main
+    for phase in range(4):
+        volts = [-2 / 3 * outer, 0.0, 2 / 3 * outer]
+        codes["threshold_volts"][phase] = volts
+        codes["threshold"][phase] = [threshold_code(value) for value in volts]
+    # the sample must move by (UI - t0) modulo UI; take the code nearest the middle of the line that does it
+    wanted = (UI - found["t0"]) % UI
+    best = None
+    for code, delay in enumerate(delays):
+        error = (delay - delays[0] - wanted + UI / 2) % UI - UI / 2
+        score = abs(error) * 1e12 + 0.01 * abs(code - 64)
+        if best is None or score < best[0]:
+            best = (score, code)
+    codes["delay"] = best[1]
+    return codes
+
+
+def threshold_code(volts):
+    return signed_code(round(volts / THRESHOLD_LSB), 7)
+
+
+def delay_per_code(lane, folder, header, netlist, swing):
+    """Delay of the lane's clock path against its code, from a clock source at the pads."""
+    if "rx_lane_clock" in lane.standins:
+        return [20e-12 + code * 0.87e-12 for code in range(128)], 0.0
+    raise BenchError("delay_per_code on transistors is not written yet")
 
 
 def report(lane, folder, gray, args, stop):
     (folder / "sent.txt").write_text("".join(f"{word:016x}\n" for word in gray))
-    received = tool("word_sample", "--wave", folder / "wave.txt", "--prefix", "v(rw", "--strobe-low", "v(slot2)",
-                    "--strobe-high", "v(slot6)", "--vth", lane.vdd / 2, "--order", "low-first")
+    received = tool("word_sample", "--wave", folder / "wave.txt", "--prefix", "rw", "--strobe-low", f"v(slot{lane.low_half_slot})",
+                    "--strobe-high", f"v(slot{lane.high_half_slot})", "--vth", lane.vdd / 2, "--order", "low-first")
     (folder / "received.txt").write_text(received)
     compared = figures(tool("lane_compare", "--sent", folder / "sent.txt", "--received", folder / "received.txt",
                             "--warmup", args.warmup_words))
-    start = lane.first_symbol + args.warmup_words * WORD
+    # the compared window: after warm-up, and before the stimulus runs out
+    start = lane.first_word_change + args.warmup_words * WORD
+    end = lane.first_word_change + args.words * WORD
     (folder / "levels.txt").write_text("".join(f"{level}\n" for level in levels_of(gray)))
     eye = figures(tool("eye_measure", "--wave", folder / "wave.txt", "--plus", "v(inp)", "--minus", "v(inn)",
                        "--clocks", "v(sclk0),v(sclk1),v(sclk2),v(sclk3)", "--vth", lane.vdd / 2,
-                       "--levels", folder / "levels.txt", "--from", start, "--to", stop - 2 * SLOT))
+                       "--levels", folder / "levels.txt", "--from", start, "--to", end))
     energy = figures(tool("supply_energy", "--wave", folder / "wave.txt", "--supplies", "i(vsupa):v(vsrca),i(vsupb):v(vsrcb)",
-                          "--from", start, "--to", stop - 2 * SLOT, "--bit-rate", BIT_RATE, "--ripple", "v(vdda),v(vddb)"))
+                          "--from", start, "--to", end, "--bit-rate", BIT_RATE, "--ripple", "v(vdda),v(vddb)"))
     print(f"errors = {compared['errors']:.0f}")
     print(f"symbols = {compared['symbols']:.0f}")
     print(f"eye_height_mv = {eye['eye_height_mv']:.2f}")
