@@ -366,7 +366,7 @@ def run_lane(lane, folder, header, netlist, args):
     found = characterise(lane, folder / "wave_char.txt", pattern)
 
     # delay per code of the lane's clock path
-    delays, seconds = delay_per_code(lane, folder, header, netlist, found["clock_swing"])
+    delays, seconds = delay_per_code(lane, folder, header, netlist, found)
     cpu += seconds
     codes = choose_codes(lane, found, delays)
     for name in ("h0_mv", "h1_mv", "h2_mv", "hm1_mv", "t0_ps", "clock_swing_mv"):
@@ -446,11 +446,12 @@ def characterise(lane, path, pattern):
     clock = table["v(clkp_far)"] - table["v(clkn_far)"]
     late = table["time"] > settle
     swing = float(numpy.max(clock[late]) - numpy.min(clock[late]))
+    common = float(numpy.mean((table["v(clkp_far)"] + table["v(clkn_far)"])[late]) / 2)
     if cursor(0) <= 0:
         raise BenchError("the characterisation run shows no pulse at the slicer input")
     return {"h0": cursor(0), "h1": cursor(1), "h2": cursor(2), "hm1": cursor(-1), "t0": t0,
             "h0_mv": cursor(0) * 1e3, "h1_mv": cursor(1) * 1e3, "h2_mv": cursor(2) * 1e3, "hm1_mv": cursor(-1) * 1e3,
-            "t0_ps": t0 * 1e12, "clock_swing": swing, "clock_swing_mv": swing * 1e3}
+            "t0_ps": t0 * 1e12, "clock_swing": swing, "clock_common": common, "clock_swing_mv": swing * 1e3}
 
 
 def choose_codes(lane, found, delays):
@@ -484,11 +485,68 @@ def threshold_code(volts):
     return signed_code(round(volts / THRESHOLD_LSB), 7)
 
 
-def delay_per_code(lane, folder, header, netlist, swing):
-    """Delay of the lane's clock path against its code, from a clock source at the pads."""
+DELAY_POINTS = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+
+
+def delay_per_code(lane, folder, header, netlist, found):
+    """Delay of the lane's clock path against its code, with a clock source at the pads of the swing the lane delivers.
+
+    The path is loaded as in the lane: seven dummy lanes on the spine, the slicers of four
+    phases and the slot ring. Codes between the simulated points are interpolated.
+    """
     if "rx_lane_clock" in lane.standins:
         return [20e-12 + code * 0.87e-12 for code in range(128)], 0.0
-    raise BenchError("delay_per_code on transistors is not written yet")
+    vdd = lane.vdd
+    swing, common = found["clock_swing"], found["clock_common"]
+    source_low = 2 * common - vdd - swing / 2
+    source_high = 2 * common - vdd + swing / 2
+    lines = [f"* clock delay per code at {lane.params['corner']}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'circuits' / 'assembly' / (name + '.sp')}" for name in ("rx_clock", "rx_lane_clock", "rx_lane_load", "rx_data")]
+    lines += ["Vsupb vddb 0 {vdd}",
+              f"Vclkp cps 0 pulse({source_low:.4f} {source_high:.4f} 100p 10p 10p 30p 80p)",
+              f"Vclkn cns 0 pulse({source_high:.4f} {source_low:.4f} 100p 10p 10p 30p 80p)",
+              "Rclkp cps clkp 50", "Rclkn cns clkn 50",
+              "Ven en 0 {vdd}", "Vcm cm 0 {vdd-0.16}", "Vrst rst 0 0", f"Vvref_rx vref_rx 0 {default_codes(lane)['vref_rx']}"]
+    for bit in range(7):
+        lines.append(f"Vdly{bit} dly{bit} 0 0")
+    lines.append("xrxclock clkp clkn en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
+    for index in range(1, 8):
+        lines.append(f"xspine{index} rph0 rph1 rph2 rph3 vddb 0 rx_lane_load")
+    delays = " ".join(f"dly{bit}" for bit in range(7))
+    lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
+    codes = " ".join(["0"] * (4 * 3 * 7 + 4 * 3 * 6))
+    words = " ".join(f"rw{bit}" for bit in range(64)) + " " + " ".join(f"slot{slot}" for slot in range(8))
+    lines.append(f"xrxdata cm cm sclk0 sclk1 sclk2 sclk3 ring_clk rst vref_rx {codes} {words} vddb 0 rx_data")
+    lines += [".options method=gear reltol=1e-3", ".control"]
+    for code in DELAY_POINTS:
+        for bit in range(7):
+            lines.append(f"alter vdly{bit} dc = {vdd * ((code >> bit) & 1):.4g}")
+        lines.append("tran 0.5p 1.5n 0 1p")
+        lines.append(f"meas tran sample_{code} when v(sclk0)={vdd / 2:.4f} rise=1 td=1.1n")
+        lines.append(f"print sample_{code}")
+        lines.append("destroy all")
+    lines += ["echo lane_run_done", ".endc", ".end"]
+    output, seconds = simulate(folder, "lane_delay", "\n".join(lines) + "\n", 30)
+    samples = {}
+    for code in DELAY_POINTS:
+        match = re.search(rf"(?m)^sample_{code}\s*=\s*(\S+)", output)
+        if not match:
+            raise BenchError(f"the delay run found no sclk0 edge at code {code}; see {folder / 'lane_delay.log'}")
+        samples[code] = float(match[1])
+
+    # the line only adds delay, so a drop means the next edge was taken
+    points, previous = [], None
+    for code in DELAY_POINTS:
+        value = samples[code]
+        while previous is not None and value < previous - SLOT / 2:
+            value += SLOT
+        points.append(value)
+        previous = value
+    import numpy
+    table = numpy.interp(range(128), DELAY_POINTS, points)
+    for code, value in zip(DELAY_POINTS, points):
+        print(f"delay_code{code}_ps = {(value - points[0]) * 1e12:.2f}")
+    return [float(value) for value in table], seconds
 
 
 def report(lane, folder, gray, args, stop):
