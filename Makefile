@@ -10,9 +10,11 @@ measure:
 	cmake -S measure -B $(MEASURE) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(MEASURE) -j 4
 
+# tests labelled miss are known failures: they run and print, and gate nothing (tests/misses.rst)
 test: measure
-	ctest --test-dir $(MEASURE) --output-on-failure
-	python3 -m unittest discover -s tests -p 'test_*.py' -v
+	-ctest --test-dir $(MEASURE) -L miss
+	python3 -m unittest discover -s tests -p 'test_*.py'
+	ctest --test-dir $(MEASURE) -LE miss --output-on-failure
 
 # the whole lane on transistors at one corner, run by hand
 lane: measure

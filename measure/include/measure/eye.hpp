@@ -1,0 +1,39 @@
+#pragma once
+
+#include <array>
+#include <cstddef>
+#include <vector>
+
+namespace measure {
+
+constexpr double unit_interval = 40e-12;
+constexpr double scan_step = 0.5e-12;
+
+struct EyeSetup {
+    double vth = 0.0;
+    double aperture = 0.0;
+    double from = 0.0;
+    double to = 0.0;
+};
+
+struct EyeResult {
+    std::array<double, 3> height{};
+    std::array<double, 3> width{};
+    std::array<double, 4> mean{};
+    double smallest_height = 0.0;
+    double smallest_width = 0.0;
+    std::size_t samples = 0;
+    long offset = 0;
+    double correlation = 0.0;
+};
+
+std::vector<double> sampling_instants(const std::vector<double>& time,
+                                      const std::vector<std::vector<double>>& clocks,
+                                      const EyeSetup& setup);
+
+// heights in volts, widths in unit intervals, eyes ordered low, mid, high
+EyeResult measure_eye(const std::vector<double>& time, const std::vector<double>& signal,
+                      const std::vector<std::vector<double>>& clocks, const std::vector<int>& levels,
+                      const EyeSetup& setup);
+
+}  // namespace measure

@@ -1,0 +1,244 @@
+#include <array>
+#include <cmath>
+#include <fstream>
+
+#include "check.hpp"
+#include "measure/common.hpp"
+#include "measure/eye.hpp"
+#include "measure/prbs.hpp"
+#include "measure/words.hpp"
+
+using namespace measure;
+
+namespace {
+
+constexpr double ui = 40e-12;
+constexpr double start = 100e-12;
+constexpr double flat = 5e-12;
+constexpr double step = 0.5e-12;
+constexpr double vdd = 0.7;
+constexpr int first_sampled = 50;
+constexpr int last_sampled = 449;
+
+double centre(long j) { return start + (j + 0.5) * ui; }
+
+struct Wave {
+    std::vector<double> time;
+    std::vector<double> signal;
+    std::vector<std::vector<double>> clocks;
+};
+
+// each symbol holds its level for 5 ps either side of its centre and ramps linearly to the next
+double symbol_wave(const std::vector<int>& levels, const std::array<double, 4>& volts, double t)
+{
+    const auto at = [&](long j) {
+        j = std::max(0L, std::min(j, static_cast<long>(levels.size()) - 1));
+        return volts[(levels[j] + 3) / 2];
+    };
+    const long j = static_cast<long>(std::floor((t - start) / ui - 0.5));
+    const double into = t - centre(j);
+    if (into <= flat)
+        return at(j);
+    if (into >= ui - flat)
+        return at(j + 1);
+    return at(j) + (at(j + 1) - at(j)) * (into - flat) / (ui - 2 * flat);
+}
+
+// rising through vdd/2 on the centres of symbols j = phase mod 4, high for 60 ps
+double clock_wave(int phase, double t, double shift)
+{
+    const double period = 4 * ui;
+    double into = std::fmod(t - (centre(phase) - 5e-12 + shift), period);
+    if (into < 0)
+        into += period;
+    if (into < 10e-12)
+        return vdd * into / 10e-12;
+    if (into < 60e-12)
+        return vdd;
+    if (into < 70e-12)
+        return vdd * (1.0 - (into - 60e-12) / 10e-12);
+    return 0.0;
+}
+
+Wave build(const std::vector<int>& levels, const std::array<double, 4>& volts, double clock_shift = 0.0)
+{
+    Wave wave;
+    wave.clocks.resize(4);
+    const double stop = start + levels.size() * ui + 100e-12;
+    for (long r = 0; r * step <= stop; ++r) {
+        const double t = r * step;
+        wave.time.push_back(t);
+        wave.signal.push_back(symbol_wave(levels, volts, t));
+        for (int i = 0; i < 4; ++i)
+            wave.clocks[i].push_back(clock_wave(i, t, clock_shift));
+    }
+    return wave;
+}
+
+EyeSetup window()
+{
+    EyeSetup setup;
+    setup.vth = vdd / 2;
+    setup.from = centre(first_sampled) - 1e-12;
+    setup.to = centre(last_sampled) + 1e-12;
+    return setup;
+}
+
+std::vector<int> sent_levels() { return symbol_levels(prbs7_words(16)); }
+
+// worst case at a shift past the flat top: the upper level ramps towards -3 while the lower ramps towards +3
+double expected_width(double height, double swing)
+{
+    const double edge = flat + (ui - 2 * flat) * height / (height + swing);
+    return 2 * edge / ui;
+}
+
+void check_eye(const EyeResult& eye, const std::array<double, 4>& volts)
+{
+    const double swing = volts[3] - volts[0];
+    for (int e = 0; e < 3; ++e) {
+        const double height = volts[e + 1] - volts[e];
+        CHECK_NEAR(eye.height[e], height, 1e-9);
+        CHECK_NEAR(eye.width[e], expected_width(height, swing), 1e-6);
+    }
+    for (int i = 0; i < 4; ++i)
+        CHECK_NEAR(eye.mean[i], volts[i], 1e-9);
+    CHECK_EQUAL(eye.samples, std::size_t{last_sampled - first_sampled + 1});
+    CHECK_EQUAL(eye.offset, long{first_sampled});
+    CHECK(eye.correlation > 0.99);
+}
+
+const std::array<double, 4> high_eye_smallest = {-0.300, -0.120, 0.100, 0.260};
+const std::array<double, 4> low_eye_smallest = {-0.260, -0.100, 0.120, 0.300};
+
+}  // namespace
+
+TEST_CASE(high_eye_smallest_case)
+{
+    const auto levels = sent_levels();
+    const auto wave = build(levels, high_eye_smallest);
+    const auto eye = measure_eye(wave.time, wave.signal, wave.clocks, levels, window());
+    check_eye(eye, high_eye_smallest);
+    CHECK_NEAR(eye.smallest_height, 0.160, 1e-9);
+    CHECK_NEAR(eye.smallest_width, expected_width(0.160, 0.560), 1e-6);
+    CHECK_NEAR(eye.smallest_width, 0.583333, 1e-5);
+}
+
+TEST_CASE(low_eye_smallest_case)
+{
+    const auto levels = sent_levels();
+    const auto wave = build(levels, low_eye_smallest);
+    const auto eye = measure_eye(wave.time, wave.signal, wave.clocks, levels, window());
+    check_eye(eye, low_eye_smallest);
+    CHECK_NEAR(eye.smallest_height, 0.160, 1e-9);
+    CHECK_NEAR(eye.height[2], 0.180, 1e-9);
+    CHECK_NEAR(eye.smallest_width, eye.width[0], 0.0);
+}
+
+TEST_CASE(aperture_offset)
+{
+    // clocks 7 ps early, put back by the aperture
+    const auto levels = sent_levels();
+    const auto wave = build(levels, high_eye_smallest, -7e-12);
+    auto setup = window();
+    setup.aperture = 7e-12;
+    check_eye(measure_eye(wave.time, wave.signal, wave.clocks, levels, setup), high_eye_smallest);
+}
+
+TEST_CASE(inverted_signal_closed)
+{
+    const auto levels = sent_levels();
+    auto wave = build(levels, high_eye_smallest);
+    for (auto& v : wave.signal)
+        v = -v;
+    const auto eye = measure_eye(wave.time, wave.signal, wave.clocks, levels, window());
+    CHECK(eye.smallest_height < 0.0);
+    CHECK_NEAR(eye.smallest_width, 0.0, 0.0);
+}
+
+TEST_CASE(falling_edges_closed)
+{
+    // the inverted clocks rise 60 ps after the centres, in the middle of a transition
+    const auto levels = sent_levels();
+    auto wave = build(levels, high_eye_smallest);
+    for (auto& clock : wave.clocks)
+        for (auto& v : clock)
+            v = vdd - v;
+    const auto eye = measure_eye(wave.time, wave.signal, wave.clocks, levels, window());
+    CHECK(eye.smallest_height < 0.0);
+}
+
+TEST_CASE(missing_clock_phase)
+{
+    const auto levels = sent_levels();
+    auto wave = build(levels, high_eye_smallest);
+    wave.clocks.pop_back();
+    CHECK_THROWS(measure_eye(wave.time, wave.signal, wave.clocks, levels, window()));
+}
+
+TEST_CASE(too_few_levels)
+{
+    const auto levels = sent_levels();
+    const auto wave = build(levels, high_eye_smallest);
+    const std::vector<int> short_levels(levels.begin(), levels.begin() + 300);
+    CHECK_THROWS(measure_eye(wave.time, wave.signal, wave.clocks, short_levels, window()));
+}
+
+TEST_CASE(empty_window)
+{
+    const auto levels = sent_levels();
+    const auto wave = build(levels, high_eye_smallest);
+    auto setup = window();
+    setup.to = setup.from;
+    CHECK_THROWS(measure_eye(wave.time, wave.signal, wave.clocks, levels, setup));
+}
+
+TEST_CASE(level_missing_in_window)
+{
+    const auto levels = sent_levels();
+    const auto wave = build(levels, high_eye_smallest);
+    auto setup = window();
+    setup.to = centre(first_sampled + 2) + 1e-12;
+    CHECK_THROWS(measure_eye(wave.time, wave.signal, wave.clocks, levels, setup));
+}
+
+TEST_CASE(flat_signal)
+{
+    const auto levels = sent_levels();
+    auto wave = build(levels, high_eye_smallest);
+    for (auto& v : wave.signal)
+        v = 0.1;
+    CHECK_THROWS(measure_eye(wave.time, wave.signal, wave.clocks, levels, window()));
+}
+
+TEST_CASE(scan_outside_table)
+{
+    // the last instant sits 10 ps before the end of the table, inside the 20 ps scan
+    const auto levels = sent_levels();
+    auto wave = build(levels, high_eye_smallest);
+    const double end = centre(last_sampled) + 10e-12;
+    while (wave.time.back() > end) {
+        wave.time.pop_back();
+        wave.signal.pop_back();
+        for (auto& clock : wave.clocks)
+            clock.pop_back();
+    }
+    CHECK_THROWS(measure_eye(wave.time, wave.signal, wave.clocks, levels, window()));
+}
+
+TEST_CASE(garbled_levels_file)
+{
+    {
+        std::ofstream out("eye_levels_garbled.txt");
+        out << "1\n-3\n2\n";
+    }
+    CHECK_THROWS(read_levels("eye_levels_garbled.txt"));
+    {
+        std::ofstream out("eye_levels_text.txt");
+        out << "1\n-3\nplus\n";
+    }
+    CHECK_THROWS(read_levels("eye_levels_text.txt"));
+    CHECK_THROWS(read_levels("no_such_levels.txt"));
+}
+
+int main(int argc, char** argv) { return check::main(argc, argv); }
