@@ -1,0 +1,8 @@
+.subckt rx_lane_clock ph0 ph1 ph2 ph3 dly0 dly1 dly2 dly3 dly4 dly5 dly6 rx_en sclk0 sclk1 sclk2 sclk3 ring_clk vdd vss
+Xdly ph0 ph1 ph2 ph3 dly0 dly1 dly2 dly3 dly4 dly5 dly6 phd0 phd1 phd2 phd3 vdd vss dly_line
+Xbuf phd0 phd1 phd2 phd3 rx_en sclk0 sclk1 sclk2 sclk3 ring_clk vdd vss clk_phbuf
+Cw_phd0 phd0 vss {cwire}
+Cw_phd1 phd1 vss {cwire}
+Cw_phd2 phd2 vss {cwire}
+Cw_phd3 phd3 vss {cwire}
+.ends

@@ -1,0 +1,73 @@
+.subckt clk_cmos i ib q qb en ph0 ph1 ph2 ph3 wclk_rx vdd vss
+
+* ac coupling, each inverter biased at its own threshold
+Cc0 i x0 {20f*cfactor}
+Cc1 q x1 {20f*cfactor}
+Cc2 ib x2 {20f*cfactor}
+Cc3 qb x3 {20f*cfactor}
+Rf0 y0 x0 {20k*rfactor}
+Rf1 y1 x1 {20k*rfactor}
+Rf2 y2 x2 {20k*rfactor}
+Rf3 y3 x3 {20k*rfactor}
+Xa0 x0 y0 vdd vss inv nf=2
+Xa1 x1 y1 vdd vss inv nf=2
+Xa2 x2 y2 vdd vss inv nf=2
+Xa3 x3 y3 vdd vss inv nf=2
+
+* gating and spine drivers
+Xb0 y0 z0 vdd vss inv nf=2
+Xb1 y1 z1 vdd vss inv nf=2
+Xb2 y2 z2 vdd vss inv nf=2
+Xb3 y3 z3 vdd vss inv nf=2
+Xg0 z0 en w0 vdd vss nand2 nf=3
+Xg1 z1 en w1 vdd vss nand2 nf=3
+Xg2 z2 en w2 vdd vss nand2 nf=3
+Xg3 z3 en w3 vdd vss nand2 nf=3
+Xd0 w0 ph0 vdd vss inv nf=10
+Xd1 w1 ph1 vdd vss inv nf=10
+Xd2 w2 ph2 vdd vss inv nf=10
+Xd3 w3 ph3 vdd vss inv nf=10
+
+* word clock, ph0 divided by 8, cleared while disabled
+* ph1 to ph3 carry a dummy of the first clock inverter so the spine loads stay equal
+Xen en enb vdd vss inv nf=1
+Xw1 f1b ph0 enb f1 vdd vss dffr
+Xw1i f1 f1b vdd vss inv nf=1
+Xw2 f2b f1 enb f2 vdd vss dffr
+Xw2i f2 f2b vdd vss inv nf=1
+Xw3 f3b f2 enb f3 vdd vss dffr
+Xw3i f3 f3b vdd vss inv nf=1
+Xm1 ph1 m1 vdd vss inv nf=2
+Xm2 ph2 m2 vdd vss inv nf=2
+Xm3 ph3 m3 vdd vss inv nf=2
+Xwb f3 wb vdd vss inv nf=2
+Xwd wb wclk_rx vdd vss inv nf=6
+
+Cw_x0 x0 vss {cwire}
+Cw_x1 x1 vss {cwire}
+Cw_x2 x2 vss {cwire}
+Cw_x3 x3 vss {cwire}
+Cw_y0 y0 vss {cwire}
+Cw_y1 y1 vss {cwire}
+Cw_y2 y2 vss {cwire}
+Cw_y3 y3 vss {cwire}
+Cw_z0 z0 vss {cwire}
+Cw_z1 z1 vss {cwire}
+Cw_z2 z2 vss {cwire}
+Cw_z3 z3 vss {cwire}
+Cw_w0 w0 vss {cwire}
+Cw_w1 w1 vss {cwire}
+Cw_w2 w2 vss {cwire}
+Cw_w3 w3 vss {cwire}
+Cw_enb enb vss {cwire}
+Cw_f1 f1 vss {cwire}
+Cw_f1b f1b vss {cwire}
+Cw_f2 f2 vss {cwire}
+Cw_f2b f2b vss {cwire}
+Cw_f3 f3 vss {cwire}
+Cw_f3b f3b vss {cwire}
+Cw_m1 m1 vss {cwire}
+Cw_m2 m2 vss {cwire}
+Cw_m3 m3 vss {cwire}
+Cw_wb wb vss {cwire}
+.ends
