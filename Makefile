@@ -14,6 +14,7 @@ measure:
 test: measure
 	-ctest --test-dir $(MEASURE) -L miss
 	python3 -m unittest discover -s tests -p 'test_*.py'
+	for folder in benches/*/; do (cd $$folder && python3 -m unittest discover -p 'test_*.py') || exit 1; done
 	ctest --test-dir $(MEASURE) -LE miss --output-on-failure
 
 # the whole lane on transistors at one corner, run by hand

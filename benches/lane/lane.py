@@ -6,13 +6,12 @@ python3 benches/lane/lane.py --corner tt --dir build/lane/tt
 """
 import argparse
 import json
-import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -26,9 +25,22 @@ SLOT = 160e-12
 WORD = 1.28e-9
 BIT_RATE = 50e9
 ASSEMBLIES = ["tx_core", "tx_line", "tx_clock", "rx_clock", "rx_lane_clock", "rx_lane_load", "rx_data"]
-TAP_LSB = 10e-3 / 32
-MAIN_UNIT = 10e-3 / 3
 THRESHOLD_LSB = 2.5e-3
+# no operating point is sought: the lane starts from zero, both supplies rise on a raised cosine so the package
+# barely rings, and the enables follow as on a wake
+SUPPLY_RAMP = 1.0e-9
+# the driver's bias settles about 3 ns after its enable; nothing is measured before this
+SETTLED = 4.6e-9
+# the largest time step; edges are still resolved by the truncation-error control
+MAX_STEP = 5e-12
+# the slicer DACs' reference (low impedance) and the driver's reference for its replica resistor
+VREF_RX = 0.65
+VREF_TX = 0.42
+# PRBS run: idle words ahead of the PRBS, PRBS words sent, received words skipped before the comparison, and words compared
+IDLE_WORDS = 2
+SENT_WORDS = 6
+WARMUP_WORDS = 2
+COMPARED_WORDS = 4
 
 
 class BenchError(Exception):
@@ -37,10 +49,10 @@ class BenchError(Exception):
 
 # run folder and corner
 
-def setting(name, default=None):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}", default)
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
     if value is None:
-        raise BenchError(f"SIGNOFF_{name.upper()} is not set")
+        raise BenchError(f"SIGNOFF_{name.upper()} is not set; give --corner to run by hand")
     return value
 
 
@@ -56,36 +68,38 @@ def prepare(args):
     if args.corner:
         folder = pathlib.Path(args.dir or ROOT / "build" / "lane" / args.corner).resolve()
         corner_header.main_for(args.corner, folder)
-        netlist = folder / "cells.spice"
         files = [ROOT / "circuits" / f"{cell}.sp" for cell in lane_cells()]
         missing = [file.name for file in files if not file.exists()]
         if missing and not args.standin:
             raise BenchError(f"circuits/{missing[0]} is missing")
+        netlist = folder / "cells.spice"
         netlist.write_text("\n".join(file.read_text() for file in files if file.exists()))
         corner = corner_header.corners()[args.corner]
         params = {"vdd": corner["vdd"], "temp": corner["temp"], **corner["params"], "corner": args.corner}
         return folder, folder / "header.spice", netlist, params
     folder = pathlib.Path(setting("dir"))
     params = {"vdd": float(setting("vdd")), "temp": float(setting("temp")), "corner": setting("corner")}
-    for name in ("rfactor", "cfactor", "cwire"):
-        params[name] = float(setting(name))
     return folder, pathlib.Path(setting("header")), pathlib.Path(setting("netlist")), params
 
 
-# ngspice
+# ngspice and the measurement tools
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
 
 def simulate(folder, name, text, minutes):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    started = time.process_time()
+    started = cpu_seconds()
     with open(log, "w") as handle:
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
                                   timeout=minutes * 60)
         except subprocess.TimeoutExpired:
             raise BenchError(f"ngspice run {name} passed its limit of {minutes} minutes") from None
-    used = resource_seconds()
     output = log.read_text(errors="replace")
     problems = [line for line in output.splitlines()
                 if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
@@ -94,20 +108,16 @@ def simulate(folder, name, text, minutes):
         raise BenchError(f"ngspice run {name} failed: {(problems or ['exit code %d' % done.returncode])[0]}; see {log}")
     if "lane_run_done" not in output:
         raise BenchError(f"ngspice run {name} ended before its analysis finished; see {log}")
-    return output, used - started
+    seconds = cpu_seconds() - started
+    print(f"note: {name} took {seconds:.0f} CPU seconds")
+    return output, seconds
 
 
-def resource_seconds():
-    import resource
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def tool(name, *arguments, stdin=None):
+def tool(name, *arguments):
     path = MEASURE / name
     if not path.exists():
         raise BenchError(f"{path} is missing; build the measurement tools with make measure")
-    done = subprocess.run([str(path), *map(str, arguments)], capture_output=True, text=True, input=stdin)
+    done = subprocess.run([str(path), *map(str, arguments)], capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"{name} failed: {done.stderr.strip() or 'exit code %d' % done.returncode}")
     return done.stdout
@@ -120,6 +130,26 @@ def figures(text):
         if match:
             found[match[1]] = float(match[2])
     return found
+
+
+def read_table(path):
+    import numpy
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            data = numpy.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BenchError(f"{path.name}: {error}") from None
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise BenchError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} columns under {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def rising(time, wave, level):
+    import numpy
+    above = wave > level
+    edges = numpy.nonzero(~above[:-1] & above[1:])[0]
+    return time[edges] + (level - wave[edges]) * (time[edges + 1] - time[edges]) / (wave[edges + 1] - wave[edges])
 
 
 # stimulus
@@ -156,19 +186,27 @@ def pwl(points):
     return " ".join(f"{time * 1e12:.2f}p {value:.4g}" for time, value in points)
 
 
-def bit_sources(prefix, node_prefix, words, first_change, vdd, resistance, edge=20e-12):
-    """One PWL source per word bit, through a resistor; word n holds from first_change + n*WORD."""
+def rising_supply(value, start=0.0, points=12):
+    """PWL points of a raised-cosine rise from 0 to value over SUPPLY_RAMP."""
+    import math
+    steps = [start + SUPPLY_RAMP * index / points for index in range(points + 1)]
+    return [(0.0, 0.0)] * (start > 0) + [(time, value * (1 - math.cos(math.pi * index / points)) / 2) for index, time in enumerate(steps)]
+
+
+def bit_sources(words, initial, first_change, vdd, edge=20e-12):
+    """One PWL source a word bit, through 200 ohm; word n holds from first_change + n*WORD."""
     lines = []
     for bit in range(64):
-        points, level = [(0.0, 0.0)], 0.0
+        level = vdd * ((initial >> bit) & 1)
+        points = [(0.0, level)]
         for number, word in enumerate(words):
             value = vdd * ((word >> bit) & 1)
             if value != level:
                 start = first_change + number * WORD
                 points += [(start, level), (start + edge, value)]
                 level = value
-        lines.append(f"V{prefix}{bit} {prefix}s{bit} 0 pwl({pwl(points)})")
-        lines.append(f"R{prefix}{bit} {prefix}s{bit} {node_prefix}{bit} {resistance}")
+        lines.append(f"Vw{bit} ws{bit} 0 pwl({pwl(points)})")
+        lines.append(f"Rw{bit} ws{bit} w{bit} 200")
     return lines
 
 
@@ -182,78 +220,78 @@ def aggressor_sources(name, levels, start, vdd):
             points_p += [(at, common + previous / 3 * 0.25), (at + 10e-12, common + level / 3 * 0.25)]
             points_n += [(at, common - previous / 3 * 0.25), (at + 10e-12, common - level / 3 * 0.25)]
             previous = level
-    return [f"V{name}p {name}sp 0 pwl({pwl(points_p)})", f"R{name}p {name}sp {name}p {50}",
-            f"V{name}n {name}sn 0 pwl({pwl(points_n)})", f"R{name}n {name}sn {name}n {50}"]
+    return [f"V{name}p {name}sp 0 pwl({pwl(points_p)})", f"R{name}p {name}sp {name}p 50",
+            f"V{name}n {name}sn 0 pwl({pwl(points_n)})", f"R{name}n {name}sn {name}n 50"]
 
 
 # decks
 
 class Lane:
-    """Timing of the bench: where the phases start, when each word must be applied and when symbol n opens its window."""
+    """Timing of the bench, from the serialiser's and deserialiser's documented behaviour.
+
+    The TX slot ring takes its first token on the first ph0 edge after rst falls, and wclk_tx
+    rises 4 slots later, about 50 ps after that ph0 edge. A word is taken when its bits change
+    0 to 560 ps after wclk_tx rises, and symbol k of it opens its main window 960 ps + 40k ps
+    after the ph0 edge that raised wclk_tx.
+    """
 
     def __init__(self, params, standins):
         self.params = params
         self.vdd = params["vdd"]
         self.standins = standins
-        self.phase_start = 200e-12
-        self.reset_end = self.phase_start + 4 * SLOT + 60e-12
-        # the serialiser's documented input timing: word n changes this long after the first wclk_tx rise
-        self.first_word_change = self.phase_start + 8 * SLOT + 100e-12
-        self.first_symbol = self.phase_start + 16 * SLOT
-        # the deserialiser holds the low half of the word during slots 4..7 and the high half during 0..3
+        self.phase_start = SUPPLY_RAMP + 100e-12
+        self.reset_end = self.phase_start + 100e-12
+        word_clock_edge = self.phase_start + 5 * SLOT
+        self.first_word_change = word_clock_edge + 50e-12 + 280e-12
+        self.first_symbol = word_clock_edge + 960e-12
+        self.rx_reset_end = SETTLED
+        # the deserialiser holds the low half of its word during slots 4..7 and the high half during 0..3
         self.low_half_slot = 6
         self.high_half_slot = 2
+        self.symbols = []
+        self.aggressor_levels = []
 
     def symbol_time(self, number):
         return self.first_symbol + number * UI
 
     def includes(self, folder, header, netlist, codes):
         lines = [f".include {header}", f".include {netlist}"]
-        written = folder / "standins.spice"
         if self.standins:
             import standins
-            text = []
-            for name in self.standins:
-                if name == "tx_core":
-                    text.append(standins.tx_core(self.vdd, self.symbol_time, self.symbols))
-                elif name == "tx_line":
-                    text.append(standins.tx_line(self.vdd))
-                elif name == "tx_clock":
-                    text.append(standins.tx_clock(self.vdd))
-                elif name == "rx_clock":
-                    text.append(standins.rx_clock(self.vdd))
-                elif name == "rx_lane_clock":
-                    text.append(standins.rx_lane_clock(self.vdd, 20e-12 + codes["delay"] * 0.87e-12))
-                elif name == "rx_lane_load":
-                    text.append(standins.rx_lane_load())
-                elif name == "rx_data":
-                    text.append(standins.rx_data(self.vdd, codes["threshold_volts"]))
-            written.write_text("\n".join(text))
+            makers = {"tx_core": lambda: standins.tx_core(self.vdd, self.symbol_time, self.symbols),
+                      "tx_line": lambda: standins.tx_line(self.vdd),
+                      "tx_clock": lambda: standins.tx_clock(self.vdd),
+                      "rx_clock": lambda: standins.rx_clock(self.vdd),
+                      "rx_lane_clock": lambda: standins.rx_lane_clock(self.vdd, 20e-12 + codes["delay"] * 0.87e-12),
+                      "rx_lane_load": standins.rx_lane_load,
+                      "rx_data": lambda: standins.rx_data(self.vdd, codes["threshold_volts"])}
+            written = folder / "standins.spice"
+            written.write_text("\n".join(makers[name]() for name in self.standins))
             lines.append(f".include {written}")
-        lines += [f".include {ROOT / 'circuits' / 'assembly' / (name + '.sp')}" for name in ASSEMBLIES if name not in self.standins]
+        lines += [f".include {path}" for path in sorted((ROOT / "circuits" / "assembly").glob("*.sp")) if path.stem not in self.standins]
         lines.append(f".include {ROOT / 'channel' / 'channel.sp'}")
         return lines
 
-    def deck(self, title, folder, header, netlist, words, symbols, codes, stop, probes, output):
+    def deck(self, title, folder, header, netlist, symbols, initial, codes, stop, probes, output, quiet_neighbours=False):
         vdd = self.vdd
         self.symbols = symbols
-        tx_words = words_from_symbols(symbols)
         lines = [f"* {title}", *self.includes(folder, header, netlist, codes), ""]
 
         # supplies of the two dies
         for die in ("a", "b"):
-            lines += [f"Vsup{die} vsrc{die} 0 {{vdd}}", f"Lpkg{die} vsrc{die} vdd{die} 0.3n",
+            lines += [f"Vsup{die} vsrc{die} 0 pwl({pwl(rising_supply(vdd))})", f"Lpkg{die} vsrc{die} vdd{die} 0.3n",
                       f"Rdec{die} vdd{die} dec{die} {{0.1*rfactor}}", f"Cdec{die} dec{die} 0 {{20p*cfactor}}"]
 
-        # bench phases, reset, word bits
+        # bench phases, resets, word bits
         for index in range(4):
             lines.append(f"Vph{index} phs{index} 0 pulse(0 {{vdd}} {(self.phase_start + index * UI) * 1e12:.1f}p 10p 10p 70p 160p)")
             lines.append(f"Rph{index} phs{index} ph_in{index} 50")
-        lines.append(f"Vrst rsts 0 pwl(0 {{vdd}} {self.reset_end * 1e12:.1f}p {{vdd}} {self.reset_end * 1e12 + 20:.1f}p 0)")
-        lines.append("Rrst rsts rst 200")
-        lines += bit_sources("w", "w", tx_words, self.first_word_change, vdd, 200)
+        for name, end in (("rst", self.reset_end), ("rst_rx", self.rx_reset_end)):
+            lines.append(f"V{name} {name}s 0 pwl(0 {{vdd}} {end * 1e12:.1f}p {{vdd}} {end * 1e12 + 20:.1f}p 0)")
+            lines.append(f"R{name} {name}s {name} 200")
+        lines += bit_sources(words_from_symbols(symbols), initial, self.first_word_change, vdd)
 
-        # static controls
+        # static controls and references
         statics = {"zero": 0, "tx_en": vdd, "clk_en": vdd, "rx_clk_en": vdd, "rx_en": vdd}
         for bit in range(4):
             statics[f"tap1_{bit}"] = vdd * ((codes["post1"] >> bit) & 1)
@@ -267,11 +305,16 @@ class Lane:
                     statics[f"thr_{phase}_{slicer}_{bit}"] = vdd * ((codes["threshold"][phase][slicer] >> bit) & 1)
                 for bit in range(6):
                     statics[f"trim_{phase}_{slicer}_{bit}"] = vdd * ((codes["trim"][phase][slicer] >> bit) & 1)
+        # codes follow the supply up; enables rise once it is there, as on a wake
+        ramp = SUPPLY_RAMP * 1e12
         for node, value in statics.items():
-            lines.append(f"V{node} {node}s 0 {value:.4g}")
+            if node.endswith("_en"):
+                lines.append(f"V{node} {node}s 0 pwl(0 0 {ramp + 20:.0f}p 0 {ramp + 70:.0f}p {value:.4g})")
+            else:
+                lines.append(f"V{node} {node}s 0 pwl({pwl(rising_supply(value))})")
             lines.append(f"R{node} {node}s {node} 1k")
-        lines += [f"Vvref vrefs 0 {codes['vref']}", "Rvref vrefs vref 1k",
-                  f"Vvref_rx vref_rxs 0 {codes['vref_rx']}", "Rvref_rx vref_rxs vref_rx 1k"]
+        lines += [f"Vvref vrefs 0 pwl({pwl(rising_supply(VREF_TX))})", "Rvref vrefs vref 10",
+                  f"Vvref_rx vref_rxs 0 pwl({pwl(rising_supply(VREF_RX))})", "Rvref_rx vref_rxs vref_rx 10"]
 
         # die A
         copies = " ".join(f"{kind}_b{bit}_{driver}" for driver in range(4) for kind in ("main", "post1", "post2") for bit in (1, 0))
@@ -285,11 +328,11 @@ class Lane:
         lines.append("xchannel agg1p agg1n outp outn agg2p agg2n agg1p_far agg1n_far inp inn agg2p_far agg2n_far 0 chan_lane")
         lines.append("xclockchannel clkp clkn clkp_far clkn_far 0 chan_pair")
         for name, shift in (("agg1", 41), ("agg2", 83)):
-            neighbour = self.aggressor_levels[shift:] + self.aggressor_levels[:shift]
+            neighbour = [] if quiet_neighbours else self.aggressor_levels[shift:] + self.aggressor_levels[:shift]
             lines += aggressor_sources(name, neighbour, self.first_symbol, vdd)
             lines.append(f"x{name}term {name}p_far {name}n_far vddb 0 rx_term")
 
-        # die B
+        # die B, with seven more lanes' loads on the clock spine
         lines.append("xrxterm inp inn vddb 0 rx_term")
         lines.append("xrxclock clkp_far clkn_far rx_clk_en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
         for index in range(1, 8):
@@ -300,21 +343,19 @@ class Lane:
         trims = " ".join(f"trim_{p}_{s}_{b}" for p in range(4) for s in range(3) for b in range(6))
         received = " ".join(f"rw{bit}" for bit in range(64))
         slots = " ".join(f"slot{slot}" for slot in range(8))
-        lines.append(f"Vrstrx rstrxs 0 pwl(0 {{vdd}} {self.rx_reset_end * 1e12:.1f}p {{vdd}} {self.rx_reset_end * 1e12 + 20:.1f}p 0)")
-        lines.append("Rrstrx rstrxs rst_rx 200")
         lines.append(f"xrxdata inp inn sclk0 sclk1 sclk2 sclk3 ring_clk rst_rx vref_rx {thresholds} {trims} {received} {slots} vddb 0 rx_data")
 
         # analysis
-        lines += ["", ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
-                  f".tran 0.5p {stop * 1e12:.1f}p 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
+        lines += ["", ".options klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 indverbosity=1",
+                  f".tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p uic", ".control", "set wr_singlescale", "set wr_vecnames",
                   "run", f"wrdata {output} {' '.join(probes)}", "echo lane_run_done", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
 
 # codes
 
-def default_codes(lane):
-    return {"post1": 0, "post2": 0, "delay": 0, "vref": 0.3, "vref_rx": 0.3,
+def default_codes():
+    return {"post1": 0, "post2": 0, "delay": 0,
             "threshold": [[0, 0, 0] for _ in range(4)], "trim": [[0, 0, 0] for _ in range(4)],
             "threshold_volts": [[-0.1, 0.0, 0.1] for _ in range(4)]}
 
@@ -322,154 +363,71 @@ def default_codes(lane):
 def signed_code(value, bits):
     """Two's complement code of a signed integer, clipped to the DAC's range."""
     top = (1 << (bits - 1)) - 1
-    value = max(-top, min(top, value))
+    value = max(-top - 1, min(top, value))
     return value & ((1 << bits) - 1)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", help="run by hand at this corner instead of under signoff")
-    parser.add_argument("--dir", help="run folder for a run by hand")
-    parser.add_argument("--standin", default="", help="comma-separated assemblies replaced by behavioural stand-ins")
-    parser.add_argument("--words", type=int, default=10)
-    parser.add_argument("--warmup-words", type=int, default=4)
-    parser.add_argument("--report-only", action="store_true", help="measure the last run's waveforms again")
-    args = parser.parse_args()
-    standins = [name for name in args.standin.split(",") if name]
-    if unknown := [name for name in standins if name not in ASSEMBLIES]:
-        raise BenchError(f"no assembly {unknown[0]}; assemblies are {', '.join(ASSEMBLIES)}")
-    folder, header, netlist, params = prepare(args)
-    folder.mkdir(parents=True, exist_ok=True)
-    lane = Lane(params, standins)
-    print(f"note: lane bench at {params['corner']}, stand-ins: {', '.join(standins) or 'none'}")
-    run_lane(lane, folder, header, netlist, args)
-
-
-def run_lane(lane, folder, header, netlist, args):
-    gray = words_from_tool(args.words)
-    lane.aggressor_levels = levels_of(gray)
-    lane.rx_reset_end = lane.phase_start + 8 * SLOT
-    if args.report_only:
-        report(lane, folder, gray, args, lane.first_word_change + (args.words + 2) * WORD)
-        return
-    codes = default_codes(lane)
-    cpu = 0.0
-
-    # characterisation on the whole lane: isolated pulses, taps off, delay code 0
-    pattern = [2 if number % 16 == 8 else 1 for number in range(4 * 32)]
-    stop = lane.first_symbol + len(pattern) * UI + 4 * SLOT
-    probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), "v(clkp_far)", "v(clkn_far)"]
-    text = lane.deck(f"lane characterisation at {lane.params['corner']}", folder, header, netlist,
-                     words_from_symbols(pattern), pattern, codes, stop, probes, "wave_char.txt")
-    _, seconds = simulate(folder, "lane_char", text, 60)
-    cpu += seconds
-    found = characterise(lane, folder / "wave_char.txt", pattern)
-
-    # delay per code of the lane's clock path
-    delays, seconds = delay_per_code(lane, folder, header, netlist, found)
-    cpu += seconds
-    codes = choose_codes(lane, found, delays)
-    for name in ("h0_mv", "h1_mv", "h2_mv", "hm1_mv", "t0_ps", "clock_swing_mv"):
-        print(f"{name} = {found[name]:.3f}")
-    print(f"delay_step_mean_ps = {(delays[127] - delays[0]) / 127 * 1e12:.3f}")
-    print(f"post1_code = {codes['post1']}")
-    print(f"post2_code = {codes['post2']}")
-    print(f"delay_code = {codes['delay']}")
-    print(f"threshold_mv = {codes['threshold_volts'][0][2] * 1e3:.2f}")
-
-    # the PRBS run
-    symbols = symbols_of(words_from_tool(args.words, binary=True))
-    stop = lane.first_word_change + (args.words + 2) * WORD
-    probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), *(f"v(rw{bit})" for bit in range(64)),
-              *(f"v(slot{slot})" for slot in range(8)), "i(vsupa)", "i(vsupb)", "v(vsrca)", "v(vsrcb)", "v(vdda)", "v(vddb)"]
-    text = lane.deck(f"lane at {lane.params['corner']}", folder, header, netlist, gray, symbols, codes, stop, probes, "wave.txt")
-    _, seconds = simulate(folder, "lane", text, 80)
-    cpu += seconds
-    print(f"note: lane runs took {cpu:.0f} CPU seconds")
-    report(lane, folder, gray, args, stop)
-
-
-def read_table(path):
-    import numpy
-    with open(path) as handle:
-        names = handle.readline().split()
-        try:
-            data = numpy.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise BenchError(f"{path.name}: {error}") from None
-    if data.shape[0] < 10 or data.shape[1] != len(names):
-        raise BenchError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} columns under {len(names)} names")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def rising(time, wave, level):
-    import numpy
-    above = wave > level
-    edges = numpy.nonzero(~above[:-1] & above[1:])[0]
-    return time[edges] + (level - wave[edges]) * (time[edges + 1] - time[edges]) / (wave[edges + 1] - wave[edges])
-
-
-def characterise(lane, path, pattern):
-    """Pulse response at the slicer input, the main cursor's time and t_0 against sclk0 at code 0."""
+def characterise(lane, path):
+    """Pulse response at the slicer input, the main cursor's time, t_0 against sclk0 at code 0, and the clock at the pads."""
     import numpy
     table = read_table(path)
     time = table["time"]
-    signal = table["v(inp)"] - table["v(inn)"]
-    grid = numpy.arange(time[0], time[-1], 1e-12)
-    signal = numpy.interp(grid, time, signal)
-    starts = [number for number, value in enumerate(pattern) if value == 2]
-    # the pulses arrive one every 16 UI; fold the record on that period after the first two words
-    period = 16 * UI
-    settle = lane.first_symbol + 32 * UI
-    folded = []
-    for index in range(int((grid[-1] - settle) / period) - 1):
-        window = (grid >= settle + index * period) & (grid < settle + (index + 1) * period)
-        folded.append(signal[window][: int(round(period / 1e-12))])
-    length = min(len(piece) for piece in folded)
-    average = numpy.mean([piece[:length] for piece in folded], axis=0)
-    if len(folded) < 2:
-        raise BenchError("the characterisation run holds fewer than two pulse periods")
-    baseline = numpy.median(average)
-    response = (average - baseline) / 2
+    # whole pulse periods after the lane has settled
+    first = lane.first_symbol + 16 * UI * max(0, int((SETTLED - lane.first_symbol) / (16 * UI)) + 1)
+    grid = numpy.arange(first, time[-1], 1e-12)
+    signal = numpy.interp(grid, time, table["v(inp)"] - table["v(inn)"])
+
+    # one pulse every 16 UI: take each period's response above the line through its ends
+    period = int(round(16 * UI / 1e-12))
+    pieces = []
+    for start in range(0, len(grid) - period, period):
+        piece = signal[start:start + period]
+        line = numpy.linspace(numpy.mean(piece[:20]), numpy.mean(piece[-20:]), period)
+        pieces.append(piece - line)
+    if len(pieces) < 3:
+        raise BenchError("the characterisation run holds fewer than three pulse periods")
+    response = numpy.mean(pieces, axis=0) / 2
     peak = int(numpy.argmax(response))
     step = int(round(UI / 1e-12))
+    if peak < step or peak + 2 * step >= period:
+        raise BenchError(f"the pulse peak falls {peak} ps into its 640 ps period, too near an end to read its cursors")
 
     def cursor(offset):
-        return float(response[(peak + offset * step) % length])
+        return float(response[peak + offset * step])
 
-    peak_time = settle + peak * 1e-12
-    clocks = rising(table["time"], table["v(sclk0)"], lane.vdd / 2)
-    clocks = clocks[clocks > settle]
-    if len(clocks) == 0:
-        raise BenchError("sclk0 never rose in the characterisation run")
+    if cursor(0) <= 0.002:
+        raise BenchError(f"the characterisation run shows no pulse at the slicer input (peak {cursor(0) * 1e3:.2f} mV)")
+    peak_time = first + peak * 1e-12
+    clocks = rising(time, table["v(sclk0)"], lane.vdd / 2)
+    clocks = clocks[clocks > SETTLED]
+    if len(clocks) < 4:
+        raise BenchError("sclk0 rose fewer than four times in the characterisation run")
+    spacing = numpy.diff(clocks)
+    if numpy.max(numpy.abs(spacing - 4 * UI)) > 10e-12:
+        raise BenchError(f"sclk0 is not periodic at 160 ps: edges {numpy.round(spacing[:6] * 1e12, 1)} ps apart")
     t0 = float((clocks[0] - peak_time) % UI)
-    clock = table["v(clkp_far)"] - table["v(clkn_far)"]
-    late = table["time"] > settle
-    swing = float(numpy.max(clock[late]) - numpy.min(clock[late]))
-    common = float(numpy.mean((table["v(clkp_far)"] + table["v(clkn_far)"])[late]) / 2)
-    if cursor(0) <= 0:
-        raise BenchError("the characterisation run shows no pulse at the slicer input")
+    late = time > SETTLED
+    clock = (table["v(clkp_far)"] - table["v(clkn_far)"])[late]
+    common = (table["v(clkp_far)"] + table["v(clkn_far)"])[late] / 2
     return {"h0": cursor(0), "h1": cursor(1), "h2": cursor(2), "hm1": cursor(-1), "t0": t0,
-            "h0_mv": cursor(0) * 1e3, "h1_mv": cursor(1) * 1e3, "h2_mv": cursor(2) * 1e3, "hm1_mv": cursor(-1) * 1e3,
-            "t0_ps": t0 * 1e12, "clock_swing": swing, "clock_common": common, "clock_swing_mv": swing * 1e3}
+            "clock_swing": float(clock.max() - clock.min()), "clock_common": float(common.mean())}
 
 
-def choose_codes(lane, found, delays):
+def choose_codes(found, delays):
     """Zero-forcing taps, thresholds at 0 and +-2/3 of the outer level, and the delay code that samples the main cursor."""
-    codes = default_codes(lane)
+    codes = default_codes()
     weight1 = found["h1"] / found["h0"]
     codes["post1"] = max(0, min(15, round(32 * weight1)))
     weight1 = codes["post1"] / 32
     weight2 = (found["h2"] - weight1 * found["h1"]) / found["h0"]
     codes["post2"] = max(0, min(7, round(32 * weight2)))
-    weight2 = codes["post2"] / 32
-    main = found["h0"] - weight1 * found["hm1"]
-    outer = 3 * main
+    outer = 3 * (found["h0"] - weight1 * found["hm1"])
     for phase in range(4):
         volts = [-2 / 3 * outer, 0.0, 2 / 3 * outer]
         codes["threshold_volts"][phase] = volts
-        codes["threshold"][phase] = [threshold_code(value) for value in volts]
-    # the sample must move by (UI - t0) modulo UI; take the code nearest the middle of the line that does it
+        codes["threshold"][phase] = [signed_code(round(value / THRESHOLD_LSB), 7) for value in volts]
+
+    # the sample must move by (UI - t_0) modulo one UI; take the code nearest the middle of the line that does it
     wanted = (UI - found["t0"]) % UI
     best = None
     for code, delay in enumerate(delays):
@@ -481,32 +439,30 @@ def choose_codes(lane, found, delays):
     return codes
 
 
-def threshold_code(volts):
-    return signed_code(round(volts / THRESHOLD_LSB), 7)
-
-
 DELAY_POINTS = [0, 16, 32, 48, 64, 80, 96, 112, 127]
 
 
 def delay_per_code(lane, folder, header, netlist, found):
     """Delay of the lane's clock path against its code, with a clock source at the pads of the swing the lane delivers.
 
-    The path is loaded as in the lane: seven dummy lanes on the spine, the slicers of four
-    phases and the slot ring. Codes between the simulated points are interpolated.
+    The path is loaded as in the lane: seven dummy lanes on the spine and a whole rx_data on the
+    slicer clocks and the ring clock. Codes between the simulated points are interpolated.
     """
     if "rx_lane_clock" in lane.standins:
-        return [20e-12 + code * 0.87e-12 for code in range(128)], 0.0
+        return [20e-12 + code * 0.87e-12 for code in range(128)]
     vdd = lane.vdd
     swing, common = found["clock_swing"], found["clock_common"]
-    source_low = 2 * common - vdd - swing / 2
-    source_high = 2 * common - vdd + swing / 2
+    low, high = 2 * common - vdd - swing / 2, 2 * common - vdd + swing / 2
+    start = SUPPLY_RAMP + 100e-12
     lines = [f"* clock delay per code at {lane.params['corner']}", f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / 'circuits' / 'assembly' / (name + '.sp')}" for name in ("rx_clock", "rx_lane_clock", "rx_lane_load", "rx_data")]
-    lines += ["Vsupb vddb 0 {vdd}",
-              f"Vclkp cps 0 pulse({source_low:.4f} {source_high:.4f} 100p 10p 10p 30p 80p)",
-              f"Vclkn cns 0 pulse({source_high:.4f} {source_low:.4f} 100p 10p 10p 30p 80p)",
+    lines += [f".include {path}" for path in sorted((ROOT / "circuits" / "assembly").glob("*.sp"))]
+    lines += [f"Vsupb vddb 0 pwl({pwl(rising_supply(vdd))})",
+              f"Vclkp cps 0 pulse({low:.4f} {high:.4f} {start * 1e12:.0f}p 10p 10p 30p 80p)",
+              f"Vclkn cns 0 pulse({high:.4f} {low:.4f} {start * 1e12:.0f}p 10p 10p 30p 80p)",
               "Rclkp cps clkp 50", "Rclkn cns clkn 50",
-              "Ven en 0 {vdd}", "Vcm cm 0 {vdd-0.16}", "Vrst rst 0 0", f"Vvref_rx vref_rx 0 {default_codes(lane)['vref_rx']}"]
+              f"Ven en 0 pwl(0 0 {SUPPLY_RAMP * 1e12 + 20:.0f}p 0 {SUPPLY_RAMP * 1e12 + 70:.0f}p {{vdd}})",
+              f"Vcm cm 0 pwl({pwl(rising_supply(vdd - 0.16))})", "Vrst rst 0 0",
+              f"Vvref_rx vref_rxs 0 pwl({pwl(rising_supply(VREF_RX))})", "Rvref_rx vref_rxs vref_rx 10"]
     for bit in range(7):
         lines.append(f"Vdly{bit} dly{bit} 0 0")
     lines.append("xrxclock clkp clkn en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
@@ -517,16 +473,17 @@ def delay_per_code(lane, folder, header, netlist, found):
     codes = " ".join(["0"] * (4 * 3 * 7 + 4 * 3 * 6))
     words = " ".join(f"rw{bit}" for bit in range(64)) + " " + " ".join(f"slot{slot}" for slot in range(8))
     lines.append(f"xrxdata cm cm sclk0 sclk1 sclk2 sclk3 ring_clk rst vref_rx {codes} {words} vddb 0 rx_data")
-    lines += [".options method=gear reltol=1e-3", ".control"]
+    lines += [".options klu method=gear reltol=1e-3", ".control"]
+    measure_from = start + 1.0e-9
     for code in DELAY_POINTS:
         for bit in range(7):
             lines.append(f"alter vdly{bit} dc = {vdd * ((code >> bit) & 1):.4g}")
-        lines.append("tran 0.5p 1.5n 0 1p")
-        lines.append(f"meas tran sample_{code} when v(sclk0)={vdd / 2:.4f} rise=1 td=1.1n")
+        lines.append(f"tran 0.5p {(measure_from + 0.4e-9) * 1e12:.0f}p 0 {MAX_STEP * 1e12:.1f}p uic")
+        lines.append(f"meas tran sample_{code} when v(sclk0)={vdd / 2:.4f} rise=1 td={measure_from * 1e12:.0f}p")
         lines.append(f"print sample_{code}")
         lines.append("destroy all")
     lines += ["echo lane_run_done", ".endc", ".end"]
-    output, seconds = simulate(folder, "lane_delay", "\n".join(lines) + "\n", 30)
+    output, _ = simulate(folder, "lane_delay", "\n".join(lines) + "\n", 30)
     samples = {}
     for code in DELAY_POINTS:
         match = re.search(rf"(?m)^sample_{code}\s*=\s*(\S+)", output)
@@ -543,34 +500,108 @@ def delay_per_code(lane, folder, header, netlist, found):
         points.append(value)
         previous = value
     import numpy
-    table = numpy.interp(range(128), DELAY_POINTS, points)
     for code, value in zip(DELAY_POINTS, points):
         print(f"delay_code{code}_ps = {(value - points[0]) * 1e12:.2f}")
-    return [float(value) for value in table], seconds
+    return [float(value) for value in numpy.interp(range(128), DELAY_POINTS, points)]
 
 
-def report(lane, folder, gray, args, stop):
+# the bench
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run by hand at this corner instead of under signoff")
+    parser.add_argument("--dir", help="run folder for a run by hand")
+    parser.add_argument("--standin", default="", help="comma-separated assemblies replaced by behavioural stand-ins")
+    parser.add_argument("--report-only", action="store_true", help="measure the last PRBS run's waveforms again")
+    args = parser.parse_args()
+    standins = [name for name in args.standin.split(",") if name]
+    if unknown := [name for name in standins if name not in ASSEMBLIES]:
+        raise BenchError(f"no assembly {unknown[0]}; assemblies are {', '.join(ASSEMBLIES)}")
+    folder, header, netlist, params = prepare(args)
+    folder.mkdir(parents=True, exist_ok=True)
+    lane = Lane(params, standins)
+    print(f"note: lane bench at {params['corner']}, stand-ins: {', '.join(standins) or 'none'}")
+    gray = words_from_tool(SENT_WORDS)
+    lane.aggressor_levels = levels_of(gray)
+    if not args.report_only:
+        codes = train(lane, folder, header, netlist)
+        run_prbs(lane, folder, header, netlist, gray, codes)
+    report(lane, folder, gray)
+
+
+def train(lane, folder, header, netlist):
+    # characterisation on the whole lane: isolated +1 pulses on -1, taps off, delay code 0
+    background, pulse = 0b01, 0b10
+    pattern = [pulse if number % 16 == 8 else background for number in range(4 * 32)]
+    initial = words_from_symbols([background] * 32)[0]
+    stop = lane.first_symbol + len(pattern) * UI + 4 * SLOT
+    probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), "v(clkp_far)", "v(clkn_far)"]
+    text = lane.deck(f"lane characterisation at {lane.params['corner']}", folder, header, netlist, pattern, initial,
+                     default_codes(), stop, probes, "wave_char.txt", quiet_neighbours=True)
+    simulate(folder, "lane_char", text, 60)
+    found = characterise(lane, folder / "wave_char.txt")
+    delays = delay_per_code(lane, folder, header, netlist, found)
+    codes = choose_codes(found, delays)
+
+    print(f"pulse_h0_mv = {found['h0'] * 1e3:.2f}")
+    print(f"pulse_h1_mv = {found['h1'] * 1e3:.2f}")
+    print(f"pulse_h2_mv = {found['h2'] * 1e3:.2f}")
+    print(f"pulse_hm1_mv = {found['hm1'] * 1e3:.2f}")
+    print(f"t0_ps = {found['t0'] * 1e12:.2f}")
+    print(f"clock_pad_swing_mv = {found['clock_swing'] * 1e3:.1f}")
+    print(f"delay_mean_step_ps = {(delays[127] - delays[0]) / 127 * 1e12:.3f}")
+    print(f"post1_code = {codes['post1']}")
+    print(f"post2_code = {codes['post2']}")
+    print(f"delay_code = {codes['delay']}")
+    print(f"threshold_high_mv = {codes['threshold_volts'][0][2] * 1e3:.2f}")
+    (folder / "codes.json").write_text(json.dumps(codes, indent=1))
+    return codes
+
+
+def run_prbs(lane, folder, header, netlist, gray, codes):
+    symbols = [0] * (32 * IDLE_WORDS) + symbols_of(words_from_tool(SENT_WORDS, binary=True))
+    stop = lane.rx_reset_end + (WARMUP_WORDS + COMPARED_WORDS + 1.6) * WORD
+    probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), *(f"v(rw{bit})" for bit in range(64)),
+              *(f"v(slot{slot})" for slot in range(8)), "i(vsupa)", "i(vsupb)", "v(vsrca)", "v(vsrcb)", "v(vdda)", "v(vddb)"]
+    text = lane.deck(f"lane at {lane.params['corner']}", folder, header, netlist, symbols, 0, codes, stop, probes, "wave.txt")
+    simulate(folder, "lane", text, 80)
+
+
+def report(lane, folder, gray):
     (folder / "sent.txt").write_text("".join(f"{word:016x}\n" for word in gray))
-    received = tool("word_sample", "--wave", folder / "wave.txt", "--prefix", "rw", "--strobe-low", f"v(slot{lane.low_half_slot})",
-                    "--strobe-high", f"v(slot{lane.high_half_slot})", "--vth", lane.vdd / 2, "--order", "low-first")
+    received = tool("word_sample", "--wave", folder / "wave.txt", "--prefix", "rw",
+                    "--strobe-low", f"v(slot{lane.low_half_slot})", "--strobe-high", f"v(slot{lane.high_half_slot})",
+                    "--vth", lane.vdd / 2, "--order", "low-first")
     (folder / "received.txt").write_text(received)
-    compared = figures(tool("lane_compare", "--sent", folder / "sent.txt", "--received", folder / "received.txt",
-                            "--warmup", args.warmup_words))
-    # the compared window: after warm-up, and before the stimulus runs out
-    start = lane.first_word_change + args.warmup_words * WORD
-    end = lane.first_word_change + args.words * WORD
+    if len(received.split()) < WARMUP_WORDS + COMPARED_WORDS:
+        raise BenchError(f"the PRBS run gave {len(received.split())} received words, fewer than {WARMUP_WORDS + COMPARED_WORDS}")
+    # the comparison takes exactly the compared words after the warm-up
+    (folder / "received_compared.txt").write_text("\n".join(received.split()[:WARMUP_WORDS + COMPARED_WORDS]) + "\n")
+    compared = figures(tool("lane_compare", "--sent", folder / "sent.txt", "--received", folder / "received_compared.txt",
+                            "--warmup", WARMUP_WORDS))
+
+    # eye, energy and ripple over the sent words that the compared words hold
+    start = lane.first_symbol + (IDLE_WORDS + 1) * WORD
+    end = lane.first_symbol + (IDLE_WORDS + 1 + COMPARED_WORDS) * WORD
     (folder / "levels.txt").write_text("".join(f"{level}\n" for level in levels_of(gray)))
     eye = figures(tool("eye_measure", "--wave", folder / "wave.txt", "--plus", "v(inp)", "--minus", "v(inn)",
                        "--clocks", "v(sclk0),v(sclk1),v(sclk2),v(sclk3)", "--vth", lane.vdd / 2,
                        "--levels", folder / "levels.txt", "--from", start, "--to", end))
     energy = figures(tool("supply_energy", "--wave", folder / "wave.txt", "--supplies", "i(vsupa):v(vsrca),i(vsupb):v(vsrcb)",
                           "--from", start, "--to", end, "--bit-rate", BIT_RATE, "--ripple", "v(vdda),v(vddb)"))
+    print(f"rotation_symbols = {compared['rotation']:.0f}")
+    print(f"latency_words = {compared['latency_words']:.0f}")
+    print(f"level_m3_mv = {eye['mean_m3_mv']:.2f}")
+    print(f"level_m1_mv = {eye['mean_m1_mv']:.2f}")
+    print(f"level_p1_mv = {eye['mean_p1_mv']:.2f}")
+    print(f"level_p3_mv = {eye['mean_p3_mv']:.2f}")
+    print(f"power_mw = {energy['power_mw']:.3f}")
+    print(f"ripple_mv = {energy['ripple_mv']:.2f}")
     print(f"errors = {compared['errors']:.0f}")
     print(f"symbols = {compared['symbols']:.0f}")
     print(f"eye_height_mv = {eye['eye_height_mv']:.2f}")
     print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
     print(f"energy_pj = {energy['energy_pj']:.4f}")
-    print(f"ripple_mv = {energy['ripple_mv']:.2f}")
     (folder / "figures.json").write_text(json.dumps({**compared, **eye, **energy}, indent=1))
 
 

@@ -1,0 +1,144 @@
+import pathlib
+import sys
+import tempfile
+import unittest
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import lane  # noqa: E402
+
+VDD = 0.7
+
+
+def bench():
+    return lane.Lane({"vdd": VDD, "corner": "tt"}, [])
+
+
+def pulse_table(folder, cursors, peak_offset, clock_offset, sign=1.0, clock_period=4 * lane.UI, drop=None):
+    """A wave table as ngspice writes it: isolated pulses every 16 UI on a flat baseline, and four slicer clocks."""
+    owner = bench()
+    time = numpy.arange(0, owner.first_symbol + 12 * 16 * lane.UI, 1e-12)
+    signal = numpy.full_like(time, -0.05)
+    for start in owner.first_symbol + numpy.arange(12) * 16 * lane.UI:
+        for index, value in enumerate(cursors):
+            centre = start + peak_offset + (index - 1) * lane.UI
+            # a triangle one UI wide on each side, so the samples at the cursor times are exact
+            signal += 2 * sign * value * numpy.clip(1 - numpy.abs(time - centre) / lane.UI, 0, None)
+    columns = {"time": time, "v(inp)": VDD - 0.16 + signal / 2, "v(inn)": VDD - 0.16 - signal / 2}
+    for phase in range(4):
+        # a sine crosses half supply rising exactly at each edge, which a square wave on a 1 ps grid would not
+        columns[f"v(sclk{phase})"] = VDD / 2 * (1 + numpy.sin(2 * numpy.pi * (time - clock_offset - phase * lane.UI) / clock_period))
+    columns["v(clkp_far)"] = VDD - 0.06 + 0.05 * numpy.sin(2 * numpy.pi * 12.5e9 * time)
+    columns["v(clkn_far)"] = VDD - 0.06 - 0.05 * numpy.sin(2 * numpy.pi * 12.5e9 * time)
+    if drop:
+        del columns[drop]
+    path = pathlib.Path(folder) / "wave_char.txt"
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        numpy.savetxt(handle, numpy.column_stack(list(columns.values())), fmt="%.6e")
+    return path
+
+
+class Crossings(unittest.TestCase):
+    def test_rising_edge_at_known_time(self):
+        time = numpy.arange(0, 100e-12, 1e-12)
+        wave = numpy.clip((time - 30e-12) / 20e-12, 0, 1) * VDD
+        edges = lane.rising(time, wave, VDD / 2)
+        self.assertEqual(len(edges), 1)
+        self.assertAlmostEqual(edges[0] * 1e12, 40.0, places=3)
+
+    def test_falling_edge_is_not_taken(self):
+        time = numpy.arange(0, 100e-12, 1e-12)
+        wave = (1 - numpy.clip((time - 30e-12) / 20e-12, 0, 1)) * VDD
+        self.assertEqual(len(lane.rising(time, wave, VDD / 2)), 0)
+
+
+class Codes(unittest.TestCase):
+    def test_twos_complement(self):
+        self.assertEqual(lane.signed_code(-1, 7), 0b1111111)
+        self.assertEqual(lane.signed_code(63, 7), 63)
+        self.assertEqual(lane.signed_code(-64, 7), 0b1000000)
+        self.assertEqual(lane.signed_code(5, 6), 5)
+
+    def test_clipped_to_range(self):
+        self.assertEqual(lane.signed_code(100, 7), 63)
+        self.assertEqual(lane.signed_code(-100, 7), 0b1000000)
+
+    def test_zero_forcing_taps_and_thresholds(self):
+        found = {"h0": 0.040, "h1": 0.008, "h2": 0.004, "hm1": 0.0, "t0": 10e-12}
+        delays = [code * 1e-12 for code in range(128)]
+        codes = lane.choose_codes(found, delays)
+        self.assertEqual(codes["post1"], round(32 * 0.2))
+        # post-2 cancels what post-1 leaves of the second cursor
+        self.assertEqual(codes["post2"], round(32 * (0.004 - 6 / 32 * 0.008) / 0.040))
+        self.assertAlmostEqual(codes["threshold_volts"][2][2], 0.080, places=6)
+        self.assertAlmostEqual(codes["threshold_volts"][1][0], -0.080, places=6)
+        self.assertEqual(codes["threshold"][0][2], 32)
+        self.assertEqual(codes["threshold"][0][0], lane.signed_code(-32, 7))
+
+    def test_delay_code_moves_the_sample_onto_the_cursor(self):
+        found = {"h0": 0.040, "h1": 0.0, "h2": 0.0, "hm1": 0.0, "t0": 10e-12}
+        delays = [code * 1e-12 for code in range(128)]
+        code = lane.choose_codes(found, delays)["delay"]
+        # 30 ps, 70 ps or 110 ps move the sample by a whole number of UI; 70 is nearest the middle
+        self.assertEqual(code, 70)
+
+    def test_delay_code_follows_a_later_clock(self):
+        found = {"h0": 0.040, "h1": 0.0, "h2": 0.0, "hm1": 0.0, "t0": 30e-12}
+        delays = [code * 1e-12 for code in range(128)]
+        self.assertEqual(lane.choose_codes(found, delays)["delay"], 50)
+
+
+class Characterise(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_known_pulse(self):
+        path = pulse_table(self.folder.name, [0.004, 0.040, 0.010, 0.005], 200e-12, 13e-12)
+        found = lane.characterise(bench(), path)
+        self.assertAlmostEqual(found["h0"] * 1e3, 40.0, delta=0.4)
+        self.assertAlmostEqual(found["h1"] * 1e3, 10.0, delta=0.4)
+        self.assertAlmostEqual(found["h2"] * 1e3, 5.0, delta=0.4)
+        self.assertAlmostEqual(found["hm1"] * 1e3, 4.0, delta=0.4)
+
+    def test_t0_is_clock_after_peak(self):
+        owner = bench()
+        peak = 200e-12
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], peak, 13e-12)
+        found = lane.characterise(owner, path)
+        expected = (13e-12 - (owner.first_symbol + peak)) % lane.UI
+        self.assertAlmostEqual(found["t0"] * 1e12, expected * 1e12, delta=1.0)
+
+    def test_later_clock_gives_later_t0(self):
+        early = lane.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12))
+        late = lane.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 23e-12))
+        self.assertAlmostEqual(((late["t0"] - early["t0"]) % lane.UI) * 1e12, 10.0, delta=1.0)
+
+    def test_inverted_pulse_fails(self):
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, sign=-1.0)
+        with self.assertRaises(lane.BenchError):
+            lane.characterise(bench(), path)
+
+    def test_clock_at_the_wrong_rate_fails(self):
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, clock_period=8 * lane.UI)
+        with self.assertRaises(lane.BenchError):
+            lane.characterise(bench(), path)
+
+    def test_missing_column_fails(self):
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, drop="v(sclk0)")
+        with self.assertRaises(KeyError):
+            lane.characterise(bench(), path)
+
+    def test_garbled_table_fails(self):
+        path = pathlib.Path(self.folder.name) / "wave_char.txt"
+        path.write_text("time v(inp)\n0 0.5\n1e-12 abc\n")
+        with self.assertRaises(lane.BenchError):
+            lane.read_table(path)
+
+
+if __name__ == "__main__":
+    unittest.main()
