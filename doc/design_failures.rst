@@ -11,7 +11,7 @@ The lane deck spent minutes in gmin and source stepping and then stopped. The bi
 Time step of the lane
 ---------------------
 
-With a largest step of 1 ps the lane cost about 230 CPU seconds per simulated nanosecond, four times the planned rate. A 5 ps largest step leaves the edges to the truncation-error control and cut a 2 ns start-up run from 260 to 46 CPU seconds.
+With a largest step of 1 ps the lane cost about 230 CPU seconds per simulated nanosecond, four times the planned rate, and with 2 ps about 195. A 5 ps largest step would cut a 2 ns start-up run from 260 to 46 CPU seconds, but the clock path then loses its step control (below). The lane runs therefore keep every simulated nanosecond they need and no more: the characterisation holds three words of pulses and the PRBS run one warm-up word and four compared words.
 
 Supply node of long instance lines
 ----------------------------------
@@ -42,6 +42,16 @@ Divider bias and loop gain
 --------------------------
 
 The divider's AC-coupling bias settled too slowly with 200 fF and 40 fF through 5 to 10 kohm, so it now uses 10 fF and 30 fF through 2 kohm. At a 0.32 V gate bias the hold loop gain was below 1, and at 0.43 V the two latches oscillated at about 35 GHz. 1.2 kohm loads, 16-fin pairs and 32-fin clock devices at about 0.37 V divide at typical, but the divider does not toggle at ss_hot.
+
+Divider at rest on the forwarded clock
+--------------------------------------
+
+In the lane the forwarded clock reaches the receiver's pads at 128 mVppd, nearly sinusoidal after the package. Two clk_buf stages passed it on rounded, and the tail-less divider settled in its symmetric state (i equal to ib), so the slicer clocks ran at no steady rate (lane bench, characterisation run at tt). The delay testbench had not shown it because its pad source has 10 ps edges. A third, limiting CML stage in clk_buf squares the edges, and the divider then divides with the four phases 40 ps apart from the same sinusoidal source (a deck of the clock path alone, with seven spine loads and the slicers, at tt).
+
+Time step and the clock path
+----------------------------
+
+With a 5 ps largest step the run stops with a time step too small within about 0.2 ns of the forwarded clock's start, at the clock pads, whether or not the package is in the deck. A 2 ps largest step and ngspice's default absolute tolerances run through.
 
 CML to CMOS oscillation
 -----------------------

@@ -75,7 +75,7 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
    * - 13
      - A 4 mA clock driver could not reach 0.3 V at clk_buf, and the one-lane deck loaded the spine with one lane.
      - medium
-     - A 5 mA clock driver, two clk_buf stages, and seven dummy lane loads on the spine in the lane deck.
+     - A 5 mA clock driver, clk_buf stages to 0.3 V or more at the divider (three stages, because the clock arrives nearly sinusoidal), and seven dummy lane loads on the spine in the lane deck.
      - Delay testbench (clock amplitude at clk_buf) and the lane deck (seven ``rx_lane_load`` instances on the spine).
    * - 14
      - Two sideband wires cannot coordinate training between two separate dies. Die A cannot tell when trim or deskew has ended.

@@ -29,17 +29,19 @@ THRESHOLD_LSB = 2.5e-3
 # no operating point is sought: the lane starts from zero, both supplies rise on a raised cosine so the package
 # barely rings, and the enables follow as on a wake
 SUPPLY_RAMP = 1.0e-9
-# the driver's bias settles about 3 ns after its enable; nothing is measured before this
+# the driver's bias settles about 3 ns after its enable; no pulse is measured before this
 SETTLED = 4.6e-9
-# the largest time step; edges are still resolved by the truncation-error control
-MAX_STEP = 5e-12
+# the receiver's slot ring leaves reset once the forwarded clock runs
+RX_RESET = 3.4e-9
+# the largest time step; at 5 ps the CML divider and the self-biased CML-to-CMOS stages lose the step control
+MAX_STEP = 2e-12
 # the slicer DACs' reference (low impedance) and the driver's reference for its replica resistor
 VREF_RX = 0.65
 VREF_TX = 0.42
 # PRBS run: idle words ahead of the PRBS, PRBS words sent, received words skipped before the comparison, and words compared
-IDLE_WORDS = 2
+IDLE_WORDS = 1
 SENT_WORDS = 6
-WARMUP_WORDS = 2
+WARMUP_WORDS = 1
 COMPARED_WORDS = 4
 
 
@@ -244,7 +246,7 @@ class Lane:
         word_clock_edge = self.phase_start + 5 * SLOT
         self.first_word_change = word_clock_edge + 50e-12 + 280e-12
         self.first_symbol = word_clock_edge + 960e-12
-        self.rx_reset_end = SETTLED
+        self.rx_reset_end = RX_RESET
         # the deserialiser holds the low half of its word during slots 4..7 and the high half during 0..3
         self.low_half_slot = 6
         self.high_half_slot = 2
@@ -346,7 +348,7 @@ class Lane:
         lines.append(f"xrxdata inp inn sclk0 sclk1 sclk2 sclk3 ring_clk rst_rx vref_rx {thresholds} {trims} {received} {slots} vddb 0 rx_data")
 
         # analysis
-        lines += ["", ".options klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 indverbosity=1",
+        lines += ["", ".options klu method=gear reltol=1e-3 indverbosity=1",
                   f".tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p uic", ".control", "set wr_singlescale", "set wr_vecnames",
                   "run", f"wrdata {output} {' '.join(probes)}", "echo lane_run_done", ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -439,14 +441,14 @@ def choose_codes(found, delays):
     return codes
 
 
-DELAY_POINTS = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+DELAY_POINTS = [0, 32, 64, 96, 127]
 
 
 def delay_per_code(lane, folder, header, netlist, found):
     """Delay of the lane's clock path against its code, with a clock source at the pads of the swing the lane delivers.
 
-    The path is loaded as in the lane: seven dummy lanes on the spine and a whole rx_data on the
-    slicer clocks and the ring clock. Codes between the simulated points are interpolated.
+    The path is loaded as in the lane: seven dummy lanes on the spine, the twelve slicers on the
+    slicer clocks and a slot ring on the ring clock. Codes between the simulated points are interpolated.
     """
     if "rx_lane_clock" in lane.standins:
         return [20e-12 + code * 0.87e-12 for code in range(128)]
@@ -470,9 +472,10 @@ def delay_per_code(lane, folder, header, netlist, found):
         lines.append(f"xspine{index} rph0 rph1 rph2 rph3 vddb 0 rx_lane_load")
     delays = " ".join(f"dly{bit}" for bit in range(7))
     lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
-    codes = " ".join(["0"] * (4 * 3 * 7 + 4 * 3 * 6))
-    words = " ".join(f"rw{bit}" for bit in range(64)) + " " + " ".join(f"slot{slot}" for slot in range(8))
-    lines.append(f"xrxdata cm cm sclk0 sclk1 sclk2 sclk3 ring_clk rst vref_rx {codes} {words} vddb 0 rx_data")
+    codes = " ".join(["0"] * (3 * 7 + 3 * 6))
+    for phase in range(4):
+        lines.append(f"xphase{phase} cm cm sclk{phase} {codes} vref_rx msb{phase} lsb{phase} vddb 0 rx_phase")
+    lines.append("xring ring_clk rst " + " ".join(f"slot{slot}" for slot in range(8)) + " vddb 0 rx_ring")
     lines += [".options klu method=gear reltol=1e-3", ".control"]
     measure_from = start + 1.0e-9
     for code in DELAY_POINTS:
@@ -532,7 +535,7 @@ def main():
 def train(lane, folder, header, netlist):
     # characterisation on the whole lane: isolated +1 pulses on -1, taps off, delay code 0
     background, pulse = 0b01, 0b10
-    pattern = [pulse if number % 16 == 8 else background for number in range(4 * 32)]
+    pattern = [pulse if number % 16 == 8 else background for number in range(3 * 32)]
     initial = words_from_symbols([background] * 32)[0]
     stop = lane.first_symbol + len(pattern) * UI + 4 * SLOT
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), "v(clkp_far)", "v(clkn_far)"]
