@@ -77,3 +77,13 @@ Channel fit
 -----------
 
 Three R-L skin cells one decade apart fitted the square root of frequency with 23 to 32% error, so the ladder uses four cells from 0.3 to 300 GHz. With the self inductance fixed first, the odd mode came out near 59 ohm, so the generator now solves the self inductance for 50 ohm with the internal impedance included.
+
+PRBS run stops at 4.75 ns (open)
+--------------------------------
+
+The lane's PRBS run at tt stops at 4.75 ns with a time step too small at the die A supply (lane bench under ``signoff run``, tt), and the characterisation at ff_cold stops at 4.77 ns at the die B supply. The characterisation at tt, which has quiet neighbours and a pulse pattern, runs through 7.3 ns with the same step settings. The cause is not found yet, so this note has no fix.
+
+Divider at the slow corners (open)
+----------------------------------
+
+At ss_hot and ss_cold the tail-less divider does not toggle, with two or three clk_buf stages, so the slicer clocks never run (lane characterisation under ``signoff run``, and a deck of the clock path alone at ss_hot). It needs more clock swing at its gates or a bias that follows the process.

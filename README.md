@@ -16,11 +16,16 @@ Every block is hand-written SPICE on ASAP7 0.7 V FinFETs (BSIM-CMG), simulated i
 
 ## Results
 
-Every figure comes from the schematic (pre-layout transistors in ngspice) at the typical corner unless the row says otherwise. The run that made each figure is named beside it. The lane does not yet carry PRBS at any corner: the forwarded clock reaches the receiver's pads at 128 mVppd, but the divide-by-2 settles in its symmetric state on that rounded clock and the slicer clocks never run at 6.25 GHz (lane bench, characterisation run at tt). The blocks meet their own testbenches at typical, as listed.
+Every figure comes from the schematic (pre-layout transistors in ngspice) at the typical corner unless the row says otherwise, and names the run that made it. The lane does not carry PRBS yet. At tt its characterisation and delay runs pass under `signoff run`, but the PRBS run stops at 4.75 ns with a time step too small at the die A supply. At ss_hot and ss_cold the divide-by-2 does not toggle on the forwarded clock, and at ff_cold the characterisation stops with a time step too small at 4.77 ns.
 
 | Figure | Specification | Result | Run |
 |---|---|---|---|
-| PRBS7 symbol errors, typical | 0 over at least 127 symbols | not met: the lane bench stops in its characterisation | `benches/lane/lane.py`, tt |
+| PRBS7 symbol errors, typical | 0 over at least 127 symbols | not met: the PRBS run stops at 4.75 ns | lane bench under `signoff run`, tt |
+| Main cursor, post-cursors 1 and 2, pre-cursor at the slicer input | | 50.1, 8.7, 3.0, 1.4 mV per level step | lane characterisation under `signoff run`, tt |
+| t_0, data eye centre at the pads to sclk0 at code 0 (modulo one UI) | | 1.2 ps | lane characterisation under `signoff run`, tt |
+| Forwarded clock at the receiver's pads | | 127.6 mVppd | lane characterisation under `signoff run`, tt |
+| Clock path delay at codes 32, 64, 96, 127 from code 0 | | 30.0, 59.1, 85.6, 107.7 ps | lane delay run under `signoff run`, tt |
+| Codes chosen: post-1, post-2, delay, outer thresholds | | 6, 1, 88, +-99.7 mV | lane bench under `signoff run`, tt |
 | Channel loss at 12.5 GHz, no pads | 6.0 to 6.3 dB | 6.15 dB | `benches/channel.sp` under `signoff run`, tt |
 | Far-end crosstalk from each neighbour | -36 to -32 dB | -34.0 dB | `benches/channel.sp` under `signoff run`, tt |
 | Pad and ESD capacitance | at least 150 fF | 150 fF | `benches/channel.sp` under `signoff run`, tt |
@@ -32,8 +37,8 @@ Every figure comes from the schematic (pre-layout transistors in ngspice) at the
 | Slicer threshold step, trim step | 2.5 mV, 3 mV | 2.516 mV, 3.012 mV | `benches/slicer/slicer_bench.py`, tt |
 | Slicer clock to q, 5 mV input | | 32.3 ps | `benches/slicer/slicer_bench.py`, tt |
 | Receiver data path, pads to word | 0 errors | 0 errors over 96 symbols, at tt and ss_hot | `benches/rx_data/rx_data_bench.py` |
-| Delay line range, largest step | at least 40 ps, at most 2.5 ps | 105.7 ps, 1.72 ps (128 codes) | `benches/delay/run_delay.py`, tt |
-| Clock amplitude at clk_buf, quadrature error | 0.3 V (plan), 2 ps (plan) | 543 mVppd, 0.49 ps | `benches/delay/run_delay.py`, tt, 10 ps edges at the pads |
+| Delay line range, largest step | at least 40 ps, at most 2.5 ps | 105.7 ps, 1.72 ps (128 codes, two-stage clk_buf) | `benches/delay/run_delay.py`, tt |
+| Clock amplitude at clk_buf, quadrature error | 0.3 V (plan), 2 ps (plan) | 543 mVppd, 0.49 ps (two-stage clk_buf, 10 ps edges at the pads) | `benches/delay/run_delay.py`, tt |
 | Lane energy | at most 0.8 pJ/bit | not measured yet | |
 | Eye height, slow corner | at least 30 mVppd | not measured yet | |
 
