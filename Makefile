@@ -2,7 +2,7 @@ CORNER ?= tt
 BUILD := build
 MEASURE := $(BUILD)/measure
 
-.PHONY: all measure test lane lane-standin channel signoff clean
+.PHONY: all measure test lane lane-standin signoff clean
 
 all: measure
 
