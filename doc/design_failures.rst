@@ -6,12 +6,12 @@ Each note gives what went wrong on the way to the first lane at the typical corn
 Operating point of the lane
 ---------------------------
 
-The lane deck spent minutes in gmin and source stepping and then stopped. The bistable latch banks, flops and CML latches leave the operating point with many solutions. The lane now starts from zero with ``uic``, both supplies ramp over 0.5 ns (longer than one period of the package's ring), codes follow the ramp and the enables rise after it, as on a wake.
+The lane deck spent minutes in gmin and source stepping and then stopped, because its latch banks, flops, slicers and CML latches leave the operating point with many solutions. The first lane therefore started from zero with ``uic`` on a raised-cosine supply ramp, which cost 4.6 ns of every run while the TX bias settled, and left the threshold DACs unsettled (below). The lane bench now finds the operating point with every supply, code and enable at its value and every storage node held by an ``.ic`` line, which ngspice holds during the operating point and releases when the transient starts. The bench writes these lines itself by walking the deck's subcircuits (``benches/lane/holds.py``), about 1,070 for the whole lane. The operating point of the whole lane takes about 460 CPU seconds at tt (PRBS deck, 0.4 ns trial runs), and the one of the characterisation deck about 30.
 
 Time step of the lane
 ---------------------
 
-With a largest step of 1 ps the lane cost about 230 CPU seconds per simulated nanosecond, four times the planned rate, and with 2 ps about 195. A 5 ps largest step would cut a 2 ns start-up run from 260 to 46 CPU seconds, but the clock path then loses its step control (below). The lane runs therefore keep every simulated nanosecond they need and no more: the characterisation holds three words of pulses and the PRBS run one warm-up word and four compared words.
+With a largest step of 1 ps the first lane cost about 230 CPU seconds per simulated nanosecond, and with 2 ps about 195. A 5 ps largest step would cut a 2 ns start-up run from 260 to 46 CPU seconds, but a deciding latch then loses the step control (see the note on the supply node below). The lane runs keep every simulated nanosecond they need and no more, and the characterisation runs on a deck without the serialiser and the deserialiser.
 
 Supply node of long instance lines
 ----------------------------------
@@ -78,10 +78,24 @@ Channel fit
 
 Three R-L skin cells one decade apart fitted the square root of frequency with 23 to 32% error, so the ladder uses four cells from 0.3 to 300 GHz. With the self inductance fixed first, the odd mode came out near 59 ohm, so the generator now solves the self inductance for 50 ohm with the internal impedance included.
 
-PRBS run stops at 4.75 ns (open)
---------------------------------
+Time step too small at a supply node
+------------------------------------
 
-The lane's PRBS run at tt stops at 4.75 ns with a time step too small at the die A supply (lane bench under ``signoff run``, tt), and the characterisation at ff_cold stops at 4.77 ns at the die B supply. The characterisation at tt, which has quiet neighbours and a pulse pattern, runs through 7.3 ns with the same step settings. The cause is not found yet, so this note has no fix.
+The PRBS run at tt stopped at 4.747 ns with a time step too small at vdda, and a deck of one ``rx_phase`` on the die B supply network stopped at vddb with a 20 ps largest step. The supply was not involved. ngspice names the first node of its matrix, and the failing step was inside a slicer decision (the lane's log shows the matrix singular at the latch device ``Nx2`` of phase 0's middle slicer on every retry).
+
+ngspice sets the time step from the charge of each device but ignores any charge below ``chgtol``, 1e-14 C by default. Every node of this design holds less, so the step grows to the largest step whatever the circuit does. In the ``rx_phase`` deck no step was rejected in 3 ns at 2 ps, and at 20 ps the step doubled at every point through a slicer decision. A step longer than the regeneration time of a deciding latch makes the Newton matrix singular, the BSIM-CMG devices return NaN, and because ngspice evaluates OSDI devices at the last iterate, every shorter retry fails as well. The lane's start from an operating point does not avoid it: the characterisation deck and the PRBS deck at tt stopped the same way at 2 ps with trap (at 2.10 and 6.48 ns).
+
+With ``chgtol=1e-18`` the ``rx_phase`` deck runs through at 20 ps and 2 ps, with gear and trap, at tt and ff_cold, from the supply ramp and from an operating point, while 1e-16 and 1e-17 still failed one case each. On the whole lane that setting costs 4.7 times the CPU time, so the lane keeps the default ``chgtol`` and a 1 ps largest step, which stays below the latches' regeneration time. A 1 ps step ran the ``rx_phase`` deck through in all eight cases of tt and ff_cold, gear and trap, supply ramp and operating point, and the first lane's tt deck past 4.747 ns at twice the CPU time. A 2 ps step still failed the ``rx_phase`` deck at ff_cold with trap from an operating point.
+
+Ideal source on many gates
+--------------------------
+
+The first characterisation deck tied the 156 code inputs of the four receiver phases to one ideal 0 V source. ngspice must then converge that source's current, the sum of 156 gates' capacitive currents, to its absolute current tolerance of 1 pA. Each time point took 16 Newton iterations instead of 3.8 (0.4 ns of the characterisation deck at tt, 193 against 32 CPU seconds), and with a 1 ps step the run stopped with a time step too small at the source's branch. Every static input of a bench now has a resistor between its source and the gates (1 kohm for codes, 50 ohm for a common mode).
+
+Threshold DACs at the start of the lane run
+-------------------------------------------
+
+The trapezoidal run of the first lane at tt gave 64 errors over 128 symbols with an open eye, because 184 of 192 received lsb bits were 0. The threshold DACs' aux nodes reach their common mode and their difference only through the 100 fF kickback filters, a time constant of several nanoseconds, and the lane started from zero, so the outer slicers still decided as the middle one while words were compared. The receiver data testbench starts from an operating point and never showed this. The lane now starts from its operating point (see above), so every threshold stands at its value from t = 0. The lane bench prints ``threshold_drift_mv``, the largest change of any slicer's threshold over the compared window.
 
 Divider at the slow corners (open)
 ----------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The lane's plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below was worked by hand on a concrete case, and the plan was changed to carry the fix. A later reading of the plan added findings 14 to 16. The last column names the test or run that covers a finding, or the key in ``signoff/pending`` under which it waits.
+The lane's plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below was worked by hand on a concrete case, and the plan was changed to carry the fix. A later reading of the plan added findings 14 to 16, and a review of the first lane on transistors added findings 17 to 26. The last column names the test or run that covers a finding, or the key in ``signoff/pending`` under which it waits.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,53 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - high
      - ``rx_retime`` brings all eight decision streams to one common phase before the slot latches.
      - ``rx_data`` testbench and the lane's PRBS rows.
+   * - 17
+     - The tail-less divider does not toggle at ss_hot or ss_cold, because its clock pair sits at a fixed fraction of vdd and the hold loop's gain falls to 1.1 to 1.4.
+     - high
+     - A replica-biased CML latch pair with slvt pairs, or CML to CMOS at 12.5 GHz followed by a static CMOS divider.
+     - A divider testbench at every corner, not built yet: ``review-divider-slow``.
+   * - 18
+     - clk_buf's tails are biased straight from the enable, so its swing moves from 474 mVppd at ss_cold to 786 at ff_cold.
+     - high
+     - Tails from a swing replica (a load resistor against a reference).
+     - The delay testbench's clock amplitude at every corner, not run yet: ``review-clkbuf-replica``.
+   * - 19
+     - The driver's replica tail falls into triode at ss_cold, and the main current is 9.27 mA against 12.5 mA.
+     - high
+     - About 13 uA a fin in the leg switches (or slvt switches), with the loop closed on a replica leg and tail.
+     - The driver testbench at every corner and the eye height rows: ``review-driver-bias``.
+   * - 20
+     - The delay line spans 434 ps at ss_hot (3.4 ps a step) against 113 ps at ff_cold.
+     - high
+     - Lighter segment loads or stronger stages, so ss_hot spans at most about 280 ps and ff_cold keeps 65 ps.
+     - The delay rows at every corner: ``lane:spec:delay_step``.
+   * - 21
+     - The forwarded clock's tails follow the driver's bias, so at ss_cold about 95 mVppd reach the pads.
+     - medium
+     - Finding 19's fix.
+     - The clock amplitude at clk_div in the delay testbench at every corner: ``review-driver-bias``.
+   * - 22
+     - The lane cost about four times its CPU budget, with the whole lane characterised and 4.6 ns spent waiting for the TX bias.
+     - medium
+     - Characterisation on decks that hold only what each figure needs, a start from the settled operating point, and a short PRBS run.
+     - COVER22
+   * - 23
+     - The lane stopped with a time step too small at a die supply node (4.75 ns at tt, gear).
+     - high
+     - FIX23
+     - COVER23
+   * - 24
+     - With every threshold at zero the receiver shows lsb = t0 xor t2, so the trim loop cannot see one outer slicer alone.
+     - medium
+     - While one outer slicer is trimmed, the other outer slicer of the phase holds a full-scale threshold.
+     - A logic testbench case, not built yet: ``logic``.
+   * - 25
+     - The threshold DACs start from zero with the lane and settle over several ns through their 100 fF kickback filters, so the outer slicers decided as the middle one and 64 of 128 symbols failed.
+     - high
+     - The lane starts from its operating point with every static code at its value, so the thresholds stand at their values from t = 0.
+     - The lane's PRBS rows, and the lane bench's ``threshold_drift_mv``, the largest change of any threshold over the compared window.
+   * - 26
+     - Zero mode misses the operating common mode by 53 mV, so a slicer trimmed there carries the offset's common-mode dependence into operation.
+     - medium
+     - Zero mode at the operating common mode.
+     - The offset testbench, not built yet: ``review-zero-mode-cm``.

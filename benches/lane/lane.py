@@ -16,8 +16,10 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "standins"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import corner_header  # noqa: E402
+import hierarchy  # noqa: E402
 
 MEASURE = ROOT / "build" / "measure"
 UI = 40e-12
@@ -26,20 +28,21 @@ WORD = 1.28e-9
 BIT_RATE = 50e9
 ASSEMBLIES = ["tx_core", "tx_line", "tx_clock", "rx_clock", "rx_lane_clock", "rx_lane_load", "rx_data"]
 THRESHOLD_LSB = 2.5e-3
-# no operating point is sought: the lane starts from zero, both supplies rise on a raised cosine so the package
-# barely rings, and the enables follow as on a wake
-SUPPLY_RAMP = 1.0e-9
-# the driver's bias settles about 3 ns after its enable; no pulse is measured before this
-SETTLED = 4.6e-9
-# the receiver's slot ring leaves reset once the forwarded clock runs
-RX_RESET = 3.4e-9
-# the largest time step; at 5 ps the CML divider and the self-biased CML-to-CMOS stages lose the step control
-MAX_STEP = 2e-12
+# the lane starts from its operating point with supplies, codes and enables at their values, as after
+# training; the bench phases start here
+PHASE_START = 100e-12
+# the receiver's slot ring leaves reset this long before the first symbol is launched, once the slicer clocks run
+RX_RESET_LEAD = 0.7e-9
+# the largest time step must stay below a deciding latch's regeneration time, because ngspice's charge
+# tolerance (1e-14 C) is above every node's charge and never shortens the step; 2 ps lost a slicer decision
+MAX_STEP = 1e-12
 # the slicer DACs' reference (low impedance) and the driver's reference for its replica resistor
 VREF_RX = 0.65
 VREF_TX = 0.42
 # PRBS run: idle words ahead of the PRBS, PRBS words sent, received words skipped before the comparison, and words compared
-IDLE_WORDS = 1
+IDLE_WORDS = 0
+# the serialiser's streams change this long after the bench phase that launches them
+STREAM_DELAY = 50e-12
 SENT_WORDS = 6
 WARMUP_WORDS = 1
 COMPARED_WORDS = 4
@@ -91,17 +94,14 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(folder, name, text, minutes):
+def simulate(folder, name, text):
+    """One ngspice run; the bench's own time limit is signoff's, so none is set here."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
     started = cpu_seconds()
     with open(log, "w") as handle:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                  timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice run {name} passed its limit of {minutes} minutes") from None
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
     problems = [line for line in output.splitlines()
                 if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
@@ -111,8 +111,20 @@ def simulate(folder, name, text, minutes):
     if "lane_run_done" not in output:
         raise BenchError(f"ngspice run {name} ended before its analysis finished; see {log}")
     seconds = cpu_seconds() - started
-    print(f"note: {name} took {seconds:.0f} CPU seconds")
+    match = re.search(r"(?m)^Total iterations = (\d+)", output)
+    devices = re.search(r"(?m)^\* transistors (\d+)", text)
+    if match and devices:
+        work = int(match[1]) * int(devices[1])
+        COST["transistor_iterations"] += work
+        print(f"note: {name} took {seconds:.0f} CPU seconds, {devices[1]} transistors over {match[1]} Newton iterations")
+    else:
+        print(f"note: {name} took {seconds:.0f} CPU seconds")
+    COST["cpu_s"] += seconds
     return output, seconds
+
+
+# CPU and transistor-iterations of every ngspice run of this bench
+COST = {"cpu_s": 0.0, "transistor_iterations": 0}
 
 
 def tool(name, *arguments):
@@ -188,13 +200,6 @@ def pwl(points):
     return " ".join(f"{time * 1e12:.2f}p {value:.4g}" for time, value in points)
 
 
-def rising_supply(value, start=0.0, points=12):
-    """PWL points of a raised-cosine rise from 0 to value over SUPPLY_RAMP."""
-    import math
-    steps = [start + SUPPLY_RAMP * index / points for index in range(points + 1)]
-    return [(0.0, 0.0)] * (start > 0) + [(time, value * (1 - math.cos(math.pi * index / points)) / 2) for index, time in enumerate(steps)]
-
-
 def bit_sources(words, initial, first_change, vdd, edge=20e-12):
     """One PWL source a word bit, through 200 ohm; word n holds from first_change + n*WORD."""
     lines = []
@@ -228,6 +233,9 @@ def aggressor_sources(name, levels, start, vdd):
 
 # decks
 
+COPIES = " ".join(f"{kind}_b{bit}_{driver}" for driver in range(4) for kind in ("main", "post1", "post2") for bit in (1, 0))
+
+
 class Lane:
     """Timing of the bench, from the serialiser's and deserialiser's documented behaviour.
 
@@ -241,12 +249,12 @@ class Lane:
         self.params = params
         self.vdd = params["vdd"]
         self.standins = standins
-        self.phase_start = SUPPLY_RAMP + 100e-12
+        self.phase_start = PHASE_START
         self.reset_end = self.phase_start + 100e-12
         word_clock_edge = self.phase_start + 5 * SLOT
         self.first_word_change = word_clock_edge + 50e-12 + 280e-12
         self.first_symbol = word_clock_edge + 960e-12
-        self.rx_reset_end = RX_RESET
+        self.rx_reset_end = self.first_symbol - RX_RESET_LEAD
         # the deserialiser holds the low half of its word during slots 4..7 and the high half during 0..3
         self.low_half_slot = 6
         self.high_half_slot = 2
@@ -275,25 +283,83 @@ class Lane:
         return lines
 
     def deck(self, title, folder, header, netlist, symbols, initial, codes, stop, probes, output, quiet_neighbours=False):
+        """The whole lane on transistors."""
         vdd = self.vdd
         self.symbols = symbols
         lines = [f"* {title}", *self.includes(folder, header, netlist, codes), ""]
-
-        # supplies of the two dies
-        for die in ("a", "b"):
-            lines += [f"Vsup{die} vsrc{die} 0 pwl({pwl(rising_supply(vdd))})", f"Lpkg{die} vsrc{die} vdd{die} 0.3n",
-                      f"Rdec{die} vdd{die} dec{die} {{0.1*rfactor}}", f"Cdec{die} dec{die} 0 {{20p*cfactor}}"]
-
-        # bench phases, resets, word bits
-        for index in range(4):
-            lines.append(f"Vph{index} phs{index} 0 pulse(0 {{vdd}} {(self.phase_start + index * UI) * 1e12:.1f}p 10p 10p 70p 160p)")
-            lines.append(f"Rph{index} phs{index} ph_in{index} 50")
+        lines += self.supplies_and_phases(codes)
         for name, end in (("rst", self.reset_end), ("rst_rx", self.rx_reset_end)):
             lines.append(f"V{name} {name}s 0 pwl(0 {{vdd}} {end * 1e12:.1f}p {{vdd}} {end * 1e12 + 20:.1f}p 0)")
             lines.append(f"R{name} {name}s {name} 200")
         lines += bit_sources(words_from_symbols(symbols), initial, self.first_word_change, vdd)
 
-        # static controls and references
+        # die A
+        wordbits = " ".join(f"w{bit}" for bit in range(64))
+        lines.append(f"xtxcore ph_in0 ph_in1 ph_in2 ph_in3 rst {wordbits} ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 wclk_tx {COPIES} vdda 0 tx_core")
+        lines += self.line_and_channel(quiet_neighbours)
+
+        # die B
+        thresholds = " ".join(f"thr_{p}_{s}_{b}" for p in range(4) for s in range(3) for b in range(7))
+        trims = " ".join(f"trim_{p}_{s}_{b}" for p in range(4) for s in range(3) for b in range(6))
+        received = " ".join(f"rw{bit}" for bit in range(64))
+        slots = " ".join(f"slot{slot}" for slot in range(8))
+        lines.append(f"xrxdata inp inn sclk0 sclk1 sclk2 sclk3 ring_clk rst_rx vref_rx {thresholds} {trims} {received} {slots} vddb 0 rx_data")
+        return self.finish(lines, folder, header, netlist, codes, stop, probes, output)
+
+    def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output):
+        """The analog path alone, for the characterisation: the driver line fed by its four retime blocks, the
+        forwarded clock, both channels and the receiver's clock path down to the twelve slicers.
+
+        The serialiser's streams come from sources through 2 kohm with 20 ps edges; each driver's stream
+        carries its symbol from one slot before its window, as the serialiser launches it. The slicers' outputs
+        and the ring clock see one gate each, as the retime flops and the slot ring load them.
+        """
+        vdd = self.vdd
+        codes = default_codes()
+        lines = [f"* {title}", *self.includes(folder, header, netlist, codes), ""]
+        lines += self.supplies_and_phases(codes)
+
+        # streams of the four drivers
+        for driver in range(4):
+            for bit, name in ((1, "b1"), (0, "b0")):
+                level = vdd * ((background >> bit) & 1)
+                points = [(0.0, level)]
+                for number in range(driver, len(symbols), 4):
+                    value = vdd * ((symbols[number] >> bit) & 1)
+                    if value != level:
+                        change = self.symbol_time(number) - SLOT + STREAM_DELAY
+                        points += [(change, level), (change + 20e-12, value)]
+                        level = value
+                lines += [f"V{name}_{driver} {name}_{driver}s 0 pwl({pwl(points)})", f"R{name}_{driver} {name}_{driver}s {name}_{driver} 2k"]
+
+        # die A
+        lines.append("xtxclkbuf ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 clk0 clk1 clk2 clk3 vdda 0 tx_clkbuf")
+        for driver in range(4):
+            clocks = " ".join(f"clk{(driver + shift) % 4}" for shift in (2, 3, 0))
+            copies = " ".join(f"{kind}_b{bit}_{driver}" for kind in ("main", "post1", "post2") for bit in (1, 0))
+            lines.append(f"xretime{driver} b1_{driver} b0_{driver} {clocks} {copies} vdda 0 tx_retime")
+        lines += self.line_and_channel(True)
+
+        # die B: the slicers with their DACs, and one gate on each output
+        for phase in range(4):
+            codes = " ".join(f"{' '.join(f'thr_{phase}_{slicer}_{bit}' for bit in range(7))} "
+                             f"{' '.join(f'trim_{phase}_{slicer}_{bit}' for bit in range(6))}" for slicer in range(3))
+            lines.append(f"xphase{phase} inp inn sclk{phase} {codes} vref_rx msb{phase} lsb{phase} vddb 0 rx_phase")
+            lines += [f"xmsbload{phase} msb{phase} msbl{phase} vddb 0 inv", f"xlsbload{phase} lsb{phase} lsbl{phase} vddb 0 inv"]
+        lines.append("xringload ring_clk ring_clkb vddb 0 inv nf=4")
+        return self.finish(lines, folder, header, netlist, codes, stop, probes, output)
+
+    def supplies_and_phases(self, codes):
+        """Both dies' supply networks, the four bench phases, and the static codes and references."""
+        vdd = self.vdd
+        lines = []
+        for die in ("a", "b"):
+            lines += [f"Vsup{die} vsrc{die} 0 {{vdd}}", f"Lpkg{die} vsrc{die} vdd{die} 0.3n",
+                      f"Rdec{die} vdd{die} dec{die} {{0.1*rfactor}}", f"Cdec{die} dec{die} 0 {{20p*cfactor}}"]
+        for index in range(4):
+            lines.append(f"Vph{index} phs{index} 0 pulse(0 {{vdd}} {(self.phase_start + index * UI) * 1e12:.1f}p 10p 10p 70p 160p)")
+            lines.append(f"Rph{index} phs{index} ph_in{index} 50")
+
         statics = {"zero": 0, "tx_en": vdd, "clk_en": vdd, "rx_clk_en": vdd, "rx_en": vdd}
         for bit in range(4):
             statics[f"tap1_{bit}"] = vdd * ((codes["post1"] >> bit) & 1)
@@ -307,50 +373,39 @@ class Lane:
                     statics[f"thr_{phase}_{slicer}_{bit}"] = vdd * ((codes["threshold"][phase][slicer] >> bit) & 1)
                 for bit in range(6):
                     statics[f"trim_{phase}_{slicer}_{bit}"] = vdd * ((codes["trim"][phase][slicer] >> bit) & 1)
-        # codes follow the supply up; enables rise once it is there, as on a wake
-        ramp = SUPPLY_RAMP * 1e12
         for node, value in statics.items():
-            if node.endswith("_en"):
-                lines.append(f"V{node} {node}s 0 pwl(0 0 {ramp + 20:.0f}p 0 {ramp + 70:.0f}p {value:.4g})")
-            else:
-                lines.append(f"V{node} {node}s 0 pwl({pwl(rising_supply(value))})")
-            lines.append(f"R{node} {node}s {node} 1k")
-        lines += [f"Vvref vrefs 0 pwl({pwl(rising_supply(VREF_TX))})", "Rvref vrefs vref 10",
-                  f"Vvref_rx vref_rxs 0 pwl({pwl(rising_supply(VREF_RX))})", "Rvref_rx vref_rxs vref_rx 10"]
+            lines += [f"V{node} {node}s 0 {value:.4g}", f"R{node} {node}s {node} 1k"]
+        lines += [f"Vvref vrefs 0 {VREF_TX}", "Rvref vrefs vref 10", f"Vvref_rx vref_rxs 0 {VREF_RX}", "Rvref_rx vref_rxs vref_rx 10"]
+        return lines
 
-        # die A
-        copies = " ".join(f"{kind}_b{bit}_{driver}" for driver in range(4) for kind in ("main", "post1", "post2") for bit in (1, 0))
-        wordbits = " ".join(f"w{bit}" for bit in range(64))
-        lines.append(f"xtxcore ph_in0 ph_in1 ph_in2 ph_in3 rst {wordbits} ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 wclk_tx {copies} vdda 0 tx_core")
+    def line_and_channel(self, quiet_neighbours):
+        """Driver line, forwarded clock, package channels with both neighbours, and die B's clock path with
+        seven more lanes' loads on its spine."""
         taps = "tap1_0 tap1_1 tap1_2 tap1_3 tap2_0 tap2_1 tap2_2"
-        lines.append(f"xtxline ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 {copies} zero tx_en vref {taps} outp outn vdda 0 tx_line")
-        lines.append("xtxclock ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 clk_en vref clkp clkn vdda 0 tx_clock")
-
-        # package channels and neighbours
-        lines.append("xchannel agg1p agg1n outp outn agg2p agg2n agg1p_far agg1n_far inp inn agg2p_far agg2n_far 0 chan_lane")
-        lines.append("xclockchannel clkp clkn clkp_far clkn_far 0 chan_pair")
+        lines = [f"xtxline ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 {COPIES} zero tx_en vref {taps} outp outn vdda 0 tx_line",
+                 "xtxclock ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 clk_en vref clkp clkn vdda 0 tx_clock",
+                 "xchannel agg1p agg1n outp outn agg2p agg2n agg1p_far agg1n_far inp inn agg2p_far agg2n_far 0 chan_lane",
+                 "xclockchannel clkp clkn clkp_far clkn_far 0 chan_pair"]
         for name, shift in (("agg1", 41), ("agg2", 83)):
             neighbour = [] if quiet_neighbours else self.aggressor_levels[shift:] + self.aggressor_levels[:shift]
-            lines += aggressor_sources(name, neighbour, self.first_symbol, vdd)
+            lines += aggressor_sources(name, neighbour, self.first_symbol, self.vdd)
             lines.append(f"x{name}term {name}p_far {name}n_far vddb 0 rx_term")
-
-        # die B, with seven more lanes' loads on the clock spine
         lines.append("xrxterm inp inn vddb 0 rx_term")
         lines.append("xrxclock clkp_far clkn_far rx_clk_en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
         for index in range(1, 8):
             lines.append(f"xspine{index} rph0 rph1 rph2 rph3 vddb 0 rx_lane_load")
         delays = " ".join(f"dly{bit}" for bit in range(7))
         lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} rx_en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
-        thresholds = " ".join(f"thr_{p}_{s}_{b}" for p in range(4) for s in range(3) for b in range(7))
-        trims = " ".join(f"trim_{p}_{s}_{b}" for p in range(4) for s in range(3) for b in range(6))
-        received = " ".join(f"rw{bit}" for bit in range(64))
-        slots = " ".join(f"slot{slot}" for slot in range(8))
-        lines.append(f"xrxdata inp inn sclk0 sclk1 sclk2 sclk3 ring_clk rst_rx vref_rx {thresholds} {trims} {received} {slots} vddb 0 rx_data")
+        return lines
 
-        # analysis
-        lines += ["", ".options klu method=gear reltol=1e-3 indverbosity=1",
-                  f".tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p uic", ".control", "set wr_singlescale", "set wr_vecnames",
-                  "run", f"wrdata {output} {' '.join(probes)}", "echo lane_run_done", ".endc", ".end"]
+    def finish(self, lines, folder, header, netlist, codes, stop, probes, output):
+        """Holds on the bistable nodes through the operating point, and the analysis."""
+        included = [pathlib.Path(line.split(None, 1)[1]) for line in self.includes(folder, header, netlist, codes)[1:]]
+        texts = [path.read_text() for path in included]
+        lines += ["", *hierarchy.ic_lines(hierarchy.holds(lines, texts, self.vdd)), f"* transistors {hierarchy.transistors(lines, texts)}"]
+        lines += ["", ".options klu method=trap reltol=1e-3 indverbosity=1",
+                  f".tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p", ".control", "set wr_singlescale", "set wr_vecnames",
+                  "run", "rusage all", f"wrdata {output} {' '.join(probes)}", "echo lane_run_done", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
 
@@ -375,7 +430,9 @@ def characterise(lane, path):
     table = read_table(path)
     time = table["time"]
     # whole pulse periods after the lane has settled
-    first = lane.first_symbol + 16 * UI * max(0, int((SETTLED - lane.first_symbol) / (16 * UI)) + 1)
+    # the first pulse period still carries the supply's ring from the clocks' start
+    settled = lane.first_symbol + 16 * UI
+    first = settled
     grid = numpy.arange(first, time[-1], 1e-12)
     signal = numpy.interp(grid, time, table["v(inp)"] - table["v(inn)"])
 
@@ -401,14 +458,14 @@ def characterise(lane, path):
         raise BenchError(f"the characterisation run shows no pulse at the slicer input (peak {cursor(0) * 1e3:.2f} mV)")
     peak_time = first + peak * 1e-12
     clocks = rising(time, table["v(sclk0)"], lane.vdd / 2)
-    clocks = clocks[clocks > SETTLED]
+    clocks = clocks[clocks > settled]
     if len(clocks) < 4:
         raise BenchError("sclk0 rose fewer than four times in the characterisation run")
     spacing = numpy.diff(clocks)
     if numpy.max(numpy.abs(spacing - 4 * UI)) > 10e-12:
         raise BenchError(f"sclk0 is not periodic at 160 ps: edges {numpy.round(spacing[:6] * 1e12, 1)} ps apart")
     t0 = float((clocks[0] - peak_time) % UI)
-    late = time > SETTLED
+    late = time > settled
     clock = (table["v(clkp_far)"] - table["v(clkn_far)"])[late]
     common = (table["v(clkp_far)"] + table["v(clkn_far)"])[late] / 2
     return {"h0": cursor(0), "h1": cursor(1), "h2": cursor(2), "hm1": cursor(-1), "t0": t0,
@@ -455,38 +512,43 @@ def delay_per_code(lane, folder, header, netlist, found):
     vdd = lane.vdd
     swing, common = found["clock_swing"], found["clock_common"]
     low, high = 2 * common - vdd - swing / 2, 2 * common - vdd + swing / 2
-    start = SUPPLY_RAMP + 100e-12
+    start = PHASE_START
     lines = [f"* clock delay per code at {lane.params['corner']}", f".include {header}", f".include {netlist}"]
-    lines += [f".include {path}" for path in sorted((ROOT / "circuits" / "assembly").glob("*.sp"))]
-    lines += [f"Vsupb vddb 0 pwl({pwl(rising_supply(vdd))})",
+    assemblies = sorted((ROOT / "circuits" / "assembly").glob("*.sp"))
+    lines += [f".include {path}" for path in assemblies]
+    lines += ["Vsupb vddb 0 {vdd}",
               f"Vclkp cps 0 pulse({low:.4f} {high:.4f} {start * 1e12:.0f}p 10p 10p 30p 80p)",
               f"Vclkn cns 0 pulse({high:.4f} {low:.4f} {start * 1e12:.0f}p 10p 10p 30p 80p)",
               "Rclkp cps clkp 50", "Rclkn cns clkn 50",
-              f"Ven en 0 pwl(0 0 {SUPPLY_RAMP * 1e12 + 20:.0f}p 0 {SUPPLY_RAMP * 1e12 + 70:.0f}p {{vdd}})",
-              f"Vcm cm 0 pwl({pwl(rising_supply(vdd - 0.16))})", "Vrst rst 0 0",
-              f"Vvref_rx vref_rxs 0 pwl({pwl(rising_supply(VREF_RX))})", "Rvref_rx vref_rxs vref_rx 10"]
+              "Ven ens 0 {vdd}", "Ren ens en 1k", f"Vcmp cmps 0 {vdd - 0.14:.4f}", "Rcmp cmps cmp 50", f"Vcmn cmns 0 {vdd - 0.18:.4f}", "Rcmn cmns cmn 50", "Vrst rsts 0 0", "Rrst rsts rst 200",
+              f"Vvref_rx vref_rxs 0 {VREF_RX}", "Rvref_rx vref_rxs vref_rx 10", "Vcode codes 0 0", "Rcode codes code 1k"]
+    # an ideal source straight onto many gates slows every Newton step, so each static input sees a resistor
     for bit in range(7):
-        lines.append(f"Vdly{bit} dly{bit} 0 0")
+        lines += [f"Vdly{bit} dly{bit}s 0 0", f"Rdly{bit} dly{bit}s dly{bit} 1k"]
     lines.append("xrxclock clkp clkn en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
     for index in range(1, 8):
         lines.append(f"xspine{index} rph0 rph1 rph2 rph3 vddb 0 rx_lane_load")
     delays = " ".join(f"dly{bit}" for bit in range(7))
     lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
-    codes = " ".join(["0"] * (3 * 7 + 3 * 6))
+    # the slicers see 40 mV, so none of them sits in a metastable decision at every clock
+    codes = " ".join(["code"] * (3 * 7 + 3 * 6))
     for phase in range(4):
-        lines.append(f"xphase{phase} cm cm sclk{phase} {codes} vref_rx msb{phase} lsb{phase} vddb 0 rx_phase")
+        lines.append(f"xphase{phase} cmp cmn sclk{phase} {codes} vref_rx msb{phase} lsb{phase} vddb 0 rx_phase")
     lines.append("xring ring_clk rst " + " ".join(f"slot{slot}" for slot in range(8)) + " vddb 0 rx_ring")
-    lines += [".options klu method=gear reltol=1e-3", ".control"]
-    measure_from = start + 1.0e-9
+    texts = [pathlib.Path(netlist).read_text()] + [path.read_text() for path in assemblies]
+    lines += hierarchy.ic_lines(hierarchy.holds(lines, texts, vdd)) + [f"* transistors {hierarchy.transistors(lines, texts)}"]
+    lines += [".options klu method=trap reltol=1e-3", ".control"]
+    # the divider runs from the first clock edges, so 0.6 ns leave the path settled
+    measure_from = start + 0.6e-9
     for code in DELAY_POINTS:
         for bit in range(7):
             lines.append(f"alter vdly{bit} dc = {vdd * ((code >> bit) & 1):.4g}")
-        lines.append(f"tran 0.5p {(measure_from + 0.4e-9) * 1e12:.0f}p 0 {MAX_STEP * 1e12:.1f}p uic")
+        lines.append(f"tran 0.5p {(measure_from + 0.4e-9) * 1e12:.0f}p 0 {MAX_STEP * 1e12:.1f}p")
         lines.append(f"meas tran sample_{code} when v(sclk0)={vdd / 2:.4f} rise=1 td={measure_from * 1e12:.0f}p")
         lines.append(f"print sample_{code}")
         lines.append("destroy all")
-    lines += ["echo lane_run_done", ".endc", ".end"]
-    output, _ = simulate(folder, "lane_delay", "\n".join(lines) + "\n", 30)
+    lines += ["rusage all", "echo lane_run_done", ".endc", ".end"]
+    output, _ = simulate(folder, "lane_delay", "\n".join(lines) + "\n")
     samples = {}
     for code in DELAY_POINTS:
         match = re.search(rf"(?m)^sample_{code}\s*=\s*(\S+)", output)
@@ -530,19 +592,30 @@ def main():
         codes = train(lane, folder, header, netlist)
         run_prbs(lane, folder, header, netlist, gray, codes)
     report(lane, folder, gray)
+    if not args.report_only:
+        print(f"cpu_s = {COST['cpu_s']:.0f}")
+        print(f"transistor_iterations = {COST['transistor_iterations']:.4g}")
 
 
 def train(lane, folder, header, netlist):
-    # characterisation on the whole lane: isolated +1 pulses on -1, taps off, delay code 0
+    # isolated +1 pulses on -1, taps off, delay code 0; the stand-ins have no analog path of their own
     background, pulse = 0b01, 0b10
-    pattern = [pulse if number % 16 == 8 else background for number in range(3 * 32)]
-    initial = words_from_symbols([background] * 32)[0]
-    stop = lane.first_symbol + len(pattern) * UI + 4 * SLOT
+    pattern = [pulse if number % 16 == 8 else background for number in range(2 * 32)]
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), "v(clkp_far)", "v(clkn_far)"]
-    text = lane.deck(f"lane characterisation at {lane.params['corner']}", folder, header, netlist, pattern, initial,
-                     default_codes(), stop, probes, "wave_char.txt", quiet_neighbours=True)
-    simulate(folder, "lane_char", text, 60)
-    found = characterise(lane, folder / "wave_char.txt")
+    title = f"lane characterisation at {lane.params['corner']}"
+    if lane.standins:
+        timing = lane
+        initial = words_from_symbols([background] * 32)[0]
+        stop = timing.first_symbol + len(pattern) * UI + 4 * SLOT
+        text = lane.deck(title, folder, header, netlist, pattern, initial, default_codes(), stop, probes, "wave_char.txt",
+                         quiet_neighbours=True)
+    else:
+        timing = Lane(lane.params, [])
+        timing.first_symbol = timing.phase_start + 2 * SLOT
+        stop = timing.first_symbol + len(pattern) * UI + 4 * SLOT
+        text = timing.pulse_deck(title, folder, header, netlist, pattern, background, stop, probes, "wave_char.txt")
+    simulate(folder, "lane_char", text)
+    found = characterise(timing, folder / "wave_char.txt")
     delays = delay_per_code(lane, folder, header, netlist, found)
     codes = choose_codes(found, delays)
 
@@ -563,11 +636,36 @@ def train(lane, folder, header, netlist):
 
 def run_prbs(lane, folder, header, netlist, gray, codes):
     symbols = [0] * (32 * IDLE_WORDS) + symbols_of(words_from_tool(SENT_WORDS, binary=True))
-    stop = lane.rx_reset_end + (WARMUP_WORDS + COMPARED_WORDS + 1.6) * WORD
+    # the last compared word's high half is taken about 0.3 ns before the eye window ends
+    stop = lane.first_symbol + (IDLE_WORDS + 1 + COMPARED_WORDS) * WORD + 0.25e-9
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), *(f"v(rw{bit})" for bit in range(64)),
-              *(f"v(slot{slot})" for slot in range(8)), "i(vsupa)", "i(vsupb)", "v(vsrca)", "v(vsrcb)", "v(vdda)", "v(vddb)"]
+              *(f"v(slot{slot})" for slot in range(8)), "i(vsupa)", "i(vsupb)", "v(vsrca)", "v(vsrcb)", "v(vdda)", "v(vddb)",
+              *(f"v({node})" for pair in THRESHOLD_NODES for node in pair)]
     text = lane.deck(f"lane at {lane.params['corner']}", folder, header, netlist, symbols, 0, codes, stop, probes, "wave.txt")
-    simulate(folder, "lane", text, 80)
+    simulate(folder, "lane", text)
+
+
+# the threshold pair of every slicer, as the lane deck names it
+THRESHOLD_NODES = [(f"xrxdata.xph{phase}.auxp{slicer}", f"xrxdata.xph{phase}.auxn{slicer}") for phase in range(4) for slicer in range(3)]
+
+
+def threshold_drift(table, start, end, pairs=THRESHOLD_NODES):
+    """Largest change of any slicer's threshold voltage (auxp - auxn) over the compared window, in volts.
+
+    A static code network that is still settling moves the thresholds while the words are compared."""
+    import numpy
+    time = table["time"]
+    if start < time[0] or end > time[-1] or end <= start:
+        raise BenchError(f"the window {start * 1e9:.3f} to {end * 1e9:.3f} ns is not inside the run")
+    worst = 0.0
+    for plus, minus in pairs:
+        names = [f"v({plus})", f"v({minus})"]
+        if any(name not in table for name in names):
+            raise BenchError(f"the wave table has no column {next(name for name in names if name not in table)}")
+        inside = (time >= start) & (time <= end)
+        threshold = (table[names[0]] - table[names[1]])[inside]
+        worst = max(worst, float(numpy.max(threshold) - numpy.min(threshold)))
+    return worst
 
 
 def report(lane, folder, gray):
@@ -600,6 +698,7 @@ def report(lane, folder, gray):
     print(f"level_p3_mv = {eye['mean_p3_mv']:.2f}")
     print(f"power_mw = {energy['power_mw']:.3f}")
     print(f"ripple_mv = {energy['ripple_mv']:.2f}")
+    print(f"threshold_drift_mv = {threshold_drift(read_table(folder / 'wave.txt'), start, end) * 1e3:.2f}")
     print(f"errors = {compared['errors']:.0f}")
     print(f"symbols = {compared['symbols']:.0f}")
     print(f"eye_height_mv = {eye['eye_height_mv']:.2f}")
@@ -611,6 +710,6 @@ def report(lane, folder, gray):
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, hierarchy.HierarchyError) as error:
         print(f"lane bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -30,7 +30,7 @@ def main():
 
     # two UI around every sampling instant of the compared window
     offsets = numpy.arange(-lane.UI, lane.UI, 0.5e-12)
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=80)
     for index in range(4):
         instants = lane.rising(time, table[f"v(sclk{index})"], vdd / 2)
         for instant in instants[(instants > start) & (instants < end)]:

@@ -140,5 +140,42 @@ class Characterise(unittest.TestCase):
             lane.read_table(path)
 
 
+
+class ThresholdDrift(unittest.TestCase):
+    PAIRS = [("a.p0", "a.n0"), ("a.p1", "a.n1")]
+
+    def table(self, slope0, slope1):
+        time = numpy.arange(0, 2e-9, 1e-12)
+        return {"time": time,
+                "v(a.p0)": 0.54 + slope0 * time, "v(a.n0)": numpy.full_like(time, 0.54),
+                "v(a.p1)": numpy.full_like(time, 0.64), "v(a.n1)": 0.54 + slope1 * time}
+
+    def test_ramp_over_the_window(self):
+        # 10 mV/ns on the first pair over a 1 ns window
+        drift = lane.threshold_drift(self.table(10e6, 0.0), 0.5e-9, 1.5e-9, self.PAIRS)
+        self.assertAlmostEqual(drift * 1e3, 10.0, places=3)
+
+    def test_worst_pair_in_either_order(self):
+        first = lane.threshold_drift(self.table(4e6, -9e6), 0.5e-9, 1.5e-9, self.PAIRS)
+        second = lane.threshold_drift(self.table(9e6, -4e6), 0.5e-9, 1.5e-9, self.PAIRS)
+        self.assertAlmostEqual(first * 1e3, 9.0, places=3)
+        self.assertAlmostEqual(second * 1e3, 9.0, places=3)
+
+    def test_only_the_window_counts(self):
+        table = self.table(0.0, 0.0)
+        table["v(a.p0)"] = numpy.where(table["time"] < 0.4e-9, 0.3, 0.54)
+        self.assertAlmostEqual(lane.threshold_drift(table, 0.5e-9, 1.5e-9, self.PAIRS), 0.0)
+
+    def test_missing_column_fails(self):
+        table = self.table(0.0, 0.0)
+        del table["v(a.n1)"]
+        with self.assertRaises(lane.BenchError):
+            lane.threshold_drift(table, 0.5e-9, 1.5e-9, self.PAIRS)
+
+    def test_window_outside_the_run_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.threshold_drift(self.table(0.0, 0.0), 1.5e-9, 2.5e-9, self.PAIRS)
+
+
 if __name__ == "__main__":
     unittest.main()

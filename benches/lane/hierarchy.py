@@ -1,0 +1,118 @@
+"""Walks a deck's subcircuit hierarchy: initial-condition lines for its bistable nodes, and its transistor count.
+
+Without uic, ngspice holds every node named on an .ic line during the operating point and releases
+it when the transient starts. The lane only finds an operating point when every latch, flop, slicer,
+the divider and the RX clock spine are held, because each of them has more than one solution.
+"""
+# node of each storage cell and its value as a share of vdd; "cml_low" is one CML swing under vdd
+STORAGE = {
+    "latch": {"x": 0, "xb": 1, "fb": 0, "q": 0},
+    "latchqb": {"x": 0, "qb": 1, "fb": 0},
+    "dff": {"m": 0, "mb": 1, "mf": 0, "s": 1, "sb": 0, "sf": 1, "q": 0},
+    "dffr": {"m": 0, "mb": 1, "mf": 0, "s": 1, "sb": 0, "sf": 1, "q": 0},
+    # the spine rests high at DC, so the StrongARMs are evaluating and their latch must be held
+    "slicer": {"xa": 0, "xb": 1, "sa": 1, "sb": 0, "q": 1, "qb": 0},
+    "clk_div": {"i": 1, "ib": "cml_low", "q": 1, "qb": "cml_low"},
+    "clk_cmos": {"ph0": 1, "ph1": 1, "ph2": 1, "ph3": 1},
+}
+CML_SWING = 0.36
+
+
+class HierarchyError(Exception):
+    pass
+
+
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if "$" in raw else raw.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise HierarchyError(f"a continuation line opens the text: {raw!r}")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(texts):
+    """Ports, instance lines and transistor count of every .subckt in the texts, by lower-case name."""
+    found, current = {}, None
+    for text in texts:
+        for line in logical_lines(text):
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                ports = [word for word in words[2:] if "=" not in word]
+                current = found[words[1]] = {"ports": ports, "instances": [], "transistors": 0}
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and words[0].startswith("x"):
+                current["instances"].append(words)
+            elif current is not None and words[0].startswith("n"):
+                current["transistors"] += 1
+    return found
+
+
+def split_instance(words, known):
+    """Name, nets and subcircuit of an instance line; parameters after the subcircuit are dropped."""
+    tokens = [word for word in words[1:] if "=" not in word]
+    if not tokens or tokens[-1] not in known:
+        raise HierarchyError(f"instance {words[0]} names no known subcircuit")
+    return words[0], tokens[:-1], tokens[-1]
+
+
+def holds(top_lines, texts, vdd):
+    """(node, volts) for every storage node under the deck's top-level instances."""
+    known = subcircuits(texts)
+    found = {}
+
+    def visit(cell, path, nets):
+        ports = known[cell]["ports"]
+        if len(ports) != len(nets):
+            raise HierarchyError(f"{path} has {len(nets)} nets for the {len(ports)} ports of {cell}")
+        local = dict(zip(ports, nets))
+
+        def node(net):
+            return local.get(net, f"{path}.{net}")
+
+        for net, share in STORAGE.get(cell, {}).items():
+            volts = vdd - CML_SWING if share == "cml_low" else share * vdd
+            name = node(net)
+            if name in found and abs(found[name] - volts) > 1e-9:
+                raise HierarchyError(f"node {name} is held at both {found[name]:.3f} and {volts:.3f} V")
+            found[name] = volts
+        for words in known[cell]["instances"]:
+            name, child_nets, child = split_instance(words, known)
+            visit(child, f"{path}.{name}", [node(net) for net in child_nets])
+
+    for line in top_lines:
+        words = line.lower().split()
+        if not words or not words[0].startswith("x"):
+            continue
+        name, nets, cell = split_instance(words, known)
+        visit(cell, name, nets)
+    return sorted(found.items())
+
+
+def ic_lines(pairs):
+    if not pairs:
+        raise HierarchyError("the deck holds no storage node")
+    return [f".ic v({node})={volts:.4f}" for node, volts in pairs]
+
+
+def transistors(top_lines, texts):
+    """Transistors under the deck's top-level instances."""
+    known = subcircuits(texts)
+
+    def count(cell):
+        return known[cell]["transistors"] + sum(count(split_instance(words, known)[2]) for words in known[cell]["instances"])
+
+    total = 0
+    for line in top_lines:
+        words = line.lower().split()
+        if words and words[0].startswith("x"):
+            total += count(split_instance(words, known)[2])
+    return total
