@@ -121,12 +121,12 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - The lane cost about four times its CPU budget, with the whole lane characterised and 4.6 ns spent waiting for the TX bias.
      - medium
      - Characterisation on decks that hold only what each figure needs, a start from the settled operating point, and a short PRBS run.
-     - COVER22
+     - The lane bench prints ``cpu_s`` and ``transistor_iterations`` at every corner. The characterisation deck holds 3,033 of the lane's 5,835 transistors, and only the PRBS run holds them all. The lane at tt still costs about three times the plan's 19 CPU minutes: ``review-lane-cpu``.
    * - 23
      - The lane stopped with a time step too small at a die supply node (4.75 ns at tt, gear).
      - high
-     - FIX23
-     - COVER23
+     - The cause is a step longer than a deciding latch's regeneration time: ngspice's charge tolerance (1e-14 C) is above every node's charge here, so it never shortens the step. The lane runs with a 1 ps largest step.
+     - The lane's PRBS rows at tt. The other corners wait with ``lane:spec:prbs_errors``.
    * - 24
      - With every threshold at zero the receiver shows lsb = t0 xor t2, so the trim loop cannot see one outer slicer alone.
      - medium
