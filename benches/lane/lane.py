@@ -402,7 +402,9 @@ class Lane:
         """Holds on the bistable nodes through the operating point, and the analysis."""
         included = [pathlib.Path(line.split(None, 1)[1]) for line in self.includes(folder, header, netlist, codes)[1:]]
         texts = [path.read_text() for path in included]
-        lines += ["", *hierarchy.ic_lines(hierarchy.holds(lines, texts, self.vdd)), f"* transistors {hierarchy.transistors(lines, texts)}"]
+        # with every assembly behavioural there is nothing to hold
+        held = hierarchy.holds(lines, texts, self.vdd)
+        lines += ["", *(hierarchy.ic_lines(held) if held or not self.standins else []), f"* transistors {hierarchy.transistors(lines, texts)}"]
         lines += ["", ".options klu method=trap reltol=1e-3 indverbosity=1",
                   f".tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p", ".control", "set wr_singlescale", "set wr_vecnames",
                   "run", "rusage all", f"wrdata {output} {' '.join(probes)}", "echo lane_run_done", ".endc", ".end"]
@@ -640,7 +642,7 @@ def run_prbs(lane, folder, header, netlist, gray, codes):
     stop = lane.first_symbol + (IDLE_WORDS + 1 + COMPARED_WORDS) * WORD + 0.25e-9
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), *(f"v(rw{bit})" for bit in range(64)),
               *(f"v(slot{slot})" for slot in range(8)), "i(vsupa)", "i(vsupb)", "v(vsrca)", "v(vsrcb)", "v(vdda)", "v(vddb)",
-              *(f"v({node})" for pair in THRESHOLD_NODES for node in pair)]
+              *(f"v({node})" for pair in THRESHOLD_NODES for node in pair if "rx_data" not in lane.standins)]
     text = lane.deck(f"lane at {lane.params['corner']}", folder, header, netlist, symbols, 0, codes, stop, probes, "wave.txt")
     simulate(folder, "lane", text)
 
@@ -698,7 +700,8 @@ def report(lane, folder, gray):
     print(f"level_p3_mv = {eye['mean_p3_mv']:.2f}")
     print(f"power_mw = {energy['power_mw']:.3f}")
     print(f"ripple_mv = {energy['ripple_mv']:.2f}")
-    print(f"threshold_drift_mv = {threshold_drift(read_table(folder / 'wave.txt'), start, end) * 1e3:.2f}")
+    if "rx_data" not in lane.standins:
+        print(f"threshold_drift_mv = {threshold_drift(read_table(folder / 'wave.txt'), start, end) * 1e3:.2f}")
     print(f"errors = {compared['errors']:.0f}")
     print(f"symbols = {compared['symbols']:.0f}")
     print(f"eye_height_mv = {eye['eye_height_mv']:.2f}")

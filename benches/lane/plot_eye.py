@@ -44,7 +44,13 @@ def main():
                    f"{figures['samples']:.0f} samples", fontsize=10)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(target)
+
+    # 64 colours keep the committed file small
+    import io
+    from PIL import Image
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(target, optimize=True)
 
 
 if __name__ == "__main__":

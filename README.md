@@ -16,16 +16,21 @@ Every block is hand-written SPICE on ASAP7 0.7 V FinFETs (BSIM-CMG), simulated i
 
 ## Results
 
-Every figure comes from the schematic (pre-layout transistors in ngspice) at the typical corner unless the row says otherwise, and names the run that made it. The lane does not carry PRBS yet. At tt its characterisation and delay runs pass under `signoff run`, but the PRBS run stops at 4.75 ns with a time step too small at the die A supply. At ss_hot and ss_cold the divide-by-2 does not toggle on the forwarded clock, and at ff_cold the characterisation stops with a time step too small at 4.77 ns.
+Every figure comes from the schematic (pre-layout transistors in ngspice) at the typical corner unless the row says otherwise, and names the run that made it. At tt the whole lane carries PRBS7 through pads and channel with no symbol error, on the codes that the bench computed from its own characterisation. A short run proves no low error rate: the run compares 128 symbols (256 bits). At ss_hot and ss_cold the divide-by-2 does not toggle on the forwarded clock, so the lane stops in its characterisation there. At ff_cold the characterisation and delay runs pass, and the PRBS run, which takes over an hour of CPU there, has no recorded result yet.
 
 | Figure | Specification | Result | Run |
 |---|---|---|---|
-| PRBS7 symbol errors, typical | 0 over at least 127 symbols | not met: the PRBS run stops at 4.75 ns | lane bench under `signoff run`, tt |
-| Main cursor, post-cursors 1 and 2, pre-cursor at the slicer input | | 50.1, 8.7, 3.0, 1.4 mV per level step | lane characterisation under `signoff run`, tt |
-| t_0, data eye centre at the pads to sclk0 at code 0 (modulo one UI) | | 1.2 ps | lane characterisation under `signoff run`, tt |
-| Forwarded clock at the receiver's pads | | 127.6 mVppd | lane characterisation under `signoff run`, tt |
-| Clock path delay at codes 32, 64, 96, 127 from code 0 | | 30.0, 59.1, 85.6, 107.7 ps | lane delay run under `signoff run`, tt |
-| Codes chosen: post-1, post-2, delay, outer thresholds | | 6, 1, 88, +-99.7 mV | lane bench under `signoff run`, tt |
+| PRBS7 symbol errors, typical | 0 over at least 127 symbols | 0 errors over 128 symbols | lane bench under `signoff run`, tt |
+| Eye height and width at the slicer input (smallest of three eyes, at the slicer clocks) | at least 30 mVppd at the slow corner | 81.3 mV, 0.56 UI | lane bench under `signoff run`, tt |
+| Levels at the slicer input | | -148.2 / -49.8 / +50.9 / +146.5 mV | lane bench under `signoff run`, tt |
+| Lane energy, both dies, whole forwarded-clock and shared RX clock path | at most 0.8 pJ/bit | 0.511 pJ/bit (25.6 mW) | lane bench under `signoff run`, tt |
+| Supply ripple over the compared symbols, largest threshold change | | 4.3 mV, 0.68 mV | lane bench under `signoff run`, tt |
+| Main cursor, post-cursors 1 and 2, pre-cursor at the slicer input | | 51.1, 8.8, 3.0, 0.9 mV per level step | lane characterisation under `signoff run`, tt |
+| t_0, data eye centre at the pads to sclk0 at code 0 (modulo one UI) | | 2.7 ps | lane characterisation under `signoff run`, tt |
+| Forwarded clock at the receiver's pads | | 134.3 mVppd | lane characterisation under `signoff run`, tt |
+| Clock path delay at codes 32, 64, 96, 127 from code 0 | | 30.0, 58.9, 85.3, 107.6 ps | lane delay run under `signoff run`, tt |
+| Codes chosen: post-1, post-2, delay, outer thresholds | | 6, 1, 40, +-101.9 mV | lane bench under `signoff run`, tt |
+| CPU of the lane bench, and transistors times Newton iterations | 19 CPU minutes (plan) | 57 CPU minutes, 3.1e+08 | lane bench under `signoff run`, tt |
 | Channel loss at 12.5 GHz, no pads | 6.0 to 6.3 dB | 6.15 dB | `benches/channel.sp` under `signoff run`, tt |
 | Far-end crosstalk from each neighbour | -36 to -32 dB | -34.0 dB | `benches/channel.sp` under `signoff run`, tt |
 | Pad and ESD capacitance | at least 150 fF | 150 fF | `benches/channel.sp` under `signoff run`, tt |
@@ -39,16 +44,20 @@ Every figure comes from the schematic (pre-layout transistors in ngspice) at the
 | Receiver data path, pads to word | 0 errors | 0 errors over 96 symbols, at tt and ss_hot | `benches/rx_data/rx_data_bench.py` |
 | Delay line range, largest step | at least 40 ps, at most 2.5 ps | 105.7 ps, 1.72 ps (128 codes, two-stage clk_buf) | `benches/delay/run_delay.py`, tt |
 | Clock amplitude at clk_buf, quadrature error | 0.3 V (plan), 2 ps (plan) | 543 mVppd, 0.49 ps (two-stage clk_buf, 10 ps edges at the pads) | `benches/delay/run_delay.py`, tt |
-| Lane energy | at most 0.8 pJ/bit | not measured yet | |
-| Eye height, slow corner | at least 30 mVppd | not measured yet | |
 
-The remaining rows of the specification (slicer offset after trim, wake, the model's agreement, the logic and its flow) wait for parts that are not built yet. `signoff/pending` lists every row and part not met, with its reason.
+![Eye at the slicer input at tt](doc/lane_eye_tt.png)
+
+The eye above comes from the lane bench under `signoff run` at tt (schematic). It overlays two UI around every slicer clock edge of the compared window, with the three thresholds of phase 0 dashed.
+
+The remaining rows of the specification (the slow corners, slicer offset after trim, wake, the model's agreement, the logic and its flow) wait for parts that are not built yet or do not work at those corners. `signoff/pending` lists every row and part not met, with its reason.
 
 ## Running it
 
 On a fresh machine with the tools below, the lane runs at the typical corner and prints its figures with
 
     make lane CORNER=tt
+
+The lane bench (`benches/lane/lane.py`) first characterises the analog path on a deck without the serialiser and deserialiser, measures the clock path's delay per code, and computes the tap, threshold and delay codes. It then runs PRBS7 through the whole lane, starting from the lane's operating point with every storage node held. At tt it takes about 57 CPU minutes on one core.
 
 and the tests run with
 
