@@ -342,9 +342,9 @@ class Lane:
 
         # die B: the slicers with their DACs, and one gate on each output
         for phase in range(4):
-            codes = " ".join(f"{' '.join(f'thr_{phase}_{slicer}_{bit}' for bit in range(7))} "
-                             f"{' '.join(f'trim_{phase}_{slicer}_{bit}' for bit in range(6))}" for slicer in range(3))
-            lines.append(f"xphase{phase} inp inn sclk{phase} {codes} vref_rx msb{phase} lsb{phase} vddb 0 rx_phase")
+            dacs = " ".join(f"{' '.join(f'thr_{phase}_{slicer}_{bit}' for bit in range(7))} "
+                            f"{' '.join(f'trim_{phase}_{slicer}_{bit}' for bit in range(6))}" for slicer in range(3))
+            lines.append(f"xphase{phase} inp inn sclk{phase} {dacs} vref_rx msb{phase} lsb{phase} vddb 0 rx_phase")
             lines += [f"xmsbload{phase} msb{phase} msbl{phase} vddb 0 inv", f"xlsbload{phase} lsb{phase} lsbl{phase} vddb 0 inv"]
         lines.append("xringload ring_clk ring_clkb vddb 0 inv nf=4")
         return self.finish(lines, folder, header, netlist, codes, stop, probes, output)
