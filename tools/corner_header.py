@@ -8,11 +8,15 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
+CROSSED = ROOT / "tools" / "crossed_corners.toml"
 
 
 def corners():
-    with open(LIMITS, "rb") as handle:
-        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    table = {}
+    for path in (LIMITS, CROSSED):
+        with open(path, "rb") as handle:
+            table.update({corner["name"]: corner for corner in tomllib.load(handle)["corner"]})
+    return table
 
 
 def header(corner, pdk_root):
@@ -35,7 +39,7 @@ def main_for(name, folder):
         sys.exit("corner_header: PDK_ROOT is not set")
     table = corners()
     if name not in table:
-        sys.exit(f"corner_header: no corner {name} in {LIMITS.name}; corners are {', '.join(table)}")
+        sys.exit(f"corner_header: no corner {name} in {LIMITS.name} or {CROSSED.name}; corners are {', '.join(table)}")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(table[name], pdk_root))

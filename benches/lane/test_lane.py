@@ -6,29 +6,33 @@ import unittest
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import characterise  # noqa: E402
+import decks  # noqa: E402
 import lane  # noqa: E402
+import spice  # noqa: E402
+import training  # noqa: E402
 
 VDD = 0.7
 
 
 def bench():
-    return lane.Lane({"vdd": VDD, "corner": "tt"}, [])
+    return decks.Lane({"vdd": VDD, "corner": "tt"}, [])
 
 
-def pulse_table(folder, cursors, peak_offset, clock_offset, sign=1.0, clock_period=4 * lane.UI, drop=None):
+def pulse_table(folder, cursors, peak_offset, clock_offset, sign=1.0, clock_period=4 * decks.UI, drop=None):
     """A wave table as ngspice writes it: isolated pulses every 16 UI on a flat baseline, and four slicer clocks."""
     owner = bench()
-    time = numpy.arange(0, owner.first_symbol + 12 * 16 * lane.UI, 1e-12)
+    time = numpy.arange(0, owner.first_symbol + 12 * 16 * decks.UI, 1e-12)
     signal = numpy.full_like(time, -0.05)
-    for start in owner.first_symbol + numpy.arange(12) * 16 * lane.UI:
+    for start in owner.first_symbol + numpy.arange(12) * 16 * decks.UI:
         for index, value in enumerate(cursors):
-            centre = start + peak_offset + (index - 1) * lane.UI
+            centre = start + peak_offset + (index - 1) * decks.UI
             # a triangle one UI wide on each side, so the samples at the cursor times are exact
-            signal += 2 * sign * value * numpy.clip(1 - numpy.abs(time - centre) / lane.UI, 0, None)
+            signal += 2 * sign * value * numpy.clip(1 - numpy.abs(time - centre) / decks.UI, 0, None)
     columns = {"time": time, "v(inp)": VDD - 0.16 + signal / 2, "v(inn)": VDD - 0.16 - signal / 2}
     for phase in range(4):
         # a sine crosses half supply rising exactly at each edge, which a square wave on a 1 ps grid would not
-        columns[f"v(sclk{phase})"] = VDD / 2 * (1 + numpy.sin(2 * numpy.pi * (time - clock_offset - phase * lane.UI) / clock_period))
+        columns[f"v(sclk{phase})"] = VDD / 2 * (1 + numpy.sin(2 * numpy.pi * (time - clock_offset - phase * decks.UI) / clock_period))
     columns["v(clkp_far)"] = VDD - 0.06 + 0.05 * numpy.sin(2 * numpy.pi * 12.5e9 * time)
     columns["v(clkn_far)"] = VDD - 0.06 - 0.05 * numpy.sin(2 * numpy.pi * 12.5e9 * time)
     if drop:
@@ -44,50 +48,50 @@ class Crossings(unittest.TestCase):
     def test_rising_edge_at_known_time(self):
         time = numpy.arange(0, 100e-12, 1e-12)
         wave = numpy.clip((time - 30e-12) / 20e-12, 0, 1) * VDD
-        edges = lane.rising(time, wave, VDD / 2)
+        edges = spice.rising(time, wave, VDD / 2)
         self.assertEqual(len(edges), 1)
         self.assertAlmostEqual(edges[0] * 1e12, 40.0, places=3)
 
     def test_falling_edge_is_not_taken(self):
         time = numpy.arange(0, 100e-12, 1e-12)
         wave = (1 - numpy.clip((time - 30e-12) / 20e-12, 0, 1)) * VDD
-        self.assertEqual(len(lane.rising(time, wave, VDD / 2)), 0)
+        self.assertEqual(len(spice.rising(time, wave, VDD / 2)), 0)
 
 
 class Codes(unittest.TestCase):
     def test_twos_complement(self):
-        self.assertEqual(lane.signed_code(-1, 7), 0b1111111)
-        self.assertEqual(lane.signed_code(63, 7), 63)
-        self.assertEqual(lane.signed_code(-64, 7), 0b1000000)
-        self.assertEqual(lane.signed_code(5, 6), 5)
+        self.assertEqual(decks.signed_code(-1, 7), 0b1111111)
+        self.assertEqual(decks.signed_code(63, 7), 63)
+        self.assertEqual(decks.signed_code(-64, 7), 0b1000000)
+        self.assertEqual(decks.signed_code(5, 6), 5)
 
     def test_clipped_to_range(self):
-        self.assertEqual(lane.signed_code(100, 7), 63)
-        self.assertEqual(lane.signed_code(-100, 7), 0b1000000)
+        self.assertEqual(decks.signed_code(100, 7), 63)
+        self.assertEqual(decks.signed_code(-100, 7), 0b1000000)
 
     def test_zero_forcing_taps_and_thresholds(self):
         found = {"h0": 0.040, "h1": 0.008, "h2": 0.004, "hm1": 0.0, "t0": 10e-12}
         delays = [code * 1e-12 for code in range(128)]
-        codes = lane.choose_codes(found, delays)
+        codes = training.choose_codes(found, delays)
         self.assertEqual(codes["post1"], round(32 * 0.2))
         # post-2 cancels what post-1 leaves of the second cursor
         self.assertEqual(codes["post2"], round(32 * (0.004 - 6 / 32 * 0.008) / 0.040))
         self.assertAlmostEqual(codes["threshold_volts"][2][2], 0.080, places=6)
         self.assertAlmostEqual(codes["threshold_volts"][1][0], -0.080, places=6)
         self.assertEqual(codes["threshold"][0][2], 32)
-        self.assertEqual(codes["threshold"][0][0], lane.signed_code(-32, 7))
+        self.assertEqual(codes["threshold"][0][0], decks.signed_code(-32, 7))
 
     def test_delay_code_moves_the_sample_onto_the_cursor(self):
         found = {"h0": 0.040, "h1": 0.0, "h2": 0.0, "hm1": 0.0, "t0": 10e-12}
         delays = [code * 1e-12 for code in range(128)]
-        code = lane.choose_codes(found, delays)["delay"]
+        code = training.choose_codes(found, delays)["delay"]
         # 30 ps, 70 ps or 110 ps move the sample by a whole number of UI; 70 is nearest the middle
         self.assertEqual(code, 70)
 
     def test_delay_code_follows_a_later_clock(self):
         found = {"h0": 0.040, "h1": 0.0, "h2": 0.0, "hm1": 0.0, "t0": 30e-12}
         delays = [code * 1e-12 for code in range(128)]
-        self.assertEqual(lane.choose_codes(found, delays)["delay"], 50)
+        self.assertEqual(training.choose_codes(found, delays)["delay"], 50)
 
 
 class Characterise(unittest.TestCase):
@@ -99,7 +103,7 @@ class Characterise(unittest.TestCase):
 
     def test_known_pulse(self):
         path = pulse_table(self.folder.name, [0.004, 0.040, 0.010, 0.005], 200e-12, 13e-12)
-        found = lane.characterise(bench(), path)
+        found = characterise.characterise(bench(), path)
         self.assertAlmostEqual(found["h0"] * 1e3, 40.0, delta=0.4)
         self.assertAlmostEqual(found["h1"] * 1e3, 10.0, delta=0.4)
         self.assertAlmostEqual(found["h2"] * 1e3, 5.0, delta=0.4)
@@ -109,35 +113,35 @@ class Characterise(unittest.TestCase):
         owner = bench()
         peak = 200e-12
         path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], peak, 13e-12)
-        found = lane.characterise(owner, path)
-        expected = (13e-12 - (owner.first_symbol + peak)) % lane.UI
+        found = characterise.characterise(owner, path)
+        expected = (13e-12 - (owner.first_symbol + peak)) % decks.UI
         self.assertAlmostEqual(found["t0"] * 1e12, expected * 1e12, delta=1.0)
 
     def test_later_clock_gives_later_t0(self):
-        early = lane.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12))
-        late = lane.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 23e-12))
-        self.assertAlmostEqual(((late["t0"] - early["t0"]) % lane.UI) * 1e12, 10.0, delta=1.0)
+        early = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12))
+        late = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 23e-12))
+        self.assertAlmostEqual(((late["t0"] - early["t0"]) % decks.UI) * 1e12, 10.0, delta=1.0)
 
     def test_inverted_pulse_fails(self):
         path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, sign=-1.0)
-        with self.assertRaises(lane.BenchError):
-            lane.characterise(bench(), path)
+        with self.assertRaises(spice.BenchError):
+            characterise.characterise(bench(), path)
 
     def test_clock_at_the_wrong_rate_fails(self):
-        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, clock_period=8 * lane.UI)
-        with self.assertRaises(lane.BenchError):
-            lane.characterise(bench(), path)
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, clock_period=8 * decks.UI)
+        with self.assertRaises(spice.BenchError):
+            characterise.characterise(bench(), path)
 
     def test_missing_column_fails(self):
         path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, drop="v(sclk0)")
-        with self.assertRaises(KeyError):
-            lane.characterise(bench(), path)
+        with self.assertRaisesRegex(spice.BenchError, "sclk0"):
+            characterise.characterise(bench(), path)
 
     def test_garbled_table_fails(self):
         path = pathlib.Path(self.folder.name) / "wave_char.txt"
         path.write_text("time v(inp)\n0 0.5\n1e-12 abc\n")
-        with self.assertRaises(lane.BenchError):
-            lane.read_table(path)
+        with self.assertRaises(spice.BenchError):
+            characterise.read(path)
 
 
 
@@ -147,33 +151,42 @@ class ThresholdDrift(unittest.TestCase):
     def table(self, slope0, slope1):
         time = numpy.arange(0, 2e-9, 1e-12)
         return {"time": time,
-                "v(a.p0)": 0.54 + slope0 * time, "v(a.n0)": numpy.full_like(time, 0.54),
-                "v(a.p1)": numpy.full_like(time, 0.64), "v(a.n1)": 0.54 + slope1 * time}
+                "a.p0": 0.54 + slope0 * time, "a.n0": numpy.full_like(time, 0.54),
+                "a.p1": numpy.full_like(time, 0.64), "a.n1": 0.54 + slope1 * time}
 
     def test_ramp_over_the_window(self):
         # 10 mV/ns on the first pair over a 1 ns window
-        drift = lane.threshold_drift(self.table(10e6, 0.0), 0.5e-9, 1.5e-9, self.PAIRS)
+        drift, distance = lane.threshold_drift(self.table(10e6, 0.0), 0.5e-9, 1.5e-9, self.PAIRS)
         self.assertAlmostEqual(drift * 1e3, 10.0, places=3)
+        # 15 mV from the operating point at the window's end
+        self.assertAlmostEqual(distance * 1e3, 15.0, places=3)
+
+    def test_distance_of_a_falling_threshold(self):
+        _, distance = lane.threshold_drift(self.table(0.0, 6e6), 0.5e-9, 1.5e-9, self.PAIRS)
+        self.assertAlmostEqual(distance * 1e3, 9.0, places=3)
 
     def test_worst_pair_in_either_order(self):
-        first = lane.threshold_drift(self.table(4e6, -9e6), 0.5e-9, 1.5e-9, self.PAIRS)
-        second = lane.threshold_drift(self.table(9e6, -4e6), 0.5e-9, 1.5e-9, self.PAIRS)
+        first, _ = lane.threshold_drift(self.table(4e6, -9e6), 0.5e-9, 1.5e-9, self.PAIRS)
+        second, _ = lane.threshold_drift(self.table(9e6, -4e6), 0.5e-9, 1.5e-9, self.PAIRS)
         self.assertAlmostEqual(first * 1e3, 9.0, places=3)
         self.assertAlmostEqual(second * 1e3, 9.0, places=3)
 
     def test_only_the_window_counts(self):
         table = self.table(0.0, 0.0)
-        table["v(a.p0)"] = numpy.where(table["time"] < 0.4e-9, 0.3, 0.54)
-        self.assertAlmostEqual(lane.threshold_drift(table, 0.5e-9, 1.5e-9, self.PAIRS), 0.0)
+        table["a.p0"] = numpy.where(table["time"] < 0.4e-9, 0.3, 0.54)
+        drift, distance = lane.threshold_drift(table, 0.5e-9, 1.5e-9, self.PAIRS)
+        self.assertAlmostEqual(drift, 0.0)
+        # the threshold left its operating-point value before the window
+        self.assertAlmostEqual(distance * 1e3, 240.0, places=3)
 
     def test_missing_column_fails(self):
         table = self.table(0.0, 0.0)
-        del table["v(a.n1)"]
-        with self.assertRaises(lane.BenchError):
+        del table["a.n1"]
+        with self.assertRaises(spice.BenchError):
             lane.threshold_drift(table, 0.5e-9, 1.5e-9, self.PAIRS)
 
     def test_window_outside_the_run_fails(self):
-        with self.assertRaises(lane.BenchError):
+        with self.assertRaises(spice.BenchError):
             lane.threshold_drift(self.table(0.0, 0.0), 1.5e-9, 2.5e-9, self.PAIRS)
 
 

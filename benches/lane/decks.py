@@ -1,0 +1,347 @@
+"""Decks of the lane bench: the whole lane, the analog path for the characterisation, and the clock path."""
+import pathlib
+import sys
+
+import hierarchy
+from spice import ROOT, BenchError, tool
+
+sys.path.insert(0, str(ROOT / "standins"))
+
+UI = 40e-12
+SLOT = 160e-12
+WORD = 1.28e-9
+BIT_RATE = 50e9
+ASSEMBLIES = ["tx_core", "tx_line", "tx_clock", "rx_clock", "rx_lane_clock", "rx_lane_load", "rx_data"]
+THRESHOLD_LSB = 2.5e-3
+# the lane starts from its operating point with supplies, codes and enables at their values, as after
+# training; the bench phases start here
+PHASE_START = 100e-12
+# the receiver's slot ring leaves reset this long before the first symbol is launched, once the slicer clocks run
+RX_RESET_LEAD = 0.7e-9
+# the largest time step must stay below a deciding latch's regeneration time, because ngspice's charge
+# tolerance (1e-14 C) is above every node's charge and never shortens the step; 2 ps lost a slicer decision
+MAX_STEP = 1e-12
+# the slicer DACs' reference (low impedance) and the driver's reference for its replica resistor
+VREF_RX = 0.65
+VREF_TX = 0.42
+# PRBS run: idle words ahead of the PRBS, PRBS words sent, received words skipped before the comparison, and words compared
+IDLE_WORDS = 0
+# the serialiser's streams change this long after the bench phase that launches them
+STREAM_DELAY = 50e-12
+SENT_WORDS = 6
+WARMUP_WORDS = 1
+COMPARED_WORDS = 4
+
+
+
+# stimulus
+
+def words_from_tool(count, binary=False):
+    text = tool("prbs_words", "--words", count, *(["--binary"] if binary else []))
+    words = [int(line, 16) for line in text.split()]
+    if len(words) != count:
+        raise BenchError(f"prbs_words gave {len(words)} words, not {count}")
+    return words
+
+
+def symbols_of(words):
+    """Binary level bits (b1 b0) of each symbol, symbol 0 of word 0 first."""
+    return [((word >> (2 * k)) & 1) << 1 | ((word >> (2 * k + 1)) & 1) for word in words for k in range(32)]
+
+
+def levels_of(gray_words):
+    table = {0b00: -3, 0b01: -1, 0b11: 1, 0b10: 3}
+    return [table[((word >> (2 * k)) & 1) << 1 | ((word >> (2 * k + 1)) & 1)] for word in gray_words for k in range(32)]
+
+
+def words_from_symbols(symbols):
+    words = []
+    for start in range(0, len(symbols), 32):
+        word = 0
+        for k, symbol in enumerate(symbols[start:start + 32]):
+            word |= ((symbol >> 1) & 1) << (2 * k) | (symbol & 1) << (2 * k + 1)
+        words.append(word)
+    return words
+
+
+def pwl(points):
+    return " ".join(f"{time * 1e12:.2f}p {value:.4g}" for time, value in points)
+
+
+def bit_sources(words, initial, first_change, vdd, edge=20e-12):
+    """One PWL source a word bit, through 200 ohm; word n holds from first_change + n*WORD."""
+    lines = []
+    for bit in range(64):
+        level = vdd * ((initial >> bit) & 1)
+        points = [(0.0, level)]
+        for number, word in enumerate(words):
+            value = vdd * ((word >> bit) & 1)
+            if value != level:
+                start = first_change + number * WORD
+                points += [(start, level), (start + edge, value)]
+                level = value
+        lines.append(f"Vw{bit} ws{bit} 0 pwl({pwl(points)})")
+        lines.append(f"Rw{bit} ws{bit} w{bit} 200")
+    return lines
+
+
+def aggressor_sources(name, levels, start, vdd):
+    """A neighbour pair driven through 50 ohm per side at the victim's launch swing, 10 ps edges."""
+    common = vdd - 0.32
+    points_p, points_n, previous = [(0.0, common)], [(0.0, common)], 0
+    for number, level in enumerate(levels):
+        if level != previous:
+            at = start + number * UI
+            points_p += [(at, common + previous / 3 * 0.25), (at + 10e-12, common + level / 3 * 0.25)]
+            points_n += [(at, common - previous / 3 * 0.25), (at + 10e-12, common - level / 3 * 0.25)]
+            previous = level
+    return [f"V{name}p {name}sp 0 pwl({pwl(points_p)})", f"R{name}p {name}sp {name}p 50",
+            f"V{name}n {name}sn 0 pwl({pwl(points_n)})", f"R{name}n {name}sn {name}n 50"]
+
+
+# decks
+
+COPIES = " ".join(f"{kind}_b{bit}_{driver}" for driver in range(4) for kind in ("main", "post1", "post2") for bit in (1, 0))
+
+
+class Lane:
+    """Timing of the bench, from the serialiser's and deserialiser's documented behaviour.
+
+    The TX slot ring takes its first token on the first ph0 edge after rst falls, and wclk_tx
+    rises 4 slots later, about 50 ps after that ph0 edge. A word is taken when its bits change
+    0 to 560 ps after wclk_tx rises, and symbol k of it opens its main window 960 ps + 40k ps
+    after the ph0 edge that raised wclk_tx.
+    """
+
+    def __init__(self, params, standins):
+        self.params = params
+        self.vdd = params["vdd"]
+        self.standins = standins
+        self.phase_start = PHASE_START
+        self.reset_end = self.phase_start + 100e-12
+        word_clock_edge = self.phase_start + 5 * SLOT
+        self.first_word_change = word_clock_edge + 50e-12 + 280e-12
+        self.first_symbol = word_clock_edge + 960e-12
+        self.rx_reset_end = self.first_symbol - RX_RESET_LEAD
+        # the deserialiser holds the low half of its word during slots 4..7 and the high half during 0..3
+        self.low_half_slot = 6
+        self.high_half_slot = 2
+        self.symbols = []
+        self.aggressor_levels = []
+
+    def symbol_time(self, number):
+        return self.first_symbol + number * UI
+
+    def includes(self, folder, header, netlist, codes):
+        lines = [f".include {header}", f".include {netlist}"]
+        if self.standins:
+            import standins
+            makers = {"tx_core": lambda: standins.tx_core(self.vdd, self.symbol_time, self.symbols),
+                      "tx_line": lambda: standins.tx_line(self.vdd),
+                      "tx_clock": lambda: standins.tx_clock(self.vdd),
+                      "rx_clock": lambda: standins.rx_clock(self.vdd),
+                      "rx_lane_clock": lambda: standins.rx_lane_clock(self.vdd, 20e-12 + codes["delay"] * 0.87e-12),
+                      "rx_lane_load": standins.rx_lane_load,
+                      "rx_data": lambda: standins.rx_data(self.vdd, codes["threshold_volts"])}
+            written = folder / "standins.spice"
+            written.write_text("\n".join(makers[name]() for name in self.standins))
+            lines.append(f".include {written}")
+        lines += [f".include {path}" for path in sorted((ROOT / "circuits" / "assembly").glob("*.sp")) if path.stem not in self.standins]
+        lines.append(f".include {ROOT / 'channel' / 'channel.sp'}")
+        return lines
+
+    def deck(self, title, folder, header, netlist, symbols, initial, codes, stop, probes, output, quiet_neighbours=False):
+        """The whole lane on transistors."""
+        vdd = self.vdd
+        self.symbols = symbols
+        lines = [f"* {title}", *self.includes(folder, header, netlist, codes), ""]
+        lines += self.supplies_and_phases(codes)
+        for name, end in (("rst", self.reset_end), ("rst_rx", self.rx_reset_end)):
+            lines.append(f"V{name} {name}s 0 pwl(0 {{vdd}} {end * 1e12:.1f}p {{vdd}} {end * 1e12 + 20:.1f}p 0)")
+            lines.append(f"R{name} {name}s {name} 200")
+        lines += bit_sources(words_from_symbols(symbols), initial, self.first_word_change, vdd)
+
+        # die A
+        wordbits = " ".join(f"w{bit}" for bit in range(64))
+        lines.append(f"xtxcore ph_in0 ph_in1 ph_in2 ph_in3 rst {wordbits} ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 wclk_tx {COPIES} vdda 0 tx_core")
+        lines += self.line_and_channel(quiet_neighbours)
+
+        # die B
+        thresholds = " ".join(f"thr_{p}_{s}_{b}" for p in range(4) for s in range(3) for b in range(7))
+        trims = " ".join(f"trim_{p}_{s}_{b}" for p in range(4) for s in range(3) for b in range(6))
+        received = " ".join(f"rw{bit}" for bit in range(64))
+        slots = " ".join(f"slot{slot}" for slot in range(8))
+        lines.append(f"xrxdata inp inn sclk0 sclk1 sclk2 sclk3 ring_clk rst_rx vref_rx {thresholds} {trims} {received} {slots} vddb 0 rx_data")
+        return self.finish(lines, folder, header, netlist, codes, stop, probes, output)
+
+    def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output):
+        """The analog path alone, for the characterisation: the driver line fed by its four retime blocks, the
+        forwarded clock, both channels and the receiver's clock path down to the twelve slicers.
+
+        The serialiser's streams come from sources through 2 kohm with 20 ps edges; each driver's stream
+        carries its symbol from one slot before its window, as the serialiser launches it. The slicers' outputs
+        and the ring clock see one gate each, as the retime flops and the slot ring load them.
+        """
+        vdd = self.vdd
+        codes = default_codes()
+        lines = [f"* {title}", *self.includes(folder, header, netlist, codes), ""]
+        lines += self.supplies_and_phases(codes)
+
+        # streams of the four drivers
+        for driver in range(4):
+            for bit, name in ((1, "b1"), (0, "b0")):
+                level = vdd * ((background >> bit) & 1)
+                points = [(0.0, level)]
+                for number in range(driver, len(symbols), 4):
+                    value = vdd * ((symbols[number] >> bit) & 1)
+                    if value != level:
+                        change = self.symbol_time(number) - SLOT + STREAM_DELAY
+                        points += [(change, level), (change + 20e-12, value)]
+                        level = value
+                lines += [f"V{name}_{driver} {name}_{driver}s 0 pwl({pwl(points)})", f"R{name}_{driver} {name}_{driver}s {name}_{driver} 2k"]
+
+        # die A
+        lines.append("xtxclkbuf ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 clk0 clk1 clk2 clk3 vdda 0 tx_clkbuf")
+        for driver in range(4):
+            clocks = " ".join(f"clk{(driver + shift) % 4}" for shift in (2, 3, 0))
+            copies = " ".join(f"{kind}_b{bit}_{driver}" for kind in ("main", "post1", "post2") for bit in (1, 0))
+            lines.append(f"xretime{driver} b1_{driver} b0_{driver} {clocks} {copies} vdda 0 tx_retime")
+        lines += self.line_and_channel(True)
+
+        # die B: the slicers with their DACs, and one gate on each output
+        for phase in range(4):
+            dacs = " ".join(f"{' '.join(f'thr_{phase}_{slicer}_{bit}' for bit in range(7))} "
+                            f"{' '.join(f'trim_{phase}_{slicer}_{bit}' for bit in range(6))}" for slicer in range(3))
+            lines.append(f"xph{phase} inp inn sclk{phase} {dacs} vref_rx msb{phase} lsb{phase} vddb 0 rx_phase")
+            lines += [f"xmsbload{phase} msb{phase} msbl{phase} vddb 0 inv", f"xlsbload{phase} lsb{phase} lsbl{phase} vddb 0 inv"]
+        lines.append("xringload ring_clk ring_clkb vddb 0 inv nf=4")
+        return self.finish(lines, folder, header, netlist, codes, stop, probes, output)
+
+    def supplies_and_phases(self, codes):
+        """Both dies' supply networks, the four bench phases, and the static codes and references."""
+        vdd = self.vdd
+        lines = []
+        for die in ("a", "b"):
+            lines += [f"Vsup{die} vsrc{die} 0 {{vdd}}", f"Lpkg{die} vsrc{die} vdd{die} 0.3n",
+                      f"Rdec{die} vdd{die} dec{die} {{0.1*rfactor}}", f"Cdec{die} dec{die} 0 {{20p*cfactor}}"]
+        for index in range(4):
+            lines.append(f"Vph{index} phs{index} 0 pulse(0 {{vdd}} {(self.phase_start + index * UI) * 1e12:.1f}p 10p 10p 70p 160p)")
+            lines.append(f"Rph{index} phs{index} ph_in{index} 50")
+
+        statics = {"zero": 0, "tx_en": vdd, "clk_en": vdd, "rx_clk_en": vdd, "rx_en": vdd}
+        for bit in range(4):
+            statics[f"tap1_{bit}"] = vdd * ((codes["post1"] >> bit) & 1)
+        for bit in range(3):
+            statics[f"tap2_{bit}"] = vdd * ((codes["post2"] >> bit) & 1)
+        for bit in range(7):
+            statics[f"dly{bit}"] = vdd * ((codes["delay"] >> bit) & 1)
+        for phase in range(4):
+            for slicer in range(3):
+                for bit in range(7):
+                    statics[f"thr_{phase}_{slicer}_{bit}"] = vdd * ((codes["threshold"][phase][slicer] >> bit) & 1)
+                for bit in range(6):
+                    statics[f"trim_{phase}_{slicer}_{bit}"] = vdd * ((codes["trim"][phase][slicer] >> bit) & 1)
+        for node, value in statics.items():
+            lines += [f"V{node} {node}s 0 {value:.4g}", f"R{node} {node}s {node} 1k"]
+        lines += [f"Vvref vrefs 0 {VREF_TX}", "Rvref vrefs vref 10", f"Vvref_rx vref_rxs 0 {VREF_RX}", "Rvref_rx vref_rxs vref_rx 10"]
+        return lines
+
+    def line_and_channel(self, quiet_neighbours):
+        """Driver line, forwarded clock, package channels with both neighbours, and die B's clock path with
+        seven more lanes' loads on its spine."""
+        taps = "tap1_0 tap1_1 tap1_2 tap1_3 tap2_0 tap2_1 tap2_2"
+        lines = [f"xtxline ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 {COPIES} zero tx_en vref {taps} outp outn vdda 0 tx_line",
+                 "xtxclock ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 clk_en vref clkp clkn vdda 0 tx_clock",
+                 "xchannel agg1p agg1n outp outn agg2p agg2n agg1p_far agg1n_far inp inn agg2p_far agg2n_far 0 chan_lane",
+                 "xclockchannel clkp clkn clkp_far clkn_far 0 chan_pair"]
+        for name, shift in (("agg1", 41), ("agg2", 83)):
+            neighbour = [] if quiet_neighbours else self.aggressor_levels[shift:] + self.aggressor_levels[:shift]
+            lines += aggressor_sources(name, neighbour, self.first_symbol, self.vdd)
+            lines.append(f"x{name}term {name}p_far {name}n_far vddb 0 rx_term")
+        lines.append("xrxterm inp inn vddb 0 rx_term")
+        lines.append("xrxclock clkp_far clkn_far rx_clk_en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
+        for index in range(1, 8):
+            lines.append(f"xspine{index} rph0 rph1 rph2 rph3 vddb 0 rx_lane_load")
+        delays = " ".join(f"dly{bit}" for bit in range(7))
+        lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} rx_en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
+        return lines
+
+    def finish(self, lines, folder, header, netlist, codes, stop, probes, output):
+        """Holds on the bistable nodes through the operating point, and the analysis."""
+        included = [pathlib.Path(line.split(None, 1)[1]) for line in self.includes(folder, header, netlist, codes)[1:]]
+        texts = [path.read_text() for path in included]
+        # with every assembly behavioural there is nothing to hold
+        held = hierarchy.holds(lines, texts, self.vdd)
+        lines += ["", *(hierarchy.ic_lines(held) if held or not self.standins else []), f"* transistors {hierarchy.transistors(lines, texts)}"]
+        lines += ["", ".options klu method=trap reltol=1e-3 indverbosity=1",
+                  f".tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p", ".control", "set wr_singlescale", "set wr_vecnames",
+                  "run", "rusage all", f"wrdata {output} {' '.join(probes)}", "echo lane_run_done", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+
+# codes
+
+def default_codes():
+    return {"post1": 0, "post2": 0, "delay": 0,
+            "threshold": [[0, 0, 0] for _ in range(4)], "trim": [[0, 0, 0] for _ in range(4)],
+            "threshold_volts": [[-0.1, 0.0, 0.1] for _ in range(4)]}
+
+
+def signed_code(value, bits):
+    """Two's complement code of a signed integer, clipped to the DAC's range."""
+    top = (1 << (bits - 1)) - 1
+    value = max(-top - 1, min(top, value))
+    return value & ((1 << bits) - 1)
+
+
+
+
+DELAY_POINTS = [0, 32, 64, 96, 127]
+
+
+def delay_deck(lane, header, netlist, found):
+    """Delay of the lane's clock path against its code, with a clock source at the pads of the swing the lane delivers.
+
+    The path is loaded as in the lane: seven dummy lanes on the spine, the twelve slicers on the
+    slicer clocks and a slot ring on the ring clock. Codes between the simulated points are interpolated.
+    """
+    vdd = lane.vdd
+    swing, common = found["clock_swing"], found["clock_common"]
+    low, high = 2 * common - vdd - swing / 2, 2 * common - vdd + swing / 2
+    start = PHASE_START
+    lines = [f"* clock delay per code at {lane.params['corner']}", f".include {header}", f".include {netlist}"]
+    assemblies = sorted((ROOT / "circuits" / "assembly").glob("*.sp"))
+    lines += [f".include {path}" for path in assemblies]
+    lines += ["Vsupb vddb 0 {vdd}",
+              f"Vclkp cps 0 pulse({low:.4f} {high:.4f} {start * 1e12:.0f}p 10p 10p 30p 80p)",
+              f"Vclkn cns 0 pulse({high:.4f} {low:.4f} {start * 1e12:.0f}p 10p 10p 30p 80p)",
+              "Rclkp cps clkp 50", "Rclkn cns clkn 50",
+              "Ven ens 0 {vdd}", "Ren ens en 1k", f"Vcmp cmps 0 {vdd - 0.14:.4f}", "Rcmp cmps cmp 50", f"Vcmn cmns 0 {vdd - 0.18:.4f}", "Rcmn cmns cmn 50", "Vrst rsts 0 0", "Rrst rsts rst 200",
+              f"Vvref_rx vref_rxs 0 {VREF_RX}", "Rvref_rx vref_rxs vref_rx 10", "Vcode codes 0 0", "Rcode codes code 1k"]
+    # an ideal source straight onto many gates slows every Newton step, so each static input sees a resistor
+    for bit in range(7):
+        lines += [f"Vdly{bit} dly{bit}s 0 0", f"Rdly{bit} dly{bit}s dly{bit} 1k"]
+    lines.append("xrxclock clkp clkn en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
+    for index in range(1, 8):
+        lines.append(f"xspine{index} rph0 rph1 rph2 rph3 vddb 0 rx_lane_load")
+    delays = " ".join(f"dly{bit}" for bit in range(7))
+    lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
+    # the slicers see 40 mV, so none of them sits in a metastable decision at every clock
+    codes = " ".join(["code"] * (3 * 7 + 3 * 6))
+    for phase in range(4):
+        lines.append(f"xph{phase} cmp cmn sclk{phase} {codes} vref_rx msb{phase} lsb{phase} vddb 0 rx_phase")
+    lines.append("xring ring_clk rst " + " ".join(f"slot{slot}" for slot in range(8)) + " vddb 0 rx_ring")
+    texts = [pathlib.Path(netlist).read_text()] + [path.read_text() for path in assemblies]
+    lines += hierarchy.ic_lines(hierarchy.holds(lines, texts, vdd)) + [f"* transistors {hierarchy.transistors(lines, texts)}"]
+    lines += [".options klu method=trap reltol=1e-3", ".control"]
+    # the divider runs from the first clock edges, so 0.6 ns leave the path settled
+    measure_from = start + 0.6e-9
+    for code in DELAY_POINTS:
+        for bit in range(7):
+            lines.append(f"alter vdly{bit} dc = {vdd * ((code >> bit) & 1):.4g}")
+        lines.append(f"tran 0.5p {(measure_from + 0.4e-9) * 1e12:.0f}p 0 {MAX_STEP * 1e12:.1f}p")
+        lines.append(f"meas tran sample_{code} when v(sclk0)={vdd / 2:.4f} rise=1 td={measure_from * 1e12:.0f}p")
+        lines.append(f"print sample_{code}")
+        lines.append("destroy all")
+    lines += ["rusage all", "echo lane_run_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

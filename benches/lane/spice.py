@@ -1,0 +1,85 @@
+"""ngspice runs and the measurement tools, with the bench's CPU and transistor-iteration count."""
+import pathlib
+import re
+import resource
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+MEASURE = ROOT / "build" / "measure"
+
+
+class BenchError(Exception):
+    pass
+
+
+# CPU and transistor-iterations of every ngspice run of this bench
+COST = {"cpu_s": 0.0, "transistor_iterations": 0}
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def iterations(output):
+    """Newton iterations of a run, operating point and transient together, as ngspice's rusage prints them."""
+    found = re.findall(r"(?m)^Total iterations = (\d+)", output)
+    return sum(int(count) for count in found) if found else None
+
+
+def simulate(folder, name, text):
+    """One ngspice run; the bench's own time limit is signoff's, so none is set here.
+
+    Returns the log text, the CPU seconds and the transistor-iterations of the run."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    started = cpu_seconds()
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    problems = [line for line in output.splitlines()
+                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                             r"Unable to open|Undefined parameter|Too (few|many) parameters", line)]
+    if done.returncode != 0 or problems:
+        raise BenchError(f"ngspice run {name} failed: {(problems or ['exit code %d' % done.returncode])[0]}; see {log}")
+    if "lane_run_done" not in output:
+        raise BenchError(f"ngspice run {name} ended before its analysis finished; see {log}")
+    seconds = cpu_seconds() - started
+    count = iterations(output)
+    devices = re.search(r"(?m)^\* transistors (\d+)", text)
+    work = None
+    if count is not None and devices:
+        work = count * int(devices[1])
+        COST["transistor_iterations"] += work
+        print(f"note: {name} took {seconds:.0f} CPU seconds, {devices[1]} transistors over {count} Newton iterations")
+    else:
+        print(f"note: {name} took {seconds:.0f} CPU seconds")
+    COST["cpu_s"] += seconds
+    return output, seconds, work
+
+
+def tool(name, *arguments):
+    path = MEASURE / name
+    if not path.exists():
+        raise BenchError(f"{path} is missing; build the measurement tools with make measure")
+    done = subprocess.run([str(path), *map(str, arguments)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"{name} failed: {done.stderr.strip() or 'exit code %d' % done.returncode}")
+    return done.stdout
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([\w.]+)\s*=\s*(\S+)\s*", line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def rising(time, wave, level):
+    import numpy
+    above = wave > level
+    edges = numpy.nonzero(~above[:-1] & above[1:])[0]
+    return time[edges] + (level - wave[edges]) * (time[edges + 1] - time[edges]) / (wave[edges + 1] - wave[edges])
