@@ -175,45 +175,48 @@ class Lane:
         return self.finish(lines, folder, header, netlist, codes, stop, probes, output)
 
     def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output):
-        """The analog path alone, for the characterisation: the driver line fed by its four retime blocks, the
+        """The analog path alone, for the characterisation: the driver line fed with retimed copies, the
         forwarded clock, both channels and the receiver's clock path down to the twelve slicers.
 
-        The serialiser's streams come from sources through 2 kohm with 20 ps edges; each driver's stream
-        carries its symbol from one slot before its window, as the serialiser launches it. The slicers' outputs
-        and the ring clock see one gate each, as the retime flops and the slot ring load them.
+        Each copy comes from a source through 200 ohm with 20 ps edges and changes 60 ps before its window
+        opens at the phase source, as a retime flop two phases ahead delivers it. The slicers carry their
+        threshold networks' load on the aux nodes, and their outputs see one gate each.
         """
         vdd = self.vdd
         codes = default_codes()
         lines = [f"* {title}", *self.includes(folder, header, netlist, codes), ""]
         lines += self.supplies_and_phases(codes)
 
-        # streams of the four drivers
+        # retimed copies of the four drivers
         for driver in range(4):
-            for bit, name in ((1, "b1"), (0, "b0")):
-                level = vdd * ((background >> bit) & 1)
-                points = [(0.0, level)]
-                for number in range(driver, len(symbols), 4):
-                    value = vdd * ((symbols[number] >> bit) & 1)
-                    if value != level:
-                        change = self.symbol_time(number) - SLOT + STREAM_DELAY
-                        points += [(change, level), (change + 20e-12, value)]
-                        level = value
-                lines += [f"V{name}_{driver} {name}_{driver}s 0 pwl({pwl(points)})", f"R{name}_{driver} {name}_{driver}s {name}_{driver} 2k"]
+            for module, kind in enumerate(("main", "post1", "post2")):
+                for bit in (1, 0):
+                    level = vdd * ((background >> bit) & 1)
+                    points = [(0.0, level)]
+                    for number in range(driver, len(symbols), 4):
+                        value = vdd * ((symbols[number] >> bit) & 1)
+                        if value != level:
+                            change = self.symbol_time(number + module) - 60e-12
+                            points += [(change, level), (change + 20e-12, value)]
+                            level = value
+                    net = f"{kind}_b{bit}_{driver}"
+                    lines += [f"V{net} {net}s 0 pwl({pwl(points)})", f"R{net} {net}s {net} 200"]
 
         # die A
         lines.append("xtxclkbuf ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 clk0 clk1 clk2 clk3 vdda 0 tx_clkbuf")
-        for driver in range(4):
-            clocks = " ".join(f"clk{(driver + shift) % 4}" for shift in (2, 3, 0))
-            copies = " ".join(f"{kind}_b{bit}_{driver}" for kind in ("main", "post1", "post2") for bit in (1, 0))
-            lines.append(f"xretime{driver} b1_{driver} b0_{driver} {clocks} {copies} vdda 0 tx_retime")
+        lines += [f"xclkload{index} clk{index} clkl{index} vdda 0 inv nf=4" for index in range(4)]
         lines += self.line_and_channel(True)
 
-        # die B: the slicers with their DACs, and one gate on each output
+        # die B: three slicers a phase under the lane's instance names, each aux node on the threshold
+        # network's Thevenin equivalent (83.6 kohm to vdd against the legs, about 0.54 V) and its 100 fF filter
+        lines += [".subckt slicer_load inp inn clk vdd vss",
+                  *(f"xslc{slicer} inp inn auxp{slicer} auxn{slicer} clk t{slicer} t{slicer}b vdd vss slicer" for slicer in range(3)),
+                  *(f"xload{slicer}{side} t{slicer}{side} l{slicer}{side} vdd vss inv" for slicer in range(3) for side in ("", "b")),
+                  *(f"R{side}{slicer} aux{side}{slicer} vaux {{60k*rfactor}}" for slicer in range(3) for side in ("p", "n")),
+                  *(f"C{side}{slicer} aux{side}{slicer} vss {{100f*cfactor}}" for slicer in range(3) for side in ("p", "n")),
+                  "Vaux vaux vss 0.54", ".ends"]
         for phase in range(4):
-            dacs = " ".join(f"{' '.join(f'thr_{phase}_{slicer}_{bit}' for bit in range(7))} "
-                            f"{' '.join(f'trim_{phase}_{slicer}_{bit}' for bit in range(6))}" for slicer in range(3))
-            lines.append(f"xph{phase} inp inn sclk{phase} {dacs} vref_rx msb{phase} lsb{phase} vddb 0 rx_phase")
-            lines += [f"xmsbload{phase} msb{phase} msbl{phase} vddb 0 inv", f"xlsbload{phase} lsb{phase} lsbl{phase} vddb 0 inv"]
+            lines.append(f"xph{phase} inp inn sclk{phase} vddb 0 slicer_load")
         lines.append("xringload ring_clk ring_clkb vddb 0 inv nf=4")
         return self.finish(lines, folder, header, netlist, codes, stop, probes, output)
 
@@ -269,7 +272,7 @@ class Lane:
     def finish(self, lines, folder, header, netlist, codes, stop, probes, output):
         """Holds on the bistable nodes through the operating point, and the analysis."""
         included = [pathlib.Path(line.split(None, 1)[1]) for line in self.includes(folder, header, netlist, codes)[1:]]
-        texts = [path.read_text() for path in included]
+        texts = [path.read_text() for path in included] + ["\n".join(lines)]
         # with every assembly behavioural there is nothing to hold
         held = hierarchy.holds(lines, texts, self.vdd)
         lines += ["", *(hierarchy.ic_lines(held) if held or not self.standins else []), f"* transistors {hierarchy.transistors(lines, texts)}"]

@@ -88,13 +88,26 @@ def holds(top_lines, texts, vdd):
             name, child_nets, child = split_instance(words, known)
             visit(child, f"{path}.{name}", [node(net) for net in child_nets])
 
-    for line in top_lines:
-        words = line.lower().split()
-        if not words or not words[0].startswith("x"):
-            continue
+    for words in top_instances(top_lines):
         name, nets, cell = split_instance(words, known)
         visit(cell, name, nets)
     return sorted(found.items())
+
+
+def top_instances(lines):
+    """Instance lines of the deck's top level, leaving out the bodies of subcircuits that the deck defines."""
+    found, inside = [], False
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = True
+        elif words[0] == ".ends":
+            inside = False
+        elif not inside and words[0].startswith("x"):
+            found.append(words)
+    return found
 
 
 def ic_lines(pairs):
@@ -110,9 +123,4 @@ def transistors(top_lines, texts):
     def count(cell):
         return known[cell]["transistors"] + sum(count(split_instance(words, known)[2]) for words in known[cell]["instances"])
 
-    total = 0
-    for line in top_lines:
-        words = line.lower().split()
-        if words and words[0].startswith("x"):
-            total += count(split_instance(words, known)[2])
-    return total
+    return sum(count(split_instance(words, known)[2]) for words in top_instances(top_lines))

@@ -69,6 +69,14 @@ class Transistors(unittest.TestCase):
         with self.assertRaises(hierarchy.HierarchyError):
             hierarchy.transistors(["xtop a b c vdd 0 nosuchcell"], [CELLS])
 
+    def test_subcircuit_defined_in_the_deck(self):
+        # the wrapper's body is not a top-level instance; its two latches and inverter count once
+        lines = [".subckt wrap d clk q vdd vss", "xl0 d clk m vdd vss latch", "xl1 m clk q vdd vss latch",
+                 "xi q qb vdd vss inv", ".ends", "xw0 a ck b vdda 0 wrap"]
+        self.assertEqual(hierarchy.transistors(lines, [CELLS, "\n".join(lines)]), 3)
+        held = dict(hierarchy.holds(lines, [CELLS, "\n".join(lines)], 0.7))
+        self.assertNotIn("xl0.x", held)
+
 
 class Faults(unittest.TestCase):
     def test_unknown_subcircuit_fails(self):
