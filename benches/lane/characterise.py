@@ -3,7 +3,7 @@ the clock path's delay per code."""
 import re
 import sys
 
-from decks import SLOT, UI, DELAY_POINTS, delay_deck
+from decks import DELAY_HOLD, DELAY_POINTS, SLOT, THRESHOLD_LSB, TRIM_LSB, UI, delay_deck
 from spice import ROOT, BenchError, rising, simulate
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
@@ -72,24 +72,77 @@ def delay_per_code(lane, folder, header, netlist, found):
     if "rx_lane_clock" in lane.standins:
         return [20e-12 + code * 0.87e-12 for code in range(128)]
     output = simulate(folder, "lane_delay", delay_deck(lane, header, netlist, found))[0]
-    samples = {}
+    edges = []
     for code in DELAY_POINTS:
         match = re.search(rf"(?m)^sample_{code}\s*=\s*(\S+)", output)
         if not match:
             raise BenchError(f"the delay run found no sclk0 edge at code {code}; see {folder / 'lane_delay.log'}")
-        samples[code] = float(match[1])
-
-    # the line only adds delay, so a drop means the next edge was taken
-    points, previous = [], None
-    for code in DELAY_POINTS:
-        value = samples[code]
-        while previous is not None and value < previous - SLOT / 2:
-            value += SLOT
-        points.append(value)
-        previous = value
+        edges.append(float(match[1]))
+    points = delays_from_edges(edges)
     import numpy
     for code, value in zip(DELAY_POINTS, points):
-        print(f"delay_code{code}_ps = {(value - points[0]) * 1e12:.2f}")
+        print(f"delay_code{code}_ps = {value * 1e12:.2f}")
     return [float(value) for value in numpy.interp(range(128), DELAY_POINTS, points)]
 
 
+def delays_from_edges(edges, hold=DELAY_HOLD, slot=SLOT):
+    """Delay of each stepped code against the first, from the sclk0 edge read in each code's own hold.
+
+    Each hold is a whole number of slicer clock periods, so an edge moves within its window by the
+    delay alone. The line only adds delay, so a drop of more than half a period means the next edge was read."""
+    points, previous = [], None
+    for index, edge in enumerate(edges):
+        value = edge - index * hold
+        while previous is not None and value < previous - slot / 2:
+            value += slot
+        points.append(value)
+        previous = value
+    return [value - points[0] for value in points]
+
+
+# the model's parameter file
+
+# assumed, since ngspice's devices are silent in transient; the model states both wherever it gives a rate
+NOISE = 1.0e-3
+JITTER = 0.5e-12
+REF_CLOCK_PPM = 100.0
+# the wake budget's settling times in word clocks, until a wake bench on transistors gives them
+WAKE = {"bias_words": 2, "clock_path_words": 10, "lane_rx_words": 1, "driver_words": 1}
+
+
+def pulse_at_taps(found, post1, post2, step=1e-12):
+    """The pulse response per level unit with the post-cursor modules on: each module carries the symbol one
+    and two UI later at code/32 of the main current, with the opposite sign."""
+    import numpy
+    pulse = numpy.asarray(found["pulse"])
+    shift = int(round(UI / step))
+    total = pulse.copy()
+    for code, delay in ((post1, shift), (post2, 2 * shift)):
+        total[delay:] -= code / 32 * pulse[:-delay]
+    return total
+
+
+def model_parameters(found, delays, offsets, codes, params, corner):
+    """The parameter file of the model at this corner, from the partial decks of this run."""
+    pulse = pulse_at_taps(found, codes["post1"], codes["post2"])
+    if len(offsets) != 8 or any(len(lane) != 12 for lane in offsets):
+        raise BenchError("the model needs twelve offsets for each of eight lanes")
+    if len(delays) != 128:
+        raise BenchError(f"the model needs the delay of 128 codes, not {len(delays)}")
+    return {
+        "source": f"lane bench at {corner}: pulse deck, delay deck and offset deck of this run, schematic",
+        "ui_s": UI,
+        "pulse": {"start_s": 0.0, "step_s": 1e-12, "values_v": [float(value) for value in pulse]},
+        "crosstalk": [{"start_s": 0.0, "step_s": 1e-12, "values_v": [0.0, 0.0]} for _ in range(2)],
+        "levels": [-3.0, -1.0, 1.0, 3.0],
+        "thr_lsb_v": THRESHOLD_LSB,
+        "trim_lsb_v": TRIM_LSB,
+        "offsets_v": [[float(value) for value in lane] for lane in offsets],
+        "delay_s": [float(value) for value in delays],
+        "t0_s": float(found["t0"]),
+        "noise_v": NOISE,
+        "jitter_s": JITTER,
+        "ref_clock_ppm": REF_CLOCK_PPM,
+        "seed": int(params.get("lane_seed", 11)),
+        "wake": dict(WAKE),
+    }

@@ -13,6 +13,7 @@ WORD = 1.28e-9
 BIT_RATE = 50e9
 ASSEMBLIES = ["tx_core", "tx_line", "tx_clock", "rx_clock", "rx_lane_clock", "rx_lane_load", "rx_data"]
 THRESHOLD_LSB = 2.5e-3
+TRIM_LSB = 3e-3
 # the lane starts from its operating point with supplies, codes and enables at their values, as after
 # training; the bench phases start here
 PHASE_START = 100e-12
@@ -207,14 +208,8 @@ class Lane:
         lines += [f"xclkload{index} clk{index} clkl{index} vdda 0 inv nf=4" for index in range(4)]
         lines += self.line_and_channel(True)
 
-        # die B: three slicers a phase under the lane's instance names, each aux node on the threshold
-        # network's Thevenin equivalent (83.6 kohm to vdd against the legs, about 0.54 V) and its 100 fF filter
-        lines += [".subckt slicer_load inp inn clk vdd vss",
-                  *(f"xslc{slicer} inp inn auxp{slicer} auxn{slicer} clk t{slicer} t{slicer}b vdd vss slicer" for slicer in range(3)),
-                  *(f"xload{slicer}{side} t{slicer}{side} l{slicer}{side} vdd vss inv" for slicer in range(3) for side in ("", "b")),
-                  *(f"R{side}{slicer} aux{side}{slicer} vaux {{60k*rfactor}}" for slicer in range(3) for side in ("p", "n")),
-                  *(f"C{side}{slicer} aux{side}{slicer} vss {{100f*cfactor}}" for slicer in range(3) for side in ("p", "n")),
-                  "Vaux vaux vss 0.54", ".ends"]
+        # die B: the twelve slicers with their loads
+        lines += slicer_load()
         for phase in range(4):
             lines.append(f"xph{phase} inp inn sclk{phase} vddb 0 slicer_load")
         lines.append("xringload ring_clk ring_clkb vddb 0 inv nf=4")
@@ -299,14 +294,32 @@ def signed_code(value, bits):
 
 
 
-DELAY_POINTS = [0, 32, 64, 96, 127]
+DELAY_POINTS = [0, 21, 42, 64, 85, 106, 127]
+# each code is held for four slicer clock periods and read on an edge at least 480 ps after it changed,
+# because an edge at sclk0 passed the switched loads up to the line's whole delay earlier
+DELAY_HOLD = 4 * SLOT
+DELAY_READ = 480e-12
+DELAY_SETTLE = 0.6e-9
+
+
+def slicer_load():
+    """Three slicers a phase under the lane's instance names, each aux node on the threshold network's
+    Thevenin equivalent (83.6 kohm to vdd against the legs, about 0.54 V) and its 100 fF filter, and one
+    gate on each output."""
+    return [".subckt slicer_load inp inn clk vdd vss",
+            *(f"xslc{slicer} inp inn auxp{slicer} auxn{slicer} clk t{slicer} t{slicer}b vdd vss slicer" for slicer in range(3)),
+            *(f"xload{slicer}{side} t{slicer}{side} l{slicer}{side} vdd vss inv" for slicer in range(3) for side in ("", "b")),
+            *(f"R{side}{slicer} aux{side}{slicer} vaux {{60k*rfactor}}" for slicer in range(3) for side in ("p", "n")),
+            *(f"C{side}{slicer} aux{side}{slicer} vss {{100f*cfactor}}" for slicer in range(3) for side in ("p", "n")),
+            "Vaux vaux vss 0.54", ".ends"]
 
 
 def delay_deck(lane, header, netlist, found):
-    """Delay of the lane's clock path against its code, with a clock source at the pads of the swing the lane delivers.
+    """Delay of the lane's clock path against its code in one run, with a clock source at the pads of the
+    swing the lane delivers and the code stepped through DELAY_POINTS.
 
-    The path is loaded as in the lane: seven dummy lanes on the spine, the twelve slicers on the
-    slicer clocks and a slot ring on the ring clock. Codes between the simulated points are interpolated.
+    The path is loaded as in the lane: seven dummy lanes on the spine, twelve slicers on the slicer
+    clocks and one gate on the ring clock.
     """
     vdd = lane.vdd
     swing, common = found["clock_swing"], found["clock_common"]
@@ -318,33 +331,35 @@ def delay_deck(lane, header, netlist, found):
     lines += ["Vsupb vddb 0 {vdd}",
               f"Vclkp cps 0 pulse({low:.4f} {high:.4f} {start * 1e12:.0f}p 10p 10p 30p 80p)",
               f"Vclkn cns 0 pulse({high:.4f} {low:.4f} {start * 1e12:.0f}p 10p 10p 30p 80p)",
-              "Rclkp cps clkp 50", "Rclkn cns clkn 50",
-              "Ven ens 0 {vdd}", "Ren ens en 1k", f"Vcmp cmps 0 {vdd - 0.14:.4f}", "Rcmp cmps cmp 50", f"Vcmn cmns 0 {vdd - 0.18:.4f}", "Rcmn cmns cmn 50", "Vrst rsts 0 0", "Rrst rsts rst 200",
-              f"Vvref_rx vref_rxs 0 {VREF_RX}", "Rvref_rx vref_rxs vref_rx 10", "Vcode codes 0 0", "Rcode codes code 1k"]
-    # an ideal source straight onto many gates slows every Newton step, so each static input sees a resistor
+              "Rclkp cps clkp 50", "Rclkn cns clkn 50", "Ven ens 0 {vdd}", "Ren ens en 1k",
+              f"Vcmp cmps 0 {vdd - 0.14:.4f}", "Rcmp cmps cmp 50", f"Vcmn cmns 0 {vdd - 0.18:.4f}", "Rcmn cmns cmn 50"]
+
+    # code bits through 1 kohm, stepped to each code in turn
     for bit in range(7):
-        lines += [f"Vdly{bit} dly{bit}s 0 0", f"Rdly{bit} dly{bit}s dly{bit} 1k"]
+        points, level = [(0.0, 0.0)], 0.0
+        for index, code in enumerate(DELAY_POINTS):
+            value = vdd * ((code >> bit) & 1)
+            if value != level:
+                at = start + DELAY_SETTLE + index * DELAY_HOLD
+                points += [(at, level), (at + 20e-12, value)]
+                level = value
+        lines += [f"Vdly{bit} dly{bit}s 0 pwl({pwl(points)})", f"Rdly{bit} dly{bit}s dly{bit} 1k"]
+
     lines.append("xrxclock clkp clkn en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
     for index in range(1, 8):
         lines.append(f"xspine{index} rph0 rph1 rph2 rph3 vddb 0 rx_lane_load")
     delays = " ".join(f"dly{bit}" for bit in range(7))
     lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
     # the slicers see 40 mV, so none of them sits in a metastable decision at every clock
-    codes = " ".join(["code"] * (3 * 7 + 3 * 6))
-    for phase in range(4):
-        lines.append(f"xph{phase} cmp cmn sclk{phase} {codes} vref_rx msb{phase} lsb{phase} vddb 0 rx_phase")
-    lines.append("xring ring_clk rst " + " ".join(f"slot{slot}" for slot in range(8)) + " vddb 0 rx_ring")
-    texts = [pathlib.Path(netlist).read_text()] + [path.read_text() for path in assemblies]
+    lines += slicer_load()
+    lines += [f"xph{phase} cmp cmn sclk{phase} vddb 0 slicer_load" for phase in range(4)]
+    lines.append("xringload ring_clk ring_clkb vddb 0 inv nf=4")
+    texts = [pathlib.Path(netlist).read_text()] + [path.read_text() for path in assemblies] + ["\n".join(lines)]
     lines += hierarchy.ic_lines(hierarchy.holds(lines, texts, vdd)) + [f"* transistors {hierarchy.transistors(lines, texts)}"]
-    lines += [".options klu method=trap reltol=1e-3", ".control"]
-    # the divider runs from the first clock edges, so 0.6 ns leave the path settled
-    measure_from = start + 0.6e-9
-    for code in DELAY_POINTS:
-        for bit in range(7):
-            lines.append(f"alter vdly{bit} dc = {vdd * ((code >> bit) & 1):.4g}")
-        lines.append(f"tran 0.5p {(measure_from + 0.4e-9) * 1e12:.0f}p 0 {MAX_STEP * 1e12:.1f}p")
-        lines.append(f"meas tran sample_{code} when v(sclk0)={vdd / 2:.4f} rise=1 td={measure_from * 1e12:.0f}p")
-        lines.append(f"print sample_{code}")
-        lines.append("destroy all")
+    stop = start + DELAY_SETTLE + len(DELAY_POINTS) * DELAY_HOLD + 20e-12
+    lines += [".options klu method=trap reltol=1e-3", f".tran 0.5p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:.1f}p", ".control", "run"]
+    for index, code in enumerate(DELAY_POINTS):
+        after = start + DELAY_SETTLE + index * DELAY_HOLD + DELAY_READ
+        lines += [f"meas tran sample_{code} when v(sclk0)={vdd / 2:.4f} rise=1 td={after * 1e12:.0f}p", f"print sample_{code}"]
     lines += ["rusage all", "echo lane_run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"

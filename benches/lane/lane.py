@@ -26,6 +26,9 @@ import corner_header  # noqa: E402
 
 # run folder and corner
 
+# the corner parameters that the bench reads, from signoff's environment or the limits file
+CORNER_PARAMETERS = ["rfactor", "cfactor", "cwire", "vt_sigma", "lane_seed"]
+
 def setting(name):
     value = os.environ.get(f"SIGNOFF_{name.upper()}")
     if value is None:
@@ -56,6 +59,8 @@ def prepare(args):
         return folder, folder / "header.spice", netlist, params
     folder = pathlib.Path(setting("dir"))
     params = {"vdd": float(setting("vdd")), "temp": float(setting("temp")), "corner": setting("corner")}
+    for name in CORNER_PARAMETERS:
+        params[name] = float(setting(name))
     return folder, pathlib.Path(setting("header")), pathlib.Path(setting("netlist")), params
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots the eye at the slicer input from a lane run folder: python3 benches/lane/plot_eye.py build/lane/tt doc/lane_eye_tt.png"""
+"""Plots the eye at the slicer input from a lane run folder: python3 benches/lane/plot_eye.py build/lane/tt tt doc/lane_eye_tt.png"""
 import json
 import pathlib
 import sys
@@ -11,28 +11,33 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import lane  # noqa: E402
+import decks  # noqa: E402
+from characterise import read  # noqa: E402
+from spice import rising  # noqa: E402
+
+sys.path.insert(0, str(decks.ROOT / "benches" / "common"))
+from ngspice_table import as_arrays  # noqa: E402
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_eye.py RUN_FOLDER PNG")
-    folder, target = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
-    table = lane.read_table(folder / "wave.txt")
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_eye.py RUN_FOLDER CORNER PNG")
+    folder, corner, target = pathlib.Path(sys.argv[1]), sys.argv[2], pathlib.Path(sys.argv[3])
+    table = as_arrays(read(folder / "wave.txt"))
     codes = json.loads((folder / "codes.json").read_text())
     figures = json.loads((folder / "figures.json").read_text())
     time = table["time"]
-    signal = table["v(inp)"] - table["v(inn)"]
-    vdd = float(numpy.max(table["v(vsrcb)"]))
-    bench = lane.Lane({"vdd": vdd}, [])
-    start = bench.first_symbol + (lane.IDLE_WORDS + 1) * lane.WORD
-    end = bench.first_symbol + (lane.IDLE_WORDS + 1 + lane.COMPARED_WORDS) * lane.WORD
+    signal = table["inp"] - table["inn"]
+    vdd = float(numpy.max(table["vsrcb"]))
+    bench = decks.Lane({"vdd": vdd}, [])
+    start = bench.first_symbol + (decks.IDLE_WORDS + 1) * decks.WORD
+    end = bench.first_symbol + (decks.IDLE_WORDS + 1 + decks.COMPARED_WORDS) * decks.WORD
 
     # two UI around every sampling instant of the compared window
-    offsets = numpy.arange(-lane.UI, lane.UI, 0.5e-12)
+    offsets = numpy.arange(-decks.UI, decks.UI, 0.5e-12)
     figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=80)
     for index in range(4):
-        instants = lane.rising(time, table[f"v(sclk{index})"], vdd / 2)
+        instants = rising(time, table[f"sclk{index}"], vdd / 2)
         for instant in instants[(instants > start) & (instants < end)]:
             axes.plot(offsets * 1e12, numpy.interp(instant + offsets, time, signal) * 1e3, color="tab:blue", linewidth=0.4, alpha=0.5)
     for volts in codes["threshold_volts"][0]:
@@ -40,7 +45,7 @@ def main():
     axes.axvline(0, color="black", linewidth=0.8)
     axes.set_xlabel("time from the slicer clock edge (ps)")
     axes.set_ylabel("slicer input, differential (mV)")
-    axes.set_title(f"slicer input at tt, schematic: smallest eye {figures['eye_height_mv']:.1f} mV, "
+    axes.set_title(f"slicer input at {corner}, schematic: smallest eye {figures['eye_height_mv']:.1f} mV, "
                    f"{figures['samples']:.0f} samples", fontsize=10)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -145,6 +145,29 @@ class Characterise(unittest.TestCase):
 
 
 
+class DelayEdges(unittest.TestCase):
+    HOLD = 4 * decks.SLOT
+
+    def edges(self, delays, phase=30e-12):
+        return [1e-9 + index * self.HOLD + phase + delay for index, delay in enumerate(delays)]
+
+    def test_known_delays(self):
+        delays = [0.0, 12e-12, 25e-12, 41e-12]
+        found = characterise.delays_from_edges(self.edges(delays), self.HOLD, decks.SLOT)
+        for wanted, got in zip(delays, found):
+            self.assertAlmostEqual(got * 1e12, wanted * 1e12, places=6)
+
+    def test_edge_that_wrapped_to_the_next_period(self):
+        # 150 ps of delay pushes the edge out of its window, so the edge one period earlier is read
+        edges = self.edges([0.0, 100e-12, 150e-12 - decks.SLOT])
+        found = characterise.delays_from_edges(edges, self.HOLD, decks.SLOT)
+        self.assertAlmostEqual(found[2] * 1e12, 150.0, places=6)
+
+    def test_delay_grows_in_order_of_code(self):
+        found = characterise.delays_from_edges(self.edges([0.0, 30e-12, 20e-12]), self.HOLD, decks.SLOT)
+        self.assertLess(found[2], found[1])
+
+
 class ThresholdDrift(unittest.TestCase):
     PAIRS = [("a.p0", "a.n0"), ("a.p1", "a.n1")]
 

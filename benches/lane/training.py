@@ -1,5 +1,10 @@
 """Codes for the PRBS run: the taps from the pulse response, and the receiver's codes."""
+import copy
+import json
+import subprocess
+
 from decks import THRESHOLD_LSB, UI, default_codes, signed_code
+from spice import ROOT, BenchError, figures
 
 
 def choose_codes(found, delays):
@@ -28,3 +33,52 @@ def choose_codes(found, delays):
     return codes
 
 
+
+
+# training on the model
+
+MODEL = ROOT / "build" / "model" / "lane_model"
+
+
+def train_on_model(folder, parameters, codes):
+    """Let the logic train lane 0 on the model and take the receiver's codes that it found.
+
+    Returns the codes for the PRBS run and the model's own figures (eye height and width, training time)."""
+    if not MODEL.exists():
+        raise BenchError(f"{MODEL} is missing; build the model with make model")
+    path = folder / "model_parameters.json"
+    path.write_text(json.dumps(parameters, indent=1))
+    done = subprocess.run([str(MODEL), "--params", str(path), "--train", "--trace", str(folder / "training.csv")],
+                          capture_output=True, text=True)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"training on the model failed: {(done.stderr.strip() or done.stdout.strip()).splitlines()[-1:]}; see {folder / 'model.log'}")
+    found = figures(done.stdout)
+    trained = copy.deepcopy(codes)
+    for phase in range(4):
+        for slicer in range(3):
+            for name, bits, key in (("thr", 7, "threshold"), ("trim", 6, "trim")):
+                label = f"code.{name}_{phase}_{slicer}"
+                if label not in found:
+                    raise BenchError(f"the model printed no {label}")
+                trained[key][phase][slicer] = bus_code(found[label], bits, label)
+            trained["threshold_volts"][phase][slicer] = signed_value(trained["threshold"][phase][slicer], 7) * THRESHOLD_LSB
+    for label in ("code.delay", "model.eye_height_mv", "model.eye_width_ui"):
+        if label not in found:
+            raise BenchError(f"the model printed no {label}")
+    trained["delay"] = int(found["code.delay"])
+    if not 0 <= trained["delay"] <= 127:
+        raise BenchError(f"the model's delay code {trained['delay']} is outside 0 to 127")
+    return trained, found
+
+
+def bus_code(value, bits, label):
+    """A code printed either as the bus value (0 to 2^bits - 1) or as its signed integer."""
+    if value != int(value) or not -(1 << (bits - 1)) <= value < (1 << bits):
+        raise BenchError(f"{label} = {value} is no {bits}-bit code")
+    return int(value) & ((1 << bits) - 1)
+
+
+def signed_value(code, bits):
+    """The signed integer of a two's complement code."""
+    return code - (1 << bits) if code >> (bits - 1) else code
