@@ -1,0 +1,116 @@
+import pathlib
+import sys
+import tempfile
+import unittest
+from unittest import mock
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import characterise  # noqa: E402
+import spice  # noqa: E402
+import training  # noqa: E402
+
+
+def found(pulse):
+    return {"pulse": pulse, "t0": 2e-12}
+
+
+class PulseAtTaps(unittest.TestCase):
+    def test_taps_subtract_later_copies(self):
+        # a unit pulse at 0 ps; post-1 at code 8 (a quarter) and post-2 at code 4 (an eighth)
+        pulse = [0.0] * 200
+        pulse[10] = 1.0
+        total = characterise.pulse_at_taps(found(pulse), 8, 4)
+        self.assertAlmostEqual(total[10], 1.0)
+        self.assertAlmostEqual(total[50], -0.25)
+        self.assertAlmostEqual(total[90], -0.125)
+        self.assertAlmostEqual(sum(total), 1.0 - 0.25 - 0.125)
+
+    def test_taps_off_leave_the_pulse(self):
+        pulse = [0.0, 0.3, 1.0, 0.2] + [0.0] * 100
+        self.assertEqual(list(characterise.pulse_at_taps(found(pulse), 0, 0)), pulse)
+
+
+class ModelParameters(unittest.TestCase):
+    def parameters(self, offsets=None, delays=None):
+        pulse = [0.0] * 100
+        pulse[40] = 0.05
+        return characterise.model_parameters(found(pulse), delays or [code * 1e-12 for code in range(128)],
+                                             offsets or [[0.001] * 12 for _ in range(8)],
+                                             {"post1": 0, "post2": 0}, {"lane_seed": 11}, "tt")
+
+    def test_fields(self):
+        parameters = self.parameters()
+        self.assertEqual(parameters["seed"], 11)
+        self.assertEqual(len(parameters["offsets_v"]), 8)
+        self.assertEqual(parameters["t0_s"], 2e-12)
+        self.assertEqual(parameters["pulse"]["values_v"][40], 0.05)
+
+    def test_wrong_offset_count_fails(self):
+        with self.assertRaises(spice.BenchError):
+            self.parameters(offsets=[[0.0] * 12 for _ in range(7)])
+
+    def test_wrong_delay_count_fails(self):
+        with self.assertRaises(spice.BenchError):
+            self.parameters(delays=[0.0] * 64)
+
+
+class Codes(unittest.TestCase):
+    def test_bus_value_and_signed_value_agree(self):
+        self.assertEqual(training.bus_code(86, 7, "thr"), 86)
+        self.assertEqual(training.bus_code(-42, 7, "thr"), 86)
+        self.assertEqual(training.signed_value(86, 7), -42)
+        self.assertEqual(training.signed_value(41, 7), 41)
+
+    def test_out_of_range_code_fails(self):
+        for value in (128, -65, 3.5):
+            with self.assertRaises(spice.BenchError):
+                training.bus_code(value, 7, "thr")
+
+
+class TrainOnModel(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.codes = {"post1": 6, "post2": 1, "delay": 0, "threshold": [[0, 0, 0] for _ in range(4)],
+                      "trim": [[0, 0, 0] for _ in range(4)], "threshold_volts": [[0, 0, 0] for _ in range(4)]}
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def run_with(self, stdout, returncode=0):
+        done = mock.Mock(stdout=stdout, stderr="", returncode=returncode)
+        with mock.patch.object(training.subprocess, "run", return_value=done), \
+                mock.patch.object(training, "MODEL", pathlib.Path(__file__)):
+            return training.train_on_model(pathlib.Path(self.folder.name), {"seed": 1}, self.codes)
+
+    def printed(self, skip=None):
+        lines = [f"code.{name}_{phase}_{slicer} = {value}" for phase in range(4) for slicer in range(3)
+                 for name, value in (("thr", 86 if slicer == 0 else 41 if slicer == 2 else 0), ("trim", 63))]
+        lines += ["code.delay = 57", "model.eye_height_mv = 40.5", "model.eye_width_ui = 0.4"]
+        return "\n".join(line for line in lines if not (skip and line.startswith(skip))) + "\n"
+
+    def test_codes_taken(self):
+        trained, figures = self.run_with(self.printed())
+        self.assertEqual(trained["delay"], 57)
+        self.assertEqual(trained["threshold"][2][0], 86)
+        self.assertEqual(trained["trim"][1][1], 63)
+        self.assertAlmostEqual(trained["threshold_volts"][0][0], -42 * 2.5e-3)
+        self.assertAlmostEqual(trained["threshold_volts"][0][2], 41 * 2.5e-3)
+        self.assertEqual(trained["post1"], 6)
+        self.assertEqual(figures["model.eye_height_mv"], 40.5)
+
+    def test_missing_code_fails(self):
+        with self.assertRaisesRegex(spice.BenchError, "code.trim_3_2"):
+            self.run_with(self.printed(skip="code.trim_3_2"))
+
+    def test_failed_training_fails(self):
+        with self.assertRaisesRegex(spice.BenchError, "training on the model failed"):
+            self.run_with(self.printed(), returncode=1)
+
+    def test_missing_model_fails(self):
+        with mock.patch.object(training, "MODEL", pathlib.Path(self.folder.name) / "none"):
+            with self.assertRaisesRegex(spice.BenchError, "missing"):
+                training.train_on_model(pathlib.Path(self.folder.name), {}, self.codes)
+
+
+if __name__ == "__main__":
+    unittest.main()
