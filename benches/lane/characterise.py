@@ -10,6 +10,10 @@ sys.path.insert(0, str(ROOT / "benches" / "common"))
 from ngspice_table import TableError, as_arrays, read_table  # noqa: E402
 
 
+# unit intervals of the characterised pulse ahead of its peak
+PRE_CURSORS = 2
+
+
 def read(path, names=None):
     try:
         return read_table(path, names, min_rows=10)
@@ -61,17 +65,20 @@ def characterise(lane, path):
     late = time > settled
     clock = (table["clkp_far"] - table["clkn_far"])[late]
     common = (table["clkp_far"] + table["clkn_far"])[late] / 2
+    # the period repeats every 16 UI, so the pulse is read from 2 UI before its peak to 14 UI after it; a
+    # tail longer than that would fold onto the pre-cursors of the next pulse
+    pulse = numpy.roll(response, -(peak - PRE_CURSORS * step))
     return {"h0": cursor(0), "h1": cursor(1), "h2": cursor(2), "hm1": cursor(-1), "t0": t0,
-            "pulse": [float(value) for value in response], "pulse_peak": peak,
+            "pulse": [float(value) for value in pulse],
             "clock_swing": float(clock.max() - clock.min()), "clock_common": float(common.mean())}
 
 
-def delay_per_code(lane, folder, header, netlist, found):
+def delay_per_code(lane, folder, header, netlist, found, sample=None):
     """Delay of the lane's clock path against its code, with a clock source at the pads of the swing the lane
     delivers. Codes between the simulated points are interpolated."""
     if "rx_lane_clock" in lane.standins:
         return [20e-12 + code * 0.87e-12 for code in range(128)]
-    output = simulate(folder, "lane_delay", delay_deck(lane, header, netlist, found))[0]
+    output = simulate(folder, "lane_delay", delay_deck(lane, header, netlist, found), sample)[0]
     edges = []
     for code in DELAY_POINTS:
         match = re.search(rf"(?m)^sample_{code}\s*=\s*(\S+)", output)

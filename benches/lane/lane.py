@@ -17,8 +17,12 @@ import hierarchy  # noqa: E402
 from characterise import characterise, delay_per_code, read  # noqa: E402
 from decks import (ASSEMBLIES, BIT_RATE, COMPARED_WORDS, IDLE_WORDS, SENT_WORDS, SLOT, UI, WARMUP_WORDS, WORD,  # noqa: E402
                    Lane, default_codes, levels_of, symbols_of, words_from_symbols, words_from_tool)
-from spice import COST, ROOT, BenchError, figures, simulate, tool  # noqa: E402
-from training import choose_codes  # noqa: E402
+from characterise import model_parameters  # noqa: E402
+from spice import COST, ROOT, BenchError, cpu_seconds, figures, simulate, tool  # noqa: E402
+from training import choose_codes, train_on_model  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches" / "offset"))
+import offset_bench  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tools"))
 import corner_header  # noqa: E402
@@ -83,15 +87,49 @@ def main():
     gray = words_from_tool(SENT_WORDS)
     lane.aggressor_levels = levels_of(gray)
     if not args.report_only:
-        codes = train(lane, folder, header, netlist)
+        codes, model = train(lane, folder, header, netlist)
         run_prbs(lane, folder, header, netlist, gray, codes)
-    report(lane, folder, gray)
+    else:
+        model = json.loads((folder / "model.json").read_text())
+    (folder / "model.json").write_text(json.dumps(model, indent=1))
+    report(lane, folder, gray, model)
     if not args.report_only:
         print(f"cpu_s = {COST['cpu_s']:.0f}")
         print(f"transistor_iterations = {COST['transistor_iterations']:.4g}")
 
 
+def mismatch_sample(lane):
+    """The lane's mismatch sample (seed, vt_sigma); the stand-ins carry none."""
+    if lane.standins:
+        return None
+    return int(lane.params["lane_seed"]), float(lane.params["vt_sigma"])
+
+
+def slicer_offsets(lane, folder, header, netlist):
+    """Offsets of the twelve slicers of each of the model's eight lanes, in volts.
+
+    Lane 0 carries the lane deck's own sample, found on a deck of the four phases' slicers with their DACs.
+    Lanes 1 to 7 carry the same twelve offsets rotated by the lane's index, so every lane trains on
+    transistor offsets without seven more decks."""
+    if lane.standins:
+        own = [0.0] * 12
+    else:
+        seed, vt_sigma = mismatch_sample(lane)
+        started = cpu_seconds()
+        try:
+            found = offset_bench.lane_offsets(folder, header, netlist, lane.vdd, vt_sigma, seed)
+        except offset_bench.BenchError as error:
+            raise BenchError(f"slicer offsets: {error}") from None
+        seconds = cpu_seconds() - started
+        COST["cpu_s"] += seconds
+        print(f"note: lane_offsets took {seconds:.0f} CPU seconds")
+        own = [found[(phase, slicer)] for phase in range(4) for slicer in range(3)]
+    return [own[index:] + own[:index] for index in range(8)]
+
+
 def train(lane, folder, header, netlist):
+    sample = mismatch_sample(lane)
+
     # isolated +1 pulses on -1, taps off, delay code 0; the stand-ins have no analog path of their own
     background, pulse = 0b01, 0b10
     pattern = [pulse if number % 16 == 8 else background for number in range(2 * 32)]
@@ -108,10 +146,11 @@ def train(lane, folder, header, netlist):
         timing.first_symbol = timing.phase_start + 2 * SLOT
         stop = timing.first_symbol + len(pattern) * UI + 4 * SLOT
         text = timing.pulse_deck(title, folder, header, netlist, pattern, background, stop, probes, "wave_char.txt")
-    simulate(folder, "lane_char", text)
+    simulate(folder, "lane_char", text, sample)
     found = characterise(timing, folder / "wave_char.txt")
-    delays = delay_per_code(lane, folder, header, netlist, found)
+    delays = delay_per_code(lane, folder, header, netlist, found, sample)
     codes = choose_codes(found, delays)
+    offsets = slicer_offsets(lane, folder, header, netlist)
 
     print(f"pulse_h0_mv = {found['h0'] * 1e3:.2f}")
     print(f"pulse_h1_mv = {found['h1'] * 1e3:.2f}")
@@ -120,12 +159,21 @@ def train(lane, folder, header, netlist):
     print(f"t0_ps = {found['t0'] * 1e12:.2f}")
     print(f"clock_pad_swing_mv = {found['clock_swing'] * 1e3:.1f}")
     print(f"delay_mean_step_ps = {(delays[127] - delays[0]) / 127 * 1e12:.3f}")
+    print(f"offset_largest_mv = {max(abs(value) for value in offsets[0]) * 1e3:.2f}")
     print(f"post1_code = {codes['post1']}")
     print(f"post2_code = {codes['post2']}")
+
+    # the logic trains lane 0 on the model, with this corner's parameters
+    parameters = model_parameters(found, delays, offsets, codes, lane.params, lane.params["corner"])
+    codes, model = train_on_model(folder, parameters, codes)
     print(f"delay_code = {codes['delay']}")
-    print(f"threshold_high_mv = {codes['threshold_volts'][0][2] * 1e3:.2f}")
+    print(f"threshold_high_mv = {max(codes['threshold_volts'][phase][2] for phase in range(4)) * 1e3:.2f}")
+    print(f"threshold_low_mv = {min(codes['threshold_volts'][phase][0] for phase in range(4)) * 1e3:.2f}")
+    print(f"train_words = {model['model.train_words']:.0f}")
+    print(f"model_eye_height_mv = {model['model.eye_height_mv']:.2f}")
+    print(f"model_eye_width_ui = {model['model.eye_width_ui']:.3f}")
     (folder / "codes.json").write_text(json.dumps(codes, indent=1))
-    return codes
+    return codes, model
 
 
 def run_prbs(lane, folder, header, netlist, gray, codes):
@@ -136,7 +184,7 @@ def run_prbs(lane, folder, header, netlist, gray, codes):
               *(f"v(slot{slot})" for slot in range(8)), "i(vsupa)", "i(vsupb)", "v(vsrca)", "v(vsrcb)", "v(vdda)", "v(vddb)",
               *(f"v({node})" for pair in THRESHOLD_NODES for node in pair if "rx_data" not in lane.standins)]
     text = lane.deck(f"lane at {lane.params['corner']}", folder, header, netlist, symbols, 0, codes, stop, probes, "wave.txt")
-    _, seconds, work = simulate(folder, "lane", text)
+    _, seconds, work = simulate(folder, "lane", text, mismatch_sample(lane))
     print(f"prbs_cpu_s = {seconds:.0f}")
     if work is None:
         raise BenchError("the PRBS run printed no count of Newton iterations or of transistors")
@@ -169,7 +217,14 @@ def threshold_drift(table, start, end, pairs=THRESHOLD_NODES):
     return drift, distance
 
 
-def report(lane, folder, gray):
+def model_error(model_height, transistor_height):
+    """Difference of the model's eye height from the transistors', in percent of the transistors'."""
+    if not transistor_height > 0:
+        raise BenchError(f"the transistors' eye height is {transistor_height * 1e3:.2f} mV, so the model cannot be compared")
+    return 100 * abs(model_height - transistor_height) / transistor_height
+
+
+def report(lane, folder, gray, model):
     (folder / "sent.txt").write_text("".join(f"{word:016x}\n" for word in gray))
     received = tool("word_sample", "--wave", folder / "wave.txt", "--prefix", "rw",
                     "--strobe-low", f"v(slot{lane.low_half_slot})", "--strobe-high", f"v(slot{lane.high_half_slot})",
@@ -206,6 +261,7 @@ def report(lane, folder, gray):
     print(f"errors = {compared['errors']:.0f}")
     print(f"symbols = {compared['symbols']:.0f}")
     print(f"eye_height_mv = {eye['eye_height_mv']:.2f}")
+    print(f"model_error_pct = {model_error(model['model.eye_height_mv'] * 1e-3, eye['eye_height_mv'] * 1e-3):.1f}")
     print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
     print(f"energy_pj = {energy['energy_pj']:.4f}")
     (folder / "figures.json").write_text(json.dumps({**compared, **eye, **energy}, indent=1))

@@ -3,9 +3,12 @@ import pathlib
 import re
 import resource
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 MEASURE = ROOT / "build" / "measure"
+sys.path.insert(0, str(ROOT / "benches" / "common"))
+import mismatch  # noqa: E402
 
 
 class BenchError(Exception):
@@ -27,11 +30,34 @@ def iterations(output):
     return sum(int(count) for count in found) if found else None
 
 
-def simulate(folder, name, text):
-    """One ngspice run; the bench's own time limit is signoff's, so none is set here.
+def with_mismatch(deck, text, sample):
+    """The deck with every transistor's delvtrand set before its analysis and printed back after it.
+
+    sample is (seed, vt_sigma); each device draws from the seed and its key, so a slicer keeps its
+    offset in every deck that instantiates its phase under the lane's name."""
+    seed, vt_sigma = sample
+    deck.write_text(text)
+    try:
+        values = mismatch.offsets(mismatch.read_deck(deck), seed, vt_sigma)
+    except mismatch.MismatchError as error:
+        raise BenchError(f"mismatch of {deck.name}: {error}") from None
+    lines = text.splitlines()
+    if lines.count("run") != 1:
+        raise BenchError(f"{deck.name} must hold exactly one run line for its mismatch")
+    place = lines.index("run")
+    lines[place:place + 1] = [*mismatch.alter_lines(values), "run", *mismatch.check_lines(values)]
+    return "\n".join(lines) + "\n", values
+
+
+def simulate(folder, name, text, sample=None):
+    """One ngspice run, with the lane's mismatch sample when sample is given; the bench's own time limit
+    is signoff's, so none is set here.
 
     Returns the log text, the CPU seconds and the transistor-iterations of the run."""
     deck = folder / f"{name}.sp"
+    values = None
+    if sample is not None:
+        text, values = with_mismatch(deck, text, sample)
     deck.write_text(text)
     log = folder / f"{name}.log"
     started = cpu_seconds()
@@ -45,6 +71,11 @@ def simulate(folder, name, text):
         raise BenchError(f"ngspice run {name} failed: {(problems or ['exit code %d' % done.returncode])[0]}; see {log}")
     if "lane_run_done" not in output:
         raise BenchError(f"ngspice run {name} ended before its analysis finished; see {log}")
+    if values is not None:
+        try:
+            mismatch.check_printed(values, output)
+        except mismatch.MismatchError as error:
+            raise BenchError(f"ngspice run {name}: {error}") from None
     seconds = cpu_seconds() - started
     count = iterations(output)
     devices = re.search(r"(?m)^\* transistors (\d+)", text)

@@ -108,6 +108,11 @@ class Characterise(unittest.TestCase):
         self.assertAlmostEqual(found["h1"] * 1e3, 10.0, delta=0.4)
         self.assertAlmostEqual(found["h2"] * 1e3, 5.0, delta=0.4)
         self.assertAlmostEqual(found["hm1"] * 1e3, 4.0, delta=0.4)
+        # the model's pulse starts two UI ahead of its peak
+        pulse = numpy.asarray(found["pulse"])
+        self.assertEqual(int(numpy.argmax(pulse)), 80)
+        self.assertAlmostEqual(pulse[120] * 1e3, 10.0, delta=0.4)
+        self.assertAlmostEqual(pulse[40] * 1e3, 4.0, delta=0.4)
 
     def test_t0_is_clock_after_peak(self):
         owner = bench()
@@ -143,6 +148,18 @@ class Characterise(unittest.TestCase):
         with self.assertRaises(spice.BenchError):
             characterise.read(path)
 
+
+
+class ModelError(unittest.TestCase):
+    def test_known_difference_either_side(self):
+        self.assertAlmostEqual(lane.model_error(0.060, 0.050), 20.0)
+        self.assertAlmostEqual(lane.model_error(0.040, 0.050), 20.0)
+        self.assertAlmostEqual(lane.model_error(0.050, 0.025), 100.0)
+
+    def test_closed_transistor_eye_fails(self):
+        for height in (0.0, -0.01):
+            with self.assertRaises(spice.BenchError):
+                lane.model_error(0.05, height)
 
 
 class DelayEdges(unittest.TestCase):

@@ -85,7 +85,7 @@ class TrainOnModel(unittest.TestCase):
     def printed(self, skip=None):
         lines = [f"code.{name}_{phase}_{slicer} = {value}" for phase in range(4) for slicer in range(3)
                  for name, value in (("thr", 86 if slicer == 0 else 41 if slicer == 2 else 0), ("trim", 63))]
-        lines += ["code.delay = 57", "model.eye_height_mv = 40.5", "model.eye_width_ui = 0.4"]
+        lines += ["code.delay = 57", "model.eye_height_mv = 40.5", "model.eye_width_ui = 0.4", "model.train_words = 7000"]
         return "\n".join(line for line in lines if not (skip and line.startswith(skip))) + "\n"
 
     def test_codes_taken(self):

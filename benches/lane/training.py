@@ -63,7 +63,7 @@ def train_on_model(folder, parameters, codes):
                     raise BenchError(f"the model printed no {label}")
                 trained[key][phase][slicer] = bus_code(found[label], bits, label)
             trained["threshold_volts"][phase][slicer] = signed_value(trained["threshold"][phase][slicer], 7) * THRESHOLD_LSB
-    for label in ("code.delay", "model.eye_height_mv", "model.eye_width_ui"):
+    for label in ("code.delay", "model.eye_height_mv", "model.eye_width_ui", "model.train_words"):
         if label not in found:
             raise BenchError(f"the model printed no {label}")
     trained["delay"] = int(found["code.delay"])
