@@ -16,6 +16,8 @@ test: measure
 	python3 -m unittest discover -s tests -p 'test_*.py'
 	for folder in benches/*/; do (cd $$folder && python3 -m unittest discover -p 'test_*.py') || exit 1; done
 	ctest --test-dir $(MEASURE) -LE miss --output-on-failure
+	$(MAKE) --no-print-directory model
+	ctest --test-dir $(BUILD)/model --output-on-failure
 
 # the whole lane on transistors at one corner, run by hand
 lane: measure
@@ -26,8 +28,21 @@ lane-standin: measure
 	python3 benches/lane/lane.py --corner $(CORNER) --dir $(BUILD)/lane-standin/$(CORNER) \
 		--standin tx_core,tx_line,tx_clock,rx_clock,rx_lane_clock,rx_lane_load,rx_data
 
+# the model around the Verilated logic, its lane program and the logic bench; a build folder
+# configured for another copy of the project (as a fault run makes) is built again from scratch
+.PHONY: model
+model:
+	if [ -f $(BUILD)/model/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/model' $(BUILD)/model/CMakeCache.txt; then rm -rf $(BUILD)/model; fi
+	cmake -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD)/model -j 2
+
 signoff: measure
 	signoff run signoff/lane.toml
 
 clean:
 	rm -rf $(BUILD)
+
+# both dies with every Verilator warning; a waiver in rtl/ carries its reason beside it
+.PHONY: lint
+lint:
+	for top in die_a die_b; do verilator --lint-only -Wall rtl/*.sv --top-module $$top || exit 1; done

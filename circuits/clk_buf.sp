@@ -1,28 +1,60 @@
 .subckt clk_buf clkp clkn en cp cn vdd vss
 
+* swing reference, a fixed share of vdd
+Xen en enb vdd vss inv nf=1
+* in idle the switch opens and vref falls to 0, which turns the servo pair off
+Nrs rtop enb vdd vdd pmos_lvt l=21n nfin=2 $ 5 uA leaves about 10 mV across it
+Rrt rtop vref {60k*rfactor}
+Rrb vref vss {80k*rfactor}
+Cref vref vss {5f*cfactor}
+
+* replica of one side of a stage at a quarter of its current
+Rrep vdd r {4800*rfactor}
+Nrp r vdd rt vss nmos_slvt l=21n nfin=12 $ quarter of a stage pair device, held on as the stage's on side
+Nrt rt vb vss vss nmos_lvt l=21n nfin=5 $ quarter of a stage tail
+
+* servo, holds the replica drain at vref so every stage swings vdd - vref
+Noa od r os vss nmos_slvt l=21n nfin=4 $ slvt leaves 0.15 V for the tail on a 0.39 V input
+Nob vb vref os vss nmos_slvt l=21n nfin=4 $ slvt leaves 0.15 V for the tail on a 0.39 V input
+Npa od od vdd vdd pmos_lvt l=21n nfin=4 $ mirror load at about 2.5 uA a fin
+Npb vb od vdd vdd pmos_lvt l=21n nfin=4 $ mirror load at about 2.5 uA a fin
+Ros os ot {5k*rfactor}
+Nos ot en vss vss nmos_lvt l=21n nfin=2 $ removes the servo current in idle
+* vb settles within 1 ns of the enable; a larger Cvb or Cref delays the first divided edges past 2 ns
+Cvb vb vss {30f*cfactor}
+Noff vb enb vss vss nmos_lvt l=21n nfin=1 $ holds the tails off in idle
+Nodis od en vdd vdd pmos_lvt l=21n nfin=1 $ turns the mirror off in idle, or it lifts vb against Noff
+
 * first stage, small signal
 R1p vdd o1p {1000*rfactor}
 R1n vdd o1n {1000*rfactor}
-N1p o1n clkp t1 vss nmos_lvt l=21n nfin=48 $ gain of 2.5 at 5 uA per fin, lvt leaves 0.19 V on the pair
-N1n o1p clkn t1 vss nmos_lvt l=21n nfin=48 $ gain of 2.5 at 5 uA per fin, lvt leaves 0.19 V on the pair
-N1t t1 en vss vss nmos_lvt l=21n nfin=14 $ 0.48 mA with 0.28 V across the tail
+N1p o1n clkp t1 vss nmos_lvt l=21n nfin=48 $ gain of 2.5, lvt leaves 0.19 V on the pair
+N1n o1p clkn t1 vss nmos_lvt l=21n nfin=48 $ gain of 2.5, lvt leaves 0.19 V on the pair
+N1t t1 vb vss vss nmos_lvt l=21n nfin=24 $ stage 3 tail times 1200/1000, the same swing on the smaller load
 
 * second stage
 R2p vdd o2p {1200*rfactor}
 R2n vdd o2n {1200*rfactor}
 N2p o2n o1p t2 vss nmos_slvt l=21n nfin=48 $ slvt keeps the tail above 0.19 V on a 0.46 V input
 N2n o2p o1n t2 vss nmos_slvt l=21n nfin=48 $ slvt keeps the tail above 0.19 V on a 0.46 V input
-N2t t2 en vss vss nmos_lvt l=21n nfin=16 $ 0.45 mA at a 0.43 V output common mode
+N2t t2 vb vss vss nmos_lvt l=21n nfin=20 $ four replica tails
 
 * third stage, limiting
-* the clock arrives from the package nearly sinusoidal, and two stages pass it on rounded; the
-* tail-less divider then rests in its symmetric state, so a third stage squares the edges
 R3p vdd cp {1200*rfactor}
 R3n vdd cn {1200*rfactor}
-N3p cn o2p t3 vss nmos_slvt l=21n nfin=48 $ as the second stage, on its 0.43 V common mode
-N3n cp o2n t3 vss nmos_slvt l=21n nfin=48 $ as the second stage, on its 0.43 V common mode
-N3t t3 en vss vss nmos_lvt l=21n nfin=16 $ 0.45 mA, the output is ac coupled so it may swing low
+N3p cn o2p t3 vss nmos_slvt l=21n nfin=48 $ as the second stage
+N3n cp o2n t3 vss nmos_slvt l=21n nfin=48 $ as the second stage
+N3t t3 vb vss vss nmos_lvt l=21n nfin=20 $ four replica tails
 
+Cw_enb enb vss {cwire}
+Cw_rtop rtop vss {cwire}
+Cw_vref vref vss {cwire}
+Cw_r r vss {cwire}
+Cw_rt rt vss {cwire}
+Cw_od od vss {cwire}
+Cw_os os vss {cwire}
+Cw_ot ot vss {cwire}
+Cw_vb vb vss {cwire}
 Cw_o1p o1p vss {cwire}
 Cw_o1n o1n vss {cwire}
 Cw_t1 t1 vss {cwire}

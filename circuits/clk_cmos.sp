@@ -1,18 +1,10 @@
 .subckt clk_cmos i ib q qb en ph0 ph1 ph2 ph3 wclk_rx vdd vss
 
-* ac coupling, each inverter biased at its own threshold
-Cc0 i x0 {20f*cfactor}
-Cc1 q x1 {20f*cfactor}
-Cc2 ib x2 {20f*cfactor}
-Cc3 qb x3 {20f*cfactor}
-Rf0 y0 x0 {20k*rfactor}
-Rf1 y1 x1 {20k*rfactor}
-Rf2 y2 x2 {20k*rfactor}
-Rf3 y3 x3 {20k*rfactor}
-Xa0 x0 y0 vdd vss inv nf=2
-Xa1 x1 y1 vdd vss inv nf=2
-Xa2 x2 y2 vdd vss inv nf=2
-Xa3 x3 y3 vdd vss inv nf=2
+* input inverters, the divider's outputs are full cmos levels
+Xa0 i y0 vdd vss inv nf=2
+Xa1 q y1 vdd vss inv nf=2
+Xa2 ib y2 vdd vss inv nf=2
+Xa3 qb y3 vdd vss inv nf=2
 
 * gating and spine drivers
 Xb0 y0 z0 vdd vss inv nf=2
@@ -43,10 +35,6 @@ Xm3 ph3 m3 vdd vss inv nf=2
 Xwb f3 wb vdd vss inv nf=2
 Xwd wb wclk_rx vdd vss inv nf=6
 
-Cw_x0 x0 vss {cwire}
-Cw_x1 x1 vss {cwire}
-Cw_x2 x2 vss {cwire}
-Cw_x3 x3 vss {cwire}
 Cw_y0 y0 vss {cwire}
 Cw_y1 y1 vss {cwire}
 Cw_y2 y2 vss {cwire}

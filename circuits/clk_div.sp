@@ -1,45 +1,52 @@
 .subckt clk_div cp cn en i ib q qb vdd vss
 
-* clock bias near vdd/2, removed when disabled
+* cml to cmos, each side ac coupled onto an inverter biased at its own threshold
 Xen en enb vdd vss inv nf=1
-Npb vtop enb vdd vdd pmos_lvt l=21n nfin=8 $ switch, drops about 40 mV at 90 uA
-Rbt vtop vb {3.5k*rfactor}
-Rbb vb vss {4.5k*rfactor}
-Cb vb vss {10f*cfactor}
+Ccp cp xp {20f*cfactor}
+Ccn cn xn {20f*cfactor}
+Rfp yp xp {20k*rfactor}
+Rfn yn xn {20k*rfactor}
+* in idle ck is parked low and ckb high, so the slave alone is open and nothing runs round the loop
+Nxp xp enb vss vss nmos_lvt l=21n nfin=2 $ parks one input low against Rfp, no crowbar current
+Nxn xn en vdd vdd pmos_lvt l=21n nfin=2 $ parks the other input high against Rfn, no crowbar current
+Nxpd xp vdd vdd vdd pmos_lvt l=21n nfin=2 $ off, matches the load on xn
+Nxnd xn vss vss vss nmos_lvt l=21n nfin=2 $ off, matches the load on xp
+Xap xp yp vdd vss inv nf=3
+Xan xn yn vdd vss inv nf=3
+Xbp yp ck vdd vss inv nf=4
+Xbn yn ckb vdd vss inv nf=4
+Xkp ck ckb vdd vss inv nf=1
+Xkn ckb ck vdd vss inv nf=1
 
-* clock coupling
-Ccp cp gp {30f*cfactor}
-Ccn cn gn {30f*cfactor}
-Rgp gp vb {2k*rfactor}
-Rgn gn vb {2k*rfactor}
+* master, transparent while ck is high: i takes qb
+Nm1n q ck ma vss nmos_lvt l=21n nfin=3 $ pass gate overdrives a one-fin keeper
+Nm1p q ckb ma vdd pmos_lvt l=21n nfin=3 $ pass gate overdrives a one-fin keeper
+Nm2n qb ck mb vss nmos_lvt l=21n nfin=3 $ pass gate overdrives a one-fin keeper
+Nm2p qb ckb mb vdd pmos_lvt l=21n nfin=3 $ pass gate overdrives a one-fin keeper
+Xmk1 ma mb vdd vss inv nf=1
+Xmk2 mb ma vdd vss inv nf=1
+Xmo1 ma i vdd vss inv nf=3
+Xmo2 mb ib vdd vss inv nf=3
 
-* master, tracks while gp is high
-Rmp vdd i {1200*rfactor}
-Rmn vdd ib {1200*rfactor}
-Nmd1 ib qb sm vss nmos_lvt l=21n nfin=16 $ steers the latch current with 0.3 V of input
-Nmd2 i q sm vss nmos_lvt l=21n nfin=16 $ steers the latch current with 0.3 V of input
-Nmh1 ib i hm vss nmos_lvt l=21n nfin=16 $ loop gain above 1 at 10 uA per fin
-Nmh2 i ib hm vss nmos_lvt l=21n nfin=16 $ loop gain above 1 at 10 uA per fin
-Nmc1 sm gp vss vss nmos_lvt l=21n nfin=32 $ 0.3 mA at the clock peak, no tail below
-Nmc2 hm gn vss vss nmos_lvt l=21n nfin=32 $ 0.3 mA at the clock peak, no tail below
-
-* slave, tracks while gn is high
-Rsp vdd q {1200*rfactor}
-Rsn vdd qb {1200*rfactor}
-Nsd1 qb i ss vss nmos_lvt l=21n nfin=16 $ steers the latch current with 0.3 V of input
-Nsd2 q ib ss vss nmos_lvt l=21n nfin=16 $ steers the latch current with 0.3 V of input
-Nsh1 qb q hs vss nmos_lvt l=21n nfin=16 $ loop gain above 1 at 10 uA per fin
-Nsh2 q qb hs vss nmos_lvt l=21n nfin=16 $ loop gain above 1 at 10 uA per fin
-Nsc1 ss gn vss vss nmos_lvt l=21n nfin=32 $ 0.3 mA at the clock peak, no tail below
-Nsc2 hs gp vss vss nmos_lvt l=21n nfin=32 $ 0.3 mA at the clock peak, no tail below
+* slave, transparent while ck is low: q takes i
+Ns1n ib ckb sa vss nmos_lvt l=21n nfin=3 $ pass gate overdrives a one-fin keeper
+Ns1p ib ck sa vdd pmos_lvt l=21n nfin=3 $ pass gate overdrives a one-fin keeper
+Ns2n i ckb sb vss nmos_lvt l=21n nfin=3 $ pass gate overdrives a one-fin keeper
+Ns2p i ck sb vdd pmos_lvt l=21n nfin=3 $ pass gate overdrives a one-fin keeper
+Xsk1 sa sb vdd vss inv nf=1
+Xsk2 sb sa vdd vss inv nf=1
+Xso1 sa q vdd vss inv nf=3
+Xso2 sb qb vdd vss inv nf=3
 
 Cw_enb enb vss {cwire}
-Cw_vtop vtop vss {cwire}
-Cw_vb vb vss {cwire}
-Cw_gp gp vss {cwire}
-Cw_gn gn vss {cwire}
-Cw_sm sm vss {cwire}
-Cw_hm hm vss {cwire}
-Cw_ss ss vss {cwire}
-Cw_hs hs vss {cwire}
+Cw_xp xp vss {cwire}
+Cw_xn xn vss {cwire}
+Cw_yp yp vss {cwire}
+Cw_yn yn vss {cwire}
+Cw_ck ck vss {cwire}
+Cw_ckb ckb vss {cwire}
+Cw_ma ma vss {cwire}
+Cw_mb mb vss {cwire}
+Cw_sa sa vss {cwire}
+Cw_sb sb vss {cwire}
 .ends

@@ -2,34 +2,39 @@
 * the loop holds vref across Rrep, so each tail carries vref/Rrep times its ratio and I*R tracks rfactor
 
 * enable
-Nnen enb tx_en vss vss nmos_lvt l=21n nfin=1 $ static enable, minimum size
-Npen enb tx_en vdd vdd pmos_lvt l=21n nfin=1 $ static enable, minimum size
+Nnen enb tx_en vss vss nmos_lvt l=21n nfin=2 $ drives the bias switch and the tail pull-down quickly
+Npen enb tx_en vdd vdd pmos_lvt l=21n nfin=2 $ drives the bias switch and the tail pull-down quickly
 
 * amplifier bias
-Npob r1 enb vdd vdd pmos_lvt l=21n nfin=2 $ series switch, small drop at 10 uA
-Rob r1 nb {40k*rfactor}
-Nnob nb nb vss vss nmos_lvt l=21n nfin=2 $ diode for about 10 uA
-Nnot ns nb vss vss nmos_lvt l=21n nfin=4 $ twice the diode, 20 uA tail
+Npob r1 enb vdd vdd pmos_lvt l=21n nfin=4 $ series switch, small drop at 150 uA
+Rob r1 nb {2k*rfactor}
+Nnob nb nb vss vss nmos_lvt l=21n nfin=4 $ diode for about 150 uA, so p slews within about 0.25 ns of the enable
+Nnot ns nb vss vss nmos_lvt l=21n nfin=8 $ twice the diode
 
 * amplifier
-Nnia p vref ns vss nmos_lvt l=21n nfin=4 $ weak inversion keeps ns low for the 0.42 V input
-Nnib q x ns vss nmos_lvt l=21n nfin=4 $ matches the vref side
-Npla p q vdd vdd pmos_lvt l=21n nfin=2 $ mirror load, 10 uA
-Nplb q q vdd vdd pmos_lvt l=21n nfin=2 $ mirror load, 10 uA
-Cc p vdd {40f*cfactor}
+Nnia p vref ns vss nmos_slvt l=21n nfin=8 $ slvt keeps ns above the tail's saturation voltage at the 0.42 V input
+Nnib q x ns vss nmos_slvt l=21n nfin=8 $ matches the vref side
+Npla p q vdd vdd pmos_lvt l=21n nfin=8 $ mirror load, half the tail current
+Nplb q q vdd vdd pmos_lvt l=21n nfin=8 $ mirror load, half the tail current
+Cc p vdd {10f*cfactor}
 
 * reference current, 104.2 uA at vref = 0.42 V
-Npm x p vdd vdd pmos_lvt l=21n nfin=24 $ low density keeps p above the amplifier's input pair
+* the mirrors are stacked pairs because a single device's drain conductance moved the copy by 3 to 5 percent between corners
+Npm xs p vdd vdd pmos_lvt l=21n nfin=48 $ upper half of the reference stack
+Npmb x p xs vdd pmos_lvt l=21n nfin=48 $ lower half, drain at vref
 Rrep x vss {4032*rfactor}
-Npm2 vbias p vdd vdd pmos_lvt l=21n nfin=24 $ copy of npm, drain near vref so both see the same drop
 
-* replica of one leg unit
-Nnrc vbias vdd y vss nmos_lvt l=21n nfin=4 $ leg switch replica, same density as every leg
-Nnrt y vbias vss vss nmos_lvt l=21n nfin=12 $ tail unit, 104 uA at about 0.42 V gate
+* replica of eight leg units at scale 1, diode-connected through the switch
+* eight units rather than one because the replica's transconductance against the tail gates sets how fast vbias
+* settles after the enable; it scales with the tails, so a half-scale bias settles as fast
+Npr s2 p vdd vdd pmos_lvt l=21n nfin={384*scale} $ eight copies of the reference stack's upper half at scale 1
+Nprb vbias p s2 vdd pmos_lvt l=21n nfin={384*scale} $ eight copies of the reference stack's lower half at scale 1
+Nnrc vbias vdd y vss nmos_slvt l=21n nfin={64*scale} $ leg switch replica, 8 fins a unit as every leg
+Nnrt y vbias vss vss nmos_lvt l=21n nfin={96*scale} $ eight tail units of 12 fins at scale 1
 
 * disable
-Npdis p tx_en vdd vdd pmos_lvt l=21n nfin=1 $ static pull-up, turns the mirror off
-Nndis vbias enb vss vss nmos_lvt l=21n nfin=2 $ static pull-down of every tail gate
+Npdis p tx_en vdd vdd pmos_lvt l=21n nfin=2 $ static pull-up, turns the mirrors off
+Nndis vbias enb vss vss nmos_lvt l=21n nfin=4 $ static pull-down of every tail gate
 
 * main tails, 64 and 32 units at scale 1
 Nt1_0 tail_b1_0 vbias vss vss nmos_lvt l=21n nfin={768*scale} $ 64 tail units, 6.67 mA
@@ -48,5 +53,7 @@ Cw_ns ns vss {cwire}
 Cw_p p vss {cwire}
 Cw_q q vss {cwire}
 Cw_x x vss {cwire}
+Cw_xs xs vss {cwire}
+Cw_s2 s2 vss {cwire}
 Cw_y y vss {cwire}
 .ends

@@ -61,8 +61,8 @@ Npa1_0 y1_0 q0 vdd vdd pmos_lvt l=21n nfin=2 $ as the data gate
 Npb1_0 y1_0 qb1 vdd vdd pmos_lvt l=21n nfin=2 $ as the data gate
 Npd1_0 y1_0 clk_en c1_0 vdd pmos_lvt l=21n nfin=4 $ two-high stack doubled
 Npz1_0 c1_0 vss vdd vdd pmos_lvt l=21n nfin=4 $ always on, as the data gate in normal mode
-Nno1_0 g1_0 y1_0 vss vss nmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
-Npo1_0 g1_0 y1_0 vdd vdd pmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
+Nno1_0 g1_0 y1_0 vss vss nmos_lvt l=21n nfin=16 $ fanout of about eight into the leg gate
+Npo1_0 g1_0 y1_0 vdd vdd pmos_lvt l=21n nfin=16 $ fanout of about eight into the leg gate
 Nna0_0 y0_0 q0 s0_0 vss nmos_lvt l=21n nfin=3 $ as the data gate, three-high stack tripled
 Nnb0_0 s0_0 qb1 t0_0 vss nmos_lvt l=21n nfin=3 $ as the data gate, three-high stack tripled
 Nnd0_0 t0_0 clk_en vss vss nmos_lvt l=21n nfin=3 $ as the data gate, three-high stack tripled
@@ -71,12 +71,12 @@ Npa0_0 y0_0 q0 vdd vdd pmos_lvt l=21n nfin=1 $ as the data gate
 Npb0_0 y0_0 qb1 vdd vdd pmos_lvt l=21n nfin=1 $ as the data gate
 Npd0_0 y0_0 clk_en c0_0 vdd pmos_lvt l=21n nfin=2 $ two-high stack doubled
 Npz0_0 c0_0 vss vdd vdd pmos_lvt l=21n nfin=2 $ always on, as the data gate in normal mode
-Nno0_0 g0_0 y0_0 vss vss nmos_lvt l=21n nfin=4 $ fanout of about eight into the leg gate
-Npo0_0 g0_0 y0_0 vdd vdd pmos_lvt l=21n nfin=4 $ fanout of about eight into the leg gate
-Nson1_0 clkn g1_0 tail_b1_0 vss nmos_lvt l=21n nfin=128 $ half of the main b1 switch, same density
-Nsoff1_0 clkp vss tail_b1_0 vss nmos_lvt l=21n nfin=128 $ off side kept for the same output load
-Nson0_0 clkn g0_0 tail_b0_0 vss nmos_lvt l=21n nfin=64 $ half of the main b0 switch, same density
-Nsoff0_0 clkp vss tail_b0_0 vss nmos_lvt l=21n nfin=64 $ off side kept for the same output load
+Nno0_0 g0_0 y0_0 vss vss nmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
+Npo0_0 g0_0 y0_0 vdd vdd pmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
+Nson1_0 clkn g1_0 tail_b1_0 vss nmos_slvt l=21n nfin=256 $ half of the main b1 switch, same density
+Nsoff1_0 clkp vss tail_b1_0 vss nmos_slvt l=21n nfin=256 $ off side kept for the same output load
+Nson0_0 clkn g0_0 tail_b0_0 vss nmos_slvt l=21n nfin=128 $ half of the main b0 switch, same density
+Nsoff0_0 clkp vss tail_b0_0 vss nmos_slvt l=21n nfin=128 $ off side kept for the same output load
 
 * window 1, negative half cycle
 Nna1_1 y1_1 q1 s1_1 vss nmos_lvt l=21n nfin=6 $ as the data gate, three-high stack tripled
@@ -87,8 +87,8 @@ Npa1_1 y1_1 q1 vdd vdd pmos_lvt l=21n nfin=2 $ as the data gate
 Npb1_1 y1_1 qb2 vdd vdd pmos_lvt l=21n nfin=2 $ as the data gate
 Npd1_1 y1_1 clk_en c1_1 vdd pmos_lvt l=21n nfin=4 $ two-high stack doubled
 Npz1_1 c1_1 vss vdd vdd pmos_lvt l=21n nfin=4 $ always on, as the data gate in normal mode
-Nno1_1 g1_1 y1_1 vss vss nmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
-Npo1_1 g1_1 y1_1 vdd vdd pmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
+Nno1_1 g1_1 y1_1 vss vss nmos_lvt l=21n nfin=16 $ fanout of about eight into the leg gate
+Npo1_1 g1_1 y1_1 vdd vdd pmos_lvt l=21n nfin=16 $ fanout of about eight into the leg gate
 Nna0_1 y0_1 q1 s0_1 vss nmos_lvt l=21n nfin=3 $ as the data gate, three-high stack tripled
 Nnb0_1 s0_1 qb2 t0_1 vss nmos_lvt l=21n nfin=3 $ as the data gate, three-high stack tripled
 Nnd0_1 t0_1 clk_en vss vss nmos_lvt l=21n nfin=3 $ as the data gate, three-high stack tripled
@@ -97,12 +97,12 @@ Npa0_1 y0_1 q1 vdd vdd pmos_lvt l=21n nfin=1 $ as the data gate
 Npb0_1 y0_1 qb2 vdd vdd pmos_lvt l=21n nfin=1 $ as the data gate
 Npd0_1 y0_1 clk_en c0_1 vdd pmos_lvt l=21n nfin=2 $ two-high stack doubled
 Npz0_1 c0_1 vss vdd vdd pmos_lvt l=21n nfin=2 $ always on, as the data gate in normal mode
-Nno0_1 g0_1 y0_1 vss vss nmos_lvt l=21n nfin=4 $ fanout of about eight into the leg gate
-Npo0_1 g0_1 y0_1 vdd vdd pmos_lvt l=21n nfin=4 $ fanout of about eight into the leg gate
-Nson1_1 clkp g1_1 tail_b1_1 vss nmos_lvt l=21n nfin=128 $ half of the main b1 switch, same density
-Nsoff1_1 clkn vss tail_b1_1 vss nmos_lvt l=21n nfin=128 $ off side kept for the same output load
-Nson0_1 clkp g0_1 tail_b0_1 vss nmos_lvt l=21n nfin=64 $ half of the main b0 switch, same density
-Nsoff0_1 clkn vss tail_b0_1 vss nmos_lvt l=21n nfin=64 $ off side kept for the same output load
+Nno0_1 g0_1 y0_1 vss vss nmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
+Npo0_1 g0_1 y0_1 vdd vdd pmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
+Nson1_1 clkp g1_1 tail_b1_1 vss nmos_slvt l=21n nfin=256 $ half of the main b1 switch, same density
+Nsoff1_1 clkn vss tail_b1_1 vss nmos_slvt l=21n nfin=256 $ off side kept for the same output load
+Nson0_1 clkp g0_1 tail_b0_1 vss nmos_slvt l=21n nfin=128 $ half of the main b0 switch, same density
+Nsoff0_1 clkn vss tail_b0_1 vss nmos_slvt l=21n nfin=128 $ off side kept for the same output load
 
 * window 2, positive half cycle
 Nna1_2 y1_2 q2 s1_2 vss nmos_lvt l=21n nfin=6 $ as the data gate, three-high stack tripled
@@ -113,8 +113,8 @@ Npa1_2 y1_2 q2 vdd vdd pmos_lvt l=21n nfin=2 $ as the data gate
 Npb1_2 y1_2 qb3 vdd vdd pmos_lvt l=21n nfin=2 $ as the data gate
 Npd1_2 y1_2 clk_en c1_2 vdd pmos_lvt l=21n nfin=4 $ two-high stack doubled
 Npz1_2 c1_2 vss vdd vdd pmos_lvt l=21n nfin=4 $ always on, as the data gate in normal mode
-Nno1_2 g1_2 y1_2 vss vss nmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
-Npo1_2 g1_2 y1_2 vdd vdd pmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
+Nno1_2 g1_2 y1_2 vss vss nmos_lvt l=21n nfin=16 $ fanout of about eight into the leg gate
+Npo1_2 g1_2 y1_2 vdd vdd pmos_lvt l=21n nfin=16 $ fanout of about eight into the leg gate
 Nna0_2 y0_2 q2 s0_2 vss nmos_lvt l=21n nfin=3 $ as the data gate, three-high stack tripled
 Nnb0_2 s0_2 qb3 t0_2 vss nmos_lvt l=21n nfin=3 $ as the data gate, three-high stack tripled
 Nnd0_2 t0_2 clk_en vss vss nmos_lvt l=21n nfin=3 $ as the data gate, three-high stack tripled
@@ -123,12 +123,12 @@ Npa0_2 y0_2 q2 vdd vdd pmos_lvt l=21n nfin=1 $ as the data gate
 Npb0_2 y0_2 qb3 vdd vdd pmos_lvt l=21n nfin=1 $ as the data gate
 Npd0_2 y0_2 clk_en c0_2 vdd pmos_lvt l=21n nfin=2 $ two-high stack doubled
 Npz0_2 c0_2 vss vdd vdd pmos_lvt l=21n nfin=2 $ always on, as the data gate in normal mode
-Nno0_2 g0_2 y0_2 vss vss nmos_lvt l=21n nfin=4 $ fanout of about eight into the leg gate
-Npo0_2 g0_2 y0_2 vdd vdd pmos_lvt l=21n nfin=4 $ fanout of about eight into the leg gate
-Nson1_2 clkn g1_2 tail_b1_2 vss nmos_lvt l=21n nfin=128 $ half of the main b1 switch, same density
-Nsoff1_2 clkp vss tail_b1_2 vss nmos_lvt l=21n nfin=128 $ off side kept for the same output load
-Nson0_2 clkn g0_2 tail_b0_2 vss nmos_lvt l=21n nfin=64 $ half of the main b0 switch, same density
-Nsoff0_2 clkp vss tail_b0_2 vss nmos_lvt l=21n nfin=64 $ off side kept for the same output load
+Nno0_2 g0_2 y0_2 vss vss nmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
+Npo0_2 g0_2 y0_2 vdd vdd pmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
+Nson1_2 clkn g1_2 tail_b1_2 vss nmos_slvt l=21n nfin=256 $ half of the main b1 switch, same density
+Nsoff1_2 clkp vss tail_b1_2 vss nmos_slvt l=21n nfin=256 $ off side kept for the same output load
+Nson0_2 clkn g0_2 tail_b0_2 vss nmos_slvt l=21n nfin=128 $ half of the main b0 switch, same density
+Nsoff0_2 clkp vss tail_b0_2 vss nmos_slvt l=21n nfin=128 $ off side kept for the same output load
 
 * window 3, negative half cycle
 Nna1_3 y1_3 q3 s1_3 vss nmos_lvt l=21n nfin=6 $ as the data gate, three-high stack tripled
@@ -139,8 +139,8 @@ Npa1_3 y1_3 q3 vdd vdd pmos_lvt l=21n nfin=2 $ as the data gate
 Npb1_3 y1_3 qb0 vdd vdd pmos_lvt l=21n nfin=2 $ as the data gate
 Npd1_3 y1_3 clk_en c1_3 vdd pmos_lvt l=21n nfin=4 $ two-high stack doubled
 Npz1_3 c1_3 vss vdd vdd pmos_lvt l=21n nfin=4 $ always on, as the data gate in normal mode
-Nno1_3 g1_3 y1_3 vss vss nmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
-Npo1_3 g1_3 y1_3 vdd vdd pmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
+Nno1_3 g1_3 y1_3 vss vss nmos_lvt l=21n nfin=16 $ fanout of about eight into the leg gate
+Npo1_3 g1_3 y1_3 vdd vdd pmos_lvt l=21n nfin=16 $ fanout of about eight into the leg gate
 Nna0_3 y0_3 q3 s0_3 vss nmos_lvt l=21n nfin=3 $ as the data gate, three-high stack tripled
 Nnb0_3 s0_3 qb0 t0_3 vss nmos_lvt l=21n nfin=3 $ as the data gate, three-high stack tripled
 Nnd0_3 t0_3 clk_en vss vss nmos_lvt l=21n nfin=3 $ as the data gate, three-high stack tripled
@@ -149,12 +149,12 @@ Npa0_3 y0_3 q3 vdd vdd pmos_lvt l=21n nfin=1 $ as the data gate
 Npb0_3 y0_3 qb0 vdd vdd pmos_lvt l=21n nfin=1 $ as the data gate
 Npd0_3 y0_3 clk_en c0_3 vdd pmos_lvt l=21n nfin=2 $ two-high stack doubled
 Npz0_3 c0_3 vss vdd vdd pmos_lvt l=21n nfin=2 $ always on, as the data gate in normal mode
-Nno0_3 g0_3 y0_3 vss vss nmos_lvt l=21n nfin=4 $ fanout of about eight into the leg gate
-Npo0_3 g0_3 y0_3 vdd vdd pmos_lvt l=21n nfin=4 $ fanout of about eight into the leg gate
-Nson1_3 clkp g1_3 tail_b1_3 vss nmos_lvt l=21n nfin=128 $ half of the main b1 switch, same density
-Nsoff1_3 clkn vss tail_b1_3 vss nmos_lvt l=21n nfin=128 $ off side kept for the same output load
-Nson0_3 clkp g0_3 tail_b0_3 vss nmos_lvt l=21n nfin=64 $ half of the main b0 switch, same density
-Nsoff0_3 clkn vss tail_b0_3 vss nmos_lvt l=21n nfin=64 $ off side kept for the same output load
+Nno0_3 g0_3 y0_3 vss vss nmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
+Npo0_3 g0_3 y0_3 vdd vdd pmos_lvt l=21n nfin=8 $ fanout of about eight into the leg gate
+Nson1_3 clkp g1_3 tail_b1_3 vss nmos_slvt l=21n nfin=256 $ half of the main b1 switch, same density
+Nsoff1_3 clkn vss tail_b1_3 vss nmos_slvt l=21n nfin=256 $ off side kept for the same output load
+Nson0_3 clkp g0_3 tail_b0_3 vss nmos_slvt l=21n nfin=128 $ half of the main b0 switch, same density
+Nsoff0_3 clkn vss tail_b0_3 vss nmos_slvt l=21n nfin=128 $ off side kept for the same output load
 
 Cw_mq0 mq0 vss {cwire}
 Cw_mqb0 mqb0 vss {cwire}

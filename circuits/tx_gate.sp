@@ -16,8 +16,8 @@ Np3a y3 ph vdd vdd pmos_lvt l=21n nfin={nf1} $ one device alone pulls up as an i
 Np3b y3 phb vdd vdd pmos_lvt l=21n nfin={nf1} $ closes the window, pulls up as an inverter
 Np3d y3 data1 c3 vdd pmos_lvt l=21n nfin={2*nf1} $ two-high stack doubled
 Np3z c3 zero vdd vdd pmos_lvt l=21n nfin={2*nf1} $ two-high stack doubled
-Nn3o g3 y3 vss vss nmos_lvt l=21n nfin={4*nf1} $ fanout of about eight into the leg gate
-Np3o g3 y3 vdd vdd pmos_lvt l=21n nfin={4*nf1} $ fanout of about eight into the leg gate
+Nn3o g3 y3 vss vss nmos_lvt l=21n nfin={8*nf1} $ fanout of about eight into the leg gate
+Np3o g3 y3 vdd vdd pmos_lvt l=21n nfin={8*nf1} $ fanout of about eight into the leg gate
 
 * b1 leg, negative side
 Nn2a y2 ph s2a vss nmos_lvt l=21n nfin={3*nf1} $ ph at the top so the window opens on a discharged stack
@@ -28,8 +28,8 @@ Np2a y2 ph vdd vdd pmos_lvt l=21n nfin={nf1} $ one device alone pulls up as an i
 Np2b y2 phb vdd vdd pmos_lvt l=21n nfin={nf1} $ closes the window, pulls up as an inverter
 Np2d y2 datab1 c2 vdd pmos_lvt l=21n nfin={2*nf1} $ two-high stack doubled
 Np2z c2 zero vdd vdd pmos_lvt l=21n nfin={2*nf1} $ two-high stack doubled
-Nn2o g2 y2 vss vss nmos_lvt l=21n nfin={4*nf1} $ fanout of about eight into the leg gate
-Np2o g2 y2 vdd vdd pmos_lvt l=21n nfin={4*nf1} $ fanout of about eight into the leg gate
+Nn2o g2 y2 vss vss nmos_lvt l=21n nfin={8*nf1} $ fanout of about eight into the leg gate
+Np2o g2 y2 vdd vdd pmos_lvt l=21n nfin={8*nf1} $ fanout of about eight into the leg gate
 
 * b0 leg, positive side
 Nn1a y1 ph s1a vss nmos_lvt l=21n nfin={3*nf0} $ ph at the top so the window opens on a discharged stack
@@ -40,8 +40,8 @@ Np1a y1 ph vdd vdd pmos_lvt l=21n nfin={nf0} $ one device alone pulls up as an i
 Np1b y1 phb vdd vdd pmos_lvt l=21n nfin={nf0} $ closes the window, pulls up as an inverter
 Np1d y1 data0 c1 vdd pmos_lvt l=21n nfin={2*nf0} $ two-high stack doubled
 Np1z c1 zero vdd vdd pmos_lvt l=21n nfin={2*nf0} $ two-high stack doubled
-Nn1o g1 y1 vss vss nmos_lvt l=21n nfin={4*nf0} $ fanout of about eight into the leg gate
-Np1o g1 y1 vdd vdd pmos_lvt l=21n nfin={4*nf0} $ fanout of about eight into the leg gate
+Nn1o g1 y1 vss vss nmos_lvt l=21n nfin={8*nf0} $ fanout of about eight into the leg gate
+Np1o g1 y1 vdd vdd pmos_lvt l=21n nfin={8*nf0} $ fanout of about eight into the leg gate
 
 * b0 leg, negative side
 Nn0a y0 ph s0a vss nmos_lvt l=21n nfin={3*nf0} $ ph at the top so the window opens on a discharged stack
@@ -52,8 +52,8 @@ Np0a y0 ph vdd vdd pmos_lvt l=21n nfin={nf0} $ one device alone pulls up as an i
 Np0b y0 phb vdd vdd pmos_lvt l=21n nfin={nf0} $ closes the window, pulls up as an inverter
 Np0d y0 datab0 c0 vdd pmos_lvt l=21n nfin={2*nf0} $ two-high stack doubled
 Np0z c0 zero vdd vdd pmos_lvt l=21n nfin={2*nf0} $ two-high stack doubled
-Nn0o g0 y0 vss vss nmos_lvt l=21n nfin={4*nf0} $ fanout of about eight into the leg gate
-Np0o g0 y0 vdd vdd pmos_lvt l=21n nfin={4*nf0} $ fanout of about eight into the leg gate
+Nn0o g0 y0 vss vss nmos_lvt l=21n nfin={8*nf0} $ fanout of about eight into the leg gate
+Np0o g0 y0 vdd vdd pmos_lvt l=21n nfin={8*nf0} $ fanout of about eight into the leg gate
 
 Cw_datab1 datab1 vss {cwire}
 Cw_datab0 datab0 vss {cwire}

@@ -1,5 +1,5 @@
-.subckt tx_leg gp gn tail outp outn vdd vss nf=256
+.subckt tx_leg gp gn tail outp outn vdd vss nf=512
 * gp high takes the tail current from outn, so outp rises above outn
-Nsp outn gp tail vss nmos_lvt l=21n nfin={nf} $ 26 uA per fin at full current, same density as the bias replica
-Nsn outp gn tail vss nmos_lvt l=21n nfin={nf} $ 26 uA per fin at full current, same density as the bias replica
+Nsp outn gp tail vss nmos_slvt l=21n nfin={nf} $ slvt at 13 uA a fin leaves the tail 0.2 V at ss_cold, same density as the bias replica
+Nsn outp gn tail vss nmos_slvt l=21n nfin={nf} $ slvt at 13 uA a fin leaves the tail 0.2 V at ss_cold, same density as the bias replica
 .ends

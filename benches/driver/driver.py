@@ -1,40 +1,90 @@
 #!/usr/bin/env python3
-"""Driver testbench: levels, level ratio, de-emphasis over post-1 codes, lowest output, supply current, forwarded clock."""
+"""Driver testbench: main current, levels, de-emphasis over the post-1 codes, lowest output, zero mode,
+bias settling and the forwarded clock.
+
+Under signoff it runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. By hand:
+python3 benches/driver/driver.py --corner tt --dir build/driver/tt
+"""
 import argparse
-import concurrent.futures
+import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
-from measure_driver import crossings, deemphasis_db, edge_offset, largest_step, level_ratio, read_table, sample
-
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-CELLS = ["inv", "tx_term", "tx_gate", "tx_leg", "tx_bias", "tx_tapdac", "tx_clkfwd",
-         "assembly/tx_line", "assembly/tx_clock"]
+sys.path.insert(0, str(ROOT / "benches" / "common"))
+sys.path.insert(0, str(ROOT / "tools"))
+
+from measure_driver import (common_mode_error, crossings, deemphasis_db, edge_offset, largest_step,  # noqa: E402
+                            level_ratio, sample, settling_time, window_means)
+from ngspice_table import TableError, read_table  # noqa: E402
+
+CELLS = ["inv", "tx_term", "tx_gate", "tx_leg", "tx_bias", "tx_tapdac", "tx_clkfwd"]
+ASSEMBLIES = ["tx_line", "tx_clock"]
 UI = 40e-12
 EDGE = 5e-12
-WARMUP = 36
-RUN = 8
 BITS = {-3: (0, 0), -1: (0, 1), 1: (1, 0), 3: (1, 1)}
 COLUMNS = ["outp", "outn", "clkp", "clkn", "itx", "iclk", "ifar", "ifarclk"]
+MAX_STEP = "3p"
 
+# levels run: the enables rise at EN_TIME on a steady +3, then runs of six of each level
+EN_TIME = 100e-12
+SETTLE_SYMBOLS = 24
+FINAL_SYMBOLS = 8
+SETTLE_TOLERANCE = 0.02
+RUN = 6
+CLOCK_SYMBOLS = 12
+
+# sweep run: alternating runs of nine, one for each block; the first symbol is the peak and symbols 3 and 4
+# the steady level, because at ss_hot the line still moves by 5 percent in the second symbol of a run.
+# A tap code reaches the line within a few ps, so the next block's codes are applied at symbol 6, after the
+# last steady sample even with 1.25 UI of phase-to-line delay, and have about 4 UI to settle before the
+# next peak. The run length moves the measured first symbol across the four drivers.
+SWEEP_RUN = 9
+STEADY_FROM = 3
+MEASURED_SYMBOLS = 5
+CODE_CHANGE = 6
+
+
+class BenchError(Exception):
+    pass
+
+
+# patterns
 
 def levels_pattern():
-    symbols = [3, -3] * (WARMUP // 2)
-    for level in (-3, -1, 1, 3, 1, -1, -3, 3, -3):
+    symbols = [3] * SETTLE_SYMBOLS
+    for level in (-3, -1, 1, 3):
         symbols += [level] * RUN
-    symbols += [3, -3] * 8
+    symbols += [-3, 3] * (CLOCK_SYMBOLS // 2)
     return symbols
 
 
-def deemphasis_pattern():
-    # runs of nine, so each driver in turn carries the first symbol of a run
-    symbols = [-3] * WARMUP
-    for level in (3, -3, 3, -3):
-        symbols += [level] * (RUN + 1)
+def sweep_blocks(codes):
+    """(post-1, post-2, zero) of each block: the post-1 codes, then full codes, then zero mode at code zero."""
+    return [(code, 0, 0) for code in codes] + [(15, 7, 0), (0, 0, 1)]
+
+
+def sweep_pattern(blocks):
+    symbols = []
+    for index in range(len(blocks) + 1):
+        symbols += [3 if index % 2 else -3] * SWEEP_RUN
     return symbols
 
+
+def block_start(index):
+    """The symbol at which a block's codes are applied."""
+    return SWEEP_RUN * index + CODE_CHANGE
+
+
+def measured_runs(index):
+    first = SWEEP_RUN * (index + 1)
+    return [(first, first + MEASURED_SYMBOLS)]
+
+
+# deck
 
 def copy_pwl(symbols, driver, module, bit, vdd):
     points = []
@@ -48,25 +98,46 @@ def copy_pwl(symbols, driver, module, bit, vdd):
             points.append((opens - 60e-12, previous))
             points.append((opens - 40e-12, value))
         previous = value
+    return pwl(points)
+
+
+def pwl(points):
     return " ".join(f"{time * 1e12:.1f}p {value:.4g}" for time, value in points)
 
 
-def deck(symbols, post1, post2, clock, vdd, zero=0):
-    lines = ["* driver bench", ".include header.spice"]
-    lines += [f".include {ROOT / 'circuits' / cell}.sp" for cell in CELLS]
+def static_pwl(values, vdd):
+    """A static input that takes each block's value at symbol CODE_CHANGE of the run before the block's own."""
+    points = [(0.0, values[0] * vdd)]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            change = block_start(index) * UI
+            points += [(change, values[index - 1] * vdd), (change + 20e-12, values[index] * vdd)]
+    return pwl(points)
+
+
+def deck(symbols, vdd, header, netlist, clock=False, enable_step=False, blocks=None):
+    lines = ["* driver bench", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'circuits' / 'assembly' / name}.sp" for name in ASSEMBLIES]
     lines += ["vtx vddtx 0 {vdd}", "vbuf vddbuf 0 {vdd}", "vfar vddfar 0 {vdd}", "vclk vddclk 0 {vdd}",
               "vfarclk vddfarclk 0 {vdd}", ""]
+
+    # phases through real buffers; without the source's 5 fF the buffer input behind 50 ohm has a time constant
+    # of femtoseconds, and ngspice stopped there with a time step too small at ff_cold
     for i in range(4):
         delay = f"{40 * i}p"
         lines += [f"vph{i} phs{i} 0 pulse(0 {{vdd}} {delay} 10p 10p 70p 160p)",
                   f"rph{i} phs{i} phr{i} 50",
+                  f"cph{i} phr{i} 0 5f",
                   f"xph{i}a phr{i} phn{i} vddbuf 0 inv nf=4",
                   f"xph{i}b phn{i} ph{i} vddbuf 0 inv nf=16",
                   f"vphb{i} phbs{i} 0 pulse({{vdd}} 0 {delay} 10p 10p 70p 160p)",
                   f"rphb{i} phbs{i} phbr{i} 50",
+                  f"cphb{i} phbr{i} 0 5f",
                   f"xphb{i}a phbr{i} phbn{i} vddbuf 0 inv nf=4",
                   f"xphb{i}b phbn{i} phb{i} vddbuf 0 inv nf=16"]
     lines.append("")
+
+    # data copies
     copies = []
     for i in range(4):
         for module, name in enumerate(("main", "post1", "post2")):
@@ -75,13 +146,25 @@ def deck(symbols, post1, post2, clock, vdd, zero=0):
                 copies.append(net)
                 lines += [f"v{net} s{net} 0 pwl({copy_pwl(symbols, i, module, bit, vdd)})",
                           f"r{net} s{net} {net} 200"]
-    codes = [(post1 >> bit) & 1 for bit in range(4)] + [(post2 >> bit) & 1 for bit in range(3)]
+
+    # static inputs behind 1 kohm
     taps = [f"tap1_{bit}" for bit in range(4)] + [f"tap2_{bit}" for bit in range(3)]
-    statics = {"zero": zero, "tx_en": 1, "clk_en": 1 if clock else 0}
-    statics.update(dict(zip(taps, codes)))
-    for net, value in statics.items():
-        lines += [f"v{net} s{net} 0 {value * vdd:.4g}", f"r{net} s{net} {net} 1k"]
+    blocks = blocks or [(0, 0, 0)]
+    statics = {}
+    for bit in range(4):
+        statics[f"tap1_{bit}"] = [(post1 >> bit) & 1 for post1, _, _ in blocks]
+    for bit in range(3):
+        statics[f"tap2_{bit}"] = [(post2 >> bit) & 1 for _, post2, _ in blocks]
+    statics["zero"] = [zero for _, _, zero in blocks]
+    for net, values in statics.items():
+        lines += [f"v{net} s{net} 0 pwl({static_pwl(values, vdd)})", f"r{net} s{net} {net} 1k"]
+    enable = pwl([(0.0, 0.0), (EN_TIME, 0.0), (EN_TIME + 20e-12, vdd)]) if enable_step else pwl([(0.0, vdd)])
+    lines += [f"vtx_en stx_en 0 pwl({enable})", "rtx_en stx_en tx_en 1k"]
+    if clock:
+        lines += [f"vclk_en sclk_en 0 pwl({enable})", "rclk_en sclk_en clk_en 1k"]
     lines += ["vref svref 0 0.42", "rref svref vref 1k", ""]
+
+    # line and clock under test
     phases = " ".join(f"ph{i}" for i in range(4)) + " " + " ".join(f"phb{i}" for i in range(4))
     lines += [f"xline {phases}"]
     lines += ["+ " + " ".join(copies[6 * i:6 * i + 6]) for i in range(4)]
@@ -92,43 +175,73 @@ def deck(symbols, post1, post2, clock, vdd, zero=0):
                   "rloadcp vddfarclk clkp {50*rfactor}", "rloadcn vddfarclk clkn {50*rfactor}"]
     else:
         lines += ["rclkp vddfarclk clkp 1k", "rclkn vddfarclk clkn 1k"]
+
     stop = (len(symbols) + 2) * UI
-    lines += ["", f".tran 0.5p {stop * 1e12:.0f}p", ".control", "run",
+    lines += ["", f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP}", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames",
               "wrdata wave.txt v(outp) v(outn) v(clkp) v(clkn) i(vtx) i(vclk) i(vfar) i(vfarclk)",
-              "rusage all", "echo bench finished", ".endc", ".end"]
+              "rusage all", "echo driver_run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# runs
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def simulate(folder, name, text):
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
-    for file in ("header.spice", ".spiceinit"):
-        target = run / file
-        target.write_text((folder / file).read_text())
+    spiceinit = folder / ".spiceinit"
+    if spiceinit.is_file():
+        (run / ".spiceinit").write_text(spiceinit.read_text())
     (run / "deck.sp").write_text(text)
+    started = cpu_seconds()
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
-    (run / "log.txt").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "bench finished" not in result.stdout or "rror" in result.stdout + result.stderr:
-        raise RuntimeError(f"{name}: ngspice failed, see {run / 'log.txt'}")
-    cpu = [line for line in result.stdout.splitlines() if "Total analysis time" in line or "Total elapsed time" in line]
-    waves = dict(zip(["time"] + COLUMNS, read_table(run / "wave.txt", len(COLUMNS))))
+    output = result.stdout + result.stderr
+    (run / "log.txt").write_text(output)
+    problems = [line for line in output.splitlines()
+                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                             r"Unable to open|Undefined parameter|Too (few|many) parameters", line)]
+    if result.returncode != 0 or problems:
+        raise BenchError(f"{name}: ngspice failed ({(problems or ['exit code %d' % result.returncode])[0].strip()}), "
+                         f"see {run / 'log.txt'}")
+    if "driver_run_done" not in output:
+        raise BenchError(f"{name}: ngspice stopped before the end of the analysis, see {run / 'log.txt'}")
+    try:
+        table = read_table(run / "wave.txt", ["outp", "outn", "clkp", "clkn", "i(vtx)", "i(vclk)", "i(vfar)",
+                                              "i(vfarclk)"])
+    except TableError as error:
+        raise BenchError(f"{name}: {error}") from None
+    waves = {"time": table["time"]}
+    waves.update(zip(COLUMNS, (table[key] for key in ["outp", "outn", "clkp", "clkn", "i(vtx)", "i(vclk)",
+                                                     "i(vfar)", "i(vfarclk)"])))
     if waves["time"][-1] < stop_time(text) * 0.999:
-        raise RuntimeError(f"{name}: the analysis stopped at {waves['time'][-1]:.4g} s")
-    return waves, cpu
+        raise BenchError(f"{name}: the analysis stopped at {waves['time'][-1]:.4g} s")
+    print(f"note: {name} took {cpu_seconds() - started:.1f} CPU seconds")
+    return waves
 
 
 def stop_time(text):
-    match = re.search(r"^\.tran \S+ (\d+)p$", text, re.MULTILINE)
+    match = re.search(r"^\.tran \S+ (\d+)p", text, re.MULTILINE)
     if not match:
         raise ValueError("no .tran line in the deck")
     return float(match.group(1)) * 1e-12
 
 
-def timing(waves, symbols):
+# measurements on the waves
+
+def differential(waves):
+    return [p - n for p, n in zip(waves["outp"], waves["outn"])]
+
+
+def timing(waves, symbols, first):
     """Delay from a phase edge at the source to the line crossing, from outer transitions between settled runs."""
-    time, diff = waves["time"], [p - n for p, n in zip(waves["outp"], waves["outn"])]
+    time, diff = waves["time"], differential(waves)
     delays = []
-    for k in range(WARMUP, len(symbols) - 3):
+    for k in range(max(first, 4), len(symbols) - 3):
         settled = len(set(symbols[k - 4:k])) == 1 and len(set(symbols[k:k + 3])) == 1
         if settled and symbols[k] * symbols[k - 1] == -9:
             boundary = k * UI + EDGE
@@ -141,13 +254,18 @@ def timing(waves, symbols):
     return sum(delays) / len(delays)
 
 
-def centres(waves, symbols, delay):
-    time, diff = waves["time"], [p - n for p, n in zip(waves["outp"], waves["outn"])]
-    return [sample(time, diff, k * UI + EDGE + delay + UI / 2) for k in range(len(symbols))]
+def centres(waves, count, delay, values=None):
+    """Samples at the centre of every UI, of the differential unless other values are given."""
+    time, values = waves["time"], values or differential(waves)
+    return [sample(time, values, k * UI + EDGE + delay + UI / 2) for k in range(count)]
 
 
-def runs(symbols):
-    start = WARMUP
+def common_mode(waves):
+    return [(p + n) / 2 for p, n in zip(waves["outp"], waves["outn"])]
+
+
+def runs(symbols, first):
+    start = first
     while start < len(symbols):
         stop = start
         while stop < len(symbols) and symbols[stop] == symbols[start]:
@@ -161,114 +279,6 @@ def average(values):
     return sum(values) / len(values)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=pathlib.Path, help="run folder holding header.spice and .spiceinit")
-    parser.add_argument("--codes", default="0-15", help="post-1 codes of the sweep, e.g. 0-15")
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--no-sweep", action="store_true", help="skip the post-1 sweep (a quick look at another corner)")
-    args = parser.parse_args()
-    folder = args.folder.resolve()
-    for file in ("header.spice", ".spiceinit"):
-        if not (folder / file).is_file():
-            sys.exit(f"driver: {folder / file} is missing")
-    match = re.search(r"^\.param vdd=([0-9.]+)$", (folder / "header.spice").read_text(), re.MULTILINE)
-    if not match:
-        sys.exit("driver: no vdd in header.spice")
-    vdd = float(match.group(1))
-    first, last = (int(part) for part in args.codes.split("-"))
-    codes = list(range(first, last + 1))
-
-    cases = {"levels": (levels_pattern(), 0, 0, True, 0), "full": (deemphasis_pattern(), 15, 7, False, 0),
-             "zero": (deemphasis_pattern(), 8, 4, False, 1)}
-    if args.no_sweep:
-        codes = []
-    cases.update({f"post1_{code}": (deemphasis_pattern(), code, 0, False, 0) for code in codes})
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {name: pool.submit(simulate, folder, name, deck(symbols, post1, post2, clock, vdd, zero))
-                   for name, (symbols, post1, post2, clock, zero) in cases.items()}
-        for name, future in futures.items():
-            results[name] = future.result()
-    for name, (_, cpu) in results.items():
-        for line in cpu:
-            print(f"# {name}: {line.strip()}")
-
-    # levels and ratio
-    symbols = cases["levels"][0]
-    waves = results["levels"][0]
-    delay = timing(waves, symbols)
-    values = centres(waves, symbols, delay)
-    found = {level: [] for level in BITS}
-    for level, start, stop in runs(symbols[:-16]):
-        found[level] += values[start + 2:stop - 2]
-    levels = [average(found[level]) for level in sorted(BITS)]
-    for level, value in zip(sorted(BITS), levels):
-        bits = "".join(str(bit) for bit in BITS[level])
-        print(f"driver.level_{bits}_mv = {value * 1e3:.2f}")
-    print(f"driver.delay_ps = {delay * 1e12:.2f}")
-    print(f"driver.level_ratio = {level_ratio(levels):.4f}")
-    start, stop = WARMUP * UI, len(symbols) * UI
-    supply = -mean_over(waves, "itx", start, stop)
-    print(f"driver.supply_ma_taps_zero = {supply * 1e3:.3f}")
-    print(f"driver.line_ma_taps_zero = {(supply - mean_over(waves, 'ifar', start, stop)) * 1e3:.3f}")
-
-    # forwarded clock against the data edges of the alternating tail of the pattern
-    time = waves["time"]
-    diff = [p - n for p, n in zip(waves["outp"], waves["outn"])]
-    clock = [p - n for p, n in zip(waves["clkp"], waves["clkn"])]
-    tail = (len(symbols) - 16) * UI
-    data_edges = [at for at, _ in crossings(time, diff, 0.0, tail + EDGE, len(symbols) * UI)]
-    clock_edges = [at for at, _ in crossings(time, clock, 0.0, tail, (len(symbols) + 2) * UI)]
-    mean, low, high = edge_offset(data_edges, clock_edges, UI)
-    span = [v for t, v in zip(time, clock) if WARMUP * UI <= t <= len(symbols) * UI]
-    print(f"clock.swing_mvppd = {(max(span) - min(span)) * 1e3:.1f}")
-    print(f"clock.offset_ps = {mean * 1e12:.2f}")
-    print(f"clock.offset_min_ps = {low * 1e12:.2f}")
-    print(f"clock.offset_max_ps = {high * 1e12:.2f}")
-    supply = -mean_over(waves, "iclk", start, stop)
-    print(f"clock.supply_ma = {supply * 1e3:.3f}")
-    print(f"clock.line_ma = {(supply - mean_over(waves, 'ifarclk', start, stop)) * 1e3:.3f}")
-
-    # de-emphasis over post-1 codes
-    curve = []
-    for code in codes:
-        symbols = cases[f"post1_{code}"][0]
-        waves = results[f"post1_{code}"][0]
-        values = centres(waves, symbols, timing(waves, symbols))
-        peaks, steadies = [], []
-        for level, start, stop in runs(symbols):
-            sign = 1 if level > 0 else -1
-            peaks.append(sign * values[start])
-            steadies.append(sign * average(values[stop - 4:stop]))
-        curve.append(deemphasis_db(average(peaks), average(steadies)))
-        print(f"driver.deemphasis_code{code}_db = {curve[-1]:.3f}")
-    if curve:
-        print(f"driver.deemphasis_db = {max(curve) - min(curve):.3f}")
-        print(f"driver.deemphasis_step_db = {largest_step(curve):.3f}")
-    else:
-        print("# de-emphasis sweep not run (--no-sweep)")
-
-    # full tap codes
-    symbols = cases["full"][0]
-    waves = results["full"][0]
-    start, stop = WARMUP * UI, len(symbols) * UI
-    lowest = min(min(p, n) for t, p, n in zip(waves["time"], waves["outp"], waves["outn"]) if start <= t <= stop)
-    print(f"driver.lowest_output_mv = {lowest * 1e3:.1f}")
-    supply = -mean_over(waves, "itx", start, stop)
-    print(f"driver.supply_ma_full_taps = {supply * 1e3:.3f}")
-    print(f"driver.line_ma_full_taps = {(supply - mean_over(waves, 'ifar', start, stop)) * 1e3:.3f}")
-
-    # zero mode, taps at 8 and 4
-    symbols = cases["zero"][0]
-    waves = results["zero"][0]
-    start, stop = WARMUP * UI, len(symbols) * UI
-    values = [(t, p - n, (p + n) / 2) for t, p, n in zip(waves["time"], waves["outp"], waves["outn"]) if start <= t <= stop]
-    print(f"driver.zero_diff_mean_mv = {mean_over(waves, 'outp', start, stop) * 1e3 - mean_over(waves, 'outn', start, stop) * 1e3:.2f}")
-    print(f"driver.zero_diff_peak_mv = {max(abs(diff) for _, diff, _ in values) * 1e3:.2f}")
-    print(f"driver.zero_common_mode_mv = {(mean_over(waves, 'outp', start, stop) + mean_over(waves, 'outn', start, stop)) / 2 * 1e3:.1f}")
-
-
 def mean_over(waves, column, start, stop):
     """Time average by the trapezoid rule over [start, stop]."""
     time, values = waves["time"], waves[column]
@@ -278,6 +288,175 @@ def mean_over(waves, column, start, stop):
         if right > left:
             total += (right - left) * (sample(time, values, left) + sample(time, values, right)) / 2
     return total / (stop - start)
+
+
+def lowest_output(waves, start, stop):
+    """Lowest single-ended output on either side over [start, stop]."""
+    found = [min(p, n) for t, p, n in zip(waves["time"], waves["outp"], waves["outn"]) if start <= t <= stop]
+    if not found:
+        raise ValueError("no time points in the window")
+    return min(found)
+
+
+def peak_difference(waves, start, stop):
+    """Largest magnitude of outp - outn over [start, stop]."""
+    found = [abs(p - n) for t, p, n in zip(waves["time"], waves["outp"], waves["outn"]) if start <= t <= stop]
+    if not found:
+        raise ValueError("no time points in the window")
+    return max(found)
+
+
+def deemphasis_block(values, symbols, index):
+    peaks, steadies = [], []
+    for start, stop in measured_runs(index):
+        sign = 1 if symbols[start] > 0 else -1
+        if symbols[start - 1] != -symbols[start]:
+            raise ValueError(f"the run at symbol {start} does not follow a run of the other sign")
+        peaks.append(sign * values[start])
+        steadies.append(sign * average(values[start + STEADY_FROM:stop]))
+    return deemphasis_db(average(peaks), average(steadies))
+
+
+# setting
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise BenchError(f"SIGNOFF_{name.upper()} is not set; give --corner to run by hand")
+    return value
+
+
+def prepare(args):
+    if args.corner:
+        import corner_header
+        folder = pathlib.Path(args.dir or ROOT / "build" / "driver" / args.corner).resolve()
+        corner_header.main_for(args.corner, folder)
+        netlist = folder / "cells.spice"
+        netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+        vdd = corner_header.corners()[args.corner]["vdd"]
+        return folder, folder / "header.spice", netlist, float(vdd)
+    folder = pathlib.Path(setting("dir")).resolve()
+    return folder, pathlib.Path(setting("header")).resolve(), pathlib.Path(setting("netlist")).resolve(), \
+        float(setting("vdd"))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", help="run by hand at this corner of the limits or of tools/crossed_corners.toml")
+    parser.add_argument("--dir", type=pathlib.Path, help="run folder for a run by hand")
+    parser.add_argument("--codes", default="0-15", help="post-1 codes of the sweep, e.g. 0-15")
+    args = parser.parse_args()
+    try:
+        run_bench(args)
+    except (BenchError, ValueError, OSError) as error:
+        sys.exit(f"driver: {error}")
+
+
+def run_bench(args):
+    folder, header, netlist, vdd = prepare(args)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    first, last = (int(part) for part in args.codes.split("-"))
+    codes = list(range(first, last + 1))
+    if len(codes) < 2:
+        raise BenchError("the sweep needs at least two post-1 codes")
+
+    levels_symbols = levels_pattern()
+    blocks = sweep_blocks(codes)
+    sweep_symbols = sweep_pattern(blocks)
+    levels = simulate(folder, "levels", deck(levels_symbols, vdd, header, netlist, clock=True, enable_step=True))
+    sweep = simulate(folder, "sweep", deck(sweep_symbols, vdd, header, netlist, blocks=blocks))
+
+    # bias settling on the steady +3 after the enable
+    means = window_means(levels["time"], differential(levels), 0.0, UI, SETTLE_SYMBOLS)
+    final = average(means[-FINAL_SYMBOLS:])
+    settle = settling_time(means, 0.0, UI, final, SETTLE_TOLERANCE) - (EN_TIME + 10e-12)
+    print(f"settle_ps = {settle * 1e12:.0f}")
+
+    # levels and ratio
+    delay = timing(levels, levels_symbols, SETTLE_SYMBOLS)
+    values = centres(levels, len(levels_symbols), delay)
+    modes = centres(levels, len(levels_symbols), delay, common_mode(levels))
+    found = {level: [] for level in BITS}
+    data_modes = []
+    for level, start, stop in runs(levels_symbols[:-CLOCK_SYMBOLS], SETTLE_SYMBOLS):
+        found[level] += values[start + 1:stop - 1]
+        data_modes += modes[start + 1:stop - 1]
+    level_values = [average(found[level]) for level in sorted(BITS)]
+    for level, value in zip(sorted(BITS), level_values):
+        bits = "".join(str(bit) for bit in BITS[level])
+        print(f"level_{bits}_mv = {value * 1e3:.2f}")
+    print(f"delay_ps = {delay * 1e12:.2f}")
+    print(f"level_ratio = {level_ratio(level_values):.4f}")
+
+    # main current from the outer swing: each side sees tx_term and the far-end load in parallel
+    rfactor = rfactor_of(header)
+    swing = (level_values[3] - level_values[0]) / 2
+    print(f"outer_swing_mv = {swing * 1e3:.1f}")
+    print(f"main_ma = {swing / (25 * rfactor) * 1e3:.3f}")
+    print(f"main_target_ma = {10 / rfactor:.3f}")
+
+    start, stop = (SETTLE_SYMBOLS + 4) * UI, (len(levels_symbols) - CLOCK_SYMBOLS) * UI
+    supply = -mean_over(levels, "itx", start, stop)
+    print(f"supply_ma_taps_zero = {supply * 1e3:.3f}")
+    print(f"line_ma_taps_zero = {(supply - mean_over(levels, 'ifar', start, stop)) * 1e3:.3f}")
+    # the slicers sample at the centres, so the common mode is taken there
+    data_cm = average(data_modes)
+    print(f"data_common_mode_mv = {data_cm * 1e3:.1f}")
+
+    # forwarded clock against the data edges of the alternating tail
+    time = levels["time"]
+    diff = differential(levels)
+    clock = [p - n for p, n in zip(levels["clkp"], levels["clkn"])]
+    tail = (len(levels_symbols) - CLOCK_SYMBOLS) * UI
+    data_edges = [at for at, _ in crossings(time, diff, 0.0, tail + EDGE, len(levels_symbols) * UI)]
+    clock_edges = [at for at, _ in crossings(time, clock, 0.0, tail, (len(levels_symbols) + 2) * UI)]
+    mean, low, high = edge_offset(data_edges, clock_edges, UI)
+    span = [v for t, v in zip(time, clock) if SETTLE_SYMBOLS * UI <= t <= len(levels_symbols) * UI]
+    print(f"clock_swing_mvppd = {(max(span) - min(span)) * 1e3:.1f}")
+    print(f"clock_offset_ps = {mean * 1e12:.2f}")
+    print(f"clock_offset_min_ps = {low * 1e12:.2f}")
+    print(f"clock_offset_max_ps = {high * 1e12:.2f}")
+    supply = -mean_over(levels, "iclk", SETTLE_SYMBOLS * UI, len(levels_symbols) * UI)
+    print(f"clock_supply_ma = {supply * 1e3:.3f}")
+
+    # de-emphasis over the post-1 codes, post-2 at zero
+    values = centres(sweep, len(sweep_symbols), delay)
+    curve = []
+    for index, code in enumerate(codes):
+        curve.append(deemphasis_block(values, sweep_symbols, index))
+        print(f"deemphasis_code{code}_db = {curve[-1]:.3f}")
+    print(f"deemphasis_db = {max(curve) - min(curve):.3f}")
+    print(f"deemphasis_step_db = {largest_step(curve):.3f}")
+
+    # full tap codes
+    runs_full = measured_runs(len(codes))
+    start, stop = runs_full[0][0] * UI, runs_full[-1][1] * UI
+    print(f"lowest_output_mv = {lowest_output(sweep, start, stop) * 1e3:.1f}")
+    supply = -mean_over(sweep, "itx", start, stop)
+    print(f"supply_ma_full_taps = {supply * 1e3:.3f}")
+
+    # zero mode with the taps at zero, at the centres, against the common mode of the data in the levels run
+    runs_zero = measured_runs(len(codes) + 1)
+    first, last = runs_zero[0][0], runs_zero[-1][1]
+    positive = centres(sweep, last, delay, sweep["outp"])[first:]
+    negative = centres(sweep, last, delay, sweep["outn"])[first:]
+    start, stop = first * UI, last * UI
+    print(f"zero_diff_mv = {(average(positive) - average(negative)) * 1e3:.2f}")
+    print(f"zero_diff_peak_mv = {peak_difference(sweep, start, stop) * 1e3:.2f}")
+    print(f"zero_common_mode_mv = {(average(positive) + average(negative)) / 2 * 1e3:.1f}")
+    print(f"zero_cm_error_mv = {common_mode_error(average(positive), average(negative), data_cm) * 1e3:.1f}")
+
+
+def rfactor_of(header):
+    match = re.search(r"^\.param rfactor=([0-9.eE+-]+)\s*$", header.read_text(), re.MULTILINE)
+    if match:
+        return float(match.group(1))
+    value = os.environ.get("SIGNOFF_RFACTOR")
+    if value is None:
+        raise BenchError(f"no rfactor in {header.name} and SIGNOFF_RFACTOR is not set")
+    return float(value)
 
 
 if __name__ == "__main__":

@@ -1,29 +1,4 @@
 import math
-import pathlib
-
-
-def read_table(path, columns):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no waveform file {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2 * columns:
-            raise ValueError(f"{path.name} line {number}: expected {2 * columns} fields, got {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path.name} line {number}: not a number") from None
-        rows.append([values[0]] + values[1::2])
-    if len(rows) < 2:
-        raise ValueError(f"{path.name}: fewer than two rows")
-    times = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ValueError(f"{path.name}: time does not increase")
-    return [list(column) for column in zip(*rows)]
 
 
 def sample(times, values, at):
@@ -87,3 +62,37 @@ def edge_offset(data_edges, clock_edges, period):
             raise ValueError(f"no clock edge within {period:.4g} after the data edge at {edge:.4g}")
         delays.append(min(later))
     return sum(delays) / len(delays), min(delays), max(delays)
+
+
+def window_means(times, values, start, width, count):
+    """Mean of values over each of count windows of width from start, by the trapezoid rule."""
+    if width <= 0 or count < 1:
+        raise ValueError("windows need a positive width and count")
+    if start < times[0] or start + count * width > times[-1]:
+        raise ValueError("the windows run outside the waveform")
+    means = []
+    for window in range(count):
+        left, right = start + window * width, start + (window + 1) * width
+        points = [left] + [time for time in times if left < time < right] + [right]
+        levels = [sample(times, values, time) for time in points]
+        area = sum((later - earlier) * (low + high) / 2
+                   for earlier, later, low, high in zip(points, points[1:], levels, levels[1:]))
+        means.append(area / width)
+    return means
+
+
+def settling_time(means, start, width, final, tolerance):
+    """End of the last window whose mean is off final by more than tolerance times final."""
+    if final == 0:
+        raise ValueError("the final value is zero")
+    off = [index for index, mean in enumerate(means) if abs(mean - final) > tolerance * abs(final)]
+    if not off:
+        return start
+    if off[-1] == len(means) - 1:
+        raise ValueError("the last window is still off its final value")
+    return start + (off[-1] + 1) * width
+
+
+def common_mode_error(positive, negative, reference):
+    """Common mode of a pair against a reference common mode, positive when the pair sits higher."""
+    return (positive + negative) / 2 - reference

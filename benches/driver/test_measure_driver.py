@@ -1,9 +1,16 @@
 import math
+import os
 import pathlib
+import sys
 import tempfile
 import unittest
 
-from measure_driver import crossings, deemphasis_db, edge_offset, largest_step, level_ratio, read_table, sample
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "common"))
+
+import driver  # noqa: E402
+from measure_driver import (common_mode_error, crossings, deemphasis_db, edge_offset, largest_step,  # noqa: E402
+                            level_ratio, sample, settling_time, window_means)
+from ngspice_table import TableError, read_table  # noqa: E402
 
 
 class LevelRatio(unittest.TestCase):
@@ -90,6 +97,40 @@ class Waveforms(unittest.TestCase):
             edge_offset([0.0], [50.0], 40.0)
 
 
+class Settling(unittest.TestCase):
+    def test_window_means_of_a_ramp(self):
+        times = [0.0, 10.0, 20.0, 30.0, 40.0]
+        self.assertEqual(window_means(times, times, 0.0, 10.0, 4), [5.0, 15.0, 25.0, 35.0])
+        self.assertEqual(window_means(times, [2.0] * 5, 5.0, 10.0, 3), [2.0, 2.0, 2.0])
+
+    def test_window_means_outside(self):
+        with self.assertRaises(ValueError):
+            window_means([0.0, 10.0], [0.0, 1.0], 0.0, 10.0, 2)
+
+    def test_settles_in_the_third_window(self):
+        # 0, 0.5, 0.97 then 1.0: the second window is the last one off by more than 2 percent
+        self.assertEqual(settling_time([0.0, 0.5, 0.99, 1.0, 1.0], 0.0, 40.0, 1.0, 0.02), 80.0)
+        self.assertEqual(settling_time([0.0, 0.5, 0.97, 1.0, 1.0], 0.0, 40.0, 1.0, 0.02), 120.0)
+
+    def test_settling_of_a_negative_level(self):
+        self.assertEqual(settling_time([0.0, -0.5, -1.0, -1.0], 100.0, 40.0, -1.0, 0.02), 180.0)
+
+    def test_late_excursion_counts(self):
+        # a dip after the first arrival is still unsettled, in either order of the excursions
+        self.assertEqual(settling_time([1.0, 0.9, 1.0, 1.0], 0.0, 40.0, 1.0, 0.02), 80.0)
+        self.assertEqual(settling_time([0.9, 1.0, 1.1, 1.0], 0.0, 40.0, 1.0, 0.02), 120.0)
+
+    def test_never_settles(self):
+        with self.assertRaises(ValueError):
+            settling_time([0.0, 0.5, 0.8], 0.0, 40.0, 1.0, 0.02)
+        with self.assertRaises(ValueError):
+            settling_time([0.0, 0.0], 0.0, 40.0, 0.0, 0.02)
+
+    def test_common_mode_error_sign(self):
+        self.assertAlmostEqual(common_mode_error(0.60, 0.50, 0.53), 0.02)
+        self.assertAlmostEqual(common_mode_error(0.50, 0.60, 0.57), -0.02)
+
+
 class Tables(unittest.TestCase):
     def write(self, text):
         folder = tempfile.mkdtemp()
@@ -97,71 +138,150 @@ class Tables(unittest.TestCase):
         path.write_text(text)
         return path
 
-    def test_two_columns(self):
-        columns = read_table(self.write("0 1 0 2\n1e-12 3 1e-12 4\n"), 2)
-        self.assertEqual(columns, [[0.0, 1e-12], [1.0, 3.0], [2.0, 4.0]])
+    def test_columns_by_name(self):
+        table = read_table(self.write("time v(outp) v(outn)\n0 1 2\n1e-12 3 4\n"), ["outp", "outn"])
+        self.assertEqual(table["outn"], [2.0, 4.0])
 
     def test_missing_file(self):
-        with self.assertRaises(FileNotFoundError):
-            read_table(pathlib.Path(tempfile.mkdtemp()) / "none.txt", 2)
+        with self.assertRaises(TableError):
+            read_table(pathlib.Path(tempfile.mkdtemp()) / "none.txt", ["outp"])
 
     def test_short_line(self):
-        with self.assertRaises(ValueError):
-            read_table(self.write("0 1 0 2\n1e-12 3 1e-12\n"), 2)
+        with self.assertRaises(TableError):
+            read_table(self.write("time outp outn\n0 1 2\n1e-12 3\n"), ["outp"])
 
     def test_garbled_number(self):
-        with self.assertRaises(ValueError):
-            read_table(self.write("0 1 0 2\n1e-12 3 1e-12 nan?\n"), 2)
+        with self.assertRaises(TableError):
+            read_table(self.write("time outp\n0 1\n1e-12 nan?\n"), ["outp"])
 
-    def test_time_backwards(self):
-        with self.assertRaises(ValueError):
-            read_table(self.write("1e-12 1 1e-12 2\n0 3 0 4\n"), 2)
-
-
-if __name__ == "__main__":
-    unittest.main()
+    def test_missing_column(self):
+        with self.assertRaises(TableError):
+            read_table(self.write("time outp\n0 1\n1e-12 2\n"), ["outp", "outn"])
 
 
 class Bench(unittest.TestCase):
     """The sampling of driver.py on a made-up line whose delay and levels are known."""
 
-    def line(self, symbols, delay, scale=0.0833):
-        import driver
+    def line(self, symbols, delay, main=0.0833, post1=0.0, slow=0.0):
+        # slow adds a tail on the symbol after a transition only, as a line that settles late
         step = 1e-12
         times = [index * step for index in range(int((len(symbols) + 2) * driver.UI / step))]
         diff = []
         for time in times:
             k = min(max(int((time - driver.EDGE - delay) // driver.UI), 0), len(symbols) - 1)
-            diff.append(symbols[k] * scale)
+            value = symbols[k] * main - (symbols[k - 1] if k else symbols[0]) * post1
+            if k >= 2:
+                value += slow * (symbols[k - 1] - symbols[k - 2])
+            diff.append(value)
         return {"time": times, "outp": [0.6 + value / 2 for value in diff], "outn": [0.6 - value / 2 for value in diff]}
 
     def test_delay_longer_than_a_symbol(self):
-        import driver
-        symbols = driver.deemphasis_pattern()
-        self.assertAlmostEqual(driver.timing(self.line(symbols, 47e-12), symbols) * 1e12, 47.0, delta=1.0)
-        self.assertAlmostEqual(driver.timing(self.line(symbols, 12e-12), symbols) * 1e12, 12.0, delta=1.0)
+        symbols = driver.levels_pattern()
+        self.assertAlmostEqual(driver.timing(self.line(symbols, 47e-12), symbols, driver.SETTLE_SYMBOLS) * 1e12,
+                               47.0, delta=1.0)
+        self.assertAlmostEqual(driver.timing(self.line(symbols, 12e-12), symbols, driver.SETTLE_SYMBOLS) * 1e12,
+                               12.0, delta=1.0)
 
     def test_levels_at_the_centres(self):
-        import driver
         symbols = driver.levels_pattern()
         waves = self.line(symbols, 30e-12)
-        values = driver.centres(waves, symbols, driver.timing(waves, symbols))
+        values = driver.centres(waves, len(symbols), driver.timing(waves, symbols, driver.SETTLE_SYMBOLS))
         self.assertTrue(all(abs(value - symbol * 0.0833) < 1e-9 for value, symbol in zip(values, symbols)))
 
     def test_no_transition(self):
-        import driver
         symbols = [3] * 40
         with self.assertRaises(ValueError):
-            driver.timing(self.line(symbols, 30e-12), symbols)
+            driver.timing(self.line(symbols, 30e-12), symbols, 0)
 
     def test_runs(self):
-        import driver
-        symbols = [1] * driver.WARMUP + [3] * 9 + [-3] * 3 + [-1] * 8
-        self.assertEqual(list(driver.runs(symbols)), [(3, driver.WARMUP, driver.WARMUP + 9),
-                                                      (-1, driver.WARMUP + 12, driver.WARMUP + 20)])
+        symbols = [1] * 10 + [3] * 9 + [-3] * 3 + [-1] * 6
+        self.assertEqual(list(driver.runs(symbols, 10)), [(3, 10, 19), (-1, 22, 28)])
+
+    def test_deemphasis_of_a_known_post_cursor(self):
+        # main 1 and post-1 1/3 give a first symbol of 4/3 against a steady 2/3, so 6.02 dB; the steady
+        # symbols come from the end of the measured part, so a slow settling line is not taken for the steady level
+        blocks = driver.sweep_blocks([0, 1])
+        symbols = driver.sweep_pattern(blocks)
+        waves = self.line(symbols, 30e-12, main=1.0, post1=1.0 / 3)
+        values = driver.centres(waves, len(symbols), 30e-12)
+        self.assertAlmostEqual(driver.deemphasis_block(values, symbols, 0), 20 * math.log10(2), places=6)
+        self.assertAlmostEqual(driver.deemphasis_block(values, symbols, 1), 20 * math.log10(2), places=6)
+        flat = driver.centres(self.line(symbols, 30e-12, main=1.0), len(symbols), 30e-12)
+        self.assertAlmostEqual(driver.deemphasis_block(flat, symbols, 0), 0.0, places=6)
+
+    def test_deemphasis_ignores_a_late_settling_second_symbol(self):
+        blocks = driver.sweep_blocks([0, 1])
+        symbols = driver.sweep_pattern(blocks)
+        waves = self.line(symbols, 30e-12, main=1.0, post1=1.0 / 3, slow=0.05)
+        values = driver.centres(waves, len(symbols), 30e-12)
+        self.assertAlmostEqual(driver.deemphasis_block(values, symbols, 1), 20 * math.log10(2), places=6)
+
+    def test_deemphasis_sampled_a_symbol_late_is_wrong(self):
+        # a delay off by one symbol takes the last symbol of the run before as the peak
+        blocks = driver.sweep_blocks([0, 1])
+        symbols = driver.sweep_pattern(blocks)
+        values = driver.centres(self.line(symbols, 30e-12, main=1.0, post1=1.0 / 3), len(symbols), -10e-12)
+        with self.assertRaises(ValueError):
+            driver.deemphasis_block(values, symbols, 0)
+
+    def test_measured_runs_alternate_and_cover_every_driver(self):
+        blocks = driver.sweep_blocks(list(range(16)))
+        symbols = driver.sweep_pattern(blocks)
+        self.assertEqual(len(symbols), driver.SWEEP_RUN * (len(blocks) + 1))
+        drivers, signs = set(), []
+        for index in range(len(blocks)):
+            for start, stop in driver.measured_runs(index):
+                self.assertEqual(len(set(symbols[start:stop])), 1)
+                self.assertEqual(symbols[start - 1], -symbols[start])
+                self.assertGreaterEqual(start - driver.block_start(index), 3)
+                self.assertGreaterEqual(driver.block_start(index + 1), stop)
+                drivers.add(start % 4)
+                signs.append(symbols[start])
+        self.assertEqual(drivers, {0, 1, 2, 3})
+        self.assertTrue(all(later == -earlier for earlier, later in zip(signs, signs[1:])))
+
+    def test_codes_change_ahead_of_their_block(self):
+        points = driver.static_pwl([0, 1, 1, 0], 0.7).split()
+        self.assertEqual(points[0:2], ["0.0p", "0"])
+        change = driver.block_start(1) * driver.UI * 1e12
+        self.assertEqual(points[2:6], [f"{change:.1f}p", "0", f"{change + 20:.1f}p", "0.7"])
+        back = driver.block_start(3) * driver.UI * 1e12
+        self.assertEqual(points[6:10], [f"{back:.1f}p", "0.7", f"{back + 20:.1f}p", "0"])
+
+    def test_lowest_output_on_either_side(self):
+        waves = {"time": [0.0, 1.0, 2.0, 3.0], "outp": [0.6, 0.3, 0.6, 0.2], "outn": [0.6, 0.5, 0.25, 0.6]}
+        self.assertAlmostEqual(driver.lowest_output(waves, 0.0, 2.5), 0.25)
+        swapped = {"time": waves["time"], "outp": waves["outn"], "outn": waves["outp"]}
+        self.assertAlmostEqual(driver.lowest_output(swapped, 0.0, 2.5), 0.25)
+        self.assertAlmostEqual(driver.lowest_output(waves, 0.0, 3.0), 0.2)
+        with self.assertRaises(ValueError):
+            driver.lowest_output(waves, 3.5, 4.0)
+
+    def test_peak_difference_of_either_sign(self):
+        waves = {"time": [0.0, 1.0, 2.0], "outp": [0.6, 0.5, 0.6], "outn": [0.6, 0.6, 0.52]}
+        self.assertAlmostEqual(driver.peak_difference(waves, 0.0, 2.0), 0.1)
+        swapped = {"time": waves["time"], "outp": waves["outn"], "outn": waves["outp"]}
+        self.assertAlmostEqual(driver.peak_difference(swapped, 0.0, 2.0), 0.1)
+        self.assertAlmostEqual(driver.peak_difference(waves, 1.5, 2.0), 0.08)
 
     def test_time_average(self):
-        import driver
         waves = {"time": [0.0, 1.0, 2.0, 4.0], "i": [0.0, 2.0, 2.0, 6.0]}
         self.assertAlmostEqual(driver.mean_over(waves, "i", 0.0, 4.0), (1.0 + 2.0 + 8.0) / 4)
         self.assertAlmostEqual(driver.mean_over(waves, "i", 1.0, 2.0), 2.0)
+
+    def test_header_without_rfactor_fails(self):
+        saved = os.environ.pop("SIGNOFF_RFACTOR", None)
+        try:
+            path = pathlib.Path(tempfile.mkdtemp()) / "header.spice"
+            path.write_text(".param vdd=0.7\n")
+            with self.assertRaises(driver.BenchError):
+                driver.rfactor_of(path)
+            path.write_text(".param vdd=0.7\n.param rfactor=0.8\n")
+            self.assertEqual(driver.rfactor_of(path), 0.8)
+        finally:
+            if saved is not None:
+                os.environ["SIGNOFF_RFACTOR"] = saved
+
+
+if __name__ == "__main__":
+    unittest.main()

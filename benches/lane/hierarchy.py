@@ -4,7 +4,7 @@ Without uic, ngspice holds every node named on an .ic line during the operating 
 it when the transient starts. The lane only finds an operating point when every latch, flop, slicer,
 the divider and the RX clock spine are held, because each of them has more than one solution.
 """
-# node of each storage cell and its value as a share of vdd; "cml_low" is one CML swing under vdd
+# node of each storage cell and its value as a share of vdd
 STORAGE = {
     "latch": {"x": 0, "xb": 1, "fb": 0, "q": 0},
     "latchqb": {"x": 0, "qb": 1, "fb": 0},
@@ -12,10 +12,10 @@ STORAGE = {
     "dffr": {"m": 0, "mb": 1, "mf": 0, "s": 1, "sb": 0, "sf": 1, "q": 0},
     # the spine rests high at DC, so the StrongARMs are evaluating and their latch must be held
     "slicer": {"xa": 0, "xb": 1, "sa": 1, "sb": 0, "q": 1, "qb": 0},
-    "clk_div": {"i": 1, "ib": "cml_low", "q": 1, "qb": "cml_low"},
+    # the converters' keepers make ck bistable, so the divider is held in one whole state
+    "clk_div": {"i": 1, "ib": 0, "q": 1, "qb": 0, "ck": 0, "ckb": 1, "ma": 0, "mb": 1, "sa": 0, "sb": 1},
     "clk_cmos": {"ph0": 1, "ph1": 1, "ph2": 1, "ph3": 1},
 }
-CML_SWING = 0.36
 
 
 class HierarchyError(Exception):
@@ -79,7 +79,7 @@ def holds(top_lines, texts, vdd):
             return local.get(net, f"{path}.{net}")
 
         for net, share in STORAGE.get(cell, {}).items():
-            volts = vdd - CML_SWING if share == "cml_low" else share * vdd
+            volts = share * vdd
             name = node(net)
             if name in found and abs(found[name] - volts) > 1e-9:
                 raise HierarchyError(f"node {name} is held at both {found[name]:.3f} and {volts:.3f} V")

@@ -44,11 +44,12 @@ class Hierarchy(unittest.TestCase):
         found = dict(hierarchy.holds(["xl d ck q vdda 0 latch"], [CELLS], 0.665))
         self.assertAlmostEqual(found["xl.xb"], 0.665)
 
-    def test_cml_low_is_one_swing_under_supply(self):
+    def test_divider_held_in_one_whole_state(self):
         divider = ".subckt clk_div cp cn en i ib q qb vdd vss\n.ends\n"
         found = dict(hierarchy.holds(["xd cp cn en i ib q qb vddb 0 clk_div"], [divider], 0.7))
         self.assertAlmostEqual(found["i"], 0.7)
-        self.assertAlmostEqual(found["ib"], 0.7 - hierarchy.CML_SWING)
+        self.assertAlmostEqual(found["ib"], 0.0)
+        self.assertAlmostEqual(found["xd.ck"] + found["xd.ckb"], 0.7)
 
     def test_lines(self):
         lines = hierarchy.ic_lines(hierarchy.holds(["xl d ck q vdda 0 latch"], [CELLS], 0.7))

@@ -1,0 +1,402 @@
+Logic
+=====
+
+The logic of the lane is synthesisable SystemVerilog in ``rtl/``, one module a file, built for eight lanes (``LANES = 8``). Die A holds the transmitter half and runs on its word clock ``wclk_tx``. Die B holds the receiver half. Its control (sequencer, register block, time-outs) runs on the always-on ``ref_clk_b``, and its word path (checkers, framing, counters) runs on ``wclk_rx``, which stops in idle. All three clocks run at 781.25 MHz and are asynchronous to each other. The dies share only the sideband (``sb_req``, ``sb_cmd``, ``sb_ack``), ``wake_req`` and ``link_up``, and every signal that crosses a clock domain passes a two-flop synchroniser (``sync``). Multi-bit results cross under a four-phase handshake and are held stable until they have been read.
+
+Each lane carries a 64-bit word of 32 symbols per word clock. Symbol s sits at bits [2s+1:2s] and s = 0 is the first on the line. Vectors of several lanes are flat, with lane l at [l*W +: W]. Reset is asynchronous and is released on each clock through its own synchroniser.
+
+.. list-table:: Modules
+   :header-rows: 1
+
+   * - Module
+     - Clock
+     - Function
+   * - ``die_a``
+     - wclk_tx
+     - top of die A
+   * - ``die_b``
+     - ref_clk_b, wclk_rx
+     - top of die B
+   * - ``prbs_gen``
+     - wclk_tx
+     - 64-bit parallel PRBS7 of one lane with its restart marker; Gray to binary level bits
+   * - ``prbs_check``
+     - wclk_rx
+     - self-seeding checker of one lane: errors per word on all bits or on the msb bits, and errors per phase on the lsb bits
+   * - ``framing``
+     - wclk_rx
+     - finds the rotation of the received word from the restart marker, rotates the word and checks it against the expected PRBS
+   * - ``trim_loop``
+     - ref_clk_b
+     - offset trim of one slicer
+   * - ``window_search``
+     - ref_clk_b
+     - error-free run of a swept code and its centre
+   * - ``measure``
+     - ref_clk_b, wclk_rx
+     - error and ones counts over a number of words, the RX clock's heartbeat, the errored-word counters
+   * - ``sequencer``
+     - ref_clk_b
+     - training, idle and wake of die B, with the time-outs and the failure status
+   * - ``sb_request``, ``sb_acknowledge``
+     - ref_clk_b, wclk_tx
+     - the two sides of the sideband handshake
+   * - ``regs_a``, ``regs_b``
+     - wclk_tx, ref_clk_b
+     - register blocks
+   * - ``sync``
+     - any
+     - two-flop synchroniser
+
+Data
+----
+
+The pattern is PRBS7 with the recurrence x[n] = x[n-7] xor x[n-6] (polynomial x^7 + x^6 + 1), taken 64 bits a word in line order. Serial bit 2s of a word is the Gray msb of symbol s (word bit 2s+1) and serial bit 2s+1 its lsb (word bit 2s). Die A converts each Gray pair to binary level bits (b1 = g1, b0 = g1 xor g0), so the levels -3, -1, +1 and +3 leave as 00, 01, 10 and 11. Each lane has its own seed, (19 l mod 127) + 1, so neighbouring lanes do not carry the same bits.
+
+A restart sends one all-zero word (32 symbols at -3) as a marker and then the PRBS from the seed, starting with its first word. PRBS7 never holds more than six zeros in a row, so the last 16 marker symbols followed by the first 16 symbols of the first word occur only at a restart. The aligner also requires a one among the 8 bits before the marker, as PRBS always holds one there. Otherwise the zeros of an RX lane that was off, followed by data that happens to pass the seed just then, would pass for the marker and give a wrong rotation that the check after it cannot see. The generators restart after reset, when die A's last driver comes up, and on the sideband's restart command.
+
+Die B's checker seeds itself from the received bits and needs no framing. Because decimating PRBS7 by a power of two gives PRBS7 again, the same recurrence checks three streams: all 64 bits in line order, the 32 msb bits (the middle slicer alone) and, per phase, the eight lsb bits of that phase's symbols. Note that a self-seeding checker counts one line error up to three times.
+
+Die A
+-----
+
+.. list-table:: Ports of ``die_a``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``wclk_tx``
+     - in
+     - 1
+     - word clock of die A, from tx_ring
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, released synchronously
+   * - ``tx_word``
+     - out
+     - LANES*64
+     - binary level bits {b1, b0} of each symbol
+   * - ``zero``
+     - out
+     - LANES
+     - zero mode of each lane's driver
+   * - ``tx_en``
+     - out
+     - LANES
+     - driver bias enable of each lane
+   * - ``clk_en``
+     - out
+     - 1
+     - forwarded-clock driver enable
+   * - ``bias_en``
+     - out
+     - 1
+     - bias enable of die A
+   * - ``tap1``, ``tap2``
+     - out
+     - LANES*4, LANES*3
+     - post-1 and post-2 codes of each lane, from the registers
+   * - ``sb_req``, ``sb_cmd``
+     - in
+     - 1, 2
+     - sideband request and command from die B, asynchronous
+   * - ``sb_ack``
+     - out
+     - 1
+     - sideband acknowledge to die B
+   * - ``wake_req``
+     - out
+     - 1
+     - wake request to die B
+   * - ``link_up``
+     - in
+     - 1
+     - from die B: training or wake done and traffic error-free
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``, ``reg_rdata``
+     - in, in, in, out
+     - 8, 32, 1, 32
+     - register bus on ``wclk_tx``
+
+Die A leaves reset powered down, with ``bias_en``, ``clk_en`` and every ``tx_en`` low and the drivers in zero mode. It acts only on sideband commands. Every command other than idle powers the die up first, and idle powers it down. The power level moves one step per word clock, so no supply step exceeds one lane's current: the bias at level 1, the forwarded clock at level 3 and the driver of lane l at level 4 + l. Between the forwarded clock and the first driver the ramp holds for ``DRIVER_WAIT`` word clocks (6 by default), so that die B's RX lanes are up before the restart marker leaves. Power-down takes the same steps in reverse order, without the hold. The generators restart two word clocks after the last driver's step of every power-up, so the last lane's driver carries the marker, and again on the restart command. Die A raises ``sb_ack`` once the command is in effect, that is, at full power (or at zero power for idle) with the mode set and any restart done.
+
+.. list-table:: Sideband commands
+   :header-rows: 1
+
+   * - ``sb_cmd``
+     - Command
+     - Effect on die A
+   * - 0
+     - zero
+     - power up, drivers in zero mode
+   * - 1
+     - PRBS
+     - power up, PRBS
+   * - 2
+     - restart
+     - power up, PRBS, generators restarted with the marker
+   * - 3
+     - idle
+     - power down, codes kept
+
+The handshake is four-phase. Die B sets ``sb_cmd`` one clock before it raises ``sb_req`` and holds it until ``sb_ack`` has fallen. Die A takes the command one clock after it sees the synchronised request, so the command's own synchroniser has settled, and lowers ``sb_ack`` after ``sb_req`` falls. A command that is issued while the previous handshake is still closing waits for it.
+
+Die B
+-----
+
+.. list-table:: Ports of ``die_b``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``ref_clk_b``
+     - in
+     - 1
+     - always-on control clock
+   * - ``wclk_rx``
+     - in
+     - 1
+     - RX word clock from clk_cmos, stopped in idle
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset
+   * - ``rx_word``
+     - in
+     - LANES*64
+     - Gray bits {msb, lsb} of each symbol, msb = t1, lsb = t0 xor t2, symbol s from phase s mod 4
+   * - ``trim``
+     - out
+     - LANES*12*6
+     - trim code of slicer k of phase p at index 3p + k
+   * - ``thr``
+     - out
+     - LANES*12*7
+     - threshold code, same indexing
+   * - ``dly``
+     - out
+     - LANES*7
+     - delay line code, 0 the shortest
+   * - ``rx_en``
+     - out
+     - LANES
+     - RX clock and slicer enable of each lane
+   * - ``clkpath_en``
+     - out
+     - 1
+     - shared RX clock path enable
+   * - ``bias_en_b``
+     - out
+     - 1
+     - bias enable of die B
+   * - ``sb_req``, ``sb_cmd``
+     - out
+     - 1, 2
+     - sideband request and command to die A
+   * - ``sb_ack``, ``wake_req``
+     - in
+     - 1, 1
+     - from die A, asynchronous
+   * - ``link_up``
+     - out
+     - 1
+     - to die A: training or wake done and traffic error-free
+   * - ``sleep``
+     - in
+     - 1
+     - host request for idle, a level
+   * - ``start``
+     - in
+     - 1
+     - host request to train from the reset codes, on its rising edge
+   * - ``state``
+     - out
+     - 4
+     - sequencer state
+   * - ``fail``, ``fail_cause``
+     - out
+     - 1, 4
+     - failure status and the state that failed
+   * - ``lane_fail``
+     - out
+     - LANES
+     - lanes that failed
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``, ``reg_rdata``
+     - in, in, in, out
+     - 8, 32, 1, 32
+     - register bus on ``ref_clk_b``
+
+Slicer k = 0 is the lower slicer (-2/3 of the outer level), 1 the middle and 2 the upper. Trim (6 bits) and threshold (7 bits) codes are two's complement, and a higher code raises the slicer's threshold, as the slicer testbench measures it (threshold = 2.5 mV x threshold code + 3 mV x trim code). Code 0 is 0 mV.
+
+Training
+~~~~~~~~
+
+Training starts from the reset codes on a rising edge of ``start`` or a write to the control register, from any state. Each step that needs the word path asks ``measure`` for one measurement: the RX side skips the settle words (2 by default) after the request so the new codes can settle, then adds up errors and ones over the counted words (4 by default) and hands the sums back. One step takes about 18 cycles of ``ref_clk_b`` with these defaults.
+
+Trim runs with every threshold at zero and die A in zero mode, for all lanes and phases at once. It takes two passes. The first trims the middle and lower slicers while every upper slicer holds a full-scale threshold (+63), so each lsb is t0 alone. The second trims the upper slicers while every lower slicer holds -64, so each lsb is the inverse of t2. A decision is the majority of the 8 symbols per word of its phase over the counted words. The loop starts at code 0 and steps the code away from its first decision, one code per measurement, and stops at the first code where the decision toggles. A loop that reaches +31 or -32 without a toggle fails.
+
+The outer thresholds are then loaded at +-2/3 of the expected outer level (register ``LEVEL``, in threshold steps), with the code clamped to 63, and die A is switched to PRBS. Deskew sweeps every lane's delay code from 0 to 127 and counts errors on the msb bits alone, because the lsb bits are right only once the outer thresholds are. The outer thresholds are then centred, the upper slicers of every phase over codes 1 to 63 and then the lower slicers over -63 to -1, on the lsb errors of their own phase. Deskew is repeated on all bits.
+
+Each sweep records the error-free codes and takes the centre of the complete run nearest a reference: the ``DLY_GOAL`` register for the first deskew, its result for the second, and the loaded +-2/3 code for the thresholds. A run is complete when failing codes bound it on both sides. The ends of a delay sweep do not count as bounds, because the eye continues past them, while the full-scale end of a threshold DAC does. The centre rounds down, and of two runs at the same distance the lower one is taken. A sweep with no complete run fails.
+
+Framing arms the RX side, waits four cycles so that it is searching, and sends the restart command. In each lane the aligner looks for the marker pattern at each of the 32 symbol offsets of the last two received words (and for the one before it in the word before), takes the rotation from it and from then on rotates every word. A rotation r means that each transmitted word starts at symbol r of a received word and ends in the next one. It then compares every rotated word with the PRBS from the lane's seed, and a lane counts as framed after 8 consecutive correct words. When every lane is framed the sequencer enters active and raises ``link_up``.
+
+Idle and wake
+~~~~~~~~~~~~~
+
+Active goes to idle while ``sleep`` is high and ``wake_req`` is low. The framing is cleared while the RX clock still runs, die A is sent the idle command, and die B turns off one lane's RX per word clock, then the shared clock path, then its bias. The codes stay in place.
+
+Idle wakes when ``sleep`` is low or ``wake_req`` is high. Die A raises ``wake_req`` when its control register asks for it and holds it until it sees ``link_up``. On wake, die B enables its bias, arms the framing and sends the restart command, which powers die A up in the steps above and restarts its generators at the end. Two word clocks after its bias, die B enables the shared clock path, waits ``CLOCK_WAIT`` word clocks (10 by default) and enables one lane's RX per word clock. Counting the sideband's delay, the marker leaves die A at least 21 + ``DRIVER_WAIT`` word clocks after die B enters wake, and die B's last RX lane is enabled 11 + ``CLOCK_WAIT`` word clocks after it. ``DRIVER_WAIT`` must therefore be at least ``CLOCK_WAIT`` - 10 plus the RX lane's settling time, and the defaults leave six word clocks for that settling. Once die A has acknowledged and the RX word clock is running, the sequencer waits for every lane to be framed. If a lane has not found the marker 24 cycles after the acknowledge, it sends the restart command again.
+
+.. list-table:: Sequencer states
+   :header-rows: 1
+
+   * - ``state``
+     - Name
+     - Time-out (ref_clk_b cycles)
+     - Leaves for
+   * - 0
+     - reset
+     - none
+     - wake, on start
+   * - 1
+     - wake
+     - 256
+     - trim (training) or framing (wake)
+   * - 2
+     - trim
+     - 16383
+     - threshold load
+   * - 3
+     - threshold load
+     - 256
+     - deskew on msb
+   * - 4
+     - deskew on msb
+     - 8191
+     - threshold centring
+   * - 5
+     - threshold centring
+     - 16383
+     - deskew on all bits
+   * - 6
+     - deskew on all bits
+     - 8191
+     - framing
+   * - 7
+     - framing
+     - 512
+     - active
+   * - 8
+     - active
+     - none
+     - sleep, or wake on start
+   * - 9
+     - sleep
+     - 256
+     - idle
+   * - 10
+     - idle
+     - none
+     - wake
+   * - 15
+     - fail
+     - none
+     - wake, on start
+
+The time-outs leave room for 15 settle and 15 counted words on every step of the longest sweep. A time-out, a trim loop at the end of its range or a sweep without a complete run sets ``fail``, puts the failing state in ``fail_cause`` and the lanes at fault in ``lane_fail`` (every lane not framed, for a framing time-out), and holds the sequencer in fail with its codes and enables as they were. The RX word clock counts as running while its heartbeat (a Gray count that steps every four word clocks) keeps moving, so a forwarded clock that never returns ends in a wake time-out.
+
+Wake
+~~~~
+
+The wake sequence follows the order of the architecture's budget. Its fixed steps, in word clocks, are die B's bias (2), its shared clock path (``CLOCK_WAIT``, 10) and its RX lanes (8), then die A's drivers (8), which start ``DRIVER_WAIT`` word clocks after die A's forwarded clock. To these the sideband adds about six word clocks before die A starts, and framing adds the marker's latency through the lane, one word to find it, 8 checked words and about three cycles to bring the result back to ``ref_clk_b``. The wake row of the specification is measured on the model. The logic testbench, run on the model at its typical parameters (``tests/cases/model/typical.json``), saw ``link_up`` 48 word clocks after the wake request, with traffic error-free from 33 word clocks.
+
+Registers
+---------
+
+Both register blocks are read combinationally, so ``reg_rdata`` follows ``reg_addr`` within the cycle. Writes take effect on the clock edge while ``reg_we`` is high. Addresses not listed read as zero.
+
+.. list-table:: Die A registers
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0x00
+     - STATUS
+     - read
+     - [0] PRBS mode, [2] powered, [3] link_up as synchronised, [4] wake_req, [11:8] power level
+   * - 0x01
+     - CONTROL
+     - read, write
+     - [0] wake request: writing 1 sets it, die B's link_up clears it
+   * - 0x02
+     - DRIVER_WAIT
+     - read, write
+     - [4:0] word clocks between the forwarded clock and the first driver at power-up; reset 6
+   * - 0x10 + l
+     - TAPS
+     - read, write
+     - [3:0] post-1 code, [6:4] post-2 code of lane l; reset 0
+
+.. list-table:: Die B registers
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0x00
+     - STATUS
+     - read
+     - [3:0] state, [11:8] fail_cause, [16] fail, [17] link_up, [18] RX word clock running, [31:24] lane_fail
+   * - 0x01
+     - CONTROL
+     - write
+     - [0] writing 1 starts training, as ``start`` does
+   * - 0x02
+     - LEVEL
+     - read, write
+     - [6:0] expected outer level in threshold steps; reset 60 (150 mV)
+   * - 0x03
+     - DLY_GOAL
+     - read, write
+     - [6:0] reference code of the first deskew; reset 64
+   * - 0x04
+     - MEASURE
+     - read, write
+     - [3:0] counted words per measurement, 1 to 15, a write of 0 gives 1; reset 4. [7:4] settle words; reset 2
+   * - 0x05
+     - CLOCK_WAIT
+     - read, write
+     - [4:0] word clocks between the shared clock path and the first RX lane; reset 10
+   * - 0x08 + l
+     - LANE
+     - read
+     - [6:0] delay code, [12:8] rotation in symbols, [13] framed, [14] marker found, [31:16] words with errors while active (saturating) of lane l
+   * - 0x40 + 4l + p
+     - TRIMS
+     - read
+     - [5:0], [11:6], [17:12] trim codes of slicers 0, 1 and 2 of phase p, lane l
+   * - 0x80 + 4l + p
+     - THRESHOLDS
+     - read
+     - [6:0], [13:7], [20:14] threshold codes of slicers 0, 1 and 2 of phase p, lane l
+
+The errored-word counters run on ``wclk_rx`` and cross to ``ref_clk_b`` in Gray code. They count only while the sequencer is active and are cleared by reset alone. The rotation crosses bit by bit and is valid while the lane is framed.
+
+Verification
+------------
+
+``make lint`` runs Verilator 5.046 with ``-Wall`` on both tops and passes with no warning. Three waivers remain, each with its reason beside it in the source: the unused high bits of the 32-bit register bus in both register blocks, and the aligned word of die B, which has no data port yet and is left for the testbench to probe.
+
+``benches/logic/reset_test.py`` builds ``benches/logic/reset_tb.sv`` with both tops in Icarus Verilog 13.0 (``iverilog -g2012``), holds reset for eight clock cycles with every input at a known value, and checks every output bit in reset and 16 cycles after the release. It prints each X or Z bit and the figure ``logic.unknown_outputs``, or ``unknown_outputs`` with ``--bare`` when it runs as part of the logic bench. It fails when Icarus cannot compile or run the testbench or when the log holds no consistent report. A run with its default folder (``build/logic_reset``) on the RTL as it stands checked 1,987 output bits twice and found none unknown (RTL simulation in Icarus). ``benches/logic/test_reset_parse.py`` tests its parser.
+
+A generic synthesis of die B in Yosys 0.69 (``read_slang``, ``synth -flatten``, then ``abc`` to two-input gates and multiplexers) gives 53,903 cells, of which 6,050 are flip-flops. No synthesis per module was run. By a count of their gates, the framing's marker comparison (32 offsets of 64 bits in each lane), the checkers and counters of ``measure`` and the 96 trim loops and 32 window searches of the sequencer should take most of it.
+
+The logic's self-checking testbench closes the loops around the model and is described with the model.

@@ -1,0 +1,165 @@
+Lane model
+==========
+
+The model runs the eight lanes symbol by symbol around the logic itself. Both dies' tops (``die_a`` and ``die_b``) are compiled by Verilator from ``rtl/`` and clocked by a C++ event loop, and the analog path between them is reduced to a pulse response, a sampling instant and three comparisons per symbol. Every analog figure comes from a parameter file, so the same program serves the lane bench at each corner and the logic bench with a fixed test input.
+
+Line and slicers
+----------------
+
+Each word that ``die_a`` launches puts 32 symbols on its lane's line. Symbol k carries the level a_k that the binary level bits select (``levels`` in the parameter file). It carries zero while the lane's driver is in zero mode or not yet settled. The differential input of a lane's slicers is
+
+.. code-block:: text
+
+   y(t) = sum_k a_k p(t - kT) + sum_j sum_k b_jk x_j(t - kT)
+
+where T is ``ui_s``, p is the lane's pulse response per level unit, b_jk are the symbols of neighbour j and x_j its crosstalk pulse response. The neighbours of lane l are lanes l-1 and l+1 taken modulo 8, so every lane sees two aggressors as the lane under test does. Responses are interpolated linearly between their samples and are zero outside them.
+
+The pulse peak (the sample of largest magnitude) marks the eye centre of a symbol. Received slot n is sampled at
+
+.. code-block:: text
+
+   t_s(n) = (n + L + 2 d) T + t_peak + t_0 + delay(code) - delay(0)
+
+with L = 13 symbols of fixed line latency and d the divider's start state (0 or 1). A delay code that moves the sample by whole unit intervals therefore samples a later symbol, as the transistor line does. The divider state is drawn from the parameter file's seed each time the RX word clock starts, so every wake may rotate the phases by 2 UI.
+
+Slot n is decided by the three slicers of phase n mod 4. Slicer k decides ``y(t_s) > thr + offset + trim``, with ``thr`` and ``trim`` from ``die_b``'s codes and ``offset`` from the parameter file. Gaussian jitter (``jitter_s``) is added to t_s and Gaussian noise (``noise_v``) to y, drawn from the same seed. The decoder gives msb = t1 and lsb = t0 xor t2, and 32 decisions form ``rx_word`` with symbol s at bits [2s+1:2s].
+
+Both DACs use two's complement codes, and a higher code raises the threshold:
+
+========= ====== ============== ==========================
+Code      Bits   Step           Range
+========= ====== ============== ==========================
+``thr``   7      ``thr_lsb_v``  -64 to +63 steps
+``trim``  6      ``trim_lsb_v`` -32 to +31 steps
+========= ====== ============== ==========================
+
+Clocks and enables
+------------------
+
+``wclk_tx`` runs at 781.25 MHz throughout. ``ref_clk_b`` runs ``ref_clock_ppm`` away from it with a start phase drawn from the seed, so the two dies are asynchronous. ``wclk_rx`` follows ``wclk_tx`` 400 ps late and runs only while the forwarded clock reaches die B. Received word w is built from the slots of word w - 3, which the transmitter has sent by then.
+
+Enables take effect after the settling times of the parameter file, counted in word clocks:
+
+===================== =================================================================
+Path                  Running when
+===================== =================================================================
+die A bias            ``bias_en`` high for more than ``bias_words``
+driver of lane l      die A bias settled and ``tx_en[l]`` high for more than ``driver_words``
+forwarded clock       die A bias settled and ``clk_en`` high
+``wclk_rx``           forwarded clock present, die B bias settled, ``clkpath_en`` high for more than ``clock_path_words``
+slicers of lane l     ``wclk_rx`` running and ``rx_en[l]`` high for more than ``lane_rx_words``
+===================== =================================================================
+
+A lane whose slicers are not running delivers all-zero words. Idle stops ``wclk_rx`` when the forwarded clock or the clock path is turned off. A test can hold the forwarded clock off for good.
+
+Every flop starts from a random state drawn from the seed, and the resets are taken low with a falling edge, so the asynchronous resets act in a clock domain that is not yet running.
+
+The model checks its own traffic. For every slot it compares the decided Gray pair with the level of the symbol nearest the sampling instant. Symbols sent in zero mode or by an unsettled driver are not compared.
+
+Parameter file
+--------------
+
+The parameter file is JSON. Every field below is required and no other field is accepted. A missing, misspelt or mistyped field, a list of the wrong length, levels or delays out of order and a file that cannot be read all stop the program with a message on stderr and exit status 1.
+
+===================== ============= ===================================================================
+Field                 Unit          Meaning
+===================== ============= ===================================================================
+``source``            text          where the figures come from
+``ui_s``              s             unit interval
+``pulse``             object        p(t) per level unit: ``start_s``, ``step_s``, ``values_v`` (at least two)
+``crosstalk``         list of two   x_j(t) of the lower and the upper neighbour, in the same form; all-zero values give no crosstalk
+``levels``            list of four  a_k of levels -3, -1, +1, +3, in units of p; rising
+``thr_lsb_v``         V             threshold DAC step
+``trim_lsb_v``        V             trim DAC step
+``offsets_v``         8 x 12 V      slicer offsets, lane by lane; slicer 3p+k is slicer k of phase p (0 lower, 1 middle, 2 upper); lane 0 is the lane deck's own mismatch sample
+``delay_s``           128 s         delay of the RX clock path at each code, not falling; only differences to code 0 are used
+``t0_s``              s             data eye centre at the RX pads to the slicer clock at code 0
+``noise_v``           V             Gaussian noise at the slicer input, one sigma
+``jitter_s``          s             Gaussian jitter of the sampling instant, one sigma
+``ref_clock_ppm``     ppm           frequency offset of ``ref_clk_b`` from ``wclk_tx``, within +-1000
+``seed``              integer       seed of the noise, the jitter, the divider draws, the clock phase and the flops' start state
+``wake``              object        settling times in word clocks: ``bias_words``, ``clock_path_words``, ``lane_rx_words``, ``driver_words``
+===================== ============= ===================================================================
+
+The lane bench writes this file into its run folder at each corner, with the pulse response at the tap codes that the PRBS run uses.
+
+Test input
+----------
+
+``tests/cases/model/typical.json`` serves the logic bench. Its analog figures are typed from the first lane's run of the lane bench at tt on the schematic (CI run of commit e6aacde): cursors of 51.1 mV (h0), 8.85 mV (h1), 2.97 mV (h2) and 0.87 mV (h-1) per level unit, t_0 of 2.72 ps, delays of 30.0, 58.9, 85.3 and 107.6 ps at codes 32, 64, 96 and 127 of the first cut's line, a 2.5 mV threshold step and a 3 mV trim step. That run found its outer thresholds at +-101.9 mV, which is 2/3 of the +3 level (3 h0) as the levels here assume.
+
+Some of the file is not from that run, and the model's figures from it must be read with that in mind:
+
+- The pulse holds the cursors only, 40 ps apart, so the model sees a pulse made of straight lines between them, and its eye (0.163 UI) is narrower than a smooth pulse would give.
+- The cursors were characterised with the post-cursor taps off, while the PRBS run used post-1 code 6 and post-2 code 1. The model's eye from this file (25.5 mV) therefore shows the unequalised channel and is not comparable with the transistor lane's eye at its taps.
+- The delay between the four simulated codes is interpolated linearly, from 0 at code 0.
+- The offsets are a fixed-seed Gaussian draw of 12.5 mV sigma (an nfin = 8 input pair at 25 mV for one fin), not transistor samples.
+- Noise and jitter are zero and there is no crosstalk.
+- The settling times (2, 10, 1 and 1 word clocks) are the wake budget's, not a wake bench result.
+
+Programs
+--------
+
+``make model`` builds the model into ``build/model/``. ``make test`` runs its unit tests with ctest.
+
+``lane_model --params FILE --train [--trace CSV] [--wake]`` resets both dies, asserts ``start`` and runs until ``link_up`` or the failure status, for at most 400,000 ``ref_clk_b`` cycles. After ``link_up`` it checks 64 words of error-free traffic on every lane. It then prints:
+
+=============================== ==================================================================
+Figure                          Meaning
+=============================== ==================================================================
+``model.train_words``           ``ref_clk_b`` cycles from ``start`` to the end of training
+``code.trim_P_K``               lane 0's trim code of slicer K of phase P, as ``die_b`` drives it
+``code.thr_P_K``                lane 0's threshold code, same naming
+``code.delay``                  lane 0's delay code
+``model.eye_height_mv``         smallest of the three eye heights of lane 0, noise-free
+``model.eye_width_ui``          smallest of the three eye widths of lane 0, noise-free
+``model.wake_link_up_words``    with ``--wake``: word clocks from the wake request to ``link_up``
+``model.wake_words``            with ``--wake``: word clocks from the wake request to ``link_up`` and error-free traffic on all eight lanes, whichever is later
+=============================== ==================================================================
+
+The eye is measured as the transistor lane's eye measurement defines it. Lane 0 carries three periods of PRBS7 and its neighbours carry the same sequence shifted. The 127 symbols of the middle period are sampled at the trained delay code, grouped by the level sent, and each eye height is the lowest sample of the upper level less the highest sample of the lower level. The width is the span of sampling shifts, within half a unit interval either side in 0.5 ps steps, over which that height stays positive.
+
+For ``--wake``, the trained link is put into idle with ``sleep``, left there for 200 cycles and woken by releasing ``sleep``. The trace lists, for every ``ref_clk_b`` cycle, the sequencer state, the lane 0 code that changed last and its value, and the model's own error count of lane 0's last received word.
+
+``lane_model`` exits with status 1 when training ends in the failure status or times out, when the traffic after training or wake has an error, and on any fault of the parameter file.
+
+Logic bench
+-----------
+
+``logic_bench --params FILE`` runs the cases below on the given parameters and prints one line per case (its name, then ``pass`` or ``FAIL`` with the reasons), then ``failures = N`` and ``cases = N``. Sign-off runs it as the command bench ``logic`` through ``model/logic_bench.sh``, which builds the model, runs the bench on ``tests/cases/model/typical.json`` and then the Icarus reset test, so that ``logic.failures``, ``logic.cases`` and ``logic.unknown_outputs`` come from the one bench. The bench exits with status 2 when it cannot read its parameters.
+
+Each case starts both dies from reset with random flop states. A case that trains must reach ``link_up`` without the failure status and then pass 64 words of the model's own traffic check on all eight lanes. Unless noted, it must also leave every slicer's offset plus trim within one trim step, and framing must report for every lane the rotation that puts line symbol 0 of a transmitted word first (read from register 0x08 + lane).
+
+==================================== ============================================================
+Case                                 Must
+==================================== ============================================================
+``train_from_reset``                 train from the reset codes
+``trim_beyond_range_high``           with +120 mV on one slicer of lane 3, end in the failure status with cause 2 (trim) and lane 3 alone failed
+``trim_beyond_range_low``            the same with -110 mV on lane 6
+``forwarded_clock_never_returns``    with the forwarded clock held off, end in the failure status with cause 1 (wake)
+``divider_start_state_0``, ``_1``    train with the divider's start state forced
+``t0_0ps`` to ``t0_35ps``            train with t_0 at 0 to 35 ps in 5 ps steps
+``sleep_and_wake_divider_0``, ``_1`` train, go idle, wake: codes kept over idle, one new start of ``wclk_rx``, ``link_up`` and error-free traffic within 64 word clocks
+``wake_into_noise``                  train, go idle and wake with 10 mV of noise added; if ``link_up`` rises, every lane must have received at least 7 error-free words in a row before it (8 less one, because the logic checks rotated words that straddle two received words)
+``delay_spans_several_eyes``         with a 1.6 ps step (203 ps over the line) and the post-cursors cancelled, for every lane take the delay code within one code of the centre of the error-free run nearest code 64; the runs are found by replaying the lane's last 508 symbols at every code with its final thresholds and trims
+``outer_trim_lower_alone``           with +47 mV on the lower slicer of lane 5 phase 1 and -21 mV on its upper slicer, hold the upper threshold at full scale whenever the lower trim steps, and end both trims within one step
+``outer_trim_upper_alone``           the same for the upper slicer of lane 2 phase 3 (-62 mV, lower +18 mV)
+==================================== ============================================================
+
+Results
+-------
+
+All figures here come from the model, on ``tests/cases/model/typical.json`` and the logic in ``rtl/`` at the time of the run, not from transistors. Training and wake are counted in ``ref_clk_b`` cycles (word clocks).
+
+======================================= ========== =============================================================
+Figure                                  Value      Run
+======================================= ========== =============================================================
+``logic.failures``                      0          ``signoff sim signoff/lane.toml logic --corner tt``
+``logic.cases``                         20         same run
+training, ``start`` to ``link_up``      7,388      ``lane_model --train --wake`` on typical.json
+wake request to error-free traffic      48         same run (``link_up`` at 48, clean traffic from 33)
+lane 0 eye height, noise-free           25.5 mV    same run, delay code 86
+lane 0 eye width, noise-free            0.163 UI   same run
+======================================= ========== =============================================================
+
+No rate is given, because the test input has neither noise nor jitter, and the 10 mV of the wake case serve only to make errors.

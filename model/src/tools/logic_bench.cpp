@@ -1,0 +1,411 @@
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "model/eye.hpp"
+#include "model/json.hpp"
+#include "model/link.hpp"
+
+using namespace model;
+
+namespace {
+
+constexpr long train_limit_words = 400000;
+constexpr long traffic_words = 64;
+constexpr unsigned reference_code = 64;
+
+// die_b register of lane 0's delay code, rotation and error count; lane l at +l
+constexpr unsigned lane_registers = 0x08;
+
+// sequencer states as die_b reports them on state and fail_cause
+constexpr unsigned state_wake = 1;
+constexpr unsigned state_trim = 2;
+constexpr unsigned idle_state = 10;
+
+struct Case {
+    std::string name;
+    std::function<std::string()> run;
+};
+
+std::string hex(unsigned value)
+{
+    char text[16];
+    std::snprintf(text, sizeof text, "0x%02x", value);
+    return text;
+}
+
+std::string describe(const Training& t)
+{
+    return "link_up " + std::to_string(t.up) + ", fail " + std::to_string(t.failed) + ", cause " +
+           std::to_string(t.cause) + ", lanes " + hex(t.lanes_failed) + " after " + std::to_string(t.words) +
+           " words";
+}
+
+// residual offset of every slicer
+std::string trims_cancel_offsets(const Link& link, const Params& params)
+{
+    std::string problems;
+    int untrimmed = 0;
+    for (int l = 0; l < lanes; ++l) {
+        const SlicerCodes c = link.codes(l);
+        for (int s = 0; s < slicers; ++s) {
+            const double residual = params.offsets_v[l][s] + trim_volts(params, c.trim[s]);
+            if (std::abs(residual) > params.trim_lsb_v + 1e-12 && ++untrimmed <= 3)
+                problems += " lane " + std::to_string(l) + " slicer " + std::to_string(s) + " left " +
+                            std::to_string(residual * 1e3) + " mV;";
+        }
+    }
+    if (untrimmed > 3)
+        problems += " " + std::to_string(untrimmed) + " slicers in all left more than one trim step;";
+    return problems;
+}
+
+// framing must take the word apart where the transmitter put it together: the first symbol of a
+// received word is line symbol 0 of a transmitted word
+std::string framing_restores(Link& link)
+{
+    std::string problems;
+    for (int l = 0; l < lanes; ++l) {
+        const std::uint32_t lane_register = link.read_b(lane_registers + static_cast<unsigned>(l));
+        const long rotation = (lane_register >> 8) & 31u;
+        const long shift = link.latency_symbols() + 2 * link.divider_state() + link.line().sampled_symbol(0, link.codes(l).dly);
+        const long expected = ((-shift) % symbols_per_word + symbols_per_word) % symbols_per_word;
+        if (rotation != expected)
+            problems += " lane " + std::to_string(l) + ": rotation " + std::to_string(rotation) + ", expected " +
+                        std::to_string(expected) + ";";
+    }
+    return problems;
+}
+
+std::string trains_clean(const Params& params, const LinkOptions& options)
+{
+    Link link(params, options);
+    const Training t = train(link, train_limit_words);
+    if (!t.up || t.failed)
+        return " training: " + describe(t);
+    std::string problems = check_traffic(link, traffic_words) + framing_restores(link);
+    problems += trims_cancel_offsets(link, params);
+    return problems;
+}
+
+std::string fails_with(const Params& params, const LinkOptions& options, unsigned cause, int lanes_expected)
+{
+    Link link(params, options);
+    const Training t = train(link, train_limit_words);
+    if (!t.failed)
+        return " no failure status: " + describe(t);
+    if (t.up)
+        return " link_up with the failure status: " + describe(t);
+    if (t.cause != cause)
+        return " cause " + std::to_string(t.cause) + ", expected " + std::to_string(cause) + ": " + describe(t);
+    if (lanes_expected >= 0 && t.lanes_failed != static_cast<unsigned>(lanes_expected))
+        return " failed lanes " + hex(t.lanes_failed) + ", expected " + hex(static_cast<unsigned>(lanes_expected)) +
+               ": " + describe(t);
+    std::cout << "  cause " << t.cause << ", lanes " << hex(t.lanes_failed) << " after " << t.words << " words\n";
+    return "";
+}
+
+// error-free delay codes, replayed on the lane's last symbols
+std::vector<bool> clean_codes(Line& line, int lane, const SlicerCodes& codes)
+{
+    const long last = line.sent(lane) - 16;
+    const long first = last - 4 * 127;
+    std::vector<bool> clean(delay_codes, false);
+    for (unsigned dly = 0; dly < delay_codes; ++dly) {
+        SlicerCodes c = codes;
+        c.dly = dly;
+        const long shift = line.sampled_symbol(0, dly);
+        bool ok = true;
+        for (long sent = first; sent < last && ok; ++sent) {
+            const long index = sent - shift;
+            const auto t = line.decide(lane, line.sample_time(index, dly), static_cast<int>(index % phases), c);
+            const unsigned gray = 2u * t[1] + (t[0] ^ t[2]);
+            ok = line.level(lane, sent) >= 0 && gray == gray_of_level(line.level(lane, sent));
+        }
+        clean[dly] = ok;
+    }
+    return clean;
+}
+
+std::string deskew_across_eyes(Params params)
+{
+    // post-cursors cancelled as the taps would, so each eye is many codes wide and the
+    // centre of a run stands apart from its edges
+    const double peak = params.pulse.peak_s();
+    for (std::size_t i = 0; i < params.pulse.values_v.size(); ++i)
+        if (params.pulse.start_s + static_cast<double>(i) * params.pulse.step_s >= peak + params.ui_s - 1e-15)
+            params.pulse.values_v[i] = 0.0;
+    for (int c = 0; c < delay_codes; ++c)
+        params.delay_s[c] = c * 1.6e-12;
+    params.noise_v = 0.0;
+    params.jitter_s = 0.0;
+    Link link(params, LinkOptions{});
+    const Training t = train(link, train_limit_words);
+    if (!t.up || t.failed)
+        return " training: " + describe(t);
+    std::string problems = check_traffic(link, traffic_words) + framing_restores(link);
+
+    struct Run {
+        unsigned first, last;
+    };
+    for (int l = 0; l < lanes; ++l) {
+        const SlicerCodes codes = link.codes(l);
+        const auto clean = clean_codes(link.line(), l, codes);
+        std::vector<Run> runs;
+        for (unsigned c = 0; c < delay_codes; ++c)
+            if (clean[c] && (c == 0 || !clean[c - 1])) {
+                unsigned e = c;
+                while (e + 1 < delay_codes && clean[e + 1])
+                    ++e;
+                if (c > 0 && e + 1 < delay_codes)
+                    runs.push_back({c, e});
+            }
+        if (runs.size() < 2) {
+            problems += " lane " + std::to_string(l) + ": the line spans " + std::to_string(runs.size()) +
+                        " complete eyes, not several;";
+            continue;
+        }
+        const auto distance = [](const Run& r) { return std::abs(0.5 * (r.first + r.last) - reference_code); };
+        Run nearest = runs.front();
+        for (const Run& r : runs)
+            if (distance(r) < distance(nearest))
+                nearest = r;
+        std::cout << "  lane " << l << ": " << runs.size() << " complete runs, nearest the reference code "
+                  << reference_code << " " << nearest.first << " to " << nearest.last << ", delay code " << codes.dly
+                  << "\n";
+        const double centre = 0.5 * (nearest.first + nearest.last);
+        if (codes.dly < nearest.first || codes.dly > nearest.last || std::abs(codes.dly - centre) > 1.0)
+            problems += " lane " + std::to_string(l) + ": delay code " + std::to_string(codes.dly) +
+                        " is not the centre of the run " + std::to_string(nearest.first) + " to " +
+                        std::to_string(nearest.last) + ";";
+    }
+    return problems;
+}
+
+// a smooth pulse sampled every few ps leaves eye edges where only a few patterns fail, so a
+// code at the edge can pass a short count; every outer threshold must still land in the middle
+// half of the eye between its two levels
+std::string trains_on_smooth_pulse(const std::string& path)
+{
+    const Params params = read_params(path);
+    Link link(params, LinkOptions{});
+    const Training t = train(link, train_limit_words);
+    if (!t.up || t.failed)
+        return " training: " + describe(t);
+    std::string problems = check_traffic(link, traffic_words) + framing_restores(link);
+    problems += trims_cancel_offsets(link, params);
+
+    const double peak = std::abs(params.pulse.at(params.pulse.peak_s()));
+    for (int l = 0; l < lanes; ++l) {
+        const SlicerCodes c = link.codes(l);
+        const Eye eye = lane_eye(params, l, c.dly);
+        for (int p = 0; p < phases; ++p)
+            for (const int k : {0, 2}) {
+                const double nominal = peak * 0.5 * (params.levels[k] + params.levels[k + 1]);
+                const double threshold = thr_volts(params, c.thr[3 * p + k]);
+                const double limit = 0.25 * eye.height[k];
+                if (std::abs(threshold - nominal) > limit)
+                    problems += " lane " + std::to_string(l) + " slicer " + std::to_string(3 * p + k) + " at " +
+                                std::to_string(threshold * 1e3) + " mV, " + std::to_string(nominal * 1e3) +
+                                " mV +- " + std::to_string(limit * 1e3) + " wanted;";
+            }
+    }
+    const SlicerCodes c = link.codes(0);
+    std::printf("  lane 0: delay code %u, upper thresholds %d %d %d %d, lower %d %d %d %d\n", c.dly,
+                signed_code(c.thr[2], thr_bits), signed_code(c.thr[5], thr_bits), signed_code(c.thr[8], thr_bits),
+                signed_code(c.thr[11], thr_bits), signed_code(c.thr[0], thr_bits), signed_code(c.thr[3], thr_bits),
+                signed_code(c.thr[6], thr_bits), signed_code(c.thr[9], thr_bits));
+    return problems;
+}
+
+// idle and wake
+std::string sleep_wake(const Params& params, int divider)
+{
+    LinkOptions options;
+    options.divider_state = divider;
+    Link link(params, options);
+    const Training t = train(link, train_limit_words);
+    if (!t.up || t.failed)
+        return " training: " + describe(t);
+    std::array<SlicerCodes, lanes> before;
+    for (int l = 0; l < lanes; ++l)
+        before[l] = link.codes(l);
+    const int wakes = link.wakes();
+
+    const WakeTime wake = sleep_and_wake(link, 200, 4000);
+    if (wake.link_up_words < 0)
+        return " no idle or no wake: state " + std::to_string(link.state()) + ", fail " + std::to_string(link.fail());
+    std::string problems = check_traffic(link, traffic_words) + framing_restores(link);
+    for (int l = 0; l < lanes; ++l) {
+        const SlicerCodes now = link.codes(l);
+        if (now.trim != before[l].trim || now.thr != before[l].thr || now.dly != before[l].dly)
+            problems += " lane " + std::to_string(l) + ": codes changed over idle;";
+    }
+    if (link.wakes() != wakes + 1)
+        problems += " the RX clock started " + std::to_string(link.wakes() - wakes) + " times;";
+    if (wake.link_up_words > 64 || wake.clean_words > 64)
+        problems += " wake took " + std::to_string(std::max(wake.link_up_words, wake.clean_words)) + " word clocks;";
+    std::cout << "  link_up " << wake.link_up_words << " and error-free traffic " << wake.clean_words
+              << " word clocks after the wake request, divider state " << link.divider_state() << "\n";
+    return problems;
+}
+
+// link_up stands for checked traffic: after a wake into 10 mV of noise, which leaves errors in
+// most words, every lane must have received 8 error-free words in a row before link_up rises.
+// One word less is accepted, because the logic checks rotated words that straddle two received ones.
+std::string wake_into_noise(const Params& params)
+{
+    Link link(params, LinkOptions{});
+    const Training t = train(link, train_limit_words);
+    if (!t.up || t.failed)
+        return " training: " + describe(t);
+    std::string problems = check_traffic(link, traffic_words);
+    if (!problems.empty())
+        return problems;
+
+    link.set_sleep(true);
+    link.run_until([&]() { return link.state() == idle_state || link.fail(); }, 4000);
+    if (link.state() != idle_state)
+        return " no idle: state " + std::to_string(link.state());
+    link.line().set_noise(0.010);
+    link.clear_runs();
+    link.clear_counts();
+    link.set_sleep(false);
+    link.run_until([&]() { return link.link_up() || link.fail(); }, 4000);
+
+    long errors = 0;
+    for (int l = 0; l < lanes; ++l)
+        errors += link.count(l).errors;
+    std::cout << "  " << errors << " symbol errors; link_up " << link.link_up() << ", fail " << link.fail()
+              << ", cause " << link.fail_cause() << "\n";
+    if (errors < 100)
+        return " only " + std::to_string(errors) + " symbol errors, so the case shows nothing;";
+    if (link.link_up())
+        for (int l = 0; l < lanes; ++l)
+            if (link.longest_clean_run(l) < 7)
+                problems += " lane " + std::to_string(l) + " received at most " +
+                            std::to_string(link.longest_clean_run(l)) + " error-free words in a row before link_up;";
+    return problems;
+}
+
+// while one outer slicer of a phase steps its trim, the other must hold a full-scale threshold
+std::string outer_trim_alone(Params params, int lane, int phase, int trimmed)
+{
+    const int other = 2 - trimmed;
+    params.offsets_v[lane][3 * phase + trimmed] = trimmed == 0 ? 0.047 : -0.062;
+    params.offsets_v[lane][3 * phase + other] = trimmed == 0 ? -0.021 : 0.018;
+    Link link(params, LinkOptions{});
+    std::string problems;
+    SlicerCodes previous = link.codes(lane);
+    long steps = 0;
+    link.on_ref_word = [&]() {
+        const SlicerCodes now = link.codes(lane);
+        const int s = 3 * phase + trimmed;
+        if (now.trim[s] != previous.trim[s]) {
+            ++steps;
+            const int held = signed_code(now.thr[3 * phase + other], thr_bits);
+            if (held != 63 && held != -64 && problems.size() < 200)
+                problems += " word " + std::to_string(link.ref_words()) + ": trim stepped while the other outer slicer held " +
+                            std::to_string(held) + ";";
+        }
+        previous = now;
+    };
+    const Training t = train(link, train_limit_words);
+    link.on_ref_word = nullptr;
+    if (!t.up || t.failed)
+        return problems + " training: " + describe(t);
+    const SlicerCodes c = link.codes(lane);
+    for (const int s : {3 * phase + trimmed, 3 * phase + other}) {
+        const double residual = params.offsets_v[lane][s] + trim_volts(params, c.trim[s]);
+        if (std::abs(residual) > params.trim_lsb_v + 1e-12)
+            problems += " slicer " + std::to_string(s) + " left " + std::to_string(residual * 1e3) + " mV;";
+    }
+    if (steps < 10)
+        problems += " the trim stepped only " + std::to_string(steps) + " times;";
+    std::cout << "  trim of slicer " << 3 * phase + trimmed << " stepped " << steps << " times, ends at "
+              << signed_code(c.trim[3 * phase + trimmed], trim_bits) << "\n";
+    return problems + check_traffic(link, traffic_words);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    Params typical;
+    std::string smooth_path;
+    try {
+        if (argc != 3 || std::string(argv[1]) != "--params")
+            throw Error("usage: logic_bench --params FILE");
+        typical = read_params(argv[2]);
+
+        // the smooth pulse case reads its own file from the folder of the given one
+        const std::string given = argv[2];
+        const auto slash = given.find_last_of('/');
+        smooth_path = (slash == std::string::npos ? std::string() : given.substr(0, slash + 1)) + "smooth_pulse.json";
+    } catch (const std::exception& error) {
+        std::cerr << "logic_bench: " << error.what() << "\n";
+        return 2;
+    }
+
+    std::vector<Case> cases;
+    cases.push_back({"train_from_reset", [&]() { return trains_clean(typical, LinkOptions{}); }});
+    cases.push_back({"trim_beyond_range_high", [&]() {
+                         Params p = typical;
+                         p.offsets_v[3][7] = 0.120;
+                         return fails_with(p, LinkOptions{}, state_trim, 1 << 3);
+                     }});
+    cases.push_back({"trim_beyond_range_low", [&]() {
+                         Params p = typical;
+                         p.offsets_v[6][0] = -0.110;
+                         return fails_with(p, LinkOptions{}, state_trim, 1 << 6);
+                     }});
+    cases.push_back({"forwarded_clock_never_returns", [&]() {
+                         LinkOptions o;
+                         o.forwarded_clock_off = true;
+                         return fails_with(typical, o, state_wake, -1);
+                     }});
+    for (int state = 0; state < 2; ++state)
+        cases.push_back({"divider_start_state_" + std::to_string(state), [&, state]() {
+                             LinkOptions o;
+                             o.divider_state = state;
+                             return trains_clean(typical, o);
+                         }});
+    for (int t0 = 0; t0 < 40; t0 += 5)
+        cases.push_back({"t0_" + std::to_string(t0) + "ps", [&, t0]() {
+                             Params p = typical;
+                             p.t0_s = t0 * 1e-12;
+                             return trains_clean(p, LinkOptions{});
+                         }});
+    for (int state = 0; state < 2; ++state)
+        cases.push_back({"sleep_and_wake_divider_" + std::to_string(state),
+                         [&, state]() { return sleep_wake(typical, state); }});
+    cases.push_back({"wake_into_noise", [&]() { return wake_into_noise(typical); }});
+    cases.push_back({"delay_spans_several_eyes", [&]() { return deskew_across_eyes(typical); }});
+    cases.push_back({"outer_trim_lower_alone", [&]() { return outer_trim_alone(typical, 5, 1, 0); }});
+    cases.push_back({"outer_trim_upper_alone", [&]() { return outer_trim_alone(typical, 2, 3, 2); }});
+    cases.push_back({"smooth_pulse", [&]() { return trains_on_smooth_pulse(smooth_path); }});
+
+    int failures = 0;
+    for (const Case& c : cases) {
+        std::string problems;
+        try {
+            problems = c.run();
+        } catch (const std::exception& error) {
+            problems = std::string(" could not run: ") + error.what();
+        }
+        if (problems.empty())
+            std::cout << c.name << ": pass\n";
+        else {
+            ++failures;
+            std::cout << c.name << ": FAIL," << problems << "\n";
+        }
+        std::cout.flush();
+    }
+    std::printf("failures = %d\ncases = %zu\n", failures, cases.size());
+    return 0;
+}

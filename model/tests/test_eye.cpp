@@ -1,0 +1,108 @@
+#include <cmath>
+
+#include "model/json.hpp"
+#include "check.hpp"
+#include "model/eye.hpp"
+
+using namespace model;
+
+namespace {
+
+constexpr double ui = 40e-12;
+
+Params triangle(double h0, double h1)
+{
+    Params p;
+    p.ui_s = ui;
+    p.pulse = {-40e-12, 40e-12, {0.0, h0, h1, 0.0}};
+    p.crosstalk[0] = {0.0, 40e-12, {0.0, 0.0}};
+    p.crosstalk[1] = {0.0, 40e-12, {0.0, 0.0}};
+    p.levels = {-3.0, -1.0, 1.0, 3.0};
+    p.thr_lsb_v = 2.5e-3;
+    p.trim_lsb_v = 3e-3;
+    for (int c = 0; c < delay_codes; ++c)
+        p.delay_s[c] = c * 1e-12;
+    return p;
+}
+
+}  // namespace
+
+// a triangle pulse reaches its neighbours' cursors, so each eye is 2 h0 high and half a unit interval wide
+TEST_CASE(triangle_without_isi)
+{
+    const Eye eye = lane_eye(triangle(0.05, 0.0), 0, 0);
+    for (int e = 0; e < 3; ++e) {
+        CHECK_NEAR(eye.height[e], 0.1, 1e-9);
+        CHECK_NEAR(eye.width_ui[e], 0.5, 0.002);
+    }
+    CHECK_NEAR(eye.smallest_height, 0.1, 1e-9);
+    CHECK_NEAR(eye.smallest_width_ui, 0.5, 0.002);
+}
+
+TEST_CASE(post_cursor_closes_eye)
+{
+    const Eye eye = lane_eye(triangle(0.05, 0.01), 0, 0);
+    CHECK_NEAR(eye.smallest_height, 0.1 - 0.06, 1e-9);
+}
+
+// 4 ps late leaves 2 (0.6 h0 - 2.6 h1) and 4 ps early 2 (0.6 h0 - 3 h1), because the early
+// sample also picks up a tenth of the second post-cursor slope
+TEST_CASE(early_and_late_sample)
+{
+    Params late = triangle(0.05, 0.008);
+    late.t0_s = 4e-12;
+    CHECK_NEAR(lane_eye(late, 0, 0).smallest_height, 0.0184, 1e-9);
+    Params early = triangle(0.05, 0.008);
+    early.t0_s = -4e-12;
+    CHECK_NEAR(lane_eye(early, 0, 0).smallest_height, 0.012, 1e-9);
+    CHECK_NEAR(lane_eye(early, 0, 8).smallest_height, 0.0184, 1e-9);
+}
+
+TEST_CASE(lower_eye_smallest)
+{
+    Params p = triangle(0.05, 0.0);
+    p.levels = {-2.5, -1.0, 1.0, 3.0};
+    const Eye eye = lane_eye(p, 0, 0);
+    CHECK_NEAR(eye.height[0], 0.075, 1e-9);
+    CHECK_NEAR(eye.height[1], 0.1, 1e-9);
+    CHECK_NEAR(eye.height[2], 0.1, 1e-9);
+    CHECK_NEAR(eye.smallest_height, 0.075, 1e-9);
+    CHECK(eye.width_ui[0] < eye.width_ui[2] - 0.05);
+    CHECK_NEAR(eye.smallest_width_ui, eye.width_ui[0], 1e-12);
+}
+
+TEST_CASE(upper_eye_smallest)
+{
+    Params p = triangle(0.05, 0.0);
+    p.levels = {-3.0, -1.0, 1.0, 2.5};
+    const Eye eye = lane_eye(p, 0, 0);
+    CHECK_NEAR(eye.height[0], 0.1, 1e-9);
+    CHECK_NEAR(eye.height[2], 0.075, 1e-9);
+    CHECK_NEAR(eye.smallest_height, 0.075, 1e-9);
+    CHECK(eye.width_ui[2] < eye.width_ui[0] - 0.05);
+    CHECK_NEAR(eye.smallest_width_ui, eye.width_ui[2], 1e-12);
+}
+
+TEST_CASE(missing_level)
+{
+    const auto flat = [](std::size_t, double) { return 0.0; };
+    CHECK_THROWS(measure_eye(flat, {0, 1, 2, 2, 1, 0}, ui));
+    CHECK_THROWS(measure_eye(flat, {0, 1, 2, 4}, ui));
+}
+
+TEST_CASE(prbs7_period)
+{
+    const auto levels = prbs7_levels(254);
+    std::array<int, 4> members{};
+    for (std::size_t j = 0; j < 127; ++j) {
+        CHECK_EQUAL(levels[j], levels[j + 127]);
+        ++members[static_cast<std::size_t>(levels[j])];
+    }
+    bool repeats_early = true;
+    for (std::size_t j = 0; j < 63; ++j)
+        repeats_early = repeats_early && levels[j] == levels[j + 63];
+    CHECK(!repeats_early);
+    CHECK(members[0] > 20 && members[1] > 20 && members[2] > 20 && members[3] > 20);
+}
+
+int main(int argc, char** argv) { return check::main(argc, argv); }

@@ -1,0 +1,177 @@
+#include "model/json.hpp"
+#include "check.hpp"
+#include "model/line.hpp"
+
+using namespace model;
+
+namespace {
+
+Params simple()
+{
+    Params p;
+    p.ui_s = 40e-12;
+    p.pulse = {-40e-12, 40e-12, {0.0, 0.05, 0.01, 0.0}};
+    p.crosstalk[0] = {0.0, 40e-12, {0.0, 0.0}};
+    p.crosstalk[1] = {0.0, 40e-12, {0.0, 0.0}};
+    p.levels = {-3.0, -1.0, 1.0, 3.0};
+    p.thr_lsb_v = 2.5e-3;
+    p.trim_lsb_v = 3e-3;
+    for (int c = 0; c < delay_codes; ++c)
+        p.delay_s[c] = 50e-12 + c * 1e-12;
+    return p;
+}
+
+void send_all(Line& line, int lane, long count, int level, double volts)
+{
+    for (long k = 0; k < count; ++k)
+        line.send(lane, k, volts, level);
+}
+
+}  // namespace
+
+TEST_CASE(gray_table)
+{
+    CHECK_EQUAL(level_index(0, 0), 0);
+    CHECK_EQUAL(level_index(0, 1), 1);
+    CHECK_EQUAL(level_index(1, 0), 2);
+    CHECK_EQUAL(level_index(1, 1), 3);
+    CHECK_EQUAL(gray_of_level(0), 0u);
+    CHECK_EQUAL(gray_of_level(1), 1u);
+    CHECK_EQUAL(gray_of_level(2), 3u);
+    CHECK_EQUAL(gray_of_level(3), 2u);
+}
+
+TEST_CASE(pulse_interpolation)
+{
+    const Params p = simple();
+    CHECK_NEAR(p.pulse.at(0.0), 0.05, 1e-12);
+    CHECK_NEAR(p.pulse.at(10e-12), 0.04, 1e-12);
+    CHECK_NEAR(p.pulse.at(-10e-12), 0.0375, 1e-12);
+    CHECK_NEAR(p.pulse.at(-50e-12), 0.0, 1e-12);
+    CHECK_NEAR(p.pulse.at(90e-12), 0.0, 1e-12);
+
+    Line line(p);
+    for (long k = 0; k < 10; ++k)
+        line.send(0, k, k == 5 ? 1.0 : 0.0, 2);
+    for (int l = 1; l < lanes; ++l)
+        send_all(line, l, 10, 0, 0.0);
+    CHECK_NEAR(line.input(0, 5 * 40e-12), 0.05, 1e-12);
+    CHECK_NEAR(line.input(0, 6 * 40e-12), 0.01, 1e-12);
+    CHECK_NEAR(line.input(0, 4 * 40e-12), 0.0, 1e-12);
+}
+
+TEST_CASE(offset_and_trim_add)
+{
+    Params p = simple();
+    p.offsets_v[2][4] = 0.010;
+    Line line(p);
+    for (int l = 0; l < lanes; ++l)
+        send_all(line, l, 20, 2, 0.1);
+    const double t = line.sample_time(10, 0);
+    CHECK_NEAR(line.input(2, t), 0.006, 1e-12);
+
+    // slicer 4 is the middle one of phase 1: 6 mV against 10 mV of offset plus its codes
+    SlicerCodes codes;
+    CHECK(!line.decide(2, t, 1, codes)[1]);
+    codes.trim[4] = 63;
+    CHECK(!line.decide(2, t, 1, codes)[1]);
+    codes.trim[4] = 62;
+    CHECK(line.decide(2, t, 1, codes)[1]);
+    codes.thr[4] = 127;
+    CHECK(line.decide(2, t, 1, codes)[1]);
+    codes.thr[4] = 2;
+    CHECK(!line.decide(2, t, 1, codes)[1]);
+    CHECK(line.decide(2, t, 1, codes)[0]);
+    CHECK(line.decide(2, t, 1, codes)[2]);
+    CHECK(line.decide(3, t, 1, codes)[1]);
+}
+
+TEST_CASE(zero_input_shows_offset)
+{
+    Params p = simple();
+    p.offsets_v[0] = {-0.003, 0.003, -0.003, 0.003, -0.003, 0.003, -0.003, 0.003, -0.003, 0.003, -0.003, 0.003};
+    Line line(p);
+    for (int l = 0; l < lanes; ++l)
+        send_all(line, l, 20, -1, 0.0);
+    SlicerCodes codes;
+    for (int phase = 0; phase < phases; ++phase) {
+        const auto d = line.decide(0, line.sample_time(8 + phase, 0), phase, codes);
+        CHECK_EQUAL(d[0], phase % 2 == 0);
+        CHECK_EQUAL(d[1], phase % 2 != 0);
+        CHECK_EQUAL(d[2], phase % 2 == 0);
+    }
+}
+
+TEST_CASE(crosstalk_from_neighbours)
+{
+    Params p = simple();
+    p.crosstalk[0] = {0.0, 40e-12, {0.002, 0.0}};
+    p.crosstalk[1] = {0.0, 40e-12, {-0.005, 0.0}};
+    Line line(p);
+    for (int l = 0; l < lanes; ++l)
+        send_all(line, l, 20, 2, l == 3 ? 1.0 : 0.0);
+    CHECK_NEAR(line.input(4, 10 * 40e-12), 0.002, 1e-12);
+    CHECK_NEAR(line.input(2, 10 * 40e-12), -0.005, 1e-12);
+    CHECK_NEAR(line.input(5, 10 * 40e-12), 0.0, 1e-12);
+}
+
+TEST_CASE(sampled_symbol_moves_with_delay)
+{
+    Params p = simple();
+    p.t0_s = 3e-12;
+    Line line(p);
+    CHECK_NEAR(line.sample_offset(0), 3e-12, 1e-18);
+    CHECK_NEAR(line.sample_offset(40), 43e-12, 1e-18);
+    CHECK_EQUAL(line.sampled_symbol(100, 0), 100L);
+    CHECK_EQUAL(line.sampled_symbol(100, 40), 101L);
+    CHECK_EQUAL(line.sampled_symbol(100, 120), 103L);
+    CHECK_NEAR(line.sample_time(100, 40), 100 * 40e-12 + 43e-12, 1e-18);
+}
+
+TEST_CASE(unsent_symbol_fails)
+{
+    Line line(simple());
+    for (int l = 0; l < lanes; ++l)
+        send_all(line, l, 10, 0, 0.0);
+    CHECK_THROWS(line.input(0, 12 * 40e-12));
+}
+
+// one sigma above the mean is exceeded 15.9 % of the time; half or twice the sigma gives 2.3 % or 31 %
+TEST_CASE(noise_sigma)
+{
+    Params p = simple();
+    p.noise_v = 0.004;
+    p.offsets_v[0][1] = 0.004;
+    Line line(p);
+    for (int l = 0; l < lanes; ++l)
+        send_all(line, l, 20, -1, 0.0);
+    SlicerCodes codes;
+    int above = 0;
+    const int draws = 20000;
+    for (int i = 0; i < draws; ++i)
+        above += line.decide(0, line.sample_time(10, 0), 0, codes)[1];
+    CHECK_NEAR(above / static_cast<double>(draws), 0.1587, 0.012);
+}
+
+// halfway down the rising slope, 4 ps of jitter moves y by 5 mV for one sigma
+TEST_CASE(jitter_sigma)
+{
+    Params p = simple();
+    p.pulse = {-40e-12, 40e-12, {0.0, 0.05, 0.0}};
+    p.jitter_s = 4e-12;
+    p.t0_s = -20e-12;
+    p.offsets_v[0][1] = 0.030;
+    Line line(p);
+    for (int l = 0; l < lanes; ++l)
+        for (long k = 0; k < 20; ++k)
+            line.send(l, k, k == 10 ? 1.0 : 0.0, 2);
+    SlicerCodes codes;
+    CHECK_NEAR(line.input(0, line.sample_time(10, 0)), 0.025, 1e-12);
+    int above = 0;
+    const int draws = 20000;
+    for (int i = 0; i < draws; ++i)
+        above += line.decide(0, line.sample_time(10, 0), 0, codes)[1];
+    CHECK_NEAR(above / static_cast<double>(draws), 0.1587, 0.012);
+}
+
+int main(int argc, char** argv) { return check::main(argc, argv); }

@@ -1,0 +1,111 @@
+#include <fstream>
+#include <sstream>
+
+#include "model/json.hpp"
+#include "check.hpp"
+#include "model/params.hpp"
+
+using namespace model;
+
+namespace {
+
+std::string typical_text()
+{
+    std::ifstream file(std::string(CASES_DIR) + "/typical.json");
+    std::ostringstream text;
+    text << file.rdbuf();
+    if (text.str().empty())
+        throw std::runtime_error("typical.json is missing");
+    return text.str();
+}
+
+std::string without_line(const std::string& text, const std::string& start)
+{
+    const auto at = text.find(start);
+    if (at == std::string::npos)
+        throw std::runtime_error("no line " + start);
+    const auto end = text.find('\n', at);
+    return text.substr(0, at) + text.substr(end + 1);
+}
+
+std::string replaced(const std::string& text, const std::string& from, const std::string& to)
+{
+    const auto at = text.find(from);
+    if (at == std::string::npos)
+        throw std::runtime_error("no text " + from);
+    return text.substr(0, at) + to + text.substr(at + from.size());
+}
+
+}  // namespace
+
+TEST_CASE(typical_reads)
+{
+    const Params p = read_params(std::string(CASES_DIR) + "/typical.json");
+    CHECK_NEAR(p.ui_s, 40e-12, 1e-18);
+    CHECK_NEAR(p.pulse.at(0.0), 51.1e-3, 1e-9);
+    CHECK_NEAR(p.pulse.at(40e-12), 8.85e-3, 1e-9);
+    CHECK_NEAR(p.pulse.at(-40e-12), 0.87e-3, 1e-9);
+    CHECK_NEAR(p.pulse.peak_s(), 0.0, 1e-18);
+    CHECK_NEAR(p.delay_s[64], 58.9e-12, 1e-16);
+    CHECK_NEAR(p.delay_s[127], 107.6e-12, 1e-16);
+    CHECK_NEAR(p.t0_s, 2.72e-12, 1e-18);
+    CHECK_EQUAL(p.wake.clock_path_words, 10);
+}
+
+TEST_CASE(missing_file) { CHECK_THROWS(read_params(std::string(CASES_DIR) + "/no_such_file.json")); }
+
+TEST_CASE(garbled_text)
+{
+    const std::string text = typical_text();
+    CHECK_THROWS(parse_params(text.substr(0, text.size() / 2)));
+    CHECK_THROWS(parse_params(replaced(text, "\"t0_s\": 2.72e-12", "\"t0_s\": 2.72e-12 3")));
+    CHECK_THROWS(parse_params(""));
+}
+
+TEST_CASE(missing_field)
+{
+    const std::string text = typical_text();
+    CHECK_THROWS(parse_params(without_line(text, "  \"t0_s\"")));
+    CHECK_THROWS(parse_params(without_line(text, "  \"noise_v\"")));
+    CHECK_THROWS(parse_params(without_line(text, "    \"driver_words\"")));
+}
+
+TEST_CASE(short_delay_list)
+{
+    CHECK_THROWS(parse_params(replaced(typical_text(), "\"delay_s\": [\n    0.0, ", "\"delay_s\": [\n    ")));
+}
+
+TEST_CASE(unknown_field)
+{
+    CHECK_THROWS(parse_params(replaced(typical_text(), "\"noise_v\"", "\"noise\"")));
+}
+
+TEST_CASE(falling_levels)
+{
+    CHECK_THROWS(parse_params(replaced(typical_text(), "\"levels\": [-3, -1, 1, 3]", "\"levels\": [-3, 1, -1, 3]")));
+}
+
+TEST_CASE(text_for_number)
+{
+    CHECK_THROWS(parse_params(replaced(typical_text(), "\"t0_s\": 2.72e-12", "\"t0_s\": \"2.72e-12\"")));
+}
+
+TEST_CASE(signed_codes)
+{
+    CHECK_EQUAL(signed_code(0u, 7), 0);
+    CHECK_EQUAL(signed_code(41u, 7), 41);
+    CHECK_EQUAL(signed_code(63u, 7), 63);
+    CHECK_EQUAL(signed_code(64u, 7), -64);
+    CHECK_EQUAL(signed_code(128u - 41u, 7), -41);
+    CHECK_EQUAL(signed_code(127u, 7), -1);
+    CHECK_EQUAL(signed_code(31u, 6), 31);
+    CHECK_EQUAL(signed_code(32u, 6), -32);
+    Params p;
+    p.thr_lsb_v = 2.5e-3;
+    p.trim_lsb_v = 3e-3;
+    CHECK_NEAR(thr_volts(p, 41u), 102.5e-3, 1e-12);
+    CHECK_NEAR(thr_volts(p, 87u), -102.5e-3, 1e-12);
+    CHECK_NEAR(trim_volts(p, 63u), -3e-3, 1e-12);
+}
+
+int main(int argc, char** argv) { return check::main(argc, argv); }
