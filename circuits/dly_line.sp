@@ -1,54 +1,56 @@
-.subckt dly_line ph0 ph1 ph2 ph3 dly0 dly1 dly2 dly3 dly4 dly5 dly6 phd0 phd1 phd2 phd3 vdd vss unit=5
+.subckt dly_line ph0 ph1 ph2 ph3 dly0 dly1 dly2 dly3 dly4 dly5 dly6 phd0 phd1 phd2 phd3 vdd vss unit=6
 
 * code buffers
-Xb0 dly0 cb0 vdd vss inv nf=4
-Xb1 dly1 cb1 vdd vss inv nf=4
-Xb2 dly2 cb2 vdd vss inv nf=4
+Xb0 dly0 cb0 vdd vss inv nf=8
+Xb1 dly1 cb1 vdd vss inv nf=8
+Xb2 dly2 cb2 vdd vss inv nf=8
 
 * upper code, two-bit thermometers of each half
-Xh1b dly6 dly5 h1b vdd vss nor2 nf=1
-Xh1 h1b h1 vdd vss inv nf=2
-Xh3b dly6 dly5 h3b vdd vss nand2 nf=1
-Xh3 h3b h3 vdd vss inv nf=2
-Xl1b dly4 dly3 l1b vdd vss nor2 nf=1
-Xl1 l1b l1 vdd vss inv nf=2
-Xl3b dly4 dly3 l3b vdd vss nand2 nf=1
-Xl3 l3b l3 vdd vss inv nf=2
+Xh1b dly6 dly5 h1b vdd vss nor2 nf=2
+Xh1 h1b h1 vdd vss inv nf=8
+Xh3b dly6 dly5 h3b vdd vss nand2 nf=2
+Xh3 h3b h3 vdd vss inv nf=8
+Xl1b dly4 dly3 l1b vdd vss nor2 nf=2
+Xl1 l1b l1 vdd vss inv nf=8
+Xl3b dly4 dly3 l3b vdd vss nand2 nf=2
+Xl3 l3b l3 vdd vss inv nf=8
 
 * segment lines, low while the segment load is on
-Xc1 h1 l1 c1 vdd vss nor2 nf=4
-Xc2 h1 dly4 c2 vdd vss nor2 nf=4
-Xc3 h1 l3 c3 vdd vss nor2 nf=4
-Xc4 dly6 dly5 c4 vdd vss nor2 nf=4
-Xc5 h1 l1 dly6 c5 vdd vss aoi21 nf=4
-Xc6 h1 dly4 dly6 c6 vdd vss aoi21 nf=4
-Xc7 h1 l3 dly6 c7 vdd vss aoi21 nf=4
-Xc8 dly6 c8 vdd vss inv nf=4
-Xc9 dly6 l1 h3 c9 vdd vss aoi21 nf=4
-Xc10 dly6 dly4 h3 c10 vdd vss aoi21 nf=4
-Xc11 dly6 l3 h3 c11 vdd vss aoi21 nf=4
-Xc12 dly6 dly5 c12 vdd vss nand2 nf=4
-Xc13 h3 l1 c13 vdd vss nand2 nf=4
-Xc14 h3 dly4 c14 vdd vss nand2 nf=4
-Xc15 h3 l3 c15 vdd vss nand2 nf=4
+* each line carries eight gates of four units, so its driver is large enough to settle within about 60 ps
+Xc1 h1 l1 c1 vdd vss nor2 nf=8
+Xc2 h1 dly4 c2 vdd vss nor2 nf=8
+Xc3 h1 l3 c3 vdd vss nor2 nf=8
+Xc4 dly6 dly5 c4 vdd vss nor2 nf=8
+Xc5 h1 l1 dly6 c5 vdd vss aoi21 nf=8
+Xc6 h1 dly4 dly6 c6 vdd vss aoi21 nf=8
+Xc7 h1 l3 dly6 c7 vdd vss aoi21 nf=8
+Xc8 dly6 c8 vdd vss inv nf=8
+Xc9 dly6 l1 h3 c9 vdd vss aoi21 nf=8
+Xc10 dly6 dly4 h3 c10 vdd vss aoi21 nf=8
+Xc11 dly6 l3 h3 c11 vdd vss aoi21 nf=8
+Xc12 dly6 dly5 c12 vdd vss nand2 nf=8
+Xc13 h3 l1 c13 vdd vss nand2 nf=8
+Xc14 h3 dly4 c14 vdd vss nand2 nf=8
+Xc15 h3 l3 c15 vdd vss nand2 nf=8
 
 * each load is an nmos gate on a stage output with source and drain on a code line
 * a low line lets the channel form and adds the gate capacitance, a high line never inverts it
 * every segment loads two adjacent stages so that rising and falling edges move alike
+* stages of four fins keep the loaded edges short at ss_hot, where two-fin stages made the upper steps grow
 
 * phase 0
 Xi0 ph0 a0 vdd vss inv nf=2
-Xs0_1 a0 n1_0 vdd vss inv nf=2
-Xs0_2 n1_0 n2_0 vdd vss inv nf=2
-Xs0_3 n2_0 n3_0 vdd vss inv nf=2
-Xs0_4 n3_0 n4_0 vdd vss inv nf=2
-Xs0_5 n4_0 n5_0 vdd vss inv nf=2
-Xs0_6 n5_0 n6_0 vdd vss inv nf=2
-Xs0_7 n6_0 n7_0 vdd vss inv nf=2
-Xs0_8 n7_0 n8_0 vdd vss inv nf=2
-Xs0_9 n8_0 n9_0 vdd vss inv nf=2
-Xs0_10 n9_0 n10_0 vdd vss inv nf=2
-Xo0 n10_0 phd0 vdd vss inv nf=2
+Xs0_1 a0 n1_0 vdd vss inv nf=4
+Xs0_2 n1_0 n2_0 vdd vss inv nf=4
+Xs0_3 n2_0 n3_0 vdd vss inv nf=4
+Xs0_4 n3_0 n4_0 vdd vss inv nf=4
+Xs0_5 n4_0 n5_0 vdd vss inv nf=4
+Xs0_6 n5_0 n6_0 vdd vss inv nf=4
+Xs0_7 n6_0 n7_0 vdd vss inv nf=4
+Xs0_8 n7_0 n8_0 vdd vss inv nf=4
+Xs0_9 n8_0 n9_0 vdd vss inv nf=4
+Xs0_10 n9_0 n10_0 vdd vss inv nf=4
+Xo0 n10_0 phd0 vdd vss inv nf=4
 Nl0_1_1 c1 n1_0 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl0_1_2 c1 n2_0 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl0_2_3 c2 n3_0 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
@@ -88,17 +90,17 @@ Nl0_b2_8 cb2 n8_0 cb2 vss nmos_lvt l=21n nfin={2*unit} $ two units each side of 
 
 * phase 1
 Xi1 ph1 a1 vdd vss inv nf=2
-Xs1_1 a1 n1_1 vdd vss inv nf=2
-Xs1_2 n1_1 n2_1 vdd vss inv nf=2
-Xs1_3 n2_1 n3_1 vdd vss inv nf=2
-Xs1_4 n3_1 n4_1 vdd vss inv nf=2
-Xs1_5 n4_1 n5_1 vdd vss inv nf=2
-Xs1_6 n5_1 n6_1 vdd vss inv nf=2
-Xs1_7 n6_1 n7_1 vdd vss inv nf=2
-Xs1_8 n7_1 n8_1 vdd vss inv nf=2
-Xs1_9 n8_1 n9_1 vdd vss inv nf=2
-Xs1_10 n9_1 n10_1 vdd vss inv nf=2
-Xo1 n10_1 phd1 vdd vss inv nf=2
+Xs1_1 a1 n1_1 vdd vss inv nf=4
+Xs1_2 n1_1 n2_1 vdd vss inv nf=4
+Xs1_3 n2_1 n3_1 vdd vss inv nf=4
+Xs1_4 n3_1 n4_1 vdd vss inv nf=4
+Xs1_5 n4_1 n5_1 vdd vss inv nf=4
+Xs1_6 n5_1 n6_1 vdd vss inv nf=4
+Xs1_7 n6_1 n7_1 vdd vss inv nf=4
+Xs1_8 n7_1 n8_1 vdd vss inv nf=4
+Xs1_9 n8_1 n9_1 vdd vss inv nf=4
+Xs1_10 n9_1 n10_1 vdd vss inv nf=4
+Xo1 n10_1 phd1 vdd vss inv nf=4
 Nl1_1_1 c1 n1_1 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl1_1_2 c1 n2_1 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl1_2_3 c2 n3_1 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
@@ -138,17 +140,17 @@ Nl1_b2_8 cb2 n8_1 cb2 vss nmos_lvt l=21n nfin={2*unit} $ two units each side of 
 
 * phase 2
 Xi2 ph2 a2 vdd vss inv nf=2
-Xs2_1 a2 n1_2 vdd vss inv nf=2
-Xs2_2 n1_2 n2_2 vdd vss inv nf=2
-Xs2_3 n2_2 n3_2 vdd vss inv nf=2
-Xs2_4 n3_2 n4_2 vdd vss inv nf=2
-Xs2_5 n4_2 n5_2 vdd vss inv nf=2
-Xs2_6 n5_2 n6_2 vdd vss inv nf=2
-Xs2_7 n6_2 n7_2 vdd vss inv nf=2
-Xs2_8 n7_2 n8_2 vdd vss inv nf=2
-Xs2_9 n8_2 n9_2 vdd vss inv nf=2
-Xs2_10 n9_2 n10_2 vdd vss inv nf=2
-Xo2 n10_2 phd2 vdd vss inv nf=2
+Xs2_1 a2 n1_2 vdd vss inv nf=4
+Xs2_2 n1_2 n2_2 vdd vss inv nf=4
+Xs2_3 n2_2 n3_2 vdd vss inv nf=4
+Xs2_4 n3_2 n4_2 vdd vss inv nf=4
+Xs2_5 n4_2 n5_2 vdd vss inv nf=4
+Xs2_6 n5_2 n6_2 vdd vss inv nf=4
+Xs2_7 n6_2 n7_2 vdd vss inv nf=4
+Xs2_8 n7_2 n8_2 vdd vss inv nf=4
+Xs2_9 n8_2 n9_2 vdd vss inv nf=4
+Xs2_10 n9_2 n10_2 vdd vss inv nf=4
+Xo2 n10_2 phd2 vdd vss inv nf=4
 Nl2_1_1 c1 n1_2 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl2_1_2 c1 n2_2 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl2_2_3 c2 n3_2 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
@@ -188,17 +190,17 @@ Nl2_b2_8 cb2 n8_2 cb2 vss nmos_lvt l=21n nfin={2*unit} $ two units each side of 
 
 * phase 3
 Xi3 ph3 a3 vdd vss inv nf=2
-Xs3_1 a3 n1_3 vdd vss inv nf=2
-Xs3_2 n1_3 n2_3 vdd vss inv nf=2
-Xs3_3 n2_3 n3_3 vdd vss inv nf=2
-Xs3_4 n3_3 n4_3 vdd vss inv nf=2
-Xs3_5 n4_3 n5_3 vdd vss inv nf=2
-Xs3_6 n5_3 n6_3 vdd vss inv nf=2
-Xs3_7 n6_3 n7_3 vdd vss inv nf=2
-Xs3_8 n7_3 n8_3 vdd vss inv nf=2
-Xs3_9 n8_3 n9_3 vdd vss inv nf=2
-Xs3_10 n9_3 n10_3 vdd vss inv nf=2
-Xo3 n10_3 phd3 vdd vss inv nf=2
+Xs3_1 a3 n1_3 vdd vss inv nf=4
+Xs3_2 n1_3 n2_3 vdd vss inv nf=4
+Xs3_3 n2_3 n3_3 vdd vss inv nf=4
+Xs3_4 n3_3 n4_3 vdd vss inv nf=4
+Xs3_5 n4_3 n5_3 vdd vss inv nf=4
+Xs3_6 n5_3 n6_3 vdd vss inv nf=4
+Xs3_7 n6_3 n7_3 vdd vss inv nf=4
+Xs3_8 n7_3 n8_3 vdd vss inv nf=4
+Xs3_9 n8_3 n9_3 vdd vss inv nf=4
+Xs3_10 n9_3 n10_3 vdd vss inv nf=4
+Xo3 n10_3 phd3 vdd vss inv nf=4
 Nl3_1_1 c1 n1_3 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl3_1_2 c1 n2_3 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl3_2_3 c2 n3_3 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units

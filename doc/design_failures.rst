@@ -1,12 +1,12 @@
 Design failures
 ===============
 
-Each note gives what went wrong on the way to the first lane at the typical corner, its cause and its fix. Runs named here are schematic runs.
+Each note gives what went wrong on the way to the lane at typical and across the corners, its cause and its fix. Runs named here are schematic runs.
 
 Operating point of the lane
 ---------------------------
 
-The lane deck spent minutes in gmin and source stepping and then stopped, because its latch banks, flops, slicers and CML latches leave the operating point with many solutions. The first lane therefore started from zero with ``uic`` on a raised-cosine supply ramp, which cost 4.6 ns of every run while the TX bias settled, and left the threshold DACs unsettled (below). The lane bench now finds the operating point with every supply, code and enable at its value and every storage node held by an ``.ic`` line, which ngspice holds during the operating point and releases when the transient starts. The bench writes these lines itself by walking the deck's subcircuits (``benches/lane/holds.py``), about 1,070 for the whole lane. The operating point of the whole lane takes about 460 CPU seconds at tt (PRBS deck, 0.4 ns trial runs), and the one of the characterisation deck about 30.
+The lane deck spent minutes in gmin and source stepping and then stopped, because its latch banks, flops, slicers and CML latches leave the operating point with many solutions. The first lane therefore started from zero with ``uic`` on a raised-cosine supply ramp, which cost 4.6 ns of every run while the TX bias settled, and left the threshold DACs unsettled (below). The lane bench now finds the operating point with every supply, code and enable at its value and every storage node held by an ``.ic`` line, which ngspice holds during the operating point and releases when the transient starts. The bench writes these holds itself by walking the deck's subcircuits (``benches/lane/hierarchy.py``), about 1,080 for the whole lane. The holds are now switches rather than ``.ic`` lines (see below).
 
 Time step of the lane
 ---------------------
@@ -97,7 +97,54 @@ Threshold DACs at the start of the lane run
 
 The trapezoidal run of the first lane at tt gave 64 errors over 128 symbols with an open eye, because 184 of 192 received lsb bits were 0. The threshold DACs' aux nodes reach their common mode and their difference only through the 100 fF kickback filters, a time constant of several nanoseconds, and the lane started from zero, so the outer slicers still decided as the middle one while words were compared. The receiver data testbench starts from an operating point and never showed this. The lane now starts from its operating point (see above), so every threshold stands at its value from t = 0. The lane bench prints ``threshold_drift_mv``, the largest change of any slicer's threshold over the compared window.
 
-Divider at the slow corners (open)
-----------------------------------
+Divider at the slow corners
+---------------------------
 
-At ss_hot and ss_cold the tail-less divider does not toggle, with two or three clk_buf stages, so the slicer clocks never run (lane characterisation under ``signoff run``, and a deck of the clock path alone at ss_hot). It needs more clock swing at its gates or a bias that follows the process.
+At ss_hot and ss_cold the tail-less CML divider did not toggle, with two or three clk_buf stages, because its clock pair sat at a fixed fraction of vdd and the hold loop's gain fell to 1.1 to 1.4 (lane characterisation under ``signoff run``). The divider is now a CML-to-CMOS converter at 12.5 GHz (each side of clk_buf AC-coupled onto an inverter biased at its own threshold, with weak cross-coupled keepers) followed by a static master-slave pair of differential transmission-gate latches. It divides from both start states at the four corners and the four crossed corners (divider testbench, ``benches/divider``).
+
+Two faults were found on the way. With both converter inputs parked low in idle, ck and ckb were both low, which opened both latches' PMOS pass gates into a loop with one inversion (found by reading the circuit). One input is now parked low and the other high, with dummy devices to balance their loads. With 2-fin pass gates the master flipped every input period at 18 GHz at ss_cold, so the window's upper end was 15 GHz. 3-fin pass gates and output inverters bring it to 22 GHz.
+
+Clock buffer swing over corners
+-------------------------------
+
+clk_buf's tails came straight from its enable, so its swing followed the process from 474 mVppd at ss_cold to 786 at ff_cold. A servo now holds a quarter-size replica of one stage side at a reference 4/7 of vdd from an rfactor-scaled divider, and the swing is 458 to 576 mVppd at the four corners. In idle the servo pair first fed its mirror current into the tail bias (136 uA at tt). The reference divider is now switched at its top, and a PMOS pulls the mirror off (15 nA).
+
+Driver current at ss_cold
+-------------------------
+
+lvt leg switches at 26 uA a fin left the tail node at 66 mV at ss_cold, and the replica tail went into triode, so the main current was 9.27 of 12.5 mA. slvt switches at the old fin count gave 10.4 mA and lvt switches at twice the fins 11.75 mA (DC decks at ss_cold). slvt switches at twice the fins put the tail node at 0.21 V, and the loop closes on an eight-unit replica of leg and tail. A single PMOS mirror copy moved with its drain voltage (3.5% low at ss_cold), and stacked pairs bring that to 2.3%. The bias first took 2.55 ns to settle after tx_en, because the amplifier slewed with 10 uA and one replica unit charged the tail gates. 150 uA in the amplifier, 10 fF of compensation and the eight-unit replica settle it in 290 to 450 ps (driver testbench at every corner).
+
+Driver testbench timing
+-----------------------
+
+Tap codes that changed one symbol before the end of a run spoiled its last steady symbol and showed a false 1.01 dB step at code 14 to 15, because a tap code reaches the line within a few ps. The codes now change after the last steady sample. A steady level read on the second symbol of a run was 11% high at ss_hot, so runs have nine symbols and the level is read on symbols 3 and 4. A 50 ohm phase source straight into a gate stopped the run with a time step too small at ff_cold, and 5 fF at each source mended it.
+
+Lost measurement request in the logic
+-------------------------------------
+
+The sequencer asked for its next measurement while ``measure`` was still closing the previous handshake, and the request was dropped, so trim stopped after its first step until its time-out (Icarus run of a hand testbench, and the model on its typical parameters). ``measure`` now queues a request that arrives while it closes.
+
+Wake over two sideband handshakes
+---------------------------------
+
+Wake took 57 word clocks on the model because die B sent two commands in a row, PRBS to power die A up and then restart. Wake now sends restart alone. Die A holds its drivers for ``DRIVER_WAIT`` word clocks after the forwarded clock, so the marker leaves after die B's lanes run, and framing resends restart when a lane has not found the marker. Wake takes 48 word clocks on the model. A lane that had been off could fake the marker with its zeros followed by data that happens to start at the seed, so the aligner also needs a one among the 8 bits before the marker (found by reading the code).
+
+Asynchronous reset in the model
+-------------------------------
+
+Verilator applies an asynchronous reset only on its falling edge, so with the resets low from the start the stopped RX word clock's domain kept its random state, and the model's forwarded-clock case failed in trim instead of wake. The model starts with the resets high and then pulls them low.
+
+Operating points of the offset testbench
+----------------------------------------
+
+Dynamic gmin stepping fails on some of the offset testbench's operating points with a singular matrix at a device's thermal node, and source stepping then converges. The bench counts such warnings and fails on any other error line, and every decision run must reach its stop time. The netlist that signoff writes repeats a cell's children after it, so the mismatch reader takes an equal repeated definition once and refuses a different one.
+
+Operating point spent on held nodes
+-----------------------------------
+
+The lane's operating point took about 380 of its CPU seconds at tt in 169 Newton iterations. For every ``.ic`` node ngspice clears that node's matrix row at every iteration by searching every node of the circuit, so 1,074 holds against 18,536 equations cost far more than the devices. Each storage node is now held by a 1 ohm switch to a source at its level, opened 1 fs into the transient, and the operating point takes 10 to 14 CPU seconds with the same node voltages (PRBS deck of the first lane at tt). Switches opened at 0.5 ps held the step near 10 fs while they were closed, so they open before the first step.
+
+Breakpoints of the bench sources
+--------------------------------
+
+Every corner of a pulse or PWL source is a breakpoint, after which ngspice cuts the step to a tenth, and the bench phases and the neighbours put two corners in every UI. The bench phases and the neighbour pairs now come from sources that follow their points without breakpoints, which removes 12% of the time points of the PRBS run with the slicer clock edges within 34 fs and the sampled input within 0.072 mV of the run with breakpoints.

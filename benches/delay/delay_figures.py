@@ -13,16 +13,19 @@ import sys
 
 import numpy as np
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "common"))
+from ngspice_table import TableError, as_arrays, read_table  # noqa: E402
+
 UI_PS = 40.0
-SETTLE_PS = 80.0
+SETTLE_PS = 60.0
 LEAD_PS = 20.0
-NODES = ["v(xlane.xdly.n1_0)", "v(xlane.xdly.n3_0)", "v(xlane.xdly.n5_0)",
-         "v(xlane.xdly.n7_0)", "v(xlane.xdly.n9_0)"]
-PHASES = [f"v(ph{k})" for k in range(4)]
-SCLKS = [f"v(sclk{k})" for k in range(4)]
-CODE_PINS = [f"v(dly{k})" for k in range(7)]
-COLUMNS = (["time", "pad", "buf", "div"] + PHASES + NODES + SCLKS + CODE_PINS
-           + ["v(clkp)", "v(clkn)", "iclk", "ilane"])
+NODES = ["xlane.xdly.n1_0", "xlane.xdly.n3_0", "xlane.xdly.n5_0", "xlane.xdly.n7_0", "xlane.xdly.n9_0",
+         "xlane.phd0"]
+PHASES = [f"ph{k}" for k in range(4)]
+SCLKS = [f"sclk{k}" for k in range(4)]
+CODE_PINS = [f"dly{k}" for k in range(7)]
+COLUMNS = ["pad", "buf", "div"] + PHASES + NODES + SCLKS + CODE_PINS + ["clkp", "clkn", "iclk", "ilane"]
 
 
 class DelayError(Exception):
@@ -30,25 +33,10 @@ class DelayError(Exception):
 
 
 def read_waves(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise DelayError(f"{path}: missing")
-    with open(path) as handle:
-        names = handle.readline().split()
-        missing = [name for name in COLUMNS if name not in names]
-        if missing:
-            raise DelayError(f"{path}: no column {', '.join(missing)}")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise DelayError(f"{path}: unreadable line ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise DelayError(f"{path}: {data.shape[0]} rows of {data.shape[1]} values for {len(names)} names")
-    if not np.all(np.isfinite(data)):
-        raise DelayError(f"{path}: value that is not a number")
-    if np.any(np.diff(data[:, names.index("time")]) <= 0):
-        raise DelayError(f"{path}: time does not increase")
-    return {name: data[:, names.index(name)] for name in COLUMNS}
+    try:
+        return as_arrays(read_table(path, COLUMNS))
+    except TableError as error:
+        raise DelayError(str(error)) from None
 
 
 def read_log(path):
@@ -111,17 +99,21 @@ def code_windows(waves, level):
 
 def spacing_error(edges, period_ps):
     """Largest deviation from one UI of the spacing between successive phases."""
-    worst = 0.0
+    worst, measured = 0.0, 0
     for start in edges[0][:-1]:
         times = [start]
         for phase in edges[1:]:
             later = phase[phase > times[-1]]
             if len(later) == 0:
-                return worst
+                break
             times.append(later[0])
-        times.append(start + period_ps * 1e-12)
-        gaps = np.diff(times) * 1e12 - UI_PS
-        worst = max(worst, float(np.max(np.abs(gaps))))
+        else:
+            times.append(start + period_ps * 1e-12)
+            gaps = np.diff(times) * 1e12 - UI_PS
+            worst = max(worst, float(np.max(np.abs(gaps))))
+            measured += 1
+    if not measured:
+        raise DelayError("no period holds an edge of all four spine phases")
     return worst
 
 
@@ -145,7 +137,7 @@ def analyse(waves, supply, rfactor):
     # the first code is held through the warm-up, so only its last window counts
     delays = {}
     spread = 0.0
-    sclk_quad = 0.0
+    sclk_quad, sclk_sets = 0.0, 0
     window = changes[1] - changes[0] if len(changes) > 1 else time[-1] - changes[0]
     for code, start, stop in windows:
         if stop <= first_change:
@@ -162,6 +154,7 @@ def analyse(waves, supply, rfactor):
                 if all(len(item) for item in later) and all(item[0] <= stop for item in later):
                     sclk_times = [edge] + [item[0] for item in later] + [edge + 4 * UI_PS * 1e-12]
                     sclk_quad = max(sclk_quad, float(np.max(np.abs(np.diff(sclk_times) * 1e12 - UI_PS))))
+                    sclk_sets += 1
         if stop == time[-1] and not settled:
             continue
         if not settled:
@@ -169,20 +162,24 @@ def analyse(waves, supply, rfactor):
         spread = max(spread, max(settled) - min(settled))
         delays.setdefault(code, []).append(float(np.mean(settled)))
 
+    if not sclk_sets:
+        raise DelayError("no code window holds a settled edge of all four slicer clocks; lengthen the last window")
+
     # figures over the measured span
     span = time >= first_change
     period = 4 * UI_PS
     figures = {
-        "clk_buf_mvppd": 1e3 * (np.max(waves["buf"][span]) - np.min(waves["buf"][span])),
+        "clk_div_in_mvppd": 1e3 * (np.max(waves["buf"][span]) - np.min(waves["buf"][span])),
         "quad_error_ps": spacing_error([edges[edges >= first_change] for edges in phase_edges], period),
         "sclk_quad_error_ps": sclk_quad,
         "delay_spread_ps": spread,
     }
-    termination = (2 * supply - waves["v(clkp)"] - waves["v(clkn)"]) / (50 * rfactor)
+    termination = (2 * supply - waves["clkp"] - waves["clkn"]) / (50 * rfactor)
     window_time = time[span]
     figures["i_term_ma"] = 1e3 * np.trapezoid(termination[span], window_time) / np.ptp(window_time)
     figures["i_shared_ma"] = 1e3 * np.trapezoid(waves["iclk"][span], window_time) / np.ptp(window_time) - figures["i_term_ma"]
     figures["i_lane_ma"] = 1e3 * np.trapezoid(waves["ilane"][span], window_time) / np.ptp(window_time)
+    figures["lane_power_mw"] = supply * figures["i_lane_ma"]
     return delays, figures
 
 
@@ -229,8 +226,8 @@ def main(argv=None):
         print(f"delay_figures: {error}", file=sys.stderr)
         return 1
     figures = {name: max(item[name] for item in shared) for name in ("quad_error_ps", "sclk_quad_error_ps", "delay_spread_ps")}
-    figures.update({name: min(item[name] for item in shared) for name in ("clk_buf_mvppd",)})
-    figures.update({name: float(np.mean([item[name] for item in shared])) for name in ("i_shared_ma", "i_term_ma", "i_lane_ma")})
+    figures.update({name: min(item[name] for item in shared) for name in ("clk_div_in_mvppd",)})
+    figures.update({name: float(np.mean([item[name] for item in shared])) for name in ("i_shared_ma", "i_term_ma", "i_lane_ma", "lane_power_mw")})
     figures.update(result)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

@@ -38,15 +38,15 @@ def synthetic(delay_of_code, start=0, codes=128, warmup=1.2e-9, window=480e-12,
     # clock chain up to the spine
     pad_rise = np.arange(5e-12, stop, PAD_PERIOD)
     waves["pad"] = square(time, pad_rise, pad_rise + PAD_PERIOD / 2, -0.06, 0.06)
-    waves["v(clkp)"] = SUPPLY - 0.08 + waves["pad"] / 2
-    waves["v(clkn)"] = SUPPLY - 0.08 - waves["pad"] / 2
+    waves["clkp"] = SUPPLY - 0.08 + waves["pad"] / 2
+    waves["clkn"] = SUPPLY - 0.08 - waves["pad"] / 2
     waves["buf"] = square(time, pad_rise + 20e-12, pad_rise + 60e-12, -0.3, 0.3)
     div_rise = pad_rise[::2] + div_delay
     waves["div"] = square(time, div_rise, div_rise + PAD_PERIOD, -0.3, 0.3)
     ph0 = div_rise + 40e-12
     for k in range(4):
         rise = ph0 + k * 40e-12 + quad[k] * 1e-12
-        waves[f"v(ph{k})"] = square(time, rise, rise + PERIOD / 2, 0.0, SUPPLY)
+        waves[f"ph{k}"] = square(time, rise, rise + PERIOD / 2, 0.0, SUPPLY)
 
     # code of each launch, from the window in which it enters the line
     def code_at(moment):
@@ -56,19 +56,19 @@ def synthetic(delay_of_code, start=0, codes=128, warmup=1.2e-9, window=480e-12,
     launch_code = code_at(ph0)
     total = np.array([delay_of_code(code) for code in launch_code]) * 1e-12
     for number, name in enumerate(delay_figures.NODES):
-        share = (2 * number + 2) / 12
+        share = (2 * number + 2) / 14
         rise = ph0 + share * total
         waves[name] = square(time, rise, rise + PERIOD / 2, 0.0, SUPPLY)
     sclk0 = ph0 + total
     for k in range(4):
         rise = sclk0 + k * 40e-12 + sclk_quad[k] * 1e-12
         fall = rise + sclk_high + fall_shift * launch_code * 1e-12
-        waves[f"v(sclk{k})"] = square(time, rise, fall, 0.0, SUPPLY)
+        waves[f"sclk{k}"] = square(time, rise, fall, 0.0, SUPPLY)
 
     # code pins, one step per window after the warm-up
     for bit in range(7):
         levels = [((code_at(np.array(t)) >> bit) & 1) * SUPPLY for t in time[::40]]
-        waves[f"v(dly{bit})"] = np.interp(time, time[::40], levels)
+        waves[f"dly{bit}"] = np.interp(time, time[::40], levels)
     waves["iclk"] = np.full_like(time, 5e-3)
     waves["ilane"] = np.full_like(time, 0.6e-3)
     return waves
@@ -77,10 +77,10 @@ def synthetic(delay_of_code, start=0, codes=128, warmup=1.2e-9, window=480e-12,
 def write_run(folder, waves, log="supply_v = 0.7\nrfactor = 1\n", drop=None, garble=False):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    names = [name for name in delay_figures.COLUMNS if name != drop]
+    names = ["time"] + [name for name in delay_figures.COLUMNS if name != drop]
     table = np.column_stack([waves[name] for name in names])
     with open(folder / "delay_waves.txt", "w") as handle:
-        handle.write(" ".join(names) + "\n")
+        handle.write(" ".join(name if name in ("time", "pad", "buf", "div", "iclk", "ilane") else f"v({name})" for name in names) + "\n")
         np.savetxt(handle, table, fmt="%.9e")
     if garble:
         lines = (folder / "delay_waves.txt").read_text().splitlines()
@@ -132,12 +132,13 @@ class KnownAnswers(unittest.TestCase):
         self.assertEqual(self.figures["steps_measured"], 127)
 
     def test_spine_figures(self):
-        self.assertAlmostEqual(self.figures["clk_buf_mvppd"], 600.0, delta=1.0)
+        self.assertAlmostEqual(self.figures["clk_div_in_mvppd"], 600.0, delta=1.0)
         self.assertLess(self.figures["quad_error_ps"], 0.02)
         self.assertLess(self.figures["sclk_quad_error_ps"], 0.02)
         self.assertAlmostEqual(self.figures["i_term_ma"], 2 * 0.08 / 50 * 1e3, delta=0.01)
         self.assertAlmostEqual(self.figures["i_shared_ma"], 5.0 - 3.2, delta=0.01)
         self.assertAlmostEqual(self.figures["i_lane_ma"], 0.6, delta=0.01)
+        self.assertAlmostEqual(self.figures["lane_power_mw"], 0.7 * 0.6, delta=0.01)
 
     def test_largest_step_either_order(self):
         early = run(write_run(self.base / "early", synthetic(with_step(20, 2.4))))[1]
@@ -213,7 +214,7 @@ class BadInput(unittest.TestCase):
         self.assertEqual(run(self.base / "none")[0], 1)
 
     def test_missing_column(self):
-        self.assertEqual(run(write_run(self.base / "a", self.waves, drop="v(sclk0)"), partial=True)[0], 1)
+        self.assertEqual(run(write_run(self.base / "a", self.waves, drop="sclk0"), partial=True)[0], 1)
 
     def test_garbled_line(self):
         self.assertEqual(run(write_run(self.base / "b", self.waves, garble=True), partial=True)[0], 1)
@@ -223,6 +224,18 @@ class BadInput(unittest.TestCase):
 
     def test_log_without_supply(self):
         self.assertEqual(run(write_run(self.base / "d", self.waves, log="rfactor = 1\n"), partial=True)[0], 1)
+
+    def test_slicer_clock_missing(self):
+        self.waves["sclk2"] = np.zeros_like(self.waves["time"])
+        status, _, error = run(write_run(self.base / "g", self.waves), partial=True)
+        self.assertEqual(status, 1)
+        self.assertIn("four slicer clocks", error)
+
+    def test_spine_phase_missing(self):
+        self.waves["ph3"] = np.zeros_like(self.waves["time"])
+        status, _, error = run(write_run(self.base / "h", self.waves), partial=True)
+        self.assertEqual(status, 1)
+        self.assertIn("four spine phases", error)
 
     def test_codes_left_out(self):
         self.assertEqual(run(write_run(self.base / "e", self.waves))[0], 1)
