@@ -69,16 +69,6 @@ def pwl(points):
     return " ".join(f"{time * 1e12:.2f}p {value:.4g}" for time, value in points)
 
 
-def edge_source(name, node, points):
-    """A B source that follows the points without setting breakpoints.
-
-    Every corner of a pulse or pwl source is a breakpoint, after which ngspice cuts the step to a tenth,
-    and the bench phases and the neighbours put two corners in every UI. pwl() extends its last segment,
-    so a flat point far past the run closes the list."""
-    pairs = [*points, (1.0, points[-1][1])]
-    return f"B{name} {node} 0 v=pwl(time, {', '.join(f'{time * 1e12:.2f}p, {value:.4g}' for time, value in pairs)})"
-
-
 def bit_sources(words, initial, first_change, vdd, edge=20e-12):
     """One PWL source a word bit, through 200 ohm; word n holds from first_change + n*WORD."""
     lines = []
@@ -106,8 +96,8 @@ def aggressor_sources(name, levels, start, vdd):
             points_p += [(at, common + previous / 3 * 0.25), (at + 10e-12, common + level / 3 * 0.25)]
             points_n += [(at, common - previous / 3 * 0.25), (at + 10e-12, common - level / 3 * 0.25)]
             previous = level
-    return [edge_source(f"{name}p", f"{name}sp", points_p), f"R{name}p {name}sp {name}p 50",
-            edge_source(f"{name}n", f"{name}sn", points_n), f"R{name}n {name}sn {name}n 50"]
+    return [f"V{name}p {name}sp 0 pwl({pwl(points_p)})", f"R{name}p {name}sp {name}p 50",
+            f"V{name}n {name}sn 0 pwl({pwl(points_n)})", f"R{name}n {name}sn {name}n 50"]
 
 
 # decks
@@ -166,7 +156,7 @@ class Lane:
         vdd = self.vdd
         self.symbols = symbols
         lines = [f"* {title}", *self.includes(folder, header, netlist, codes), ""]
-        lines += self.supplies_and_phases(codes, stop)
+        lines += self.supplies_and_phases(codes)
         for name, end in (("rst", self.reset_end), ("rst_rx", self.rx_reset_end)):
             lines.append(f"V{name} {name}s 0 pwl(0 {{vdd}} {end * 1e12:.1f}p {{vdd}} {end * 1e12 + 20:.1f}p 0)")
             lines.append(f"R{name} {name}s {name} 200")
@@ -196,7 +186,7 @@ class Lane:
         vdd = self.vdd
         codes = default_codes()
         lines = [f"* {title}", *self.includes(folder, header, netlist, codes), ""]
-        lines += self.supplies_and_phases(codes, stop)
+        lines += self.supplies_and_phases(codes)
 
         # retimed copies of the four drivers
         for driver in range(4):
@@ -225,7 +215,7 @@ class Lane:
         lines.append("xringload ring_clk ring_clkb vddb 0 inv nf=4")
         return self.finish(lines, folder, header, netlist, codes, stop, probes, output)
 
-    def supplies_and_phases(self, codes, stop):
+    def supplies_and_phases(self, codes):
         """Both dies' supply networks, the four bench phases, and the static codes and references."""
         vdd = self.vdd
         lines = []
@@ -233,11 +223,7 @@ class Lane:
             lines += [f"Vsup{die} vsrc{die} 0 {{vdd}}", f"Lpkg{die} vsrc{die} vdd{die} 0.3n",
                       f"Rdec{die} vdd{die} dec{die} {{0.1*rfactor}}", f"Cdec{die} dec{die} 0 {{20p*cfactor}}"]
         for index in range(4):
-            points = [(0.0, 0.0)]
-            for period in range(int((stop - self.phase_start) / SLOT) + 1):
-                rise = self.phase_start + index * UI + period * SLOT
-                points += [(rise, 0.0), (rise + 10e-12, vdd), (rise + 80e-12, vdd), (rise + 90e-12, 0.0)]
-            lines.append(edge_source(f"ph{index}", f"phs{index}", points))
+            lines.append(f"Vph{index} phs{index} 0 pulse(0 {{vdd}} {(self.phase_start + index * UI) * 1e12:.1f}p 10p 10p 70p 160p)")
             lines.append(f"Rph{index} phs{index} ph_in{index} 50")
 
         statics = {"zero": 0, "tx_en": vdd, "clk_en": vdd, "rx_clk_en": vdd, "rx_en": vdd}
@@ -284,7 +270,7 @@ class Lane:
         texts = [path.read_text() for path in included] + ["\n".join(lines)]
         # with every assembly behavioural there is nothing to hold
         held = hierarchy.holds(lines, texts, self.vdd)
-        lines += ["", *(hierarchy.hold_lines(held) if held or not self.standins else []), f"* transistors {hierarchy.transistors(lines, texts)}"]
+        lines += ["", *(hierarchy.ic_lines(held) if held or not self.standins else []), f"* transistors {hierarchy.transistors(lines, texts)}"]
         lines += ["", ".options klu method=trap reltol=1e-3 indverbosity=1",
                   f".tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p", ".control", "set wr_singlescale", "set wr_vecnames",
                   "run", "rusage all", f"wrdata {output} {' '.join(probes)}", "echo lane_run_done", ".endc", ".end"]
@@ -369,7 +355,7 @@ def delay_deck(lane, header, netlist, found):
     lines += [f"xph{phase} cmp cmn sclk{phase} vddb 0 slicer_load" for phase in range(4)]
     lines.append("xringload ring_clk ring_clkb vddb 0 inv nf=4")
     texts = [pathlib.Path(netlist).read_text()] + [path.read_text() for path in assemblies] + ["\n".join(lines)]
-    lines += hierarchy.hold_lines(hierarchy.holds(lines, texts, vdd)) + [f"* transistors {hierarchy.transistors(lines, texts)}"]
+    lines += hierarchy.ic_lines(hierarchy.holds(lines, texts, vdd)) + [f"* transistors {hierarchy.transistors(lines, texts)}"]
     stop = start + DELAY_SETTLE + len(DELAY_POINTS) * DELAY_HOLD + 20e-12
     lines += [".options klu method=trap reltol=1e-3", f".tran 0.5p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:.1f}p", ".control", "run"]
     for index, code in enumerate(DELAY_POINTS):

@@ -1,11 +1,8 @@
-"""Walks a deck's subcircuit hierarchy: holds on its bistable nodes for the operating point, and its transistor count.
+"""Walks a deck's subcircuit hierarchy: initial-condition lines for its bistable nodes, and its transistor count.
 
-The lane only finds an operating point when every latch, flop, slicer, the divider and the RX clock
-spine are held, because each of them has more than one solution. Each node is held through a 1 ohm
-switch to a source at its value, and the switches open 1 fs into the transient. An .ic line holds a
-node as well, but ngspice clears that node's matrix row at every Newton iteration of the operating
-point by looking up each node of the circuit, which took 370 of the 382 CPU seconds of the lane's
-operating point with about 1,070 held nodes.
+Without uic, ngspice holds every node named on an .ic line during the operating point and releases
+it when the transient starts. The lane only finds an operating point when every latch, flop, slicer,
+the divider and the RX clock spine are held, because each of them has more than one solution.
 """
 # node of each storage cell and its value as a share of vdd
 STORAGE = {
@@ -113,18 +110,10 @@ def top_instances(lines):
     return found
 
 
-def hold_lines(pairs):
-    """A source for each held level, the release signal and one switch per held node."""
+def ic_lines(pairs):
     if not pairs:
         raise HierarchyError("the deck holds no storage node")
-    levels = sorted({f"{volts:.4f}" for _, volts in pairs})
-    lines = [f"Vhold{index} hold{index} 0 {level}" for index, level in enumerate(levels)]
-    # opened before the first time step, because a 1 ohm hold on a node of a fraction of a femtofarad
-    # kept the steps near 10 fs for as long as it stayed closed
-    lines += ["Vhold_release hold_release 0 pwl(0 1 2f 0)", ".model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e12"]
-    lines += [f"Shold{index} {node} hold{levels.index(f'{volts:.4f}')} hold_release 0 hold_switch"
-              for index, (node, volts) in enumerate(pairs)]
-    return lines
+    return [f".ic v({node})={volts:.4f}" for node, volts in pairs]
 
 
 def transistors(top_lines, texts):

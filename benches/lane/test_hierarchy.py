@@ -52,19 +52,9 @@ class Hierarchy(unittest.TestCase):
         self.assertAlmostEqual(found["xd.ck"] + found["xd.ckb"], 0.7)
 
     def test_lines(self):
-        lines = hierarchy.hold_lines(hierarchy.holds(["xl d ck q vdda 0 latch"], [CELLS], 0.7))
-        levels = {line.split()[1]: line.split()[3] for line in lines if line.startswith("Vhold") and "release" not in line}
-        switches = {line.split()[1]: levels[line.split()[2]] for line in lines if line.startswith("Shold")}
-        self.assertEqual(switches["xl.xb"], "0.7000")
-        self.assertEqual(switches["q"], "0.0000")
-        self.assertEqual(len(switches), 4)
-
-    def test_switches_open_at_the_start(self):
-        lines = hierarchy.hold_lines([("a", 0.7), ("b", 0.0)])
-        self.assertIn("Vhold_release hold_release 0 pwl(0 1 2f 0)", lines)
-        switches = [line.split() for line in lines if line.startswith("Shold")]
-        self.assertEqual(len(switches), 2)
-        self.assertTrue(all(words[3:5] == ["hold_release", "0"] for words in switches))
+        lines = hierarchy.ic_lines(hierarchy.holds(["xl d ck q vdda 0 latch"], [CELLS], 0.7))
+        self.assertIn(".ic v(xl.xb)=0.7000", lines)
+        self.assertIn(".ic v(q)=0.0000", lines)
 
 
 class Transistors(unittest.TestCase):
@@ -106,7 +96,7 @@ class Faults(unittest.TestCase):
 
     def test_no_storage_gives_no_lines(self):
         with self.assertRaises(hierarchy.HierarchyError):
-            hierarchy.hold_lines([])
+            hierarchy.ic_lines([])
 
     def test_stray_continuation_fails(self):
         with self.assertRaises(hierarchy.HierarchyError):

@@ -58,49 +58,6 @@ class Crossings(unittest.TestCase):
         self.assertEqual(len(spice.rising(time, wave, VDD / 2)), 0)
 
 
-def source_points(line):
-    """Times and values of a B source's pwl(time, ...) list."""
-    numbers = [float(word.rstrip("p")) * (1e-12 if word.endswith("p") else 1)
-               for word in line.split("pwl(time,", 1)[1].rstrip(")").replace(",", " ").split()]
-    return numpy.array(numbers[0::2]), numpy.array(numbers[1::2])
-
-
-class EdgeSources(unittest.TestCase):
-    def phase(self, index, stop=2e-9):
-        lines = bench().supplies_and_phases(decks.default_codes(), stop)
-        return next(line for line in lines if line.startswith(f"Bph{index} "))
-
-    def test_phases_rise_a_ui_apart(self):
-        for index in range(4):
-            times, values = source_points(self.phase(index))
-            middle = decks.PHASE_START + index * decks.UI + 5e-12
-            self.assertAlmostEqual(numpy.interp(middle, times, values), VDD / 2)
-            self.assertAlmostEqual(numpy.interp(middle - 10e-12, times, values), 0.0)
-            self.assertAlmostEqual(numpy.interp(middle + 50e-12, times, values), VDD)
-
-    def test_phase_falls_after_half_a_slot(self):
-        times, values = source_points(self.phase(0))
-        self.assertAlmostEqual(numpy.interp(decks.PHASE_START + 85e-12, times, values), VDD / 2)
-        self.assertAlmostEqual(numpy.interp(decks.PHASE_START + 95e-12, times, values), 0.0)
-        self.assertAlmostEqual(numpy.interp(decks.PHASE_START + decks.SLOT + 15e-12, times, values), VDD)
-
-    def test_phases_run_to_the_stop(self):
-        times, _ = source_points(self.phase(3, stop=3e-9))
-        self.assertGreaterEqual(times[-2], 3e-9 - decks.SLOT)
-
-    def test_flat_past_the_last_corner(self):
-        times, values = source_points(decks.edge_source("x", "xs", [(0.0, 0.0), (1e-9, 0.0), (1.01e-9, 0.5)]))
-        self.assertEqual(values[-1], 0.5)
-        self.assertGreater(times[-1], 1e-3)
-
-    def test_aggressor_levels_in_order(self):
-        lines = decks.aggressor_sources("agg1", [3, -3], 1e-9, VDD)
-        times, values = source_points(lines[0])
-        self.assertAlmostEqual(numpy.interp(1.02e-9, times, values), VDD - 0.32 + 0.25)
-        self.assertAlmostEqual(numpy.interp(1.06e-9, times, values), VDD - 0.32 - 0.25)
-        self.assertTrue(lines[2].startswith("Bagg1n "))
-
-
 class Codes(unittest.TestCase):
     def test_twos_complement(self):
         self.assertEqual(decks.signed_code(-1, 7), 0b1111111)
