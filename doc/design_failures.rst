@@ -6,7 +6,7 @@ Each note gives what went wrong on the way to the lane at typical and across the
 Operating point of the lane
 ---------------------------
 
-The lane deck spent minutes in gmin and source stepping and then stopped, because its latch banks, flops, slicers and CML latches leave the operating point with many solutions. The first lane therefore started from zero with ``uic`` on a raised-cosine supply ramp, which cost 4.6 ns of every run while the TX bias settled, and left the threshold DACs unsettled (below). The lane bench now finds the operating point with every supply, code and enable at its value and every storage node held by an ``.ic`` line, which ngspice holds during the operating point and releases when the transient starts. The bench writes these holds itself by walking the deck's subcircuits (``benches/lane/hierarchy.py``), about 1,080 for the whole lane. The holds are now switches rather than ``.ic`` lines (see below).
+The lane deck spent minutes in gmin and source stepping and then stopped, because its latch banks, flops, slicers and CML latches leave the operating point with many solutions. The first lane therefore started from zero with ``uic`` on a raised-cosine supply ramp, which cost 4.6 ns of every run while the TX bias settled, and left the threshold DACs unsettled (below). The lane bench now finds the operating point with every supply, code and enable at its value and every storage node held by an ``.ic`` line, which ngspice holds during the operating point and releases when the transient starts. The bench writes these lines itself by walking the deck's subcircuits (``benches/lane/hierarchy.py``), about 1,080 for the whole lane. The operating point of the whole lane takes about 380 CPU seconds at tt (see below).
 
 Time step of the lane
 ---------------------
@@ -142,9 +142,4 @@ Dynamic gmin stepping fails on some of the offset testbench's operating points w
 Operating point spent on held nodes
 -----------------------------------
 
-The lane's operating point took about 380 of its CPU seconds at tt in 169 Newton iterations. For every ``.ic`` node ngspice clears that node's matrix row at every iteration by searching every node of the circuit, so 1,074 holds against 18,536 equations cost far more than the devices. Each storage node is now held by a 1 ohm switch to a source at its level, opened 1 fs into the transient, and the operating point takes 10 to 14 CPU seconds with the same node voltages (PRBS deck of the first lane at tt). Switches opened at 0.5 ps held the step near 10 fs while they were closed, so they open before the first step.
-
-Breakpoints of the bench sources
---------------------------------
-
-Every corner of a pulse or PWL source is a breakpoint, after which ngspice cuts the step to a tenth, and the bench phases and the neighbours put two corners in every UI. The bench phases and the neighbour pairs now come from sources that follow their points without breakpoints, which removes 12% of the time points of the PRBS run with the slicer clock edges within 34 fs and the sampled input within 0.072 mV of the run with breakpoints.
+The lane's operating point took about 380 of its CPU seconds at tt in 169 Newton iterations (PRBS deck of the first lane). For every ``.ic`` node ngspice clears that node's matrix row at every iteration by searching every node of the circuit, so 1,074 holds against 18,536 equations cost far more than the devices. Holding each storage node through a 1 ohm switch to a source at its level, opened 1 fs into the transient, took the operating point to 14 CPU seconds with the same node voltages on the first lane's circuits, and sources without breakpoints for the bench phases and neighbours removed 12% of the time points (2.01e8 against 2.21e8 transistor-iterations at tt, with the same decisions and eye). On the circuits of the corners both changes failed. The characterisation deck at tt took 7.9 Newton iterations a time point instead of 3.8 (15.6 with the switches alone, 5.4 with the breakpoint-free sources alone, 1 ns trial runs), and the PRBS run at ss_cold stopped at its first time step. The lane bench holds its storage nodes with ``.ic`` lines again and drives the phases from pulse sources, and the cause of the extra iterations was not found.

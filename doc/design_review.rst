@@ -21,17 +21,17 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - All serialiser outputs changed together, so one retime capture always fell within 20 ps of a change.
      - high
      - Each driver's stream is launched on its own phase, and each copy is captured two phases ahead of its window.
-     - ``tx_core`` testbench (setup and hold margin of every copy at typical) and the lane's PRBS rows. The slow and fast corners wait under ``review-tx-retime-corners``.
+     - ``tx_core`` testbench (setup and hold margin of every copy): 58.7 / 56.7 ps at tt, 52.6 / 61.5 ps at ss_hot and 62.4 / 53.8 ps at ff_cold, over 288 copies with none wrong. The lane's PRBS rows.
    * - 3
      - Deskew ran with every threshold at zero after trim, so the lsb was always 0 and no error-free code existed.
      - high
      - After trim the outer thresholds are loaded at two thirds of the expected level, deskew runs on the msb bits, then on all bits.
-     - The logic is not built yet: ``logic``.
+     - The logic testbench's case ``train_from_reset``, and the lane bench's training at every corner.
    * - 4
      - Mismatch drawn from the full instance path gave a slicer different offsets in the block deck and in the lane deck.
      - high
      - The offset key is the device's path below the lane's front end, and every deck uses the same instance names.
-     - Mismatch is not carried yet: ``mismatch-lane``.
+     - ``benches/common/test_mismatch.py`` requires identical delvtrand on every device of a slicer netlisted in the offset testbench and in a deck holding ``rx_data`` under the lane's name. Every deck of the lane bench carries the lane's sample, and ngspice prints each device's value back for a check.
    * - 5
      - The forwarded clock passes an interpolator that the data does not, so a nominal quarter period puts the sample 0.4 to 0.75 UI late.
      - medium
@@ -41,7 +41,7 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - Die B's control ran on the word clock that idle stops, so a wake could never be seen.
      - high
      - Die B's control runs on its own always-on reference clock, with a time-out that sets a failure status.
-     - The logic is not built yet: ``logic``.
+     - The logic testbench's case ``forwarded_clock_never_returns``, which must end in the failure status with the wake state as its cause.
    * - 7
      - Enabling eight lanes at once dipped the supply by about 150 mV through 0.3 nH and 20 pF.
      - high
@@ -51,27 +51,27 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - With 63 steps the delay line could not hold 60 ps at ff_cold and 2.2 ps at ss_hot together.
      - high
      - A 7-bit code with thermometer MSBs and switched FinFET-gate loads.
-     - Delay testbench at typical. The delay rows over corners wait under ``lane:spec:delay_range`` and ``lane:spec:delay_step``.
+     - The delay testbench over the 128 codes at every corner, and the logic testbench's case ``delay_spans_several_eyes``.
    * - 9
      - The divider's start state rotates the phases by 2 UI, and the self-seeding checker passes either way.
      - medium
      - The generator restarts from a fixed seed on a known word, and the logic finds and undoes the rotation.
-     - The lane bench finds the rotation of the received words. Framing in logic waits under ``logic``.
+     - The logic testbench's cases ``divider_start_state_0`` and ``_1``, ``delay_spans_several_eyes`` and the sleep and wake cases, each of which checks the framing rotation of every lane.
    * - 10
      - A floating 100 ohm load left the driver with 0.09 to 0.13 V at full post-1 code.
      - medium
      - The driver testbench loads each output with 50 ohm to vdd and prints the lowest output at full codes.
-     - Driver testbench at typical. The slow corners wait under ``lane:spec:level_ratio``.
+     - The driver testbench at every corner prints the lowest output at full codes (225 to 270 mV).
    * - 11
      - The CML divider's stack did not fit under 0.665 V.
      - high
      - Tail-less CML latches with the clock AC-coupled at about vdd/2.
-     - Delay testbench at typical, and the lane at typical. The slow corners wait under ``lane:spec:delay_range``.
+     - Superseded by finding 17's fix, a static CMOS divider behind a CML-to-CMOS stage. The divider testbench at every corner.
    * - 12
      - The supply still rang at about 20 mV while symbols were compared, and faults on lane rows overran CI.
      - medium
      - The lane bench prints the supply ripple over the compared symbols and compares only after the ring has decayed. Faults are aimed at short benches.
-     - Lane bench (prints ``ripple_mv``). The faults are not built yet: ``fault-circuit``, ``fault-circuit-model``.
+     - Lane bench (prints ``ripple_mv``). The driver fault reruns the driver testbench and the logic fault the logic testbench. The fault aimed at the model's wake row waits under ``fault-circuit-model``.
    * - 13
      - A 4 mA clock driver could not reach 0.3 V at clk_buf, and the one-lane deck loaded the spine with one lane.
      - medium
@@ -81,12 +81,12 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - Two sideband wires cannot coordinate training between two separate dies. Die A cannot tell when trim or deskew has ended.
      - high
      - A sideband request from die B (zero, PRBS, restart) with an acknowledge from die A, synchronised on each die. The logic's testbench connects the two halves only through the sideband.
-     - The logic is not built yet: ``logic-sideband``.
+     - The logic testbench, which connects the two dies' tops only through ``sb_req``, ``sb_cmd``, ``sb_ack``, ``wake_req`` and ``link_up``.
    * - 15
      - A 60 ps delay range can hold no complete eye when code 0 falls just inside an eye, so deskew fails on a good lane.
      - medium
      - The delay line aims at 80 ps or more at ff_cold, and the logic's testbench sweeps t_0 over one UI.
-     - Delay testbench at typical. ff_cold waits under ``review-delay-80ps``.
+     - The logic testbench sweeps t_0 from 0 to 35 ps. The delay line spans 71.6 ps at ff_cold, short of the 80 ps aimed at: ``review-delay-80ps``.
    * - 16
      - One slot phase cannot capture decisions that change 40 ps apart on four phases.
      - high
@@ -96,27 +96,27 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - The tail-less divider does not toggle at ss_hot or ss_cold, because its clock pair sits at a fixed fraction of vdd and the hold loop's gain falls to 1.1 to 1.4.
      - high
      - A replica-biased CML latch pair with slvt pairs, or CML to CMOS at 12.5 GHz followed by a static CMOS divider.
-     - A divider testbench at every corner, not built yet: ``review-divider-slow``.
+     - The divider testbench (``benches/divider``) at every corner: it divides from both start states, stays quiet without a clock, and divides from 6 to at least 18 GHz at half of clk_buf's swing. The crossed corners were run once by hand, with the same result. The lane's PRBS rows at every corner.
    * - 18
      - clk_buf's tails are biased straight from the enable, so its swing moves from 474 mVppd at ss_cold to 786 at ff_cold.
      - high
      - Tails from a swing replica (a load resistor against a reference).
-     - The delay testbench's clock amplitude at every corner, not run yet: ``review-clkbuf-replica``.
+     - The divider testbench prints clk_buf's swing at every corner (458 to 576 mVppd), and the delay testbench the amplitude at the divider's input.
    * - 19
      - The driver's replica tail falls into triode at ss_cold, and the main current is 9.27 mA against 12.5 mA.
      - high
      - About 13 uA a fin in the leg switches (or slvt switches), with the loop closed on a replica leg and tail.
-     - The driver testbench at every corner and the eye height rows: ``review-driver-bias``.
+     - The driver testbench at every corner prints the main current (12.08 of 12.5 mA at ss_cold), the outer swing and the bias settling (290 to 450 ps), and holds the level ratio and de-emphasis rows. The main current is still 3.4 to 3.9% off its target: ``review-driver-bias``.
    * - 20
      - The delay line spans 434 ps at ss_hot (3.4 ps a step) against 113 ps at ff_cold.
      - high
      - Lighter segment loads or stronger stages, so ss_hot spans at most about 280 ps and ff_cold keeps 65 ps.
-     - The delay rows at every corner: ``lane:spec:delay_step``.
+     - The delay testbench over the 128 codes at every corner: 71.6 to 78.1 ps of range and at most 0.84 ps a step.
    * - 21
      - The forwarded clock's tails follow the driver's bias, so at ss_cold about 95 mVppd reach the pads.
      - medium
      - Finding 19's fix.
-     - The clock amplitude at clk_div in the delay testbench at every corner: ``review-driver-bias``.
+     - The driver testbench's clock swing at every corner (0.95 of tt at ss_cold) and the delay testbench's amplitude at the divider's input.
    * - 22
      - The lane cost about four times its CPU budget, with the whole lane characterised and 4.6 ns spent waiting for the TX bias.
      - medium
@@ -131,14 +131,14 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - With every threshold at zero the receiver shows lsb = t0 xor t2, so the trim loop cannot see one outer slicer alone.
      - medium
      - While one outer slicer is trimmed, the other outer slicer of the phase holds a full-scale threshold.
-     - A logic testbench case, not built yet: ``logic``.
+     - The logic testbench's cases ``outer_trim_lower_alone`` and ``outer_trim_upper_alone``.
    * - 25
      - The threshold DACs start from zero with the lane and settle over several ns through their 100 fF kickback filters, so the outer slicers decided as the middle one and 64 of 128 symbols failed.
      - high
      - The lane starts from its operating point with every static code at its value, so the thresholds stand at their values from t = 0.
-     - The lane's PRBS rows, and the lane bench's ``threshold_drift_mv``, the largest change of any threshold over the compared window.
+     - The lane's PRBS rows, and the lane bench's ``threshold_drift_mv`` and ``dac_settle_mv``: the largest change of any threshold over the compared window, and its largest distance from its value at the operating point.
    * - 26
      - Zero mode misses the operating common mode by 53 mV, so a slicer trimmed there carries the offset's common-mode dependence into operation.
      - medium
      - Zero mode at the operating common mode.
-     - The offset testbench, not built yet: ``review-zero-mode-cm``.
+     - The offset testbench trims at the lane's common mode (pads at vdd - 0.16 V), and the driver testbench prints zero mode's distance from the data common mode (3.5 to 8.2 mV at the four corners): ``review-zero-mode-cm``.

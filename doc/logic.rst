@@ -239,9 +239,9 @@ Training starts from the reset codes on a rising edge of ``start`` or a write to
 
 Trim runs with every threshold at zero and die A in zero mode, for all lanes and phases at once. It takes two passes. The first trims the middle and lower slicers while every upper slicer holds a full-scale threshold (+63), so each lsb is t0 alone. The second trims the upper slicers while every lower slicer holds -64, so each lsb is the inverse of t2. A decision is the majority of the 8 symbols per word of its phase over the counted words. The loop starts at code 0 and steps the code away from its first decision, one code per measurement, and stops at the first code where the decision toggles. A loop that reaches +31 or -32 without a toggle fails.
 
-The outer thresholds are then loaded at +-2/3 of the expected outer level (register ``LEVEL``, in threshold steps), with the code clamped to 63, and die A is switched to PRBS. Deskew sweeps every lane's delay code from 0 to 127 and counts errors on the msb bits alone, because the lsb bits are right only once the outer thresholds are. The outer thresholds are then centred, the upper slicers of every phase over codes 1 to 63 and then the lower slicers over -63 to -1, on the lsb errors of their own phase. Deskew is repeated on all bits.
+The outer thresholds are then loaded at +-2/3 of the expected outer level (register ``LEVEL``, in threshold steps), with the code clamped to 63, and die A is switched to PRBS. ``LEVEL`` must be written for the channel before ``start``. Its reset value suits a +3 level of 150 mV only, and on a channel with a lower level the loaded thresholds sit at the edge of the outer eyes and the threshold sweep looks for its run near that edge. Deskew sweeps every lane's delay code from 0 to 127 and counts errors on the msb bits alone, because the lsb bits are right only once the outer thresholds are. The outer thresholds are then centred, the upper slicers of every phase over codes 1 to 63 and then the lower slicers over -63 to -1, on the lsb errors of their own phase. Deskew is repeated on all bits.
 
-Each sweep records the error-free codes and takes the centre of the complete run nearest a reference: the ``DLY_GOAL`` register for the first deskew, its result for the second, and the loaded +-2/3 code for the thresholds. A run is complete when failing codes bound it on both sides. The ends of a delay sweep do not count as bounds, because the eye continues past them, while the full-scale end of a threshold DAC does. The centre rounds down, and of two runs at the same distance the lower one is taken. A sweep with no complete run fails.
+Each sweep records the error-free codes and takes the centre of the complete run nearest a reference: the ``DLY_GOAL`` register for the first deskew, its result for the second, and the loaded +-2/3 code for the thresholds. A run is complete when failing codes bound it on both sides and it holds at least four codes (``MIN_RUN``). Shorter runs are ignored, because at the edge of an eye only a few patterns fail, and a count of four words holds only 32 symbols of each phase, so an edge code can pass by chance. The ends of a delay sweep do not count as bounds, because the eye continues past them, while the full-scale end of a threshold DAC does. The centre rounds down, and of two runs at the same distance the lower one is taken. A sweep with no complete run fails.
 
 Framing arms the RX side, waits four cycles so that it is searching, and sends the restart command. In each lane the aligner looks for the marker pattern at each of the 32 symbol offsets of the last two received words (and for the one before it in the word before), takes the rotation from it and from then on rotates every word. A rotation r means that each transmitted word starts at symbol r of a received word and ends in the next one. It then compares every rotated word with the PRBS from the lane's seed, and a lane counts as framed after 8 consecutive correct words. When every lane is framed the sequencer enters active and raises ``link_up``.
 

@@ -54,6 +54,8 @@ A lane whose slicers are not running delivers all-zero words. Idle stops ``wclk_
 
 Every flop starts from a random state drawn from the seed, and the resets are taken low with a falling edge, so the asynchronous resets act in a clock domain that is not yet running.
 
+After reset the model writes ``die_b``'s ``LEVEL`` register as the host would, with the +3 level at the pulse peak in threshold steps (``levels`` times the peak over ``thr_lsb_v``, rounded and held within 1 to 127). The reset value (60) fits only a pulse peak near 50 mV. With a lower peak, the loaded outer thresholds and the reference of the threshold sweep sit at the edge of the outer eyes.
+
 The model checks its own traffic. For every slot it compares the decided Gray pair with the level of the symbol nearest the sampling instant. Symbols sent in zero mode or by an unsettled driver are not compared.
 
 Parameter file
@@ -97,12 +99,14 @@ Some of the file is not from that run, and the model's figures from it must be r
 - Noise and jitter are zero and there is no crosstalk.
 - The settling times (2, 10, 1 and 1 word clocks) are the wake budget's, not a wake bench result.
 
+``tests/cases/model/smooth_pulse.json`` is the same file with a smooth, equalised pulse in place of the cursors: the lane bench's pulse response at tt on the schematic (peak 39.2 mV at 404 ps, cursors under 0.5 mV), from 120 ps before its peak to 200 ps after it in 2 ps steps. Its outer eyes end a few threshold codes from the thresholds that ``LEVEL``'s reset value gives, and its eye edges fail on a few patterns only.
+
 Programs
 --------
 
 ``make model`` builds the model into ``build/model/``. ``make test`` runs its unit tests with ctest.
 
-``lane_model --params FILE --train [--trace CSV] [--wake]`` resets both dies, asserts ``start`` and runs until ``link_up`` or the failure status, for at most 400,000 ``ref_clk_b`` cycles. After ``link_up`` it checks 64 words of error-free traffic on every lane. It then prints:
+``lane_model --params FILE --train [--trace CSV] [--wake]`` resets both dies, writes ``LEVEL``, asserts ``start`` and runs until ``link_up`` or the failure status, for at most 400,000 ``ref_clk_b`` cycles. After ``link_up`` it checks 64 words of error-free traffic on every lane. It then prints:
 
 =============================== ==================================================================
 Figure                          Meaning
@@ -144,6 +148,8 @@ Case                                 Must
 ``delay_spans_several_eyes``         with a 1.6 ps step (203 ps over the line) and the post-cursors cancelled, for every lane take the delay code within one code of the centre of the error-free run nearest code 64; the runs are found by replaying the lane's last 508 symbols at every code with its final thresholds and trims
 ``outer_trim_lower_alone``           with +47 mV on the lower slicer of lane 5 phase 1 and -21 mV on its upper slicer, hold the upper threshold at full scale whenever the lower trim steps, and end both trims within one step
 ``outer_trim_upper_alone``           the same for the upper slicer of lane 2 phase 3 (-62 mV, lower +18 mV)
+``smooth_pulse``                     on ``smooth_pulse.json`` from the folder of the given file, train, and put every outer threshold code within a quarter of its eye height (``lane_eye`` at the trained delay code) of the midpoint of its two levels
+``smooth_pulse_in_noise``            the same with 1 mV of noise, 0.5 ps of jitter, zero offsets and a 0.87 ps delay step from t_0 = 7.07 ps, for seeds 1 to 8
 ==================================== ============================================================
 
 Results

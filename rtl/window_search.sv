@@ -1,5 +1,6 @@
 module window_search #(
-    parameter int WIDTH = 7
+    parameter int WIDTH = 7,
+    parameter int MIN_RUN = 4
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -26,19 +27,23 @@ module window_search #(
     logic [WIDTH-1:0] run_first;
     logic [WIDTH-1:0] run_last;
     logic             closes;
+    logic             wide;
     logic             complete;
     logic [WIDTH:0]   centre;
     logic [WIDTH:0]   distance;
     logic             better;
 
     // a run is complete when failing positions bound it on both sides. The
-    // ends of the sweep bound it only where ends_bound says so.
+    // ends of the sweep bound it only where ends_bound says so. A run of fewer
+    // than MIN_RUN positions is ignored, because at the edge of an eye only a
+    // few patterns fail and a short count can miss them all.
     always_comb begin
         run_first = in_run ? run_start : position;
         run_left  = in_run ? left_bounded : (first_step ? ends_bound : 1'b1);
         run_last  = pass ? position : position - 1'b1;
         closes    = (in_run && !pass) || (pass && last);
-        complete  = closes && run_left && (pass ? ends_bound : 1'b1);
+        wide      = ({1'b0, run_last} - {1'b0, run_first}) >= (WIDTH + 1)'(MIN_RUN - 1);
+        complete  = closes && run_left && wide && (pass ? ends_bound : 1'b1);
         centre    = ({1'b0, run_first} + {1'b0, run_last}) >> 1;
         distance  = (centre > {1'b0, goal}) ? centre - {1'b0, goal}
                                                  : {1'b0, goal} - centre;

@@ -16,7 +16,6 @@ namespace {
 constexpr long long word_fs = 1280000;
 constexpr long rx_latency_words = 3;
 constexpr unsigned level_register = 0x02;
-constexpr unsigned delay_goal_register = 0x03;
 
 template <std::size_t N>
 unsigned bits(const VlWide<N>& wide, int lsb, int width)
@@ -312,22 +311,14 @@ void Link::run_until(const std::function<bool()>& done, long limit_words)
         step();
 }
 
-unsigned level_code(const Params& params)
-{
-    const double outer = params.levels[3] * std::abs(params.pulse.at(params.pulse.peak_s()));
-    return static_cast<unsigned>(std::clamp(std::lround(outer / params.thr_lsb_v), 1L, 127L));
-}
-
 Training train(Link& link, long limit_words)
 {
     link.reset(8);
     link.run(4);
 
-    // the host's expected outer level, as the channel's pulse gives it; the reset value
-    // suits only one channel, and the outer thresholds are loaded and centred around it
+    // the host writes the channel's outer level, because the reset value fits only a pulse
+    // peak near 50 mV and the outer thresholds are loaded and centred around it
     link.write_b(level_register, level_code(link.line().params()));
-    if (link.options().delay_goal >= 0)
-        link.write_b(delay_goal_register, static_cast<unsigned>(link.options().delay_goal));
 
     const long first = link.ref_words();
     link.set_start(true);

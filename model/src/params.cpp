@@ -42,6 +42,12 @@ double thr_volts(const Params& params, unsigned code) { return params.thr_lsb_v 
 
 double trim_volts(const Params& params, unsigned code) { return params.trim_lsb_v * signed_code(code, trim_bits); }
 
+unsigned level_code(const Params& params)
+{
+    const double outer = params.levels[3] * std::abs(params.pulse.at(params.pulse.peak_s()));
+    return static_cast<unsigned>(std::clamp(std::lround(outer / params.thr_lsb_v), 1L, 127L));
+}
+
 namespace {
 
 double positive(const Json& node, const std::string& where)

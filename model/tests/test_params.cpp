@@ -108,4 +108,22 @@ TEST_CASE(signed_codes)
     CHECK_NEAR(trim_volts(p, 63u), -3e-3, 1e-12);
 }
 
+TEST_CASE(level_from_pulse)
+{
+    const Params typical = parse_params(typical_text());
+    CHECK_EQUAL(level_code(typical), 61u);
+
+    Params p = typical;
+    p.pulse.values_v = {0.0, 0.0, 0.0392, 0.0, 0.0, 0.0};
+    CHECK_EQUAL(level_code(p), 47u);
+    p.pulse.values_v = {0.0, 0.0, -0.0392, 0.0, 0.0, 0.0};
+    CHECK_EQUAL(level_code(p), 47u);
+    p.pulse.values_v = {0.0, 0.0, 0.0196, 0.0392, 0.0, 0.0};
+    CHECK_EQUAL(level_code(p), 47u);
+    p.thr_lsb_v = 5e-3;
+    CHECK_EQUAL(level_code(p), 24u);
+    p.pulse.values_v = {0.0, 0.0, 0.5, 0.0, 0.0, 0.0};
+    CHECK_EQUAL(level_code(p), 127u);
+}
+
 int main(int argc, char** argv) { return check::main(argc, argv); }

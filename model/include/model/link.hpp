@@ -20,7 +20,6 @@ struct LinkOptions {
     bool forwarded_clock_off = false;
     int divider_state = -1;
     long latency_symbols = 13;
-    int delay_goal = -1;
 };
 
 struct LaneCount {
@@ -53,7 +52,6 @@ public:
     bool rx_clock_running() const { return rx_running_; }
     int divider_state() const { return divider_; }
     long latency_symbols() const { return options_.latency_symbols; }
-    const LinkOptions& options() const { return options_; }
     int wakes() const { return wakes_; }
     long ref_words() const { return ref_words_; }
     long rx_words() const { return rx_words_; }
@@ -128,10 +126,7 @@ struct Training {
     long words = 0;
 };
 
-// die_b's LEVEL code: the +3 level at the pulse peak in threshold steps
-unsigned level_code(const Params& params);
-
-// reset, LEVEL (and DLY_GOAL when the options give one), a start request, then ref_clk_b words until link_up or the failure status
+// reset, LEVEL, a start request, then ref_clk_b words until link_up or the failure status
 Training train(Link& link, long limit_words);
 
 struct WakeTime {

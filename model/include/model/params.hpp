@@ -58,4 +58,7 @@ int signed_code(unsigned code, int bits);
 double thr_volts(const Params& params, unsigned code);
 double trim_volts(const Params& params, unsigned code);
 
+// die_b's LEVEL code: the +3 level at the pulse peak in threshold steps, 1 to 127
+unsigned level_code(const Params& params);
+
 }  // namespace model

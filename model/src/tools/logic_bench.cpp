@@ -187,12 +187,10 @@ std::string deskew_across_eyes(Params params)
     return problems;
 }
 
-// a smooth pulse sampled every few ps leaves eye edges where only a few patterns fail, so a
-// code at the edge can pass a short count; every outer threshold must still land in the middle
-// half of the eye between its two levels
-std::string trains_on_smooth_pulse(const std::string& path)
+// a smooth pulse leaves eye edges where only a few patterns fail, so a code at an edge can pass
+// a short count by chance; every outer threshold must still land in the middle half of its eye
+std::string trains_centred(const Params& params, bool report)
 {
-    const Params params = read_params(path);
     Link link(params, LinkOptions{});
     const Training t = train(link, train_limit_words);
     if (!t.up || t.failed)
@@ -215,11 +213,37 @@ std::string trains_on_smooth_pulse(const std::string& path)
                                 " mV +- " + std::to_string(limit * 1e3) + " wanted;";
             }
     }
-    const SlicerCodes c = link.codes(0);
-    std::printf("  lane 0: delay code %u, upper thresholds %d %d %d %d, lower %d %d %d %d\n", c.dly,
-                signed_code(c.thr[2], thr_bits), signed_code(c.thr[5], thr_bits), signed_code(c.thr[8], thr_bits),
-                signed_code(c.thr[11], thr_bits), signed_code(c.thr[0], thr_bits), signed_code(c.thr[3], thr_bits),
-                signed_code(c.thr[6], thr_bits), signed_code(c.thr[9], thr_bits));
+    if (report) {
+        const SlicerCodes c = link.codes(0);
+        std::cout << "  lane 0: delay code " << c.dly << ", upper thresholds";
+        for (int p = 0; p < phases; ++p)
+            std::cout << " " << signed_code(c.thr[3 * p + 2], thr_bits);
+        std::cout << ", lower";
+        for (int p = 0; p < phases; ++p)
+            std::cout << " " << signed_code(c.thr[3 * p], thr_bits);
+        std::cout << "\n";
+    }
+    return problems;
+}
+
+// the lane bench's noise and jitter at tt, on a delay line whose eye edge lies a few codes
+// from the reference code, so that some draws pass an edge code by chance
+std::string trains_centred_in_noise(Params params)
+{
+    for (int c = 0; c < delay_codes; ++c)
+        params.delay_s[c] = c * 0.87e-12;
+    params.t0_s = 7.07e-12;
+    for (auto& lane : params.offsets_v)
+        lane.fill(0.0);
+    params.noise_v = 0.001;
+    params.jitter_s = 0.5e-12;
+    std::string problems;
+    for (std::uint64_t seed = 1; seed <= 8; ++seed) {
+        params.seed = seed;
+        const std::string found = trains_centred(params, false);
+        if (!found.empty())
+            problems += " seed " + std::to_string(seed) + ":" + found;
+    }
     return problems;
 }
 
@@ -388,7 +412,8 @@ int main(int argc, char** argv)
     cases.push_back({"delay_spans_several_eyes", [&]() { return deskew_across_eyes(typical); }});
     cases.push_back({"outer_trim_lower_alone", [&]() { return outer_trim_alone(typical, 5, 1, 0); }});
     cases.push_back({"outer_trim_upper_alone", [&]() { return outer_trim_alone(typical, 2, 3, 2); }});
-    cases.push_back({"smooth_pulse", [&]() { return trains_on_smooth_pulse(smooth_path); }});
+    cases.push_back({"smooth_pulse", [&]() { return trains_centred(read_params(smooth_path), true); }});
+    cases.push_back({"smooth_pulse_in_noise", [&]() { return trains_centred_in_noise(read_params(smooth_path)); }});
 
     int failures = 0;
     for (const Case& c : cases) {
