@@ -225,6 +225,9 @@ class Lane:
         for index in range(4):
             lines.append(f"Vph{index} phs{index} 0 pulse(0 {{vdd}} {(self.phase_start + index * UI) * 1e12:.1f}p 10p 10p 70p 160p)")
             lines.append(f"Rph{index} phs{index} ph_in{index} 50")
+            # the source's own 5 fF: 50 ohm straight into a gate is a femtosecond node that stopped the
+            # characterisation at ff_cold with a time step too small
+            lines.append(f"Cph{index} ph_in{index} 0 5f")
 
         statics = {"zero": 0, "tx_en": vdd, "clk_en": vdd, "rx_clk_en": vdd, "rx_en": vdd}
         for bit in range(4):
