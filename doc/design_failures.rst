@@ -143,3 +143,8 @@ Operating point spent on held nodes
 -----------------------------------
 
 The lane's operating point took about 380 of its CPU seconds at tt in 169 Newton iterations (PRBS deck of the first lane). For every ``.ic`` node ngspice clears that node's matrix row at every iteration by searching every node of the circuit, so 1,074 holds against 18,536 equations cost far more than the devices. Holding each storage node through a 1 ohm switch to a source at its level, opened 1 fs into the transient, took the operating point to 14 CPU seconds with the same node voltages on the first lane's circuits, and sources without breakpoints for the bench phases and neighbours removed 12% of the time points (2.01e8 against 2.21e8 transistor-iterations at tt, with the same decisions and eye). On the circuits of the corners both changes failed. The characterisation deck at tt took 7.9 Newton iterations a time point instead of 3.8 (15.6 with the switches alone, 5.4 with the breakpoint-free sources alone, 1 ns trial runs), and the PRBS run at ss_cold stopped at its first time step. The lane bench holds its storage nodes with ``.ic`` lines again and drives the phases from pulse sources, and the cause of the extra iterations was not found.
+
+Bench phase inputs at ff_cold
+-----------------------------
+
+With the corners' circuits the characterisation deck at ff_cold stopped with a time step too small at 0.475 ns (trial run) and at 0.957 ns (CI run on a clean clone), both times naming the first node of the matrix. Each bench phase drove tx_clkbuf's input gate through 50 ohm alone, a node with a time constant of femtoseconds. With 5 fF at each phase input, as a source's own capacitance, the same deck ran through at 4.4 Newton iterations a time point. The driver testbench had met the same fault at its phase buffers and mends it the same way.
