@@ -148,3 +148,8 @@ Bench phase inputs at ff_cold
 -----------------------------
 
 With the corners' circuits the characterisation deck at ff_cold stopped with a time step too small at 0.475 ns (trial run) and at 0.957 ns (CI run on a clean clone), both times naming the first node of the matrix. Each bench phase drove tx_clkbuf's input gate through 50 ohm alone, a node with a time constant of femtoseconds. With 5 fF at each phase input, as a source's own capacitance, the same deck ran through at 4.4 Newton iterations a time point. The driver testbench had met the same fault at its phase buffers and mends it the same way.
+
+Operating point of the whole lane with the corners' circuits (open)
+-------------------------------------------------------------------
+
+With the corners' circuits (the CML-to-CMOS divider, the replica-biased clk_buf, the driver bias on its replica leg and the stronger delay line) and every device's mismatch, the whole-lane PRBS deck's operating point at tt, ss_hot and ss_cold ran in dynamic gmin stepping for more than 50 CPU minutes with its 1,080 ``.ic`` holds, so the lane bench reached its 100-minute limit (CI run on a clean clone of commit 42a8c45). The first lane's took about 380 CPU seconds. With the holds as switches the same deck at tt reached its transient in 2.5 CPU minutes, but its first 0.4 ns had not finished after 7 CPU minutes, against about 1.5 expected (trial runs on that run's tt deck). Two more trials of the operating point, one without the mismatch and one with the spine phases ph2 and ph3 held low as the divider's held state drives them, were stopped after 7 CPU minutes still in gmin stepping, so neither cause is ruled out. The cause is not found yet.

@@ -121,12 +121,12 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - The lane cost about four times its CPU budget, with the whole lane characterised and 4.6 ns spent waiting for the TX bias.
      - medium
      - Characterisation on decks that hold only what each figure needs, a start from the settled operating point, and a short PRBS run.
-     - The lane bench prints ``cpu_s`` and ``transistor_iterations`` at every corner. The characterisation deck holds 3,033 of the lane's 5,835 transistors, and only the PRBS run holds them all. At tt the lane bench costs 57 CPU minutes and 3.1e8 transistor-iterations, three times the plan's 19 minutes: ``review-lane-cpu``.
+     - The lane bench prints ``cpu_s``, ``transistor_iterations`` and the PRBS run's own ``prbs_transistor_iterations`` under a goal of 1.2e8 a corner. The characterisation decks hold 1,924 and 1,049 of the lane's 5,878 transistors, and only the PRBS run holds them all. The first lane's PRBS run at tt took 2.2e8 transistor-iterations at a 1 ps largest step, and 2.0e8 with switch holds and breakpoint-free sources. With the corners' circuits the PRBS run's operating point alone exceeds 50 CPU minutes: ``lane:goals`` and ``review-lane-cpu``.
    * - 23
      - The lane stopped with a time step too small at a die supply node (4.75 ns at tt, gear).
      - high
      - The cause is a step longer than a deciding latch's regeneration time: ngspice's charge tolerance (1e-14 C) is above every node's charge here, so it never shortens the step. The lane runs with a 1 ps largest step.
-     - The lane's PRBS rows at tt. The other corners wait with ``lane:spec:prbs_errors``.
+     - The lane's PRBS rows at every corner, which wait with ``lane:spec:prbs_errors``. The partial decks run at every corner with a 1 ps step, and 5 fF at each bench phase input mended a time step too small at ff_cold.
    * - 24
      - With every threshold at zero the receiver shows lsb = t0 xor t2, so the trim loop cannot see one outer slicer alone.
      - medium

@@ -1,71 +1,107 @@
 # nemuxlane
 
-nemuxlane is one lane of a die-to-die PHY for chiplets on an organic package. It carries 50 Gb/s per lane as 25 GBd PAM4, in a link of eight data lanes and one forwarded 12.5 GHz clock. The transmitter uses 4-PAM FIR pre-emphasis in the manner of the reference transmitter ("A 0.4-um CMOS 10-Gb/s 4-PAM Pre-Emphasis Serial Link Transmitter", sections System Architecture and Circuit Implementation): four current-mode drivers take turns on the line at quarter rate, and each cancels the tail of its own symbol with two post-cursor modules on tap current sources shared by the four drivers. No logic computes the pre-emphasised waveform. The receiver takes the forwarded clock through a CML buffer, a divide-by-2 for quadrature and a switched-load delay line, and samples each phase with three StrongARM slicers.
+nemuxlane is one lane of a die-to-die PHY for chiplets on an organic package. It carries 50 Gb/s per lane as 25 GBd PAM4, in a link of eight data lanes and one forwarded 12.5 GHz clock. The transmitter uses 4-PAM FIR pre-emphasis in the manner of the reference transmitter ("A 0.4-um CMOS 10-Gb/s 4-PAM Pre-Emphasis Serial Link Transmitter", sections System Architecture and Circuit Implementation): four current-mode drivers take turns on the line at quarter rate, and each cancels the tail of its own symbol with two post-cursor modules on tap current sources shared by the four drivers. No logic computes the pre-emphasised waveform. The receiver takes the forwarded clock through a CML buffer, a CML-to-CMOS divide-by-2 for quadrature and a switched-load delay line, and samples each phase with three StrongARM slicers with offset trim and threshold DACs. Logic for eight lanes (SystemVerilog) trains each lane itself: offset trim, outer thresholds, deskew of the delay line and word framing, with idle and wake.
 
-Every block is hand-written SPICE on ASAP7 0.7 V FinFETs (BSIM-CMG), simulated in ngspice. The design is pre-layout.
+Every block is hand-written SPICE on ASAP7 0.7 V FinFETs (BSIM-CMG), simulated in ngspice. The design is pre-layout. A symbol-by-symbol C++ model wraps the Verilated logic, takes its parameters from the transistor benches at each corner, and finds the codes that the lane then runs on transistors.
 
 ```
  die A (TX)                                                          die B (RX)
- word[63:0] -> tx_ser -> tx_retime -> tx_gate -> tx_leg x4 drivers -+      +-> rx_term -> slicer x12 -> rx_decode -> rx_retime -> rx_des -> word[63:0]
- (781.25 MHz)  ^  ^        ^            ^        tx_bias tx_tapdac  |      |              ^                              ^
-               |  tx_ring  |            |        tx_term (pads)     +-chan-+              | sclk[3:0]                    | slot[7:0]
- ph_in[3:0] -> tx_clkbuf --+------------+                                                 |                              rx_ring
- (6.25 GHz)               +-> tx_clkfwd + tx_term -------------- chan_pair -> rx_term -> clk_buf -> clk_div -> clk_cmos -> dly_line -> clk_phbuf
-                                                                                         (shared by eight lanes)        (per lane)
+ die_a logic -> tx_ser -> tx_retime -> tx_gate -> tx_leg x4 drivers -+      +-> rx_term -> slicer x12 -> rx_decode -> rx_retime -> rx_des -> die_b logic
+ (781.25 MHz)    ^  ^        ^            ^      tx_bias tx_tapdac   |      |              ^                              ^           (ref_clk_b)
+                 |  tx_ring  |            |      tx_term (pads)      +-chan-+              | sclk[3:0]                    | slot[7:0]
+ ph_in[3:0] -> tx_clkbuf ----+------------+                                                |                              rx_ring
+ (6.25 GHz)              +-> tx_clkfwd + tx_term ------------- chan_pair -> rx_term -> clk_buf -> clk_div -> clk_cmos -> dly_line -> clk_phbuf
+                                                                                       (shared by eight lanes)           (per lane)
+ die_a and die_b meet only through the sideband: sb_req, sb_cmd, sb_ack, wake_req, link_up
 ```
 
 ## Results
 
-Every figure comes from the schematic (pre-layout transistors in ngspice) at the typical corner unless the row says otherwise, and names the run that made it. At tt the whole lane carries PRBS7 through pads and channel with no symbol error, on the codes that the bench computed from its own characterisation. A short run proves no low error rate: the run compares 128 symbols (256 bits). At ss_hot and ss_cold the divide-by-2 does not toggle on the forwarded clock, so the lane stops in its characterisation there. At ff_cold the characterisation and delay runs pass, and the PRBS run, which takes over an hour of CPU there, has no recorded result yet.
+Every figure below comes from the schematic (pre-layout transistors in ngspice) or, where the row says so, from the model. Unless a row names another run, it comes from the CI run on a clean clone of commit 42a8c45 under `signoff run`. `signoff/pending` lists every row and part that is not met, with its reason.
 
-| Figure | Specification | Result | Run |
+The lane's blocks meet their rows at all four corners. The whole lane on the corners' circuits did not finish its PRBS run in that CI run: at tt, ss_hot and ss_cold it characterised itself and the logic trained it on the model, but the operating point of the whole-lane deck ran for more than 50 CPU minutes and the bench reached its 100-minute limit, and at ff_cold the characterisation stopped with a time step too small (mended since, see the design failures). The last whole-lane PRBS result is the first lane's, on the first cut of the clock path and driver bias (commit e6aacde): 0 errors over 128 symbols (256 bits) at tt, an eye of 81.3 mV and 0.557 UI at the slicer clocks, and 0.511 pJ/bit. A short run proves no low error rate.
+
+![Eye at the slicer input of the first lane at tt](doc/lane_eye_tt.png)
+
+The eye above is the first lane's, from the lane bench under `signoff run` at tt on the first cut of the clock path and driver bias (CI run of commit e6aacde, schematic). It overlays two UI around every slicer clock edge of the compared window, with the three thresholds of phase 0 dashed.
+
+### Rows of the specification
+
+| Row | Specification | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| PRBS7 errors over at least 127 symbols (lane) | 0 | not finished | not finished | not finished | characterisation stopped |
+| Smallest eye height at the slicer input (lane) | at least 30 mVppd, slow corner | | not finished | not finished | |
+| Lane energy (lane) | at most 0.8 pJ/bit at typical | not finished | | | |
+| Level ratio into 100 ohm (driver) | at least 0.92, slow corner | 0.995 | 0.993 | 0.996 | 0.996 |
+| De-emphasis range (driver) | at least 7 dB | 9.04 dB | 9.08 dB | 8.92 dB | 8.88 dB |
+| Largest de-emphasis step (driver) | at most 1 dB | 0.80 dB | 0.87 dB | 0.80 dB | 0.70 dB |
+| Slicer offset after trim, 30 seeds (offset) | at most 8 mV | 3.02 mV | 3.02 mV | 2.60 mV | 2.74 mV |
+| Clock delay line range (delay) | at least 40 ps | 72.2 ps | 78.0 ps | 73.1 ps | 71.6 ps |
+| Largest delay step over 128 codes (delay) | at most 2.5 ps | 0.69 ps | 0.83 ps | 0.73 ps | 0.69 ps |
+| Model against transistors, eye height | within 20% | not finished | not finished | not finished | not finished |
+| Wake of eight lanes (model) | at most 64 word clocks | 48 word clocks on the model's typical test input (logic bench), no model bench yet | | | |
+| Logic bench failures, cases, unknown outputs after reset in Icarus | 0, at least 6, 0 | 0, 22, 0 | | | |
+| Channel loss, far-end crosstalk, pad capacitance | 6.0 to 6.3 dB, -36 to -32 dB, 150 fF | 6.15 dB, -34.0 dB, 150 fF | | | |
+
+### Blocks at the corners
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Divider divides 12.5 GHz from both start states, quiet without a clock | yes | yes | yes | yes |
+| Divider window at half of clk_buf's swing | 6 to 30 GHz | 6 to 26 GHz | 6 to 22 GHz | 6 to 30 GHz |
+| Quadrature at the spine (divider) | 0.52 ps | 1.26 ps | 0.53 ps | 0.14 ps |
+| clk_buf swing from the pads (divider) | 538 mVppd | 458 mVppd | 488 mVppd | 576 mVppd |
+| Shared RX clock path power (divider) | 0.77 mW | 0.59 mW | 0.80 mW | 1.05 mW |
+| Slicer-clock quadrature (delay) | 0.29 ps | 0.30 ps | 0.24 ps | 0.25 ps |
+| Delay line and phase buffers of one lane (delay) | 0.55 mW | 0.44 mW | 0.43 mW | 0.70 mW |
+| Main current, target 10 mA/rfactor (driver) | 10.36 mA | 8.63 mA | 12.08 mA | 12.99 mA |
+| Outer swing into 100 ohm (driver) | 259 mV | 259 mV | 242 mV | 260 mV |
+| Bias settling after tx_en (driver) | 370 ps | 450 ps | 450 ps | 290 ps |
+| Raw slicer offset sigma (offset) | 31.1 mV | 34.6 mV | 29.9 mV | 31.0 mV |
+
+### The lane's characterisation and training
+
+The lane bench's partial decks and the model's training at each corner, from the same CI run. The cursors are those of the pulse with the tap codes in use, per level unit, and the eye is the model's (noise-free, no crosstalk).
+
+| Figure | tt | ss_hot | ss_cold |
 |---|---|---|---|
-| PRBS7 symbol errors, typical | 0 over at least 127 symbols | 0 errors over 128 symbols | lane bench under `signoff run`, tt |
-| Eye height and width at the slicer input (smallest of three eyes, at the slicer clocks) | at least 30 mVppd at the slow corner | 81.3 mV, 0.56 UI | lane bench under `signoff run`, tt |
-| Levels at the slicer input | | -148.2 / -49.8 / +50.9 / +146.5 mV | lane bench under `signoff run`, tt |
-| Lane energy, both dies, whole forwarded-clock and shared RX clock path | at most 0.8 pJ/bit | 0.511 pJ/bit (25.6 mW) | lane bench under `signoff run`, tt |
-| Supply ripple over the compared symbols, largest threshold change | | 4.3 mV, 0.68 mV | lane bench under `signoff run`, tt |
-| Main cursor, post-cursors 1 and 2, pre-cursor at the slicer input | | 51.1, 8.8, 3.0, 0.9 mV per level step | lane characterisation under `signoff run`, tt |
-| t_0, data eye centre at the pads to sclk0 at code 0 (modulo one UI) | | 2.7 ps | lane characterisation under `signoff run`, tt |
-| Forwarded clock at the receiver's pads | | 134.3 mVppd | lane characterisation under `signoff run`, tt |
-| Clock path delay at codes 32, 64, 96, 127 from code 0 | | 30.0, 58.9, 85.3, 107.6 ps | lane delay run under `signoff run`, tt |
-| Codes chosen: post-1, post-2, delay, outer thresholds | | 6, 1, 40, +-101.9 mV | lane bench under `signoff run`, tt |
-| CPU of the lane bench, and transistors times Newton iterations | 19 CPU minutes (plan) | 57 CPU minutes, 3.1e+08 | lane bench under `signoff run`, tt |
-| Channel loss at 12.5 GHz, no pads | 6.0 to 6.3 dB | 6.15 dB | `benches/channel.sp` under `signoff run`, tt |
-| Far-end crosstalk from each neighbour | -36 to -32 dB | -34.0 dB | `benches/channel.sp` under `signoff run`, tt |
-| Pad and ESD capacitance | at least 150 fF | 150 fF | `benches/channel.sp` under `signoff run`, tt |
-| Driver levels 00 / 01 / 10 / 11 | one level each | -251.4 / -84.6 / +84.6 / +251.2 mV | `benches/driver/driver.py`, tt |
-| Level ratio into 100 ohm | at least 0.92 (slow corner) | 0.995 at tt, 0.995 at ss_hot on an earlier netlist | `benches/driver/driver.py` |
-| De-emphasis range, largest step | at least 7 dB, at most 1 dB | 8.47 dB, 0.76 dB | `benches/driver/driver.py`, tt |
-| Forwarded clock swing at the driver | | 263 mVppd, edges 16.3 ps after the data | `benches/driver/driver.py`, tt |
-| TX retime margins, setup / hold | at least 20 / 40 ps (plan) | 58.7 / 56.7 ps at tt, 52.6 / 61.5 ps at ss_hot, over 3 words | `benches/tx_core/tx_core.sp` |
-| Slicer threshold step, trim step | 2.5 mV, 3 mV | 2.516 mV, 3.012 mV | `benches/slicer/slicer_bench.py`, tt |
-| Slicer clock to q, 5 mV input | | 32.3 ps | `benches/slicer/slicer_bench.py`, tt |
-| Receiver data path, pads to word | 0 errors | 0 errors over 96 symbols, at tt and ss_hot | `benches/rx_data/rx_data_bench.py` |
-| Delay line range, largest step | at least 40 ps, at most 2.5 ps | 105.7 ps, 1.72 ps (128 codes, two-stage clk_buf) | `benches/delay/run_delay.py`, tt |
-| Clock amplitude at clk_buf, quadrature error | 0.3 V (plan), 2 ps (plan) | 543 mVppd, 0.49 ps (two-stage clk_buf, 10 ps edges at the pads) | `benches/delay/run_delay.py`, tt |
+| Main cursor, post-1, post-2, pre-cursor | 49.5, -0.2, 0.4, 1.4 mV | 47.1, 0.1, -0.5, 2.7 mV | 44.4, -0.4, -0.3, 1.3 mV |
+| Post-1 and post-2 codes | 8, 1 | 10, 2 | 7, 2 |
+| t_0, delay line range | 34.0 ps, 71.9 ps | 18.7 ps, 77.5 ps | 0.8 ps, 72.7 ps |
+| Largest raw offset of the lane's twelve slicers | 56.0 mV | 59.9 mV | 51.7 mV |
+| Delay code found by the logic, training time | 77, 7,675 word clocks | 97, 7,748 | 63, 7,640 |
+| Model eye height and width, lane 0 | 70.4 mV, 0.53 UI | 52.4 mV, 0.41 UI | 62.0 mV, 0.54 UI |
 
-![Eye at the slicer input at tt](doc/lane_eye_tt.png)
+![Training of lane 0 on the model at tt](doc/training_tt.png)
 
-The eye above comes from the lane bench under `signoff run` at tt (schematic). It overlays two UI around every slicer clock edge of the compared window, with the three thresholds of phase 0 dashed.
+The training trace above comes from the lane bench's training on the model at tt in the same CI run (model, not transistors).
 
-The remaining rows of the specification (the slow corners, slicer offset after trim, wake, the model's agreement, the logic and its flow) wait for parts that are not built yet or do not work at those corners. `signoff/pending` lists every row and part not met, with its reason.
+### Crossed corners
+
+Each block's shortest testbench ran once by hand at the crossings of tools/crossed_corners.toml. The divider divides at all four (window 6 to 18 GHz at the narrowest, x_ss_hot_rc_low). The driver meets its rows at all four, with the main current 6.0% low to 8.6% high. The delay line spans 71.6 to 78.9 ps with steps of at most 0.88 ps. The slicer offset after trim is 2.74 mV at x_ss_cold_rc_high. The transmitter's retime margins are 52.6 ps (setup) and 61.5 ps (hold) at x_ss_hot_rc_low and 59.2 and 56.4 ps at x_ff_hot_low_supply, and the receiver data path carries its 96 symbols without error at x_ss_cold_rc_high. The slicer's threshold step is 2.46 to 3.02 mV and its trim step 2.95 to 3.58 mV over the four crossings, up to 20% above their nominal 2.5 and 3 mV at x_ss_cold_rc_high (slicer testbench).
+
+### Cost
+
+The CPU of the CI run on a clean clone of commit 42a8c45, a corner at a time: the lane bench ran to its 100-minute limit at tt, ss_hot and ss_cold (characterisation, delay, offsets and training took about 15 CPU minutes of it) and stopped after about 9 minutes at ff_cold; the delay testbench took 13.4 to 14.7 CPU minutes, the offset testbench 5.5 to 6.1, the driver testbench about 3 and the divider testbench about 2. With the faults, the tests and the build, a whole CI run takes about 500 CPU minutes, against the 200 that a 2-core machine can give it in 120 minutes (`review-lane-cpu`).
+
 
 ## Running it
 
-On a fresh machine with the tools below, the lane runs at the typical corner and prints its figures with
+On a fresh machine with the tools below, the lane runs at one corner and prints its figures with
 
     make lane CORNER=tt
 
-The lane bench (`benches/lane/lane.py`) first characterises the analog path on a deck without the serialiser and deserialiser, measures the clock path's delay per code, and computes the tap, threshold and delay codes. It then runs PRBS7 through the whole lane, starting from the lane's operating point with every storage node held. At tt it takes about 57 CPU minutes on one core.
+The lane bench (`benches/lane/lane.py`) characterises the analog path on decks that hold only the blocks each figure needs: the pulse response, t_0 and the forwarded clock's swing from the driver line and the clock path down to the slicers, the clock path's delay at seven codes, and the offsets of the lane's twelve slicers with the lane's mismatch sample. It writes the model's parameter file, lets the logic train the lane on the model, and then runs PRBS7 through the whole lane on transistors with the codes that the logic found, starting from the lane's operating point with every storage node held. Every device carries its threshold offset, drawn from the lane's seed and the device's path.
 
-and the tests run with
+The tests run with
 
     make test
 
+which also builds the model and the logic bench (`make model`). `make lint` runs Verilator's lint on both dies' logic.
+
 The sign-off runs with `signoff run signoff/lane.toml`. `signoff` is a tool that the project needs, installed on the machine and tested; the project writes none of its checks. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
-The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, cmake and a C++17 compiler, Python 3.11 with NumPy, and `signoff`. `.ci/run` installs what is missing from Debian's packages and PyPI, builds everything, runs the tests and signs off every configuration in `signoff/`.
+The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, cmake and a C++17 compiler, Verilator 5 and Icarus Verilog, Python 3.11 with NumPy, and `signoff`. `.ci/run` installs what is missing from Debian's packages and PyPI, builds everything, runs the tests and signs off every configuration in `signoff/`.
 
 ## Layout of the repository
 
@@ -74,9 +110,12 @@ The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, cmake a
 | `circuits/` | one leaf block a file, hand-written SPICE with the reason for each device size beside it |
 | `circuits/assembly/` | the levels above the leaf blocks (driver line, transmitter core, receiver clock and data paths) |
 | `channel/` | the package channel's generator and the generated RLGC ladder |
-| `benches/` | testbenches: the lane, the channel, the driver, the delay line, the slicer, the transmitter core and the receiver data path |
+| `rtl/` | the logic of both dies for eight lanes, one module a file (`doc/logic.rst`) |
+| `model/` | the C++ model around the Verilated logic, its lane program and the logic bench (`doc/model.rst`) |
+| `benches/` | testbenches: the lane, the channel, the driver, the divider, the delay line, the slicer offset, the slicer, the transmitter core, the receiver data path and the logic's reset test |
 | `measure/` | the lane bench's measurements in C++ (PRBS reference, word comparison, eye, energy) with their tests |
 | `standins/` | behavioural stand-ins of the assemblies, used only to bring the lane bench up |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the design review, the channel and the measurements |
-| `tests/` | tests, test cases written here (`tests/cases/`) and the list of known misses |
+| `tools/` | the corner header for runs by hand, and the crossed corners |
+| `doc/` | design notes, the design review, the design failures, the channel, the logic, the model and the measurements |
+| `tests/` | tests, test cases written here (`tests/cases/`), deliberate test bugs for the fault checks (`tests/faults/`) and the list of known misses |
