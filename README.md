@@ -82,7 +82,7 @@ Each block's shortest testbench ran once by hand at the crossings of tools/cross
 
 ### Cost
 
-The CPU of the CI run on a clean clone of commit 42a8c45, a corner at a time: the lane bench ran to its 100-minute limit at tt, ss_hot and ss_cold (characterisation, delay, offsets and training took about 15 CPU minutes of it) and stopped after about 9 minutes at ff_cold; the delay testbench took 13.4 to 14.7 CPU minutes, the offset testbench 5.5 to 6.1, the driver testbench about 3 and the divider testbench about 2. With the faults, the tests and the build, a whole CI run takes about 500 CPU minutes, against the 200 that a 2-core machine can give it in 120 minutes (`review-lane-cpu`).
+The CPU of the CI run on a clean clone of commit 42a8c45, a corner at a time: the lane bench ran to its 100-minute limit at tt, ss_hot and ss_cold (characterisation, delay, offsets and training took about 15 CPU minutes of it) and stopped after about 9 minutes at ff_cold; the delay testbench took 13.4 to 14.7 CPU minutes, the offset testbench 5.5 to 6.1, the driver testbench about 3 and the divider testbench about 2. With the faults (159 s), the tests and the build, that CI run took about 420 CPU minutes and 110 minutes on eight cores, against the 200 CPU minutes that a 2-core machine can give it in 120 minutes (`review-lane-cpu`).
 
 
 ## Running it
