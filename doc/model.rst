@@ -160,8 +160,9 @@ All figures here come from the model, on ``tests/cases/model/typical.json`` and 
 ======================================= ========== =============================================================
 Figure                                  Value      Run
 ======================================= ========== =============================================================
-``logic.failures``                      0          ``signoff sim signoff/lane.toml logic --corner tt``
-``logic.cases``                         20         same run
+``logic.failures``                      0          logic bench under ``signoff run``, CI run of commit 42a8c45
+``logic.cases``                         22         same run
+``logic.unknown_outputs``               0          same run (Icarus reset test)
 training, ``start`` to ``link_up``      7,388      ``lane_model --train --wake`` on typical.json
 wake request to error-free traffic      48         same run (``link_up`` at 48, clean traffic from 33)
 lane 0 eye height, noise-free           25.5 mV    same run, delay code 86
