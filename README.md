@@ -78,7 +78,7 @@ The training trace above comes from the lane bench's training on the model at tt
 
 ### Crossed corners
 
-Each block's shortest testbench ran once by hand at the crossings of tools/crossed_corners.toml. The divider divides at all four (window 6 to 18 GHz at the narrowest, x_ss_hot_rc_low). The driver meets its rows at all four, with the main current 6.0% low to 8.6% high. The delay line spans 71.6 to 78.9 ps with steps of at most 0.88 ps. The slicer offset after trim is 2.74 mV at x_ss_cold_rc_high. The transmitter's retime margins are 52.6 ps (setup) and 61.5 ps (hold) at x_ss_hot_rc_low and 59.2 and 56.4 ps at x_ff_hot_low_supply, and the receiver data path carries its 96 symbols without error at x_ss_cold_rc_high. The slicer's threshold step is 2.46 to 3.02 mV and its trim step 2.95 to 3.58 mV over the four crossings, up to 20% above their nominal 2.5 and 3 mV at x_ss_cold_rc_high (slicer testbench).
+Each block's shortest testbench ran once by hand at the crossings of tools/crossed_corners.toml. The divider divides at all four (window 6 to 18 GHz at the narrowest, x_ss_hot_rc_low). The driver meets its rows at all four, with the main current 6.0% low to 8.6% high. The delay line spans 71.6 to 78.9 ps with steps of at most 0.88 ps. The slicer offset after trim is 2.74 mV at x_ss_cold_rc_high. The transmitter's retime margins are 52.6 ps (setup) and 61.5 ps (hold) at x_ss_hot_rc_low and 59.2 and 56.4 ps at x_ff_hot_low_supply, and the receiver data path carries its 96 symbols without error at x_ss_cold_rc_high and x_ff_hot_low_supply. The slicer's threshold step is 2.46 to 3.02 mV and its trim step 2.95 to 3.58 mV over the four crossings, up to 20% above their nominal 2.5 and 3 mV at x_ss_cold_rc_high (slicer testbench).
 
 ### Cost
 
