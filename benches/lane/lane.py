@@ -19,7 +19,7 @@ from decks import (ASSEMBLIES, BIT_RATE, COMPARED_WORDS, IDLE_WORDS, SENT_WORDS,
                    Lane, default_codes, levels_of, symbols_of, words_from_symbols, words_from_tool)
 from characterise import model_parameters  # noqa: E402
 from spice import COST, ROOT, BenchError, cpu_seconds, figures, simulate, tool  # noqa: E402
-from training import choose_codes, train_on_model  # noqa: E402
+from training import choose_taps, train_on_model  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches" / "offset"))
 import offset_bench  # noqa: E402
@@ -149,7 +149,7 @@ def train(lane, folder, header, netlist):
     simulate(folder, "lane_char", text, sample)
     found = characterise(timing, folder / "wave_char.txt")
     delays = delay_per_code(lane, folder, header, netlist, found, sample)
-    codes = choose_codes(found, delays)
+    codes = choose_taps(found)
     offsets = slicer_offsets(lane, folder, header, netlist)
 
     print(f"pulse_h0_mv = {found['h0'] * 1e3:.2f}")

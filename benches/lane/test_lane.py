@@ -69,29 +69,22 @@ class Codes(unittest.TestCase):
         self.assertEqual(decks.signed_code(100, 7), 63)
         self.assertEqual(decks.signed_code(-100, 7), 0b1000000)
 
-    def test_zero_forcing_taps_and_thresholds(self):
+    def test_zero_forcing_taps(self):
         found = {"h0": 0.040, "h1": 0.008, "h2": 0.004, "hm1": 0.0, "t0": 10e-12}
-        delays = [code * 1e-12 for code in range(128)]
-        codes = training.choose_codes(found, delays)
+        codes = training.choose_taps(found)
         self.assertEqual(codes["post1"], round(32 * 0.2))
         # post-2 cancels what post-1 leaves of the second cursor
         self.assertEqual(codes["post2"], round(32 * (0.004 - 6 / 32 * 0.008) / 0.040))
-        self.assertAlmostEqual(codes["threshold_volts"][2][2], 0.080, places=6)
-        self.assertAlmostEqual(codes["threshold_volts"][1][0], -0.080, places=6)
-        self.assertEqual(codes["threshold"][0][2], 32)
-        self.assertEqual(codes["threshold"][0][0], decks.signed_code(-32, 7))
 
-    def test_delay_code_moves_the_sample_onto_the_cursor(self):
-        found = {"h0": 0.040, "h1": 0.0, "h2": 0.0, "hm1": 0.0, "t0": 10e-12}
-        delays = [code * 1e-12 for code in range(128)]
-        code = training.choose_codes(found, delays)["delay"]
-        # 30 ps, 70 ps or 110 ps move the sample by a whole number of UI; 70 is nearest the middle
-        self.assertEqual(code, 70)
+    def test_taps_clipped_to_their_codes(self):
+        codes = training.choose_taps({"h0": 0.040, "h1": 0.040, "h2": 0.040, "hm1": 0.0, "t0": 0.0})
+        self.assertEqual(codes["post1"], 15)
+        self.assertEqual(codes["post2"], 7)
 
-    def test_delay_code_follows_a_later_clock(self):
-        found = {"h0": 0.040, "h1": 0.0, "h2": 0.0, "hm1": 0.0, "t0": 30e-12}
-        delays = [code * 1e-12 for code in range(128)]
-        self.assertEqual(training.choose_codes(found, delays)["delay"], 50)
+    def test_receiver_codes_left_for_training(self):
+        codes = training.choose_taps({"h0": 0.040, "h1": 0.008, "h2": 0.004, "hm1": 0.0, "t0": 10e-12})
+        self.assertEqual(codes["delay"], 0)
+        self.assertEqual(codes["threshold"], [[0, 0, 0] for _ in range(4)])
 
 
 class Characterise(unittest.TestCase):
