@@ -153,3 +153,13 @@ Operating point of the whole lane with the corners' circuits (open)
 -------------------------------------------------------------------
 
 With the corners' circuits (the CML-to-CMOS divider, the replica-biased clk_buf, the driver bias on its replica leg and the stronger delay line) and every device's mismatch, the whole-lane PRBS deck's operating point at tt, ss_hot and ss_cold ran in dynamic gmin stepping for more than 50 CPU minutes with its 1,080 ``.ic`` holds, so the lane bench reached its 100-minute limit (CI run on a clean clone of commit 42a8c45). The first lane's took about 380 CPU seconds. With the holds as switches the same deck at tt reached its transient in 2.5 CPU minutes, but its first 0.4 ns had not finished after 7 CPU minutes, against about 1.5 expected (trial runs on that run's tt deck). Two more trials of the operating point, one without the mismatch and one with the spine phases ph2 and ph3 held low as the divider's held state drives them, were stopped after 7 CPU minutes still in gmin stepping, so neither cause is ruled out. The cause is not found yet.
+
+Delay line steps at ss_hot
+--------------------------
+
+Two-fin stages drove up to about 65 fins of switched gate load, and at ss_hot each added load cost more than the last on the slow edges, so the upper steps grew and ss_hot spanned 3.8 times ff_cold's range. Four-fin stages and a six-fin load unit give 78.0 ps at ss_hot against 71.6 ps at ff_cold, with a largest step of 0.83 ps (delay testbench at every corner). The two-fin output inverter loaded the last stage pair, so the step from code 119 to 120 was 1.57 ps at ss_hot; a four-fin output inverter brings it to 0.87 ps. With nf=4 decoder gates one code line took 98 ps to settle at tt, and nf=8 drivers settle every line within 60 ps. The testbench's first sweep measured code 0 while the spine was still settling (a false 1.10 ps first step), so the sweep starts after 1.6 ns.
+
+Chance pass at an eye edge
+--------------------------
+
+On the lane's own tt parameters the logic failed training in framing, because a window search took a single code that passed by chance at an eye edge, where four counted words hold only 32 symbols of each phase, and the model left the expected level at its reset value. The window search now ignores runs shorter than four codes, and the model writes the expected level for its channel before training (``lane_model --train`` on the lane bench's tt parameter file, and the logic bench's ``smooth_pulse_in_noise`` case).
