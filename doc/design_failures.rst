@@ -6,7 +6,7 @@ Each note gives what went wrong on the way to the lane at typical and across the
 Operating point of the lane
 ---------------------------
 
-The lane deck spent minutes in gmin and source stepping and then stopped, because its latch banks, flops, slicers and CML latches leave the operating point with many solutions. The first lane therefore started from zero with ``uic`` on a raised-cosine supply ramp, which cost 4.6 ns of every run while the TX bias settled, and left the threshold DACs unsettled (below). The lane bench now finds the operating point with every supply, code and enable at its value and every storage node held by an ``.ic`` line, which ngspice holds during the operating point and releases when the transient starts. The bench writes these lines itself by walking the deck's subcircuits (``benches/lane/hierarchy.py``), about 1,080 for the whole lane. The operating point of the whole lane takes about 380 CPU seconds at tt (see below).
+The lane deck spent minutes in gmin and source stepping and then stopped, because its latch banks, flops, slicers and CML latches leave the operating point with many solutions. The first lane therefore started from zero with ``uic`` on a raised-cosine supply ramp, which cost 4.6 ns of every run while the TX bias settled, and left the threshold DACs unsettled (below). The lane bench now finds the operating point with every supply, code and enable at its value and one node of every storage loop held by an ``.ic`` line, which ngspice holds during the operating point and releases when the transient starts. The bench writes these lines itself by walking the deck's subcircuits (``benches/lane/hierarchy.py``), 315 for the whole lane (1,080 before the last section below).
 
 Time step of the lane
 ---------------------
@@ -149,10 +149,14 @@ Bench phase inputs at ff_cold
 
 With the corners' circuits the characterisation deck at ff_cold stopped with a time step too small at 0.475 ns (trial run) and at 0.957 ns (CI run on a clean clone), both times naming the first node of the matrix. Each bench phase drove tx_clkbuf's input gate through 50 ohm alone, a node with a time constant of femtoseconds. With 5 fF at each phase input, as a source's own capacitance, the same deck ran through at 4.4 Newton iterations a time point. The driver testbench had met the same fault at its phase buffers and mends it the same way.
 
-Operating point of the whole lane with the corners' circuits (open)
--------------------------------------------------------------------
+Operating point of the whole lane with the corners' circuits
+------------------------------------------------------------
 
-With the corners' circuits (the CML-to-CMOS divider, the replica-biased clk_buf, the driver bias on its replica leg and the stronger delay line) and every device's mismatch, the whole-lane PRBS deck's operating point at tt, ss_hot and ss_cold ran in dynamic gmin stepping for more than 50 CPU minutes with its 1,080 ``.ic`` holds, so the lane bench reached its 100-minute limit (CI run on a clean clone of commit 42a8c45). The first lane's took about 380 CPU seconds. With the holds as switches the same deck at tt reached its transient in 2.5 CPU minutes, but its first 0.4 ns had not finished after 7 CPU minutes, against about 1.5 expected (trial runs on that run's tt deck). Two more trials of the operating point, one without the mismatch and one with the spine phases ph2 and ph3 held low as the divider's held state drives them, were stopped after 7 CPU minutes still in gmin stepping, so neither cause is ruled out. The cause is not found yet.
+With the corners' circuits (the CML-to-CMOS divider, the replica-biased clk_buf, the driver bias on its replica leg and the stronger delay line) and every device's mismatch, the whole-lane PRBS deck's operating point at tt, ss_hot and ss_cold ran in dynamic gmin stepping for more than 50 CPU minutes with its 1,080 ``.ic`` holds, so the lane bench reached its 100-minute limit (CI run on a clean clone of commit 42a8c45). With the holds as switches the deck reached its transient in 2.5 CPU minutes, but the transient took several times more Newton iterations, and trials without the mismatch or with the spine phases ph2 and ph3 held low stayed in gmin stepping as well.
+
+The first Newton solve of the operating point stops at once with a singular matrix at an inner drain node of a BSIM-CMG device in a flop, at every corner, and dynamic gmin stepping then takes thousands of iterations. Each iteration costs about 2 CPU seconds against 0.06 s in the transient, because ngspice clears each held node's matrix row by searching all 18,600 nodes of the circuit. The PRBS deck now sets ``gminsteps=0``, so source stepping follows the failed first solve. On the PRBS decks of the earlier runs (operating point only, 1 ps of transient) it converged in 205 iterations at tt, 159 at ss_hot and 222 at ff_cold with the mismatch, and in 81 at tt without it. The holds were then cut from 1,080 to 315, one node in each feedback loop (``benches/lane/hierarchy.py``), which took the operating point at tt from 417 to 138 CPU seconds (181 iterations) and at ss_cold to 161 CPU seconds (210 iterations). The characterisation decks keep dynamic gmin stepping, which their operating points never needed for long.
+
+Printing every device's ``delvtrand`` back after the run cost about 16 ms a device with the run's vectors in place, 95 CPU seconds for the PRBS deck, and nothing before it, so the values are now printed back between the ``alter`` lines and the run.
 
 Delay line steps at ss_hot
 --------------------------
@@ -163,3 +167,10 @@ Chance pass at an eye edge
 --------------------------
 
 On the lane's own tt parameters the logic failed training in framing, because a window search took a single code that passed by chance at an eye edge, where four counted words hold only 32 symbols of each phase, and the model left the expected level at its reset value. The window search now ignores runs shorter than four codes, and the model writes the expected level for its channel before training (``lane_model --train`` on the lane bench's tt parameter file, and the logic bench's ``smooth_pulse_in_noise`` case).
+
+Slicer clock skew from mismatch
+-------------------------------
+
+The first PRBS run of the whole lane on the corners' circuits at tt gave 2 errors over 128 symbols and an eye of 33.3 mV at the slicer clocks (run by hand at commit 829e3ef with the changes above, folder ``lane11``). Sampled 3 ps earlier the eye was 62 mV. The four phases reach their largest eye at different instants: phase 0 about 2 ps before its clock edge and phases 1 to 3 about 6 ps before theirs. With the lane's mismatch sample, sclk1, sclk2 and sclk3 lag their place in quadrature behind sclk0 by 6.2, 4.5 and 3.7 ps at tt, 11.0, 7.1 and 5.9 ps at ss_hot, 9.5, 6.4 and 5.6 ps at ss_cold and 4.0, 3.2 and 2.4 ps at ff_cold (characterisation decks of the same runs), against 0.3 ps without mismatch (delay testbench) and the 2 ps that the plan allows. On the delay deck at tt the spine phases stayed within about 1 ps of quadrature, so the skew arises in the lane's own delay lines and phase buffers, whose twelve loaded stages per phase accumulate the delay spread of their four-fin devices.
+
+The model took one t_0 from the pulse on phase 0, so the logic centred phase 0 and left phases 1 to 3 late. The characterisation now reads each slicer clock's lag from the pulse deck, the model samples each phase at its own lag (``phase_skew_s``), and the logic trains on that. At tt the trained delay code moves from 75 to 69 (3.4 ps earlier) and the model's eye from 69.9 to 59.4 mV. At ss_hot the four phases' eyes barely overlap, and the training ends in the failure status in framing on lane 2, which carries lane 0's slicer offsets rotated by two slicers, so the lane bench runs no PRBS there (run by hand at the next commit, folder ``lane12``). The circuit is not mended yet: the per-lane clock path must be brought within the plan's 2 ps of quadrature at ss_hot or given a per-phase trim (``review-sclk-skew``).

@@ -18,9 +18,9 @@ The pulse peak (the sample of largest magnitude) marks the eye centre of a symbo
 
 .. code-block:: text
 
-   t_s(n) = (n + L + 2 d) T + t_peak + t_0 + delay(code) - delay(0)
+   t_s(n) = (n + L + 2 d) T + t_peak + t_0 + delay(code) - delay(0) + s(n mod 4)
 
-with L = 13 symbols of fixed line latency and d the divider's start state (0 or 1). A delay code that moves the sample by whole unit intervals therefore samples a later symbol, as the transistor line does. The divider state is drawn from the parameter file's seed each time the RX word clock starts, so every wake may rotate the phases by 2 UI.
+with L = 13 symbols of fixed line latency, d the divider's start state (0 or 1) and s(p) the skew of phase p's slicer clock from quadrature (``phase_skew_s``, zero for phase 0). A delay code that moves the sample by whole unit intervals therefore samples a later symbol, as the transistor line does. The divider state is drawn from the parameter file's seed each time the RX word clock starts, so every wake may rotate the phases by 2 UI.
 
 Slot n is decided by the three slicers of phase n mod 4. Slicer k decides ``y(t_s) > thr + offset + trim``, with ``thr`` and ``trim`` from ``die_b``'s codes and ``offset`` from the parameter file. Gaussian jitter (``jitter_s``) is added to t_s and Gaussian noise (``noise_v``) to y, drawn from the same seed. The decoder gives msb = t1 and lsb = t0 xor t2, and 32 decisions form ``rx_word`` with symbol s at bits [2s+1:2s].
 
@@ -76,6 +76,7 @@ Field                 Unit          Meaning
 ``offsets_v``         8 x 12 V      slicer offsets, lane by lane; slicer 3p+k is slicer k of phase p (0 lower, 1 middle, 2 upper); lane 0 is the lane deck's own mismatch sample
 ``delay_s``           128 s         delay of the RX clock path at each code, not falling; only differences to code 0 are used
 ``t0_s``              s             data eye centre at the RX pads to the slicer clock at code 0
+``phase_skew_s``      4 s           lag of each phase's slicer clock behind sclk0 + p T, zero for phase 0, each within half a UI
 ``noise_v``           V             Gaussian noise at the slicer input, one sigma
 ``jitter_s``          s             Gaussian jitter of the sampling instant, one sigma
 ``ref_clock_ppm``     ppm           frequency offset of ``ref_clk_b`` from ``wclk_tx``, within +-1000
@@ -96,7 +97,7 @@ Some of the file is not from that run, and the model's figures from it must be r
 - The cursors were characterised with the post-cursor taps off, while the PRBS run used post-1 code 6 and post-2 code 1. The model's eye from this file (25.5 mV) therefore shows the unequalised channel and is not comparable with the transistor lane's eye at its taps.
 - The delay between the four simulated codes is interpolated linearly, from 0 at code 0.
 - The offsets are a fixed-seed Gaussian draw of 12.5 mV sigma (an nfin = 8 input pair at 25 mV for one fin), not transistor samples.
-- Noise and jitter are zero and there is no crosstalk.
+- Noise and jitter are zero, there is no crosstalk, and the four slicer clocks stand in quadrature.
 - The settling times (2, 10, 1 and 1 word clocks) are the wake budget's, not a wake bench result.
 
 ``tests/cases/model/smooth_pulse.json`` is the same file with a smooth, equalised pulse in place of the cursors: the lane bench's pulse response at tt on the schematic (peak 39.2 mV at 404 ps, cursors under 0.5 mV), from 120 ps before its peak to 200 ps after it in 2 ps steps. Its outer eyes end a few threshold codes from the thresholds that ``LEVEL``'s reset value gives, and its eye edges fail on a few patterns only.
@@ -121,7 +122,7 @@ Figure                          Meaning
 ``model.wake_words``            with ``--wake``: word clocks from the wake request to ``link_up`` and error-free traffic on all eight lanes, whichever is later
 =============================== ==================================================================
 
-The eye is measured as the transistor lane's eye measurement defines it. Lane 0 carries three periods of PRBS7 and its neighbours carry the same sequence shifted. The 127 symbols of the middle period are sampled at the trained delay code, grouped by the level sent, and each eye height is the lowest sample of the upper level less the highest sample of the lower level. The width is the span of sampling shifts, within half a unit interval either side in 0.5 ps steps, over which that height stays positive.
+The eye is measured as the transistor lane's eye measurement defines it. Lane 0 carries three periods of PRBS7 and its neighbours carry the same sequence shifted. The 127 symbols of the middle period are sampled at the trained delay code, each at its own phase's skew, grouped by the level sent, and each eye height is the lowest sample of the upper level less the highest sample of the lower level. The width is the span of sampling shifts, within half a unit interval either side in 0.5 ps steps, over which that height stays positive.
 
 For ``--wake``, the trained link is put into idle with ``sleep``, left there for 200 cycles and woken by releasing ``sleep``. The trace lists, for every ``ref_clk_b`` cycle, the sequencer state, the lane 0 code that changed last and its value, and the model's own error count of lane 0's last received word.
 

@@ -22,9 +22,10 @@ def read(path, names=None):
 
 
 def characterise(lane, path):
-    """Pulse response at the slicer input, the main cursor's time, t_0 against sclk0 at code 0, and the clock at the pads."""
+    """Pulse response at the slicer input, the main cursor's time, t_0 against sclk0 at code 0, the slicer clocks'
+    skews, and the clock at the pads."""
     import numpy
-    table = as_arrays(read(path, ["inp", "inn", "sclk0", "clkp_far", "clkn_far"]))
+    table = as_arrays(read(path, ["inp", "inn", "sclk0", "sclk1", "sclk2", "sclk3", "clkp_far", "clkn_far"]))
     time = table["time"]
     # whole pulse periods after the lane has settled
     # the first pulse period still carries the supply's ring from the clocks' start
@@ -62,13 +63,14 @@ def characterise(lane, path):
     if numpy.max(numpy.abs(spacing - 4 * UI)) > 10e-12:
         raise BenchError(f"sclk0 is not periodic at 160 ps: edges {numpy.round(spacing[:6] * 1e12, 1)} ps apart")
     t0 = float((clocks[0] - peak_time) % UI)
+    skews = phase_skews(time, [table[f"sclk{phase}"] for phase in range(4)], lane.vdd / 2, settled)
     late = time > settled
     clock = (table["clkp_far"] - table["clkn_far"])[late]
     common = (table["clkp_far"] + table["clkn_far"])[late] / 2
     # the period repeats every 16 UI, so the pulse is read from 2 UI before its peak to 14 UI after it; a
     # tail longer than that would fold onto the pre-cursors of the next pulse
     pulse = numpy.roll(response, -(peak - PRE_CURSORS * step))
-    return {"h0": cursor(0), "h1": cursor(1), "h2": cursor(2), "hm1": cursor(-1), "t0": t0,
+    return {"h0": cursor(0), "h1": cursor(1), "h2": cursor(2), "hm1": cursor(-1), "t0": t0, "skews": skews,
             "pulse": [float(value) for value in pulse],
             "clock_swing": float(clock.max() - clock.min()), "clock_common": float(common.mean())}
 
@@ -117,6 +119,31 @@ REF_CLOCK_PPM = 100.0
 WAKE = {"bias_words": 2, "clock_path_words": 10, "lane_rx_words": 1, "driver_words": 1}
 
 
+def phase_skews(time, clocks, level, settled):
+    """Lead of each slicer clock's rising edges from their place in quadrature, sclk0 + p*UI, averaged over
+    the edges after settled; sclk0's is zero by definition."""
+    import numpy
+    reference = rising(time, clocks[0], level)
+    reference = reference[reference > settled]
+    if len(reference) < 3:
+        raise BenchError("sclk0 rose fewer than three times after the lane settled")
+    skews = [0.0]
+    for phase in range(1, 4):
+        edges = rising(time, clocks[phase], level)
+        if len(edges) < 3:
+            raise BenchError(f"sclk{phase} rose fewer than three times")
+        found = []
+        for edge in reference:
+            nominal = edge + phase * UI
+            nearest = edges[numpy.argmin(numpy.abs(edges - nominal))]
+            if abs(nearest - nominal) < UI / 2:
+                found.append(nearest - nominal)
+        if len(found) < len(reference) - 1:
+            raise BenchError(f"sclk{phase} has no edge within half a UI of quadrature on {len(reference) - len(found)} of sclk0's")
+        skews.append(float(numpy.mean(found)))
+    return skews
+
+
 def pulse_at_taps(found, post1, post2, step=1e-12):
     """The pulse response per level unit with the post-cursor modules on: each module carries the symbol one
     and two UI later at code/32 of the main current, with the opposite sign."""
@@ -147,6 +174,7 @@ def model_parameters(found, delays, offsets, codes, params, corner):
         "offsets_v": [[float(value) for value in lane] for lane in offsets],
         "delay_s": [float(value) for value in delays],
         "t0_s": float(found["t0"]),
+        "phase_skew_s": [float(value) for value in found["skews"]],
         "noise_v": NOISE,
         "jitter_s": JITTER,
         "ref_clock_ppm": REF_CLOCK_PPM,

@@ -173,7 +173,9 @@ class Lane:
         received = " ".join(f"rw{bit}" for bit in range(64))
         slots = " ".join(f"slot{slot}" for slot in range(8))
         lines.append(f"xrxdata inp inn sclk0 sclk1 sclk2 sclk3 ring_clk rst_rx vref_rx {thresholds} {trims} {received} {slots} vddb 0 rx_data")
-        return self.finish(lines, folder, header, netlist, codes, stop, probes, output)
+        # the first Newton solve of the whole lane meets a singular matrix at a device's inner node, and dynamic
+        # gmin stepping then ran for over 50 CPU minutes where source stepping converges in about 200 iterations
+        return self.finish(lines, folder, header, netlist, codes, stop, probes, output, source_stepping=True)
 
     def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output):
         """The analog path alone, for the characterisation: the driver line fed with retimed copies, the
@@ -267,14 +269,14 @@ class Lane:
         lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} rx_en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
         return lines
 
-    def finish(self, lines, folder, header, netlist, codes, stop, probes, output):
+    def finish(self, lines, folder, header, netlist, codes, stop, probes, output, source_stepping=False):
         """Holds on the bistable nodes through the operating point, and the analysis."""
         included = [pathlib.Path(line.split(None, 1)[1]) for line in self.includes(folder, header, netlist, codes)[1:]]
         texts = [path.read_text() for path in included] + ["\n".join(lines)]
         # with every assembly behavioural there is nothing to hold
         held = hierarchy.holds(lines, texts, self.vdd)
         lines += ["", *(hierarchy.ic_lines(held) if held or not self.standins else []), f"* transistors {hierarchy.transistors(lines, texts)}"]
-        lines += ["", ".options klu method=trap reltol=1e-3 indverbosity=1",
+        lines += ["", f".options klu method=trap reltol=1e-3 indverbosity=1{' gminsteps=0' if source_stepping else ''}",
                   f".tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p", ".control", "set wr_singlescale", "set wr_vecnames",
                   "run", "rusage all", f"wrdata {output} {' '.join(probes)}", "echo lane_run_done", ".endc", ".end"]
         return "\n".join(lines) + "\n"

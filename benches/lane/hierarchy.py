@@ -4,16 +4,17 @@ Without uic, ngspice holds every node named on an .ic line during the operating 
 it when the transient starts. The lane only finds an operating point when every latch, flop, slicer,
 the divider and the RX clock spine are held, because each of them has more than one solution.
 """
-# node of each storage cell and its value as a share of vdd
+# one node of each feedback loop and its value as a share of vdd; ngspice searches every node of the
+# circuit for each held node at every operating-point iteration, so a hold costs more than a device
 STORAGE = {
-    "latch": {"x": 0, "xb": 1, "fb": 0, "q": 0},
-    "latchqb": {"x": 0, "qb": 1, "fb": 0},
-    "dff": {"m": 0, "mb": 1, "mf": 0, "s": 1, "sb": 0, "sf": 1, "q": 0},
-    "dffr": {"m": 0, "mb": 1, "mf": 0, "s": 1, "sb": 0, "sf": 1, "q": 0},
+    "latch": {"x": 0},
+    "latchqb": {"x": 0},
+    "dff": {"m": 0, "s": 1},
+    "dffr": {"m": 0, "s": 1},
     # the spine rests high at DC, so the StrongARMs are evaluating and their latch must be held
-    "slicer": {"xa": 0, "xb": 1, "sa": 1, "sb": 0, "q": 1, "qb": 0},
-    # the converters' keepers make ck bistable, so the divider is held in one whole state
-    "clk_div": {"i": 1, "ib": 0, "q": 1, "qb": 0, "ck": 0, "ckb": 1, "ma": 0, "mb": 1, "sa": 0, "sb": 1},
+    "slicer": {"xa": 0, "q": 1},
+    # the converters' keepers make ck bistable
+    "clk_div": {"ck": 0, "ma": 0, "sa": 0},
     "clk_cmos": {"ph0": 1, "ph1": 1, "ph2": 1, "ph3": 1},
 }
 
@@ -65,7 +66,7 @@ def split_instance(words, known):
 
 
 def holds(top_lines, texts, vdd):
-    """(node, volts) for every storage node under the deck's top-level instances."""
+    """(node, volts) for every held node under the deck's top-level instances."""
     known = subcircuits(texts)
     found = {}
 

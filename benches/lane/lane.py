@@ -157,6 +157,8 @@ def train(lane, folder, header, netlist):
     print(f"pulse_h2_mv = {found['h2'] * 1e3:.2f}")
     print(f"pulse_hm1_mv = {found['hm1'] * 1e3:.2f}")
     print(f"t0_ps = {found['t0'] * 1e12:.2f}")
+    for phase in range(1, 4):
+        print(f"sclk{phase}_skew_ps = {found['skews'][phase] * 1e12:.2f}")
     print(f"clock_pad_swing_mv = {found['clock_swing'] * 1e3:.1f}")
     print(f"delay_mean_step_ps = {(delays[127] - delays[0]) / 127 * 1e12:.3f}")
     print(f"offset_largest_mv = {max(abs(value) for value in offsets[0]) * 1e3:.2f}")

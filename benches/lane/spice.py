@@ -31,7 +31,7 @@ def iterations(output):
 
 
 def with_mismatch(deck, text, sample):
-    """The deck with every transistor's delvtrand set before its analysis and printed back after it.
+    """The deck with every transistor's delvtrand set and printed back before its analysis.
 
     sample is (seed, vt_sigma); each device draws from the seed and its key, so a slicer keeps its
     offset in every deck that instantiates its phase under the lane's name."""
@@ -45,7 +45,8 @@ def with_mismatch(deck, text, sample):
     if lines.count("run") != 1:
         raise BenchError(f"{deck.name} must hold exactly one run line for its mismatch")
     place = lines.index("run")
-    lines[place:place + 1] = [*mismatch.alter_lines(values), "run", *mismatch.check_lines(values)]
+    # printed back ahead of the run, because each print after it took about 16 ms with the run's vectors in place
+    lines[place:place + 1] = [*mismatch.alter_lines(values), *mismatch.check_lines(values), "run"]
     return "\n".join(lines) + "\n", values
 
 
@@ -59,16 +60,17 @@ def simulate(folder, name, text, sample=None):
     if sample is not None:
         text, values = with_mismatch(deck, text, sample)
     deck.write_text(text)
-    log = folder / f"{name}.log"
+    log, errors = folder / f"{name}.log", folder / f"{name}.err"
     started = cpu_seconds()
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    # the model warnings on stderr would break the printed values' lines in one file
+    with open(log, "w") as handle, open(errors, "w") as error_handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=error_handle)
     output = log.read_text(errors="replace")
-    problems = [line for line in output.splitlines()
+    problems = [line for line in (output + errors.read_text(errors="replace")).splitlines()
                 if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                              r"Unable to open|Undefined parameter|Too (few|many) parameters", line)]
     if done.returncode != 0 or problems:
-        raise BenchError(f"ngspice run {name} failed: {(problems or ['exit code %d' % done.returncode])[0]}; see {log}")
+        raise BenchError(f"ngspice run {name} failed: {(problems or ['exit code %d' % done.returncode])[0]}; see {log} and {errors}")
     if "lane_run_done" not in output:
         raise BenchError(f"ngspice run {name} ended before its analysis finished; see {log}")
     if values is not None:

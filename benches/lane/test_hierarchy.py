@@ -1,6 +1,7 @@
 import pathlib
 import sys
 import unittest
+from unittest import mock
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import hierarchy  # noqa: E402
@@ -26,35 +27,33 @@ class Hierarchy(unittest.TestCase):
     def test_internal_nodes_take_the_instance_path(self):
         found = dict(hierarchy.holds(["xtop din ck dout vdda 0 pair"], [CELLS], 0.7))
         self.assertEqual(found["xtop.xa.x"], 0.0)
-        self.assertAlmostEqual(found["xtop.xa.xb"], 0.7)
-        self.assertAlmostEqual(found["xtop.xb.xb"], 0.7)
+        self.assertEqual(found["xtop.xb.x"], 0.0)
+        self.assertNotIn("xtop.xa.xb", found)
 
     def test_ports_take_the_parent_net(self):
-        found = dict(hierarchy.holds(["xtop din ck dout vdda 0 pair"], [CELLS], 0.7))
-        # xa's output is pair's internal net mid, xb's output is the top net dout
-        self.assertEqual(found["xtop.mid"], 0.0)
-        self.assertEqual(found["dout"], 0.0)
-        self.assertNotIn("xtop.xb.q", found)
+        spine = CELLS + ".subckt clk_cmos i ib q qb en ph0 ph1 ph2 ph3 wclk_rx vdd vss\n.ends\n"
+        found = dict(hierarchy.holds(["xrx i ib q qb en rph0 rph1 rph2 rph3 wclk vddb 0 clk_cmos"], [spine], 0.7))
+        self.assertAlmostEqual(found["rph2"], 0.7)
+        self.assertNotIn("xrx.ph2", found)
 
     def test_cells_without_storage_add_nothing(self):
         found = dict(hierarchy.holds(["xi a y vdda 0 inv nf=3"], [CELLS], 0.7))
         self.assertEqual(found, {})
 
     def test_value_scales_with_supply(self):
-        found = dict(hierarchy.holds(["xl d ck q vdda 0 latch"], [CELLS], 0.665))
-        self.assertAlmostEqual(found["xl.xb"], 0.665)
+        found = dict(hierarchy.holds(["xf d ck q vdda 0 dff"], [CELLS + ".subckt dff d clk q vdd vss\n.ends\n"], 0.665))
+        self.assertAlmostEqual(found["xf.s"], 0.665)
+        self.assertEqual(found["xf.m"], 0.0)
 
-    def test_divider_held_in_one_whole_state(self):
+    def test_divider_held_in_each_loop(self):
         divider = ".subckt clk_div cp cn en i ib q qb vdd vss\n.ends\n"
         found = dict(hierarchy.holds(["xd cp cn en i ib q qb vddb 0 clk_div"], [divider], 0.7))
-        self.assertAlmostEqual(found["i"], 0.7)
-        self.assertAlmostEqual(found["ib"], 0.0)
-        self.assertAlmostEqual(found["xd.ck"] + found["xd.ckb"], 0.7)
+        self.assertEqual(sorted(found), ["xd.ck", "xd.ma", "xd.sa"])
 
     def test_lines(self):
-        lines = hierarchy.ic_lines(hierarchy.holds(["xl d ck q vdda 0 latch"], [CELLS], 0.7))
-        self.assertIn(".ic v(xl.xb)=0.7000", lines)
-        self.assertIn(".ic v(q)=0.0000", lines)
+        slicer = ".subckt slicer inp inn auxp auxn clk q qb vdd vss\n.ends\n"
+        lines = hierarchy.ic_lines(hierarchy.holds(["xs p n ap an ck d db vddb 0 slicer"], [slicer], 0.7))
+        self.assertEqual(lines, [".ic v(d)=0.7000", ".ic v(xs.xa)=0.0000"])
 
 
 class Transistors(unittest.TestCase):
@@ -89,9 +88,10 @@ class Faults(unittest.TestCase):
             hierarchy.holds(["xtop a b vdd 0 latch"], [CELLS], 0.7)
 
     def test_one_node_held_at_two_values_fails(self):
-        # the latch holds its q low and the latchqb its qb high, on the same net
+        # two cells hold their output port at opposite levels, on the same net
+        storage = {"latch": {"q": 0}, "latchqb": {"qb": 1}}
         cells = CELLS + ".subckt latchqb d en enb qb vdd vss\n.ends\n"
-        with self.assertRaises(hierarchy.HierarchyError):
+        with mock.patch.dict(hierarchy.STORAGE, storage, clear=True), self.assertRaises(hierarchy.HierarchyError):
             hierarchy.holds(["xa d ck n vdda 0 latch", "xb d ck ckb n vdda 0 latchqb"], [cells], 0.7)
 
     def test_no_storage_gives_no_lines(self):

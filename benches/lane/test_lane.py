@@ -19,7 +19,7 @@ def bench():
     return decks.Lane({"vdd": VDD, "corner": "tt"}, [])
 
 
-def pulse_table(folder, cursors, peak_offset, clock_offset, sign=1.0, clock_period=4 * decks.UI, drop=None):
+def pulse_table(folder, cursors, peak_offset, clock_offset, sign=1.0, clock_period=4 * decks.UI, drop=None, skews=(0, 0, 0, 0)):
     """A wave table as ngspice writes it: isolated pulses every 16 UI on a flat baseline, and four slicer clocks."""
     owner = bench()
     time = numpy.arange(0, owner.first_symbol + 12 * 16 * decks.UI, 1e-12)
@@ -32,7 +32,7 @@ def pulse_table(folder, cursors, peak_offset, clock_offset, sign=1.0, clock_peri
     columns = {"time": time, "v(inp)": VDD - 0.16 + signal / 2, "v(inn)": VDD - 0.16 - signal / 2}
     for phase in range(4):
         # a sine crosses half supply rising exactly at each edge, which a square wave on a 1 ps grid would not
-        columns[f"v(sclk{phase})"] = VDD / 2 * (1 + numpy.sin(2 * numpy.pi * (time - clock_offset - phase * decks.UI) / clock_period))
+        columns[f"v(sclk{phase})"] = VDD / 2 * (1 + numpy.sin(2 * numpy.pi * (time - clock_offset - phase * decks.UI - skews[phase]) / clock_period))
     columns["v(clkp_far)"] = VDD - 0.06 + 0.05 * numpy.sin(2 * numpy.pi * 12.5e9 * time)
     columns["v(clkn_far)"] = VDD - 0.06 - 0.05 * numpy.sin(2 * numpy.pi * 12.5e9 * time)
     if drop:
@@ -133,6 +133,36 @@ class Characterise(unittest.TestCase):
     def test_missing_column_fails(self):
         path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, drop="v(sclk0)")
         with self.assertRaisesRegex(spice.BenchError, "sclk0"):
+            characterise.characterise(bench(), path)
+
+    def test_slicer_clocks_in_quadrature_have_no_skew(self):
+        found = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12))
+        self.assertEqual(found["skews"][0], 0.0)
+        for skew in found["skews"][1:]:
+            self.assertAlmostEqual(skew * 1e12, 0.0, delta=0.05)
+
+    def test_known_skews_of_either_sign(self):
+        skews = (0.0, 3e-12, -2e-12, 6e-12)
+        found = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12,
+                                                                skews=skews))
+        for phase in range(4):
+            self.assertAlmostEqual(found["skews"][phase] * 1e12, skews[phase] * 1e12, delta=0.05)
+
+    def test_skew_of_sclk0_moves_the_others(self):
+        # sclk0 late by 4 ps leaves the other three early against it
+        found = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12,
+                                                                skews=(4e-12, 0, 0, 0)))
+        for skew in found["skews"][1:]:
+            self.assertAlmostEqual(skew * 1e12, -4.0, delta=0.05)
+
+    def test_clock_beyond_half_a_ui_fails(self):
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, skews=(0, 0, 25e-12, 0))
+        with self.assertRaisesRegex(spice.BenchError, "sclk2"):
+            characterise.characterise(bench(), path)
+
+    def test_missing_slicer_clock_fails(self):
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, drop="v(sclk3)")
+        with self.assertRaisesRegex(spice.BenchError, "sclk3"):
             characterise.characterise(bench(), path)
 
     def test_garbled_table_fails(self):

@@ -11,7 +11,7 @@ import training  # noqa: E402
 
 
 def found(pulse):
-    return {"pulse": pulse, "t0": 2e-12}
+    return {"pulse": pulse, "t0": 2e-12, "skews": [0.0, 3e-12, -1e-12, 2e-12]}
 
 
 class PulseAtTaps(unittest.TestCase):
@@ -43,6 +43,7 @@ class ModelParameters(unittest.TestCase):
         self.assertEqual(parameters["seed"], 11)
         self.assertEqual(len(parameters["offsets_v"]), 8)
         self.assertEqual(parameters["t0_s"], 2e-12)
+        self.assertEqual(parameters["phase_skew_s"], [0.0, 3e-12, -1e-12, 2e-12])
         self.assertEqual(parameters["pulse"]["values_v"][40], 0.05)
 
     def test_wrong_offset_count_fails(self):

@@ -90,7 +90,7 @@ std::vector<int> prbs7_levels(std::size_t count)
     return levels;
 }
 
-Eye lane_eye(const Params& params, int lane, unsigned dly)
+Eye lane_eye(const Params& params, int lane, unsigned dly, long phase_origin)
 {
     // three periods of 127 symbols on every lane, the neighbours shifted so they are not copies
     constexpr long period = 127;
@@ -111,7 +111,8 @@ Eye lane_eye(const Params& params, int lane, unsigned dly)
         levels.push_back(sequence[static_cast<std::size_t>((k + 17 * lane) % (3 * period))]);
     }
     const auto sample = [&](std::size_t j, double shift) {
-        return line.input(lane, line.sample_time(slots[j], dly) + shift);
+        const long phase = ((slots[j] - phase_origin) % phases + phases) % phases;
+        return line.input(lane, line.sample_time(slots[j], dly) + params.phase_skew_s[static_cast<std::size_t>(phase)] + shift);
     };
     return measure_eye(sample, levels, params.ui_s);
 }

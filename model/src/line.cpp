@@ -85,6 +85,7 @@ long Line::sampled_symbol(long index, unsigned dly) const
 
 std::array<bool, 3> Line::decide(int lane, double t, int phase, const SlicerCodes& codes)
 {
+    t += params_.phase_skew_s[static_cast<std::size_t>(phase)];
     if (params_.jitter_s > 0.0)
         t += params_.jitter_s * gauss_(random_);
     double y = input(lane, t);

@@ -111,7 +111,7 @@ Params parse_params(const std::string& text)
     const Json root = Json::parse(text);
     const std::string top = "parameters";
     only(root, top,
-         {"source", "ui_s", "pulse", "crosstalk", "levels", "thr_lsb_v", "trim_lsb_v", "offsets_v", "delay_s", "t0_s",
+         {"source", "ui_s", "pulse", "crosstalk", "levels", "thr_lsb_v", "trim_lsb_v", "offsets_v", "delay_s", "t0_s", "phase_skew_s",
           "noise_v", "jitter_s", "ref_clock_ppm", "seed", "wake"});
 
     Params p;
@@ -153,6 +153,12 @@ Params parse_params(const std::string& text)
     }
 
     p.t0_s = root.at("t0_s", top).number("t0_s");
+    const auto skews = numbers(root.at("phase_skew_s", top), "phase_skew_s", 4);
+    for (std::size_t k = 0; k < 4; ++k) {
+        if (!(std::abs(skews[k]) < p.ui_s / 2))
+            throw Error("phase_skew_s: phase " + std::to_string(k) + " beyond half a UI");
+        p.phase_skew_s[k] = skews[k];
+    }
     p.noise_v = not_negative(root.at("noise_v", top), "noise_v");
     p.jitter_s = not_negative(root.at("jitter_s", top), "jitter_s");
     p.ref_clock_ppm = root.at("ref_clock_ppm", top).number("ref_clock_ppm");

@@ -58,6 +58,19 @@ TEST_CASE(early_and_late_sample)
     CHECK_NEAR(lane_eye(early, 0, 8).smallest_height, 0.0184, 1e-9);
 }
 
+// one phase 4 ps late closes the eye as far as the whole lane 4 ps late, at any phase origin
+TEST_CASE(one_skewed_phase_sets_the_eye)
+{
+    Params p = triangle(0.05, 0.0);
+    p.phase_skew_s = {0.0, 4e-12, 0.0, 0.0};
+    CHECK_NEAR(lane_eye(p, 0, 0).smallest_height, 0.06, 1e-9);
+    CHECK_NEAR(lane_eye(p, 0, 0, 3).smallest_height, 0.06, 1e-9);
+    p.phase_skew_s = {0.0, 0.0, -4e-12, 0.0};
+    CHECK_NEAR(lane_eye(p, 0, 0, 1).smallest_height, 0.06, 1e-9);
+    p.phase_skew_s = {0.0, 0.0, 0.0, 0.0};
+    CHECK_NEAR(lane_eye(p, 0, 0, 2).smallest_height, 0.1, 1e-9);
+}
+
 TEST_CASE(lower_eye_smallest)
 {
     Params p = triangle(0.05, 0.0);

@@ -174,4 +174,26 @@ TEST_CASE(jitter_sigma)
     CHECK_NEAR(above / static_cast<double>(draws), 0.1587, 0.012);
 }
 
+// a phase's skew moves only that phase's sampling instant, whichever way it points
+TEST_CASE(phase_skew_moves_one_phase)
+{
+    Params p = simple();
+    p.pulse = {-40e-12, 40e-12, {0.0, 0.05, 0.0}};
+    p.t0_s = -20e-12;
+    for (int phase = 0; phase < phases; ++phase)
+        p.offsets_v[0][3 * phase + 1] = 0.030;
+    p.phase_skew_s = {0.0, 8e-12, -8e-12, 0.0};
+    Line line(p);
+    for (int l = 0; l < lanes; ++l)
+        for (long k = 0; k < 20; ++k)
+            line.send(l, k, k == 10 ? 1.0 : 0.0, 2);
+    SlicerCodes codes;
+    const double t = line.sample_time(10, 0);
+    // 25 mV on the slope at phase 0; 35 mV 8 ps later and 15 mV 8 ps earlier, against 30 mV
+    CHECK(!line.decide(0, t, 0, codes)[1]);
+    CHECK(line.decide(0, t, 1, codes)[1]);
+    CHECK(!line.decide(0, t, 2, codes)[1]);
+    CHECK(!line.decide(0, t, 3, codes)[1]);
+}
+
 int main(int argc, char** argv) { return check::main(argc, argv); }

@@ -52,6 +52,19 @@ TEST_CASE(typical_reads)
     CHECK_EQUAL(p.wake.clock_path_words, 10);
 }
 
+TEST_CASE(phase_skews)
+{
+    const std::string text = typical_text();
+    const std::string zero = "\"phase_skew_s\": [0.0, 0.0, 0.0, 0.0]";
+    const Params p = parse_params(replaced(text, zero, "\"phase_skew_s\": [0.0, 4.5e-12, -2e-12, 6e-12]"));
+    CHECK_NEAR(p.phase_skew_s[1], 4.5e-12, 1e-18);
+    CHECK_NEAR(p.phase_skew_s[2], -2e-12, 1e-18);
+    CHECK_NEAR(p.phase_skew_s[3], 6e-12, 1e-18);
+    CHECK_THROWS(parse_params(replaced(text, zero, "\"phase_skew_s\": [0.0, 4.5e-12, -2e-12]")));
+    CHECK_THROWS(parse_params(replaced(text, zero, "\"phase_skew_s\": [0.0, 21e-12, 0.0, 0.0]")));
+    CHECK_THROWS(parse_params(replaced(text, zero, "\"phase_skew_s\": [0.0, -21e-12, 0.0, 0.0]")));
+}
+
 TEST_CASE(missing_file) { CHECK_THROWS(read_params(std::string(CASES_DIR) + "/no_such_file.json")); }
 
 TEST_CASE(garbled_text)
@@ -66,6 +79,7 @@ TEST_CASE(missing_field)
 {
     const std::string text = typical_text();
     CHECK_THROWS(parse_params(without_line(text, "  \"t0_s\"")));
+    CHECK_THROWS(parse_params(without_line(text, "  \"phase_skew_s\"")));
     CHECK_THROWS(parse_params(without_line(text, "  \"noise_v\"")));
     CHECK_THROWS(parse_params(without_line(text, "    \"driver_words\"")));
 }

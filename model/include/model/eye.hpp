@@ -26,6 +26,7 @@ Eye measure_eye(const std::function<double(std::size_t, double)>& sample, const 
 
 std::vector<int> prbs7_levels(std::size_t count);
 
-Eye lane_eye(const Params& params, int lane, unsigned dly);
+// the eye of one lane at its own slicer clocks; symbol index i is sampled by phase (i - phase_origin) mod 4
+Eye lane_eye(const Params& params, int lane, unsigned dly, long phase_origin = 0);
 
 }  // namespace model

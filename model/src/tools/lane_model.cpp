@@ -121,7 +121,7 @@ int main(int argc, char** argv)
             std::cout << "code." << code_name("thr", s) << " = " << codes.thr[s] << "\n";
         std::cout << "code.delay = " << codes.dly << "\n";
 
-        const Eye eye = lane_eye(params, 0, codes.dly);
+        const Eye eye = lane_eye(params, 0, codes.dly, link.latency_symbols() + 2 * link.divider_state());
         std::printf("model.eye_height_mv = %.3f\n", eye.smallest_height * 1e3);
         std::printf("model.eye_width_ui = %.4f\n", eye.smallest_width_ui);
 

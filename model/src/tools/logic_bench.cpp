@@ -201,7 +201,7 @@ std::string trains_centred(const Params& params, bool report)
     const double peak = std::abs(params.pulse.at(params.pulse.peak_s()));
     for (int l = 0; l < lanes; ++l) {
         const SlicerCodes c = link.codes(l);
-        const Eye eye = lane_eye(params, l, c.dly);
+        const Eye eye = lane_eye(params, l, c.dly, link.latency_symbols() + 2 * link.divider_state());
         for (int p = 0; p < phases; ++p)
             for (const int k : {0, 2}) {
                 const double nominal = peak * 0.5 * (params.levels[k] + params.levels[k + 1]);

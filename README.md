@@ -91,7 +91,7 @@ On a fresh machine with the tools below, the lane runs at one corner and prints 
 
     make lane CORNER=tt
 
-The lane bench (`benches/lane/lane.py`) characterises the analog path on decks that hold only the blocks each figure needs: the pulse response, t_0 and the forwarded clock's swing from the driver line and the clock path down to the slicers, the clock path's delay at seven codes, and the offsets of the lane's twelve slicers with the lane's mismatch sample. It writes the model's parameter file, lets the logic train the lane on the model, and then runs PRBS7 through the whole lane on transistors with the codes that the logic found, starting from the lane's operating point with every storage node held. Every device carries its threshold offset, drawn from the lane's seed and the device's path.
+The lane bench (`benches/lane/lane.py`) characterises the analog path on decks that hold only the blocks each figure needs: the pulse response, t_0 and the forwarded clock's swing from the driver line and the clock path down to the slicers, the clock path's delay at seven codes, and the offsets of the lane's twelve slicers with the lane's mismatch sample. It writes the model's parameter file, lets the logic train the lane on the model, and then runs PRBS7 through the whole lane on transistors with the codes that the logic found, starting from the lane's operating point with one node of every storage loop held. Every device carries its threshold offset, drawn from the lane's seed and the device's path.
 
 The tests run with
 
