@@ -174,3 +174,5 @@ Slicer clock skew from mismatch
 The first PRBS run of the whole lane on the corners' circuits at tt gave 2 errors over 128 symbols and an eye of 33.3 mV at the slicer clocks (run by hand at commit 829e3ef with the changes above, folder ``lane11``). Sampled 3 ps earlier the eye was 62 mV. The four phases reach their largest eye at different instants: phase 0 about 2 ps before its clock edge and phases 1 to 3 about 6 ps before theirs. With the lane's mismatch sample, sclk1, sclk2 and sclk3 lag their place in quadrature behind sclk0 by 6.2, 4.5 and 3.7 ps at tt, 11.0, 7.1 and 5.9 ps at ss_hot, 9.5, 6.4 and 5.6 ps at ss_cold and 4.0, 3.2 and 2.4 ps at ff_cold (characterisation decks of the same runs), against 0.3 ps without mismatch (delay testbench) and the 2 ps that the plan allows. On the delay deck at tt the spine phases stayed within about 1 ps of quadrature, so the skew arises in the lane's own delay lines and phase buffers, whose twelve loaded stages per phase accumulate the delay spread of their four-fin devices.
 
 The model took one t_0 from the pulse on phase 0, so the logic centred phase 0 and left phases 1 to 3 late. The characterisation now reads each slicer clock's lag from the pulse deck, the model samples each phase at its own lag (``phase_skew_s``), and the logic trains on that. At tt the trained delay code moves from 75 to 69 (3.4 ps earlier) and the model's eye from 69.9 to 59.4 mV. At ss_hot the four phases' eyes barely overlap, and the training ends in the failure status in framing on lane 2, which carries lane 0's slicer offsets rotated by two slicers, so the lane bench runs no PRBS there (run by hand at the next commit, folder ``lane12``). The circuit is not mended yet: the per-lane clock path must be brought within the plan's 2 ps of quadrature at ss_hot or given a per-phase trim (``review-sclk-skew``).
+
+With the skews in the model the lane carried PRBS7 without error over 128 symbols at tt, ss_cold and ff_cold, with eyes of 63.3, 16.3 and 65.0 mV (``lane12``). Relative to each phase's own clock, the symbols that phase 0 samples still peak later than the others': by 4.5 ps at tt and by about 10 ps at ss_cold, where phase 0 samples so far ahead of its eye centre that its eye is 16.3 mV while the other three phases' are 58 to 67 mV. The model does not see this offset, because it takes t_0 from pulses that one driver sends, and the pulse deck instantiates the TX clock buffer under another path than the lane deck, so its devices draw other mismatch. The offset is not traced to its block yet (``review-tx-driver-skew``).

@@ -121,12 +121,12 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - The lane cost about four times its CPU budget, with the whole lane characterised and 4.6 ns spent waiting for the TX bias.
      - medium
      - Characterisation on decks that hold only what each figure needs, a start from the settled operating point, and a short PRBS run.
-     - The lane bench prints ``cpu_s``, ``transistor_iterations`` and the PRBS run's own ``prbs_transistor_iterations`` under a goal of 1.2e8 a corner. The characterisation decks hold 1,924 and 1,049 of the lane's 5,878 transistors, and only the PRBS run holds them all. The first lane's PRBS run at tt took 2.2e8 transistor-iterations at a 1 ps largest step, and 2.0e8 with switch holds and breakpoint-free sources. With the corners' circuits the PRBS run's operating point alone exceeds 50 CPU minutes: ``lane:goals`` and ``review-lane-cpu``.
+     - The lane bench prints ``cpu_s``, ``transistor_iterations`` and the PRBS run's own ``prbs_transistor_iterations`` under a goal of 1.2e8 a corner. The characterisation decks hold 1,924 and 1,049 of the lane's 5,878 transistors, and only the PRBS run holds them all. The first lane's PRBS run at tt took 2.2e8 transistor-iterations at a 1 ps largest step, and 2.0e8 with switch holds and breakpoint-free sources. With the corners' circuits the PRBS run took 2.20e8 to 2.30e8 transistor-iterations at tt, ss_cold and ff_cold and the lane bench 53 to 55 CPU minutes, after its operating point was moved from dynamic gmin stepping to source stepping with one hold per storage loop (design failures): ``lane:goals`` and ``review-lane-cpu``.
    * - 23
      - The lane stopped with a time step too small at a die supply node (4.75 ns at tt, gear).
      - high
      - The cause is a step longer than a deciding latch's regeneration time: ngspice's charge tolerance (1e-14 C) is above every node's charge here, so it never shortens the step. The lane runs with a 1 ps largest step.
-     - The lane's PRBS rows at every corner, which wait with ``lane:spec:prbs_errors``. The partial decks run at every corner with a 1 ps step, and 5 fF at each bench phase input mended a time step too small at ff_cold.
+     - The lane's PRBS runs at tt, ss_cold and ff_cold ran through with a 1 ps step (no PRBS run follows the failed training at ss_hot, ``lane:spec:prbs_errors``). The partial decks run at every corner with a 1 ps step, and 5 fF at each bench phase input mended a time step too small at ff_cold.
    * - 24
      - With every threshold at zero the receiver shows lsb = t0 xor t2, so the trim loop cannot see one outer slicer alone.
      - medium
@@ -136,7 +136,7 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - The threshold DACs start from zero with the lane and settle over several ns through their 100 fF kickback filters, so the outer slicers decided as the middle one and 64 of 128 symbols failed.
      - high
      - The lane starts from its operating point with every static code at its value, so the thresholds stand at their values from t = 0.
-     - The lane's PRBS rows, and the lane bench's ``threshold_drift_mv`` and ``dac_settle_mv``: the largest change of any threshold over the compared window, and its largest distance from its value at the operating point.
+     - The lane's PRBS rows, and the lane bench's ``threshold_drift_mv`` and ``dac_settle_mv``: the largest change of any threshold over the compared window, and its largest distance from its value at the operating point (0.53 to 1.15 mV and 0.31 to 0.60 mV at tt, ss_cold and ff_cold, runs by hand at commit b542b0e).
    * - 26
      - Zero mode misses the operating common mode by 53 mV, so a slicer trimmed there carries the offset's common-mode dependence into operation.
      - medium

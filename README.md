@@ -17,28 +17,30 @@ Every block is hand-written SPICE on ASAP7 0.7 V FinFETs (BSIM-CMG), simulated i
 
 ## Results
 
-Every figure below comes from the schematic (pre-layout transistors in ngspice) or, where the row says so, from the model. Unless a row names another run, it comes from the CI run on a clean clone of commit 42a8c45 under `signoff run`. `signoff/pending` lists every row and part that is not met, with its reason.
+Every figure below comes from the schematic (pre-layout transistors in ngspice) or, where the row says so, from the model. The lane's figures come from the lane bench run by hand at each corner on commit b542b0e (`python3 benches/lane/lane.py --corner CORNER`), and the blocks' figures from the CI run on a clean clone of commit 42a8c45 under `signoff run`, whose circuits are unchanged since. `signoff/pending` lists every row and part that is not met, with its reason.
 
-The lane's blocks meet their rows at all four corners. The whole lane on the corners' circuits did not finish its PRBS run in that CI run: at tt, ss_hot and ss_cold it characterised itself and the logic trained it on the model, but the operating point of the whole-lane deck ran for more than 50 CPU minutes and the bench reached its 100-minute limit, and at ff_cold the characterisation stopped with a time step too small (mended since, see the design failures). The last whole-lane PRBS result is the first lane's, on the first cut of the clock path and driver bias (commit e6aacde): 0 errors over 128 symbols (256 bits) at tt, an eye of 81.3 mV and 0.557 UI at the slicer clocks, and 0.511 pJ/bit. A short run proves no low error rate.
+The lane's blocks meet their rows at all four corners. The whole lane trains itself on the model with its logic and then carries PRBS7 on transistors without error over 128 symbols (256 bits) at tt, ss_cold and ff_cold. A short run proves no low error rate. At ss_hot the four slicer clocks lag quadrature by up to 11.0 ps with the lane's mismatch sample, the logic's training ends in the failure status and no PRBS run follows. At ss_cold phase 0 samples about 10 ps ahead of its eye centre, which leaves an eye of 16.3 mV against the 30 mV that the specification asks for at the slow corner. Both are open in the pending list (`review-sclk-skew`, `review-tx-driver-skew`).
 
-![Eye at the slicer input of the first lane at tt](doc/lane_eye_tt.png)
+![Eye at the slicer input at tt](doc/lane_eye_tt.png)
 
-The eye above is the first lane's, from the lane bench under `signoff run` at tt on the first cut of the clock path and driver bias (CI run of commit e6aacde, schematic). It overlays two UI around every slicer clock edge of the compared window, with the three thresholds of phase 0 dashed.
+![Eye at the slicer input at ss_cold](doc/lane_eye_ss_cold.png)
+
+The eyes above come from the lane bench's PRBS runs at tt and at ss_cold, the slow corner that ran (runs by hand at commit b542b0e, schematic). Each overlays two UI around every slicer clock edge of the compared window, with the three thresholds of phase 0 dashed.
 
 ### Rows of the specification
 
 | Row | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| PRBS7 errors over at least 127 symbols (lane) | 0 | not finished | not finished | not finished | characterisation stopped |
-| Smallest eye height at the slicer input (lane) | at least 30 mVppd, slow corner | | not finished | not finished | |
-| Lane energy (lane) | at most 0.8 pJ/bit at typical | not finished | | | |
+| PRBS7 errors over at least 127 symbols (lane) | 0 | 0 of 128 | training failed | 0 of 128 | 0 of 128 |
+| Smallest eye height at the slicer input (lane) | at least 30 mVppd, slow corner | 63.3 mV | no PRBS run | 16.3 mV | 65.0 mV |
+| Lane energy (lane) | at most 0.8 pJ/bit at typical | 0.536 pJ/bit | | 0.558 pJ/bit | 0.665 pJ/bit |
 | Level ratio into 100 ohm (driver) | at least 0.92, slow corner | 0.995 | 0.993 | 0.996 | 0.996 |
 | De-emphasis range (driver) | at least 7 dB | 9.04 dB | 9.08 dB | 8.92 dB | 8.88 dB |
 | Largest de-emphasis step (driver) | at most 1 dB | 0.80 dB | 0.87 dB | 0.80 dB | 0.70 dB |
 | Slicer offset after trim, 30 seeds (offset) | at most 8 mV | 3.02 mV | 3.02 mV | 2.60 mV | 2.74 mV |
 | Clock delay line range (delay) | at least 40 ps | 72.2 ps | 78.0 ps | 73.1 ps | 71.6 ps |
 | Largest delay step over 128 codes (delay) | at most 2.5 ps | 0.69 ps | 0.83 ps | 0.73 ps | 0.69 ps |
-| Model against transistors, eye height | within 20% | not finished | not finished | not finished | not finished |
+| Model against transistors, eye height | within 20% | 6.1% | no PRBS run | 240% | 9.0% |
 | Wake of eight lanes (model) | at most 64 word clocks | 48 word clocks on the model's typical test input (logic bench), no model bench yet | | | |
 | Logic bench failures, cases, unknown outputs after reset in Icarus | 0, at least 6, 0 | 0, 22, 0 | | | |
 | Channel loss, far-end crosstalk, pad capacitance | 6.0 to 6.3 dB, -36 to -32 dB, 150 fF | 6.15 dB, -34.0 dB, 150 fF | | | |
@@ -59,22 +61,28 @@ The eye above is the first lane's, from the lane bench under `signoff run` at tt
 | Bias settling after tx_en (driver) | 370 ps | 450 ps | 450 ps | 290 ps |
 | Raw slicer offset sigma (offset) | 31.1 mV | 34.6 mV | 29.9 mV | 31.0 mV |
 
-### The lane's characterisation and training
+### The lane's characterisation, training and PRBS run
 
-The lane bench's partial decks and the model's training at each corner, from the same CI run. The cursors are those of the pulse with the tap codes in use, per level unit, and the eye is the model's (noise-free, no crosstalk).
+The lane bench's partial decks, the model's training and the PRBS run at each corner, from the runs by hand at commit b542b0e. The cursors are those of the pulse with the tap codes in use, per level unit. The slicer clocks' lags are read from the pulse deck with the lane's mismatch sample, and the model's eye (noise-free, no crosstalk) samples each phase at its own lag.
 
-| Figure | tt | ss_hot | ss_cold |
-|---|---|---|---|
-| Main cursor, post-1, post-2, pre-cursor | 49.5, -0.2, 0.4, 1.4 mV | 47.1, 0.1, -0.5, 2.7 mV | 44.4, -0.4, -0.3, 1.3 mV |
-| Post-1 and post-2 codes | 8, 1 | 10, 2 | 7, 2 |
-| t_0, delay line range | 34.0 ps, 71.9 ps | 18.7 ps, 77.5 ps | 0.8 ps, 72.7 ps |
-| Largest raw offset of the lane's twelve slicers | 56.0 mV | 59.9 mV | 51.7 mV |
-| Delay code found by the logic, training time | 77, 7,675 word clocks | 97, 7,748 | 63, 7,640 |
-| Model eye height and width, lane 0 | 70.4 mV, 0.53 UI | 52.4 mV, 0.41 UI | 62.0 mV, 0.54 UI |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Main cursor, post-1, post-2, pre-cursor | 49.5, -0.6, 0.3, 1.6 mV | 47.0, 0.2, -0.5, 2.7 mV | 44.4, -0.3, -0.3, 1.4 mV | 50.0, 0.0, 0.3, 1.1 mV |
+| Post-1 and post-2 codes | 8, 1 | 10, 2 | 7, 2 | 6, 1 |
+| t_0, delay line range | 34.2 ps, 71.9 ps | 18.9 ps, 77.5 ps | 0.1 ps, 72.7 ps | 35.9 ps, 71.3 ps |
+| Lag of sclk1, sclk2, sclk3 behind quadrature | 6.2, 4.5, 3.7 ps | 11.0, 7.1, 5.9 ps | 9.5, 6.4, 5.6 ps | 4.0, 3.2, 2.4 ps |
+| Largest raw offset of the lane's twelve slicers | 56.0 mV | 59.9 mV | 51.7 mV | 56.7 mV |
+| Delay code found by the logic, training time | 69, 7,675 word clocks | training failed in framing (lane 2) | 58, 7,640 | 68, 7,693 |
+| Outer thresholds found by the logic | +100.0, -107.5 mV | | +92.5, -92.5 mV | +97.5, -107.5 mV |
+| Model eye height and width, lane 0 | 59.4 mV, 0.41 UI | | 55.5 mV, 0.36 UI | 59.1 mV, 0.48 UI |
+| PRBS7 errors, symbols compared | 0, 128 | no PRBS run | 0, 128 | 0, 128 |
+| Eye height and width at the slicer clocks | 63.3 mV, 0.406 UI | | 16.3 mV, 0.326 UI | 65.0 mV, 0.448 UI |
+| Mean -3 and +3 levels at the slicer input | -152.3, +147.1 mV | | -124.5, +118.9 mV | -152.9, +148.5 mV |
+| Power of both dies, energy, supply ripple | 26.8 mW, 0.536 pJ/bit, 8.0 mV | | 27.9 mW, 0.558 pJ/bit, 5.9 mV | 33.3 mW, 0.665 pJ/bit, 6.3 mV |
 
 ![Training of lane 0 on the model at tt](doc/training_tt.png)
 
-The training trace above comes from the lane bench's training on the model at tt in the same CI run (model, not transistors).
+The training trace above comes from the lane bench's training on the model at tt in the same run (model, not transistors).
 
 ### Crossed corners
 
@@ -82,7 +90,7 @@ Each block's shortest testbench ran once by hand at the crossings of tools/cross
 
 ### Cost
 
-The CPU of the CI run on a clean clone of commit 42a8c45, a corner at a time: the lane bench ran to its 100-minute limit at tt, ss_hot and ss_cold (characterisation, delay, offsets and training took about 15 CPU minutes of it) and stopped after about 9 minutes at ff_cold; the delay testbench took 13.4 to 14.7 CPU minutes, the offset testbench 5.5 to 6.1, the driver testbench about 3 and the divider testbench about 2. With the faults (159 s), the tests and the build, that CI run took about 420 CPU minutes and 110 minutes on eight cores, against the 200 CPU minutes that a 2-core machine can give it in 120 minutes (`review-lane-cpu`).
+The lane bench took 53, 53 and 55 CPU minutes at tt, ss_cold and ff_cold and 13 at ss_hot, where it stops after the training (runs by hand at commit b542b0e). Its PRBS run takes about 40 CPU minutes and 2.20e8 to 2.30e8 transistor-iterations, against the project's goal of 1.2e8 (`lane:goals`). The characterisation decks take about 7 (pulse), 4 (delay) and 2 (slicer offsets) CPU minutes. In the CI run on a clean clone of commit 42a8c45 the delay testbench took 13.4 to 14.7 CPU minutes a corner, the offset testbench 5.5 to 6.1, the driver testbench about 3 and the divider testbench about 2, and the faults 159 s. A whole CI run therefore takes about 300 CPU minutes, against the 200 that a 2-core machine can give it in 120 minutes (`review-lane-cpu`).
 
 
 ## Running it
