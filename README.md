@@ -90,7 +90,7 @@ Each block's shortest testbench ran once by hand at the crossings of tools/cross
 
 ### Cost
 
-The lane bench took 53, 53 and 55 CPU minutes at tt, ss_cold and ff_cold and 13 at ss_hot, where it stops after the training (runs by hand at commit b542b0e). Its PRBS run takes about 40 CPU minutes and 2.20e8 to 2.30e8 transistor-iterations, against the project's goal of 1.2e8 (`lane:goals`). The characterisation decks take about 7 (pulse), 4 (delay) and 2 (slicer offsets) CPU minutes. In the CI run on a clean clone of commit 42a8c45 the delay testbench took 13.4 to 14.7 CPU minutes a corner, the offset testbench 5.5 to 6.1, the driver testbench about 3 and the divider testbench about 2, and the faults 159 s. A whole CI run therefore takes about 300 CPU minutes, against the 200 that a 2-core machine can give it in 120 minutes (`review-lane-cpu`).
+In the CI run on a clean clone of commit fe9c79a the lane bench took 43, 43 and 45 CPU minutes at tt, ss_cold and ff_cold, and stopped after the training at ss_hot. Its PRBS run takes 33 to 34 CPU minutes and 2.20e8 to 2.30e8 transistor-iterations, against the project's goal of 1.2e8 (`lane:goals`). The characterisation decks take about 7 (pulse), 4 (delay) and 2 (slicer offsets) CPU minutes. The delay testbench took 10.5 to 11.2 CPU minutes a corner and the offset testbench 4.1 to 5.3. The whole CI run, faults (164 s), tests and build included, took 233 CPU minutes and 51 minutes on eight cores, against the 200 CPU minutes that a 2-core machine can give it in 120 minutes (`review-lane-cpu`). That run reproduced every lane figure of the runs by hand above.
 
 
 ## Running it
