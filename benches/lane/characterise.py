@@ -120,7 +120,7 @@ WAKE = {"bias_words": 2, "clock_path_words": 10, "lane_rx_words": 1, "driver_wor
 
 
 def phase_skews(time, clocks, level, settled):
-    """Lead of each slicer clock's rising edges from their place in quadrature, sclk0 + p*UI, averaged over
+    """Lag of each slicer clock's rising edges from their place in quadrature, sclk0 + p*UI, averaged over
     the edges after settled; sclk0's is zero by definition."""
     import numpy
     reference = rising(time, clocks[0], level)

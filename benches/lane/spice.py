@@ -66,7 +66,7 @@ def simulate(folder, name, text, sample=None):
     with open(log, "w") as handle, open(errors, "w") as error_handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=error_handle)
     output = log.read_text(errors="replace")
-    problems = [line for line in (output + errors.read_text(errors="replace")).splitlines()
+    problems = [line for line in (output + "\n" + errors.read_text(errors="replace")).splitlines()
                 if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                              r"Unable to open|Undefined parameter|Too (few|many) parameters", line)]
     if done.returncode != 0 or problems:
