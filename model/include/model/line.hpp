@@ -12,6 +12,7 @@ struct SlicerCodes {
     std::array<unsigned, slicers> trim{};
     std::array<unsigned, slicers> thr{};
     unsigned dly = 0;
+    std::array<unsigned, phases> ptrim{ptrim_mid, ptrim_mid, ptrim_mid, ptrim_mid};
 };
 
 // the eight lines and their slicers
@@ -34,11 +35,14 @@ public:
     const Params& params() const { return params_; }
     void move_sampling(double seconds) { params_.t0_s += seconds; }
     void set_noise(double volts) { params_.noise_v = volts; }
+    void set_divider_state(int state) { divider_state_ = state & 1; }
+    int divider_state() const { return divider_state_; }
 
 private:
     static constexpr long depth = 16384;
     Params params_;
     double cursor_s_;
+    int divider_state_ = 0;
     std::array<std::vector<double>, lanes> symbols_;
     std::array<std::vector<int>, lanes> levels_;
     std::array<long, lanes> last_;

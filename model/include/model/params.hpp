@@ -15,6 +15,9 @@ constexpr int delay_codes = 128;
 constexpr int symbols_per_word = 32;
 constexpr int thr_bits = 7;
 constexpr int trim_bits = 6;
+constexpr int ptrim_bits = 5;
+constexpr int ptrim_codes = 1 << ptrim_bits;
+constexpr unsigned ptrim_mid = ptrim_codes / 2;
 
 struct Response {
     double start_s = 0.0;
