@@ -76,7 +76,8 @@ Field                 Unit          Meaning
 ``offsets_v``         8 x 12 V      slicer offsets, lane by lane; slicer 3p+k is slicer k of phase p (0 lower, 1 middle, 2 upper); lane 0 is the lane deck's own mismatch sample
 ``delay_s``           128 s         delay of the RX clock path at each code, not falling; only differences to code 0 are used
 ``t0_s``              s             data eye centre at the RX pads to the slicer clock at code 0
-``phase_skew_s``      4 s           lag of each phase's slicer clock behind sclk0 + p T, zero for phase 0, each within half a UI
+``phase_skew_s``      2 x 4 s       lag of sclk<p>'s sampling instant behind its nominal instant, divider state 0 first, each within half a UI
+``phase_trim_s``      32 s          delay of the phase trim at each code relative to code 0; not falling, first 0
 ``noise_v``           V             Gaussian noise at the slicer input, one sigma
 ``jitter_s``          s             Gaussian jitter of the sampling instant, one sigma
 ``ref_clock_ppm``     ppm           frequency offset of ``ref_clk_b`` from ``wclk_tx``, within +-1000

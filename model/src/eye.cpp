@@ -110,9 +110,11 @@ Eye lane_eye(const Params& params, int lane, unsigned dly, long phase_origin)
         slots.push_back(slot);
         levels.push_back(sequence[static_cast<std::size_t>((k + 17 * lane) % (3 * period))]);
     }
+    SlicerCodes codes;
+    codes.dly = dly;
     const auto sample = [&](std::size_t j, double shift) {
-        const long phase = ((slots[j] - phase_origin) % phases + phases) % phases;
-        return line.input(lane, line.sample_time(slots[j], dly) + params.phase_skew_s[static_cast<std::size_t>(phase)] + shift);
+        const auto phase = static_cast<int>(((slots[j] - phase_origin) % phases + phases) % phases);
+        return line.input(lane, line.sample_time(slots[j], dly) + line.phase_lag(phase, codes) + shift);
     };
     return measure_eye(sample, levels, params.ui_s);
 }

@@ -78,6 +78,14 @@ double Line::sample_time(long index, unsigned dly) const
     return static_cast<double>(index) * params_.ui_s + cursor_s_ + sample_offset(dly);
 }
 
+// sclk<p>'s lag in the present divider state, plus its trim relative to the preset code
+double Line::phase_lag(int phase, const SlicerCodes& codes) const
+{
+    const auto p = static_cast<std::size_t>(phase);
+    return params_.phase_skew_s[static_cast<std::size_t>(divider_state_)][p] +
+           params_.phase_trim_s[codes.ptrim[p] % ptrim_codes] - params_.phase_trim_s[ptrim_mid];
+}
+
 long Line::sampled_symbol(long index, unsigned dly) const
 {
     return index + std::lround(sample_offset(dly) / params_.ui_s);
@@ -85,7 +93,7 @@ long Line::sampled_symbol(long index, unsigned dly) const
 
 std::array<bool, 3> Line::decide(int lane, double t, int phase, const SlicerCodes& codes)
 {
-    t += params_.phase_skew_s[static_cast<std::size_t>(phase)];
+    t += phase_lag(phase, codes);
     if (params_.jitter_s > 0.0)
         t += params_.jitter_s * gauss_(random_);
     double y = input(lane, t);

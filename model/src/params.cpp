@@ -112,7 +112,7 @@ Params parse_params(const std::string& text)
     const std::string top = "parameters";
     only(root, top,
          {"source", "ui_s", "pulse", "crosstalk", "levels", "thr_lsb_v", "trim_lsb_v", "offsets_v", "delay_s", "t0_s", "phase_skew_s",
-          "noise_v", "jitter_s", "ref_clock_ppm", "seed", "wake"});
+          "phase_trim_s", "noise_v", "jitter_s", "ref_clock_ppm", "seed", "wake"});
 
     Params p;
     p.source = root.at("source", top).text("source");
@@ -153,12 +153,30 @@ Params parse_params(const std::string& text)
     }
 
     p.t0_s = root.at("t0_s", top).number("t0_s");
-    const auto skews = numbers(root.at("phase_skew_s", top), "phase_skew_s", 4);
-    for (std::size_t k = 0; k < 4; ++k) {
-        if (!(std::abs(skews[k]) < p.ui_s / 2))
-            throw Error("phase_skew_s: phase " + std::to_string(k) + " beyond half a UI");
-        p.phase_skew_s[k] = skews[k];
+    const auto& states = root.at("phase_skew_s", top).array("phase_skew_s");
+    if (states.size() != 2)
+        throw Error("phase_skew_s: two lists wanted, divider state 0 first");
+    for (std::size_t d = 0; d < 2; ++d) {
+        const std::string where = "phase_skew_s[" + std::to_string(d) + "]";
+        const auto skews = numbers(states[d], where, phases);
+        for (std::size_t k = 0; k < phases; ++k) {
+            if (!(std::abs(skews[k]) < p.ui_s / 2))
+                throw Error(where + ": phase " + std::to_string(k) + " beyond half a UI");
+            p.phase_skew_s[d][k] = skews[k];
+        }
     }
+
+    const auto trims = numbers(root.at("phase_trim_s", top), "phase_trim_s", ptrim_codes);
+    if (trims[0] != 0.0)
+        throw Error("phase_trim_s: code 0 must be 0");
+    for (std::size_t c = 0; c < ptrim_codes; ++c) {
+        if (c > 0 && trims[c] < trims[c - 1])
+            throw Error("phase_trim_s: falls at code " + std::to_string(c));
+        if (!(trims[c] < 2 * p.ui_s))
+            throw Error("phase_trim_s: code " + std::to_string(c) + " beyond two UI");
+        p.phase_trim_s[c] = trims[c];
+    }
+
     p.noise_v = not_negative(root.at("noise_v", top), "noise_v");
     p.jitter_s = not_negative(root.at("jitter_s", top), "jitter_s");
     p.ref_clock_ppm = root.at("ref_clock_ppm", top).number("ref_clock_ppm");

@@ -62,12 +62,12 @@ TEST_CASE(early_and_late_sample)
 TEST_CASE(one_skewed_phase_sets_the_eye)
 {
     Params p = triangle(0.05, 0.0);
-    p.phase_skew_s = {0.0, 4e-12, 0.0, 0.0};
+    p.phase_skew_s[0] = {0.0, 4e-12, 0.0, 0.0};
     CHECK_NEAR(lane_eye(p, 0, 0).smallest_height, 0.06, 1e-9);
     CHECK_NEAR(lane_eye(p, 0, 0, 3).smallest_height, 0.06, 1e-9);
-    p.phase_skew_s = {0.0, 0.0, -4e-12, 0.0};
+    p.phase_skew_s[0] = {0.0, 0.0, -4e-12, 0.0};
     CHECK_NEAR(lane_eye(p, 0, 0, 1).smallest_height, 0.06, 1e-9);
-    p.phase_skew_s = {0.0, 0.0, 0.0, 0.0};
+    p.phase_skew_s[0] = {0.0, 0.0, 0.0, 0.0};
     CHECK_NEAR(lane_eye(p, 0, 0, 2).smallest_height, 0.1, 1e-9);
 }
 

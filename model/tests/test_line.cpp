@@ -182,7 +182,7 @@ TEST_CASE(phase_skew_moves_one_phase)
     p.t0_s = -20e-12;
     for (int phase = 0; phase < phases; ++phase)
         p.offsets_v[0][3 * phase + 1] = 0.030;
-    p.phase_skew_s = {0.0, 8e-12, -8e-12, 0.0};
+    p.phase_skew_s[0] = {0.0, 8e-12, -8e-12, 0.0};
     Line line(p);
     for (int l = 0; l < lanes; ++l)
         for (long k = 0; k < 20; ++k)
@@ -194,6 +194,57 @@ TEST_CASE(phase_skew_moves_one_phase)
     CHECK(line.decide(0, t, 1, codes)[1]);
     CHECK(!line.decide(0, t, 2, codes)[1]);
     CHECK(!line.decide(0, t, 3, codes)[1]);
+}
+
+// on a 1.25 mV/ps slope a trim code moves phase 1 by exactly its table entry less the preset's
+TEST_CASE(trim_code_moves_by_its_delay)
+{
+    Params p = simple();
+    p.pulse = {-40e-12, 40e-12, {0.0, 0.05, 0.0}};
+    p.t0_s = -20e-12;
+    for (int c = 0; c < ptrim_codes; ++c)
+        p.phase_trim_s[c] = c * 1e-12 + (c >= 20 ? 0.5e-12 : 0.0);
+    p.offsets_v[0][4] = 0.0305;
+    Line line(p);
+    for (int l = 0; l < lanes; ++l)
+        for (long k = 0; k < 20; ++k)
+            line.send(l, k, k == 10 ? 1.0 : 0.0, 2);
+    const double t = line.sample_time(10, 0);
+
+    SlicerCodes codes;
+    CHECK_NEAR(line.phase_lag(1, codes), 0.0, 1e-18);
+    codes.ptrim[1] = 20;
+    CHECK_NEAR(line.phase_lag(1, codes), 4.5e-12, 1e-18);
+    CHECK_NEAR(line.phase_lag(0, codes), 0.0, 1e-18);
+    CHECK_NEAR(line.input(0, t + line.phase_lag(1, codes)), 0.030625, 1e-12);
+    CHECK(line.decide(0, t, 1, codes)[1]);
+    codes.ptrim[1] = 19;
+    CHECK_NEAR(line.phase_lag(1, codes), 3e-12, 1e-18);
+    CHECK(!line.decide(0, t, 1, codes)[1]);
+    codes.ptrim[1] = 12;
+    CHECK_NEAR(line.phase_lag(1, codes), -4e-12, 1e-18);
+    codes.ptrim[1] = ptrim_mid;
+    codes.ptrim[0] = 31;
+    CHECK(!line.decide(0, t, 1, codes)[1]);
+}
+
+// each divider state has its own skews, and the line samples in the state it was last given
+TEST_CASE(skew_follows_divider_state)
+{
+    Params p = simple();
+    p.phase_skew_s[0] = {0.0, -4e-12, 0.0, 0.0};
+    p.phase_skew_s[1] = {1e-12, 8e-12, 0.0, 0.0};
+    Line line(p);
+    const SlicerCodes codes;
+    CHECK_EQUAL(line.divider_state(), 0);
+    CHECK_NEAR(line.phase_lag(0, codes), 0.0, 1e-18);
+    CHECK_NEAR(line.phase_lag(1, codes), -4e-12, 1e-18);
+    line.set_divider_state(1);
+    CHECK_NEAR(line.phase_lag(0, codes), 1e-12, 1e-18);
+    CHECK_NEAR(line.phase_lag(1, codes), 8e-12, 1e-18);
+    CHECK_NEAR(line.phase_lag(2, codes), 0.0, 1e-18);
+    line.set_divider_state(0);
+    CHECK_NEAR(line.phase_lag(1, codes), -4e-12, 1e-18);
 }
 
 int main(int argc, char** argv) { return check::main(argc, argv); }

@@ -28,6 +28,15 @@ std::string without_line(const std::string& text, const std::string& start)
     return text.substr(0, at) + text.substr(end + 1);
 }
 
+std::string without_list(const std::string& text, const std::string& start)
+{
+    const auto at = text.find(start);
+    if (at == std::string::npos)
+        throw std::runtime_error("no list " + start);
+    const auto end = text.find("],\n", at);
+    return text.substr(0, at) + text.substr(end + 3);
+}
+
 std::string replaced(const std::string& text, const std::string& from, const std::string& to)
 {
     const auto at = text.find(from);
@@ -55,14 +64,41 @@ TEST_CASE(typical_reads)
 TEST_CASE(phase_skews)
 {
     const std::string text = typical_text();
-    const std::string zero = "\"phase_skew_s\": [0.0, 0.0, 0.0, 0.0]";
-    const Params p = parse_params(replaced(text, zero, "\"phase_skew_s\": [0.0, 4.5e-12, -2e-12, 6e-12]"));
-    CHECK_NEAR(p.phase_skew_s[1], 4.5e-12, 1e-18);
-    CHECK_NEAR(p.phase_skew_s[2], -2e-12, 1e-18);
-    CHECK_NEAR(p.phase_skew_s[3], 6e-12, 1e-18);
-    CHECK_THROWS(parse_params(replaced(text, zero, "\"phase_skew_s\": [0.0, 4.5e-12, -2e-12]")));
-    CHECK_THROWS(parse_params(replaced(text, zero, "\"phase_skew_s\": [0.0, 21e-12, 0.0, 0.0]")));
-    CHECK_THROWS(parse_params(replaced(text, zero, "\"phase_skew_s\": [0.0, -21e-12, 0.0, 0.0]")));
+    const std::string zero = "\"phase_skew_s\": [[0.0, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, 0.0]]";
+    const Params p = parse_params(replaced(text, zero, "\"phase_skew_s\": [[1e-12, 4.5e-12, -2e-12, 6e-12], [0.0, -3e-12, 7e-12, 0.5e-12]]"));
+    CHECK_NEAR(p.phase_skew_s[0][0], 1e-12, 1e-18);
+    CHECK_NEAR(p.phase_skew_s[0][1], 4.5e-12, 1e-18);
+    CHECK_NEAR(p.phase_skew_s[0][2], -2e-12, 1e-18);
+    CHECK_NEAR(p.phase_skew_s[0][3], 6e-12, 1e-18);
+    CHECK_NEAR(p.phase_skew_s[1][0], 0.0, 1e-18);
+    CHECK_NEAR(p.phase_skew_s[1][1], -3e-12, 1e-18);
+    CHECK_NEAR(p.phase_skew_s[1][2], 7e-12, 1e-18);
+    CHECK_NEAR(p.phase_skew_s[1][3], 0.5e-12, 1e-18);
+    CHECK_THROWS(parse_params(replaced(text, zero, "\"phase_skew_s\": [0.0, 4.5e-12, -2e-12, 6e-12]")));
+    CHECK_THROWS(parse_params(replaced(text, zero, "\"phase_skew_s\": [[0.0, 4.5e-12, -2e-12, 6e-12]]")));
+    CHECK_THROWS(parse_params(replaced(text, zero, "\"phase_skew_s\": [[0.0, 4.5e-12, -2e-12], [0.0, 0.0, 0.0, 0.0]]")));
+    CHECK_THROWS(parse_params(replaced(text, zero, "\"phase_skew_s\": [[0.0, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, 0.0]]")));
+    CHECK_THROWS(parse_params(replaced(text, zero, "\"phase_skew_s\": [[0.0, 21e-12, 0.0, 0.0], [0.0, 0.0, 0.0, 0.0]]")));
+    CHECK_THROWS(parse_params(replaced(text, zero, "\"phase_skew_s\": [[0.0, 0.0, 0.0, 0.0], [0.0, -21e-12, 0.0, 0.0]]")));
+    CHECK_THROWS(parse_params(replaced(text, zero, "\"phase_skew_s\": [[0.0, 0.0, 0.0, 0.0], [0.0, \"1e-12\", 0.0, 0.0]]")));
+}
+
+TEST_CASE(phase_trims)
+{
+    const std::string text = typical_text();
+    const Params p = parse_params(text);
+    CHECK_NEAR(p.phase_trim_s[0], 0.0, 1e-18);
+    CHECK_NEAR(p.phase_trim_s[16], 16e-12, 1e-18);
+    CHECK_NEAR(p.phase_trim_s[31], 31e-12, 1e-18);
+
+    const std::string first = "\"phase_trim_s\": [\n    0.0, 1e-12, ";
+    CHECK_THROWS(parse_params(replaced(text, first, "\"phase_trim_s\": [\n    0.5e-12, 1e-12, ")));
+    CHECK_THROWS(parse_params(replaced(text, first, "\"phase_trim_s\": [\n    ")));
+    CHECK_THROWS(parse_params(replaced(text, "30e-12, 31e-12", "30e-12, 31e-12, 32e-12")));
+    CHECK_THROWS(parse_params(replaced(text, "12e-12, 13e-12", "13e-12, 12e-12")));
+    CHECK_THROWS(parse_params(replaced(text, "30e-12, 31e-12", "30e-12, 31")));
+    CHECK_THROWS(parse_params(replaced(text, "12e-12, 13e-12", "12e-12, null")));
+    CHECK_THROWS(parse_params(replaced(text, "\"phase_trim_s\"", "\"phase_trims_s\"")));
 }
 
 TEST_CASE(missing_file) { CHECK_THROWS(read_params(std::string(CASES_DIR) + "/no_such_file.json")); }
@@ -80,6 +116,7 @@ TEST_CASE(missing_field)
     const std::string text = typical_text();
     CHECK_THROWS(parse_params(without_line(text, "  \"t0_s\"")));
     CHECK_THROWS(parse_params(without_line(text, "  \"phase_skew_s\"")));
+    CHECK_THROWS(parse_params(without_list(text, "  \"phase_trim_s\"")));
     CHECK_THROWS(parse_params(without_line(text, "  \"noise_v\"")));
     CHECK_THROWS(parse_params(without_line(text, "    \"driver_words\"")));
 }

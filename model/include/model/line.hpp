@@ -26,6 +26,7 @@ public:
     double input(int lane, double t) const;
     double sample_offset(unsigned dly) const;
     double sample_time(long index, unsigned dly) const;
+    double phase_lag(int phase, const SlicerCodes& codes) const;
     long sampled_symbol(long index, unsigned dly) const;
     double amplitude(int lane, long index) const;
     int level(int lane, long index) const;

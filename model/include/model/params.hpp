@@ -47,7 +47,8 @@ struct Params {
     std::array<std::array<double, slicers>, lanes> offsets_v{};
     std::array<double, delay_codes> delay_s{};
     double t0_s = 0.0;
-    std::array<double, 4> phase_skew_s{};
+    std::array<std::array<double, phases>, 2> phase_skew_s{};
+    std::array<double, ptrim_codes> phase_trim_s{};
     double noise_v = 0.0;
     double jitter_s = 0.0;
     double ref_clock_ppm = 0.0;
