@@ -90,33 +90,59 @@ std::vector<int> prbs7_levels(std::size_t count)
     return levels;
 }
 
-Eye lane_eye(const Params& params, int lane, unsigned dly, long phase_origin)
+LaneSampling::LaneSampling(const Params& params, int lane, const SlicerCodes& codes, int divider_state,
+                           long phase_origin)
+    : line_(params), lane_(lane)
 {
-    // three periods of 127 symbols on every lane, the neighbours shifted so they are not copies
     constexpr long period = 127;
-    const auto sequence = prbs7_levels(3 * period + 64);
-    Line line(params);
+    const auto sequence = prbs7_levels(period);
+    const auto level_at = [&](long k) { return sequence[static_cast<std::size_t>((k % period + period) % period)]; };
+
+    // the lanes beyond the neighbours reach the lane's input only through them
+    std::array<long, lanes> advance{};
     for (int l = 0; l < lanes; ++l)
-        for (long k = 0; k < static_cast<long>(sequence.size()); ++k)
-        {
-            const int level = sequence[static_cast<std::size_t>((k + 17 * l) % (3 * period))];
-            line.send(l, k, params.levels[static_cast<std::size_t>(level)], level);
+        advance[static_cast<std::size_t>(l)] = 17 * ((l - lane + lanes) % lanes);
+    advance[static_cast<std::size_t>((lane + lanes - 1) % lanes)] = params.neighbour_shift_symbols[0];
+    advance[static_cast<std::size_t>((lane + 1) % lanes)] = params.neighbour_shift_symbols[1];
+    for (int l = 0; l < lanes; ++l)
+        for (long k = 0; k < 3 * period + 64; ++k) {
+            const int level = level_at(k + advance[static_cast<std::size_t>(l)]);
+            line_.send(l, k, params.levels[static_cast<std::size_t>(level)], level);
         }
 
-    std::vector<long> slots;
-    std::vector<int> levels;
-    for (long k = period; k < 2 * period; ++k) {
-        const long slot = k - (line.sampled_symbol(0, dly));
-        slots.push_back(slot);
-        levels.push_back(sequence[static_cast<std::size_t>((k + 17 * lane) % (3 * period))]);
+    // each slot is credited with the symbol nearest its own phase's instant
+    line_.set_divider_state(divider_state);
+    const double ui = params.ui_s;
+    for (long n = period - 8; n < 2 * period + 8; ++n) {
+        const auto p = static_cast<int>(((n - phase_origin) % phases + phases) % phases);
+        const double lag = line_.phase_lag(p, codes);
+        const long k = n + std::lround((line_.sample_offset(codes.dly) + lag) / ui);
+        if (k < period || k >= 2 * period)
+            continue;
+        times_.push_back(line_.sample_time(n, codes.dly) + lag);
+        symbols_.push_back(k);
+        phases_.push_back(p);
+        levels_.push_back(level_at(k));
     }
+}
+
+Eye LaneSampling::eye(double offset_s) const
+{
+    return measure_eye([&](std::size_t j, double shift) { return sample(j, shift + offset_s); }, levels_,
+                       line_.params().ui_s);
+}
+
+Eye lane_eye(const Params& params, int lane, const SlicerCodes& codes, int divider_state, long phase_origin,
+             double offset_s)
+{
+    return LaneSampling(params, lane, codes, divider_state, phase_origin).eye(offset_s);
+}
+
+Eye lane_eye(const Params& params, int lane, unsigned dly, long phase_origin)
+{
     SlicerCodes codes;
     codes.dly = dly;
-    const auto sample = [&](std::size_t j, double shift) {
-        const auto phase = static_cast<int>(((slots[j] - phase_origin) % phases + phases) % phases);
-        return line.input(lane, line.sample_time(slots[j], dly) + line.phase_lag(phase, codes) + shift);
-    };
-    return measure_eye(sample, levels, params.ui_s);
+    return lane_eye(params, lane, codes, 0, phase_origin);
 }
 
 }  // namespace model

@@ -15,7 +15,7 @@ unsigned gray_of_level(int index)
     return gray[index & 3];
 }
 
-Line::Line(const Params& params) : params_(params), cursor_s_(params.pulse.peak_s()), random_(params.seed)
+Line::Line(const Params& params) : params_(params), cursor_s_(params.pulses[0].peak_s()), random_(params.seed)
 {
     for (auto& lane : symbols_)
         lane.assign(depth, 0.0);
@@ -52,19 +52,22 @@ double Line::amplitude(int lane, long index) const
     return symbols_[lane][static_cast<std::size_t>(index % depth)];
 }
 
+// symbol k leaves on driver k mod 4, so it takes that driver's pulse
 double Line::input(int lane, double t) const
 {
     const double ui = params_.ui_s;
     double y = 0.0;
-    const auto add = [&](int source, const Response& response) {
-        const long first = static_cast<long>(std::ceil((t - response.end_s()) / ui));
+    const auto add = [&](int source, const Response& response, long first_index, long stride) {
+        long first = static_cast<long>(std::ceil((t - response.end_s()) / ui));
         const long last = static_cast<long>(std::floor((t - response.start_s) / ui));
-        for (long k = first; k <= last; ++k)
+        first += ((first_index - first) % stride + stride) % stride;
+        for (long k = first; k <= last; k += stride)
             y += amplitude(source, k) * response.at(t - static_cast<double>(k) * ui);
     };
-    add(lane, params_.pulse);
-    add((lane + lanes - 1) % lanes, params_.crosstalk[0]);
-    add((lane + 1) % lanes, params_.crosstalk[1]);
+    for (int d = 0; d < phases; ++d)
+        add(lane, params_.pulses[static_cast<std::size_t>(d)], d, phases);
+    add((lane + lanes - 1) % lanes, params_.crosstalk[0], 0, 1);
+    add((lane + 1) % lanes, params_.crosstalk[1], 0, 1);
     return y;
 }
 

@@ -44,7 +44,11 @@ double trim_volts(const Params& params, unsigned code) { return params.trim_lsb_
 
 unsigned level_code(const Params& params)
 {
-    const double outer = params.levels[3] * std::abs(params.pulse.at(params.pulse.peak_s()));
+    const double cursor = params.pulses[0].peak_s();
+    double sum = 0.0;
+    for (const Response& pulse : params.pulses)
+        sum += pulse.at(cursor);
+    const double outer = params.levels[3] * std::abs(sum / phases);
     return static_cast<unsigned>(std::clamp(std::lround(outer / params.thr_lsb_v), 1L, 127L));
 }
 
@@ -111,21 +115,34 @@ Params parse_params(const std::string& text)
     const Json root = Json::parse(text);
     const std::string top = "parameters";
     only(root, top,
-         {"source", "ui_s", "pulse", "crosstalk", "levels", "thr_lsb_v", "trim_lsb_v", "offsets_v", "delay_s", "t0_s", "phase_skew_s",
+         {"source", "ui_s", "pulses", "crosstalk", "neighbour_shift_symbols", "levels", "thr_lsb_v", "trim_lsb_v", "offsets_v", "delay_s", "t0_s", "phase_skew_s",
           "phase_trim_s", "noise_v", "jitter_s", "ref_clock_ppm", "seed", "wake"});
 
     Params p;
     p.source = root.at("source", top).text("source");
     p.ui_s = positive(root.at("ui_s", top), "ui_s");
 
-    p.pulse = response(root.at("pulse", top), "pulse");
-    if (std::abs(p.pulse.at(p.pulse.peak_s())) <= 0.0)
-        throw Error("pulse: no response");
+    const auto& drivers = root.at("pulses", top).array("pulses");
+    if (drivers.size() != phases)
+        throw Error("pulses: four drivers wanted, driver 0 first");
+    for (std::size_t d = 0; d < phases; ++d) {
+        const std::string where = "pulses[" + std::to_string(d) + "]";
+        p.pulses[d] = response(drivers[d], where);
+        if (std::abs(p.pulses[d].at(p.pulses[d].peak_s())) <= 0.0)
+            throw Error(where + ": no response");
+    }
     const auto& neighbours = root.at("crosstalk", top).array("crosstalk");
     if (neighbours.size() != 2)
         throw Error("crosstalk: two neighbours wanted, lower lane first");
     for (std::size_t j = 0; j < 2; ++j)
         p.crosstalk[j] = response(neighbours[j], "crosstalk[" + std::to_string(j) + "]");
+
+    const auto shifts = numbers(root.at("neighbour_shift_symbols", top), "neighbour_shift_symbols", 2);
+    for (std::size_t j = 0; j < 2; ++j) {
+        if (shifts[j] != std::floor(shifts[j]) || std::abs(shifts[j]) > 1e6)
+            throw Error("neighbour_shift_symbols[" + std::to_string(j) + "]: not a whole number of symbols");
+        p.neighbour_shift_symbols[j] = static_cast<long>(shifts[j]);
+    }
 
     const auto levels = numbers(root.at("levels", top), "levels", 4);
     for (std::size_t i = 0; i < 4; ++i) {

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 
 #include "model/json.hpp"
@@ -14,7 +15,7 @@ Params triangle(double h0, double h1)
 {
     Params p;
     p.ui_s = ui;
-    p.pulse = {-40e-12, 40e-12, {0.0, h0, h1, 0.0}};
+    p.pulses.fill({-40e-12, 40e-12, {0.0, h0, h1, 0.0}});
     p.crosstalk[0] = {0.0, 40e-12, {0.0, 0.0}};
     p.crosstalk[1] = {0.0, 40e-12, {0.0, 0.0}};
     p.levels = {-3.0, -1.0, 1.0, 3.0};
@@ -116,6 +117,36 @@ TEST_CASE(prbs7_period)
         repeats_early = repeats_early && levels[j] == levels[j + 63];
     CHECK(!repeats_early);
     CHECK(members[0] > 20 && members[1] > 20 && members[2] > 20 && members[3] > 20);
+}
+
+// with a triangle pulse and a one-sample crosstalk response each sample holds only the symbol it
+// is credited with and the neighbour's symbol sent at the same index
+TEST_CASE(neighbours_advanced_by_their_shifts)
+{
+    const auto sequence = prbs7_levels(127);
+    const auto level_at = [&](long k) { return sequence[static_cast<std::size_t>((k % 127 + 127) % 127)]; };
+    const auto check_neighbour = [&](const Params& p, int lane, long advance) {
+        const LaneSampling sampling(p, lane, SlicerCodes{}, 0, 0);
+        CHECK_EQUAL(sampling.size(), std::size_t{127});
+        for (std::size_t j = 0; j < sampling.size(); ++j) {
+            const long k = sampling.symbol(j);
+            CHECK_EQUAL(sampling.levels()[j], level_at(k));
+            const double wanted = 0.05 * p.levels[level_at(k)] + 0.01 * p.levels[level_at(k + advance)];
+            CHECK_NEAR(sampling.sample(j, 0.0), wanted, 1e-12);
+        }
+    };
+
+    Params p = triangle(0.05, 0.0);
+    p.neighbour_shift_symbols = {41, 83};
+    p.crosstalk[0] = {-40e-12, 40e-12, {0.0, 0.01, 0.0}};
+    check_neighbour(p, 0, 41);
+    check_neighbour(p, 3, 41);
+    p.crosstalk[0] = {0.0, 40e-12, {0.0, 0.0}};
+    p.crosstalk[1] = {-40e-12, 40e-12, {0.0, 0.01, 0.0}};
+    check_neighbour(p, 5, 83);
+    check_neighbour(p, 7, 83);
+    p.neighbour_shift_symbols = {41, -83};
+    check_neighbour(p, 5, -83);
 }
 
 int main(int argc, char** argv) { return check::main(argc, argv); }

@@ -10,7 +10,7 @@ Params simple()
 {
     Params p;
     p.ui_s = 40e-12;
-    p.pulse = {-40e-12, 40e-12, {0.0, 0.05, 0.01, 0.0}};
+    p.pulses.fill({-40e-12, 40e-12, {0.0, 0.05, 0.01, 0.0}});
     p.crosstalk[0] = {0.0, 40e-12, {0.0, 0.0}};
     p.crosstalk[1] = {0.0, 40e-12, {0.0, 0.0}};
     p.levels = {-3.0, -1.0, 1.0, 3.0};
@@ -44,11 +44,11 @@ TEST_CASE(gray_table)
 TEST_CASE(pulse_interpolation)
 {
     const Params p = simple();
-    CHECK_NEAR(p.pulse.at(0.0), 0.05, 1e-12);
-    CHECK_NEAR(p.pulse.at(10e-12), 0.04, 1e-12);
-    CHECK_NEAR(p.pulse.at(-10e-12), 0.0375, 1e-12);
-    CHECK_NEAR(p.pulse.at(-50e-12), 0.0, 1e-12);
-    CHECK_NEAR(p.pulse.at(90e-12), 0.0, 1e-12);
+    CHECK_NEAR(p.pulses[0].at(0.0), 0.05, 1e-12);
+    CHECK_NEAR(p.pulses[0].at(10e-12), 0.04, 1e-12);
+    CHECK_NEAR(p.pulses[0].at(-10e-12), 0.0375, 1e-12);
+    CHECK_NEAR(p.pulses[0].at(-50e-12), 0.0, 1e-12);
+    CHECK_NEAR(p.pulses[0].at(90e-12), 0.0, 1e-12);
 
     Line line(p);
     for (long k = 0; k < 10; ++k)
@@ -157,7 +157,7 @@ TEST_CASE(noise_sigma)
 TEST_CASE(jitter_sigma)
 {
     Params p = simple();
-    p.pulse = {-40e-12, 40e-12, {0.0, 0.05, 0.0}};
+    p.pulses.fill({-40e-12, 40e-12, {0.0, 0.05, 0.0}});
     p.jitter_s = 4e-12;
     p.t0_s = -20e-12;
     p.offsets_v[0][1] = 0.030;
@@ -178,7 +178,7 @@ TEST_CASE(jitter_sigma)
 TEST_CASE(phase_skew_moves_one_phase)
 {
     Params p = simple();
-    p.pulse = {-40e-12, 40e-12, {0.0, 0.05, 0.0}};
+    p.pulses.fill({-40e-12, 40e-12, {0.0, 0.05, 0.0}});
     p.t0_s = -20e-12;
     for (int phase = 0; phase < phases; ++phase)
         p.offsets_v[0][3 * phase + 1] = 0.030;
@@ -196,11 +196,33 @@ TEST_CASE(phase_skew_moves_one_phase)
     CHECK(!line.decide(0, t, 3, codes)[1]);
 }
 
+// symbol k takes driver k mod 4's pulse, and the sampling instant follows driver 0's peak
+TEST_CASE(drivers_keep_their_symbols)
+{
+    Params p = simple();
+    p.pulses[2] = {-40e-12, 40e-12, {0.0, 0.03, 0.02, 0.0}};
+    for (long k = 8; k < 16; ++k) {
+        Line line(p);
+        for (int l = 0; l < lanes; ++l)
+            for (long i = 0; i < 24; ++i)
+                line.send(l, i, l == 0 && i == k ? 1.0 : 0.0, 2);
+        const double t = k * 40e-12;
+        CHECK_NEAR(line.input(0, t), k % 4 == 2 ? 0.03 : 0.05, 1e-12);
+        CHECK_NEAR(line.input(0, t + 40e-12), k % 4 == 2 ? 0.02 : 0.01, 1e-12);
+        CHECK_NEAR(line.input(0, t - 40e-12), 0.0, 1e-12);
+    }
+
+    p.pulses[0] = {-32e-12, 40e-12, {0.0, 0.05, 0.01, 0.0}};
+    p.pulses[1] = {-48e-12, 40e-12, {0.0, 0.06, 0.01, 0.0}};
+    Line line(p);
+    CHECK_NEAR(line.sample_time(10, 0), 10 * 40e-12 + 8e-12, 1e-18);
+}
+
 // on a 1.25 mV/ps slope a trim code moves phase 1 by exactly its table entry less the preset's
 TEST_CASE(trim_code_moves_by_its_delay)
 {
     Params p = simple();
-    p.pulse = {-40e-12, 40e-12, {0.0, 0.05, 0.0}};
+    p.pulses.fill({-40e-12, 40e-12, {0.0, 0.05, 0.0}});
     p.t0_s = -20e-12;
     for (int c = 0; c < ptrim_codes; ++c)
         p.phase_trim_s[c] = c * 1e-12 + (c >= 20 ? 0.5e-12 : 0.0);

@@ -51,10 +51,14 @@ TEST_CASE(typical_reads)
 {
     const Params p = read_params(std::string(CASES_DIR) + "/typical.json");
     CHECK_NEAR(p.ui_s, 40e-12, 1e-18);
-    CHECK_NEAR(p.pulse.at(0.0), 51.1e-3, 1e-9);
-    CHECK_NEAR(p.pulse.at(40e-12), 8.85e-3, 1e-9);
-    CHECK_NEAR(p.pulse.at(-40e-12), 0.87e-3, 1e-9);
-    CHECK_NEAR(p.pulse.peak_s(), 0.0, 1e-18);
+    for (const Response& pulse : p.pulses) {
+        CHECK_NEAR(pulse.at(0.0), 51.1e-3, 1e-9);
+        CHECK_NEAR(pulse.at(40e-12), 8.85e-3, 1e-9);
+        CHECK_NEAR(pulse.at(-40e-12), 0.87e-3, 1e-9);
+        CHECK_NEAR(pulse.peak_s(), 0.0, 1e-18);
+    }
+    CHECK_EQUAL(p.neighbour_shift_symbols[0], 41L);
+    CHECK_EQUAL(p.neighbour_shift_symbols[1], 83L);
     CHECK_NEAR(p.delay_s[64], 58.9e-12, 1e-16);
     CHECK_NEAR(p.delay_s[127], 107.6e-12, 1e-16);
     CHECK_NEAR(p.t0_s, 2.72e-12, 1e-18);
@@ -165,16 +169,62 @@ TEST_CASE(level_from_pulse)
     CHECK_EQUAL(level_code(typical), 61u);
 
     Params p = typical;
-    p.pulse.values_v = {0.0, 0.0, 0.0392, 0.0, 0.0, 0.0};
+    const auto all = [&](std::vector<double> values) {
+        for (Response& pulse : p.pulses)
+            pulse.values_v = values;
+    };
+    all({0.0, 0.0, 0.0392, 0.0, 0.0, 0.0});
     CHECK_EQUAL(level_code(p), 47u);
-    p.pulse.values_v = {0.0, 0.0, -0.0392, 0.0, 0.0, 0.0};
+    all({0.0, 0.0, -0.0392, 0.0, 0.0, 0.0});
     CHECK_EQUAL(level_code(p), 47u);
-    p.pulse.values_v = {0.0, 0.0, 0.0196, 0.0392, 0.0, 0.0};
+    all({0.0, 0.0, 0.0196, 0.0392, 0.0, 0.0});
     CHECK_EQUAL(level_code(p), 47u);
     p.thr_lsb_v = 5e-3;
     CHECK_EQUAL(level_code(p), 24u);
-    p.pulse.values_v = {0.0, 0.0, 0.5, 0.0, 0.0, 0.0};
+    all({0.0, 0.0, 0.5, 0.0, 0.0, 0.0});
     CHECK_EQUAL(level_code(p), 127u);
+
+    // the four drivers at driver 0's peak: 39.2, 39.2, 19.6 and 39.2 mV average 34.3 mV
+    p.thr_lsb_v = 2.5e-3;
+    all({0.0, 0.0, 0.0392, 0.0, 0.0, 0.0});
+    p.pulses[2].values_v = {0.0, 0.0, 0.0196, 0.0392, 0.0, 0.0};
+    CHECK_EQUAL(level_code(p), 41u);
+}
+
+TEST_CASE(four_pulses)
+{
+    const std::string text = typical_text();
+    const std::string opening = "\"pulses\": [\n    {";
+    CHECK_THROWS(parse_params(replaced(text, "\"pulses\"", "\"pulse\"")));
+    CHECK_THROWS(parse_params(replaced(text, opening, "\"pulses\": [\n    {\"start_s\": 0.0, \"step_s\": 4e-11, \"values_v\": [0.0, 0.01]},\n    {")));
+    CHECK_THROWS(parse_params(replaced(text, opening + "\n      \"start_s\": -8e-11,\n      \"step_s\": 4e-11,\n      \"values_v\": [0.0, 0.00087, 0.0511, 0.00885, 0.00297, 0.0]\n    },\n    {", opening)));
+
+    const std::string first = "      \"values_v\": [0.0, 0.00087, 0.0511, 0.00885, 0.00297, 0.0]\n    },\n    {";
+    const Params p = parse_params(replaced(text, first, "      \"values_v\": [0.0, 0.00087, 0.0411, 0.00885, 0.00297, 0.0]\n    },\n    {"));
+    CHECK_NEAR(p.pulses[0].at(0.0), 41.1e-3, 1e-9);
+    CHECK_NEAR(p.pulses[1].at(0.0), 51.1e-3, 1e-9);
+    CHECK_THROWS(parse_params(replaced(text, first, "      \"values_v\": [0.0, 0.0, 0.0, 0.0, 0.0, 0.0]\n    },\n    {")));
+    CHECK_THROWS(parse_params(replaced(text, first, "      \"values_v\": [0.0511]\n    },\n    {")));
+    CHECK_THROWS(parse_params(replaced(text, first, "      \"values_v\": \"0.0511\"\n    },\n    {")));
+
+    const std::string last = "    }\n  ],\n  \"crosstalk\"";
+    const std::string lone = "      \"values_v\": [0.0, 0.00087, 0.0511, 0.00885, 0.00297, 0.0]\n" + last;
+    CHECK_THROWS(parse_params(replaced(text, "\"step_s\": 4e-11,\n" + lone, "\"step_s\": 4e-11\n" + last)));
+}
+
+TEST_CASE(neighbour_shifts)
+{
+    const std::string text = typical_text();
+    const std::string shifts = "\"neighbour_shift_symbols\": [41, 83]";
+    const Params p = parse_params(replaced(text, shifts, "\"neighbour_shift_symbols\": [-5, 0]"));
+    CHECK_EQUAL(p.neighbour_shift_symbols[0], -5L);
+    CHECK_EQUAL(p.neighbour_shift_symbols[1], 0L);
+    CHECK_THROWS(parse_params(without_line(text, "  \"neighbour_shift_symbols\"")));
+    CHECK_THROWS(parse_params(replaced(text, shifts, "\"neighbour_shift_symbols\": [41]")));
+    CHECK_THROWS(parse_params(replaced(text, shifts, "\"neighbour_shift_symbols\": [41, 83, 7]")));
+    CHECK_THROWS(parse_params(replaced(text, shifts, "\"neighbour_shift_symbols\": [41.5, 83]")));
+    CHECK_THROWS(parse_params(replaced(text, shifts, "\"neighbour_shift_symbols\": [41, \"83\"]")));
+    CHECK_THROWS(parse_params(replaced(text, shifts, "\"neighbour_shift_symbols\": 41")));
 }
 
 int main(int argc, char** argv) { return check::main(argc, argv); }

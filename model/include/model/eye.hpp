@@ -26,7 +26,35 @@ Eye measure_eye(const std::function<double(std::size_t, double)>& sample, const 
 
 std::vector<int> prbs7_levels(std::size_t count);
 
-// the eye of one lane at its own slicer clocks; symbol index i is sampled by phase (i - phase_origin) mod 4
+// one lane's slicer input in the eye that is compared with a transistor run: three periods of
+// PRBS7, the neighbours carrying the lane's own sequence advanced by neighbour_shift_symbols, and
+// slot n sampled by phase (n - phase_origin) mod 4 at that phase's own instant
+class LaneSampling {
+public:
+    LaneSampling(const Params& params, int lane, const SlicerCodes& codes, int divider_state, long phase_origin);
+
+    std::size_t size() const { return times_.size(); }
+    long symbol(std::size_t j) const { return symbols_[j]; }
+    int phase(std::size_t j) const { return phases_[j]; }
+    const std::vector<int>& levels() const { return levels_; }
+    double sample(std::size_t j, double shift) const { return line_.input(lane_, times_[j] + shift); }
+
+    // every phase's instant moved by offset_s
+    Eye eye(double offset_s = 0.0) const;
+
+private:
+    Line line_;
+    int lane_;
+    std::vector<double> times_;
+    std::vector<long> symbols_;
+    std::vector<int> phases_;
+    std::vector<int> levels_;
+};
+
+Eye lane_eye(const Params& params, int lane, const SlicerCodes& codes, int divider_state, long phase_origin,
+             double offset_s = 0.0);
+
+// the same with every phase trim at its preset and the divider in state 0
 Eye lane_eye(const Params& params, int lane, unsigned dly, long phase_origin = 0);
 
 }  // namespace model

@@ -39,8 +39,9 @@ struct Wake {
 struct Params {
     std::string source;
     double ui_s = 40e-12;
-    Response pulse;
+    std::array<Response, phases> pulses;
     std::array<Response, 2> crosstalk;
+    std::array<long, 2> neighbour_shift_symbols{};
     std::array<double, 4> levels{};
     double thr_lsb_v = 0.0;
     double trim_lsb_v = 0.0;
@@ -63,7 +64,8 @@ int signed_code(unsigned code, int bits);
 double thr_volts(const Params& params, unsigned code);
 double trim_volts(const Params& params, unsigned code);
 
-// die_b's LEVEL code: the +3 level at the pulse peak in threshold steps, 1 to 127
+// die_b's LEVEL code: the +3 level at driver 0's pulse peak, averaged over the four drivers, in
+// threshold steps, 1 to 127
 unsigned level_code(const Params& params);
 
 }  // namespace model
