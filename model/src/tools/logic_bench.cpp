@@ -136,10 +136,12 @@ std::string deskew_across_eyes(Params params)
 {
     // post-cursors cancelled as the taps would, so each eye is many codes wide and the
     // centre of a run stands apart from its edges
-    const double peak = params.pulse.peak_s();
-    for (std::size_t i = 0; i < params.pulse.values_v.size(); ++i)
-        if (params.pulse.start_s + static_cast<double>(i) * params.pulse.step_s >= peak + params.ui_s - 1e-15)
-            params.pulse.values_v[i] = 0.0;
+    for (Response& pulse : params.pulses) {
+        const double peak = pulse.peak_s();
+        for (std::size_t i = 0; i < pulse.values_v.size(); ++i)
+            if (pulse.start_s + static_cast<double>(i) * pulse.step_s >= peak + params.ui_s - 1e-15)
+                pulse.values_v[i] = 0.0;
+    }
     for (int c = 0; c < delay_codes; ++c)
         params.delay_s[c] = c * 1.6e-12;
     params.noise_v = 0.0;
@@ -198,7 +200,7 @@ std::string trains_centred(const Params& params, bool report)
     std::string problems = check_traffic(link, traffic_words) + framing_restores(link);
     problems += trims_cancel_offsets(link, params);
 
-    const double peak = std::abs(params.pulse.at(params.pulse.peak_s()));
+    const double peak = std::abs(params.pulses[0].at(params.pulses[0].peak_s()));
     for (int l = 0; l < lanes; ++l) {
         const SlicerCodes c = link.codes(l);
         const Eye eye = lane_eye(params, l, c.dly, link.latency_symbols() + 2 * link.divider_state());
