@@ -149,4 +149,42 @@ TEST_CASE(neighbours_advanced_by_their_shifts)
     check_neighbour(p, 5, -83);
 }
 
+// every phase's trim 4 ps late, so the eye is whole 4 ps before the trained instants and a
+// triangle's 2 (1 - 4f) h0 with f the fraction of a UI away from them
+TEST_CASE(trims_and_offset_move_every_phase)
+{
+    Params p = triangle(0.05, 0.0);
+    for (int c = 0; c < ptrim_codes; ++c)
+        p.phase_trim_s[c] = c * 1e-12;
+    SlicerCodes codes;
+    const LaneSampling centred(p, 0, codes, 0, 0);
+    CHECK_NEAR(centred.eye().smallest_height, 0.1, 1e-9);
+    CHECK_NEAR(centred.eye(4e-12).smallest_height, 0.06, 1e-9);
+    CHECK_NEAR(centred.eye(-4e-12).smallest_height, 0.06, 1e-9);
+    CHECK_NEAR(centred.eye(10e-12).smallest_height, 0.0, 1e-9);
+
+    codes.ptrim = {20, 20, 20, 20};
+    const LaneSampling late(p, 0, codes, 0, 0);
+    CHECK_NEAR(late.eye().smallest_height, 0.06, 1e-9);
+    CHECK_NEAR(late.eye(-4e-12).smallest_height, 0.1, 1e-9);
+    CHECK_NEAR(late.eye(4e-12).smallest_height, 0.02, 1e-9);
+
+    codes.ptrim = {16, 16, 12, 16};
+    CHECK_NEAR(lane_eye(p, 0, codes, 0, 0).smallest_height, 0.06, 1e-9);
+    CHECK_NEAR(lane_eye(p, 0, codes, 0, 0, 4e-12).smallest_height, 0.06, 1e-9);
+    CHECK_NEAR(lane_eye(p, 0, codes, 0, 0, -2e-12).smallest_height, 0.04, 1e-9);
+}
+
+// the lags of divider state 1 apply in state 1 alone
+TEST_CASE(skews_of_the_drawn_state)
+{
+    Params p = triangle(0.05, 0.0);
+    p.phase_skew_s[1] = {0.0, 0.0, 4e-12, 0.0};
+    CHECK_NEAR(lane_eye(p, 0, SlicerCodes{}, 0, 0).smallest_height, 0.1, 1e-9);
+    CHECK_NEAR(lane_eye(p, 0, SlicerCodes{}, 1, 0).smallest_height, 0.06, 1e-9);
+    p.phase_skew_s[0] = {-8e-12, 0.0, 0.0, 0.0};
+    CHECK_NEAR(lane_eye(p, 0, SlicerCodes{}, 0, 0).smallest_height, 0.02, 1e-9);
+    CHECK_NEAR(lane_eye(p, 0, SlicerCodes{}, 1, 0).smallest_height, 0.06, 1e-9);
+}
+
 int main(int argc, char** argv) { return check::main(argc, argv); }

@@ -17,6 +17,7 @@ constexpr long train_limit_words = 400000;
 struct Options {
     std::string params;
     std::string trace;
+    std::string eye_scan;
     bool train = false;
     bool wake = false;
 };
@@ -35,6 +36,8 @@ Options parse(int argc, char** argv)
             o.params = value();
         else if (arg == "--trace")
             o.trace = value();
+        else if (arg == "--eye-scan")
+            o.eye_scan = value();
         else if (arg == "--train")
             o.train = true;
         else if (arg == "--wake")
@@ -44,10 +47,12 @@ Options parse(int argc, char** argv)
     }
     if (o.params.empty())
         throw Error("--params FILE is required");
-    if (!o.train)
-        throw Error("nothing to do: give --train");
     if (!o.trace.empty() && o.trace.rfind("--", 0) == 0)
         throw Error("--trace needs a file name");
+    if (!o.eye_scan.empty() && o.eye_scan.rfind("--", 0) == 0)
+        throw Error("--eye-scan needs a file name");
+    if (!o.train)
+        throw Error("nothing to do: give --train");
     return o;
 }
 
@@ -69,6 +74,13 @@ int main(int argc, char** argv)
                 throw Error("cannot write " + options.trace);
             trace << "word,state,code,value,errors\n";
         }
+        std::ofstream scan;
+        if (!options.eye_scan.empty()) {
+            scan.open(options.eye_scan);
+            if (!scan)
+                throw Error("cannot write " + options.eye_scan);
+        }
+
         SlicerCodes previous = link.codes(0);
         std::string swept = "none";
         unsigned swept_value = 0;
@@ -120,10 +132,26 @@ int main(int argc, char** argv)
         for (int s = 0; s < slicers; ++s)
             std::cout << "code." << code_name("thr", s) << " = " << codes.thr[s] << "\n";
         std::cout << "code.delay = " << codes.dly << "\n";
+        for (int p = 0; p < phases; ++p)
+            std::cout << "code.ptrim_" << p << " = " << codes.ptrim[p] << "\n";
 
-        const Eye eye = lane_eye(params, 0, codes.dly, link.latency_symbols() + 2 * link.divider_state());
+        const LaneSampling sampling(params, 0, codes, link.divider_state(),
+                                    link.latency_symbols() + 2 * link.divider_state());
+        const Eye eye = sampling.eye();
         std::printf("model.eye_height_mv = %.3f\n", eye.smallest_height * 1e3);
         std::printf("model.eye_width_ui = %.4f\n", eye.smallest_width_ui);
+
+        if (scan.is_open()) {
+            scan << "offset_ps,height_mv\n";
+            for (int offset_ps = -10; offset_ps <= 10; ++offset_ps) {
+                char row[64];
+                std::snprintf(row, sizeof row, "%d,%.3f\n", offset_ps, sampling.eye(offset_ps * 1e-12).smallest_height * 1e3);
+                scan << row;
+            }
+            scan.close();
+            if (!scan)
+                throw Error("cannot write " + options.eye_scan);
+        }
 
         if (options.wake) {
             const WakeTime wake = sleep_and_wake(link, 200, 4000);
