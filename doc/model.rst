@@ -6,21 +6,22 @@ The model runs the eight lanes symbol by symbol around the logic itself. Both di
 Line and slicers
 ----------------
 
-Each word that ``die_a`` launches puts 32 symbols on its lane's line. Symbol k carries the level a_k that the binary level bits select (``levels`` in the parameter file). It carries zero while the lane's driver is in zero mode or not yet settled. The differential input of a lane's slicers is
+Each word that ``die_a`` launches puts 32 symbols on its lane's line. Symbol k carries the level a_k that the binary level bits select (``levels`` in the parameter file). It carries zero while the lane's driver is in zero mode or not yet settled. Symbol 0 is the first symbol of the first word after reset, and symbol k leaves on driver k mod 4, so each driver's own timing and amplitude reach exactly the symbols it sends. The differential input of a lane's slicers is
 
 .. code-block:: text
 
-   y(t) = sum_k a_k p(t - kT) + sum_j sum_k b_jk x_j(t - kT)
+   y(t) = sum_k a_k p_(k mod 4)(t - kT) + sum_j sum_k b_jk x_j(t - kT)
 
-where T is ``ui_s``, p is the lane's pulse response per level unit, b_jk are the symbols of neighbour j and x_j its crosstalk pulse response. The neighbours of lane l are lanes l-1 and l+1 taken modulo 8, so every lane sees two aggressors as the lane under test does. Responses are interpolated linearly between their samples and are zero outside them.
+where T is ``ui_s``, p_d is the pulse response of driver d per level unit (``pulses``), b_jk are the symbols of neighbour j and x_j its far-end crosstalk response at the victim's slicer input. The neighbours of lane l are lanes l-1 and l+1 taken modulo 8, so every lane sees two aggressors as the lane under test does. Responses are interpolated linearly between their samples and are zero outside them.
 
-The pulse peak (the sample of largest magnitude) marks the eye centre of a symbol. Received slot n is sampled at
+The peak of driver 0's pulse (its sample of largest magnitude, at t_peak) marks the eye centre of a symbol. Received slot n is sampled by phase p = n mod 4 at
 
 .. code-block:: text
 
-   t_s(n) = (n + L + 2 d) T + t_peak + t_0 + delay(code) - delay(0) + s(n mod 4)
+   t_s(n) = (n + L + 2 d) T + t_peak + t_0 + delay(code) - delay(0)
+            + skew(d, p) + trim(ptrim_p) - trim(16)
 
-with L = 13 symbols of fixed line latency, d the divider's start state (0 or 1) and s(p) the skew of phase p's slicer clock from quadrature (``phase_skew_s``, zero for phase 0). A delay code that moves the sample by whole unit intervals therefore samples a later symbol, as the transistor line does. The divider state is drawn from the parameter file's seed each time the RX word clock starts, so every wake may rotate the phases by 2 UI.
+with L = 13 symbols of fixed line latency, d the divider's start state (0 or 1), skew(d, p) the lag of sclk<p>'s sampling instant behind its nominal instant in state d (``phase_skew_s``), and trim(c) the delay of the phase trim at code c (``phase_trim_s``). ``ptrim_p`` is phase p's trim code as ``die_b`` drives it. At the preset code 16 the trim adds nothing, so the characterised lags hold as measured. A delay code that moves the sample by whole unit intervals therefore samples a later symbol, as the transistor line does. The divider state is drawn from the parameter file's seed each time the RX word clock starts, so every wake may rotate the phases by 2 UI and change the four lags.
 
 Slot n is decided by the three slicers of phase n mod 4. Slicer k decides ``y(t_s) > thr + offset + trim``, with ``thr`` and ``trim`` from ``die_b``'s codes and ``offset`` from the parameter file. Gaussian jitter (``jitter_s``) is added to t_s and Gaussian noise (``noise_v``) to y, drawn from the same seed. The decoder gives msb = t1 and lsb = t0 xor t2, and 32 decisions form ``rx_word`` with symbol s at bits [2s+1:2s].
 
@@ -61,31 +62,32 @@ The model checks its own traffic. For every slot it compares the decided Gray pa
 Parameter file
 --------------
 
-The parameter file is JSON. Every field below is required and no other field is accepted. A missing, misspelt or mistyped field, a list of the wrong length, levels or delays out of order and a file that cannot be read all stop the program with a message on stderr and exit status 1.
+The parameter file is JSON. Every field below is required and no other field is accepted. A missing, misspelt or mistyped field, a list of the wrong length, levels, delays or phase trims out of order, a neighbour shift that is not a whole number and a file that cannot be read all stop the program with a message on stderr and exit status 1.
 
-===================== ============= ===================================================================
-Field                 Unit          Meaning
-===================== ============= ===================================================================
-``source``            text          where the figures come from
-``ui_s``              s             unit interval
-``pulse``             object        p(t) per level unit: ``start_s``, ``step_s``, ``values_v`` (at least two)
-``crosstalk``         list of two   x_j(t) of the lower and the upper neighbour, in the same form; all-zero values give no crosstalk
-``levels``            list of four  a_k of levels -3, -1, +1, +3, in units of p; rising
-``thr_lsb_v``         V             threshold DAC step
-``trim_lsb_v``        V             trim DAC step
-``offsets_v``         8 x 12 V      slicer offsets, lane by lane; slicer 3p+k is slicer k of phase p (0 lower, 1 middle, 2 upper); lane 0 is the lane deck's own mismatch sample
-``delay_s``           128 s         delay of the RX clock path at each code, not falling; only differences to code 0 are used
-``t0_s``              s             data eye centre at the RX pads to the slicer clock at code 0
-``phase_skew_s``      2 x 4 s       lag of sclk<p>'s sampling instant behind its nominal instant, divider state 0 first, each within half a UI
-``phase_trim_s``      32 s          delay of the phase trim at each code relative to code 0; not falling, first 0
-``noise_v``           V             Gaussian noise at the slicer input, one sigma
-``jitter_s``          s             Gaussian jitter of the sampling instant, one sigma
-``ref_clock_ppm``     ppm           frequency offset of ``ref_clk_b`` from ``wclk_tx``, within +-1000
-``seed``              integer       seed of the noise, the jitter, the divider draws, the clock phase and the flops' start state
-``wake``              object        settling times in word clocks: ``bias_words``, ``clock_path_words``, ``lane_rx_words``, ``driver_words``
-===================== ============= ===================================================================
+=========================== ============ ========================================================================================================================================================================================================
+Field                       Unit         Meaning
+=========================== ============ ========================================================================================================================================================================================================
+``source``                  text         where the figures come from
+``ui_s``                    s            unit interval
+``pulses``                  list of four p_d(t) of drivers 0 to 3 per level unit, each an object of ``start_s``, ``step_s`` and ``values_v`` (at least two samples, not all zero); all four on the time axis of the symbol that each driver sends
+``crosstalk``               list of two  x_j(t) of the lower and the upper neighbour at the victim's slicer input, in the same form; all-zero values give no crosstalk
+``neighbour_shift_symbols`` list of two  whole numbers of symbols by which the lower and the upper neighbour's sequence leads the lane's own, in the eye that is compared with a transistor run
+``levels``                  list of four a_k of levels -3, -1, +1, +3, in units of p_d; rising
+``thr_lsb_v``               V            threshold DAC step
+``trim_lsb_v``              V            trim DAC step
+``offsets_v``               8 x 12 V     slicer offsets, lane by lane; slicer 3p+k is slicer k of phase p (0 lower, 1 middle, 2 upper); lane 0 is the lane deck's own mismatch sample
+``delay_s``                 128 s        delay of the RX clock path at each code, not falling; only differences to code 0 are used
+``t0_s``                    s            data eye centre at the RX pads to the slicer clock at code 0
+``phase_skew_s``            2 x 4 s      lag of sclk<p>'s sampling instant behind its nominal instant, divider state 0 first, each within half a UI
+``phase_trim_s``            32 s         delay of the phase trim at each code relative to code 0; not falling, first 0, each below two UI
+``noise_v``                 V            Gaussian noise at the slicer input, one sigma
+``jitter_s``                s            Gaussian jitter of the sampling instant, one sigma
+``ref_clock_ppm``           ppm          frequency offset of ``ref_clk_b`` from ``wclk_tx``, within +-1000
+``seed``                    integer      seed of the noise, the jitter, the divider draws, the clock phase and the flops' start state
+``wake``                    object       settling times in word clocks: ``bias_words``, ``clock_path_words``, ``lane_rx_words``, ``driver_words``
+=========================== ============ ========================================================================================================================================================================================================
 
-The lane bench writes this file into its run folder at each corner, with the pulse response at the tap codes that the PRBS run uses.
+The lane bench writes this file into its run folder at each corner, with the pulse responses at the tap codes that the PRBS run uses.
 
 Test input
 ----------
@@ -98,7 +100,10 @@ Some of the file is not from that run, and the model's figures from it must be r
 - The cursors were characterised with the post-cursor taps off, while the PRBS run used post-1 code 6 and post-2 code 1. The model's eye from this file (25.5 mV) therefore shows the unequalised channel and is not comparable with the transistor lane's eye at its taps.
 - The delay between the four simulated codes is interpolated linearly, from 0 at code 0.
 - The offsets are a fixed-seed Gaussian draw of 12.5 mV sigma (an nfin = 8 input pair at 25 mV for one fin), not transistor samples.
-- Noise and jitter are zero, there is no crosstalk, and the four slicer clocks stand in quadrature.
+- The four drivers share the one pulse.
+- Noise and jitter are zero, and there is no crosstalk. The neighbour shifts are the lane deck's (41 and 83 symbols), so they matter only once crosstalk is given.
+- The four slicer clocks stand in quadrature in both divider states.
+- The phase trim steps by exactly 1 ps a code (31 ps over its range, just above the 30 ps it must span at ss_hot), not a bench result.
 - The settling times (2, 10, 1 and 1 word clocks) are the wake budget's, not a wake bench result.
 
 ``tests/cases/model/smooth_pulse.json`` is the same file with a smooth, equalised pulse in place of the cursors: the lane bench's pulse response at tt on the schematic (peak 39.2 mV at 404 ps, cursors under 0.5 mV), from 120 ps before its peak to 200 ps after it in 2 ps steps. Its outer eyes end a few threshold codes from the thresholds that ``LEVEL``'s reset value gives, and its eye edges fail on a few patterns only.
@@ -108,7 +113,7 @@ Programs
 
 ``make model`` builds the model into ``build/model/``. ``make test`` runs its unit tests with ctest.
 
-``lane_model --params FILE --train [--trace CSV] [--wake]`` resets both dies, writes ``LEVEL``, asserts ``start`` and runs until ``link_up`` or the failure status, for at most 400,000 ``ref_clk_b`` cycles. After ``link_up`` it checks 64 words of error-free traffic on every lane. It then prints:
+``lane_model --params FILE --train [--trace CSV] [--eye-scan CSV] [--wake]`` resets both dies, writes ``LEVEL``, asserts ``start`` and runs until ``link_up`` or the failure status, for at most 400,000 ``ref_clk_b`` cycles. After ``link_up`` it checks 64 words of error-free traffic on every lane. It then prints:
 
 =============================== ==================================================================
 Figure                          Meaning
@@ -117,17 +122,20 @@ Figure                          Meaning
 ``code.trim_P_K``               lane 0's trim code of slicer K of phase P, as ``die_b`` drives it
 ``code.thr_P_K``                lane 0's threshold code, same naming
 ``code.delay``                  lane 0's delay code
+``code.ptrim_P``                lane 0's phase trim code of phase P
 ``model.eye_height_mv``         smallest of the three eye heights of lane 0, noise-free
 ``model.eye_width_ui``          smallest of the three eye widths of lane 0, noise-free
 ``model.wake_link_up_words``    with ``--wake``: word clocks from the wake request to ``link_up``
 ``model.wake_words``            with ``--wake``: word clocks from the wake request to ``link_up`` and error-free traffic on all eight lanes, whichever is later
 =============================== ==================================================================
 
-The eye is measured as the transistor lane's eye measurement defines it. Lane 0 carries three periods of PRBS7 and its neighbours carry the same sequence shifted. The 127 symbols of the middle period are sampled at the trained delay code, each at its own phase's skew, grouped by the level sent, and each eye height is the lowest sample of the upper level less the highest sample of the lower level. The width is the span of sampling shifts, within half a unit interval either side in 0.5 ps steps, over which that height stays positive.
+The eye is measured as the transistor lane's eye measurement defines it. Lane 0 carries three periods of PRBS7. Its lower neighbour carries the same sequence advanced by the first of ``neighbour_shift_symbols`` (its symbol k is lane 0's symbol k + 41 in the lane deck) and its upper neighbour by the second, as in the transistor run. The divider state is the one the link drew last, and every phase samples at its own instant t_s with the trained delay code and phase trims. Each slot is credited with the symbol nearest its phase's instant, so that the middle period's 127 symbols are sampled once each. The samples are grouped by the level sent, and each eye height is the lowest sample of the upper level less the highest sample of the lower level, negative where the eye is closed. The width is the span of sampling shifts, within half a unit interval either side in 0.5 ps steps, over which that height stays positive.
+
+With ``--eye-scan``, the program writes a CSV file with the header ``offset_ps,height_mv`` and one row for each offset from -10 to +10 ps in 1 ps steps. The height is the smallest of lane 0's three eye heights when every phase's instant is moved by the same offset, each slot still credited with the symbol of its trained instant. The row at offset 0 equals ``model.eye_height_mv``.
 
 For ``--wake``, the trained link is put into idle with ``sleep``, left there for 200 cycles and woken by releasing ``sleep``. The trace lists, for every ``ref_clk_b`` cycle, the sequencer state, the lane 0 code that changed last and its value, and the model's own error count of lane 0's last received word.
 
-``lane_model`` exits with status 1 when training ends in the failure status or times out, when the traffic after training or wake has an error, and on any fault of the parameter file.
+``lane_model`` exits with status 1 when training ends in the failure status or times out, when the traffic after training or wake has an error, when the scan file cannot be written, and on any fault of the parameter file.
 
 Logic bench
 -----------

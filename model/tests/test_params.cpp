@@ -196,6 +196,8 @@ TEST_CASE(four_pulses)
     const std::string text = typical_text();
     const std::string opening = "\"pulses\": [\n    {";
     CHECK_THROWS(parse_params(replaced(text, "\"pulses\"", "\"pulse\"")));
+    CHECK_THROWS(parse_params(without_list(text, "  \"pulses\"")));
+    CHECK_THROWS(parse_params(replaced(without_list(text, "  \"pulses\""), "  \"crosstalk\"", "  \"pulses\": 0.0,\n  \"crosstalk\"")));
     CHECK_THROWS(parse_params(replaced(text, opening, "\"pulses\": [\n    {\"start_s\": 0.0, \"step_s\": 4e-11, \"values_v\": [0.0, 0.01]},\n    {")));
     CHECK_THROWS(parse_params(replaced(text, opening + "\n      \"start_s\": -8e-11,\n      \"step_s\": 4e-11,\n      \"values_v\": [0.0, 0.00087, 0.0511, 0.00885, 0.00297, 0.0]\n    },\n    {", opening)));
 
