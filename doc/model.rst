@@ -55,7 +55,7 @@ A lane whose slicers are not running delivers all-zero words. Idle stops ``wclk_
 
 Every flop starts from a random state drawn from the seed, and the resets are taken low with a falling edge, so the asynchronous resets act in a clock domain that is not yet running.
 
-After reset the model writes ``die_b``'s ``LEVEL`` register as the host would, with the +3 level at the pulse peak in threshold steps (``levels`` times the peak over ``thr_lsb_v``, rounded and held within 1 to 127). The reset value (60) fits only a pulse peak near 50 mV. With a lower peak, the loaded outer thresholds and the reference of the threshold sweep sit at the edge of the outer eyes.
+After reset the model writes ``die_b``'s ``LEVEL`` register as the host would, with the +3 level at the pulse peak in threshold steps (``levels`` times the four drivers' mean response at driver 0's peak over ``thr_lsb_v``, rounded and held within 1 to 127). The reset value (60) fits only a pulse peak near 50 mV. With a lower peak, the loaded outer thresholds and the reference of the threshold sweep sit at the edge of the outer eyes.
 
 The model checks its own traffic. For every slot it compares the decided Gray pair with the level of the symbol nearest the sampling instant. Symbols sent in zero mode or by an unsettled driver are not compared.
 
@@ -106,7 +106,7 @@ Some of the file is not from that run, and the model's figures from it must be r
 - The phase trim steps by exactly 1 ps a code (31 ps over its range, just above the 30 ps it must span at ss_hot), not a bench result.
 - The settling times (2, 10, 1 and 1 word clocks) are the wake budget's, not a wake bench result.
 
-``tests/cases/model/smooth_pulse.json`` is the same file with a smooth, equalised pulse in place of the cursors: the lane bench's pulse response at tt on the schematic (peak 39.2 mV at 404 ps, cursors under 0.5 mV), from 120 ps before its peak to 200 ps after it in 2 ps steps. Its outer eyes end a few threshold codes from the thresholds that ``LEVEL``'s reset value gives, and its eye edges fail on a few patterns only.
+``tests/cases/model/smooth_pulse.json`` is the same file with a smooth, equalised pulse in place of the cursors on all four drivers: the lane bench's pulse response at tt on the schematic (peak 39.2 mV at 404 ps, cursors under 0.5 mV), from 120 ps before its peak to 200 ps after it in 2 ps steps. Its outer eyes end a few threshold codes from the thresholds that ``LEVEL``'s reset value gives, and its eye edges fail on a few patterns only.
 
 Programs
 --------

@@ -98,7 +98,7 @@ LaneSampling::LaneSampling(const Params& params, int lane, const SlicerCodes& co
     const auto sequence = prbs7_levels(period);
     const auto level_at = [&](long k) { return sequence[static_cast<std::size_t>((k % period + period) % period)]; };
 
-    // the lanes beyond the neighbours reach the lane's input only through them
+    // the neighbours as in the transistor run, the other lanes apart from them
     std::array<long, lanes> advance{};
     for (int l = 0; l < lanes; ++l)
         advance[static_cast<std::size_t>(l)] = 17 * ((l - lane + lanes) % lanes);
@@ -121,7 +121,6 @@ LaneSampling::LaneSampling(const Params& params, int lane, const SlicerCodes& co
             continue;
         times_.push_back(line_.sample_time(n, codes.dly) + lag);
         symbols_.push_back(k);
-        phases_.push_back(p);
         levels_.push_back(level_at(k));
     }
 }

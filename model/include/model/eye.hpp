@@ -35,7 +35,6 @@ public:
 
     std::size_t size() const { return times_.size(); }
     long symbol(std::size_t j) const { return symbols_[j]; }
-    int phase(std::size_t j) const { return phases_[j]; }
     const std::vector<int>& levels() const { return levels_; }
     double sample(std::size_t j, double shift) const { return line_.input(lane_, times_[j] + shift); }
 
@@ -47,7 +46,6 @@ private:
     int lane_;
     std::vector<double> times_;
     std::vector<long> symbols_;
-    std::vector<int> phases_;
     std::vector<int> levels_;
 };
 
