@@ -1,4 +1,4 @@
-.subckt dly_line ph0 ph1 ph2 ph3 dly0 dly1 dly2 dly3 dly4 dly5 dly6 phd0 phd1 phd2 phd3 vdd vss unit=6
+.subckt dly_line ph0 ph1 ph2 ph3 dly0 dly1 dly2 dly3 dly4 dly5 dly6 pt0_0 pt0_1 pt0_2 pt0_3 pt0_4 pt1_0 pt1_1 pt1_2 pt1_3 pt1_4 pt2_0 pt2_1 pt2_2 pt2_3 pt2_4 pt3_0 pt3_1 pt3_2 pt3_3 pt3_4 phd0 phd1 phd2 phd3 vdd vss unit=6
 
 * code buffers
 Xb0 dly0 cb0 vdd vss inv nf=8
@@ -37,6 +37,7 @@ Xc15 h3 l3 c15 vdd vss nand2 nf=8
 * a low line lets the channel form and adds the gate capacitance, a high line never inverts it
 * every segment loads two adjacent stages so that rising and falling edges move alike
 * stages of four fins keep the loaded edges short at ss_hot, where two-fin stages made the upper steps grow
+* the last stage pair carries the phase trim alone, so that no segment load adds to its edges
 
 * phase 0
 Xi0 ph0 a0 vdd vss inv nf=2
@@ -50,7 +51,10 @@ Xs0_7 n6_0 n7_0 vdd vss inv nf=4
 Xs0_8 n7_0 n8_0 vdd vss inv nf=4
 Xs0_9 n8_0 n9_0 vdd vss inv nf=4
 Xs0_10 n9_0 n10_0 vdd vss inv nf=4
-Xo0 n10_0 phd0 vdd vss inv nf=4
+Xs0_11 n10_0 n11_0 vdd vss inv nf=4
+Xs0_12 n11_0 n12_0 vdd vss inv nf=4
+Xo0 n12_0 phd0 vdd vss inv nf=4
+Xt0 n11_0 n12_0 pt0_0 pt0_1 pt0_2 pt0_3 pt0_4 vdd vss phase_trim
 Nl0_1_1 c1 n1_0 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl0_1_2 c1 n2_0 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl0_2_3 c2 n3_0 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
@@ -100,7 +104,10 @@ Xs1_7 n6_1 n7_1 vdd vss inv nf=4
 Xs1_8 n7_1 n8_1 vdd vss inv nf=4
 Xs1_9 n8_1 n9_1 vdd vss inv nf=4
 Xs1_10 n9_1 n10_1 vdd vss inv nf=4
-Xo1 n10_1 phd1 vdd vss inv nf=4
+Xs1_11 n10_1 n11_1 vdd vss inv nf=4
+Xs1_12 n11_1 n12_1 vdd vss inv nf=4
+Xo1 n12_1 phd1 vdd vss inv nf=4
+Xt1 n11_1 n12_1 pt1_0 pt1_1 pt1_2 pt1_3 pt1_4 vdd vss phase_trim
 Nl1_1_1 c1 n1_1 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl1_1_2 c1 n2_1 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl1_2_3 c2 n3_1 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
@@ -150,7 +157,10 @@ Xs2_7 n6_2 n7_2 vdd vss inv nf=4
 Xs2_8 n7_2 n8_2 vdd vss inv nf=4
 Xs2_9 n8_2 n9_2 vdd vss inv nf=4
 Xs2_10 n9_2 n10_2 vdd vss inv nf=4
-Xo2 n10_2 phd2 vdd vss inv nf=4
+Xs2_11 n10_2 n11_2 vdd vss inv nf=4
+Xs2_12 n11_2 n12_2 vdd vss inv nf=4
+Xo2 n12_2 phd2 vdd vss inv nf=4
+Xt2 n11_2 n12_2 pt2_0 pt2_1 pt2_2 pt2_3 pt2_4 vdd vss phase_trim
 Nl2_1_1 c1 n1_2 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl2_1_2 c1 n2_2 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl2_2_3 c2 n3_2 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
@@ -200,7 +210,10 @@ Xs3_7 n6_3 n7_3 vdd vss inv nf=4
 Xs3_8 n7_3 n8_3 vdd vss inv nf=4
 Xs3_9 n8_3 n9_3 vdd vss inv nf=4
 Xs3_10 n9_3 n10_3 vdd vss inv nf=4
-Xo3 n10_3 phd3 vdd vss inv nf=4
+Xs3_11 n10_3 n11_3 vdd vss inv nf=4
+Xs3_12 n11_3 n12_3 vdd vss inv nf=4
+Xo3 n12_3 phd3 vdd vss inv nf=4
+Xt3 n11_3 n12_3 pt3_0 pt3_1 pt3_2 pt3_3 pt3_4 vdd vss phase_trim
 Nl3_1_1 c1 n1_3 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl3_1_2 c1 n2_3 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
 Nl3_2_3 c2 n3_3 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
@@ -275,6 +288,8 @@ Cw_n7_0 n7_0 vss {cwire}
 Cw_n8_0 n8_0 vss {cwire}
 Cw_n9_0 n9_0 vss {cwire}
 Cw_n10_0 n10_0 vss {cwire}
+Cw_n11_0 n11_0 vss {cwire}
+Cw_n12_0 n12_0 vss {cwire}
 Cw_a1 a1 vss {cwire}
 Cw_n1_1 n1_1 vss {cwire}
 Cw_n2_1 n2_1 vss {cwire}
@@ -286,6 +301,8 @@ Cw_n7_1 n7_1 vss {cwire}
 Cw_n8_1 n8_1 vss {cwire}
 Cw_n9_1 n9_1 vss {cwire}
 Cw_n10_1 n10_1 vss {cwire}
+Cw_n11_1 n11_1 vss {cwire}
+Cw_n12_1 n12_1 vss {cwire}
 Cw_a2 a2 vss {cwire}
 Cw_n1_2 n1_2 vss {cwire}
 Cw_n2_2 n2_2 vss {cwire}
@@ -297,6 +314,8 @@ Cw_n7_2 n7_2 vss {cwire}
 Cw_n8_2 n8_2 vss {cwire}
 Cw_n9_2 n9_2 vss {cwire}
 Cw_n10_2 n10_2 vss {cwire}
+Cw_n11_2 n11_2 vss {cwire}
+Cw_n12_2 n12_2 vss {cwire}
 Cw_a3 a3 vss {cwire}
 Cw_n1_3 n1_3 vss {cwire}
 Cw_n2_3 n2_3 vss {cwire}
@@ -308,4 +327,6 @@ Cw_n7_3 n7_3 vss {cwire}
 Cw_n8_3 n8_3 vss {cwire}
 Cw_n9_3 n9_3 vss {cwire}
 Cw_n10_3 n10_3 vss {cwire}
+Cw_n11_3 n11_3 vss {cwire}
+Cw_n12_3 n12_3 vss {cwire}
 .ends

@@ -123,7 +123,7 @@ def rx_clock(vdd):
 
 def rx_lane_clock(vdd, delay):
     """A pure delay set by the bench from the code, with no enable."""
-    lines = [f".subckt rx_lane_clock {_ports(_bus('ph', 4), _bus('dly', 7), 'rx_en', _bus('sclk', 4), 'ring_clk vdd vss')}",
+    lines = [f".subckt rx_lane_clock {_ports(_bus('ph', 4), _bus('dly', 7), [f'pt{phase}_{bit}' for phase in range(4) for bit in range(5)], 'rx_en', _bus('sclk', 4), 'ring_clk vdd vss')}",
              "aph [ph0 ph1 ph2 ph3] [p0 p1 p2 p3] sb_adc",
              f".model sb_delay d_buffer(rise_delay={delay:.4e} fall_delay={delay:.4e})",
              "ad0 p0 d0 sb_delay", "ad1 p1 d1 sb_delay", "ad2 p2 d2 sb_delay", "ad3 p3 d3 sb_delay",

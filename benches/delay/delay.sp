@@ -37,7 +37,7 @@ Xspine ph0 ph1 ph2 ph3 vdd 0 rx_lane_load lanes=7
 Xword wclk_rx vdd 0 flop_clock_load
 
 * the lane under test
-Xlane ph0 ph1 ph2 ph3 dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd sclk0 sclk1 sclk2 sclk3 ring_clk vdd_lane 0 rx_lane_clock
+Xlane ph0 ph1 ph2 ph3 dly0 dly1 dly2 dly3 dly4 dly5 dly6 pt0_0 pt0_1 pt0_2 pt0_3 pt0_4 pt1_0 pt1_1 pt1_2 pt1_3 pt1_4 pt2_0 pt2_1 pt2_2 pt2_3 pt2_4 pt3_0 pt3_1 pt3_2 pt3_3 pt3_4 vdd sclk0 sclk1 sclk2 sclk3 ring_clk vdd_lane 0 rx_lane_clock
 
 * three slicers and two retiming flops on each slicer clock, eight slot flops on the ring clock
 Xs0 sclk0 vdd 0 slicer_clock_load n=3

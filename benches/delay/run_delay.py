@@ -19,7 +19,7 @@ import divider  # noqa: E402
 import numpy as np  # noqa: E402
 from ngspice_table import TableError, as_arrays, read_table  # noqa: E402
 
-CELLS = ["inv", "nand2", "nor2", "aoi21", "dffr", "rx_term", "clk_buf", "clk_div", "clk_cmos", "dly_line", "clk_phbuf"]
+CELLS = ["inv", "nand2", "nor2", "aoi21", "dffr", "rx_term", "clk_buf", "clk_div", "clk_cmos", "phase_trim", "dly_line", "clk_phbuf"]
 ASSEMBLIES = ["rx_clock", "rx_lane_clock", "rx_lane_load"]
 
 # forwarded clock at the RX clock pads, differential peak to peak, as the divider bench takes it
@@ -94,6 +94,16 @@ def code_sources(changes, vdd):
     return lines
 
 
+def trim_sources(codes, vdd):
+    """Static phase trim codes, one per phase, through 1 kohm as the logic drives them."""
+    lines = []
+    for phase, code in enumerate(codes):
+        for bit in range(5):
+            lines += [f"Vpt{phase}_{bit} pts{phase}_{bit} 0 {vdd * ((code >> bit) & 1):.4g}",
+                      f"Rpt{phase}_{bit} pts{phase}_{bit} pt{phase}_{bit} 1k"]
+    return lines
+
+
 def deck(corner, header, netlist, changes, stop, output, probes):
     vdd, rfactor = corner["vdd"], corner["rfactor"]
     if corner["process"] not in PAD_SWING:
@@ -108,7 +118,7 @@ def deck(corner, header, netlist, changes, stop, output, probes):
              *(f".include {ROOT / 'circuits' / 'assembly' / name}.sp" for name in ASSEMBLIES),
              f".param padcm={common:.5f} padside={side:.5f}",
              ".csparam supply={vdd}", ".csparam rfactor={rfactor}",
-             *code_sources(changes, vdd),
+             *code_sources(changes, vdd), *trim_sources([16] * 4, vdd),
              f".include {HERE / 'delay.sp'}",
              # the divider and the word clock start from a held state, as on the divider bench
              *divider.holds("a", vdd, "xrx.xdiv", [f"xrx.{port}" for port in divider.PORTS], "xrx.xcmos",

@@ -239,6 +239,9 @@ class Lane:
         for bit in range(7):
             statics[f"dly{bit}"] = vdd * ((codes["delay"] >> bit) & 1)
         for phase in range(4):
+            for bit in range(5):
+                statics[f"ptrim_{phase}_{bit}"] = vdd * ((codes["ptrim"][phase] >> bit) & 1)
+        for phase in range(4):
             for slicer in range(3):
                 for bit in range(7):
                     statics[f"thr_{phase}_{slicer}_{bit}"] = vdd * ((codes["threshold"][phase][slicer] >> bit) & 1)
@@ -266,7 +269,8 @@ class Lane:
         for index in range(1, 8):
             lines.append(f"xspine{index} rph0 rph1 rph2 rph3 vddb 0 rx_lane_load")
         delays = " ".join(f"dly{bit}" for bit in range(7))
-        lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} rx_en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
+        trims = " ".join(f"ptrim_{phase}_{bit}" for phase in range(4) for bit in range(5))
+        lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} {trims} rx_en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
         return lines
 
     def finish(self, lines, folder, header, netlist, codes, stop, probes, output, source_stepping=False):
@@ -285,7 +289,7 @@ class Lane:
 # codes
 
 def default_codes():
-    return {"post1": 0, "post2": 0, "delay": 0,
+    return {"post1": 0, "post2": 0, "delay": 0, "ptrim": [16, 16, 16, 16],
             "threshold": [[0, 0, 0] for _ in range(4)], "trim": [[0, 0, 0] for _ in range(4)],
             "threshold_volts": [[-0.1, 0.0, 0.1] for _ in range(4)]}
 
@@ -350,11 +354,18 @@ def delay_deck(lane, header, netlist, found):
                 level = value
         lines += [f"Vdly{bit} dly{bit}s 0 pwl({pwl(points)})", f"Rdly{bit} dly{bit}s dly{bit} 1k"]
 
+    # phase trims held at mid-code
+    for phase in range(4):
+        for bit in range(5):
+            lines += [f"Vptrim_{phase}_{bit} ptrim_{phase}_{bit}s 0 {vdd * ((16 >> bit) & 1):.4g}",
+                      f"Rptrim_{phase}_{bit} ptrim_{phase}_{bit}s ptrim_{phase}_{bit} 1k"]
+
     lines.append("xrxclock clkp clkn en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
     for index in range(1, 8):
         lines.append(f"xspine{index} rph0 rph1 rph2 rph3 vddb 0 rx_lane_load")
     delays = " ".join(f"dly{bit}" for bit in range(7))
-    lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
+    trims = " ".join(f"ptrim_{phase}_{bit}" for phase in range(4) for bit in range(5))
+    lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} {trims} en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
     # the slicers see 40 mV, so none of them sits in a metastable decision at every clock
     lines += slicer_load()
     lines += [f"xph{phase} cmp cmn sclk{phase} vddb 0 slicer_load" for phase in range(4)]
