@@ -1,20 +1,5 @@
-* body of the delay deck: the shared clock path with its spine, one lane's clock and that lane's clock loads
-* run_delay.py writes the includes, the pad and code sources and the control block around it
-
-* clock gates of n strongarm slicers
-.subckt slicer_clock_load clk vdd vss n=1
-Ntail vss clk vss vss nmos_lvt l=21n nfin={16*n} $ slicer tail device
-Npre1 vdd clk vdd vdd pmos_lvt l=21n nfin={4*n} $ two precharge devices of the slicer
-Npre2 vdd clk vdd vdd pmos_lvt l=21n nfin={4*n} $ two precharge devices of the slicer
-.ends
-
-* local clock inverters of n flip-flops
-.subckt flop_clock_load clk vdd vss n=1
-Xa clk clkb vdd vss inv nf={2*n}
-Xb clkb clki vdd vss inv nf={2*n}
-Cw_clkb clkb vss {cwire*n}
-Cw_clki clki vss {cwire*n}
-.ends
+* body of the shared deck: the shared clock path with its spine and one lane's clock
+* run_delay.py writes the includes, the pad and code sources, the lane's loads and the control block around it
 
 * supplies, shared path and lane apart
 Vdd vdd 0 {vdd}
@@ -38,14 +23,3 @@ Xword wclk_rx vdd 0 flop_clock_load
 
 * the lane under test
 Xlane ph0 ph1 ph2 ph3 dly0 dly1 dly2 dly3 dly4 dly5 dly6 pt0_0 pt0_1 pt0_2 pt0_3 pt0_4 pt1_0 pt1_1 pt1_2 pt1_3 pt1_4 pt2_0 pt2_1 pt2_2 pt2_3 pt2_4 pt3_0 pt3_1 pt3_2 pt3_3 pt3_4 vdd sclk0 sclk1 sclk2 sclk3 ring_clk vdd_lane 0 rx_lane_clock
-
-* three slicers and two retiming flops on each slicer clock, eight slot flops on the ring clock
-Xs0 sclk0 vdd 0 slicer_clock_load n=3
-Xs1 sclk1 vdd 0 slicer_clock_load n=3
-Xs2 sclk2 vdd 0 slicer_clock_load n=3
-Xs3 sclk3 vdd 0 slicer_clock_load n=3
-Xf0 sclk0 vdd 0 flop_clock_load n=2
-Xf1 sclk1 vdd 0 flop_clock_load n=2
-Xf2 sclk2 vdd 0 flop_clock_load n=2
-Xf3 sclk3 vdd 0 flop_clock_load n=2
-Xr ring_clk vdd 0 flop_clock_load n=8

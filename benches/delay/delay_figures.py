@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Delay, range and step of the RX clock path from the waveforms of the delay deck.
+"""Delay, range and step of the RX clock path and of the phase trims, from the waveforms of the delay decks.
 
-Reads delay_waves.txt and run.log from each run folder given (or $SIGNOFF_DIR),
-and prints every figure as name = value. Any missing or unreadable input, or a
-code window that holds no settled edge, stops it with exit status 1.
+Reads shared_waves.txt, shared.log, delay_waves.txt and run.log from each run folder given (or $SIGNOFF_DIR),
+and prints every figure as name = value. Any missing or unreadable input, or a code window that holds no
+settled edge, stops it with exit status 1.
 """
 import argparse
 import os
@@ -18,23 +18,49 @@ sys.path.insert(0, str(ROOT / "benches" / "common"))
 from ngspice_table import TableError, as_arrays, read_table  # noqa: E402
 
 UI_PS = 40.0
+PERIOD_PS = 4 * UI_PS
 SETTLE_PS = 60.0
+# a trim edge counts when it reaches the trim pair this long after the trim changed
+TRIM_SETTLE_PS = 45.0
+# pins that a schedule changes at one moment cross mid-supply this close together
+TOGETHER_PS = 20.0
 LEAD_PS = 20.0
-NODES = ["xlane.xdly.n1_0", "xlane.xdly.n3_0", "xlane.xdly.n5_0", "xlane.xdly.n7_0", "xlane.xdly.n9_0",
-         "xlane.phd0"]
+SHARED_WARMUP_PS = 1600.0
+TRIM_MIDDLE = 16
+TRIM_CODES = 32
 PHASES = [f"ph{k}" for k in range(4)]
 SCLKS = [f"sclk{k}" for k in range(4)]
 CODE_PINS = [f"dly{k}" for k in range(7)]
-COLUMNS = ["pad", "buf", "div"] + PHASES + NODES + SCLKS + CODE_PINS + ["clkp", "clkn", "iclk", "ilane"]
+
+
+def chain_nodes(phase):
+    """Nodes of one phase's chain that an edge is traced through, odd stages and the trim pair's first."""
+    return [f"xlane.xdly.n{stage}_{phase}" for stage in (1, 3, 5, 7, 9, 11)] + [f"xlane.phd{phase}"]
+
+
+def trim_pins(phase):
+    return [f"pt{phase}_{bit}" for bit in range(5)]
+
+
+# the trim pair's first node is the first past the segment loads; a code must hold until an edge has reached it
+PAST_SEGMENTS = 5
+
+
+def past_segments(times):
+    """Time at the first node past the segment loads, from the times that trace() gives."""
+    return times[len(chain_nodes(0)) - PAST_SEGMENTS]
+SHARED_COLUMNS = ["pad", "buf", "div"] + PHASES + ["clkp", "clkn", "iclk"]
+LANE_COLUMNS = (PHASES + [node for phase in range(4) for node in chain_nodes(phase)] + SCLKS + CODE_PINS
+                + [pin for phase in range(4) for pin in trim_pins(phase)] + ["ilane"])
 
 
 class DelayError(Exception):
     pass
 
 
-def read_waves(path):
+def read_waves(path, columns):
     try:
-        return as_arrays(read_table(path, COLUMNS))
+        return as_arrays(read_table(path, columns))
     except TableError as error:
         raise DelayError(str(error)) from None
 
@@ -82,19 +108,33 @@ def trace(edge, chain):
     return times
 
 
-def code_windows(waves, level):
+def code_windows(waves, level, pins):
+    """(code, start, stop) for every stretch between changes of the given pins, and the times of the changes.
+
+    Pins that change together cross mid-supply up to TOGETHER_PS apart, so crossings that close form one
+    change, which opens the next stretch at its last crossing and closes the one before at its first.
+    """
     time = waves["time"]
-    changes = np.sort(np.concatenate([crossings(time, waves[pin], level, rising)
-                                      for pin in CODE_PINS for rising in (True, False)]))
-    bounds = np.concatenate([[time[0]], changes, [time[-1]]])
+    crossed = np.sort(np.concatenate([crossings(time, waves[pin], level, rising)
+                                      for pin in pins for rising in (True, False)]))
+    groups = []
+    for moment in crossed:
+        if groups and moment - groups[-1][1] <= TOGETHER_PS * 1e-12:
+            groups[-1][1] = moment
+        else:
+            groups.append([moment, moment])
+    opens = [time[0]] + [last for _, last in groups]
+    closes = [first for first, _ in groups] + [time[-1]]
     windows = []
-    for start, stop in zip(bounds[:-1], bounds[1:]):
+    for start, stop in zip(opens, closes):
         if stop - start < 1e-12:
             continue
-        middle = 0.5 * (start + stop)
-        bits = [np.interp(middle, time, waves[pin]) > level for pin in CODE_PINS]
-        windows.append((sum(int(bit) << k for k, bit in enumerate(bits)), start, stop))
-    return windows, changes
+        windows.append((read_code(waves, pins, 0.5 * (start + stop), level), start, stop))
+    return windows, np.array([first for first, _ in groups])
+
+
+def read_code(waves, pins, moment, level):
+    return sum(int(np.interp(moment, waves["time"], waves[pin]) > level) << k for k, pin in enumerate(pins))
 
 
 def spacing_error(edges, period_ps):
@@ -117,70 +157,140 @@ def spacing_error(edges, period_ps):
     return worst
 
 
-def analyse(waves, supply, rfactor):
+def analyse_shared(waves, supply, rfactor):
+    """Swing into clk_div, spine quadrature, shared path currents and the delay from the pads to ph0,
+    after the warm-up of the shared run."""
     time = waves["time"]
-    half = supply / 2
-    windows, changes = code_windows(waves, half)
-    if len(changes) == 0:
-        raise DelayError("the code never changes")
-    first_change = changes[0]
-
+    start = SHARED_WARMUP_PS * 1e-12
+    span = time >= start
+    if np.count_nonzero(span) < 2 or time[-1] - start < PERIOD_PS * 1e-12:
+        raise DelayError("the shared run ends before a settled period")
+    phase_edges = [crossings(time, waves[name], supply / 2) for name in PHASES]
     pad = crossings(time, waves["pad"], 0.0)
     buf = crossings(time, waves["buf"], 0.0)
     div = crossings(time, waves["div"], 0.0)
-    phase_edges = [crossings(time, waves[name], half) for name in PHASES]
-    node_edges = [crossings(time, waves[name], half) for name in NODES]
-    sclk_edges = [crossings(time, waves[name], half) for name in SCLKS]
-    chain = node_edges[::-1] + [phase_edges[0], div, buf, pad]
-
-    # delay of every settled sclk0 edge, per code window
-    # the first code is held through the warm-up, so only its last window counts
-    delays = {}
-    spread = 0.0
-    sclk_quad, sclk_sets = 0.0, 0
-    window = changes[1] - changes[0] if len(changes) > 1 else time[-1] - changes[0]
-    for code, start, stop in windows:
-        if stop <= first_change:
-            start = max(start, first_change - window)
-        settled = []
-        for edge in sclk_edges[0][(sclk_edges[0] > start) & (sclk_edges[0] <= stop)]:
-            times = trace(edge, chain)
-            if times is None:
-                continue
-            launch = times[len(NODES) + 1]
-            if launch - start >= SETTLE_PS * 1e-12:
-                settled.append((edge - times[-1]) * 1e12)
-                later = [edges[edges > edge] for edges in sclk_edges[1:]]
-                if all(len(item) for item in later) and all(item[0] <= stop for item in later):
-                    sclk_times = [edge] + [item[0] for item in later] + [edge + 4 * UI_PS * 1e-12]
-                    sclk_quad = max(sclk_quad, float(np.max(np.abs(np.diff(sclk_times) * 1e12 - UI_PS))))
-                    sclk_sets += 1
-        if stop == time[-1] and not settled:
-            continue
-        if not settled:
-            raise DelayError(f"code {code}: no sclk0 edge passed the line with the code settled; lengthen the window")
-        spread = max(spread, max(settled) - min(settled))
-        delays.setdefault(code, []).append(float(np.mean(settled)))
-
-    if not sclk_sets:
-        raise DelayError("no code window holds a settled edge of all four slicer clocks; lengthen the last window")
-
-    # figures over the measured span
-    span = time >= first_change
-    period = 4 * UI_PS
+    latencies = []
+    for edge in phase_edges[0][phase_edges[0] >= start]:
+        times = trace(edge, [div, buf, pad])
+        if times is not None:
+            latencies.append((edge - times[-1]) * 1e12)
+    if not latencies:
+        raise DelayError("no ph0 edge of the shared run traces back to the pads")
+    window_time = time[span]
+    termination = (2 * supply - waves["clkp"] - waves["clkn"]) / (50 * rfactor)
     figures = {
         "clk_div_in_mvppd": 1e3 * (np.max(waves["buf"][span]) - np.min(waves["buf"][span])),
-        "quad_error_ps": spacing_error([edges[edges >= first_change] for edges in phase_edges], period),
-        "sclk_quad_error_ps": sclk_quad,
-        "delay_spread_ps": spread,
+        "quad_error_ps": spacing_error([edges[edges >= start] for edges in phase_edges], PERIOD_PS),
+        "pad_to_spine_ps": float(np.mean(latencies)),
+        "i_term_ma": 1e3 * np.trapezoid(termination[span], window_time) / np.ptp(window_time),
     }
-    termination = (2 * supply - waves["clkp"] - waves["clkn"]) / (50 * rfactor)
-    window_time = time[span]
-    figures["i_term_ma"] = 1e3 * np.trapezoid(termination[span], window_time) / np.ptp(window_time)
     figures["i_shared_ma"] = 1e3 * np.trapezoid(waves["iclk"][span], window_time) / np.ptp(window_time) - figures["i_term_ma"]
-    figures["i_lane_ma"] = 1e3 * np.trapezoid(waves["ilane"][span], window_time) / np.ptp(window_time)
-    figures["lane_power_mw"] = supply * figures["i_lane_ma"]
-    return delays, figures
+    return figures
+
+
+def settled(times, start, stop):
+    """A traced edge counts for a code window when it left the spine SETTLE_PS after the window opened and
+    reached the first node past the segment loads before it closed."""
+    return times[-1] - start >= SETTLE_PS * 1e-12 and past_segments(times) <= stop
+
+
+def analyse_lane(waves, supply, partial=False):
+    """Delay of sclk0 behind ph0 per delay code, slicer-clock quadrature, the lane's current, and the delay
+    of each sclk behind its phase per trim code."""
+    time = waves["time"]
+    half = supply / 2
+    windows, changes = code_windows(waves, half, CODE_PINS)
+    if len(changes) < 2:
+        raise DelayError("the delay code never changes")
+    trim_changes = np.sort(np.concatenate([code_windows(waves, half, trim_pins(phase))[1] for phase in range(4)]))
+    if len(trim_changes) == 0:
+        raise DelayError("the trim codes never change")
+    # the trims leave mid-code only after the delay code has gone to the trim sweep's value
+    last_main = changes[-1]
+    if trim_changes[0] < last_main:
+        raise DelayError("the trims change before the delay code has stopped")
+    sweep_end = last_main
+
+    phase_edges = [crossings(time, waves[name], half) for name in PHASES]
+    node_edges = [[crossings(time, waves[name], half) for name in chain_nodes(phase)] for phase in range(4)]
+    sclk_edges = [crossings(time, waves[name], half) for name in SCLKS]
+    chains = [node_edges[phase][::-1] + [phase_edges[phase]] for phase in range(4)]
+
+    # delay of every settled sclk0 edge, per code window
+    # the first code is held through the warm-up, so only its last stretch counts
+    delays, spread = {}, 0.0
+    sclk_quad, sclk_sets = 0.0, 0
+    lengths = [stop - start for _, start, stop in windows if changes[0] < start and stop < last_main]
+    typical = float(min(lengths)) if lengths else time[-1] - changes[0]
+    for code, start, stop in windows:
+        if start >= last_main:
+            continue
+        if stop <= changes[0]:
+            start = max(start, changes[0] - typical)
+        trims = [read_code(waves, trim_pins(phase), 0.5 * (start + stop), half) for phase in range(4)]
+        if any(value != TRIM_MIDDLE for value in trims):
+            raise DelayError(f"code {code}: the trims read {trims}, not {TRIM_MIDDLE}")
+        found = []
+        for edge in sclk_edges[0][sclk_edges[0] > start]:
+            times = trace(edge, chains[0])
+            if times is None:
+                continue
+            if times[-2] > stop:
+                break
+            if not settled(times, start, stop):
+                continue
+            found.append((edge - times[-1]) * 1e12)
+            spacing = [edge]
+            for phase in range(1, 4):
+                later = sclk_edges[phase][sclk_edges[phase] > spacing[-1]]
+                traced = trace(later[0], chains[phase]) if len(later) else None
+                if traced is None or not settled(traced, start, stop):
+                    break
+                spacing.append(later[0])
+            else:
+                spacing.append(edge + PERIOD_PS * 1e-12)
+                sclk_quad = max(sclk_quad, float(np.max(np.abs(np.diff(spacing) * 1e12 - UI_PS))))
+                sclk_sets += 1
+        if not found:
+            raise DelayError(f"code {code}: no sclk0 edge passed the line with the code settled; lengthen the window")
+        spread = max(spread, max(found) - min(found))
+        delays.setdefault(code, []).append(float(np.mean(found)))
+    if not sclk_sets:
+        raise DelayError("no code window holds a settled edge of all four slicer clocks; lengthen the quadrature windows")
+
+    # delay of every settled sclk edge per trim code, each phase on its own trims
+    trim_delays = []
+    fixed = read_code(waves, CODE_PINS, 0.5 * (sweep_end + time[-1]), half)
+    for phase in range(4):
+        found = {}
+        trim_windows = code_windows(waves, half, trim_pins(phase))[0]
+        for code, start, stop in trim_windows:
+            if start < trim_changes[0] - 1e-12 or stop - start < 1e-12:
+                continue
+            values = []
+            for edge in sclk_edges[phase][sclk_edges[phase] > start]:
+                times = trace(edge, chains[phase])
+                if times is None:
+                    continue
+                if times[1] > stop:
+                    break
+                if past_segments(times) - start >= TRIM_SETTLE_PS * 1e-12 and times[-1] - last_main >= SETTLE_PS * 1e-12:
+                    values.append((edge - times[-1]) * 1e12)
+            if not values and stop < time[-1]:
+                raise DelayError(f"phase {phase} trim code {code}: no sclk edge passed the trim settled; lengthen the window")
+            if values:
+                found.setdefault(code, []).extend(values)
+        if not partial and sorted(found) != list(range(TRIM_CODES)):
+            absent = sorted(set(range(TRIM_CODES)) - set(found))
+            raise DelayError(f"phase {phase} trim codes not measured: {absent[:8]}{' ...' if len(absent) > 8 else ''}")
+        trim_delays.append({code: float(np.mean(values)) for code, values in found.items()})
+
+    span = (time >= changes[0]) & (time <= sweep_end)
+    window_time = time[span]
+    current = 1e3 * np.trapezoid(waves["ilane"][span], window_time) / np.ptp(window_time)
+    figures = {"sclk_quad_error_ps": sclk_quad, "delay_spread_ps": spread, "i_lane_ma": current,
+               "lane_power_mw": supply * current, "ptrim_delay_code": fixed}
+    return delays, trim_delays, figures
 
 
 def summarise(delays, partial):
@@ -190,8 +300,6 @@ def summarise(delays, partial):
         absent = sorted(set(range(128)) - set(codes))
         raise DelayError(f"codes not measured: {absent[:8]}{' ...' if len(absent) > 8 else ''}")
     result = {}
-    if 0 in delay:
-        result["t_clk0_ps"] = delay[0]
     if 0 in delay and 127 in delay:
         result["range_ps"] = delay[127] - delay[0]
         result["mean_step_ps"] = (delay[127] - delay[0]) / 127
@@ -203,10 +311,29 @@ def summarise(delays, partial):
     return result, delay
 
 
+def summarise_trims(trim_delays):
+    """Smallest range and largest step over the four phases' trims."""
+    ranges, steps, lowest = [], [], []
+    for delay in trim_delays:
+        if 0 in delay and TRIM_CODES - 1 in delay:
+            ranges.append(delay[TRIM_CODES - 1] - delay[0])
+        found = [delay[code + 1] - delay[code] for code in sorted(delay) if code + 1 in delay]
+        if found:
+            steps.append(max(abs(step) for step in found))
+            lowest.append(min(found))
+    result = {}
+    if ranges:
+        result["ptrim_range_ps"] = min(ranges)
+    if steps:
+        result["ptrim_step_ps"] = max(steps)
+        result["ptrim_min_step_ps"] = min(lowest)
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("runs", nargs="*", type=pathlib.Path,
-                        help="run folders holding delay_waves.txt and run.log (default $SIGNOFF_DIR)")
+                        help="run folders holding the waves and logs of both decks (default $SIGNOFF_DIR)")
     parser.add_argument("--partial", action="store_true", help="allow a sweep that leaves codes out")
     parser.add_argument("--table", type=pathlib.Path, help="write the delay of every code to this file")
     args = parser.parse_args(argv)
@@ -214,25 +341,41 @@ def main(argv=None):
     try:
         if not runs:
             raise DelayError("no run folder given and SIGNOFF_DIR is not set")
-        delays, shared = {}, []
+        delays, trims, shared, lanes = {}, [{} for _ in range(4)], [], []
         for run in runs:
+            log = read_log(run / "shared.log")
+            shared.append(analyse_shared(read_waves(run / "shared_waves.txt", SHARED_COLUMNS), log["supply_v"], log["rfactor"]))
             log = read_log(run / "run.log")
-            found, figures = analyse(read_waves(run / "delay_waves.txt"), log["supply_v"], log["rfactor"])
+            found, trim_found, figures = analyse_lane(read_waves(run / "delay_waves.txt", LANE_COLUMNS), log["supply_v"],
+                                                      args.partial or len(runs) > 1)
             for code, values in found.items():
                 delays.setdefault(code, []).extend(values)
-            shared.append(figures)
+            for phase in range(4):
+                trims[phase].update(trim_found[phase])
+            lanes.append(figures)
         result, delay = summarise(delays, args.partial)
+        if not args.partial and any(sorted(trim) != list(range(TRIM_CODES)) for trim in trims):
+            raise DelayError("trim codes not measured on every phase")
     except DelayError as error:
         print(f"delay_figures: {error}", file=sys.stderr)
         return 1
-    figures = {name: max(item[name] for item in shared) for name in ("quad_error_ps", "sclk_quad_error_ps", "delay_spread_ps")}
-    figures.update({name: min(item[name] for item in shared) for name in ("clk_div_in_mvppd",)})
-    figures.update({name: float(np.mean([item[name] for item in shared])) for name in ("i_shared_ma", "i_term_ma", "i_lane_ma", "lane_power_mw")})
+    figures = {"quad_error_ps": max(item["quad_error_ps"] for item in shared),
+               "sclk_quad_error_ps": max(item["sclk_quad_error_ps"] for item in lanes),
+               "delay_spread_ps": max(item["delay_spread_ps"] for item in lanes),
+               "clk_div_in_mvppd": min(item["clk_div_in_mvppd"] for item in shared)}
+    figures.update({name: float(np.mean([item[name] for item in shared])) for name in ("i_shared_ma", "i_term_ma", "pad_to_spine_ps")})
+    figures.update({name: float(np.mean([item[name] for item in lanes])) for name in ("i_lane_ma", "lane_power_mw")})
+    if 0 in delay:
+        figures["t_clk0_ps"] = figures["pad_to_spine_ps"] + delay[0]
     figures.update(result)
+    figures.update(summarise_trims(trims))
+    figures["ptrim_delay_code"] = lanes[0]["ptrim_delay_code"]
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     if args.table:
-        args.table.write_text("".join(f"{code} {value:.4f}\n" for code, value in sorted(delay.items())))
+        lines = [f"{code} {value:.4f}\n" for code, value in sorted(delay.items())]
+        lines += [f"trim{phase} {code} {value:.4f}\n" for phase in range(4) for code, value in sorted(trims[phase].items())]
+        args.table.write_text("".join(lines))
     return 0
 
 

@@ -16,6 +16,10 @@ STEP = 1e-12
 EDGE = 8e-12
 PAD_PERIOD = 80e-12
 PERIOD = 160e-12
+MAIN_WINDOW = 320e-12
+QUAD_WINDOW = 480e-12
+FIRST_CHANGE = 0.6e-9
+TRIM_SPAN = 165e-12
 
 
 def square(time, rises, falls, low, high):
@@ -28,14 +32,75 @@ def square(time, rises, falls, low, high):
     return np.interp(time, [p[0] for p in points], [p[1] for p in points])
 
 
-def synthetic(delay_of_code, start=0, codes=128, warmup=1.2e-9, window=480e-12,
-              quad=(0.0, 0.0, 0.0, 0.0), sclk_high=70e-12, fall_shift=0.0, div_delay=50e-12, sclk_quad=(0.0, 0.0, 0.0, 0.0)):
-    """Waves of a known clock path: pad 12.5 GHz, ph0 launched 90 ps after a pad edge."""
-    stop = warmup + codes * window
+def steps(time, schedule, bit):
+    """Level of one code bit for a schedule of (time, code)."""
+    moments = np.array([moment for moment, _ in schedule])
+    codes = np.array([code for _, code in schedule])
+    index = np.searchsorted(moments, time, side="right") - 1
+    return ((codes[np.maximum(index, 0)] >> bit) & 1) * SUPPLY
+
+
+def code_at(schedule, moment):
+    found = schedule[0][1]
+    for when, code in schedule:
+        if when <= moment:
+            found = code
+    return found
+
+
+def lane_schedule(codes=128, trim_codes=32, fixed=64, spacing=(0.0, 40e-12, 80e-12, 120e-12)):
+    """Main code k set 80 ps ahead of a ph0 edge, every sixteenth held longer, then the trims one period
+    apart per phase, as the bench writes them."""
+    code = [(0.0, 0)]
+    moment = FIRST_CHANGE
+    for value in range(1, codes):
+        code.append((moment, value))
+        moment += QUAD_WINDOW if value % 16 == 0 or value == codes - 1 else MAIN_WINDOW
+    code.append((moment, fixed))
+    launch = moment + 80e-12 + MAIN_WINDOW + PERIOD
+    trims = []
+    for offset in spacing:
+        trim = [(0.0, 16), (moment + MAIN_WINDOW, 0)]
+        for value in range(1, trim_codes):
+            trim.append((launch + offset + TRIM_SPAN - 60e-12 + (value - 1) * PERIOD, value))
+        trims.append(trim)
+    return code, trims, launch + trim_codes * PERIOD + MAIN_WINDOW
+
+
+def lane_waves(delay_of_code, trim_of_code=None, codes=128, trim_codes=32, sclk_quad=(0.0, 0.0, 0.0, 0.0),
+               fall_shift=0.0, spread=0.0):
+    """Waves of the lane deck: ph0 rises 80 ps after each code change, each phase's chain delay follows
+    the code of the launch, and trim_of_code(phase, code) adds after the trim pair."""
+    trim_of_code = trim_of_code or (lambda phase, code: 1.2 * code)
+    code, trims, stop = lane_schedule(codes, trim_codes)
     time = np.arange(0.0, stop + STEP / 2, STEP)
     waves = {"time": time}
+    for phase in range(4):
+        launches = np.arange(FIRST_CHANGE + 80e-12 - 4 * PERIOD + phase * 40e-12, stop, PERIOD)
+        waves[f"ph{phase}"] = square(time, launches, launches + PERIOD / 2, 0.0, SUPPLY)
+        main = np.array([delay_of_code(code_at(code, launch)) for launch in launches]) * 1e-12
+        main += spread * 1e-12 * (np.arange(len(launches)) % 2)
+        trim = np.array([trim_of_code(phase, code_at(trims[phase], launch + TRIM_SPAN - 30e-12)) for launch in launches]) * 1e-12
+        nodes = delay_figures.chain_nodes(phase)
+        for number, name in enumerate(nodes[:-1]):
+            rise = launches + main * (2 * number + 1) / 12
+            waves[name] = square(time, rise, rise + PERIOD / 2, 0.0, SUPPLY)
+        phd = launches + main + 20e-12 + trim
+        waves[nodes[-1]] = square(time, phd, phd + PERIOD / 2, 0.0, SUPPLY)
+        sclk = phd + 10e-12 + sclk_quad[phase] * 1e-12
+        waves[f"sclk{phase}"] = square(time, sclk, sclk + PERIOD / 2 + fall_shift * 1e-12 * (np.arange(len(sclk)) % 7), 0.0, SUPPLY)
+        for bit in range(5):
+            waves[f"pt{phase}_{bit}"] = steps(time, trims[phase], bit)
+    for bit in range(7):
+        waves[f"dly{bit}"] = steps(time, code, bit)
+    waves["ilane"] = np.full_like(time, 0.6e-3)
+    return waves
 
-    # clock chain up to the spine
+
+def shared_waves(div_delay=50e-12, quad=(0.0, 0.0, 0.0, 0.0), stop=2.2e-9):
+    """Waves of the shared deck: pad 12.5 GHz, ph0 launched 40 ps after the divider."""
+    time = np.arange(0.0, stop + STEP / 2, STEP)
+    waves = {"time": time}
     pad_rise = np.arange(5e-12, stop, PAD_PERIOD)
     waves["pad"] = square(time, pad_rise, pad_rise + PAD_PERIOD / 2, -0.06, 0.06)
     waves["clkp"] = SUPPLY - 0.08 + waves["pad"] / 2
@@ -43,51 +108,34 @@ def synthetic(delay_of_code, start=0, codes=128, warmup=1.2e-9, window=480e-12,
     waves["buf"] = square(time, pad_rise + 20e-12, pad_rise + 60e-12, -0.3, 0.3)
     div_rise = pad_rise[::2] + div_delay
     waves["div"] = square(time, div_rise, div_rise + PAD_PERIOD, -0.3, 0.3)
-    ph0 = div_rise + 40e-12
     for k in range(4):
-        rise = ph0 + k * 40e-12 + quad[k] * 1e-12
+        rise = div_rise + 40e-12 + k * 40e-12 + quad[k] * 1e-12
         waves[f"ph{k}"] = square(time, rise, rise + PERIOD / 2, 0.0, SUPPLY)
-
-    # code of each launch, from the window in which it enters the line
-    def code_at(moment):
-        index = np.floor((moment - warmup) / window).astype(int)
-        return (start + np.clip(index, 0, codes - 1)) % 128
-
-    launch_code = code_at(ph0)
-    total = np.array([delay_of_code(code) for code in launch_code]) * 1e-12
-    for number, name in enumerate(delay_figures.NODES):
-        share = (2 * number + 2) / 14
-        rise = ph0 + share * total
-        waves[name] = square(time, rise, rise + PERIOD / 2, 0.0, SUPPLY)
-    sclk0 = ph0 + total
-    for k in range(4):
-        rise = sclk0 + k * 40e-12 + sclk_quad[k] * 1e-12
-        fall = rise + sclk_high + fall_shift * launch_code * 1e-12
-        waves[f"sclk{k}"] = square(time, rise, fall, 0.0, SUPPLY)
-
-    # code pins, one step per window after the warm-up
-    for bit in range(7):
-        levels = [((code_at(np.array(t)) >> bit) & 1) * SUPPLY for t in time[::40]]
-        waves[f"dly{bit}"] = np.interp(time, time[::40], levels)
     waves["iclk"] = np.full_like(time, 5e-3)
-    waves["ilane"] = np.full_like(time, 0.6e-3)
     return waves
 
 
-def write_run(folder, waves, log="supply_v = 0.7\nrfactor = 1\n", drop=None, garble=False):
+def write_table(path, waves, columns, drop=None, garble=False):
+    names = ["time"] + [name for name in columns if name != drop]
+    plain = ("time", "pad", "buf", "div", "iclk", "ilane")
+    with open(path, "w") as handle:
+        handle.write(" ".join(name if name in plain else f"v({name})" for name in names) + "\n")
+        np.savetxt(handle, np.column_stack([waves[name] for name in names]), fmt="%.9e")
+    if garble:
+        lines = path.read_text().splitlines()
+        lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+
+
+def write_run(folder, lane, shared=None, log="supply_v = 0.7\nrfactor = 1\n", drop=None, garble=None, no_log=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    names = ["time"] + [name for name in delay_figures.COLUMNS if name != drop]
-    table = np.column_stack([waves[name] for name in names])
-    with open(folder / "delay_waves.txt", "w") as handle:
-        handle.write(" ".join(name if name in ("time", "pad", "buf", "div", "iclk", "ilane") else f"v({name})" for name in names) + "\n")
-        np.savetxt(handle, table, fmt="%.9e")
-    if garble:
-        lines = (folder / "delay_waves.txt").read_text().splitlines()
-        lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
-        (folder / "delay_waves.txt").write_text("\n".join(lines) + "\n")
-    if log is not None:
-        (folder / "run.log").write_text(log)
+    write_table(folder / "delay_waves.txt", lane, delay_figures.LANE_COLUMNS, drop, garble == "lane")
+    write_table(folder / "shared_waves.txt", shared or shared_waves(), delay_figures.SHARED_COLUMNS, drop,
+                garble == "shared")
+    for name in ("run.log", "shared.log"):
+        if name != no_log:
+            (folder / name).write_text(log)
     return folder
 
 
@@ -116,7 +164,7 @@ class KnownAnswers(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
         cls.base = pathlib.Path(cls.folder.name)
-        cls.status, cls.figures, cls.error = run(write_run(cls.base / "linear", synthetic(linear)))
+        cls.status, cls.figures, cls.error = run(write_run(cls.base / "linear", lane_waves(linear)))
 
     @classmethod
     def tearDownClass(cls):
@@ -124,15 +172,22 @@ class KnownAnswers(unittest.TestCase):
 
     def test_linear_line(self):
         self.assertEqual(self.status, 0, self.error)
-        self.assertAlmostEqual(self.figures["t_clk0_ps"], 120.0 + 90.0, delta=0.05)
+        self.assertAlmostEqual(self.figures["t_clk0_ps"], 90.0 + 120.0 + 30.0 + 1.2 * 16, delta=0.05)
         self.assertAlmostEqual(self.figures["range_ps"], 0.9 * 127, delta=0.05)
         self.assertAlmostEqual(self.figures["mean_step_ps"], 0.9, delta=0.001)
         self.assertAlmostEqual(self.figures["step_ps"], 0.9, delta=0.02)
         self.assertAlmostEqual(self.figures["min_step_ps"], 0.9, delta=0.02)
         self.assertEqual(self.figures["steps_measured"], 127)
 
-    def test_spine_figures(self):
+    def test_trim(self):
+        self.assertAlmostEqual(self.figures["ptrim_range_ps"], 1.2 * 31, delta=0.05)
+        self.assertAlmostEqual(self.figures["ptrim_step_ps"], 1.2, delta=0.02)
+        self.assertAlmostEqual(self.figures["ptrim_min_step_ps"], 1.2, delta=0.02)
+        self.assertEqual(self.figures["ptrim_delay_code"], 64)
+
+    def test_spine_and_power(self):
         self.assertAlmostEqual(self.figures["clk_div_in_mvppd"], 600.0, delta=1.0)
+        self.assertAlmostEqual(self.figures["pad_to_spine_ps"], 90.0, delta=0.05)
         self.assertLess(self.figures["quad_error_ps"], 0.02)
         self.assertLess(self.figures["sclk_quad_error_ps"], 0.02)
         self.assertAlmostEqual(self.figures["i_term_ma"], 2 * 0.08 / 50 * 1e3, delta=0.01)
@@ -141,66 +196,69 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(self.figures["lane_power_mw"], 0.7 * 0.6, delta=0.01)
 
     def test_largest_step_either_order(self):
-        early = run(write_run(self.base / "early", synthetic(with_step(20, 2.4))))[1]
-        late = run(write_run(self.base / "late", synthetic(with_step(110, 2.4))))[1]
+        early = run(write_run(self.base / "early", lane_waves(with_step(20, 1.8))))[1]
+        late = run(write_run(self.base / "late", lane_waves(with_step(110, 1.8))))[1]
         for figures in (early, late):
-            self.assertAlmostEqual(figures["step_ps"], 2.4, delta=0.02)
-            self.assertAlmostEqual(figures["range_ps"], 0.9 * 126 + 2.4, delta=0.05)
+            self.assertAlmostEqual(figures["step_ps"], 1.8, delta=0.02)
+            self.assertAlmostEqual(figures["range_ps"], 0.9 * 126 + 1.8, delta=0.05)
 
     def test_backward_step(self):
-        figures = run(write_run(self.base / "back", synthetic(with_step(64, -1.5))))[1]
+        figures = run(write_run(self.base / "back", lane_waves(with_step(64, -1.5))))[1]
         self.assertAlmostEqual(figures["step_ps"], 1.5, delta=0.02)
         self.assertAlmostEqual(figures["min_step_ps"], -1.5, delta=0.02)
 
-    def test_quadrature_either_phase_and_sign(self):
-        one = run(write_run(self.base / "q1", synthetic(linear, codes=4, start=0, quad=(0, 1.5, 0, -0.5))), partial=True)
-        two = run(write_run(self.base / "q2", synthetic(linear, codes=4, start=0, quad=(0, 0.5, 0, -1.5))), partial=True)
-        for status, figures, error in (one, two):
+    def test_trim_worst_phase_either_order(self):
+        for worse in (1, 3):
+            def trim(phase, code, worse=worse):
+                return 1.2 * code + (1.2 if phase == worse and code > 15 else 0.0) - (6.0 if phase == 4 - worse else 0.0) * (code / 31)
+            status, figures, error = run(write_run(self.base / f"trim{worse}", lane_waves(linear, trim)))
             self.assertEqual(status, 0, error)
-            self.assertAlmostEqual(figures["quad_error_ps"], 1.5, delta=0.02)
+            self.assertAlmostEqual(figures["ptrim_step_ps"], 2.4, delta=0.02)
+            self.assertAlmostEqual(figures["ptrim_range_ps"], 1.2 * 31 - 6.0, delta=0.05)
 
-    def test_quadrature_closing_gap(self):
-        status, figures, error = run(write_run(self.base / "q3", synthetic(linear, codes=4, quad=(0, 0.6, 1.2, 1.8))), partial=True)
+    def test_trim_backward_step(self):
+        status, figures, error = run(write_run(self.base / "trimback", lane_waves(linear, lambda phase, code: 1.2 * code - (2.0 if code > 15 else 0.0))))
         self.assertEqual(status, 0, error)
-        self.assertAlmostEqual(figures["quad_error_ps"], 1.8, delta=0.02)
+        self.assertAlmostEqual(figures["ptrim_min_step_ps"], -0.8, delta=0.02)
 
     def test_slicer_clock_quadrature_either_order(self):
         for name, quad in (("s1", (0, 0.8, -0.4, 0)), ("s2", (0, -0.4, 0.8, 0))):
-            status, figures, error = run(write_run(self.base / name, synthetic(linear, codes=4, sclk_quad=quad)), partial=True)
+            status, figures, error = run(write_run(self.base / name, lane_waves(linear, codes=20, sclk_quad=quad)), partial=True)
             self.assertEqual(status, 0, error)
             self.assertAlmostEqual(figures["sclk_quad_error_ps"], 1.2, delta=0.02)
 
-    def test_falling_edges_ignored(self):
-        status, figures, error = run(write_run(self.base / "fall", synthetic(linear, fall_shift=0.3)))
-        self.assertEqual(status, 0, error)
-        self.assertAlmostEqual(figures["range_ps"], 0.9 * 127, delta=0.05)
+    def test_spine_quadrature_either_phase_and_sign(self):
+        for name, quad in (("q1", (0, 1.5, 0, -0.5)), ("q2", (0, 0.5, 0, -1.5))):
+            status, figures, error = run(write_run(self.base / name, lane_waves(linear, codes=20), shared_waves(quad=quad)),
+                                         partial=True)
+            self.assertEqual(status, 0, error)
+            self.assertAlmostEqual(figures["quad_error_ps"], 1.5, delta=0.02)
 
-    def test_line_longer_than_a_period(self):
-        status, figures, error = run(write_run(self.base / "long", synthetic(lambda code: 150.0 + 1.2 * code, window=560e-12)))
+    def test_falling_edges_ignored(self):
+        status, figures, error = run(write_run(self.base / "fall", lane_waves(linear, codes=20, fall_shift=3.0)), partial=True)
         self.assertEqual(status, 0, error)
-        self.assertAlmostEqual(figures["t_clk0_ps"], 150.0 + 90.0, delta=0.05)
-        self.assertAlmostEqual(figures["range_ps"], 1.2 * 127, delta=0.05)
+        self.assertAlmostEqual(figures["step_ps"], 0.9, delta=0.02)
 
     def test_divider_ahead_of_its_clock(self):
-        waves = synthetic(linear, codes=4, div_delay=17e-12)
-        status, figures, error = run(write_run(self.base / "ahead", waves), partial=True)
+        status, figures, error = run(write_run(self.base / "ahead", lane_waves(linear, codes=20), shared_waves(div_delay=17e-12)),
+                                     partial=True)
         self.assertEqual(status, 0, error)
-        self.assertAlmostEqual(figures["t_clk0_ps"], 120.0 + 57.0, delta=0.05)
+        self.assertAlmostEqual(figures["pad_to_spine_ps"], 57.0, delta=0.05)
 
-    def test_two_runs_joined(self):
-        low = write_run(self.base / "low", synthetic(linear, start=0, codes=64))
-        high = write_run(self.base / "high", synthetic(linear, start=64, codes=64))
-        status, figures, error = run(low, high)
+    def test_spread(self):
+        status, figures, error = run(write_run(self.base / "spread", lane_waves(linear, codes=20, spread=0.4)), partial=True)
         self.assertEqual(status, 0, error)
-        self.assertAlmostEqual(figures["range_ps"], 0.9 * 127, delta=0.05)
-        self.assertEqual(figures["steps_measured"], 127)
+        self.assertAlmostEqual(figures["delay_spread_ps"], 0.4, delta=0.02)
 
 
 class BadInput(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.waves = lane_waves(linear, codes=6, trim_codes=4)
+
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.base = pathlib.Path(self.folder.name)
-        self.waves = synthetic(linear, codes=4)
 
     def tearDown(self):
         self.folder.cleanup()
@@ -208,40 +266,61 @@ class BadInput(unittest.TestCase):
     def test_clean_short_run_passes(self):
         status, figures, error = run(write_run(self.base / "clean", self.waves), partial=True)
         self.assertEqual(status, 0, error)
-        self.assertEqual(figures["steps_measured"], 3)
+        self.assertEqual(figures["steps_measured"], 5)
 
     def test_missing_folder(self):
         self.assertEqual(run(self.base / "none")[0], 1)
 
-    def test_missing_column(self):
+    def test_missing_lane_column(self):
         self.assertEqual(run(write_run(self.base / "a", self.waves, drop="sclk0"), partial=True)[0], 1)
 
-    def test_garbled_line(self):
-        self.assertEqual(run(write_run(self.base / "b", self.waves, garble=True), partial=True)[0], 1)
+    def test_missing_shared_column(self):
+        self.assertEqual(run(write_run(self.base / "a2", self.waves, drop="buf"), partial=True)[0], 1)
 
-    def test_missing_log(self):
-        self.assertEqual(run(write_run(self.base / "c", self.waves, log=None), partial=True)[0], 1)
+    def test_garbled_lines(self):
+        for deck in ("lane", "shared"):
+            self.assertEqual(run(write_run(self.base / deck, self.waves, garble=deck), partial=True)[0], 1)
+
+    def test_missing_logs(self):
+        for name in ("run.log", "shared.log"):
+            self.assertEqual(run(write_run(self.base / name, self.waves, no_log=name), partial=True)[0], 1)
 
     def test_log_without_supply(self):
         self.assertEqual(run(write_run(self.base / "d", self.waves, log="rfactor = 1\n"), partial=True)[0], 1)
 
     def test_slicer_clock_missing(self):
-        self.waves["sclk2"] = np.zeros_like(self.waves["time"])
-        status, _, error = run(write_run(self.base / "g", self.waves), partial=True)
+        waves = dict(self.waves)
+        waves["sclk2"] = np.zeros_like(waves["time"])
+        status, _, error = run(write_run(self.base / "g", waves), partial=True)
         self.assertEqual(status, 1)
-        self.assertIn("four slicer clocks", error)
 
     def test_spine_phase_missing(self):
-        self.waves["ph3"] = np.zeros_like(self.waves["time"])
-        status, _, error = run(write_run(self.base / "h", self.waves), partial=True)
+        shared = shared_waves()
+        shared["ph3"] = np.zeros_like(shared["time"])
+        status, _, error = run(write_run(self.base / "h", self.waves, shared), partial=True)
         self.assertEqual(status, 1)
         self.assertIn("four spine phases", error)
 
+    def test_short_shared_run(self):
+        status, _, error = run(write_run(self.base / "s", self.waves, shared_waves(stop=1.65e-9)), partial=True)
+        self.assertEqual(status, 1)
+
     def test_codes_left_out(self):
-        self.assertEqual(run(write_run(self.base / "e", self.waves))[0], 1)
+        status, _, error = run(write_run(self.base / "e", self.waves))
+        self.assertEqual(status, 1)
+        self.assertIn("not measured", error)
+
+    def test_trims_never_change(self):
+        waves = dict(self.waves)
+        for phase in range(4):
+            for bit in range(5):
+                waves[f"pt{phase}_{bit}"] = np.full_like(waves["time"], SUPPLY * ((16 >> bit) & 1))
+        status, _, error = run(write_run(self.base / "t", waves), partial=True)
+        self.assertEqual(status, 1)
+        self.assertIn("never change", error)
 
     def test_window_too_short(self):
-        waves = synthetic(lambda code: 380.0, codes=4, window=320e-12)
+        waves = lane_waves(lambda code: 330.0, codes=6, trim_codes=4)
         status, _, error = run(write_run(self.base / "f", waves), partial=True)
         self.assertEqual(status, 1)
         self.assertIn("lengthen the window", error)

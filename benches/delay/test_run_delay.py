@@ -15,40 +15,48 @@ STEP = 1e-12
 EDGE = 8e-12
 
 
-def square(time, rises, half):
+def square(time, rises, high):
     points = [(time[0], 0.0)]
-    for rise in rises:
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, SUPPLY), (rise + half - EDGE / 2, SUPPLY),
-                   (rise + half + EDGE / 2, 0.0)]
+    for rise, length in zip(rises, np.broadcast_to(high, np.shape(rises))):
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, SUPPLY), (rise + length - EDGE / 2, SUPPLY),
+                   (rise + length + EDGE / 2, 0.0)]
     points.append((time[-1], 0.0))
     points = sorted(point for point in points if time[0] <= point[0] <= time[-1])
     return np.interp(time, [p[0] for p in points], [p[1] for p in points])
 
 
-def probe(short=150e-12, long=200e-12, settles=(20e-12, 45e-12), phase=37e-12):
-    """Probe waves: code 0 then 127 at PROBE_ZERO, ph0 at 160 ps, code lines falling with the given delays."""
-    time = np.arange(0.0, run_delay.PROBE_STOP + STEP / 2, STEP)
-    launches = np.arange(phase, run_delay.PROBE_STOP, run_delay.PERIOD)
+def shared(short=150e-12, long=200e-12, settles=(20e-12, 45e-12), trim_settles=(12e-12, 25e-12), phase=37e-12,
+           spacing=(0.0, 40e-12, 80e-12, 120e-12), high=(80e-12, 80e-12, 80e-12, 80e-12)):
+    """Shared waves: code 0 then 127 at PROBE_ZERO, ph0 at 160 ps, lines falling with the given delays."""
+    time = np.arange(0.0, run_delay.SHARED_STOP + STEP / 2, STEP)
+    waves = {"time": time}
     change = run_delay.PROBE_ZERO
+    for index in range(4):
+        launches = np.arange(phase + spacing[index], run_delay.SHARED_STOP, run_delay.PERIOD)
+        waves[f"ph{index}"] = square(time, launches, high[index])
+    launches = np.arange(phase, run_delay.SHARED_STOP, run_delay.PERIOD)
     delay = np.where(launches > change, long, short)
-    waves = {"time": time, "ph0": square(time, launches, 80e-12)}
-    for number, name in enumerate(delay_figures.NODES):
-        waves[name] = square(time, launches + delay * (number + 1) / (len(delay_figures.NODES) + 1), 80e-12)
+    nodes = delay_figures.chain_nodes(0)
+    for number, name in enumerate(nodes):
+        waves[name] = square(time, launches + delay * (number + 1) / (len(nodes) + 1), 80e-12)
     waves["sclk0"] = square(time, launches + delay, 80e-12)
     waves["dly6"] = np.interp(time, [0, change - 5e-12, change + 5e-12, time[-1]], [0, 0, SUPPLY, SUPPLY])
-    for number, name in enumerate(run_delay.CODE_LINES):
-        settle = settles[number % len(settles)]
-        # falls to 10 percent of the supply exactly settle after the change
-        waves[name] = np.interp(time, [0, change, change + settle, time[-1]], [SUPPLY, SUPPLY, 0.1 * SUPPLY, 0.0])
+    for group, delays in ((run_delay.CODE_LINES, settles), (run_delay.TRIM_LINES, trim_settles)):
+        for number, name in enumerate(group):
+            settle = delays[number % len(delays)]
+            # falls to 10 percent of the supply exactly settle after the change
+            waves[name] = np.interp(time, [0, change, change + settle, time[-1]], [SUPPLY, SUPPLY, 0.1 * SUPPLY, 0.0])
     return waves
 
 
 def write(folder, waves, drop=None, garble=False):
-    names = ["time", "ph0", *delay_figures.NODES, "sclk0", "dly6", *run_delay.CODE_LINES]
-    names = [name for name in names if name != drop]
-    path = pathlib.Path(folder) / "probe_waves.txt"
+    names = ["time", *(name for name in run_delay.SHARED_COLUMNS if name != drop)]
+    for name in names:
+        waves.setdefault(name, np.zeros_like(waves["time"]))
+    path = pathlib.Path(folder) / "shared_waves.txt"
+    plain = ("time", "pad", "buf", "div", "iclk", "ilane")
     with open(path, "w") as handle:
-        handle.write(" ".join(name if name == "time" else f"v({name})" for name in names) + "\n")
+        handle.write(" ".join(name if name in plain else f"v({name})" for name in names) + "\n")
         np.savetxt(handle, np.column_stack([waves[name] for name in names]), fmt="%.9e")
     if garble:
         lines = path.read_text().splitlines()
@@ -58,65 +66,131 @@ def write(folder, waves, drop=None, garble=False):
 
 
 class Plan(unittest.TestCase):
+    def test_known_answer(self):
+        settle, trim_settle, span_low, span_high, longest = run_delay.plan(shared(), SUPPLY)
+        fraction = 6 / 8
+        self.assertAlmostEqual(settle, 45e-12, delta=1.5e-12)
+        self.assertAlmostEqual(trim_settle, 25e-12, delta=1.5e-12)
+        self.assertAlmostEqual(span_low, 150e-12 * fraction, delta=0.1e-12)
+        self.assertAlmostEqual(span_high, 200e-12 * fraction, delta=0.1e-12)
+        self.assertAlmostEqual(longest, 200e-12, delta=0.1e-12)
+
+    def test_code_zero_delay_not_the_longest(self):
+        # a long delay at code 0 alone must not set the longest delay
+        longest = run_delay.plan(shared(short=250e-12, long=150e-12), SUPPLY)[4]
+        self.assertAlmostEqual(longest, 150e-12, delta=0.1e-12)
+
+    def test_slowest_line_either_order(self):
+        for settles in ((20e-12, 52e-12), (52e-12, 20e-12)):
+            settle = run_delay.plan(shared(settles=settles), SUPPLY)[0]
+            self.assertAlmostEqual(settle, 52e-12, delta=1.5e-12)
+        for settles in ((10e-12, 28e-12), (28e-12, 10e-12)):
+            settle = run_delay.plan(shared(trim_settles=settles), SUPPLY)[1]
+            self.assertAlmostEqual(settle, 28e-12, delta=1.5e-12)
+
+    def test_slow_lines_fail(self):
+        with self.assertRaises(run_delay.BenchError):
+            run_delay.plan(shared(settles=(20e-12, 75e-12)), SUPPLY)
+        with self.assertRaises(run_delay.BenchError):
+            run_delay.plan(shared(trim_settles=(20e-12, 75e-12)), SUPPLY)
+
+    def test_no_code_change_fails(self):
+        waves = shared()
+        waves["dly6"] = np.zeros_like(waves["time"])
+        with self.assertRaises(run_delay.BenchError):
+            run_delay.plan(waves, SUPPLY)
+
+
+class Replay(unittest.TestCase):
+    def test_known_answer(self):
+        replay = run_delay.replay_period(shared(spacing=(0.0, 40.5e-12, 79.0e-12, 120.2e-12),
+                                                high=(80e-12, 82e-12, 78e-12, 80e-12)), SUPPLY)
+        for (spacing, high), (want, want_high) in zip(replay, ((0.0, 80), (40.5, 82), (79.0, 78), (120.2, 80))):
+            self.assertAlmostEqual(spacing * 1e12, want, delta=0.02)
+            self.assertAlmostEqual(high * 1e12, want_high, delta=0.02)
+
+    def test_either_order(self):
+        for spacing in ((0.0, 41e-12, 80e-12, 119e-12), (0.0, 39e-12, 80e-12, 121e-12)):
+            replay = run_delay.replay_period(shared(spacing=spacing), SUPPLY)
+            for (found, _), want in zip(replay, spacing):
+                self.assertAlmostEqual(found, want, delta=0.02e-12)
+
+    def test_missing_phase_fails(self):
+        waves = shared()
+        waves["ph2"] = np.zeros_like(waves["time"])
+        with self.assertRaises(run_delay.BenchError):
+            run_delay.replay_period(waves, SUPPLY)
+
+
+class Files(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
 
     def tearDown(self):
         self.folder.cleanup()
 
-    def test_known_answer(self):
-        first, window, settle = run_delay.plan(write(self.folder.name, probe()), SUPPLY)
-        self.assertAlmostEqual(window, 320e-12, delta=1e-15)
-        self.assertAlmostEqual(settle, 45e-12, delta=1.5e-12)
-        self.assertGreaterEqual(first, run_delay.WARMUP)
-        self.assertLess(first, run_delay.WARMUP + run_delay.PERIOD)
-        self.assertAlmostEqual((first - 37e-12) / run_delay.PERIOD, round((first - 37e-12) / run_delay.PERIOD), delta=0.01)
-
-    def test_long_line_takes_three_periods(self):
-        window = run_delay.plan(write(self.folder.name, probe(long=250e-12)), SUPPLY)[1]
-        self.assertAlmostEqual(window, 480e-12, delta=1e-15)
-
-    def test_code_zero_delay_ignored(self):
-        # a long delay at code 0 alone must not set the window
-        window = run_delay.plan(write(self.folder.name, probe(short=250e-12, long=150e-12)), SUPPLY)[1]
-        self.assertAlmostEqual(window, 320e-12, delta=1e-15)
-
-    def test_slowest_line_either_order(self):
-        for settles in ((20e-12, 52e-12), (52e-12, 20e-12)):
-            settle = run_delay.plan(write(self.folder.name, probe(settles=settles)), SUPPLY)[2]
-            self.assertAlmostEqual(settle, 52e-12, delta=1.5e-12)
-
-    def test_slow_code_lines_fail(self):
-        with self.assertRaises(run_delay.BenchError):
-            run_delay.plan(write(self.folder.name, probe(settles=(20e-12, 75e-12))), SUPPLY)
+    def test_reads_back(self):
+        waves = run_delay.read_shared(write(self.folder.name, shared()))
+        self.assertAlmostEqual(run_delay.plan(waves, SUPPLY)[4], 200e-12, delta=0.1e-12)
 
     def test_missing_column(self):
         with self.assertRaises(run_delay.BenchError):
-            run_delay.plan(write(self.folder.name, probe(), drop="sclk0"), SUPPLY)
+            run_delay.read_shared(write(self.folder.name, shared(), drop="sclk0"))
 
     def test_garbled_line(self):
         with self.assertRaises(run_delay.BenchError):
-            run_delay.plan(write(self.folder.name, probe(), garble=True), SUPPLY)
+            run_delay.read_shared(write(self.folder.name, shared(), garble=True))
 
     def test_missing_file(self):
         with self.assertRaises(run_delay.BenchError):
-            run_delay.plan(pathlib.Path(self.folder.name) / "none.txt", SUPPLY)
+            run_delay.read_shared(pathlib.Path(self.folder.name) / "none.txt")
 
 
-class Sources(unittest.TestCase):
-    def test_code_counts_up(self):
-        changes = [1e-9 + code * 320e-12 for code in range(127)]
-        lines = run_delay.code_sources(changes, SUPPLY)
-        levels = {}
-        for bit in range(7):
-            text = lines[2 * bit].split("pwl(")[1].rstrip(")").split()
-            times = [float(value.rstrip("p")) * 1e-12 for value in text[0::2]]
-            values = [float(value) for value in text[1::2]]
-            levels[bit] = (times, values)
-        for code in (0, 1, 2, 63, 64, 126, 127):
-            moment = changes[code - 1] + 100e-12 if code else 0.5e-9
-            found = sum(int(np.interp(moment, *levels[bit]) > SUPPLY / 2) << bit for bit in range(7))
+def levels(lines, prefix):
+    """Times and levels of each pwl source whose name starts with prefix."""
+    found = {}
+    for line in lines:
+        name = line.split()[0]
+        if name.startswith(prefix) and "pwl(" in line:
+            text = line.split("pwl(")[1].rstrip(")").split()
+            found[name] = ([float(value.rstrip("p")) * 1e-12 for value in text[0::2]], [float(value) for value in text[1::2]])
+    return found
+
+
+class Schedules(unittest.TestCase):
+    def setUp(self):
+        self.replay = [(0.0, 80e-12), (40e-12, 80e-12), (80e-12, 80e-12), (120e-12, 80e-12)]
+        self.code, self.trims, self.stop = run_delay.schedules(self.replay, 320e-12, 480e-12, 150e-12)
+
+    def test_code_counts_up_then_holds(self):
+        lines = run_delay.code_sources(self.code, SUPPLY)
+        sources = levels(lines, "Vc")
+        for index, (moment, code) in enumerate(self.code):
+            after = moment + 20e-12 if index else 0.0
+            found = sum(int(np.interp(after, *sources[f"Vc{bit}"]) > SUPPLY / 2) << bit for bit in range(7))
             self.assertEqual(found, code)
+        self.assertEqual([code for _, code in self.code], list(range(128)) + [run_delay.TRIM_SWEEP_CODE])
+
+    def test_windows(self):
+        lengths = np.diff([moment for moment, _ in self.code]) * 1e12
+        self.assertAlmostEqual(lengths[16], 480.0, delta=1e-6)
+        self.assertAlmostEqual(lengths[127], 480.0, delta=1e-6)
+        self.assertAlmostEqual(lengths[15], 320.0, delta=1e-6)
+        self.assertEqual(int(np.sum(np.abs(lengths[1:] - 480.0) < 1e-6)), 8)
+
+    def test_trims_per_phase(self):
+        sources = levels(run_delay.trim_sources(self.trims, SUPPLY), "Vpt")
+        last_main = self.code[-1][0]
+        for phase, trim in enumerate(self.trims):
+            self.assertEqual([code for _, code in trim], [16] + list(range(32)))
+            self.assertGreater(trim[1][0], last_main)
+            # each phase's trim moves one period apart, its own spacing after phase 0's
+            self.assertAlmostEqual(trim[3][0] - trim[2][0], run_delay.PERIOD, delta=1e-18)
+            self.assertAlmostEqual(trim[2][0] - self.trims[0][2][0], self.replay[phase][0], delta=1e-18)
+            for moment, code in trim[1:]:
+                found = sum(int(np.interp(moment + 10e-12, *sources[f"Vpt{phase}_{bit}"]) > SUPPLY / 2) << bit for bit in range(5))
+                self.assertEqual(found, code)
+        self.assertGreater(self.stop, self.trims[3][-1][0] + run_delay.PERIOD)
 
 
 if __name__ == "__main__":

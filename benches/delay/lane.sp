@@ -1,0 +1,36 @@
+* body of the lane deck: one lane's clock path on the spine phases of the shared deck
+* run_delay.py writes the includes, the phase, code and trim sources, the lane's loads and the control block around it
+
+Vdd vdd 0 {vdd}
+Vlane vdd_lane 0 {vdd}
+
+* each spine phase is driven as clk_cmos drives it, by its two input inverters, its gate with the enable
+* high and its ten-fin driver
+.subckt spine_driver z ph vdd vss
+Xa z y vdd vss inv nf=2
+Xb y w vdd vss inv nf=2
+Xg w vdd x vdd vss nand2 nf=3
+Xd x ph vdd vss inv nf=10
+Cw_y y vss {cwire}
+Cw_w w vss {cwire}
+Cw_x x vss {cwire}
+.ends
+Xd0 z0 ph0 vdd 0 spine_driver
+Xd1 z1 ph1 vdd 0 spine_driver
+Xd2 z2 ph2 vdd 0 spine_driver
+Xd3 z3 ph3 vdd 0 spine_driver
+
+* clk_cmos's word-clock flop loads ph0 and an inverter of the same size loads each other phase
+Xm0 ph0 m0 vdd 0 inv nf=2
+Xm1 ph1 m1 vdd 0 inv nf=2
+Xm2 ph2 m2 vdd 0 inv nf=2
+Xm3 ph3 m3 vdd 0 inv nf=2
+Cw_m0 m0 0 {cwire}
+Cw_m1 m1 0 {cwire}
+Cw_m2 m2 0 {cwire}
+Cw_m3 m3 0 {cwire}
+
+* the other seven lanes stay on the spine
+Xspine ph0 ph1 ph2 ph3 vdd 0 rx_lane_load lanes=7
+
+Xlane ph0 ph1 ph2 ph3 dly0 dly1 dly2 dly3 dly4 dly5 dly6 pt0_0 pt0_1 pt0_2 pt0_3 pt0_4 pt1_0 pt1_1 pt1_2 pt1_3 pt1_4 pt2_0 pt2_1 pt2_2 pt2_3 pt2_4 pt3_0 pt3_1 pt3_2 pt3_3 pt3_4 vdd sclk0 sclk1 sclk2 sclk3 ring_clk vdd_lane 0 rx_lane_clock
