@@ -15,60 +15,61 @@ Xon4 off4 on4 vdd vss inv nf=4
 * each bit switches a gate capacitor onto the pair through a transmission gate
 * an nmos and a pmos gate make the capacitor hold over the whole swing, so that both edges move alike
 * and the pulse keeps its width; the hold device keeps an idle capacitor at vss
+* the bits are not exact powers of two, because the fixed load of a cell weighs more in the small ones
 
 * bit 0
-Nsna0 a on0 ma0 vss nmos_lvt l=21n nfin=1 $ switch, about a third of the capacitor's fins
-Nspa0 a off0 ma0 vdd pmos_lvt l=21n nfin=1 $ switch, about a third of the capacitor's fins
-Ncna0 vss ma0 vss vss nmos_lvt l=21n nfin=1 $ least that a cell can switch, one node alone
-Ncpa0 vdd ma0 vdd vdd pmos_lvt l=21n nfin=1 $ least that a cell can switch, one node alone
-Nha0 ma0 off0 vss vss nmos_lvt l=21n nfin=1 $ holds the idle capacitor, least size
+Nsnb0 b on0 mb0 vss nmos_lvt l=21n nfin=1 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Nspb0 b off0 mb0 vdd pmos_lvt l=21n nfin=1 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Ncnb0 vss mb0 vss vss nmos_lvt l=21n nfin=2 $ node b alone, which a cell moves less than node a, and one more nmos fin for about 1.2 ps at ss_hot
+Ncpb0 vdd mb0 vdd vdd pmos_lvt l=21n nfin=1 $ node b alone, which a cell moves less than node a, and one more nmos fin for about 1.2 ps at ss_hot
+Nhb0 mb0 off0 vss vss nmos_lvt l=21n nfin=1 $ holds the idle capacitor, least size
 
 * bit 1
-Nsna1 a on1 ma1 vss nmos_lvt l=21n nfin=1 $ switch, about a third of the capacitor's fins
-Nspa1 a off1 ma1 vdd pmos_lvt l=21n nfin=1 $ switch, about a third of the capacitor's fins
-Ncna1 vss ma1 vss vss nmos_lvt l=21n nfin=1 $ twice bit 0, the same cell on each node
-Ncpa1 vdd ma1 vdd vdd pmos_lvt l=21n nfin=1 $ twice bit 0, the same cell on each node
+Nsna1 a on1 ma1 vss nmos_lvt l=21n nfin=1 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Nspa1 a off1 ma1 vdd pmos_lvt l=21n nfin=1 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Ncna1 vss ma1 vss vss nmos_lvt l=21n nfin=1 $ one fin of each kind on each node, twice bit 0
+Ncpa1 vdd ma1 vdd vdd pmos_lvt l=21n nfin=1 $ one fin of each kind on each node, twice bit 0
 Nha1 ma1 off1 vss vss nmos_lvt l=21n nfin=1 $ holds the idle capacitor, least size
-Nsnb1 b on1 mb1 vss nmos_lvt l=21n nfin=1 $ switch, about a third of the capacitor's fins
-Nspb1 b off1 mb1 vdd pmos_lvt l=21n nfin=1 $ switch, about a third of the capacitor's fins
-Ncnb1 vss mb1 vss vss nmos_lvt l=21n nfin=1 $ twice bit 0, the same cell on each node
-Ncpb1 vdd mb1 vdd vdd pmos_lvt l=21n nfin=1 $ twice bit 0, the same cell on each node
+Nsnb1 b on1 mb1 vss nmos_lvt l=21n nfin=1 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Nspb1 b off1 mb1 vdd pmos_lvt l=21n nfin=1 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Ncnb1 vss mb1 vss vss nmos_lvt l=21n nfin=1 $ one fin of each kind on each node, twice bit 0
+Ncpb1 vdd mb1 vdd vdd pmos_lvt l=21n nfin=1 $ one fin of each kind on each node, twice bit 0
 Nhb1 mb1 off1 vss vss nmos_lvt l=21n nfin=1 $ holds the idle capacitor, least size
 
 * bit 2
-Nsna2 a on2 ma2 vss nmos_lvt l=21n nfin=3 $ switch, about a third of the capacitor's fins
-Nspa2 a off2 ma2 vdd pmos_lvt l=21n nfin=3 $ switch, about a third of the capacitor's fins
-Ncna2 vss ma2 vss vss nmos_lvt l=21n nfin=3 $ cap sized up over twice bit 1 for the cell's fixed wire and hold load
-Ncpa2 vdd ma2 vdd vdd pmos_lvt l=21n nfin=3 $ cap sized up over twice bit 1 for the cell's fixed wire and hold load
+Nsna2 a on2 ma2 vss nmos_lvt l=21n nfin=3 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Nspa2 a off2 ma2 vdd pmos_lvt l=21n nfin=3 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Ncna2 vss ma2 vss vss nmos_lvt l=21n nfin=2 $ two fins a side, with the wider switch about twice bit 1
+Ncpa2 vdd ma2 vdd vdd pmos_lvt l=21n nfin=2 $ two fins a side, with the wider switch about twice bit 1
 Nha2 ma2 off2 vss vss nmos_lvt l=21n nfin=1 $ holds the idle capacitor, least size
-Nsnb2 b on2 mb2 vss nmos_lvt l=21n nfin=3 $ switch, about a third of the capacitor's fins
-Nspb2 b off2 mb2 vdd pmos_lvt l=21n nfin=3 $ switch, about a third of the capacitor's fins
-Ncnb2 vss mb2 vss vss nmos_lvt l=21n nfin=3 $ cap sized up over twice bit 1 for the cell's fixed wire and hold load
-Ncpb2 vdd mb2 vdd vdd pmos_lvt l=21n nfin=2 $ cap sized up over twice bit 1 for the cell's fixed wire and hold load
+Nsnb2 b on2 mb2 vss nmos_lvt l=21n nfin=3 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Nspb2 b off2 mb2 vdd pmos_lvt l=21n nfin=3 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Ncnb2 vss mb2 vss vss nmos_lvt l=21n nfin=2 $ two fins a side, with the wider switch about twice bit 1
+Ncpb2 vdd mb2 vdd vdd pmos_lvt l=21n nfin=2 $ two fins a side, with the wider switch about twice bit 1
 Nhb2 mb2 off2 vss vss nmos_lvt l=21n nfin=1 $ holds the idle capacitor, least size
 
 * bit 3
-Nsna3 a on3 ma3 vss nmos_lvt l=21n nfin=6 $ switch, about a third of the capacitor's fins
-Nspa3 a off3 ma3 vdd pmos_lvt l=21n nfin=6 $ switch, about a third of the capacitor's fins
-Ncna3 vss ma3 vss vss nmos_lvt l=21n nfin=6 $ twice bit 2, again with the fixed load counted
-Ncpa3 vdd ma3 vdd vdd pmos_lvt l=21n nfin=6 $ twice bit 2, again with the fixed load counted
+Nsna3 a on3 ma3 vss nmos_lvt l=21n nfin=6 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Nspa3 a off3 ma3 vdd pmos_lvt l=21n nfin=6 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Ncna3 vss ma3 vss vss nmos_lvt l=21n nfin=6 $ about twice bit 2, one more nmos fin on the lighter node b
+Ncpa3 vdd ma3 vdd vdd pmos_lvt l=21n nfin=6 $ about twice bit 2, one more nmos fin on the lighter node b
 Nha3 ma3 off3 vss vss nmos_lvt l=21n nfin=1 $ holds the idle capacitor, least size
-Nsnb3 b on3 mb3 vss nmos_lvt l=21n nfin=6 $ switch, about a third of the capacitor's fins
-Nspb3 b off3 mb3 vdd pmos_lvt l=21n nfin=6 $ switch, about a third of the capacitor's fins
-Ncnb3 vss mb3 vss vss nmos_lvt l=21n nfin=7 $ twice bit 2, again with the fixed load counted
-Ncpb3 vdd mb3 vdd vdd pmos_lvt l=21n nfin=6 $ twice bit 2, again with the fixed load counted
+Nsnb3 b on3 mb3 vss nmos_lvt l=21n nfin=6 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Nspb3 b off3 mb3 vdd pmos_lvt l=21n nfin=6 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Ncnb3 vss mb3 vss vss nmos_lvt l=21n nfin=7 $ about twice bit 2, one more nmos fin on the lighter node b
+Ncpb3 vdd mb3 vdd vdd pmos_lvt l=21n nfin=6 $ about twice bit 2, one more nmos fin on the lighter node b
 Nhb3 mb3 off3 vss vss nmos_lvt l=21n nfin=1 $ holds the idle capacitor, least size
 
 * bit 4
-Nsna4 a on4 ma4 vss nmos_lvt l=21n nfin=13 $ switch, about a third of the capacitor's fins
-Nspa4 a off4 ma4 vdd pmos_lvt l=21n nfin=13 $ switch, about a third of the capacitor's fins
-Ncna4 vss ma4 vss vss nmos_lvt l=21n nfin=13 $ twice bit 3; large cells weigh a little less per fin
-Ncpa4 vdd ma4 vdd vdd pmos_lvt l=21n nfin=13 $ twice bit 3; large cells weigh a little less per fin
+Nsna4 a on4 ma4 vss nmos_lvt l=21n nfin=13 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Nspa4 a off4 ma4 vdd pmos_lvt l=21n nfin=13 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Ncna4 vss ma4 vss vss nmos_lvt l=21n nfin=13 $ about twice bit 3
+Ncpa4 vdd ma4 vdd vdd pmos_lvt l=21n nfin=13 $ about twice bit 3
 Nha4 ma4 off4 vss vss nmos_lvt l=21n nfin=1 $ holds the idle capacitor, least size
-Nsnb4 b on4 mb4 vss nmos_lvt l=21n nfin=13 $ switch, about a third of the capacitor's fins
-Nspb4 b off4 mb4 vdd pmos_lvt l=21n nfin=13 $ switch, about a third of the capacitor's fins
-Ncnb4 vss mb4 vss vss nmos_lvt l=21n nfin=13 $ twice bit 3; large cells weigh a little less per fin
-Ncpb4 vdd mb4 vdd vdd pmos_lvt l=21n nfin=13 $ twice bit 3; large cells weigh a little less per fin
+Nsnb4 b on4 mb4 vss nmos_lvt l=21n nfin=13 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Nspb4 b off4 mb4 vdd pmos_lvt l=21n nfin=13 $ switch, half the capacitor or wider so that it adds little to the node's edge
+Ncnb4 vss mb4 vss vss nmos_lvt l=21n nfin=13 $ about twice bit 3
+Ncpb4 vdd mb4 vdd vdd pmos_lvt l=21n nfin=13 $ about twice bit 3
 Nhb4 mb4 off4 vss vss nmos_lvt l=21n nfin=1 $ holds the idle capacitor, least size
 
 Cw_off0 off0 vss {cwire}
@@ -81,7 +82,7 @@ Cw_off3 off3 vss {cwire}
 Cw_on3 on3 vss {cwire}
 Cw_off4 off4 vss {cwire}
 Cw_on4 on4 vss {cwire}
-Cw_ma0 ma0 vss {cwire}
+Cw_mb0 mb0 vss {cwire}
 Cw_ma1 ma1 vss {cwire}
 Cw_mb1 mb1 vss {cwire}
 Cw_ma2 ma2 vss {cwire}
