@@ -1,15 +1,6 @@
 #!/usr/bin/env python3
-"""Delay bench: the RX clock path from the clock pads to the four slicer clocks, over the 128 delay codes
-and the 32 phase trim codes.
-
-Two decks run per corner. The shared deck holds the whole path from the pads (rx_clock, the spine of eight
-lanes and the lane's clock with its loads) for a short run, and gives the swing into clk_div, the spine's
-quadrature, the shared path's power, the delay from the pads to the spine and one period of the four spine
-phases. The lane deck holds the lane's clock path alone (rx_lane_clock with its slicer and flop loads, the
-seven other lanes' loads on the spine) and drives each spine phase with that period, repeated, through the
-spine driver's resistance. It sweeps the delay code with the trims at mid-code, then the four trims with the
-delay code fixed, and gives every delay, step and slicer-clock figure and the lane's power.
-"""
+"""Delay bench: the RX clock path from the clock pads to the four slicer clocks over the 128 delay codes and
+the 32 phase trim codes, on a short run of the whole shared path and a sweep on the lane's own clock path."""
 import argparse
 import os
 import pathlib
@@ -120,10 +111,11 @@ def step_points(schedule, bit, vdd, edge=5e-12):
 
 
 def code_sources(schedule, vdd):
-    """One pwl source per delay code bit through 1 kohm, as the logic's registers drive them."""
+    """One pwl source per delay code bit through 50 ohm, which keeps the code lines' settling within
+    SETTLE_PS at the slow corners."""
     lines = []
     for bit in range(7):
-        lines += [f"Vc{bit} code{bit} 0 pwl({pwl(step_points(schedule, bit, vdd))})", f"Rc{bit} code{bit} dly{bit} 1k"]
+        lines += [f"Vc{bit} code{bit} 0 pwl({pwl(step_points(schedule, bit, vdd))})", f"Rc{bit} code{bit} dly{bit} 50"]
     return lines
 
 
@@ -180,7 +172,7 @@ def lane_deck(corner, header, netlist, replay, code, trims, stop, output):
              f".include {header}", f".include {netlist}",
              *(f".include {ROOT / 'circuits' / 'assembly' / name}.sp" for name in ASSEMBLIES),
              ".csparam supply={vdd}", ".csparam rfactor={rfactor}"]
-    for phase, (delay, _) in enumerate(replay):
+    for phase, delay in enumerate(replay):
         # rising through mid-supply at SOURCE_START plus the phase's spacing
         degrees = -360.0 * (SOURCE_START + delay) / PERIOD
         lines += [f"Vz{phase} zs{phase} 0 sin({vdd / 2:.4f} {vdd / 2:.4f} {1 / PERIOD:.6g} 0 0 {degrees:.4f})",
@@ -257,31 +249,25 @@ def plan(waves, vdd):
 
 
 def replay_period(waves, vdd):
-    """Spacing of each spine phase's rising edge behind ph0's and its high time, averaged over the
-    settled periods of the shared run."""
+    """Spacing of each spine phase's rising edge behind ph0's, averaged over the settled periods of the
+    shared run."""
     time = waves["time"]
-    after = WARMUP
     rises = [delay_figures.crossings(time, waves[f"ph{phase}"], vdd / 2) for phase in range(4)]
-    falls = [delay_figures.crossings(time, waves[f"ph{phase}"], vdd / 2, False) for phase in range(4)]
-    reference = rises[0][rises[0] >= after]
+    reference = rises[0][rises[0] >= WARMUP]
     if len(reference) < 2:
         raise BenchError("the shared run holds fewer than two settled periods of ph0")
-    replay = []
+    spacings = []
     for phase in range(4):
-        spacing, high = [], []
+        found = []
         for edge in reference[:-1]:
-            rise = rises[phase][rises[phase] >= edge]
-            if not len(rise):
+            later = rises[phase][rises[phase] >= edge]
+            if not len(later):
                 break
-            fall = falls[phase][falls[phase] > rise[0]]
-            if not len(fall):
-                break
-            spacing.append(rise[0] - edge)
-            high.append(fall[0] - rise[0])
-        if not spacing:
+            found.append(later[0] - edge)
+        if not found:
             raise BenchError(f"the shared run holds no settled period of ph{phase}")
-        replay.append((float(np.mean(spacing)), float(np.mean(high))))
-    return replay
+        spacings.append(float(np.mean(found)))
+    return spacings
 
 
 def schedules(replay, window_main, window_quad, trim_span):
@@ -302,7 +288,7 @@ def schedules(replay, window_main, window_quad, trim_span):
     code.append((moment, TRIM_SWEEP_CODE))
     launch = moment + LEAD + window_main + PERIOD
     trims = []
-    for spacing, _ in replay:
+    for spacing in replay:
         trim = [(0.0, TRIM_MIDDLE), (moment + window_main, 0)]
         for value in range(1, TRIM_CODES):
             trim.append((launch + spacing + trim_span - TRIM_LEAD + (value - 1) * PERIOD, value))

@@ -103,16 +103,15 @@ class Plan(unittest.TestCase):
 
 class Replay(unittest.TestCase):
     def test_known_answer(self):
-        replay = run_delay.replay_period(shared(spacing=(0.0, 40.5e-12, 79.0e-12, 120.2e-12),
-                                                high=(80e-12, 82e-12, 78e-12, 80e-12)), SUPPLY)
-        for (spacing, high), (want, want_high) in zip(replay, ((0.0, 80), (40.5, 82), (79.0, 78), (120.2, 80))):
-            self.assertAlmostEqual(spacing * 1e12, want, delta=0.02)
-            self.assertAlmostEqual(high * 1e12, want_high, delta=0.02)
+        spacing = (0.0, 40.5e-12, 79.0e-12, 120.2e-12)
+        replay = run_delay.replay_period(shared(spacing=spacing, high=(80e-12, 82e-12, 78e-12, 80e-12)), SUPPLY)
+        for found, want in zip(replay, spacing):
+            self.assertAlmostEqual(found, want, delta=0.02e-12)
 
     def test_either_order(self):
         for spacing in ((0.0, 41e-12, 80e-12, 119e-12), (0.0, 39e-12, 80e-12, 121e-12)):
             replay = run_delay.replay_period(shared(spacing=spacing), SUPPLY)
-            for (found, _), want in zip(replay, spacing):
+            for found, want in zip(replay, spacing):
                 self.assertAlmostEqual(found, want, delta=0.02e-12)
 
     def test_missing_phase_fails(self):
@@ -159,7 +158,7 @@ def levels(lines, prefix):
 
 class Schedules(unittest.TestCase):
     def setUp(self):
-        self.replay = [(0.0, 80e-12), (40e-12, 80e-12), (80e-12, 80e-12), (120e-12, 80e-12)]
+        self.replay = [0.0, 40e-12, 80e-12, 120e-12]
         self.code, self.trims, self.stop = run_delay.schedules(self.replay, 320e-12, 480e-12, 150e-12)
 
     def test_code_counts_up_then_holds(self):
@@ -186,7 +185,7 @@ class Schedules(unittest.TestCase):
             self.assertGreater(trim[1][0], last_main)
             # each phase's trim moves one period apart, its own spacing after phase 0's
             self.assertAlmostEqual(trim[3][0] - trim[2][0], run_delay.PERIOD, delta=1e-18)
-            self.assertAlmostEqual(trim[2][0] - self.trims[0][2][0], self.replay[phase][0], delta=1e-18)
+            self.assertAlmostEqual(trim[2][0] - self.trims[0][2][0], self.replay[phase], delta=1e-18)
             for moment, code in trim[1:]:
                 found = sum(int(np.interp(moment + 10e-12, *sources[f"Vpt{phase}_{bit}"]) > SUPPLY / 2) << bit for bit in range(5))
                 self.assertEqual(found, code)
