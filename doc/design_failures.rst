@@ -176,3 +176,18 @@ The first PRBS run of the whole lane on the corners' circuits at tt gave 2 error
 The model took one t_0 from the pulse on phase 0, so the logic centred phase 0 and left phases 1 to 3 late. The characterisation now reads each slicer clock's lag from the pulse deck, the model samples each phase at its own lag (``phase_skew_s``), and the logic trains on that. At tt the trained delay code moves from 75 to 69 (3.4 ps earlier) and the model's eye from 69.9 to 59.4 mV. At ss_hot the four phases' eyes barely overlap, and the training ends in the failure status in framing on lane 2, which carries lane 0's slicer offsets rotated by two slicers, so the lane bench runs no PRBS there (run by hand at the next commit, folder ``lane12``). The circuit is not mended yet: the per-lane clock path must be brought within the plan's 2 ps of quadrature at ss_hot or given a per-phase trim (``review-sclk-skew``).
 
 With the skews in the model the lane carried PRBS7 without error over 128 symbols at tt, ss_cold and ff_cold, with eyes of 63.3, 16.3 and 65.0 mV (``lane12``). Relative to each phase's own clock, the symbols that phase 0 samples still peak later than the others': by 4.5 ps at tt and by about 10 ps at ss_cold, where phase 0 samples so far ahead of its eye centre that its eye is 16.3 mV while the other three phases' are 58 to 67 mV. The model does not see this offset, because it takes t_0 from pulses that one driver sends, and the pulse deck instantiates the TX clock buffer under another path than the lane deck, so its devices draw other mismatch. The offset is not traced to its block yet (``review-tx-driver-skew``).
+
+Phase trim as gate loads on a segment pair
+------------------------------------------
+
+The first phase trim put five binary-weighted nmos gate loads, as the delay line's segments use, on stages 5 and 6 of each chain, six fins a node for bit 0. On a scratch deck of one phase's chain at ss_hot (runs by hand) the idle loads alone added 39 ps at trim code 0, because a FinFET gate with its source and drain on a high line keeps much of its capacitance, and over the 32 codes the rising edge moved 28 ps while the falling edge moved 3 ps, so the slicer clock's high time shrank with the code. With the delay code at 127 the line stopped passing its pulses at trim code 9. The trim now switches a capacitor (an nmos and a pmos gate, so that it holds over the whole swing) onto each node through a transmission gate, which leaves little load behind when off and moves both edges alike, and it sits on a stage pair of its own after the last segment, so no segment load adds to its edges. The first sizes, bit 0 on node a, gave 1.60 ps for bit 0 and a step back of 0.12 ps from code 15 to 16 at ss_hot (same scratch deck, delay code 127), because a cell's fixed load (its hold device, wire and one-fin switch) weighs more in the small bits and node b moves less than node a for the same cell. Bit 0 now sits on node b with one more nmos fin, and bit 2's capacitors are smaller. On the delay testbench at delay code 64 the trim spans 27.9 ps at ff_cold to 39.7 ps at ss_hot, with a largest step of 1.59 ps at ss_hot, and the delay line keeps its range of 71.6 to 77.5 ps with steps of at most 0.77 ps (runs by hand at every corner at commit bb208bc, schematic).
+
+Delay testbench time step
+-------------------------
+
+The lane deck of the delay testbench drove its spine drivers from pulse sources at first, and their corners made ngspice cut the time step at every edge, about 840 time points a nanosecond against 520 with sine sources (tt, 7.6 ns trial runs). A largest time step of 5 or 10 ps, with trap or gear, stopped with a time step too small at a spine driver's input within the first 0.2 ns, so the bench keeps 2 ps.
+
+Delay testbench cost
+--------------------
+
+The delay testbench ran the whole shared path through its 128-code sweep and took 10.5 to 11.2 CPU minutes a corner, and the phase trims add 260 transistors to the lane's clock path. The sweep now runs on a deck of the lane's own clock path fed like the spine of a short shared run, and the four trims are swept one period apart per phase. It still takes 15 to 18 CPU minutes a corner against the goal of 3 (the same runs), because every delay code needs a window of two periods, in which an edge crosses the ten loaded stages with the code settled, and the lane's four chains and trims are simulated in every window. The goal is not met.
