@@ -129,6 +129,9 @@ class Lane:
         self.high_half_slot = 2
         self.symbols = []
         self.aggressor_levels = []
+        # every deck of the bench starts the RX divider in state 0 (divider_state), and the runs whose
+        # waves are read check it
+        self.divider_state = 0
 
     def symbol_time(self, number):
         return self.first_symbol + number * UI
@@ -274,7 +277,7 @@ class Lane:
         included = [pathlib.Path(line.split(None, 1)[1]) for line in self.includes(folder, header, netlist, codes)[1:]]
         texts = [path.read_text() for path in included] + ["\n".join(lines)]
         # with every assembly behavioural there is nothing to hold
-        held = hierarchy.holds(lines, texts, self.vdd)
+        held = hierarchy.holds(lines, texts, self.vdd, self.divider_state)
         lines += ["", *(hierarchy.ic_lines(held) if held or not self.standins else []), f"* transistors {hierarchy.transistors(lines, texts)}"]
         lines += ["", f".options klu method=trap reltol=1e-3 indverbosity=1{' gminsteps=0' if source_stepping else ''}",
                   f".tran 0.5p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p", ".control", "set wr_singlescale", "set wr_vecnames",

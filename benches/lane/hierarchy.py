@@ -4,6 +4,12 @@ Without uic, ngspice holds every node named on an .ic line during the operating 
 it when the transient starts. The lane only finds an operating point when every latch, flop, slicer,
 the divider and the RX clock spine are held, because each of them has more than one solution.
 """
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "common"))
+import divider_state  # noqa: E402
+
 # one node of each feedback loop and its value as a share of vdd; ngspice searches every node of the
 # circuit for each held node at every operating-point iteration, so a hold costs more than a device
 STORAGE = {
@@ -13,8 +19,7 @@ STORAGE = {
     "dffr": {"m": 0, "s": 1},
     # the spine rests high at DC, so the StrongARMs are evaluating and their latch must be held
     "slicer": {"xa": 0, "q": 1},
-    # the converters' keepers make ck bistable
-    "clk_div": {"ck": 0, "ma": 0, "sa": 0},
+    # clk_div's holds depend on the stated start state (divider_state.storage)
     "clk_cmos": {"ph0": 1, "ph1": 1, "ph2": 1, "ph3": 1},
 }
 
@@ -65,9 +70,11 @@ def split_instance(words, known):
     return words[0], tokens[:-1], tokens[-1]
 
 
-def holds(top_lines, texts, vdd):
-    """(node, volts) for every held node under the deck's top-level instances."""
+def holds(top_lines, texts, vdd, divider=0):
+    """(node, volts) for every held node under the deck's top-level instances, with the RX divider in the
+    start state divider (0 or 1)."""
     known = subcircuits(texts)
+    storage = {**STORAGE, "clk_div": divider_state.storage(divider)}
     found = {}
 
     def visit(cell, path, nets):
@@ -79,7 +86,7 @@ def holds(top_lines, texts, vdd):
         def node(net):
             return local.get(net, f"{path}.{net}")
 
-        for net, share in STORAGE.get(cell, {}).items():
+        for net, share in storage.get(cell, {}).items():
             volts = share * vdd
             name = node(net)
             if name in found and abs(found[name] - volts) > 1e-9:

@@ -185,12 +185,25 @@ def run_prbs(lane, folder, header, netlist, gray, codes):
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), *(f"v(rw{bit})" for bit in range(64)),
               *(f"v(slot{slot})" for slot in range(8)), "i(vsupa)", "i(vsupb)", "v(vsrca)", "v(vsrcb)", "v(vdda)", "v(vddb)",
               *(f"v({node})" for pair in THRESHOLD_NODES for node in pair if "rx_data" not in lane.standins)]
+    if "rx_clock" not in lane.standins:
+        probes += hierarchy.divider_state.probes()
     text = lane.deck(f"lane at {lane.params['corner']}", folder, header, netlist, symbols, 0, codes, stop, probes, "wave.txt")
     _, seconds, work = simulate(folder, "lane", text, mismatch_sample(lane))
     print(f"prbs_cpu_s = {seconds:.0f}")
     if work is None:
         raise BenchError("the PRBS run printed no count of Newton iterations or of transistors")
     print(f"prbs_transistor_iterations = {work:.4g}")
+    if "rx_clock" not in lane.standins:
+        print(f"divider_state = {divider_state_of(lane, folder / 'wave.txt')}")
+
+
+def divider_state_of(lane, path):
+    """The RX divider's state over the compared words, which must be the state the deck held."""
+    try:
+        table = read(path, [name[2:-1] for name in hierarchy.divider_state.probes()])
+        return hierarchy.divider_state.check(table, lane.divider_state, lane.vdd, settled=lane.first_symbol)
+    except hierarchy.divider_state.DividerStateError as error:
+        raise BenchError(f"PRBS run: {error}") from None
 
 
 # the threshold pair of every slicer, as the lane deck names it

@@ -23,6 +23,9 @@ Xo q qn vdd vss inv nf=4
 """
 
 
+DIVIDER = ".subckt clk_div cp cn en i ib q qb vdd vss\n.ends\n"
+
+
 class Hierarchy(unittest.TestCase):
     def test_internal_nodes_take_the_instance_path(self):
         found = dict(hierarchy.holds(["xtop din ck dout vdda 0 pair"], [CELLS], 0.7))
@@ -46,9 +49,16 @@ class Hierarchy(unittest.TestCase):
         self.assertEqual(found["xf.m"], 0.0)
 
     def test_divider_held_in_each_loop(self):
-        divider = ".subckt clk_div cp cn en i ib q qb vdd vss\n.ends\n"
-        found = dict(hierarchy.holds(["xd cp cn en i ib q qb vddb 0 clk_div"], [divider], 0.7))
+        found = dict(hierarchy.holds(["xd cp cn en i ib q qb vddb 0 clk_div"], [DIVIDER], 0.7))
         self.assertEqual(sorted(found), ["xd.ck", "xd.ma", "xd.sa"])
+
+    def test_divider_state_zero_by_default(self):
+        found = dict(hierarchy.holds(["xd cp cn en i ib q qb vddb 0 clk_div"], [DIVIDER], 0.7))
+        self.assertEqual((found["xd.ck"], found["xd.ma"], found["xd.sa"]), (0.0, 0.0, 0.0))
+
+    def test_divider_state_one(self):
+        found = dict(hierarchy.holds(["xd cp cn en i ib q qb vddb 0 clk_div"], [DIVIDER], 0.7, divider=1))
+        self.assertEqual((found["xd.ck"], found["xd.ma"], found["xd.sa"]), (0.0, 0.7, 0.7))
 
     def test_lines(self):
         slicer = ".subckt slicer inp inn auxp auxn clk q qb vdd vss\n.ends\n"
@@ -97,6 +107,10 @@ class Faults(unittest.TestCase):
     def test_no_storage_gives_no_lines(self):
         with self.assertRaises(hierarchy.HierarchyError):
             hierarchy.ic_lines([])
+
+    def test_divider_state_outside_the_two_fails(self):
+        with self.assertRaises(hierarchy.divider_state.DividerStateError):
+            hierarchy.holds(["xd cp cn en i ib q qb vddb 0 clk_div"], [DIVIDER], 0.7, divider=2)
 
     def test_stray_continuation_fails(self):
         with self.assertRaises(hierarchy.HierarchyError):

@@ -253,5 +253,34 @@ class ThresholdDrift(unittest.TestCase):
             lane.threshold_drift(self.table(0.0, 0.0), 1.5e-9, 2.5e-9, self.PAIRS)
 
 
+class DividerState(unittest.TestCase):
+    """The PRBS run's state check on a written table, with the divider's edges of the common tests."""
+
+    def write(self, folder, initial):
+        sys.path.insert(0, str(spice.ROOT / "benches" / "common"))
+        import test_divider_state
+        table = test_divider_state.run(initial=initial, stop=2.5e-9)
+        names = ["time", *(name for name in table if name != "time")]
+        rows = numpy.column_stack([table[name] for name in names])
+        path = pathlib.Path(folder) / "wave.txt"
+        header = " ".join(name if name == "time" else f"v({name})" for name in names)
+        numpy.savetxt(path, rows, header=header, comments="")
+        return path
+
+    def test_stated_state_passes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(lane.divider_state_of(bench(), self.write(folder, initial=1)), 0)
+
+    def test_other_state_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(spice.BenchError):
+                lane.divider_state_of(bench(), self.write(folder, initial=0))
+
+    def test_missing_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(spice.BenchError):
+                lane.divider_state_of(bench(), pathlib.Path(folder) / "wave.txt")
+
+
 if __name__ == "__main__":
     unittest.main()
