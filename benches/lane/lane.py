@@ -239,6 +239,17 @@ def model_error(model_height, transistor_height):
     return 100 * abs(model_height - transistor_height) / transistor_height
 
 
+def compared_window(lane, compared):
+    """Launch times of the first compared symbol and of the one after the last. Received symbol m holds sent
+    symbol m - delay, and the comparison starts at the first received symbol after the warm-up words."""
+    delay = round(compared["latency_words"]) * 32 + round(compared["rotation"])
+    first = max(WARMUP_WORDS * 32 - delay, 0)
+    if not compared["symbols"] > 0 or not 0 <= compared["rotation"] < 32:
+        raise BenchError(f"the comparison gave {compared['symbols']} symbols at rotation {compared['rotation']}")
+    start = lane.symbol_time(IDLE_WORDS * 32 + first)
+    return start, start + compared["symbols"] * UI
+
+
 def report(lane, folder, gray, model):
     (folder / "sent.txt").write_text("".join(f"{word:016x}\n" for word in gray))
     received = tool("word_sample", "--wave", folder / "wave.txt", "--prefix", "rw",
@@ -252,13 +263,23 @@ def report(lane, folder, gray, model):
     compared = figures(tool("lane_compare", "--sent", folder / "sent.txt", "--received", folder / "received_compared.txt",
                             "--warmup", WARMUP_WORDS))
 
-    # eye, energy and ripple over the sent words that the compared words hold
-    start = lane.first_symbol + (IDLE_WORDS + 1) * WORD
-    end = lane.first_symbol + (IDLE_WORDS + 1 + COMPARED_WORDS) * WORD
+    # eye, energy and ripple over the sent symbols that the compared words hold
     (folder / "levels.txt").write_text("".join(f"{level}\n" for level in levels_of(gray)))
-    eye = figures(tool("eye_measure", "--wave", folder / "wave.txt", "--plus", "v(inp)", "--minus", "v(inn)",
-                       "--clocks", "v(sclk0),v(sclk1),v(sclk2),v(sclk3)", "--vth", lane.vdd / 2,
-                       "--levels", folder / "levels.txt", "--from", start, "--to", end))
+
+    def eye_over(start, end):
+        return figures(tool("eye_measure", "--wave", folder / "wave.txt", "--plus", "v(inp)", "--minus", "v(inn)",
+                            "--clocks", "v(sclk0),v(sclk1),v(sclk2),v(sclk3)", "--vth", lane.vdd / 2,
+                            "--levels", folder / "levels.txt", "--from", start, "--to", end))
+
+    start, end = compared_window(lane, compared)
+    first = round((start - lane.symbol_time(IDLE_WORDS * 32)) / UI)
+    # the slicer clocks sample each symbol a few UI after its launch, so the window moves by that flight
+    # time, which the eye's own alignment gives, less half a UI to keep the edges off the window's ends
+    flight = (first - eye_over(start, end)["offset_symbols"]) * UI - UI / 2
+    start, end = start + flight, end + flight
+    eye = eye_over(start, end)
+    if round(eye["offset_symbols"]) != first:
+        raise BenchError(f"the eye's first sample is sent symbol {eye['offset_symbols']:.0f}, not the first compared one, {first}")
     energy = figures(tool("supply_energy", "--wave", folder / "wave.txt", "--supplies", "i(vsupa):v(vsrca),i(vsupb):v(vsrcb)",
                           "--from", start, "--to", end, "--bit-rate", BIT_RATE, "--ripple", "v(vdda),v(vddb)"))
     print(f"rotation_symbols = {compared['rotation']:.0f}")

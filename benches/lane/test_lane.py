@@ -282,5 +282,32 @@ class DividerState(unittest.TestCase):
                 lane.divider_state_of(bench(), pathlib.Path(folder) / "wave.txt")
 
 
+class ComparedWindow(unittest.TestCase):
+    def test_rotation_zero_is_the_word_after_the_warm_up(self):
+        owner = bench()
+        start, end = lane.compared_window(owner, {"latency_words": 0, "rotation": 0, "symbols": 128})
+        self.assertAlmostEqual(start, owner.first_symbol + decks.WORD)
+        self.assertAlmostEqual(end - start, 128 * decks.UI)
+
+    def test_rotation_moves_the_window_earlier(self):
+        # received symbol 32 holds sent symbol 9
+        owner = bench()
+        start, _ = lane.compared_window(owner, {"latency_words": 0, "rotation": 23, "symbols": 128})
+        self.assertAlmostEqual(start, owner.first_symbol + 9 * decks.UI)
+
+    def test_delay_past_the_warm_up_starts_at_the_first_symbol(self):
+        owner = bench()
+        start, end = lane.compared_window(owner, {"latency_words": 1, "rotation": 5, "symbols": 123})
+        self.assertAlmostEqual(start, owner.first_symbol)
+        self.assertAlmostEqual(end - start, 123 * decks.UI)
+
+    def test_garbled_comparison_fails(self):
+        for compared in ({"latency_words": 0, "rotation": 32, "symbols": 128},
+                         {"latency_words": 0, "rotation": -1, "symbols": 128},
+                         {"latency_words": 0, "rotation": 3, "symbols": 0}):
+            with self.assertRaises(spice.BenchError):
+                lane.compared_window(bench(), compared)
+
+
 if __name__ == "__main__":
     unittest.main()
