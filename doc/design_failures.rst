@@ -176,3 +176,77 @@ The first PRBS run of the whole lane on the corners' circuits at tt gave 2 error
 The model took one t_0 from the pulse on phase 0, so the logic centred phase 0 and left phases 1 to 3 late. The characterisation now reads each slicer clock's lag from the pulse deck, the model samples each phase at its own lag (``phase_skew_s``), and the logic trains on that. At tt the trained delay code moves from 75 to 69 (3.4 ps earlier) and the model's eye from 69.9 to 59.4 mV. At ss_hot the four phases' eyes barely overlap, and the training ends in the failure status in framing on lane 2, which carries lane 0's slicer offsets rotated by two slicers, so the lane bench runs no PRBS there (run by hand at the next commit, folder ``lane12``). The circuit is not mended yet: the per-lane clock path must be brought within the plan's 2 ps of quadrature at ss_hot or given a per-phase trim (``review-sclk-skew``).
 
 With the skews in the model the lane carried PRBS7 without error over 128 symbols at tt, ss_cold and ff_cold, with eyes of 63.3, 16.3 and 65.0 mV (``lane12``). Relative to each phase's own clock, the symbols that phase 0 samples still peak later than the others': by 4.5 ps at tt and by about 10 ps at ss_cold, where phase 0 samples so far ahead of its eye centre that its eye is 16.3 mV while the other three phases' are 58 to 67 mV. The model does not see this offset, because it takes t_0 from pulses that one driver sends, and the pulse deck instantiates the TX clock buffer under another path than the lane deck, so its devices draw other mismatch. The offset is not traced to its block yet (``review-tx-driver-skew``).
+
+Start state of the RX divider
+-----------------------------
+
+The divider toggles ``i`` on every rising edge of its clock ``ck``, so the spine phase ``ph0`` (``rph0`` in the lane's decks) rises on every other rising edge of the forwarded clock. Those edges come alternately from TX window 0, the positive half that ``ph0`` opens, and TX window 2, and mismatch in ``tx_clkfwd`` makes the two kinds of edge and of half period differ, so the lags of the slicer clocks depend on which kind ``ph0`` follows. In state 0 ``ph0`` rises on the edges of window 0 and ``ph2`` on those of window 2. In state 1 the pairs are swapped.
+
+A deck cannot see the windows at the RX pads, so the bench numbers the forwarded clock's rising edges there from 0, the first one after the clock's first negative half. The lane's decks start every TX phase low, so window 1 opens first with a negative half (at the TX pads 0.10 ns after the phases start, at tt) and edge 0 is window 2's. State 0 is therefore ``ph0`` rising on the odd edges. A deck with a clock source at the pads numbers its source's first rising edge 0 in the same way.
+
+Each deck holds the state through the operating point with one node in each of the divider's three loops (``benches/common/divider_state.py``): ``ck`` low, and the master and slave storage nodes low for state 0 (``i`` and ``q`` high, so edge 0 takes ``i`` low) or high for state 1. Once released, ``ck`` rests at 0.04 to 0.07 V against its keeper until the clock arrives, and at no more than 0.10 V with 75 mV of threshold offset against it on its driver, its keeper and the input inverter (the divider alone at the four corners). After the PRBS run the bench traces each rising edge of ``ph0`` from the first symbol on back to the pad edge that caused it, through ``clk_buf``'s output, ``ck`` and ``i``, and fails unless every one of them gives the stated state. At tt these links took 10, 7.5, 9 and 18 ps. The pulse deck at tt started in state 0 with the state-0 holds and in state 1 with the state-1 holds, and the PRBS deck in state 0 (1.2 to 2 ns trial runs with the lane's mismatch sample), as did the whole lane bench's PRBS run at tt (folder ``tt``, commit 1b0ce1c). The design review's case of a clock deck at ss_hot with seed 3, which started in the other state than a larger deck with the same holds, was not run again here. The pulse deck and the delay deck hold state 0 but do not yet check it.
+
+Eye, energy and ripple over other symbols than the compared ones
+------------------------------------------------------------------
+
+The lane bench took the eye, the energy and the supply ripple between 1 and 5 words after the first symbol, as if the comparison's received words held exactly the sent words 1 to 4. The received words start where the deserialiser's ring happens to be, and at tt the comparison's delay was 23 symbols, so the compared symbols were sent symbols 9 to 136, and the figures covered symbols about 30 to 157, of which 21 were never compared. The bench now places the window on the compared symbols from the comparison's delay, moves it by the flight time to the slicer clocks that the eye's own alignment gives, and fails unless the eye's first sample is the first compared symbol. Measured again from the same waves (PRBS run at tt at commit 1b0ce1c, folder ``tt``), the figures over the compared symbols are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old window
+     - Compared symbols
+   * - Eye height and width at the slicer clocks
+     - 63.18 mV, 0.405 UI
+     - 56.94 mV, 0.365 UI
+   * - Supply ripple
+     - 8.02 mV
+     - 13.13 mV
+   * - Energy
+     - 0.5358 pJ/bit
+     - 0.5364 pJ/bit
+   * - Model against transistors, eye height
+     - 6.0%
+     - 4.3%
+
+The eye of the first compared symbols is the smallest. Over sent symbols 6 to 133 it is 50.7 mV, and over 19 to 146 it is 60.7 mV. The ripple shows that the compared symbols still carry the supply's ring from the clocks' start (next note).
+
+Cost of the PRBS run
+--------------------
+
+The PRBS run took 2.20e8 to 2.30e8 transistor-iterations a corner against the project's goal of 1.2e8. At a largest step of 1 ps the whole lane (5,878 transistors) takes 1,153 time points and 4,320 Newton iterations per simulated nanosecond, so the 128 compared symbols alone (5.12 ns) cost 1.3e8. The largest step and the run's length are therefore the only levers, because the deck keeps every transistor of the lane. Trial runs of the PRBS deck over its first 2 ns at tt with the lane's mismatch sample gave these costs (folders ``cost_v0`` to ``cost_v4``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step, options
+     - Time points
+     - Newton iterations
+     - Slicer clock edges against 1 ps
+   * - 1 ps
+     - 2,306
+     - 8,641
+     -
+   * - 1.5 ps
+     - 1,656
+     - 6,435
+     - 0.3 to 0.44 ps later
+   * - 2 ps
+     - 1,307
+     - 5,254
+     - 0.7 to 1.0 ps later
+   * - 2 ps, ``chgtol=1e-15``
+     - 1,432
+     - 5,650
+     - 0.7 to 1.0 ps later
+   * - 2 ps, ``abstol=1e-10 vntol=1e-5``
+     - 1,307
+     - 5,152
+     - not compared
+
+A tighter charge tolerance let the step control act and cost more without moving the edges back, and looser Newton tolerances saved 2%. A slicer alone, clocked through its buffers with inputs of 0.1 to 4 mV of either sign, decided every input at ff_cold with a largest step of 1.25 to 1.75 ps and stopped with a time step too small at its input at 2 ps (at tt it stopped at 2.5 ps, and at ss_hot it decided at 3 ps). The PRBS run now takes 1.5 ps, and the characterisation decks keep 1 ps. The whole lane bench at tt then gave 0 errors over 128 symbols and 1.661e8 transistor-iterations in its PRBS run (28,261 Newton iterations, 1,913 CPU seconds, folder ``tt`` at commit 1b0ce1c), and 2.256e8 in the whole bench with its characterisation decks.
+
+The run's length is held by the supply's ring from the clocks' start. When the bench phases start, die A's supply current steps from 1.7 to 14.6 mA and die B's from 13.0 to 23.7 mA, and the peak-to-peak supply in successive half nanoseconds is 78.6, 67.4, 39.9, 25.1, 16.5, 10.8, 8.0, 6.5 and 4.6 mV on vdda and 27.9, 37.8, 26.1, 16.8, 10.0, 7.1, 5.5, 3.9 and 3.4 mV on vddb, against 2 to 4 mV and 1 to 2 mV in steady traffic (same run). The serialiser's fill (1.76 ns from the phases to the first symbol) and the warm-up word therefore buy time for the ring to decay, and skipping the fill with the first word held in the serialiser would only move the compared symbols into the ring. Two small cuts are kept: rst now falls ahead of the phases, so the TX ring takes its token on their first ph0 edge and the first symbol leaves 160 ps earlier, and the run stops one UI instead of 0.25 ns after the fifth word from the first symbol, which at tt still leaves 0.26 ns after the deserialiser takes the last compared word. The PRBS run on the codes of folder ``tt`` then took 1.592e8 transistor-iterations (27,090 Newton iterations, 1,948 CPU seconds, folder ``tt_b``) with 0 errors over 128 symbols and the divider in state 0. Over the compared symbols its eye was 57.27 mV and 0.383 UI, the ripple 15.32 mV and the energy 0.5353 pJ/bit (measured again from its waves with the window of the note above). The ripple rose from the 13.13 mV of folder ``tt`` because the compared symbols moved 160 ps further into the ring.
+
+At 1.5 ps the goal needs a run of at most about 6.3 ns. The last compared word is taken about 0.75 ns after its last symbol leaves, so the first compared symbol would have to leave about 0.3 ns after the phases start, against 2.2 ns now. That takes both a start without the ring, for example a bench load on each die's supply that carries the running current through the operating point and is removed as the phases start, and the first word held in the serialiser and retime stages at the operating point. Neither was tried (``lane:goals`` stays open).

@@ -123,8 +123,9 @@ class Lane:
         self.vdd = params["vdd"]
         self.standins = standins
         self.phase_start = PHASE_START
-        self.reset_end = self.phase_start + 100e-12
-        word_clock_edge = self.phase_start + 5 * SLOT
+        # rst falls ahead of the phases, so the ring takes its token on their first ph0 edge
+        self.reset_end = self.phase_start - 60e-12
+        word_clock_edge = self.phase_start + 4 * SLOT
         self.first_word_change = word_clock_edge + 50e-12 + 280e-12
         self.first_symbol = word_clock_edge + 960e-12
         self.rx_reset_end = self.first_symbol - RX_RESET_LEAD

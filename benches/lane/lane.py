@@ -180,8 +180,8 @@ def train(lane, folder, header, netlist):
 
 def run_prbs(lane, folder, header, netlist, gray, codes):
     symbols = [0] * (32 * IDLE_WORDS) + symbols_of(words_from_tool(SENT_WORDS, binary=True))
-    # the last compared word's high half is taken about 0.3 ns before the eye window ends
-    stop = lane.first_symbol + (IDLE_WORDS + 1 + COMPARED_WORDS) * WORD + 0.25e-9
+    # at tt the deserialiser takes the last compared word's high half 0.26 ns before this stop
+    stop = lane.first_symbol + (IDLE_WORDS + WARMUP_WORDS + COMPARED_WORDS) * WORD + UI
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), *(f"v(rw{bit})" for bit in range(64)),
               *(f"v(slot{slot})" for slot in range(8)), "i(vsupa)", "i(vsupb)", "v(vsrca)", "v(vsrcb)", "v(vdda)", "v(vddb)",
               *(f"v({node})" for pair in THRESHOLD_NODES for node in pair if "rx_data" not in lane.standins)]
