@@ -180,17 +180,30 @@ def train(lane, folder, header, netlist):
 
 def run_prbs(lane, folder, header, netlist, gray, codes):
     symbols = [0] * (32 * IDLE_WORDS) + symbols_of(words_from_tool(SENT_WORDS, binary=True))
-    # the last compared word's high half is taken about 0.3 ns before the eye window ends
-    stop = lane.first_symbol + (IDLE_WORDS + 1 + COMPARED_WORDS) * WORD + 0.25e-9
+    # at tt the deserialiser takes the last compared word's high half 0.26 ns before this stop
+    stop = lane.first_symbol + (IDLE_WORDS + WARMUP_WORDS + COMPARED_WORDS) * WORD + UI
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), *(f"v(rw{bit})" for bit in range(64)),
               *(f"v(slot{slot})" for slot in range(8)), "i(vsupa)", "i(vsupb)", "v(vsrca)", "v(vsrcb)", "v(vdda)", "v(vddb)",
               *(f"v({node})" for pair in THRESHOLD_NODES for node in pair if "rx_data" not in lane.standins)]
+    if "rx_clock" not in lane.standins:
+        probes += hierarchy.divider_state.probes()
     text = lane.deck(f"lane at {lane.params['corner']}", folder, header, netlist, symbols, 0, codes, stop, probes, "wave.txt")
     _, seconds, work = simulate(folder, "lane", text, mismatch_sample(lane))
     print(f"prbs_cpu_s = {seconds:.0f}")
     if work is None:
         raise BenchError("the PRBS run printed no count of Newton iterations or of transistors")
     print(f"prbs_transistor_iterations = {work:.4g}")
+    if "rx_clock" not in lane.standins:
+        print(f"divider_state = {divider_state_of(lane, folder / 'wave.txt')}")
+
+
+def divider_state_of(lane, path):
+    """The RX divider's state over the compared words, which must be the state the deck held."""
+    try:
+        table = read(path, [name[2:-1] for name in hierarchy.divider_state.probes()])
+        return hierarchy.divider_state.check(table, lane.divider_state, lane.vdd, settled=lane.first_symbol)
+    except hierarchy.divider_state.DividerStateError as error:
+        raise BenchError(f"PRBS run: {error}") from None
 
 
 # the threshold pair of every slicer, as the lane deck names it
@@ -226,6 +239,17 @@ def model_error(model_height, transistor_height):
     return 100 * abs(model_height - transistor_height) / transistor_height
 
 
+def compared_window(lane, compared):
+    """Launch times of the first compared symbol and of the one after the last. Received symbol m holds sent
+    symbol m - delay, and the comparison starts at the first received symbol after the warm-up words."""
+    delay = round(compared["latency_words"]) * 32 + round(compared["rotation"])
+    first = max(WARMUP_WORDS * 32 - delay, 0)
+    if not compared["symbols"] > 0 or not 0 <= compared["rotation"] < 32:
+        raise BenchError(f"the comparison gave {compared['symbols']} symbols at rotation {compared['rotation']}")
+    start = lane.symbol_time(IDLE_WORDS * 32 + first)
+    return start, start + compared["symbols"] * UI
+
+
 def report(lane, folder, gray, model):
     (folder / "sent.txt").write_text("".join(f"{word:016x}\n" for word in gray))
     received = tool("word_sample", "--wave", folder / "wave.txt", "--prefix", "rw",
@@ -239,13 +263,23 @@ def report(lane, folder, gray, model):
     compared = figures(tool("lane_compare", "--sent", folder / "sent.txt", "--received", folder / "received_compared.txt",
                             "--warmup", WARMUP_WORDS))
 
-    # eye, energy and ripple over the sent words that the compared words hold
-    start = lane.first_symbol + (IDLE_WORDS + 1) * WORD
-    end = lane.first_symbol + (IDLE_WORDS + 1 + COMPARED_WORDS) * WORD
+    # eye, energy and ripple over the sent symbols that the compared words hold
     (folder / "levels.txt").write_text("".join(f"{level}\n" for level in levels_of(gray)))
-    eye = figures(tool("eye_measure", "--wave", folder / "wave.txt", "--plus", "v(inp)", "--minus", "v(inn)",
-                       "--clocks", "v(sclk0),v(sclk1),v(sclk2),v(sclk3)", "--vth", lane.vdd / 2,
-                       "--levels", folder / "levels.txt", "--from", start, "--to", end))
+
+    def eye_over(start, end):
+        return figures(tool("eye_measure", "--wave", folder / "wave.txt", "--plus", "v(inp)", "--minus", "v(inn)",
+                            "--clocks", "v(sclk0),v(sclk1),v(sclk2),v(sclk3)", "--vth", lane.vdd / 2,
+                            "--levels", folder / "levels.txt", "--from", start, "--to", end))
+
+    start, end = compared_window(lane, compared)
+    first = round((start - lane.symbol_time(IDLE_WORDS * 32)) / UI)
+    # the slicer clocks sample each symbol a few UI after its launch, so the window moves by that flight
+    # time, which the eye's own alignment gives, less half a UI to keep the edges off the window's ends
+    flight = (first - eye_over(start, end)["offset_symbols"]) * UI - UI / 2
+    start, end = start + flight, end + flight
+    eye = eye_over(start, end)
+    if round(eye["offset_symbols"]) != first:
+        raise BenchError(f"the eye's first sample is sent symbol {eye['offset_symbols']:.0f}, not the first compared one, {first}")
     energy = figures(tool("supply_energy", "--wave", folder / "wave.txt", "--supplies", "i(vsupa):v(vsrca),i(vsupb):v(vsrcb)",
                           "--from", start, "--to", end, "--bit-rate", BIT_RATE, "--ripple", "v(vdda),v(vddb)"))
     print(f"rotation_symbols = {compared['rotation']:.0f}")
