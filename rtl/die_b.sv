@@ -9,6 +9,7 @@ module die_b #(
     output logic [LANES*12*6-1:0] trim,
     output logic [LANES*12*7-1:0] thr,
     output logic [LANES*7-1:0]    dly,
+    output logic [LANES*4*5-1:0]  ptrim,
     output logic [LANES-1:0]      rx_en,
     output logic                  clkpath_en,
     output logic                  bias_en_b,
@@ -53,11 +54,12 @@ module die_b #(
 
     logic                  meas_start;
     logic                  meas_msb_only;
+    logic [1:0]            meas_phase_select;
     logic                  meas_done;
     logic                  count_enable;
     logic                  rx_alive;
     logic [LANES*12-1:0]   errors;
-    logic [LANES*4*8-1:0]  lsb_phase_errors;
+    logic [LANES*4*8-1:0]  phase_errors;
     logic [LANES*4*8-1:0]  msb_ones;
     logic [LANES*4*8-1:0]  lsb_ones;
     logic [LANES*16-1:0]   errored_words;
@@ -71,6 +73,9 @@ module die_b #(
     logic [LANES*5-1:0]    rotation_rx;
     logic [LANES*5-1:0]    rotation;
     logic [LANES*64-1:0]   rx_word_q;
+
+    logic [LANES-1:0]      ptrim_write;
+    logic [19:0]           ptrim_value;
 
     // resets, released on each clock of its own
     sync u_ref_rst (.clk(ref_clk_b), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
@@ -101,10 +106,12 @@ module die_b #(
         .rx_alive(rx_alive), .level(level), .dly_goal(dly_goal), .clkpath_wait(clkpath_wait),
         .words(words),
         .sb_send(sb_send), .sb_command(sb_command), .sb_ready(sb_ready), .sb_acked(sb_acked),
-        .meas_start(meas_start), .meas_msb_only(meas_msb_only), .meas_done(meas_done),
-        .errors(errors), .lsb_phase_errors(lsb_phase_errors), .msb_ones(msb_ones), .lsb_ones(lsb_ones),
+        .meas_start(meas_start), .meas_msb_only(meas_msb_only), .meas_phase_select(meas_phase_select),
+        .meas_done(meas_done),
+        .errors(errors), .phase_errors(phase_errors), .msb_ones(msb_ones), .lsb_ones(lsb_ones),
         .framing_arm(framing_arm), .found(found), .framed(framed),
-        .trim(trim), .thr(thr), .dly(dly), .rx_en(rx_en), .clkpath_en(clkpath_en),
+        .trim(trim), .thr(thr), .dly(dly), .ptrim(ptrim), .ptrim_write(ptrim_write),
+        .ptrim_value(ptrim_value), .rx_en(rx_en), .clkpath_en(clkpath_en),
         .bias_en_b(bias_en_b), .link_up(link_up), .count_enable(count_enable),
         .state(state), .fail(fail), .fail_cause(fail_cause), .lane_fail(lane_fail)
     );
@@ -119,9 +126,10 @@ module die_b #(
 
     measure #(.LANES(LANES)) u_measure (
         .ref_clk(ref_clk_b), .ref_rst_n(ref_rst_n), .rx_clk(wclk_rx), .rx_rst_n(rx_rst_n),
-        .start(meas_start), .msb_only(meas_msb_only), .words(words), .settle(settle),
+        .start(meas_start), .msb_only(meas_msb_only), .phase_select(meas_phase_select),
+        .words(words), .settle(settle),
         .count_enable(count_enable), .done(meas_done), .rx_alive(rx_alive),
-        .errors(errors), .lsb_phase_errors(lsb_phase_errors), .msb_ones(msb_ones),
+        .errors(errors), .phase_errors(phase_errors), .msb_ones(msb_ones),
         .lsb_ones(lsb_ones), .errored_words(errored_words), .rx_word(rx_word_q)
     );
 
@@ -152,8 +160,8 @@ module die_b #(
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .state(state), .fail(fail), .fail_cause(fail_cause), .lane_fail(lane_fail),
         .link_up(link_up), .rx_alive(rx_alive), .found(found), .framed(framed), .rotation(rotation),
-        .errored_words(errored_words), .trim(trim), .thr(thr), .dly(dly),
-        .start(reg_start), .level(level), .dly_goal(dly_goal), .words(words), .settle(settle),
+        .errored_words(errored_words), .trim(trim), .thr(thr), .dly(dly), .ptrim(ptrim),
+        .ptrim_write(ptrim_write), .ptrim_value(ptrim_value), .start(reg_start), .level(level), .dly_goal(dly_goal), .words(words), .settle(settle),
         .clkpath_wait(clkpath_wait)
     );
 

@@ -8,6 +8,7 @@ module measure #(
 
     input  logic                  start,
     input  logic                  msb_only,
+    input  logic [1:0]            phase_select,
     input  logic [3:0]            words,
     input  logic [3:0]            settle,
     input  logic                  count_enable,
@@ -15,7 +16,7 @@ module measure #(
     output logic                  rx_alive,
 
     output logic [LANES*12-1:0]   errors,
-    output logic [LANES*4*8-1:0]  lsb_phase_errors,
+    output logic [LANES*4*8-1:0]  phase_errors,
     output logic [LANES*4*8-1:0]  msb_ones,
     output logic [LANES*4*8-1:0]  lsb_ones,
     output logic [LANES*16-1:0]   errored_words,
@@ -50,6 +51,7 @@ module measure #(
     logic [1:0] heartbeat;
     logic       request_sync;
     logic       msb_only_sync;
+    logic [1:0] phase_select_sync;
     logic       count_enable_sync;
     logic [3:0] words_sync;
     logic [3:0] settle_sync;
@@ -130,7 +132,9 @@ module measure #(
     // word side, wclk_rx
 
     sync u_request (.clk(rx_clk), .rst_n(rx_rst_n), .d(request), .q(request_sync));
-    sync u_mode (.clk(rx_clk), .rst_n(rx_rst_n), .d(msb_only), .q(msb_only_sync));
+    sync #(.WIDTH(3)) u_mode (
+        .clk(rx_clk), .rst_n(rx_rst_n), .d({msb_only, phase_select}), .q({msb_only_sync, phase_select_sync})
+    );
     sync u_count_enable (.clk(rx_clk), .rst_n(rx_rst_n), .d(count_enable), .q(count_enable_sync));
     sync #(.WIDTH(8)) u_length (.clk(rx_clk), .rst_n(rx_rst_n), .d({words, settle}), .q({words_sync, settle_sync}));
 
@@ -188,7 +192,7 @@ module measure #(
     // per lane counts, held from the acknowledge until the next request
     for (genvar l = 0; l < LANES; l++) begin : g_lane
         logic [6:0]  word_errors;
-        logic [15:0] phase_errors;
+        logic [19:0] word_phase_errors;
         logic [63:0] word;
         logic [15:0] errored_binary;
         logic [15:0] errored_gray;
@@ -197,29 +201,29 @@ module measure #(
 
         prbs_check u_check (
             .clk(rx_clk), .rst_n(rx_rst_n), .word(word), .msb_only(msb_only_sync),
-            .errors(word_errors), .lsb_phase_errors(phase_errors)
+            .phase_select(phase_select_sync), .errors(word_errors), .phase_errors(word_phase_errors)
         );
 
         always_ff @(posedge rx_clk or negedge rx_rst_n) begin
             if (!rx_rst_n) begin
                 errors[12*l +: 12] <= '0;
                 for (int p = 0; p < 4; p++) begin
-                    lsb_phase_errors[8*(4*l + p) +: 8] <= '0;
+                    phase_errors[8*(4*l + p) +: 8]     <= '0;
                     msb_ones[8*(4*l + p) +: 8]         <= '0;
                     lsb_ones[8*(4*l + p) +: 8]         <= '0;
                 end
             end else if (collect == SETTLE) begin
                 errors[12*l +: 12] <= '0;
                 for (int p = 0; p < 4; p++) begin
-                    lsb_phase_errors[8*(4*l + p) +: 8] <= '0;
+                    phase_errors[8*(4*l + p) +: 8]     <= '0;
                     msb_ones[8*(4*l + p) +: 8]         <= '0;
                     lsb_ones[8*(4*l + p) +: 8]         <= '0;
                 end
             end else if (collect == COUNT) begin
                 errors[12*l +: 12] <= errors[12*l +: 12] + {5'b0, word_errors};
                 for (int p = 0; p < 4; p++) begin
-                    lsb_phase_errors[8*(4*l + p) +: 8] <= lsb_phase_errors[8*(4*l + p) +: 8]
-                                                          + {4'b0, phase_errors[4*p +: 4]};
+                    phase_errors[8*(4*l + p) +: 8] <= phase_errors[8*(4*l + p) +: 8]
+                                                      + {3'b0, word_phase_errors[5*p +: 5]};
                     msb_ones[8*(4*l + p) +: 8] <= msb_ones[8*(4*l + p) +: 8]
                                                   + {4'b0, ones_of_phase(word, p, 1'b1)};
                     lsb_ones[8*(4*l + p) +: 8] <= lsb_ones[8*(4*l + p) +: 8]

@@ -24,24 +24,28 @@ module regs_b #(
     input  logic [LANES*12*6-1:0] trim,
     input  logic [LANES*12*7-1:0] thr,
     input  logic [LANES*7-1:0]    dly,
+    input  logic [LANES*4*5-1:0]  ptrim,
 
     output logic                  start,
     output logic [6:0]            level,
     output logic [6:0]            dly_goal,
     output logic [3:0]            words,
     output logic [3:0]            settle,
-    output logic [4:0]            clkpath_wait
+    output logic [4:0]            clkpath_wait,
+    output logic [LANES-1:0]      ptrim_write,
+    output logic [19:0]           ptrim_value
 );
 
-    localparam logic [7:0] STATUS     = 8'h00;
-    localparam logic [7:0] CONTROL    = 8'h01;
-    localparam logic [7:0] LEVEL      = 8'h02;
-    localparam logic [7:0] DLY_GOAL   = 8'h03;
-    localparam logic [7:0] MEASURE    = 8'h04;
-    localparam logic [7:0] CLOCK_WAIT = 8'h05;
-    localparam logic [7:0] LANE       = 8'h08;
-    localparam logic [7:0] TRIMS      = 8'h40;
-    localparam logic [7:0] THRESHOLDS = 8'h80;
+    localparam logic [7:0] STATUS      = 8'h00;
+    localparam logic [7:0] CONTROL     = 8'h01;
+    localparam logic [7:0] LEVEL       = 8'h02;
+    localparam logic [7:0] DLY_GOAL    = 8'h03;
+    localparam logic [7:0] MEASURE     = 8'h04;
+    localparam logic [7:0] CLOCK_WAIT  = 8'h05;
+    localparam logic [7:0] LANE        = 8'h08;
+    localparam logic [7:0] PHASE_TRIMS = 8'h10;
+    localparam logic [7:0] TRIMS       = 8'h40;
+    localparam logic [7:0] THRESHOLDS  = 8'h80;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -51,8 +55,15 @@ module regs_b #(
             words        <= 4'd4;
             settle       <= 4'd2;
             clkpath_wait <= 5'd10;
+            ptrim_write  <= '0;
+            ptrim_value  <= '0;
         end else begin
             start <= reg_we && reg_addr == CONTROL && reg_wdata[0];
+            // the sequencer holds the phase trims, so a write passes on to it
+            for (int l = 0; l < LANES; l++)
+                ptrim_write[l] <= reg_we && reg_addr == PHASE_TRIMS + 8'(l);
+            if (reg_we)
+                ptrim_value <= reg_wdata[19:0];
             if (reg_we) begin
                 case (reg_addr)
                     LEVEL:      level <= reg_wdata[6:0];
@@ -82,6 +93,8 @@ module regs_b #(
         for (int l = 0; l < LANES; l++) begin
             if (reg_addr == LANE + 8'(l))
                 reg_rdata = {errored_words[16*l +: 16], 1'b0, found[l], framed[l], rotation[5*l +: 5], 1'b0, dly[7*l +: 7]};
+            if (reg_addr == PHASE_TRIMS + 8'(l))
+                reg_rdata = {12'b0, ptrim[20*l +: 20]};
             for (int p = 0; p < 4; p++) begin
                 if (reg_addr == TRIMS + 8'(4*l + p))
                     reg_rdata = {14'b0, trim[6*(12*l + 3*p) +: 18]};

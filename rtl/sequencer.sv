@@ -20,9 +20,10 @@ module sequencer #(
 
     output logic                  meas_start,
     output logic                  meas_msb_only,
+    output logic [1:0]            meas_phase_select,
     input  logic                  meas_done,
     input  logic [LANES*12-1:0]   errors,
-    input  logic [LANES*4*8-1:0]  lsb_phase_errors,
+    input  logic [LANES*4*8-1:0]  phase_errors,
     input  logic [LANES*4*8-1:0]  msb_ones,
     input  logic [LANES*4*8-1:0]  lsb_ones,
 
@@ -33,6 +34,9 @@ module sequencer #(
     output logic [LANES*12*6-1:0] trim,
     output logic [LANES*12*7-1:0] thr,
     output logic [LANES*7-1:0]    dly,
+    output logic [LANES*4*5-1:0]  ptrim,
+    input  logic [LANES-1:0]      ptrim_write,
+    input  logic [19:0]           ptrim_value,
     output logic [LANES-1:0]      rx_en,
     output logic                  clkpath_en,
     output logic                  bias_en_b,
@@ -55,6 +59,7 @@ module sequencer #(
     localparam logic [3:0] ACTIVE     = 4'd8;
     localparam logic [3:0] SLEEP      = 4'd9;
     localparam logic [3:0] IDLE       = 4'd10;
+    localparam logic [3:0] PHASE_TRIM = 4'd11;
     localparam logic [3:0] FAIL       = 4'd15;
 
     localparam logic [1:0] CMD_ZERO    = 2'd0;
@@ -66,6 +71,8 @@ module sequencer #(
 
     localparam logic [6:0] THR_HIGH = 7'h3f;
     localparam logic [6:0] THR_LOW  = 7'h40;
+
+    localparam logic [4:0] PTRIM_MID = 5'd16;
 
     localparam int SLICERS = LANES * 12;
     localparam int SEARCHES = LANES * 4;
@@ -80,6 +87,7 @@ module sequencer #(
             DESKEW_MSB: return 15'd8191;
             CENTRE:     return 15'd16383;
             DESKEW_ALL: return 15'd8191;
+            PHASE_TRIM: return 15'd8191;
             FRAMING:    return 15'd512;
             SLEEP:      return 15'd256;
             default:    return 15'd0;
@@ -100,6 +108,7 @@ module sequencer #(
     logic [6:0]          first_position;
     logic [6:0]          last_position;
     logic [LANES*7-1:0]  dly_msb;
+    logic [1:0]          trim_phase;
     logic [2:0]          arm_age;
 
     logic                issue;
@@ -128,6 +137,7 @@ module sequencer #(
     logic [LANES-1:0]    trim_lane_fail;
     logic [LANES-1:0]    deskew_lane_fail;
     logic [LANES-1:0]    centre_lane_fail;
+    logic [LANES-1:0]    phase_lane_fail;
 
     // outer thresholds at 2/3 of the expected level, clamped to the DAC
     assign outer_wide = ({1'b0, level, 1'b0} + 9'd1) / 9'd3;
@@ -163,20 +173,24 @@ module sequencer #(
         );
     end
 
-    // window searches, one a lane and phase, with phase 0 for deskew
+    // window searches, one a lane and phase, with phase 0 for deskew. The first
+    // deskew looks at phase 0 alone, because the skew of the other phases can
+    // leave no code at which all four are open before their trims are set.
     for (genvar w = 0; w < SEARCHES; w++) begin : g_search
         localparam int LANE  = w / 4;
         localparam int PHASE = w % 4;
 
-        assign search_pass[w] = (state == CENTRE) ? (lsb_phase_errors[8*w +: 8] == 8'd0)
-                                                  : (errors[12*LANE +: 12] == 12'd0);
+        assign search_pass[w] = (state == DESKEW_MSB) ? (phase_errors[8*4*LANE +: 8] == 8'd0)
+                              : (state == CENTRE || state == PHASE_TRIM) ? (phase_errors[8*w +: 8] == 8'd0)
+                              : (errors[12*LANE +: 12] == 12'd0);
         assign search_goal[7*w +: 7] = (state == CENTRE) ? (second_pass ? 7'd64 - outer : 7'd64 + outer)
+                                     : (state == PHASE_TRIM) ? {2'b0, PTRIM_MID}
                                      : (state == DESKEW_ALL) ? dly_msb[7*LANE +: 7] : dly_goal;
 
         window_search #(.WIDTH(7)) u_search (
             .clk(clk), .rst_n(rst_n), .start(search_start), .step(search_step),
             .pass(search_pass[w]), .last(position == last_position),
-            .ends_bound(state == CENTRE), .position(position),
+            .ends_bound(state == CENTRE || state == PHASE_TRIM), .position(position),
             .goal(search_goal[7*w +: 7]), .best(search_best[7*w +: 7]),
             .done(search_done[w]), .fail(search_fail[w])
         );
@@ -184,11 +198,21 @@ module sequencer #(
         if (PHASE == 0) begin : g_lane
             assign deskew_lane_fail[LANE] = search_fail[w];
             assign centre_lane_fail[LANE] = |search_fail[w +: 4];
+            assign phase_lane_fail[LANE] = search_fail[w + 32'(trim_phase)];
             assign trim_lane_fail[LANE] = |trim_fail[12*LANE +: 12];
         end
     end
 
+    // bits of each phase's error count: msb alone until the outer thresholds are centred
     assign meas_msb_only = (state == DESKEW_MSB);
+    always_comb begin
+        if (state == DESKEW_MSB || (state == PHASE_TRIM && !second_pass))
+            meas_phase_select = 2'b10;
+        else if (state == CENTRE)
+            meas_phase_select = 2'b01;
+        else
+            meas_phase_select = 2'b11;
+    end
 
     always_comb begin
         first_position = 7'd0;
@@ -196,6 +220,8 @@ module sequencer #(
         if (state == CENTRE) begin
             first_position = second_pass ? 7'd1 : 7'd65;
             last_position  = second_pass ? 7'd63 : 7'd127;
+        end else if (state == PHASE_TRIM) begin
+            last_position = 7'd31;
         end
     end
 
@@ -206,6 +232,8 @@ module sequencer #(
             if (state == CENTRE) begin
                 for (int p = 0; p < 4; p++)
                     thr[7*(12*l + 3*p + (second_pass ? 0 : 2)) +: 7] <= position_code(where);
+            end else if (state == PHASE_TRIM) begin
+                ptrim[5*(4*l + 32'(trim_phase)) +: 5] <= where[4:0];
             end else begin
                 dly[7*l +: 7] <= where;
             end
@@ -239,12 +267,14 @@ module sequencer #(
     task automatic begin_training();
         enter(WAKE);
         training     <= 1'b1;
+        second_pass  <= 1'b0;
         fail         <= 1'b0;
         fail_cause   <= '0;
         lane_fail    <= '0;
         trim_clear   <= 1'b1;
         thr          <= '0;
         dly          <= '0;
+        ptrim        <= {LANES*4{PTRIM_MID}};
         framing_arm  <= 1'b0;
         link_up      <= 1'b0;
         count_enable <= 1'b0;
@@ -260,6 +290,7 @@ module sequencer #(
             count             <= '0;
             position          <= '0;
             dly_msb           <= '0;
+            trim_phase        <= '0;
             arm_age           <= '0;
             issue             <= 1'b0;
             issue_command     <= CMD_ZERO;
@@ -274,6 +305,7 @@ module sequencer #(
             framing_arm       <= 1'b0;
             thr               <= '0;
             dly               <= '0;
+            ptrim             <= {LANES*4{PTRIM_MID}};
             rx_en             <= '0;
             clkpath_en        <= 1'b0;
             bias_en_b         <= 1'b0;
@@ -295,6 +327,10 @@ module sequencer #(
             search_start <= 1'b0;
             search_step  <= 1'b0;
             meas_start   <= 1'b0;
+            // a write from the register block; a sweep in progress overrides it
+            for (int l = 0; l < LANES; l++)
+                if (ptrim_write[l])
+                    ptrim[20*l +: 20] <= ptrim_value;
             if (timer != 15'h7fff)
                 timer <= timer + 15'd1;
             if (!framing_arm)
@@ -393,7 +429,7 @@ module sequencer #(
                         end
                     end
 
-                    DESKEW_MSB, CENTRE, DESKEW_ALL: begin
+                    DESKEW_MSB, CENTRE, DESKEW_ALL, PHASE_TRIM: begin
                         case (sub)
                             3'd0: begin
                                 apply_position(first_position);
@@ -439,6 +475,26 @@ module sequencer #(
                                         else
                                             sub <= 3'd0;
                                     end
+                                end else if (state == PHASE_TRIM) begin
+                                    if (phase_lane_fail != '0) begin
+                                        second_pass <= 1'b0;
+                                        trim_phase  <= '0;
+                                        fail        <= 1'b1;
+                                        fail_cause  <= PHASE_TRIM;
+                                        lane_fail   <= phase_lane_fail;
+                                        enter(FAIL);
+                                    end else begin
+                                        for (int l = 0; l < LANES; l++)
+                                            ptrim[5*(4*l + 32'(trim_phase)) +: 5]
+                                                <= search_best[7*(4*l + 32'(trim_phase)) +: 5];
+                                        trim_phase <= trim_phase + 2'd1;
+                                        if (trim_phase != 2'd3) begin
+                                            sub <= 3'd0;
+                                        end else begin
+                                            second_pass <= 1'b0;
+                                            enter(second_pass ? FRAMING : CENTRE);
+                                        end
+                                    end
                                 end else if (deskew_lane_fail != '0) begin
                                     fail       <= 1'b1;
                                     fail_cause <= state;
@@ -449,7 +505,10 @@ module sequencer #(
                                         dly[7*l +: 7]     <= search_best[7*4*l +: 7];
                                         dly_msb[7*l +: 7] <= search_best[7*4*l +: 7];
                                     end
-                                    enter(state == DESKEW_MSB ? CENTRE : FRAMING);
+                                    // the phase trims follow each deskew, on msb after the first
+                                    second_pass <= (state == DESKEW_ALL);
+                                    trim_phase  <= '0;
+                                    enter(PHASE_TRIM);
                                 end
                             end
                         endcase

@@ -27,6 +27,7 @@ module reset_tb;
     logic [LANES*12*6-1:0] trim;
     logic [LANES*12*7-1:0] thr;
     logic [LANES*7-1:0]    dly;
+    logic [LANES*4*5-1:0]  ptrim;
     logic [LANES-1:0]      rx_en;
     logic                  clkpath_en;
     logic                  bias_en_b;
@@ -50,7 +51,7 @@ module reset_tb;
 
     die_b #(.LANES(LANES)) u_die_b (
         .ref_clk_b(ref_clk_b), .wclk_rx(wclk_rx), .rst_n(rst_n),
-        .rx_word({LANES*64{1'b0}}), .trim(trim), .thr(thr), .dly(dly), .rx_en(rx_en),
+        .rx_word({LANES*64{1'b0}}), .trim(trim), .thr(thr), .dly(dly), .ptrim(ptrim), .rx_en(rx_en),
         .clkpath_en(clkpath_en), .bias_en_b(bias_en_b),
         .sb_req(b_sb_req), .sb_cmd(b_sb_cmd), .sb_ack(1'b0), .wake_req(1'b0), .link_up(b_link_up),
         .sleep(1'b0), .start(1'b0), .state(state), .fail(fail), .fail_cause(fail_cause),
@@ -85,6 +86,7 @@ module reset_tb;
         check(when, "die_b.trim", trim, $bits(trim));
         check(when, "die_b.thr", thr, $bits(thr));
         check(when, "die_b.dly", dly, $bits(dly));
+        check(when, "die_b.ptrim", ptrim, $bits(ptrim));
         check(when, "die_b.rx_en", rx_en, $bits(rx_en));
         check(when, "die_b.clkpath_en", clkpath_en, 1);
         check(when, "die_b.bias_en_b", bias_en_b, 1);
