@@ -60,6 +60,9 @@ Link::Link(const Params& params, const LinkOptions& options)
     std::uniform_int_distribution<long long> phase(0, 2 * ref_half_ - 1);
     next_tx_ = tx_half_;
     next_ref_ = ref_half_ + phase(random_);
+    if (options_.divider_state >= 0)
+        divider_ = options_.divider_state & 1;
+    line_.set_divider_state(divider_);
 
     // start with the resets high, so that reset() gives the falling edge that the
     // asynchronous resets need; otherwise flops in a stopped clock domain keep their random start
@@ -108,6 +111,9 @@ void Link::cross_b_to_a()
 
 void Link::reset(int words)
 {
+    if (options_.divider_state >= 0)
+        divider_ = options_.divider_state & 1;
+    line_.set_divider_state(divider_);
     a_->rst_n = 0;
     b_->rst_n = 0;
     a_->eval();
@@ -118,6 +124,7 @@ void Link::reset(int words)
 }
 
 void Link::set_start(bool value) { b_->start = value; }
+void Link::force_divider_state(int state) { options_.divider_state = state; }
 void Link::set_sleep(bool value) { b_->sleep = value; }
 
 unsigned Link::state() const { return b_->state; }
@@ -135,6 +142,8 @@ SlicerCodes Link::codes(int lane) const
         c.thr[s] = bits(b_->thr, (lane * slicers + s) * thr_bits, thr_bits);
     }
     c.dly = bits(b_->dly, lane * 7, 7);
+    for (int p = 0; p < phases; ++p)
+        c.ptrim[p] = bits(b_->ptrim, (lane * phases + p) * ptrim_bits, ptrim_bits);
     return c;
 }
 
@@ -208,8 +217,9 @@ void Link::tx_edge(bool rising)
     if (running && !rx_running_) {
         rx_running_ = true;
         ++wakes_;
-        divider_ = options_.divider_state >= 0 ? options_.divider_state
+        divider_ = options_.divider_state >= 0 ? options_.divider_state & 1
                                                : static_cast<int>(std::uniform_int_distribution<int>(0, 1)(random_));
+        line_.set_divider_state(divider_);
         next_rx_ = now_ + rx_offset_;
         rx_level_ = false;
     } else if (!running && rx_running_) {

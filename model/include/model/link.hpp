@@ -41,6 +41,8 @@ public:
 
     void set_start(bool value);
     void set_sleep(bool value);
+    // the divider's start state at every later wake; -1 draws it at random
+    void force_divider_state(int state);
     std::uint32_t read_b(unsigned address);
     void write_b(unsigned address, std::uint32_t value);
 
