@@ -79,18 +79,18 @@ module sequencer #(
 
     // time-outs in ref_clk_b cycles, with room for 15 settle and 15 counted
     // words on every step of a sweep
-    function automatic logic [14:0] time_limit(input logic [3:0] which);
+    function automatic logic [15:0] time_limit(input logic [3:0] which);
         case (which)
-            WAKE:       return 15'd256;
-            TRIM:       return 15'd16383;
-            THR_LOAD:   return 15'd256;
-            DESKEW_MSB: return 15'd8191;
-            CENTRE:     return 15'd16383;
-            DESKEW_ALL: return 15'd8191;
-            PHASE_TRIM: return 15'd8191;
-            FRAMING:    return 15'd512;
-            SLEEP:      return 15'd256;
-            default:    return 15'd0;
+            WAKE:       return 16'd256;
+            TRIM:       return 16'd16383;
+            THR_LOAD:   return 16'd256;
+            DESKEW_MSB: return 16'd32767;
+            CENTRE:     return 16'd32767;
+            DESKEW_ALL: return 16'd8191;
+            PHASE_TRIM: return 16'd32767;
+            FRAMING:    return 16'd512;
+            SLEEP:      return 16'd256;
+            default:    return 16'd0;
         endcase
     endfunction
 
@@ -100,7 +100,7 @@ module sequencer #(
     endfunction
 
     logic [2:0]          sub;
-    logic [14:0]         timer;
+    logic [15:0]         timer;
     logic                training;
     logic                second_pass;
     logic [7:0]          count;
@@ -126,6 +126,10 @@ module sequencer #(
     logic                search_start;
     logic                search_step;
     logic [SEARCHES-1:0] search_pass;
+    logic [SEARCHES-1:0] search_clean;
+    logic [1:0]          repeat_count;
+    logic [1:0]          repeats;
+    logic [2:0]          min_run;
     logic [SEARCHES-1:0] search_done;
     logic [SEARCHES-1:0] search_fail;
     logic [SEARCHES*7-1:0] search_best;
@@ -143,7 +147,7 @@ module sequencer #(
     assign outer_wide = ({1'b0, level, 1'b0} + 9'd1) / 9'd3;
     assign outer = (outer_wide > 9'd63) ? 7'd63 : outer_wide[6:0];
 
-    assign timed_out = (time_limit(state) != 15'd0) && (timer >= time_limit(state));
+    assign timed_out = (time_limit(state) != 16'd0) && (timer >= time_limit(state));
 
     // sideband commands wait for the previous handshake to finish
     assign sb_send = issue && sb_ready;
@@ -189,8 +193,8 @@ module sequencer #(
 
         window_search #(.WIDTH(7)) u_search (
             .clk(clk), .rst_n(rst_n), .start(search_start), .step(search_step),
-            .pass(search_pass[w]), .last(position == last_position),
-            .ends_bound(state == CENTRE || state == PHASE_TRIM), .position(position),
+            .pass(search_pass[w] && search_clean[w]), .last(position == last_position),
+            .ends_bound(state == CENTRE || state == PHASE_TRIM), .min_run(min_run), .position(position),
             .goal(search_goal[7*w +: 7]), .best(search_best[7*w +: 7]),
             .done(search_done[w]), .fail(search_fail[w])
         );
@@ -202,6 +206,14 @@ module sequencer #(
             assign trim_lane_fail[LANE] = |trim_fail[12*LANE +: 12];
         end
     end
+
+    // a search on one phase's count sees a quarter of the symbols, so each of its
+    // steps takes four measurements, which must all be error-free to pass
+    assign repeats = (state == DESKEW_ALL) ? 2'd0 : 2'd3;
+
+    // a phase's window on all its bits is the narrowest, and with four measurements
+    // a step its edges are seen well enough to accept runs of two codes
+    assign min_run = (state == PHASE_TRIM && second_pass) ? 3'd2 : 3'd4;
 
     // bits of each phase's error count: msb alone until the outer thresholds are centred
     assign meas_msb_only = (state == DESKEW_MSB);
@@ -227,7 +239,9 @@ module sequencer #(
 
     // sweep codes for one position
     task automatic apply_position(input logic [6:0] where);
-        position <= where;
+        position     <= where;
+        search_clean <= '1;
+        repeat_count <= '0;
         for (int l = 0; l < LANES; l++) begin
             if (state == CENTRE) begin
                 for (int p = 0; p < 4; p++)
@@ -289,6 +303,8 @@ module sequencer #(
             second_pass       <= 1'b0;
             count             <= '0;
             position          <= '0;
+            search_clean      <= '1;
+            repeat_count      <= '0;
             dly_msb           <= '0;
             trim_phase        <= '0;
             arm_age           <= '0;
@@ -331,8 +347,8 @@ module sequencer #(
             for (int l = 0; l < LANES; l++)
                 if (ptrim_write[l])
                     ptrim[20*l +: 20] <= ptrim_value;
-            if (timer != 15'h7fff)
-                timer <= timer + 15'd1;
+            if (timer != 16'hffff)
+                timer <= timer + 16'd1;
             if (!framing_arm)
                 arm_age <= '0;
             else if (arm_age != 3'd7)
@@ -441,7 +457,11 @@ module sequencer #(
                                 sub        <= 3'd2;
                             end
                             3'd2: begin
-                                if (meas_done) begin
+                                if (meas_done && repeat_count != repeats) begin
+                                    search_clean <= search_clean & search_pass;
+                                    repeat_count <= repeat_count + 2'd1;
+                                    sub          <= 3'd1;
+                                end else if (meas_done) begin
                                     search_step <= 1'b1;
                                     sub         <= 3'd3;
                                 end

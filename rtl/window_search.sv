@@ -1,6 +1,5 @@
 module window_search #(
-    parameter int WIDTH = 7,
-    parameter int MIN_RUN = 4
+    parameter int WIDTH = 7
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -9,6 +8,7 @@ module window_search #(
     input  logic             pass,
     input  logic             last,
     input  logic             ends_bound,
+    input  logic [2:0]       min_run,
     input  logic [WIDTH-1:0] position,
     input  logic [WIDTH-1:0] goal,
     output logic [WIDTH-1:0] best,
@@ -35,14 +35,14 @@ module window_search #(
 
     // a run is complete when failing positions bound it on both sides. The
     // ends of the sweep bound it only where ends_bound says so. A run of fewer
-    // than MIN_RUN positions is ignored, because at the edge of an eye only a
+    // than min_run positions is ignored, because at the edge of an eye only a
     // few patterns fail and a short count can miss them all.
     always_comb begin
         run_first = in_run ? run_start : position;
         run_left  = in_run ? left_bounded : (first_step ? ends_bound : 1'b1);
         run_last  = pass ? position : position - 1'b1;
         closes    = (in_run && !pass) || (pass && last);
-        wide      = ({1'b0, run_last} - {1'b0, run_first}) >= (WIDTH + 1)'(MIN_RUN - 1);
+        wide      = ({1'b0, run_last} - {1'b0, run_first} + (WIDTH + 1)'(1)) >= (WIDTH + 1)'(min_run);
         complete  = closes && run_left && wide && (pass ? ends_bound : 1'b1);
         centre    = ({1'b0, run_first} + {1'b0, run_last}) >> 1;
         distance  = (centre > {1'b0, goal}) ? centre - {1'b0, goal}
