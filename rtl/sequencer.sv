@@ -84,7 +84,7 @@ module sequencer #(
             WAKE:       return 16'd256;
             TRIM:       return 16'd16383;
             THR_LOAD:   return 16'd256;
-            DESKEW_MSB: return 16'd32767;
+            DESKEW_MSB: return 16'd65535;
             CENTRE:     return 16'd32767;
             DESKEW_ALL: return 16'd8191;
             PHASE_TRIM: return 16'd32767;
@@ -140,7 +140,8 @@ module sequencer #(
     logic                timed_out;
     logic [LANES-1:0]    trim_lane_fail;
     logic [LANES-1:0]    deskew_lane_fail;
-    logic [LANES-1:0]    centre_lane_fail;
+    logic [LANES-1:0]    phases_lane_fail;
+    logic [LANES*7-1:0]  phases_mean;
     logic [LANES-1:0]    phase_lane_fail;
 
     // outer thresholds at 2/3 of the expected level, clamped to the DAC
@@ -177,19 +178,21 @@ module sequencer #(
         );
     end
 
-    // window searches, one a lane and phase, with phase 0 for deskew. The first
-    // deskew looks at phase 0 alone, because the skew of the other phases can
-    // leave no code at which all four are open before their trims are set.
+    // window searches, one a lane and phase, with phase 0 for deskew on all bits.
+    // The skew of the phases can leave no delay code at which all four are open
+    // before their trims are set, so the deskew on msb finds phase 0's window
+    // first and then each phase's own window nearest it, and takes their mean.
     for (genvar w = 0; w < SEARCHES; w++) begin : g_search
         localparam int LANE  = w / 4;
         localparam int PHASE = w % 4;
 
-        assign search_pass[w] = (state == DESKEW_MSB) ? (phase_errors[8*4*LANE +: 8] == 8'd0)
-                              : (state == CENTRE || state == PHASE_TRIM) ? (phase_errors[8*w +: 8] == 8'd0)
+        assign search_pass[w] = (state == DESKEW_MSB && !second_pass) ? (phase_errors[8*4*LANE +: 8] == 8'd0)
+                              : (state == DESKEW_MSB || state == CENTRE || state == PHASE_TRIM)
+                                  ? (phase_errors[8*w +: 8] == 8'd0)
                               : (errors[12*LANE +: 12] == 12'd0);
         assign search_goal[7*w +: 7] = (state == CENTRE) ? (second_pass ? 7'd64 - outer : 7'd64 + outer)
                                      : (state == PHASE_TRIM) ? {2'b0, PTRIM_MID}
-                                     : (state == DESKEW_ALL) ? dly_msb[7*LANE +: 7] : dly_goal;
+                                     : (state == DESKEW_ALL || second_pass) ? dly_msb[7*LANE +: 7] : dly_goal;
 
         window_search #(.WIDTH(7)) u_search (
             .clk(clk), .rst_n(rst_n), .start(search_start), .step(search_step),
@@ -201,7 +204,10 @@ module sequencer #(
 
         if (PHASE == 0) begin : g_lane
             assign deskew_lane_fail[LANE] = search_fail[w];
-            assign centre_lane_fail[LANE] = |search_fail[w +: 4];
+            assign phases_lane_fail[LANE] = |search_fail[w +: 4];
+            assign phases_mean[7*LANE +: 7] = 7'(({2'b0, search_best[7*w +: 7]} + {2'b0, search_best[7*(w + 1) +: 7]}
+                                                 + {2'b0, search_best[7*(w + 2) +: 7]} + {2'b0, search_best[7*(w + 3) +: 7]}
+                                                 + 9'd2) >> 2);
             assign phase_lane_fail[LANE] = search_fail[w + 32'(trim_phase)];
             assign trim_lane_fail[LANE] = |trim_fail[12*LANE +: 12];
         end
@@ -478,11 +484,11 @@ module sequencer #(
                                 if (search_done != '1) begin
                                     sub <= 3'd4;
                                 end else if (state == CENTRE) begin
-                                    if (centre_lane_fail != '0) begin
+                                    if (phases_lane_fail != '0) begin
                                         second_pass <= 1'b0;
                                         fail        <= 1'b1;
                                         fail_cause  <= CENTRE;
-                                        lane_fail   <= centre_lane_fail;
+                                        lane_fail   <= phases_lane_fail;
                                         enter(FAIL);
                                     end else begin
                                         for (int l = 0; l < LANES; l++)
@@ -515,18 +521,34 @@ module sequencer #(
                                             enter(second_pass ? FRAMING : CENTRE);
                                         end
                                     end
+                                end else if (state == DESKEW_MSB && second_pass) begin
+                                    second_pass <= 1'b0;
+                                    if (phases_lane_fail != '0) begin
+                                        fail       <= 1'b1;
+                                        fail_cause <= DESKEW_MSB;
+                                        lane_fail  <= phases_lane_fail;
+                                        enter(FAIL);
+                                    end else begin
+                                        dly        <= phases_mean;
+                                        dly_msb    <= phases_mean;
+                                        trim_phase <= '0;
+                                        enter(PHASE_TRIM);
+                                    end
                                 end else if (deskew_lane_fail != '0) begin
                                     fail       <= 1'b1;
                                     fail_cause <= state;
                                     lane_fail  <= deskew_lane_fail;
                                     enter(FAIL);
-                                end else begin
-                                    for (int l = 0; l < LANES; l++) begin
-                                        dly[7*l +: 7]     <= search_best[7*4*l +: 7];
+                                end else if (state == DESKEW_MSB) begin
+                                    for (int l = 0; l < LANES; l++)
                                         dly_msb[7*l +: 7] <= search_best[7*4*l +: 7];
-                                    end
-                                    // the phase trims follow each deskew, on msb after the first
-                                    second_pass <= (state == DESKEW_ALL);
+                                    second_pass <= 1'b1;
+                                    sub         <= 3'd0;
+                                end else begin
+                                    // the phase trims again, now on all bits
+                                    for (int l = 0; l < LANES; l++)
+                                        dly[7*l +: 7] <= search_best[7*4*l +: 7];
+                                    second_pass <= 1'b1;
                                     trim_phase  <= '0;
                                     enter(PHASE_TRIM);
                                 end

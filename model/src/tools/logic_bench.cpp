@@ -25,6 +25,8 @@ constexpr unsigned lane_registers = 0x08;
 // sequencer states as die_b reports them on state and fail_cause
 constexpr unsigned state_wake = 1;
 constexpr unsigned state_trim = 2;
+constexpr unsigned state_framing = 7;
+constexpr unsigned state_phase_trim = 11;
 constexpr unsigned idle_state = 10;
 
 struct Case {
@@ -249,11 +251,160 @@ std::string trains_centred_in_noise(Params params)
     return problems;
 }
 
-// idle and wake
-std::string sleep_wake(const Params& params, int divider)
+// every driver's post-cursors halved, which leaves the model an eye of about 0.32 UI, near the
+// lane's narrowest on transistors; the typical input's own eye (0.15 UI) is narrower than that
+Params halved_post_cursors(Params params)
+{
+    for (Response& pulse : params.pulses) {
+        const double peak = pulse.peak_s();
+        for (std::size_t i = 0; i < pulse.values_v.size(); ++i)
+            if (pulse.start_s + static_cast<double>(i) * pulse.step_s >= peak + params.ui_s - 1e-15)
+                pulse.values_v[i] *= 0.5;
+    }
+    return params;
+}
+
+// slicer-clock lags in ps, sclk0 first, in divider states 0 and 1
+Params with_skews(Params params, const std::array<double, phases>& state_0_ps, const std::array<double, phases>& state_1_ps)
+{
+    for (int p = 0; p < phases; ++p) {
+        params.phase_skew_s[0][static_cast<std::size_t>(p)] = state_0_ps[static_cast<std::size_t>(p)] * 1e-12;
+        params.phase_skew_s[1][static_cast<std::size_t>(p)] = state_1_ps[static_cast<std::size_t>(p)] * 1e-12;
+    }
+    return params;
+}
+
+// one phase's decisions replayed on the lane's last symbols, its instant moved by shift_s
+bool phase_clean(Link& link, int lane, const SlicerCodes& codes, int phase, double shift_s)
+{
+    Line& line = link.line();
+    const long last = line.sent(lane) - 16;
+    const long first = last - 4 * 127;
+    const long shift = line.sampled_symbol(0, codes.dly);
+    const long origin = link.latency_symbols() + 2 * link.divider_state();
+    for (long sent = first; sent < last; ++sent) {
+        const long index = sent - shift;
+        if (((index - origin) % phases + phases) % phases != phase)
+            continue;
+        const auto t = line.decide(lane, line.sample_time(index, codes.dly) + shift_s, phase, codes);
+        const unsigned gray = 2u * t[1] + (t[0] ^ t[2]);
+        const int level = line.level(lane, sent);
+        if (level < 0 || gray != gray_of_level(level))
+            return false;
+    }
+    return true;
+}
+
+// each phase's instant must lie within two trim steps of the centre of its own error-free
+// interval, found by moving that phase alone in 0.25 ps steps. The trims must also cancel the
+// skews: each phase's lag plus its trim's delay from mid-code within two steps of their mean.
+std::string phase_trims_centred(Link& link, const Params& params, bool report)
+{
+    const double step = (params.phase_trim_s[ptrim_codes - 1] - params.phase_trim_s[0]) / (ptrim_codes - 1);
+    const auto& lags = params.phase_skew_s[static_cast<std::size_t>(link.divider_state())];
+    std::string problems;
+    for (int l = 0; l < lanes; ++l) {
+        const SlicerCodes c = link.codes(l);
+        std::array<double, phases> centre{};
+        std::array<double, phases> residual{};
+        double mean = 0.0;
+        for (int p = 0; p < phases; ++p) {
+            const auto at = [&](int quarter) { return phase_clean(link, l, c, p, quarter * 0.25e-12); };
+            if (!at(0)) {
+                problems += " lane " + std::to_string(l) + " phase " + std::to_string(p) + " samples outside its eye;";
+                continue;
+            }
+            int early = 0, late = 0;
+            while (early > -80 && at(early - 1))
+                --early;
+            while (late < 80 && at(late + 1))
+                ++late;
+            centre[static_cast<std::size_t>(p)] = 0.125e-12 * (early + late);
+            if (std::abs(centre[static_cast<std::size_t>(p)]) > 2.0 * step)
+                problems += " lane " + std::to_string(l) + " phase " + std::to_string(p) + ": trim code " +
+                            std::to_string(c.ptrim[static_cast<std::size_t>(p)]) + " samples " +
+                            std::to_string(-centre[static_cast<std::size_t>(p)] * 1e12) + " ps from its eye centre;";
+            residual[static_cast<std::size_t>(p)] = lags[static_cast<std::size_t>(p)] +
+                                                    params.phase_trim_s[c.ptrim[static_cast<std::size_t>(p)]] -
+                                                    params.phase_trim_s[ptrim_mid];
+            mean += residual[static_cast<std::size_t>(p)] / phases;
+        }
+        for (int p = 0; p < phases; ++p)
+            if (std::abs(residual[static_cast<std::size_t>(p)] - mean) > 2.0 * step)
+                problems += " lane " + std::to_string(l) + " phase " + std::to_string(p) + ": lag and trim leave " +
+                            std::to_string((residual[static_cast<std::size_t>(p)] - mean) * 1e12) +
+                            " ps from the phases' mean;";
+        if (report && l == 0) {
+            std::cout << "  lane 0: divider state " << link.divider_state() << ", delay code " << c.dly << ", trims";
+            for (int p = 0; p < phases; ++p)
+                std::cout << " " << c.ptrim[static_cast<std::size_t>(p)];
+            std::cout << ", lag plus trim";
+            for (int p = 0; p < phases; ++p)
+                std::cout << " " << residual[static_cast<std::size_t>(p)] * 1e12;
+            std::cout << " ps, eye centre from the instant";
+            for (int p = 0; p < phases; ++p)
+                std::cout << " " << centre[static_cast<std::size_t>(p)] * 1e12;
+            std::cout << " ps\n";
+        }
+    }
+    return problems;
+}
+
+std::string trains_with_skews(const Params& params, int divider)
 {
     LinkOptions options;
     options.divider_state = divider;
+    Link link(params, options);
+    const Training t = train(link, train_limit_words);
+    if (!t.up || t.failed)
+        return " training: " + describe(t);
+    std::string problems = check_traffic(link, traffic_words) + framing_restores(link);
+    problems += trims_cancel_offsets(link, params);
+    return problems + phase_trims_centred(link, params, true);
+}
+
+// the phase trims through the registers: read as trained, written, read back and driven
+std::string phase_trim_registers(const Params& params)
+{
+    constexpr unsigned phase_trim_registers = 0x10;
+    Link link(params, LinkOptions{});
+    const Training t = train(link, train_limit_words);
+    if (!t.up || t.failed)
+        return " training: " + describe(t);
+    std::string problems;
+    const auto packed = [](const SlicerCodes& c) {
+        std::uint32_t value = 0;
+        for (int p = 0; p < phases; ++p)
+            value |= c.ptrim[static_cast<std::size_t>(p)] << (ptrim_bits * p);
+        return value;
+    };
+    std::array<SlicerCodes, lanes> trained;
+    for (int l = 0; l < lanes; ++l) {
+        trained[l] = link.codes(l);
+        const std::uint32_t read = link.read_b(phase_trim_registers + static_cast<unsigned>(l));
+        if (read != packed(trained[l]))
+            problems += " lane " + std::to_string(l) + " reads " + hex(read) + " for trims " + hex(packed(trained[l])) + ";";
+    }
+
+    const std::uint32_t written = 1u | 30u << 5 | 7u << 10 | 22u << 15;
+    link.write_b(phase_trim_registers + 3, written | 0xfff00000u);
+    const std::uint32_t read = link.read_b(phase_trim_registers + 3);
+    if (read != written)
+        problems += " lane 3 reads " + hex(read) + " after a write of " + hex(written) + ";";
+    for (int l = 0; l < lanes; ++l) {
+        const SlicerCodes c = link.codes(l);
+        const std::uint32_t expected = l == 3 ? written : packed(trained[l]);
+        if (packed(c) != expected)
+            problems += " lane " + std::to_string(l) + " drives trims " + hex(packed(c)) + ", not " + hex(expected) + ";";
+    }
+    return problems;
+}
+
+// idle and wake, the divider starting in woken_in at the wake
+std::string sleep_wake(const Params& params, int trained_in, int woken_in)
+{
+    LinkOptions options;
+    options.divider_state = trained_in;
     Link link(params, options);
     const Training t = train(link, train_limit_words);
     if (!t.up || t.failed)
@@ -263,17 +414,21 @@ std::string sleep_wake(const Params& params, int divider)
         before[l] = link.codes(l);
     const int wakes = link.wakes();
 
+    link.force_divider_state(woken_in);
     const WakeTime wake = sleep_and_wake(link, 200, 4000);
     if (wake.link_up_words < 0)
         return " no idle or no wake: state " + std::to_string(link.state()) + ", fail " + std::to_string(link.fail());
     std::string problems = check_traffic(link, traffic_words) + framing_restores(link);
     for (int l = 0; l < lanes; ++l) {
         const SlicerCodes now = link.codes(l);
-        if (now.trim != before[l].trim || now.thr != before[l].thr || now.dly != before[l].dly)
+        if (now.trim != before[l].trim || now.thr != before[l].thr || now.dly != before[l].dly ||
+            now.ptrim != before[l].ptrim)
             problems += " lane " + std::to_string(l) + ": codes changed over idle;";
     }
     if (link.wakes() != wakes + 1)
         problems += " the RX clock started " + std::to_string(link.wakes() - wakes) + " times;";
+    if (link.divider_state() != woken_in)
+        problems += " the divider woke in state " + std::to_string(link.divider_state()) + ";";
     if (wake.link_up_words > 64 || wake.clean_words > 64)
         problems += " wake took " + std::to_string(std::max(wake.link_up_words, wake.clean_words)) + " word clocks;";
     std::cout << "  link_up " << wake.link_up_words << " and error-free traffic " << wake.clean_words
@@ -281,41 +436,107 @@ std::string sleep_wake(const Params& params, int divider)
     return problems;
 }
 
-// link_up stands for checked traffic: after a wake into 10 mV of noise, which leaves errors in
-// most words, every lane must have received 8 error-free words in a row before link_up rises.
-// One word less is accepted, because the logic checks rotated words that straddle two received ones.
-std::string wake_into_noise(const Params& params)
+// sleep into idle, then wake into the given noise; counts from the wake request
+struct NoisyWake {
+    std::string problems;
+    bool rose = false;
+    long errors = 0;
+    long errored_words = 0;
+    long words = 0;
+};
+
+NoisyWake wake_into(const Params& params, double noise_v)
 {
+    NoisyWake result;
     Link link(params, LinkOptions{});
     const Training t = train(link, train_limit_words);
-    if (!t.up || t.failed)
-        return " training: " + describe(t);
-    std::string problems = check_traffic(link, traffic_words);
-    if (!problems.empty())
-        return problems;
+    if (!t.up || t.failed) {
+        result.problems = " training: " + describe(t);
+        return result;
+    }
+    result.problems = check_traffic(link, traffic_words);
+    if (!result.problems.empty())
+        return result;
 
     link.set_sleep(true);
     link.run_until([&]() { return link.state() == idle_state || link.fail(); }, 4000);
-    if (link.state() != idle_state)
-        return " no idle: state " + std::to_string(link.state());
-    link.line().set_noise(0.010);
+    if (link.state() != idle_state) {
+        result.problems = " no idle: state " + std::to_string(link.state());
+        return result;
+    }
+    link.line().set_noise(noise_v);
     link.clear_runs();
     link.clear_counts();
+    const long rx_words = link.rx_words();
+    link.on_ref_word = [&]() {
+        result.rose = result.rose || link.link_up();
+        for (int l = 0; l < lanes; ++l)
+            result.errored_words += link.last_word(l).errors > 0;
+    };
     link.set_sleep(false);
     link.run_until([&]() { return link.link_up() || link.fail(); }, 4000);
+    link.on_ref_word = nullptr;
 
-    long errors = 0;
     for (int l = 0; l < lanes; ++l)
-        errors += link.count(l).errors;
-    std::cout << "  " << errors << " symbol errors; link_up " << link.link_up() << ", fail " << link.fail()
-              << ", cause " << link.fail_cause() << "\n";
-    if (errors < 100)
-        return " only " + std::to_string(errors) + " symbol errors, so the case shows nothing;";
-    if (link.link_up())
+        result.errors += link.count(l).errors;
+    result.words = lanes * (link.rx_words() - rx_words);
+    std::cout << "  " << result.errors << " symbol errors, errors in " << result.errored_words << " of about "
+              << result.words << " received words; link_up " << link.link_up() << ", fail " << link.fail()
+              << ", cause " << link.fail_cause() << ", lanes " << hex(link.lane_fail()) << "; longest error-free runs";
+    for (int l = 0; l < lanes; ++l)
+        std::cout << " " << link.longest_clean_run(l);
+    std::cout << "\n";
+
+    if (link.link_up()) {
+        // one word less than the framing's 8 is accepted, because the logic checks rotated
+        // words that straddle two received ones
         for (int l = 0; l < lanes; ++l)
             if (link.longest_clean_run(l) < 7)
-                problems += " lane " + std::to_string(l) + " received at most " +
-                            std::to_string(link.longest_clean_run(l)) + " error-free words in a row before link_up;";
+                result.problems += " lane " + std::to_string(l) + " received at most " +
+                                   std::to_string(link.longest_clean_run(l)) + " error-free words in a row before link_up;";
+    } else if (link.fail()) {
+        for (int l = 0; l < lanes; ++l)
+            if (link.longest_clean_run(l) < 7 && !((link.lane_fail() >> l) & 1u))
+                result.problems += " lane " + std::to_string(l) + " counts as framed after at most " +
+                                   std::to_string(link.longest_clean_run(l)) + " error-free words in a row;";
+        if (link.fail_cause() != state_framing)
+            result.problems += " failure cause " + std::to_string(link.fail_cause()) + ", not framing;";
+        if (link.lane_fail() == 0)
+            result.problems += " framing failed with no lane named;";
+    } else {
+        result.problems += " neither link_up nor the failure status after 4000 words;";
+    }
+    return result;
+}
+
+// link_up stands for checked traffic. 10 mV of noise leaves errors in many words, but error-free
+// runs a little longer than the framing's check, so every lane must come up, and only once it has
+// received such a run
+std::string wake_into_noise(const Params& params)
+{
+    const NoisyWake wake = wake_into(params, 0.010);
+    std::string problems = wake.problems;
+    if (!problems.empty())
+        return problems;
+    if (wake.errored_words * 10 < wake.words)
+        problems += " errors in only " + std::to_string(wake.errored_words) + " words, so the case shows nothing;";
+    if (!wake.rose)
+        problems += " link_up never rose;";
+    return problems;
+}
+
+// with errors in most words no lane can pass the framing's check: link_up must stay low, and
+// framing times out into the failure status with every lane that was not framed
+std::string wake_into_heavy_noise(const Params& params)
+{
+    const NoisyWake wake = wake_into(params, 0.015);
+    std::string problems = wake.problems;
+    if (!problems.empty())
+        return problems;
+    if (wake.errored_words * 2 < wake.words)
+        problems += " errors in only " + std::to_string(wake.errored_words) + " words, so the case shows nothing;";
+    if (wake.rose)
+        problems += " link_up rose;";
     return problems;
 }
 
@@ -409,12 +630,41 @@ int main(int argc, char** argv)
                          }});
     for (int state = 0; state < 2; ++state)
         cases.push_back({"sleep_and_wake_divider_" + std::to_string(state),
-                         [&, state]() { return sleep_wake(typical, state); }});
+                         [&, state]() { return sleep_wake(typical, state, state); }});
+    for (int state = 0; state < 2; ++state)
+        cases.push_back({"wake_in_divider_" + std::to_string(1 - state) + "_after_training_in_" + std::to_string(state),
+                         [&, state]() {
+                             const Params p = halved_post_cursors(typical);
+                             return sleep_wake(with_skews(p, {0.0, 11.0, 7.1, 5.9}, {1.25, 9.75, 8.35, 4.65}), state,
+                                               1 - state);
+                         }});
     cases.push_back({"wake_into_noise", [&]() { return wake_into_noise(typical); }});
+    cases.push_back({"wake_into_heavy_noise", [&]() { return wake_into_heavy_noise(typical); }});
     cases.push_back({"delay_spans_several_eyes", [&]() { return deskew_across_eyes(typical); }});
     cases.push_back({"outer_trim_lower_alone", [&]() { return outer_trim_alone(typical, 5, 1, 0); }});
     cases.push_back({"outer_trim_upper_alone", [&]() { return outer_trim_alone(typical, 2, 3, 2); }});
     cases.push_back({"smooth_pulse", [&]() { return trains_centred(read_params(smooth_path), true); }});
+    // the slicer-clock lags of the skew bench at ss_hot: its worst seed in both divider states,
+    // and the lane's own sample
+    for (int state = 0; state < 2; ++state)
+        cases.push_back({"skew_worst_seed_divider_" + std::to_string(state), [&, state]() {
+                             return trains_with_skews(with_skews(typical, {0.0, -0.3, 2.1, 14.9}, {0.0, 11.0, -7.7, -5.7}),
+                                                      state);
+                         }});
+    cases.push_back({"skew_lane_sample", [&]() {
+                         return trains_with_skews(with_skews(typical, {0.0, 11.0, 7.1, 5.9}, {0.0, 11.0, 7.1, 5.9}), 0);
+                     }});
+    cases.push_back({"skew_none", [&]() { return trains_with_skews(typical, 0); }});
+    // a trim of 3.1 ps in all cannot bring sclk3, 12 ps behind the others, into its eye
+    cases.push_back({"phase_trim_beyond_range", [&]() {
+                         Params p = with_skews(typical, {0.0, 0.0, 0.0, 12.0}, {0.0, 0.0, 0.0, 12.0});
+                         for (int c = 0; c < ptrim_codes; ++c)
+                             p.phase_trim_s[static_cast<std::size_t>(c)] = c * 0.1e-12;
+                         LinkOptions o;
+                         o.divider_state = 0;
+                         return fails_with(p, o, state_phase_trim, 0xff);
+                     }});
+    cases.push_back({"phase_trim_registers", [&]() { return phase_trim_registers(typical); }});
     cases.push_back({"smooth_pulse_in_noise", [&]() { return trains_centred_in_noise(read_params(smooth_path)); }});
 
     int failures = 0;
