@@ -176,3 +176,12 @@ The first PRBS run of the whole lane on the corners' circuits at tt gave 2 error
 The model took one t_0 from the pulse on phase 0, so the logic centred phase 0 and left phases 1 to 3 late. The characterisation now reads each slicer clock's lag from the pulse deck, the model samples each phase at its own lag (``phase_skew_s``), and the logic trains on that. At tt the trained delay code moves from 75 to 69 (3.4 ps earlier) and the model's eye from 69.9 to 59.4 mV. At ss_hot the four phases' eyes barely overlap, and the training ends in the failure status in framing on lane 2, which carries lane 0's slicer offsets rotated by two slicers, so the lane bench runs no PRBS there (run by hand at the next commit, folder ``lane12``). The circuit is not mended yet: the per-lane clock path must be brought within the plan's 2 ps of quadrature at ss_hot or given a per-phase trim (``review-sclk-skew``).
 
 With the skews in the model the lane carried PRBS7 without error over 128 symbols at tt, ss_cold and ff_cold, with eyes of 63.3, 16.3 and 65.0 mV (``lane12``). Relative to each phase's own clock, the symbols that phase 0 samples still peak later than the others': by 4.5 ps at tt and by about 10 ps at ss_cold, where phase 0 samples so far ahead of its eye centre that its eye is 16.3 mV while the other three phases' are 58 to 67 mV. The model does not see this offset, because it takes t_0 from pulses that one driver sends, and the pulse deck instantiates the TX clock buffer under another path than the lane deck, so its devices draw other mismatch. The offset is not traced to its block yet (``review-tx-driver-skew``).
+
+Deskew against skewed slicer clocks
+-----------------------------------
+
+With the skew bench's lags at ss_hot in the model (seed 3 in either divider state, and the lane's own sample), training ended in the failure status in the deskew on msb in every lane, because no delay code opened all four phases at once and a single delay code could not centre them (model, the logic bench's typical input with those lags, the logic at the phase trims' first commit). The deskew on msb now finds phase 0's window and then each phase's own window nearest it, sets the delay code at their mean and leaves each phase's distance from it to its trim. The trims are centred on msb before the thresholds and again on all bits after the deskew on all bits.
+
+The first cut of the per-phase searches made one measurement a step, so a phase's count held 32 symbols. Edge codes passed by chance, the centres moved by one or two codes, and on the typical input, whose windows on all bits are three to five codes wide, 16 of the logic bench's 22 cases failed, most of them in the deskew on all bits. Each step on one phase's count now takes four measurements that must all be error-free, and the trims on all bits accept runs of two codes. The logic bench then passed all its cases, the three skew cases among them, and training took 48,800 cycles of ``ref_clk_b`` instead of about 7,700 (run folders ``merged1`` to ``bench8`` of the phase trims' work).
+
+A reading of the sequencer found that a training which timed out in its second threshold pass left the pass flag set, so the next training would start its offset trim with the upper slicers. Training now clears the flag at its start.

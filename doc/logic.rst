@@ -22,7 +22,7 @@ Each lane carries a 64-bit word of 32 symbols per word clock. Symbol s sits at b
      - 64-bit parallel PRBS7 of one lane with its restart marker; Gray to binary level bits
    * - ``prbs_check``
      - wclk_rx
-     - self-seeding checker of one lane: errors per word on all bits or on the msb bits, and errors per phase on the lsb bits
+     - self-seeding checker of one lane: errors per word on all bits, and errors per phase on its msb bits, its lsb bits or both
    * - ``framing``
      - wclk_rx
      - finds the rotation of the received word from the restart marker, rotates the word and checks it against the expected PRBS
@@ -55,7 +55,7 @@ The pattern is PRBS7 with the recurrence x[n] = x[n-7] xor x[n-6] (polynomial x^
 
 A restart sends one all-zero word (32 symbols at -3) as a marker and then the PRBS from the seed, starting with its first word. PRBS7 never holds more than six zeros in a row, so the last 16 marker symbols followed by the first 16 symbols of the first word occur only at a restart. The aligner also requires a one among the 8 bits before the marker, as PRBS always holds one there. Otherwise the zeros of an RX lane that was off, followed by data that happens to pass the seed just then, would pass for the marker and give a wrong rotation that the check after it cannot see. The generators restart after reset, when die A's last driver comes up, and on the sideband's restart command.
 
-Die B's checker seeds itself from the received bits and needs no framing. Because decimating PRBS7 by a power of two gives PRBS7 again, the same recurrence checks three streams: all 64 bits in line order, the 32 msb bits (the middle slicer alone) and, per phase, the eight lsb bits of that phase's symbols. Note that a self-seeding checker counts one line error up to three times.
+Die B's checker seeds itself from the received bits and needs no framing. Because decimating PRBS7 by a power of two gives PRBS7 again, the same recurrence checks all 64 bits in line order and, per phase, the eight msb bits (the middle slicer alone) and the eight lsb bits of that phase's symbols. Symbol s of the received word, before framing rotates it, is decided by slicer phase s mod 4. Note that a self-seeding checker counts one line error up to three times.
 
 Die A
 -----
@@ -181,6 +181,10 @@ Die B
      - out
      - LANES*7
      - delay line code, 0 the shortest
+   * - ``ptrim``
+     - out
+     - LANES*4*5
+     - phase trim code of phase p of lane l at [5(4l + p) +: 5], 0 the shortest delay; reset 16
    * - ``rx_en``
      - out
      - LANES
@@ -239,9 +243,15 @@ Training starts from the reset codes on a rising edge of ``start`` or a write to
 
 Trim runs with every threshold at zero and die A in zero mode, for all lanes and phases at once. It takes two passes. The first trims the middle and lower slicers while every upper slicer holds a full-scale threshold (+63), so each lsb is t0 alone. The second trims the upper slicers while every lower slicer holds -64, so each lsb is the inverse of t2. A decision is the majority of the 8 symbols per word of its phase over the counted words. The loop starts at code 0 and steps the code away from its first decision, one code per measurement, and stops at the first code where the decision toggles. A loop that reaches +31 or -32 without a toggle fails.
 
-The outer thresholds are then loaded at +-2/3 of the expected outer level (register ``LEVEL``, in threshold steps), with the code clamped to 63, and die A is switched to PRBS. ``LEVEL`` must be written for the channel before ``start``. Its reset value suits a +3 level of 150 mV only, and on a channel with a lower level the loaded thresholds sit at the edge of the outer eyes and the threshold sweep looks for its run near that edge. Deskew sweeps every lane's delay code from 0 to 127 and counts errors on the msb bits alone, because the lsb bits are right only once the outer thresholds are. The outer thresholds are then centred, the upper slicers of every phase over codes 1 to 63 and then the lower slicers over -63 to -1, on the lsb errors of their own phase. Deskew is repeated on all bits.
+The outer thresholds are then loaded at +-2/3 of the expected outer level (register ``LEVEL``, in threshold steps), with the code clamped to 63, and die A is switched to PRBS. ``LEVEL`` must be written for the channel before ``start``. Its reset value suits a +3 level of 150 mV only, and on a channel with a lower level the loaded thresholds sit at the edge of the outer eyes and the threshold sweep looks for its run near that edge.
 
-Each sweep records the error-free codes and takes the centre of the complete run nearest a reference: the ``DLY_GOAL`` register for the first deskew, its result for the second, and the loaded +-2/3 code for the thresholds. A run is complete when failing codes bound it on both sides and it holds at least four codes (``MIN_RUN``). Shorter runs are ignored, because at the edge of an eye only a few patterns fail, and a count of four words holds only 32 symbols of each phase, so an edge code can pass by chance. The ends of a delay sweep do not count as bounds, because the eye continues past them, while the full-scale end of a threshold DAC does. The centre rounds down, and of two runs at the same distance the lower one is taken. A sweep with no complete run fails.
+Deskew on msb counts errors on the msb bits alone, because the lsb bits are right only once the outer thresholds are. Mismatch can skew the four slicer clocks by more than an eye is wide, and then no delay code opens all four phases at once. Deskew on msb therefore sweeps every lane's delay code from 0 to 127 twice. The first sweep counts phase 0's errors and finds its window nearest ``DLY_GOAL``. The second counts each phase's own errors and finds that phase's window nearest phase 0's, so that the four phases sample the same word. The delay code is set to the mean of the four centres, rounded, which leaves each phase's distance from the mean to its own trim.
+
+The phase trims are then centred one phase after the other, in every lane at once. The phase's trim code is swept from 0 to 31 on that phase's msb errors and set to the centre of the error-free run nearest mid-code 16, while the other phases keep their codes. The outer thresholds are then centred, the upper slicers of every phase over codes 1 to 63 and then the lower slicers over -63 to -1, on the lsb errors of their own phase. Deskew is repeated on all bits of the word, nearest the mean code of the deskew on msb, and the phase trims are centred once more on all bits of their phase.
+
+A search on the errors of one phase sees a quarter of the symbols, so each of its steps takes four measurements, and the step passes only if all four are error-free. This holds for the deskew on msb, the phase trims and the threshold centring. The deskew on all bits takes one measurement a step. With the default measurement, training from the start request to ``link_up`` took 48,800 cycles of ``ref_clk_b`` on the logic testbench's typical input (model, ``tests/cases/model/typical.json``).
+
+Each sweep records the error-free codes and takes the centre of the complete run nearest its reference. A run is complete when failing codes bound it on both sides and it holds at least four codes. Shorter runs are ignored, because at the edge of an eye only a few patterns fail and a short count can miss them all. The phase trims on all bits accept runs of two codes, because a phase's window on all its bits is its narrowest (three to five codes on the typical input, in a replay of one phase's decisions on the model) and four measurements of 64 bits see its edges. The ends of a delay sweep do not count as bounds, because the eye continues past them, while the full-scale end of a threshold DAC and the ends of the phase trim's range do. The centre rounds down, and of two runs at the same distance the lower one is taken. A sweep with no complete run fails.
 
 Framing arms the RX side, waits four cycles so that it is searching, and sends the restart command. In each lane the aligner looks for the marker pattern at each of the 32 symbol offsets of the last two received words (and for the one before it in the word before), takes the rotation from it and from then on rotates every word. A rotation r means that each transmitted word starts at symbol r of a received word and ends in the next one. It then compares every rotated word with the PRBS from the lane's seed, and a lane counts as framed after 8 consecutive correct words. When every lane is framed the sequencer enters active and raises ``link_up``.
 
@@ -277,16 +287,20 @@ Idle wakes when ``sleep`` is low or ``wake_req`` is high. Die A raises ``wake_re
      - deskew on msb
    * - 4
      - deskew on msb
-     - 8191
-     - threshold centring
+     - 65535
+     - phase trims
+   * - 11
+     - phase trims
+     - 32767
+     - threshold centring after the deskew on msb, framing after the deskew on all bits
    * - 5
      - threshold centring
-     - 16383
+     - 32767
      - deskew on all bits
    * - 6
      - deskew on all bits
      - 8191
-     - framing
+     - phase trims
    * - 7
      - framing
      - 512
@@ -313,7 +327,7 @@ The time-outs leave room for 15 settle and 15 counted words on every step of the
 Wake
 ~~~~
 
-The wake sequence follows the order of the architecture's budget. Its fixed steps, in word clocks, are die B's bias (2), its shared clock path (``CLOCK_WAIT``, 10) and its RX lanes (8), then die A's drivers (8), which start ``DRIVER_WAIT`` word clocks after die A's forwarded clock. To these the sideband adds about six word clocks before die A starts, and framing adds the marker's latency through the lane, one word to find it, 8 checked words and about three cycles to bring the result back to ``ref_clk_b``. The wake row of the specification is measured on the model. The logic testbench, run on the model at its typical parameters (``tests/cases/model/typical.json``), saw ``link_up`` 48 word clocks after the wake request, with traffic error-free from 33 word clocks.
+The wake sequence follows the order of the architecture's budget. Its fixed steps, in word clocks, are die B's bias (2), its shared clock path (``CLOCK_WAIT``, 10) and its RX lanes (8), then die A's drivers (8), which start ``DRIVER_WAIT`` word clocks after die A's forwarded clock. To these the sideband adds about six word clocks before die A starts, and framing adds the marker's latency through the lane, one word to find it, 8 checked words and about three cycles to bring the result back to ``ref_clk_b``. The wake row of the specification is measured on the model. The logic testbench, run on the model at its typical parameters (``tests/cases/model/typical.json``), saw ``link_up`` 47 word clocks after the wake request, with traffic error-free from 32 word clocks. The phase trims are kept over idle. After a wake in the other divider state, with every slicer clock's lag moved by 1.25 ps, the same testbench saw the same figures (model, on the typical input with its post-cursors halved).
 
 Registers
 ---------
@@ -379,6 +393,10 @@ Both register blocks are read combinationally, so ``reg_rdata`` follows ``reg_ad
      - LANE
      - read
      - [6:0] delay code, [12:8] rotation in symbols, [13] framed, [14] marker found, [31:16] words with errors while active (saturating) of lane l
+   * - 0x10 + l
+     - PHASE_TRIMS
+     - read, write
+     - [4:0], [9:5], [14:10], [19:15] phase trim codes of phases 0 to 3 of lane l; reset 16. A write reaches ``ptrim`` one cycle later. Training starts from 16 and overwrites them, and so does a sweep in progress
    * - 0x40 + 4l + p
      - TRIMS
      - read
@@ -395,8 +413,8 @@ Verification
 
 ``make lint`` runs Verilator 5.046 with ``-Wall`` on both tops and passes with no warning. Three waivers remain, each with its reason beside it in the source: the unused high bits of the 32-bit register bus in both register blocks, and the aligned word of die B, which has no data port yet and is left for the testbench to probe.
 
-``benches/logic/reset_test.py`` builds ``benches/logic/reset_tb.sv`` with both tops in Icarus Verilog 13.0 (``iverilog -g2012``), holds reset for eight clock cycles with every input at a known value, and checks every output bit in reset and 16 cycles after the release. It prints each X or Z bit and the figure ``logic.unknown_outputs``, or ``unknown_outputs`` with ``--bare`` when it runs as part of the logic bench. It fails when Icarus cannot compile or run the testbench or when the log holds no consistent report. A run with its default folder (``build/logic_reset``) on the RTL as it stands checked 1,987 output bits twice and found none unknown (RTL simulation in Icarus). ``benches/logic/test_reset_parse.py`` tests its parser.
+``benches/logic/reset_test.py`` builds ``benches/logic/reset_tb.sv`` with both tops in Icarus Verilog 13.0 (``iverilog -g2012``), holds reset for eight clock cycles with every input at a known value, and checks every output bit in reset and 16 cycles after the release. It prints each X or Z bit and the figure ``logic.unknown_outputs``, or ``unknown_outputs`` with ``--bare`` when it runs as part of the logic bench. It fails when Icarus cannot compile or run the testbench or when the log holds no consistent report. A run with its default folder (``build/logic_reset``) on the RTL as it stands checked 2,147 output bits twice and found none unknown (RTL simulation in Icarus). ``benches/logic/test_reset_parse.py`` tests its parser.
 
 A generic synthesis of die B in Yosys 0.69 (``read_slang``, ``synth -flatten``, then ``abc`` to two-input gates and multiplexers) gives 53,903 cells, of which 6,050 are flip-flops. No synthesis per module was run. By a count of their gates, the framing's marker comparison (32 offsets of 64 bits in each lane), the checkers and counters of ``measure`` and the 96 trim loops and 32 window searches of the sequencer should take most of it.
 
-The logic's self-checking testbench closes the loops around the model and is described with the model.
+The logic's self-checking testbench closes the loops around the model and is described with the model. Run by hand through ``model/logic_bench.sh`` on the RTL as it stands, it passed all of its 31 cases on the typical input (model) and found no unknown output after reset, in 3.9 CPU minutes. On a copy with the planted fault ``tests/faults/logic_window_edge.patch`` applied, 27 of the 31 cases failed.

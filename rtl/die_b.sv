@@ -53,7 +53,6 @@ module die_b #(
     logic                  sb_acked;
 
     logic                  meas_start;
-    logic                  meas_msb_only;
     logic [1:0]            meas_phase_select;
     logic                  meas_done;
     logic                  count_enable;
@@ -106,7 +105,7 @@ module die_b #(
         .rx_alive(rx_alive), .level(level), .dly_goal(dly_goal), .clkpath_wait(clkpath_wait),
         .words(words),
         .sb_send(sb_send), .sb_command(sb_command), .sb_ready(sb_ready), .sb_acked(sb_acked),
-        .meas_start(meas_start), .meas_msb_only(meas_msb_only), .meas_phase_select(meas_phase_select),
+        .meas_start(meas_start), .meas_phase_select(meas_phase_select),
         .meas_done(meas_done),
         .errors(errors), .phase_errors(phase_errors), .msb_ones(msb_ones), .lsb_ones(lsb_ones),
         .framing_arm(framing_arm), .found(found), .framed(framed),
@@ -126,7 +125,7 @@ module die_b #(
 
     measure #(.LANES(LANES)) u_measure (
         .ref_clk(ref_clk_b), .ref_rst_n(ref_rst_n), .rx_clk(wclk_rx), .rx_rst_n(rx_rst_n),
-        .start(meas_start), .msb_only(meas_msb_only), .phase_select(meas_phase_select),
+        .start(meas_start), .phase_select(meas_phase_select),
         .words(words), .settle(settle),
         .count_enable(count_enable), .done(meas_done), .rx_alive(rx_alive),
         .errors(errors), .phase_errors(phase_errors), .msb_ones(msb_ones),

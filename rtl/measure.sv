@@ -7,7 +7,6 @@ module measure #(
     input  logic                  rx_rst_n,
 
     input  logic                  start,
-    input  logic                  msb_only,
     input  logic [1:0]            phase_select,
     input  logic [3:0]            words,
     input  logic [3:0]            settle,
@@ -50,7 +49,6 @@ module measure #(
     collect_t   collect;
     logic [1:0] heartbeat;
     logic       request_sync;
-    logic       msb_only_sync;
     logic [1:0] phase_select_sync;
     logic       count_enable_sync;
     logic [3:0] words_sync;
@@ -132,9 +130,7 @@ module measure #(
     // word side, wclk_rx
 
     sync u_request (.clk(rx_clk), .rst_n(rx_rst_n), .d(request), .q(request_sync));
-    sync #(.WIDTH(3)) u_mode (
-        .clk(rx_clk), .rst_n(rx_rst_n), .d({msb_only, phase_select}), .q({msb_only_sync, phase_select_sync})
-    );
+    sync #(.WIDTH(2)) u_mode (.clk(rx_clk), .rst_n(rx_rst_n), .d(phase_select), .q(phase_select_sync));
     sync u_count_enable (.clk(rx_clk), .rst_n(rx_rst_n), .d(count_enable), .q(count_enable_sync));
     sync #(.WIDTH(8)) u_length (.clk(rx_clk), .rst_n(rx_rst_n), .d({words, settle}), .q({words_sync, settle_sync}));
 
@@ -200,7 +196,7 @@ module measure #(
         assign word = rx_word[64*l +: 64];
 
         prbs_check u_check (
-            .clk(rx_clk), .rst_n(rx_rst_n), .word(word), .msb_only(msb_only_sync),
+            .clk(rx_clk), .rst_n(rx_rst_n), .word(word),
             .phase_select(phase_select_sync), .errors(word_errors), .phase_errors(word_phase_errors)
         );
 

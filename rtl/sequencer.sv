@@ -19,7 +19,6 @@ module sequencer #(
     input  logic                  sb_acked,
 
     output logic                  meas_start,
-    output logic                  meas_msb_only,
     output logic [1:0]            meas_phase_select,
     input  logic                  meas_done,
     input  logic [LANES*12-1:0]   errors,
@@ -222,7 +221,6 @@ module sequencer #(
     assign min_run = (state == PHASE_TRIM && second_pass) ? 3'd2 : 3'd4;
 
     // bits of each phase's error count: msb alone until the outer thresholds are centred
-    assign meas_msb_only = (state == DESKEW_MSB);
     always_comb begin
         if (state == DESKEW_MSB || (state == PHASE_TRIM && !second_pass))
             meas_phase_select = 2'b10;
