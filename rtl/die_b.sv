@@ -108,7 +108,7 @@ module die_b #(
         .meas_start(meas_start), .meas_phase_select(meas_phase_select),
         .meas_done(meas_done),
         .errors(errors), .phase_errors(phase_errors), .msb_ones(msb_ones), .lsb_ones(lsb_ones),
-        .framing_arm(framing_arm), .found(found), .framed(framed),
+        .framing_arm(framing_arm), .framed(framed),
         .trim(trim), .thr(thr), .dly(dly), .ptrim(ptrim), .ptrim_write(ptrim_write),
         .ptrim_value(ptrim_value), .rx_en(rx_en), .clkpath_en(clkpath_en),
         .bias_en_b(bias_en_b), .link_up(link_up), .count_enable(count_enable),

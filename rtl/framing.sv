@@ -85,7 +85,9 @@ module framing #(
                 found      <= 1'b0;
                 locked     <= 1'b0;
                 good_words <= '0;
-            end else if (!found) begin
+            end else if (!found || (match && !locked)) begin
+                // a lane not yet locked takes every marker, so that a restart for
+                // another lane finds it checking the restarted pattern
                 if (match) begin
                     found            <= 1'b1;
                     rotation         <= match_offset + 5'd16;

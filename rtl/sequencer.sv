@@ -27,7 +27,6 @@ module sequencer #(
     input  logic [LANES*4*8-1:0]  lsb_ones,
 
     output logic                  framing_arm,
-    input  logic [LANES-1:0]      found,
     input  logic [LANES-1:0]      framed,
 
     output logic [LANES*12*6-1:0] trim,
@@ -213,8 +212,9 @@ module sequencer #(
     end
 
     // a search on one phase's count sees a quarter of the symbols, so each of its
-    // steps takes four measurements, which must all be error-free to pass
-    assign repeats = (state == DESKEW_ALL) ? 2'd0 : 2'd3;
+    // steps takes four measurements, which must all be error-free to pass. Phase
+    // 0's first deskew only sets the reference of the second and takes one.
+    assign repeats = (state == DESKEW_ALL || (state == DESKEW_MSB && !second_pass)) ? 2'd0 : 2'd3;
 
     // a phase's window on all its bits is the narrowest, and with four measurements
     // a step its edges are seen well enough to accept runs of two codes
@@ -579,8 +579,10 @@ module sequencer #(
                                     link_up      <= 1'b1;
                                     count_enable <= 1'b1;
                                     enter(ACTIVE);
-                                end else if (count >= RETRY && found != '1) begin
-                                    // a lane whose RX came up after the marker restarts again
+                                end else if (count >= RETRY) begin
+                                    // the marker again for a lane not framed by now, whose RX came
+                                    // up after the marker or which missed it or its check in noise;
+                                    // framed lanes ignore it
                                     command(CMD_RESTART);
                                     sub <= 3'd2;
                                 end
