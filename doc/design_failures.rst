@@ -182,6 +182,11 @@ Deskew against skewed slicer clocks
 
 With the skew bench's lags at ss_hot in the model (seed 3 in either divider state, and the lane's own sample), training ended in the failure status in the deskew on msb in every lane, because no delay code opened all four phases at once and a single delay code could not centre them (model, the logic bench's typical input with those lags, the logic at the phase trims' first commit). The deskew on msb now finds phase 0's window and then each phase's own window nearest it, sets the delay code at their mean and leaves each phase's distance from it to its trim. The trims are centred on msb before the thresholds and again on all bits after the deskew on all bits.
 
-The first cut of the per-phase searches made one measurement a step, so a phase's count held 32 symbols. Edge codes passed by chance, the centres moved by one or two codes, and on the typical input, whose windows on all bits are three to five codes wide, 16 of the logic bench's 22 cases failed, most of them in the deskew on all bits. Each step on one phase's count now takes four measurements that must all be error-free, and the trims on all bits accept runs of two codes. The logic bench then passed all its cases, the three skew cases among them, and training took 48,800 cycles of ``ref_clk_b`` instead of about 7,700 (run folders ``merged1`` to ``bench8`` of the phase trims' work).
+The first cut of the per-phase searches made one measurement a step, so a phase's count held 32 symbols. Edge codes passed by chance, the centres moved by one or two codes, and on the typical input, whose windows on all bits are three to five codes wide, 16 of the logic bench's 22 cases failed, most of them in the deskew on all bits. Each step on one phase's count now takes four measurements that must all be error-free, and the trims on all bits accept runs of two codes. The logic bench then passed all its cases, the three skew cases among them, and training took 48,800 cycles of ``ref_clk_b`` instead of about 7,700 (run folders ``merged1`` to ``bench8`` of the phase trims' work). Phase 0's first deskew sweep, which only sets the reference of the second, went back to one measurement a step, for 41,800 cycles.
 
 A reading of the sequencer found that a training which timed out in its second threshold pass left the pass flag set, so the next training would start its offset trim with the upper slicers. Training now clears the flag at its start.
+
+Framing after a second marker
+-----------------------------
+
+With the wake into noise made to require ``link_up``, one run at 10 mV ended in the framing time-out with lanes 1, 2, 5, 6 and 7 not framed, although each had received runs of 9 to 18 error-free words (model, logic bench on the typical input, run folder ``bench10``). The sequencer sent the restart command again when a lane had missed the marker, and every lane that had found the first marker went on checking the restarted pattern against the old one and could never lock. Lanes that are not framed now take every marker, and the sequencer repeats the restart every 24 cycles while any lane is not framed, because a lane that found its marker can still miss its check in noise. The same case then came up, with errors in 572 of about 2,048 received words on the way (``bench13``).

@@ -245,11 +245,11 @@ Trim runs with every threshold at zero and die A in zero mode, for all lanes and
 
 The outer thresholds are then loaded at +-2/3 of the expected outer level (register ``LEVEL``, in threshold steps), with the code clamped to 63, and die A is switched to PRBS. ``LEVEL`` must be written for the channel before ``start``. Its reset value suits a +3 level of 150 mV only, and on a channel with a lower level the loaded thresholds sit at the edge of the outer eyes and the threshold sweep looks for its run near that edge.
 
-Deskew on msb counts errors on the msb bits alone, because the lsb bits are right only once the outer thresholds are. Mismatch can skew the four slicer clocks by more than an eye is wide, and then no delay code opens all four phases at once. Deskew on msb therefore sweeps every lane's delay code from 0 to 127 twice. The first sweep counts phase 0's errors and finds its window nearest ``DLY_GOAL``. The second counts each phase's own errors and finds that phase's window nearest phase 0's, so that the four phases sample the same word. The delay code is set to the mean of the four centres, rounded, which leaves each phase's distance from the mean to its own trim.
+Deskew on msb counts errors on the msb bits alone, because the lsb bits are right only once the outer thresholds are. Mismatch can skew the four slicer clocks by more than an eye is wide, and then no delay code opens all four phases at once. Deskew on msb therefore sweeps every lane's delay code from 0 to 127 twice. The first sweep counts phase 0's errors and finds its window nearest ``DLY_GOAL``, which serves only as the reference of the second. The second counts each phase's own errors and finds that phase's window nearest phase 0's, so that the four phases sample the same word. The delay code is set to the mean of the four centres, rounded, which leaves each phase's distance from the mean to its own trim.
 
 The phase trims are then centred one phase after the other, in every lane at once. The phase's trim code is swept from 0 to 31 on that phase's msb errors and set to the centre of the error-free run nearest mid-code 16, while the other phases keep their codes. The outer thresholds are then centred, the upper slicers of every phase over codes 1 to 63 and then the lower slicers over -63 to -1, on the lsb errors of their own phase. Deskew is repeated on all bits of the word, nearest the mean code of the deskew on msb, and the phase trims are centred once more on all bits of their phase.
 
-A search on the errors of one phase sees a quarter of the symbols, so each of its steps takes four measurements, and the step passes only if all four are error-free. This holds for the deskew on msb, the phase trims and the threshold centring. The deskew on all bits takes one measurement a step. With the default measurement, training from the start request to ``link_up`` took 48,800 cycles of ``ref_clk_b`` on the logic testbench's typical input (model, ``tests/cases/model/typical.json``).
+A search on the errors of one phase sees a quarter of the symbols, so each of its steps takes four measurements, and the step passes only if all four are error-free. This holds for the second sweep of the deskew on msb, the phase trims and the threshold centring. The first sweep and the deskew on all bits take one measurement a step. With the default measurement, training from the start request to ``link_up`` took 41,800 cycles of ``ref_clk_b`` on the logic testbench's typical input (model, ``tests/cases/model/typical.json``).
 
 Each sweep records the error-free codes and takes the centre of the complete run nearest its reference. A run is complete when failing codes bound it on both sides and it holds at least four codes. Shorter runs are ignored, because at the edge of an eye only a few patterns fail and a short count can miss them all. The phase trims on all bits accept runs of two codes, because a phase's window on all its bits is its narrowest (three to five codes on the typical input, in a replay of one phase's decisions on the model) and four measurements of 64 bits see its edges. The ends of a delay sweep do not count as bounds, because the eye continues past them, while the full-scale end of a threshold DAC and the ends of the phase trim's range do. The centre rounds down, and of two runs at the same distance the lower one is taken. A sweep with no complete run fails.
 
@@ -260,7 +260,7 @@ Idle and wake
 
 Active goes to idle while ``sleep`` is high and ``wake_req`` is low. The framing is cleared while the RX clock still runs, die A is sent the idle command, and die B turns off one lane's RX per word clock, then the shared clock path, then its bias. The codes stay in place.
 
-Idle wakes when ``sleep`` is low or ``wake_req`` is high. Die A raises ``wake_req`` when its control register asks for it and holds it until it sees ``link_up``. On wake, die B enables its bias, arms the framing and sends the restart command, which powers die A up in the steps above and restarts its generators at the end. Two word clocks after its bias, die B enables the shared clock path, waits ``CLOCK_WAIT`` word clocks (10 by default) and enables one lane's RX per word clock. Counting the sideband's delay, the marker leaves die A at least 21 + ``DRIVER_WAIT`` word clocks after die B enters wake, and die B's last RX lane is enabled 11 + ``CLOCK_WAIT`` word clocks after it. ``DRIVER_WAIT`` must therefore be at least ``CLOCK_WAIT`` - 10 plus the RX lane's settling time, and the defaults leave six word clocks for that settling. Once die A has acknowledged and the RX word clock is running, the sequencer waits for every lane to be framed. If a lane has not found the marker 24 cycles after the acknowledge, it sends the restart command again.
+Idle wakes when ``sleep`` is low or ``wake_req`` is high. Die A raises ``wake_req`` when its control register asks for it and holds it until it sees ``link_up``. On wake, die B enables its bias, arms the framing and sends the restart command, which powers die A up in the steps above and restarts its generators at the end. Two word clocks after its bias, die B enables the shared clock path, waits ``CLOCK_WAIT`` word clocks (10 by default) and enables one lane's RX per word clock. Counting the sideband's delay, the marker leaves die A at least 21 + ``DRIVER_WAIT`` word clocks after die B enters wake, and die B's last RX lane is enabled 11 + ``CLOCK_WAIT`` word clocks after it. ``DRIVER_WAIT`` must therefore be at least ``CLOCK_WAIT`` - 10 plus the RX lane's settling time, and the defaults leave six word clocks for that settling. Once die A has acknowledged and the RX word clock is running, the sequencer waits for every lane to be framed. If a lane is not framed 24 cycles after the acknowledge, it sends the restart command again, and again every 24 cycles until every lane is framed or framing times out. Framed lanes ignore the new marker, and a lane that is not framed yet takes every marker it sees, so a lane whose RX came up late or whose marker or check was hit by noise tries again without upsetting the others.
 
 .. list-table:: Sequencer states
    :header-rows: 1
@@ -417,4 +417,4 @@ Verification
 
 A generic synthesis of die B in Yosys 0.69 (``read_slang``, ``synth -flatten``, then ``stat``) gives 58,245 cells, of which 6,309 are flip-flops, against 53,474 and 6,050 for the logic before the phase trims (runs by hand). The phase trims add the msb checkers of each phase, the trim codes and their sweep, and the repeated measurements. No synthesis per module was run. By a count of their gates, the framing's marker comparison (32 offsets of 64 bits in each lane), the checkers and counters of ``measure`` and the 96 trim loops and 32 window searches of the sequencer should take most of it.
 
-The logic's self-checking testbench closes the loops around the model and is described with the model. Run by hand through ``model/logic_bench.sh`` on the RTL as it stands, it passed all of its 31 cases on the typical input (model) and found no unknown output after reset, in 3.9 CPU minutes. On a copy with the planted fault ``tests/faults/logic_window_edge.patch`` applied, 27 of the 31 cases failed.
+The logic's self-checking testbench closes the loops around the model and is described with the model. Run by hand through ``model/logic_bench.sh`` on the RTL as it stands, it passed all of its 31 cases on the typical input (model) and found no unknown output after reset, in 2.7 CPU minutes. On a copy with the planted fault ``tests/faults/logic_window_edge.patch`` applied, 27 of the 31 cases failed.

@@ -510,8 +510,8 @@ NoisyWake wake_into(const Params& params, double noise_v)
 }
 
 // link_up stands for checked traffic. 10 mV of noise leaves errors in many words, but error-free
-// runs a little longer than the framing's check, so every lane must come up, and only once it has
-// received such a run
+// runs longer than the framing's check, so every lane must come up, and only once it has received
+// such a run
 std::string wake_into_noise(const Params& params)
 {
     const NoisyWake wake = wake_into(params, 0.010);
