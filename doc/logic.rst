@@ -415,6 +415,6 @@ Verification
 
 ``benches/logic/reset_test.py`` builds ``benches/logic/reset_tb.sv`` with both tops in Icarus Verilog 13.0 (``iverilog -g2012``), holds reset for eight clock cycles with every input at a known value, and checks every output bit in reset and 16 cycles after the release. It prints each X or Z bit and the figure ``logic.unknown_outputs``, or ``unknown_outputs`` with ``--bare`` when it runs as part of the logic bench. It fails when Icarus cannot compile or run the testbench or when the log holds no consistent report. A run with its default folder (``build/logic_reset``) on the RTL as it stands checked 2,147 output bits twice and found none unknown (RTL simulation in Icarus). ``benches/logic/test_reset_parse.py`` tests its parser.
 
-A generic synthesis of die B in Yosys 0.69 (``read_slang``, ``synth -flatten``, then ``stat``) gives 58,245 cells, of which 6,309 are flip-flops, against 53,474 and 6,050 for the logic before the phase trims (runs by hand). The phase trims add the msb checkers of each phase, the trim codes and their sweep, and the repeated measurements. No synthesis per module was run. By a count of their gates, the framing's marker comparison (32 offsets of 64 bits in each lane), the checkers and counters of ``measure`` and the 96 trim loops and 32 window searches of the sequencer should take most of it.
+A generic synthesis of die B in Yosys 0.69 (``read_slang``, ``synth -flatten``, then ``stat``) gives 58,246 cells, of which 6,309 are flip-flops, against 53,474 and 6,050 for the logic before the phase trims (runs by hand). The phase trims add the msb checkers of each phase, the trim codes and their sweep, and the repeated measurements. No synthesis per module was run. By a count of their gates, the framing's marker comparison (32 offsets of 64 bits in each lane), the checkers and counters of ``measure`` and the 96 trim loops and 32 window searches of the sequencer should take most of it.
 
 The logic's self-checking testbench closes the loops around the model and is described with the model. Run by hand through ``model/logic_bench.sh`` on the RTL as it stands, it passed all of its 31 cases on the typical input (model) and found no unknown output after reset, in 2.7 CPU minutes. On a copy with the planted fault ``tests/faults/logic_window_edge.patch`` applied, 27 of the 31 cases failed.
