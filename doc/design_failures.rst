@@ -264,3 +264,16 @@ A tighter charge tolerance let the step control act and cost more without moving
 The run's length is held by the supply's ring from the clocks' start. When the bench phases start, die A's supply current steps from 1.7 to 14.6 mA and die B's from 13.0 to 23.7 mA, and the peak-to-peak supply in successive half nanoseconds is 78.6, 67.4, 39.9, 25.1, 16.5, 10.8, 8.0, 6.5 and 4.6 mV on vdda and 27.9, 37.8, 26.1, 16.8, 10.0, 7.1, 5.5, 3.9 and 3.4 mV on vddb, against 2 to 4 mV and 1 to 2 mV in steady traffic (same run). The serialiser's fill (1.76 ns from the phases to the first symbol) and the warm-up word therefore buy time for the ring to decay, and skipping the fill with the first word held in the serialiser would only move the compared symbols into the ring. Two small cuts are kept: rst now falls ahead of the phases, so the TX ring takes its token on their first ph0 edge and the first symbol leaves 160 ps earlier, and the run stops one UI instead of 0.25 ns after the fifth word from the first symbol, which at tt still leaves 0.26 ns after the deserialiser takes the last compared word. The PRBS run on the codes of folder ``tt`` then took 1.592e8 transistor-iterations (27,090 Newton iterations, 1,948 CPU seconds, folder ``tt_b``) with 0 errors over 128 symbols and the divider in state 0. Over the compared symbols its eye was 57.27 mV and 0.383 UI, the ripple 15.32 mV and the energy 0.5353 pJ/bit (measured again from its waves with the window of the note above). The ripple rose from the 13.13 mV of folder ``tt`` because the compared symbols moved 160 ps further into the ring.
 
 At 1.5 ps the goal needs a run of at most about 6.3 ns. The last compared word is taken about 0.75 ns after its last symbol leaves, so the first compared symbol would have to leave about 0.3 ns after the phases start, against 2.2 ns now. That takes both a start without the ring, for example a bench load on each die's supply that carries the running current through the operating point and is removed as the phases start, and the first word held in the serialiser and retime stages at the operating point. Neither was tried (``lane:goals`` stays open).
+Deskew against skewed slicer clocks
+-----------------------------------
+
+With the skew bench's lags at ss_hot in the model (seed 3 in either divider state, and the lane's own sample), training ended in the failure status in the deskew on msb in every lane, because no delay code opened all four phases at once and a single delay code could not centre them (model, the logic bench's typical input with those lags, the logic at the phase trims' first commit). The deskew on msb now finds phase 0's window and then each phase's own window nearest it, sets the delay code at their mean and leaves each phase's distance from it to its trim. The trims are centred on msb before the thresholds and again on all bits after the deskew on all bits.
+
+The first cut of the per-phase searches made one measurement a step, so a phase's count held 32 symbols. Edge codes passed by chance, the centres moved by one or two codes, and on the typical input, whose windows on all bits are three to five codes wide, 16 of the logic bench's 22 cases failed, most of them in the deskew on all bits. Each step on one phase's count now takes four measurements that must all be error-free, and the trims on all bits accept runs of two codes. The logic bench then passed all its cases, the three skew cases among them, and training took 48,800 cycles of ``ref_clk_b`` instead of about 7,700 (run folders ``merged1`` to ``bench8`` of the phase trims' work). Phase 0's first deskew sweep, which only sets the reference of the second, went back to one measurement a step, for 41,800 cycles.
+
+A reading of the sequencer found that a training which timed out in its second threshold pass left the pass flag set, so the next training would start its offset trim with the upper slicers. Training now clears the flag at its start.
+
+Framing after a second marker
+-----------------------------
+
+With the wake into noise made to require ``link_up``, one run at 10 mV ended in the framing time-out with lanes 1, 2, 5, 6 and 7 not framed, although each had received runs of 9 to 18 error-free words (model, logic bench on the typical input, run folder ``bench10``). The sequencer sent the restart command again when a lane had missed the marker, and every lane that had found the first marker went on checking the restarted pattern against the old one and could never lock. Lanes that are not framed now take every marker, and the sequencer repeats the restart every 24 cycles while any lane is not framed, because a lane that found its marker can still miss its check in noise. The same case then came up, with errors in 572 of about 2,048 received words on the way (``bench13``).
