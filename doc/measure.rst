@@ -1,7 +1,7 @@
 Lane measurements
 =================
 
-The lane bench turns its ngspice output into figures with five command-line tools in ``measure/``. They are written in C++17 against the standard library only and share one small library (``libmeasure``). Every tool reads plain text files, prints its results on stdout and exits with status 0. On any input that it cannot use (a missing file, option or column, an unparsable line or field, an empty window, too few samples) it prints one line on stderr, starting with the tool's name, prints nothing on stdout and exits with status 1. No figure is ever replaced by a zero or a default.
+The lane bench turns its ngspice output into figures with six command-line tools in ``measure/``. They are written in C++17 against the standard library only and share one small library (``libmeasure``). Every tool reads plain text files, prints its results on stdout and exits with status 0. On any input that it cannot use (a missing file, option or column, an unparsable line or field, an empty window, too few samples) it prints one line on stderr, starting with the tool's name, prints nothing on stdout and exits with status 1. No figure is ever replaced by a zero or a default.
 
 Figures are printed one per line as ``name = number``. All times given on the command line are in seconds and all voltages in volts.
 
@@ -134,6 +134,8 @@ For each eye, between levels -3 and -1 (low), -1 and +1 (mid) and +1 and +3 (hig
 
 For the width every instant is shifted by a common tau, scanned from -0.5 UI to +0.5 UI in steps of 0.5 ps, and the heights are taken again. An eye's width is the contiguous range of tau around 0 where its height is positive. Each edge is placed by linear interpolation between the last positive and the first non-positive step, and an eye that stays open to the end of the scan is cut at 0.5 UI. An eye that is closed at tau = 0 has a width of 0. Every shifted instant must lie inside the table.
 
+The eye scan moves every instant by the same offset, so every phase's slicer clock moves together, from -10 to +10 ps (the central half of the UI) in 1 ps steps. At each offset it takes the smallest of the three heights with the levels assigned at offset 0. ``--scan`` writes it as a CSV file with the header line ``offset_ps,height_mv`` and one row an offset, in the same form as the model's ``--eye-scan`` output.
+
 =========================== ===========================================================
 Option                      Meaning
 =========================== ===========================================================
@@ -145,6 +147,7 @@ Option                      Meaning
 --aperture-ps PS            offset added to every clock crossing (optional, 0 if not given)
 --levels FILE               sent levels, one per line, as from ``prbs_words --levels``
 --from T, --to T            window for the sampling instants
+--scan FILE                 eye scan against sampling time, written as CSV (optional)
 =========================== ===========================================================
 
 ==================== ========================================
@@ -166,6 +169,29 @@ mean_m1_mv           mean sample of level -1
 mean_p1_mv           mean sample of level +1
 mean_p3_mv           mean sample of level +3
 ==================== ========================================
+
+Eye scans compared (eye_scan_compare)
+-------------------------------------
+
+``eye_scan_compare`` reads the transistors' eye scan and the model's, both as CSV with the header line ``offset_ps,height_mv``, one row an offset in rising order. Both must hold the same offsets (to 0.001 ps) and a row at offset 0. The difference at each offset is the model's height minus the transistors', taken as a magnitude, and the largest over the scan is printed with its offset. Where two offsets tie, the first is kept. The error in percent is that largest difference over the transistors' height at offset 0, which must be positive.
+
+A header other than ``offset_ps,height_mv``, a row without exactly two numbers, a blank line between rows or an offset that does not rise makes the tool fail.
+
+======================= ==============================================
+Option                  Meaning
+======================= ==============================================
+--transistors FILE      eye scan of the transistor run
+--model FILE            eye scan of the model
+======================= ==============================================
+
+========================== =====================================================
+Result                     Meaning
+========================== =====================================================
+eye_scan_difference_mv     largest difference of the two heights, mV
+eye_scan_worst_offset_ps   offset of that difference, ps
+eye_scan_reference_mv      transistors' height at offset 0, mV
+model_scan_error_pct       largest difference in percent of that height
+========================== =====================================================
 
 Supply energy and ripple (supply_energy)
 ----------------------------------------

@@ -169,6 +169,11 @@ EyeResult measure_eye(const std::vector<double>& time, const std::vector<double>
         result.width[e] = (edge[1] - edge[0]) / unit_interval;
     }
 
+    for (int k = -scan_points_each_side; k <= scan_points_each_side; ++k) {
+        const auto heights = heights_at(time, signal, instants, assigned, k * scan_pitch);
+        result.scan.push_back({k * scan_pitch, *std::min_element(heights.begin(), heights.end())});
+    }
+
     result.smallest_height = *std::min_element(result.height.begin(), result.height.end());
     result.smallest_width = *std::min_element(result.width.begin(), result.width.end());
     return result;

@@ -9,6 +9,7 @@
 #include "measure/energy.hpp"
 #include "measure/eye.hpp"
 #include "measure/options.hpp"
+#include "measure/scan.hpp"
 #include "measure/prbs.hpp"
 #include "measure/sample.hpp"
 #include "measure/table.hpp"
@@ -89,7 +90,7 @@ void eye_measure(const std::vector<std::string>& args, std::ostream& out)
 {
     const Options options(args,
                           {"--wave", "--signal", "--plus", "--minus", "--clocks", "--vth", "--aperture-ps",
-                           "--levels", "--from", "--to"},
+                           "--levels", "--from", "--to", "--scan"},
                           {});
     const bool single = options.has("--signal");
     if (single == (options.has("--plus") || options.has("--minus")))
@@ -133,6 +134,20 @@ void eye_measure(const std::vector<std::string>& args, std::ostream& out)
     print(out, "mean_m1_mv", eye.mean[1] * 1e3);
     print(out, "mean_p1_mv", eye.mean[2] * 1e3);
     print(out, "mean_p3_mv", eye.mean[3] * 1e3);
+    if (options.has("--scan"))
+        write_scan(options.text("--scan"), eye.scan);
+}
+
+void eye_scan_compare(const std::vector<std::string>& args, std::ostream& out)
+{
+    const Options options(args, {"--transistors", "--model"}, {});
+    const auto transistors = read_scan(options.text("--transistors"));
+    const auto model = read_scan(options.text("--model"));
+    const auto result = compare_scans(transistors, model);
+    print(out, "eye_scan_difference_mv", result.largest * 1e3);
+    print(out, "eye_scan_worst_offset_ps", result.offset * 1e12);
+    print(out, "eye_scan_reference_mv", result.reference * 1e3);
+    print(out, "model_scan_error_pct", result.error_pct);
 }
 
 void supply_energy(const std::vector<std::string>& args, std::ostream& out)

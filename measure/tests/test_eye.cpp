@@ -6,6 +6,7 @@
 #include "measure/common.hpp"
 #include "measure/eye.hpp"
 #include "measure/prbs.hpp"
+#include "measure/scan.hpp"
 #include "measure/words.hpp"
 
 using namespace measure;
@@ -239,6 +240,116 @@ TEST_CASE(garbled_levels_file)
     }
     CHECK_THROWS(read_levels("eye_levels_text.txt"));
     CHECK_THROWS(read_levels("no_such_levels.txt"));
+}
+
+// the smallest eye closes from its flat top at the rate of its own height plus the whole swing
+double expected_scan(double offset)
+{
+    const double height = 0.160, swing = 0.560;
+    const double beyond = std::max(0.0, std::abs(offset) - flat);
+    return height - (height + swing) * beyond / (ui - 2 * flat);
+}
+
+TEST_CASE(scan_known_answer)
+{
+    const auto levels = sent_levels();
+    const auto wave = build(levels, high_eye_smallest);
+    const auto eye = measure_eye(wave.time, wave.signal, wave.clocks, levels, window());
+    CHECK_EQUAL(eye.scan.size(), std::size_t{21});
+    for (std::size_t k = 0; k < eye.scan.size(); ++k) {
+        CHECK_NEAR(eye.scan[k].offset, (static_cast<double>(k) - 10.0) * 1e-12, 1e-18);
+        CHECK_NEAR(eye.scan[k].height, expected_scan(eye.scan[k].offset), 1e-9);
+    }
+    CHECK_NEAR(eye.scan[10].height, eye.smallest_height, 1e-12);
+    CHECK_NEAR(eye.scan[0].height, 0.040, 1e-9);
+}
+
+TEST_CASE(scan_follows_late_clocks)
+{
+    // clocks 3 ps late: the flat top reaches 8 ps back and only 2 ps forward
+    const auto levels = sent_levels();
+    const auto wave = build(levels, high_eye_smallest, 3e-12);
+    const auto eye = measure_eye(wave.time, wave.signal, wave.clocks, levels, window());
+    CHECK_NEAR(eye.scan[2].height, expected_scan(-8e-12 + 3e-12), 1e-9);
+    CHECK_NEAR(eye.scan[2].height, 0.160, 1e-9);
+    CHECK_NEAR(eye.scan[18].height, expected_scan(8e-12 + 3e-12), 1e-9);
+    CHECK(eye.scan[18].height < 0.020);
+}
+
+std::vector<ScanPoint> points(const std::vector<double>& heights_mv)
+{
+    std::vector<ScanPoint> scan;
+    const double first = -static_cast<double>(heights_mv.size() / 2);
+    for (std::size_t k = 0; k < heights_mv.size(); ++k)
+        scan.push_back({(first + static_cast<double>(k)) * 1e-12, heights_mv[k] * 1e-3});
+    return scan;
+}
+
+TEST_CASE(scan_difference_known_answer)
+{
+    const auto result = compare_scans(points({40, 50, 40}), points({38, 50, 45}));
+    CHECK_NEAR(result.largest, 5e-3, 1e-12);
+    CHECK_NEAR(result.offset, 1e-12, 1e-18);
+    CHECK_NEAR(result.reference, 50e-3, 1e-12);
+    CHECK_NEAR(result.error_pct, 10.0, 1e-9);
+}
+
+TEST_CASE(scan_difference_worst_in_either_order)
+{
+    const auto first = compare_scans(points({40, 50, 40}), points({33, 50, 38}));
+    CHECK_NEAR(first.largest, 7e-3, 1e-12);
+    CHECK_NEAR(first.offset, -1e-12, 1e-18);
+    const auto last = compare_scans(points({40, 50, 40}), points({38, 50, 33}));
+    CHECK_NEAR(last.largest, 7e-3, 1e-12);
+    CHECK_NEAR(last.offset, 1e-12, 1e-18);
+}
+
+TEST_CASE(scan_difference_either_sign)
+{
+    const auto above = compare_scans(points({40, 50, 40}), points({40, 60, 40}));
+    const auto below = compare_scans(points({40, 50, 40}), points({40, 40, 40}));
+    CHECK_NEAR(above.largest, 10e-3, 1e-12);
+    CHECK_NEAR(below.largest, 10e-3, 1e-12);
+    CHECK_NEAR(above.error_pct, 20.0, 1e-9);
+}
+
+TEST_CASE(scan_difference_mismatched_scans)
+{
+    CHECK_THROWS(compare_scans(points({40, 50, 40}), points({40, 50, 40, 30, 20})));
+    auto shifted = points({40, 50, 40});
+    for (auto& point : shifted)
+        point.offset += 0.5e-12;
+    CHECK_THROWS(compare_scans(points({40, 50, 40}), shifted));
+    CHECK_THROWS(compare_scans(shifted, shifted));
+    CHECK_THROWS(compare_scans(points({40, 0, 40}), points({40, 50, 40})));
+    CHECK_THROWS(compare_scans(points({40, -5, 40}), points({40, 50, 40})));
+    CHECK_THROWS(compare_scans({}, {}));
+}
+
+TEST_CASE(scan_file_round_trip)
+{
+    write_scan("eye_scan_round_trip.csv", points({40, 50.25, 39.5}));
+    const auto scan = read_scan("eye_scan_round_trip.csv");
+    CHECK_EQUAL(scan.size(), std::size_t{3});
+    CHECK_NEAR(scan[0].offset, -1e-12, 1e-18);
+    CHECK_NEAR(scan[1].height, 50.25e-3, 1e-9);
+    CHECK_NEAR(scan[2].height, 39.5e-3, 1e-9);
+}
+
+TEST_CASE(scan_file_garbled)
+{
+    const auto written = [](const char* name, const char* text) {
+        std::ofstream out(name);
+        out << text;
+        return std::string(name);
+    };
+    CHECK_THROWS(read_scan(written("scan_header.csv", "offset,height\n-1,40\n0,50\n")));
+    CHECK_THROWS(read_scan(written("scan_field.csv", "offset_ps,height_mv\n-1,40\n0,5x0\n")));
+    CHECK_THROWS(read_scan(written("scan_fields.csv", "offset_ps,height_mv\n-1,40,2\n0,50\n")));
+    CHECK_THROWS(read_scan(written("scan_falling.csv", "offset_ps,height_mv\n0,50\n-1,40\n")));
+    CHECK_THROWS(read_scan(written("scan_blank.csv", "offset_ps,height_mv\n-1,40\n\n0,50\n")));
+    CHECK_THROWS(read_scan(written("scan_empty.csv", "offset_ps,height_mv\n")));
+    CHECK_THROWS(read_scan("no_such_scan.csv"));
 }
 
 int main(int argc, char** argv) { return check::main(argc, argv); }

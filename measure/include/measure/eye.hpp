@@ -8,6 +8,15 @@ namespace measure {
 
 constexpr double unit_interval = 40e-12;
 constexpr double scan_step = 0.5e-12;
+// the eye scan against sampling time covers the central half of the unit interval
+constexpr int scan_points_each_side = 10;
+constexpr double scan_pitch = 1e-12;
+
+// offset in seconds, smallest of the three heights in volts
+struct ScanPoint {
+    double offset = 0.0;
+    double height = 0.0;
+};
 
 struct EyeSetup {
     double vth = 0.0;
@@ -25,6 +34,8 @@ struct EyeResult {
     std::size_t samples = 0;
     long offset = 0;
     double correlation = 0.0;
+    // every sampling instant moved by the same offset
+    std::vector<ScanPoint> scan;
 };
 
 std::vector<double> sampling_instants(const std::vector<double>& time,

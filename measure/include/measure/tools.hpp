@@ -10,6 +10,7 @@ void prbs_words(const std::vector<std::string>& args, std::ostream& out);
 void lane_compare(const std::vector<std::string>& args, std::ostream& out);
 void word_sample(const std::vector<std::string>& args, std::ostream& out);
 void eye_measure(const std::vector<std::string>& args, std::ostream& out);
+void eye_scan_compare(const std::vector<std::string>& args, std::ostream& out);
 void supply_energy(const std::vector<std::string>& args, std::ostream& out);
 
 using ToolBody = void (*)(const std::vector<std::string>&, std::ostream&);
