@@ -15,7 +15,7 @@ unsigned gray_of_level(int index)
     return gray[index & 3];
 }
 
-Line::Line(const Params& params) : params_(params), cursor_s_(params.pulse.peak_s()), random_(params.seed)
+Line::Line(const Params& params) : params_(params), cursor_s_(params.pulses[0].peak_s()), random_(params.seed)
 {
     for (auto& lane : symbols_)
         lane.assign(depth, 0.0);
@@ -52,19 +52,22 @@ double Line::amplitude(int lane, long index) const
     return symbols_[lane][static_cast<std::size_t>(index % depth)];
 }
 
+// symbol k leaves on driver k mod 4, so it takes that driver's pulse
 double Line::input(int lane, double t) const
 {
     const double ui = params_.ui_s;
     double y = 0.0;
-    const auto add = [&](int source, const Response& response) {
-        const long first = static_cast<long>(std::ceil((t - response.end_s()) / ui));
+    const auto add = [&](int source, const Response& response, long first_index, long stride) {
+        long first = static_cast<long>(std::ceil((t - response.end_s()) / ui));
         const long last = static_cast<long>(std::floor((t - response.start_s) / ui));
-        for (long k = first; k <= last; ++k)
+        first += ((first_index - first) % stride + stride) % stride;
+        for (long k = first; k <= last; k += stride)
             y += amplitude(source, k) * response.at(t - static_cast<double>(k) * ui);
     };
-    add(lane, params_.pulse);
-    add((lane + lanes - 1) % lanes, params_.crosstalk[0]);
-    add((lane + 1) % lanes, params_.crosstalk[1]);
+    for (int d = 0; d < phases; ++d)
+        add(lane, params_.pulses[static_cast<std::size_t>(d)], d, phases);
+    add((lane + lanes - 1) % lanes, params_.crosstalk[0], 0, 1);
+    add((lane + 1) % lanes, params_.crosstalk[1], 0, 1);
     return y;
 }
 
@@ -78,6 +81,14 @@ double Line::sample_time(long index, unsigned dly) const
     return static_cast<double>(index) * params_.ui_s + cursor_s_ + sample_offset(dly);
 }
 
+// sclk<p>'s lag in the present divider state, plus its trim relative to the preset code
+double Line::phase_lag(int phase, const SlicerCodes& codes) const
+{
+    const auto p = static_cast<std::size_t>(phase);
+    return params_.phase_skew_s[static_cast<std::size_t>(divider_state_)][p] +
+           params_.phase_trim_s[codes.ptrim[p] % ptrim_codes] - params_.phase_trim_s[ptrim_mid];
+}
+
 long Line::sampled_symbol(long index, unsigned dly) const
 {
     return index + std::lround(sample_offset(dly) / params_.ui_s);
@@ -85,7 +96,7 @@ long Line::sampled_symbol(long index, unsigned dly) const
 
 std::array<bool, 3> Line::decide(int lane, double t, int phase, const SlicerCodes& codes)
 {
-    t += params_.phase_skew_s[static_cast<std::size_t>(phase)];
+    t += phase_lag(phase, codes);
     if (params_.jitter_s > 0.0)
         t += params_.jitter_s * gauss_(random_);
     double y = input(lane, t);
