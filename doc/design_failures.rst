@@ -176,3 +176,10 @@ The first PRBS run of the whole lane on the corners' circuits at tt gave 2 error
 The model took one t_0 from the pulse on phase 0, so the logic centred phase 0 and left phases 1 to 3 late. The characterisation now reads each slicer clock's lag from the pulse deck, the model samples each phase at its own lag (``phase_skew_s``), and the logic trains on that. At tt the trained delay code moves from 75 to 69 (3.4 ps earlier) and the model's eye from 69.9 to 59.4 mV. At ss_hot the four phases' eyes barely overlap, and the training ends in the failure status in framing on lane 2, which carries lane 0's slicer offsets rotated by two slicers, so the lane bench runs no PRBS there (run by hand at the next commit, folder ``lane12``). The circuit is not mended yet: the per-lane clock path must be brought within the plan's 2 ps of quadrature at ss_hot or given a per-phase trim (``review-sclk-skew``).
 
 With the skews in the model the lane carried PRBS7 without error over 128 symbols at tt, ss_cold and ff_cold, with eyes of 63.3, 16.3 and 65.0 mV (``lane12``). Relative to each phase's own clock, the symbols that phase 0 samples still peak later than the others': by 4.5 ps at tt and by about 10 ps at ss_cold, where phase 0 samples so far ahead of its eye centre that its eye is 16.3 mV while the other three phases' are 58 to 67 mV. The model does not see this offset, because it takes t_0 from pulses that one driver sends, and the pulse deck instantiates the TX clock buffer under another path than the lane deck, so its devices draw other mismatch. The offset is not traced to its block yet (``review-tx-driver-skew``).
+
+Crosstalk under the drivers' hand-over ripple
+---------------------------------------------
+
+The first pulse deck with an isolated pulse on each driver and on each neighbour read the neighbours' far-end crosstalk at up to -3.5 and -4.1 mV a level unit at tt (lane bench's pulse deck, run by hand at tt, folder ``pulse_tt``). The four drivers' hand-over leaves a ripple of about 8 mVpp at the slicer input that repeats every four symbols, and the neighbours' windows read it as crosstalk. The ripple is now averaged over three periods of quiet line ahead of the first pulse and taken off every response. The crosstalk is then +1.5 and -1.8 mV a level unit, and driver 0's first post-cursor falls from 13.8 to 10.3 mV.
+
+The neighbours' sources drive their lines without a driver ahead of them, so their crosstalk reaches the slicer input about one UI ahead of the victim's pulse, and it began before the frame that opens two UI ahead of driver 0's peak. The crosstalk responses now start 80 ps earlier, and the neighbours send their pulses two UI later so that the last driver's tail has died down by then (folder ``pulse2_tt``).

@@ -1,17 +1,55 @@
-"""Characterisation on partial decks: the pulse response at the slicer input, t_0, the clock at the pads and
-the clock path's delay per code."""
+"""Characterisation on partial decks: the drivers' pulses and the neighbours' crosstalk at the slicer input, t_0,
+the slicer clocks' lags, the clock at the pads, and the clock path's delay per code and per phase trim code."""
 import re
 import sys
 
-from decks import DELAY_HOLD, DELAY_POINTS, SLOT, THRESHOLD_LSB, TRIM_LSB, UI, delay_deck
+from decks import (DELAY_HOLD, DELAY_POINTS, DELAY_TRIM_HOLD, DELAY_TRIM_POINTS, SLOT, THRESHOLD_LSB, TRIM_LSB, UI, Lane,
+                   delay_deck)
 from spice import ROOT, BenchError, rising, simulate
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 from ngspice_table import TableError, as_arrays, read_table  # noqa: E402
 
 
-# unit intervals of the characterised pulse ahead of its peak
+# pulse deck: every response is read from PRE_CURSORS UI ahead of driver 0's peak over WINDOW UI, against
+# a baseline from BASELINE UI before that; the first SETTLE UI carry the supply's ring from the clocks'
+# start, and each driver sends its pulse on a symbol of its own (index mod 4), WINDOW UI after the last
 PRE_CURSORS = 2
+BASELINE = 2
+SETTLE = 16
+# the four drivers' hand-over leaves a ripple of about 8 mVpp at the slicer input that repeats every four
+# symbols, as large as the crosstalk itself; it is averaged over three periods of the quiet line before the
+# first pulse and taken off every response
+QUIET_FROM = 4
+QUIET_PERIODS = 3
+WINDOW = 11
+DRIVER_ORDER = [0, 3, 2, 1]
+NEIGHBOURS = ["agg1", "agg2"]
+# the neighbours' sources have no driver ahead of their line, so their crosstalk reaches the slicer input
+# about a UI ahead of the victim's pulse; it is read from this many UI before the frame, and the neighbours
+# send their pulses as much later so the last driver's tail has died down before then
+CROSSTALK_LEAD = 2
+BACKGROUND, PULSE = 0b01, 0b10
+# neighbour pulse from the quiet level, in level units
+NEIGHBOUR_LEVEL = 3
+
+
+def pulse_symbols():
+    """Symbol index of each driver's pulse and of each neighbour's, in the order they are sent."""
+    drivers = {driver: SETTLE + WINDOW * slot for slot, driver in enumerate(DRIVER_ORDER)}
+    neighbours = {name: SETTLE + WINDOW * (len(DRIVER_ORDER) + slot) + CROSSTALK_LEAD for slot, name in enumerate(NEIGHBOURS)}
+    return drivers, neighbours
+
+
+def pulse_pattern():
+    """The victim's symbols and the neighbours' levels of the pulse deck, and its length in UI."""
+    drivers, neighbours = pulse_symbols()
+    length = max(neighbours.values()) + WINDOW + 4
+    symbols = [BACKGROUND] * length
+    for number in drivers.values():
+        symbols[number] = PULSE
+    levels = {name: [NEIGHBOUR_LEVEL if index == number else 0 for index in range(length)] for name, number in neighbours.items()}
+    return symbols, levels, length
 
 
 def read(path, names=None):
@@ -22,39 +60,60 @@ def read(path, names=None):
 
 
 def characterise(lane, path):
-    """Pulse response at the slicer input, the main cursor's time, t_0 against sclk0 at code 0, the slicer clocks'
-    skews, and the clock at the pads."""
+    """Each driver's pulse and each neighbour's far-end response at the slicer input per level unit, t_0 of
+    sclk0's grid against driver 0's peak, the slicer clocks' lags, and the clock at the pads."""
     import numpy
     table = as_arrays(read(path, ["inp", "inn", "sclk0", "sclk1", "sclk2", "sclk3", "clkp_far", "clkn_far"]))
     time = table["time"]
-    # whole pulse periods after the lane has settled
-    # the first pulse period still carries the supply's ring from the clocks' start
-    settled = lane.first_symbol + 16 * UI
-    first = settled
-    grid = numpy.arange(first, time[-1], 1e-12)
-    signal = numpy.interp(grid, time, table["inp"] - table["inn"])
-
-    # one pulse every 16 UI: take each period's response above the line through its ends
-    period = int(round(16 * UI / 1e-12))
-    pieces = []
-    for start in range(0, len(grid) - period, period):
-        piece = signal[start:start + period]
-        line = numpy.linspace(numpy.mean(piece[:20]), numpy.mean(piece[-20:]), period)
-        pieces.append(piece - line)
-    if len(pieces) < 3:
-        raise BenchError("the characterisation run holds fewer than three pulse periods")
-    response = numpy.mean(pieces, axis=0) / 2
-    peak = int(numpy.argmax(response))
+    settled = lane.first_symbol + SETTLE * UI
     step = int(round(UI / 1e-12))
-    if peak < step or peak + 2 * step >= period:
-        raise BenchError(f"the pulse peak falls {peak} ps into its 640 ps period, too near an end to read its cursors")
+    span = WINDOW * step
+    drivers, neighbours = pulse_symbols()
+    signal = table["inp"] - table["inn"]
 
-    def cursor(offset):
-        return float(response[peak + offset * step])
+    # hand-over ripple, one period of four symbols on the 1 ps grid, without the line's drift
+    period = 4 * step
+    quiet = lane.symbol_time(QUIET_FROM)
+    if quiet < time[0] or lane.symbol_time(QUIET_FROM + 4 * QUIET_PERIODS) > min(lane.symbol_time(drivers[0]), time[-1]):
+        raise BenchError("the characterisation run has no quiet line ahead of its first pulse")
+    ramp = numpy.arange(QUIET_PERIODS * period)
+    stretch = numpy.interp(quiet + ramp * 1e-12, time, signal)
+    # the drift from the means of whole periods, which a fitted line would mix with the ripple itself
+    periods = stretch.reshape(QUIET_PERIODS, period)
+    drift = (periods[-1].mean() - periods[0].mean()) / ((QUIET_PERIODS - 1) * period)
+    ripple = (periods - drift * ramp.reshape(QUIET_PERIODS, period)).mean(axis=0)
 
-    if cursor(0) <= 0.002:
-        raise BenchError(f"the characterisation run shows no pulse at the slicer input (peak {cursor(0) * 1e3:.2f} mV)")
-    peak_time = first + peak * 1e-12
+    def window(origin):
+        """The response from origin over WINDOW UI on a 1 ps grid, without the ripple and above the line
+        through the ends of a piece that opens BASELINE UI earlier, where the signal is still quiet."""
+        ahead = BASELINE * step
+        grid = origin + numpy.arange(-ahead, span) * 1e-12
+        if grid[0] < time[0] or grid[-1] > time[-1]:
+            raise BenchError(f"the pulse window from {origin * 1e9:.3f} ns is not inside the characterisation run")
+        piece = numpy.interp(grid, time, signal) - ripple[numpy.rint((grid - quiet) / 1e-12).astype(int) % period]
+        piece -= numpy.linspace(numpy.mean(piece[:20]), numpy.mean(piece[-20:]), len(piece))
+        return piece[ahead:]
+
+    # driver 0's peak sets the frame of every response
+    first = window(lane.symbol_time(drivers[0]))
+    peak = int(numpy.argmax(first))
+    if first[peak] / 2 <= 0.002:
+        raise BenchError(f"the characterisation run shows no pulse at the slicer input (peak {first[peak] / 2 * 1e3:.2f} mV)")
+    if not PRE_CURSORS * step <= peak < span - 2 * step:
+        raise BenchError(f"driver 0's pulse peaks {peak} ps after its symbol, too near its window's ends to read its cursors")
+    lead = peak * 1e-12 - PRE_CURSORS * UI
+    peak_time = lane.symbol_time(drivers[0]) + peak * 1e-12
+
+    pulses = [window(lane.symbol_time(drivers[driver]) + lead) / 2 for driver in range(4)]
+    crosstalk = [window(lane.symbol_time(neighbours[name]) + lead - CROSSTALK_LEAD * UI) / NEIGHBOUR_LEVEL for name in NEIGHBOURS]
+    cursors = []
+    for driver, pulse in enumerate(pulses):
+        top = int(numpy.argmax(pulse))
+        if pulse[top] <= 0.002 or not step <= top < span - 2 * step:
+            raise BenchError(f"driver {driver}'s pulse peaks at {pulse[top] * 1e3:.2f} mV, {top} ps into its window")
+        cursors.append({"hm1": float(pulse[top - step]), "h0": float(pulse[top]), "h1": float(pulse[top + step]),
+                        "h2": float(pulse[top + 2 * step]), "peak_s": top * 1e-12})
+
     clocks = rising(time, table["sclk0"], lane.vdd / 2)
     clocks = clocks[clocks > settled]
     if len(clocks) < 4:
@@ -62,36 +121,48 @@ def characterise(lane, path):
     spacing = numpy.diff(clocks)
     if numpy.max(numpy.abs(spacing - 4 * UI)) > 10e-12:
         raise BenchError(f"sclk0 is not periodic at 160 ps: edges {numpy.round(spacing[:6] * 1e12, 1)} ps apart")
-    t0 = float((clocks[0] - peak_time) % UI)
-    skews = phase_skews(time, [table[f"sclk{phase}"] for phase in range(4)], lane.vdd / 2, settled)
+    lags = phase_lags(time, [table[f"sclk{phase}"] for phase in range(4)], lane.vdd / 2, settled)
+    # the grid instant behind sclk0's first edge, against the peak
+    t0 = float((clocks[0] - lags[0] - peak_time) % UI)
     late = time > settled
     clock = (table["clkp_far"] - table["clkn_far"])[late]
     common = (table["clkp_far"] + table["clkn_far"])[late] / 2
-    # the period repeats every 16 UI, so the pulse is read from 2 UI before its peak to 14 UI after it; a
-    # tail longer than that would fold onto the pre-cursors of the next pulse
-    pulse = numpy.roll(response, -(peak - PRE_CURSORS * step))
-    return {"h0": cursor(0), "h1": cursor(1), "h2": cursor(2), "hm1": cursor(-1), "t0": t0, "skews": skews,
-            "pulse": [float(value) for value in pulse],
+    return {**{name: cursors[0][name] for name in ("h0", "h1", "h2", "hm1")}, "cursors": cursors, "t0": t0, "lags": lags,
+            "pulses": [[float(value) for value in pulse] for pulse in pulses],
+            "crosstalk": [[float(value) for value in response] for response in crosstalk], "crosstalk_start_s": -CROSSTALK_LEAD * UI,
             "clock_swing": float(clock.max() - clock.min()), "clock_common": float(common.mean())}
 
 
 def delay_per_code(lane, folder, header, netlist, found, sample=None):
-    """Delay of the lane's clock path against its code, with a clock source at the pads of the swing the lane
-    delivers. Codes between the simulated points are interpolated."""
-    if "rx_lane_clock" in lane.standins:
-        return [20e-12 + code * 0.87e-12 for code in range(128)]
-    output = simulate(folder, "lane_delay", delay_deck(lane, header, netlist, found), sample)[0]
-    edges = []
-    for code in DELAY_POINTS:
-        match = re.search(rf"(?m)^sample_{code}\s*=\s*(\S+)", output)
-        if not match:
-            raise BenchError(f"the delay run found no sclk0 edge at code {code}; see {folder / 'lane_delay.log'}")
-        edges.append(float(match[1]))
-    points = delays_from_edges(edges)
+    """Delay of the lane's clock path against its code (128 codes), and of one phase's trim against its code
+    (32 codes, from code 0), with a clock source at the pads of the swing the lane delivers. Codes between
+    the simulated points are interpolated."""
     import numpy
+    if "rx_lane_clock" in lane.standins:
+        # the stand-in's own delay and a trim of 1.2 ps a code, for bring-up of the bench only
+        return [20e-12 + code * 0.87e-12 for code in range(128)], [code * 1.2e-12 for code in range(32)]
+    output = simulate(folder, "lane_delay", delay_deck(lane, header, netlist, found), sample)[0]
+
+    def edges(name, codes):
+        found = []
+        for code in codes:
+            match = re.search(rf"(?m)^{name}_{code}\s*=\s*(\S+)", output)
+            if not match:
+                raise BenchError(f"the delay run found no sclk edge for {name} {code}; see {folder / 'lane_delay.log'}")
+            try:
+                found.append(float(match[1]))
+            except ValueError:
+                raise BenchError(f"the delay run printed {name}_{code} = {match[1]}; see {folder / 'lane_delay.log'}") from None
+        return found
+
+    points = delays_from_edges(edges("sample", DELAY_POINTS))
     for code, value in zip(DELAY_POINTS, points):
         print(f"delay_code{code}_ps = {value * 1e12:.2f}")
-    return [float(value) for value in numpy.interp(range(128), DELAY_POINTS, points)]
+    trims = delays_from_edges(edges("trim", DELAY_TRIM_POINTS), DELAY_TRIM_HOLD)
+    for code, value in zip(DELAY_TRIM_POINTS, trims):
+        print(f"phase_trim_code{code}_ps = {value * 1e12:.2f}")
+    return ([float(value) for value in numpy.interp(range(128), DELAY_POINTS, points)],
+            [float(value) for value in numpy.interp(range(32), DELAY_TRIM_POINTS, trims)])
 
 
 def delays_from_edges(edges, hold=DELAY_HOLD, slot=SLOT):
@@ -119,9 +190,10 @@ REF_CLOCK_PPM = 100.0
 WAKE = {"bias_words": 2, "clock_path_words": 10, "lane_rx_words": 1, "driver_words": 1}
 
 
-def phase_skews(time, clocks, level, settled):
-    """Lag of each slicer clock's rising edges from their place in quadrature, sclk0 + p*UI, averaged over
-    the edges after settled; sclk0's is zero by definition."""
+def phase_lags(time, clocks, level, settled):
+    """Lag of each slicer clock's rising edges behind its nominal instant, averaged over the edges after
+    settled. The nominal instants are the quadrature grid that fits the four clocks best, so the four lags
+    add up to zero."""
     import numpy
     reference = rising(time, clocks[0], level)
     reference = reference[reference > settled]
@@ -141,14 +213,15 @@ def phase_skews(time, clocks, level, settled):
         if len(found) < len(reference) - 1:
             raise BenchError(f"sclk{phase} has no edge within half a UI of quadrature on {len(reference) - len(found)} of sclk0's")
         skews.append(float(numpy.mean(found)))
-    return skews
+    grid = sum(skews) / 4
+    return [skew - grid for skew in skews]
 
 
-def pulse_at_taps(found, post1, post2, step=1e-12):
-    """The pulse response per level unit with the post-cursor modules on: each module carries the symbol one
-    and two UI later at code/32 of the main current, with the opposite sign."""
+def pulse_at_taps(pulse, post1, post2, step=1e-12):
+    """A driver's pulse response per level unit with the post-cursor modules on: each module carries the
+    symbol one and two UI later at code/32 of the main current, with the opposite sign."""
     import numpy
-    pulse = numpy.asarray(found["pulse"])
+    pulse = numpy.asarray(pulse)
     shift = int(round(UI / step))
     total = pulse.copy()
     for code, delay in ((post1, shift), (post2, 2 * shift)):
@@ -156,25 +229,65 @@ def pulse_at_taps(found, post1, post2, step=1e-12):
     return total
 
 
-def model_parameters(found, delays, offsets, codes, params, corner):
-    """The parameter file of the model at this corner, from the partial decks of this run."""
-    pulse = pulse_at_taps(found, codes["post1"], codes["post2"])
+def neighbour_shifts(lane):
+    """Symbols by which the lane deck advances the victim's level sequence on the lower and the upper
+    neighbour, read back from the sources that its line_and_channel writes for a known sequence."""
+    import numpy
+    import random
+    probe = Lane(lane.params, [])
+    draw = random.Random(7)
+    levels = [draw.choice([-3, -1, 1, 3]) for _ in range(192)]
+    probe.aggressor_levels = levels
+    lines = probe.line_and_channel(False)
+    shifts = []
+    for name in NEIGHBOURS:
+        source = next((line for line in lines if line.split()[0] == f"V{name}p"), None)
+        if source is None:
+            raise BenchError(f"the lane deck has no source V{name}p")
+        points = numpy.array([float(word.rstrip("p")) for word in source[source.index("pwl(") + 4:source.rindex(")")].split()])
+        times, volts = points[0::2] * 1e-12, points[1::2]
+        middles = probe.first_symbol + (numpy.arange(len(levels)) + 0.5) * UI
+        sent = numpy.rint((numpy.interp(middles, times, volts) - (probe.vdd - 0.32)) / 0.25 * 3).astype(int).tolist()
+        found = [shift for shift in range(len(levels)) if levels[shift:] + levels[:shift] == sent]
+        if len(found) != 1:
+            raise BenchError(f"the lane deck's {name} carries no shifted copy of the victim's levels")
+        shifts.append(found[0])
+    return shifts
+
+
+def model_parameters(found, delays, trims, offsets, codes, params, corner, shifts, state1_lags=None):
+    """The parameter file of the model at this corner, from the partial decks of this run.
+
+    The decks run in divider state 0; state 1's lags come from state1_lags, or are state 0's when none are given."""
+    pulses = [pulse_at_taps(pulse, codes["post1"], codes["post2"]) for pulse in found["pulses"]]
+    if len(pulses) != 4 or len(found["crosstalk"]) != 2:
+        raise BenchError(f"the model needs four drivers' pulses and two neighbours' crosstalk, not {len(pulses)} and {len(found['crosstalk'])}")
     if len(offsets) != 8 or any(len(lane) != 12 for lane in offsets):
         raise BenchError("the model needs twelve offsets for each of eight lanes")
     if len(delays) != 128:
         raise BenchError(f"the model needs the delay of 128 codes, not {len(delays)}")
+    if len(trims) != 32:
+        raise BenchError(f"the model needs the phase trim's delay at 32 codes, not {len(trims)}")
+    if len(found["lags"]) != 4 or (state1_lags is not None and len(state1_lags) != 4):
+        raise BenchError("the model needs the lags of four slicer clocks in each divider state")
+    if len(shifts) != 2 or any(shift != int(shift) for shift in shifts):
+        raise BenchError(f"the model needs two whole neighbour shifts, not {shifts}")
+    lags = [float(value) for value in found["lags"]]
     return {
         "source": f"lane bench at {corner}: pulse deck, delay deck and offset deck of this run, schematic",
         "ui_s": UI,
-        "pulse": {"start_s": 0.0, "step_s": 1e-12, "values_v": [float(value) for value in pulse]},
-        "crosstalk": [{"start_s": 0.0, "step_s": 1e-12, "values_v": [0.0, 0.0]} for _ in range(2)],
+        "pulses": [{"start_s": 0.0, "step_s": 1e-12, "values_v": [float(value) for value in pulse]} for pulse in pulses],
+        "crosstalk": [{"start_s": float(found["crosstalk_start_s"]), "step_s": 1e-12, "values_v": [float(value) for value in response]}
+                      for response in found["crosstalk"]],
         "levels": [-3.0, -1.0, 1.0, 3.0],
         "thr_lsb_v": THRESHOLD_LSB,
         "trim_lsb_v": TRIM_LSB,
         "offsets_v": [[float(value) for value in lane] for lane in offsets],
         "delay_s": [float(value) for value in delays],
         "t0_s": float(found["t0"]),
-        "phase_skew_s": [float(value) for value in found["skews"]],
+        "phase_skew_s": [lags, [float(value) for value in state1_lags] if state1_lags is not None else list(lags)],
+        "phase_trim_s": [float(value) for value in trims],
+        "neighbour_shift_symbols": [int(shift) for shift in shifts],
         "noise_v": NOISE,
         "jitter_s": JITTER,
         "ref_clock_ppm": REF_CLOCK_PPM,

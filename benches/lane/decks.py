@@ -177,13 +177,15 @@ class Lane:
         # gmin stepping then ran for over 50 CPU minutes where source stepping converges in about 200 iterations
         return self.finish(lines, folder, header, netlist, codes, stop, probes, output, source_stepping=True)
 
-    def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output):
+    def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output, neighbours=None):
         """The analog path alone, for the characterisation: the driver line fed with retimed copies, the
-        forwarded clock, both channels and the receiver's clock path down to the twelve slicers.
+        forwarded clock, both channels with their neighbours and the receiver's clock path down to the twelve
+        slicers.
 
         Each copy comes from a source through 200 ohm with 20 ps edges and changes 60 ps before its window
-        opens at the phase source, as a retime flop two phases ahead delivers it. The slicers carry their
-        threshold networks' load on the aux nodes, and their outputs see one gate each.
+        opens at the phase source, as a retime flop two phases ahead delivers it. neighbours maps agg1 and
+        agg2 to their level sequences from the first symbol on. The slicers carry their threshold networks'
+        load on the aux nodes, and their outputs see one gate each.
         """
         vdd = self.vdd
         codes = default_codes()
@@ -205,10 +207,22 @@ class Lane:
                     net = f"{kind}_b{bit}_{driver}"
                     lines += [f"V{net} {net}s 0 pwl({pwl(points)})", f"R{net} {net}s {net} 200"]
 
-        # die A
-        lines.append("xtxclkbuf ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 clk0 clk1 clk2 clk3 vdda 0 tx_clkbuf")
-        lines += [f"xclkload{index} clk{index} clkl{index} vdda 0 inv nf=4" for index in range(4)]
-        lines += self.line_and_channel(True)
+        # die A: the TX clock buffer under its path in the lane deck (xtxcore.xclkbuf), so that its devices
+        # draw the lane deck's mismatch; the gates stand in for the ring, serialiser and retime loads
+        lines += [".subckt pulse_tx_core ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 vdd vss",
+                  "Xclkbuf ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 clk0 clk1 clk2 clk3 vdd vss tx_clkbuf",
+                  *(f"Xclkload{index} clk{index} clkl{index} vdd vss inv nf=4" for index in range(4)),
+                  *(f"Cw_clk{index} clk{index} vss {{cwire}}" for index in range(4)), ".ends",
+                  "xtxcore ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 vdda 0 pulse_tx_core"]
+        channel = self.line_and_channel(True)
+        if neighbours:
+            sources = {name: aggressor_sources(name, levels, self.first_symbol, vdd) for name, levels in neighbours.items()}
+            for name, replacement in sources.items():
+                names = {line.split()[0] for line in replacement}
+                if not names <= {line.split()[0] for line in channel}:
+                    raise BenchError(f"the lane deck has no neighbour sources named {name}")
+                channel = [line for line in channel if line.split()[0] not in names] + replacement
+        lines += channel
 
         # die B: the twelve slicers with their loads
         lines += slicer_load()
@@ -309,6 +323,15 @@ DELAY_POINTS = [0, 21, 42, 64, 85, 106, 127]
 DELAY_HOLD = 4 * SLOT
 DELAY_READ = 480e-12
 DELAY_SETTLE = 0.6e-9
+# phase 0's trim is stepped after the delay codes, at delay code 64 and with the other phases at mid-code;
+# its range is about half the line's, so three periods a code and a read 320 ps after the change suffice.
+# Codes 15 and 16 both sit on the points, because the binary-weighted trim carries into its top bit there.
+DELAY_TRIM_POINTS = [0, 8, 15, 16, 24, 31]
+DELAY_TRIM_PHASE = 0
+DELAY_TRIM_CODE = 64
+DELAY_TRIM_HOLD = 3 * SLOT
+DELAY_TRIM_READ = 2 * SLOT
+DELAY_TRIM_PRESET = 16
 
 
 def slicer_load():
@@ -324,8 +347,9 @@ def slicer_load():
 
 
 def delay_deck(lane, header, netlist, found):
-    """Delay of the lane's clock path against its code in one run, with a clock source at the pads of the
-    swing the lane delivers and the code stepped through DELAY_POINTS.
+    """Delay of the lane's clock path in one run, with a clock source at the pads of the swing the lane
+    delivers: the delay code stepped through DELAY_POINTS, then one phase's trim code through
+    DELAY_TRIM_POINTS.
 
     The path is loaded as in the lane: seven dummy lanes on the spine, twelve slicers on the slicer
     clocks and one gate on the ring clock.
@@ -343,22 +367,31 @@ def delay_deck(lane, header, netlist, found):
               "Rclkp cps clkp 50", "Rclkn cns clkn 50", "Ven ens 0 {vdd}", "Ren ens en 1k",
               f"Vcmp cmps 0 {vdd - 0.14:.4f}", "Rcmp cmps cmp 50", f"Vcmn cmns 0 {vdd - 0.18:.4f}", "Rcmn cmns cmn 50"]
 
-    # code bits through 1 kohm, stepped to each code in turn
-    for bit in range(7):
+    # the codes in force from each step on: delay code, then the stepped phase's trim code
+    delay_start = start + DELAY_SETTLE
+    trim_start = delay_start + len(DELAY_POINTS) * DELAY_HOLD
+    steps = [(delay_start + index * DELAY_HOLD, code, DELAY_TRIM_PRESET) for index, code in enumerate(DELAY_POINTS)]
+    steps += [(trim_start + index * DELAY_TRIM_HOLD, DELAY_TRIM_CODE, code) for index, code in enumerate(DELAY_TRIM_POINTS)]
+
+    def stepped(name, codes):
+        """A code bit through 1 kohm, changed with 20 ps edges at the steps."""
         points, level = [(0.0, 0.0)], 0.0
-        for index, code in enumerate(DELAY_POINTS):
-            value = vdd * ((code >> bit) & 1)
+        for (at, _, _), value in zip(steps, codes):
+            value = vdd * value
             if value != level:
-                at = start + DELAY_SETTLE + index * DELAY_HOLD
                 points += [(at, level), (at + 20e-12, value)]
                 level = value
-        lines += [f"Vdly{bit} dly{bit}s 0 pwl({pwl(points)})", f"Rdly{bit} dly{bit}s dly{bit} 1k"]
+        return [f"V{name} {name}s 0 pwl({pwl(points)})", f"R{name} {name}s {name} 1k"]
 
-    # phase trims held at mid-code
+    for bit in range(7):
+        lines += stepped(f"dly{bit}", [(code >> bit) & 1 for _, code, _ in steps])
     for phase in range(4):
         for bit in range(5):
-            lines += [f"Vptrim_{phase}_{bit} ptrim_{phase}_{bit}s 0 {vdd * ((16 >> bit) & 1):.4g}",
-                      f"Rptrim_{phase}_{bit} ptrim_{phase}_{bit}s ptrim_{phase}_{bit} 1k"]
+            if phase == DELAY_TRIM_PHASE:
+                lines += stepped(f"ptrim_{phase}_{bit}", [(code >> bit) & 1 for _, _, code in steps])
+            else:
+                lines += [f"Vptrim_{phase}_{bit} ptrim_{phase}_{bit}s 0 {vdd * ((DELAY_TRIM_PRESET >> bit) & 1):.4g}",
+                          f"Rptrim_{phase}_{bit} ptrim_{phase}_{bit}s ptrim_{phase}_{bit} 1k"]
 
     lines.append("xrxclock clkp clkn en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
     for index in range(1, 8):
@@ -372,10 +405,14 @@ def delay_deck(lane, header, netlist, found):
     lines.append("xringload ring_clk ring_clkb vddb 0 inv nf=4")
     texts = [pathlib.Path(netlist).read_text()] + [path.read_text() for path in assemblies] + ["\n".join(lines)]
     lines += hierarchy.ic_lines(hierarchy.holds(lines, texts, vdd)) + [f"* transistors {hierarchy.transistors(lines, texts)}"]
-    stop = start + DELAY_SETTLE + len(DELAY_POINTS) * DELAY_HOLD + 20e-12
+    stop = trim_start + len(DELAY_TRIM_POINTS) * DELAY_TRIM_HOLD + 20e-12
     lines += [".options klu method=trap reltol=1e-3", f".tran 0.5p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:.1f}p", ".control", "run"]
     for index, code in enumerate(DELAY_POINTS):
-        after = start + DELAY_SETTLE + index * DELAY_HOLD + DELAY_READ
+        after = delay_start + index * DELAY_HOLD + DELAY_READ
         lines += [f"meas tran sample_{code} when v(sclk0)={vdd / 2:.4f} rise=1 td={after * 1e12:.0f}p", f"print sample_{code}"]
+    for index, code in enumerate(DELAY_TRIM_POINTS):
+        after = trim_start + index * DELAY_TRIM_HOLD + DELAY_TRIM_READ
+        lines += [f"meas tran trim_{code} when v(sclk{DELAY_TRIM_PHASE})={vdd / 2:.4f} rise=1 td={after * 1e12:.0f}p",
+                  f"print trim_{code}"]
     lines += ["rusage all", "echo lane_run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -14,10 +14,10 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import hierarchy  # noqa: E402
-from characterise import characterise, delay_per_code, read  # noqa: E402
+from characterise import (BACKGROUND, characterise, delay_per_code, model_parameters, neighbour_shifts,  # noqa: E402
+                          pulse_pattern, read)
 from decks import (ASSEMBLIES, BIT_RATE, COMPARED_WORDS, IDLE_WORDS, SENT_WORDS, SLOT, UI, WARMUP_WORDS, WORD,  # noqa: E402
                    Lane, default_codes, levels_of, symbols_of, words_from_symbols, words_from_tool)
-from characterise import model_parameters  # noqa: E402
 from spice import COST, ROOT, BenchError, cpu_seconds, figures, simulate, tool  # noqa: E402
 from training import choose_taps, train_on_model  # noqa: E402
 
@@ -130,45 +130,57 @@ def slicer_offsets(lane, folder, header, netlist):
 def train(lane, folder, header, netlist):
     sample = mismatch_sample(lane)
 
-    # isolated +1 pulses on -1, taps off, delay code 0; the stand-ins have no analog path of their own
-    background, pulse = 0b01, 0b10
-    pattern = [pulse if number % 16 == 8 else background for number in range(2 * 32)]
+    # isolated +1 pulses on -1, one on each driver, then one on each neighbour with the victim quiet; taps
+    # off, delay code 0; the stand-ins have no analog path of their own
+    pattern, neighbours, length = pulse_pattern()
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), "v(clkp_far)", "v(clkn_far)"]
     title = f"lane characterisation at {lane.params['corner']}"
     if lane.standins:
         timing = lane
-        initial = words_from_symbols([background] * 32)[0]
-        stop = timing.first_symbol + len(pattern) * UI + 4 * SLOT
+        initial = words_from_symbols([BACKGROUND] * 32)[0]
+        stop = timing.first_symbol + (length + 1) * UI
         text = lane.deck(title, folder, header, netlist, pattern, initial, default_codes(), stop, probes, "wave_char.txt",
                          quiet_neighbours=True)
     else:
         timing = Lane(lane.params, [])
         timing.first_symbol = timing.phase_start + 2 * SLOT
-        stop = timing.first_symbol + len(pattern) * UI + 4 * SLOT
-        text = timing.pulse_deck(title, folder, header, netlist, pattern, background, stop, probes, "wave_char.txt")
+        stop = timing.first_symbol + (length + 1) * UI
+        text = timing.pulse_deck(title, folder, header, netlist, pattern, BACKGROUND, stop, probes, "wave_char.txt", neighbours)
     simulate(folder, "lane_char", text, sample)
     found = characterise(timing, folder / "wave_char.txt")
-    delays = delay_per_code(lane, folder, header, netlist, found, sample)
+    delays, trims = delay_per_code(lane, folder, header, netlist, found, sample)
     codes = choose_taps(found)
     offsets = slicer_offsets(lane, folder, header, netlist)
+    (folder / "characterisation.json").write_text(json.dumps({**found, "delays": delays, "trims": trims, "offsets": offsets}, indent=1))
 
+    for driver, cursors in enumerate(found["cursors"]):
+        for name in ("h0", "h1", "h2", "hm1"):
+            print(f"pulse{driver}_{name}_mv = {cursors[name] * 1e3:.2f}")
+        print(f"pulse{driver}_peak_ps = {cursors['peak_s'] * 1e12:.2f}")
     print(f"pulse_h0_mv = {found['h0'] * 1e3:.2f}")
     print(f"pulse_h1_mv = {found['h1'] * 1e3:.2f}")
     print(f"pulse_h2_mv = {found['h2'] * 1e3:.2f}")
     print(f"pulse_hm1_mv = {found['hm1'] * 1e3:.2f}")
+    for name, response in zip(("lower", "upper"), found["crosstalk"]):
+        print(f"crosstalk_{name}_max_mv = {max(response) * 1e3:.3f}")
+        print(f"crosstalk_{name}_min_mv = {min(response) * 1e3:.3f}")
     print(f"t0_ps = {found['t0'] * 1e12:.2f}")
-    for phase in range(1, 4):
-        print(f"sclk{phase}_skew_ps = {found['skews'][phase] * 1e12:.2f}")
+    for phase in range(4):
+        print(f"sclk{phase}_lag_ps = {found['lags'][phase] * 1e12:.2f}")
     print(f"clock_pad_swing_mv = {found['clock_swing'] * 1e3:.1f}")
     print(f"delay_mean_step_ps = {(delays[127] - delays[0]) / 127 * 1e12:.3f}")
+    print(f"phase_trim_range_ps = {(trims[31] - trims[0]) * 1e12:.2f}")
     print(f"offset_largest_mv = {max(abs(value) for value in offsets[0]) * 1e3:.2f}")
     print(f"post1_code = {codes['post1']}")
     print(f"post2_code = {codes['post2']}")
 
-    # the logic trains lane 0 on the model, with this corner's parameters
-    parameters = model_parameters(found, delays, offsets, codes, lane.params, lane.params["corner"])
+    # the logic trains lane 0 on the model, with this corner's parameters; the decks run in divider state 0
+    print("note: no lags of divider state 1 yet, so the model takes state 0's lags for both states")
+    parameters = model_parameters(found, delays, trims, offsets, codes, lane.params, lane.params["corner"], neighbour_shifts(lane))
     codes, model = train_on_model(folder, parameters, codes)
     print(f"delay_code = {codes['delay']}")
+    for phase in range(4):
+        print(f"ptrim{phase}_code = {codes['ptrim'][phase]}")
     print(f"threshold_high_mv = {max(codes['threshold_volts'][phase][2] for phase in range(4)) * 1e3:.2f}")
     print(f"threshold_low_mv = {min(codes['threshold_volts'][phase][0] for phase in range(4)) * 1e3:.2f}")
     print(f"train_words = {model['model.train_words']:.0f}")
@@ -245,7 +257,8 @@ def report(lane, folder, gray, model):
     (folder / "levels.txt").write_text("".join(f"{level}\n" for level in levels_of(gray)))
     eye = figures(tool("eye_measure", "--wave", folder / "wave.txt", "--plus", "v(inp)", "--minus", "v(inn)",
                        "--clocks", "v(sclk0),v(sclk1),v(sclk2),v(sclk3)", "--vth", lane.vdd / 2,
-                       "--levels", folder / "levels.txt", "--from", start, "--to", end))
+                       "--levels", folder / "levels.txt", "--from", start, "--to", end, "--scan", folder / "eye_scan.csv"))
+    scan = figures(tool("eye_scan_compare", "--transistors", folder / "eye_scan.csv", "--model", folder / "model_scan.csv"))
     energy = figures(tool("supply_energy", "--wave", folder / "wave.txt", "--supplies", "i(vsupa):v(vsrca),i(vsupb):v(vsrcb)",
                           "--from", start, "--to", end, "--bit-rate", BIT_RATE, "--ripple", "v(vdda),v(vddb)"))
     print(f"rotation_symbols = {compared['rotation']:.0f}")
@@ -264,9 +277,12 @@ def report(lane, folder, gray, model):
     print(f"symbols = {compared['symbols']:.0f}")
     print(f"eye_height_mv = {eye['eye_height_mv']:.2f}")
     print(f"model_error_pct = {model_error(model['model.eye_height_mv'] * 1e-3, eye['eye_height_mv'] * 1e-3):.1f}")
+    print(f"eye_scan_difference_mv = {scan['eye_scan_difference_mv']:.2f}")
+    print(f"eye_scan_worst_offset_ps = {scan['eye_scan_worst_offset_ps']:.0f}")
+    print(f"model_scan_error_pct = {scan['model_scan_error_pct']:.1f}")
     print(f"eye_width_ui = {eye['eye_width_ui']:.3f}")
     print(f"energy_pj = {energy['energy_pj']:.4f}")
-    (folder / "figures.json").write_text(json.dumps({**compared, **eye, **energy}, indent=1))
+    (folder / "figures.json").write_text(json.dumps({**compared, **eye, **energy, **scan}, indent=1))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@ import pathlib
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 import numpy
 
@@ -19,16 +20,29 @@ def bench():
     return decks.Lane({"vdd": VDD, "corner": "tt"}, [])
 
 
-def pulse_table(folder, cursors, peak_offset, clock_offset, sign=1.0, clock_period=4 * decks.UI, drop=None, skews=(0, 0, 0, 0)):
-    """A wave table as ngspice writes it: isolated pulses every 16 UI on a flat baseline, and four slicer clocks."""
+def pulse_table(folder, cursors, peak_offset, clock_offset, sign=1.0, clock_period=4 * decks.UI, drop=None, skews=(0, 0, 0, 0),
+                scales=(1, 1, 1, 1), shifts=(0, 0, 0, 0), neighbours=(0.0, 0.0), neighbour_offset=150e-12, ripple=0.0):
+    """A wave table as ngspice writes it: the pulse deck's isolated pulses on a baseline with a drift and a
+    ripple of four symbols' period, each driver's pulse scaled and shifted, a triangle of the given height per
+    level unit for each neighbour, and four slicer clocks."""
     owner = bench()
-    time = numpy.arange(0, owner.first_symbol + 12 * 16 * decks.UI, 1e-12)
-    signal = numpy.full_like(time, -0.05)
-    for start in owner.first_symbol + numpy.arange(12) * 16 * decks.UI:
+    drivers, others = characterise.pulse_symbols()
+    length = characterise.pulse_pattern()[2]
+    time = numpy.arange(0, owner.first_symbol + (length + 1) * decks.UI, 1e-12)
+    signal = -0.05 + 0.002 * time / time[-1]
+    phase = 2 * numpy.pi * (time - owner.first_symbol) / (4 * decks.UI)
+    signal += ripple * (numpy.sin(4 * phase) + 0.5 * numpy.cos(phase + 0.3) + 0.3 * numpy.sin(2 * phase))
+
+    def triangle(centre, height):
+        # one UI wide on each side, so the samples at the cursor times are exact
+        return height * numpy.clip(1 - numpy.abs(time - centre) / decks.UI, 0, None)
+
+    for driver, number in drivers.items():
+        start = owner.symbol_time(number)
         for index, value in enumerate(cursors):
-            centre = start + peak_offset + (index - 1) * decks.UI
-            # a triangle one UI wide on each side, so the samples at the cursor times are exact
-            signal += 2 * sign * value * numpy.clip(1 - numpy.abs(time - centre) / decks.UI, 0, None)
+            signal += triangle(start + peak_offset + shifts[driver] + (index - 1) * decks.UI, 2 * sign * scales[driver] * value)
+    for name, height in zip(characterise.NEIGHBOURS, neighbours):
+        signal += triangle(owner.symbol_time(others[name]) + neighbour_offset, characterise.NEIGHBOUR_LEVEL * height)
     columns = {"time": time, "v(inp)": VDD - 0.16 + signal / 2, "v(inn)": VDD - 0.16 - signal / 2}
     for phase in range(4):
         # a sine crosses half supply rising exactly at each edge, which a square wave on a 1 ps grid would not
@@ -95,73 +109,113 @@ class Characterise(unittest.TestCase):
         self.folder.cleanup()
 
     def test_known_pulse(self):
-        path = pulse_table(self.folder.name, [0.004, 0.040, 0.010, 0.005], 200e-12, 13e-12)
+        path = pulse_table(self.folder.name, [0.004, 0.040, 0.010, 0.005], 120e-12, 13e-12, ripple=0.004)
         found = characterise.characterise(bench(), path)
         self.assertAlmostEqual(found["h0"] * 1e3, 40.0, delta=0.4)
         self.assertAlmostEqual(found["h1"] * 1e3, 10.0, delta=0.4)
         self.assertAlmostEqual(found["h2"] * 1e3, 5.0, delta=0.4)
         self.assertAlmostEqual(found["hm1"] * 1e3, 4.0, delta=0.4)
-        # the model's pulse starts two UI ahead of its peak
-        pulse = numpy.asarray(found["pulse"])
-        self.assertEqual(int(numpy.argmax(pulse)), 80)
-        self.assertAlmostEqual(pulse[120] * 1e3, 10.0, delta=0.4)
-        self.assertAlmostEqual(pulse[40] * 1e3, 4.0, delta=0.4)
+        # the model's pulses start two UI ahead of driver 0's peak
+        for driver in range(4):
+            pulse = numpy.asarray(found["pulses"][driver])
+            self.assertEqual(int(numpy.argmax(pulse)), 80)
+            self.assertAlmostEqual(pulse[120] * 1e3, 10.0, delta=0.4)
+            self.assertAlmostEqual(pulse[40] * 1e3, 4.0, delta=0.4)
+        for response in found["crosstalk"]:
+            self.assertAlmostEqual(max(abs(value) for value in response) * 1e3, 0.0, delta=0.05)
+
+    def test_ripple_is_no_crosstalk(self):
+        # a ripple of 8 mV over four symbols, which the neighbours' windows would show at up to 3 mV a level unit
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12, ripple=0.004)
+        found = characterise.characterise(bench(), path)
+        self.assertLess(max(abs(value) for response in found["crosstalk"] for value in response), 5e-5)
+
+    def test_each_driver_in_the_frame_of_driver_0(self):
+        # driver 1 peaks 4 ps late, driver 3 at half height; the other drivers would show a swap
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12, scales=(1, 1, 1.5, 0.5),
+                           shifts=(0, 4e-12, 0, 0))
+        found = characterise.characterise(bench(), path)
+        peaks = [cursors["peak_s"] * 1e12 for cursors in found["cursors"]]
+        self.assertEqual(peaks, [80.0, 84.0, 80.0, 80.0])
+        heights = [cursors["h0"] * 1e3 for cursors in found["cursors"]]
+        for got, wanted in zip(heights, (40.0, 40.0, 60.0, 20.0)):
+            self.assertAlmostEqual(got, wanted, delta=0.4)
+        self.assertEqual(int(numpy.argmax(found["pulses"][1])), 84)
+
+    def test_early_driver_0_moves_the_frame(self):
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12, shifts=(-3e-12, 0, 0, 0))
+        found = characterise.characterise(bench(), path)
+        self.assertEqual([cursors["peak_s"] * 1e12 for cursors in found["cursors"]], [80.0, 83.0, 83.0, 83.0])
+
+    def test_neighbours_per_level_unit(self):
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12, neighbours=(0.0015, -0.0008),
+                           neighbour_offset=90e-12, ripple=0.004)
+        found = characterise.characterise(bench(), path)
+        lower, upper = (numpy.asarray(response) for response in found["crosstalk"])
+        self.assertAlmostEqual(lower.max() * 1e3, 1.5, delta=0.02)
+        self.assertAlmostEqual(upper.min() * 1e3, -0.8, delta=0.02)
+        self.assertAlmostEqual(abs(upper).max() * 1e3, 0.8, delta=0.02)
+        # both in the victim's frame, which opens 40 ps after the symbol, read from two UI before it
+        self.assertEqual(found["crosstalk_start_s"], -80e-12)
+        self.assertEqual(int(numpy.argmax(lower)), 130)
+        self.assertEqual(int(numpy.argmin(upper)), 130)
 
     def test_t0_is_clock_after_peak(self):
         owner = bench()
-        peak = 200e-12
+        peak = 120e-12
         path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], peak, 13e-12)
         found = characterise.characterise(owner, path)
-        expected = (13e-12 - (owner.first_symbol + peak)) % decks.UI
+        expected = (13e-12 - (owner.symbol_time(characterise.pulse_symbols()[0][0]) + peak)) % decks.UI
         self.assertAlmostEqual(found["t0"] * 1e12, expected * 1e12, delta=1.0)
 
     def test_later_clock_gives_later_t0(self):
-        early = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12))
-        late = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 23e-12))
+        early = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12))
+        late = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 23e-12))
         self.assertAlmostEqual(((late["t0"] - early["t0"]) % decks.UI) * 1e12, 10.0, delta=1.0)
 
     def test_inverted_pulse_fails(self):
-        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, sign=-1.0)
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12, sign=-1.0)
         with self.assertRaises(spice.BenchError):
             characterise.characterise(bench(), path)
 
     def test_clock_at_the_wrong_rate_fails(self):
-        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, clock_period=8 * decks.UI)
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12, clock_period=8 * decks.UI)
         with self.assertRaises(spice.BenchError):
             characterise.characterise(bench(), path)
 
     def test_missing_column_fails(self):
-        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, drop="v(sclk0)")
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12, drop="v(sclk0)")
         with self.assertRaisesRegex(spice.BenchError, "sclk0"):
             characterise.characterise(bench(), path)
 
-    def test_slicer_clocks_in_quadrature_have_no_skew(self):
-        found = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12))
-        self.assertEqual(found["skews"][0], 0.0)
-        for skew in found["skews"][1:]:
-            self.assertAlmostEqual(skew * 1e12, 0.0, delta=0.05)
+    def test_slicer_clocks_in_quadrature_have_no_lag(self):
+        found = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12))
+        for lag in found["lags"]:
+            self.assertAlmostEqual(lag * 1e12, 0.0, delta=0.05)
 
-    def test_known_skews_of_either_sign(self):
-        skews = (0.0, 3e-12, -2e-12, 6e-12)
-        found = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12,
+    def test_known_lags_of_either_sign(self):
+        skews = (1e-12, 3e-12, -2e-12, -2e-12)
+        found = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12,
                                                                 skews=skews))
         for phase in range(4):
-            self.assertAlmostEqual(found["skews"][phase] * 1e12, skews[phase] * 1e12, delta=0.05)
+            self.assertAlmostEqual(found["lags"][phase] * 1e12, skews[phase] * 1e12, delta=0.05)
 
-    def test_skew_of_sclk0_moves_the_others(self):
-        # sclk0 late by 4 ps leaves the other three early against it
-        found = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12,
+    def test_late_sclk0_against_the_grid(self):
+        # sclk0 late by 4 ps moves the grid 1 ps and leaves the other three 1 ps early on it
+        plain = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12))
+        found = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12,
                                                                 skews=(4e-12, 0, 0, 0)))
-        for skew in found["skews"][1:]:
-            self.assertAlmostEqual(skew * 1e12, -4.0, delta=0.05)
+        for phase, wanted in enumerate((3.0, -1.0, -1.0, -1.0)):
+            self.assertAlmostEqual(found["lags"][phase] * 1e12, wanted, delta=0.05)
+        self.assertAlmostEqual(((found["t0"] - plain["t0"]) % decks.UI) * 1e12, 1.0, delta=0.05)
 
     def test_clock_beyond_half_a_ui_fails(self):
-        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, skews=(0, 0, 25e-12, 0))
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12, skews=(0, 0, 25e-12, 0))
         with self.assertRaisesRegex(spice.BenchError, "sclk2"):
             characterise.characterise(bench(), path)
 
     def test_missing_slicer_clock_fails(self):
-        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 200e-12, 13e-12, drop="v(sclk3)")
+        path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12, drop="v(sclk3)")
         with self.assertRaisesRegex(spice.BenchError, "sclk3"):
             characterise.characterise(bench(), path)
 
@@ -206,6 +260,87 @@ class DelayEdges(unittest.TestCase):
     def test_delay_grows_in_order_of_code(self):
         found = characterise.delays_from_edges(self.edges([0.0, 30e-12, 20e-12]), self.HOLD, decks.SLOT)
         self.assertLess(found[2], found[1])
+
+
+class PhaseTrim(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.found = {"clock_swing": 0.1, "clock_common": 0.64}
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def printed(self, trims, skip=None, garble=None):
+        """ngspice's printed edges: the delay line 0.5 ps a code, the trim as given per stepped code."""
+        lines = []
+        for index, code in enumerate(decks.DELAY_POINTS):
+            lines.append(f"sample_{code} = {1e-9 + index * decks.DELAY_HOLD + 30e-12 + code * 0.5e-12:.6e}")
+        for index, code in enumerate(decks.DELAY_TRIM_POINTS):
+            value = f"{2e-9 + index * decks.DELAY_TRIM_HOLD + 50e-12 + trims[code]:.6e}"
+            lines.append(f"trim_{code} = {garble.split(':')[1] if code == garble_code(garble) else value}")
+        return "\n".join(line for line in lines if not (skip and line.startswith(skip))) + "\n"
+
+    def run_with(self, output):
+        with mock.patch.object(characterise, "simulate", return_value=(output, 1.0, 1)), \
+                mock.patch.object(characterise, "delay_deck", return_value="* deck\n"):
+            return characterise.delay_per_code(bench(), pathlib.Path(self.folder.name), "header.spice", "cells.spice", self.found)
+
+    def test_known_trim_interpolated(self):
+        trims = {0: 0.0, 8: 10e-12, 15: 19e-12, 16: 20e-12, 24: 31e-12, 31: 40e-12}
+        delays, found = self.run_with(self.printed(trims))
+        self.assertEqual(len(delays), 128)
+        self.assertAlmostEqual(delays[127] * 1e12, 63.5, places=3)
+        self.assertEqual(len(found), 32)
+        self.assertEqual(found[0], 0.0)
+        for code, wanted in ((4, 5.0), (8, 10.0), (12, 15.143), (16, 20.0), (20, 25.5), (31, 40.0)):
+            self.assertAlmostEqual(found[code] * 1e12, wanted, places=2)
+
+    def test_falling_trim_is_kept(self):
+        trims = {0: 0.0, 8: 10e-12, 15: 21e-12, 16: 19e-12, 24: 31e-12, 31: 40e-12}
+        found = self.run_with(self.printed(trims))[1]
+        self.assertLess(found[16], found[15])
+
+    def test_missing_trim_edge_fails(self):
+        trims = dict.fromkeys(decks.DELAY_TRIM_POINTS, 0.0)
+        with self.assertRaisesRegex(spice.BenchError, "trim 24"):
+            self.run_with(self.printed(trims, skip="trim_24"))
+
+    def test_garbled_trim_edge_fails(self):
+        trims = dict.fromkeys(decks.DELAY_TRIM_POINTS, 0.0)
+        with self.assertRaisesRegex(spice.BenchError, "trim_16"):
+            self.run_with(self.printed(trims, garble="16:2.0e-9x"))
+
+    def test_deck_steps_one_phase(self):
+        netlist = pathlib.Path(self.folder.name) / "cells.spice"
+        netlist.write_text("\n".join(path.read_text() for path in sorted((spice.ROOT / "circuits").glob("*.sp"))))
+        text = decks.delay_deck(bench(), "header.spice", netlist, self.found)
+        sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("Vptrim_")}
+        self.assertEqual(len(sources), 20)
+        # every other phase rests at mid-code, bit 4 high
+        for phase in (1, 2, 3):
+            for bit in range(5):
+                self.assertTrue(sources[f"Vptrim_{phase}_{bit}"].endswith(" 0.7" if bit == 4 else " 0"), sources[f"Vptrim_{phase}_{bit}"])
+        # phase 0 sits at 16 through the delay steps, then steps 0, 8, 15, 16, 24, 31
+        trim_start = decks.PHASE_START + decks.DELAY_SETTLE + len(decks.DELAY_POINTS) * decks.DELAY_HOLD
+        for index, code in enumerate(decks.DELAY_TRIM_POINTS):
+            at = trim_start + index * decks.DELAY_TRIM_HOLD + decks.DELAY_TRIM_READ
+            got = sum(pwl_value(sources[f"Vptrim_0_{bit}"], at) / VDD * (1 << bit) for bit in range(5))
+            self.assertAlmostEqual(got, code)
+        self.assertAlmostEqual(sum(pwl_value(sources[f"Vptrim_0_{bit}"], trim_start - 1e-12) / VDD * (1 << bit) for bit in range(5)), 16)
+        line = next(line for line in text.splitlines() if line.startswith("xrxlaneclock"))
+        self.assertIn("dly6 ptrim_0_0 ptrim_0_1", line)
+        self.assertIn("ptrim_3_4 en sclk0", line)
+        self.assertIn("meas tran trim_31 when v(sclk0)", text)
+
+
+def garble_code(garble):
+    return int(garble.split(":")[0]) if garble else None
+
+
+def pwl_value(line, at):
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    times = [float(word.rstrip("p")) * 1e-12 for word in words[0::2]]
+    return float(numpy.interp(at, times, [float(word) for word in words[1::2]]))
 
 
 class ThresholdDrift(unittest.TestCase):

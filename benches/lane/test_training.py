@@ -6,12 +6,15 @@ from unittest import mock
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import characterise  # noqa: E402
+import decks  # noqa: E402
 import spice  # noqa: E402
 import training  # noqa: E402
 
 
-def found(pulse):
-    return {"pulse": pulse, "t0": 2e-12, "skews": [0.0, 3e-12, -1e-12, 2e-12]}
+def found(pulse, crosstalk=None):
+    pulses = [list(pulse)] + [[value * (2 + driver) for value in pulse] for driver in range(1, 4)]
+    return {"pulses": pulses, "crosstalk": crosstalk or [[0.0, 1e-3, 0.0], [0.0, -2e-3, 0.0]], "crosstalk_start_s": -80e-12, "t0": 2e-12,
+            "lags": [1e-12, 3e-12, -1e-12, -3e-12]}
 
 
 class PulseAtTaps(unittest.TestCase):
@@ -19,7 +22,7 @@ class PulseAtTaps(unittest.TestCase):
         # a unit pulse at 0 ps; post-1 at code 8 (a quarter) and post-2 at code 4 (an eighth)
         pulse = [0.0] * 200
         pulse[10] = 1.0
-        total = characterise.pulse_at_taps(found(pulse), 8, 4)
+        total = characterise.pulse_at_taps(pulse, 8, 4)
         self.assertAlmostEqual(total[10], 1.0)
         self.assertAlmostEqual(total[50], -0.25)
         self.assertAlmostEqual(total[90], -0.125)
@@ -27,24 +30,51 @@ class PulseAtTaps(unittest.TestCase):
 
     def test_taps_off_leave_the_pulse(self):
         pulse = [0.0, 0.3, 1.0, 0.2] + [0.0] * 100
-        self.assertEqual(list(characterise.pulse_at_taps(found(pulse), 0, 0)), pulse)
+        self.assertEqual(list(characterise.pulse_at_taps(pulse, 0, 0)), pulse)
 
 
 class ModelParameters(unittest.TestCase):
-    def parameters(self, offsets=None, delays=None):
-        pulse = [0.0] * 100
-        pulse[40] = 0.05
+    def parameters(self, offsets=None, delays=None, trims=None, shifts=(41, 83), state1=None, pulse=None, post1=0):
+        if pulse is None:
+            pulse = [0.0] * 100
+            pulse[40] = 0.05
         return characterise.model_parameters(found(pulse), delays or [code * 1e-12 for code in range(128)],
+                                             trims or [code * 1.5e-12 for code in range(32)],
                                              offsets or [[0.001] * 12 for _ in range(8)],
-                                             {"post1": 0, "post2": 0}, {"lane_seed": 11}, "tt")
+                                             {"post1": post1, "post2": 0}, {"lane_seed": 11}, "tt", list(shifts), state1)
 
     def test_fields(self):
         parameters = self.parameters()
         self.assertEqual(parameters["seed"], 11)
         self.assertEqual(len(parameters["offsets_v"]), 8)
         self.assertEqual(parameters["t0_s"], 2e-12)
-        self.assertEqual(parameters["phase_skew_s"], [0.0, 3e-12, -1e-12, 2e-12])
-        self.assertEqual(parameters["pulse"]["values_v"][40], 0.05)
+        self.assertEqual(parameters["neighbour_shift_symbols"], [41, 83])
+        self.assertEqual(parameters["phase_trim_s"][31], 31 * 1.5e-12)
+        self.assertNotIn("pulse", parameters)
+
+    def test_four_pulses_in_driver_order(self):
+        pulses = self.parameters()["pulses"]
+        for pulse, wanted in zip(pulses, (0.05, 0.15, 0.2, 0.25)):
+            self.assertAlmostEqual(pulse["values_v"][40], wanted)
+        self.assertEqual({pulse["start_s"] for pulse in pulses}, {0.0})
+
+    def test_each_pulse_with_the_taps(self):
+        pulse = [0.0] * 200
+        pulse[10] = 1.0
+        pulses = self.parameters(pulse=pulse, post1=8)["pulses"]
+        for entry, wanted in zip(pulses, (-0.25, -0.75, -1.0, -1.25)):
+            self.assertAlmostEqual(entry["values_v"][50], wanted)
+
+    def test_crosstalk_lower_lane_first(self):
+        crosstalk = self.parameters()["crosstalk"]
+        self.assertEqual(crosstalk[0]["values_v"], [0.0, 1e-3, 0.0])
+        self.assertEqual(crosstalk[1]["values_v"], [0.0, -2e-3, 0.0])
+        self.assertEqual({entry["start_s"] for entry in crosstalk}, {-80e-12})
+
+    def test_lags_of_both_states(self):
+        self.assertEqual(self.parameters()["phase_skew_s"], [[1e-12, 3e-12, -1e-12, -3e-12]] * 2)
+        state1 = [-2e-12, 0.0, 4e-12, -2e-12]
+        self.assertEqual(self.parameters(state1=state1)["phase_skew_s"], [[1e-12, 3e-12, -1e-12, -3e-12], state1])
 
     def test_wrong_offset_count_fails(self):
         with self.assertRaises(spice.BenchError):
@@ -53,6 +83,44 @@ class ModelParameters(unittest.TestCase):
     def test_wrong_delay_count_fails(self):
         with self.assertRaises(spice.BenchError):
             self.parameters(delays=[0.0] * 64)
+
+    def test_wrong_trim_count_fails(self):
+        with self.assertRaises(spice.BenchError):
+            self.parameters(trims=[0.0] * 16)
+
+    def test_wrong_shifts_fail(self):
+        for shifts in ((41,), (41, 83.5)):
+            with self.assertRaises(spice.BenchError):
+                self.parameters(shifts=shifts)
+
+
+class NeighbourShifts(unittest.TestCase):
+    def test_lane_deck_shifts(self):
+        lane = decks.Lane({"vdd": 0.7, "corner": "tt"}, [])
+        self.assertEqual(characterise.neighbour_shifts(lane), [41, 83])
+
+    def test_other_shift_is_read_back(self):
+        lane = decks.Lane({"vdd": 0.7, "corner": "tt"}, [])
+        original = decks.Lane.line_and_channel
+
+        def swapped(self, quiet):
+            # the neighbours' sequences exchanged, as a deck with its shifts swapped would send them
+            levels = self.aggressor_levels
+            self.aggressor_levels = levels[42:] + levels[:42]
+            try:
+                return original(self, quiet)
+            finally:
+                self.aggressor_levels = levels
+
+        with mock.patch.object(decks.Lane, "line_and_channel", swapped):
+            self.assertEqual(characterise.neighbour_shifts(lane), [83, 125])
+
+    def test_quiet_neighbours_fail(self):
+        lane = decks.Lane({"vdd": 0.7, "corner": "tt"}, [])
+        original = decks.Lane.line_and_channel
+        with mock.patch.object(decks.Lane, "line_and_channel", lambda self, quiet: original(self, True)):
+            with self.assertRaisesRegex(spice.BenchError, "agg1"):
+                characterise.neighbour_shifts(lane)
 
 
 class Codes(unittest.TestCase):
@@ -87,6 +155,7 @@ class TrainOnModel(unittest.TestCase):
         lines = [f"code.{name}_{phase}_{slicer} = {value}" for phase in range(4) for slicer in range(3)
                  for name, value in (("thr", 86 if slicer == 0 else 41 if slicer == 2 else 0), ("trim", 63))]
         lines += ["code.delay = 57", "model.eye_height_mv = 40.5", "model.eye_width_ui = 0.4", "model.train_words = 7000"]
+        lines += [f"code.ptrim_{phase} = {value}" for phase, value in enumerate((16, 0, 31, 9))]
         return "\n".join(line for line in lines if not (skip and line.startswith(skip))) + "\n"
 
     def test_codes_taken(self):
@@ -98,6 +167,21 @@ class TrainOnModel(unittest.TestCase):
         self.assertAlmostEqual(trained["threshold_volts"][0][2], 41 * 2.5e-3)
         self.assertEqual(trained["post1"], 6)
         self.assertEqual(figures["model.eye_height_mv"], 40.5)
+        self.assertEqual(trained["ptrim"], [16, 0, 31, 9])
+
+    def test_missing_phase_trim_fails(self):
+        with self.assertRaisesRegex(spice.BenchError, "code.ptrim_2"):
+            self.run_with(self.printed(skip="code.ptrim_2"))
+
+    def test_garbled_phase_trim_fails(self):
+        for wrong in ("code.ptrim_1 = 1x", "code.ptrim_1 = 32", "code.ptrim_1 = -1", "code.ptrim_1 = 3.5", "code.ptrim_4 = 3",
+                      "code.ptrim_1 ="):
+            with self.assertRaises(spice.BenchError, msg=wrong):
+                self.run_with(self.printed(skip="code.ptrim_1") + wrong + "\n")
+
+    def test_phase_trim_printed_twice_fails(self):
+        with self.assertRaisesRegex(spice.BenchError, "twice"):
+            self.run_with(self.printed() + "code.ptrim_3 = 4\n")
 
     def test_missing_code_fails(self):
         with self.assertRaisesRegex(spice.BenchError, "code.trim_3_2"):

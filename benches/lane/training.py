@@ -1,6 +1,7 @@
 """Codes for the PRBS run: the taps from the pulse response, and the receiver's codes."""
 import copy
 import json
+import re
 import subprocess
 
 from decks import THRESHOLD_LSB, default_codes
@@ -31,12 +32,12 @@ def train_on_model(folder, parameters, codes):
         raise BenchError(f"{MODEL} is missing; build the model with make model")
     path = folder / "model_parameters.json"
     path.write_text(json.dumps(parameters, indent=1))
-    done = subprocess.run([str(MODEL), "--params", str(path), "--train", "--trace", str(folder / "training.csv")],
-                          capture_output=True, text=True)
+    done = subprocess.run([str(MODEL), "--params", str(path), "--train", "--trace", str(folder / "training.csv"),
+                           "--eye-scan", str(folder / "model_scan.csv")], capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"training on the model failed: {(done.stderr.strip() or done.stdout.strip()).splitlines()[-1:]}; see {folder / 'model.log'}")
-    found = figures(done.stdout)
+    found = figures("\n".join(line for line in done.stdout.splitlines() if not PTRIM.match(line)))
     trained = copy.deepcopy(codes)
     for phase in range(4):
         for slicer in range(3):
@@ -52,6 +53,7 @@ def train_on_model(folder, parameters, codes):
     trained["delay"] = int(found["code.delay"])
     if not 0 <= trained["delay"] <= 127:
         raise BenchError(f"the model's delay code {trained['delay']} is outside 0 to 127")
+    trained["ptrim"] = phase_trims(done.stdout)
     return trained, found
 
 
@@ -65,3 +67,24 @@ def bus_code(value, bits, label):
 def signed_value(code, bits):
     """The signed integer of a two's complement code."""
     return code - (1 << bits) if code >> (bits - 1) else code
+
+
+PTRIM = re.compile(r"\s*code\.ptrim_")
+
+
+def phase_trims(text):
+    """The four phase trim codes that the model printed for lane 0 (code.ptrim_<p> = 0 to 31)."""
+    found = {}
+    for line in text.splitlines():
+        if not PTRIM.match(line):
+            continue
+        match = re.fullmatch(r"\s*code\.ptrim_([0-3])\s*=\s*(\d+)\s*", line)
+        if not match or int(match[2]) > 31:
+            raise BenchError(f"the model printed no phase trim code in {line.strip()!r}")
+        if int(match[1]) in found:
+            raise BenchError(f"the model printed code.ptrim_{match[1]} twice")
+        found[int(match[1])] = int(match[2])
+    for phase in range(4):
+        if phase not in found:
+            raise BenchError(f"the model printed no code.ptrim_{phase}")
+    return [found[phase] for phase in range(4)]
