@@ -13,6 +13,12 @@ import lane  # noqa: E402
 import spice  # noqa: E402
 import training  # noqa: E402
 
+sys.path.insert(0, str(spice.ROOT / "benches" / "common"))
+import mismatch  # noqa: E402
+
+sys.path.insert(0, str(spice.ROOT / "tools"))
+import corner_header  # noqa: E402
+
 VDD = 0.7
 
 
@@ -341,6 +347,59 @@ def pwl_value(line, at):
     words = line[line.index("pwl(") + 4:line.rindex(")")].split()
     times = [float(word.rstrip("p")) * 1e-12 for word in words[0::2]]
     return float(numpy.interp(at, times, [float(word) for word in words[1::2]]))
+
+
+class PulseDeck(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        folder = pathlib.Path(self.folder.name)
+        corner_header.main_for("tt", folder)
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text("\n".join(path.read_text() for path in sorted((spice.ROOT / "circuits").glob("*.sp"))))
+        self.owner = decks.Lane({"vdd": VDD, "corner": "tt"}, [])
+        self.owner.first_symbol = self.owner.phase_start + 2 * decks.SLOT
+        pattern, self.neighbours, length = characterise.pulse_pattern()
+        self.text = self.owner.pulse_deck("pulse deck", folder, self.header, self.netlist, pattern, characterise.BACKGROUND,
+                                          self.owner.symbol_time(length), ["v(inp)"], "wave.txt", self.neighbours)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def devices(self, text, name):
+        deck = pathlib.Path(self.folder.name) / name
+        deck.write_text(text)
+        return mismatch.offsets(mismatch.read_deck(deck), 11, 0.02)
+
+    def test_clock_buffer_draws_the_lane_decks_mismatch(self):
+        lane_deck = decks.Lane({"vdd": VDD, "corner": "tt"}, [])
+        lane_deck.aggressor_levels = [1] * 64
+        text = lane_deck.deck("lane", pathlib.Path(self.folder.name), self.header, self.netlist, [0] * 64, 0,
+                              decks.default_codes(), 1e-9, ["v(inp)"], "wave.txt")
+        pulse = {name: value for name, value in self.devices(self.text, "pulse.sp").items() if ".xtxcore.xclkbuf." in name}
+        whole = {name: value for name, value in self.devices(text, "lane.sp").items() if ".xtxcore.xclkbuf." in name}
+        self.assertGreater(len(pulse), 10)
+        self.assertEqual(pulse, {name: whole[name] for name in pulse})
+
+    def test_neighbours_pulse_on_their_own_symbols(self):
+        drivers, others = characterise.pulse_symbols()
+        for name in characterise.NEIGHBOURS:
+            source = next(line for line in self.text.splitlines() if line.startswith(f"V{name}p "))
+            for number in (others[name] - 1, others[name], others[name] + 1):
+                # the differential level is 2 x 0.25 V x level / 3 at the source, on the common mode vdd - 0.32
+                at = self.owner.symbol_time(number) + 20e-12
+                level = (pwl_value(source, at) - (VDD - 0.32)) / 0.25 * 3
+                self.assertAlmostEqual(level, characterise.NEIGHBOUR_LEVEL if number == others[name] else 0.0, places=3)
+
+    def test_every_driver_sends_one_pulse(self):
+        drivers = characterise.pulse_symbols()[0]
+        self.assertEqual(sorted(number % 4 for number in drivers.values()), [0, 1, 2, 3])
+        self.assertEqual({driver: number % 4 for driver, number in drivers.items()}, {0: 0, 1: 1, 2: 2, 3: 3})
+        for driver, number in drivers.items():
+            source = next(line for line in self.text.splitlines() if line.startswith(f"Vmain_b1_{driver} "))
+            change = self.owner.symbol_time(number) - 60e-12
+            self.assertAlmostEqual(pwl_value(source, change - 1e-12), 0.0)
+            self.assertAlmostEqual(pwl_value(source, change + 25e-12), VDD)
 
 
 class ThresholdDrift(unittest.TestCase):
