@@ -277,3 +277,9 @@ Framing after a second marker
 -----------------------------
 
 With the wake into noise made to require ``link_up``, one run at 10 mV ended in the framing time-out with lanes 1, 2, 5, 6 and 7 not framed, although each had received runs of 9 to 18 error-free words (model, logic bench on the typical input, run folder ``bench10``). The sequencer sent the restart command again when a lane had missed the marker, and every lane that had found the first marker went on checking the restarted pattern against the old one and could never lock. Lanes that are not framed now take every marker, and the sequencer repeats the restart every 24 cycles while any lane is not framed, because a lane that found its marker can still miss its check in noise. The same case then came up, with errors in 572 of about 2,048 received words on the way (``bench13``).
+Crosstalk under the drivers' hand-over ripple
+---------------------------------------------
+
+The first pulse deck with an isolated pulse on each driver and on each neighbour read the neighbours' far-end crosstalk at up to -3.5 and -4.1 mV a level unit at tt (lane bench's pulse deck, run by hand at tt, folder ``pulse_tt``). The four drivers' hand-over leaves a ripple of about 8 mVpp at the slicer input that repeats every four symbols, and the neighbours' windows read it as crosstalk. The ripple is now averaged over three periods of quiet line ahead of the first pulse and taken off every response. The crosstalk is then +1.5 and -1.8 mV a level unit, and driver 0's first post-cursor falls from 13.8 to 10.3 mV.
+
+The neighbours' sources drive their lines without a driver ahead of them, so their crosstalk reaches the slicer input about one UI ahead of the victim's pulse, and it began before the frame that opens two UI ahead of driver 0's peak. The crosstalk responses now start 80 ps earlier, and the neighbours send their pulses two UI later so that the last driver's tail has died down by then (folder ``pulse2_tt``).
