@@ -103,6 +103,13 @@ class ClockTiming(unittest.TestCase):
         self.assertAlmostEqual(duty * 1e12, np.mean([(42 - 41) / 2, (42 - 35) / 2]), places=9)
         self.assertAlmostEqual(alternation * 1e12, 3.0, places=9)
 
+    def test_swapped_edges_turn_the_duty_error_round(self):
+        rising, falling, labels = forwarded(42e-12, 80e-12, 80e-12)
+        duty, _ = measure.clock_timing(rising, falling, labels, 0.0, 1e-9)
+        self.assertAlmostEqual(duty * 1e12, 2.0, places=9)
+        swapped, _ = measure.clock_timing(falling[:-1], rising[1:], labels[:-1], 0.0, 1e-9)
+        self.assertAlmostEqual(swapped * 1e12, -2.0, places=9)
+
     def test_alternation_follows_the_window_labels(self):
         rising, falling, labels = forwarded(40e-12, 83e-12, 77e-12)
         swapped = [2 if label == 0 else 0 for label in labels]
