@@ -154,15 +154,17 @@ def channel_delay(near, far, time):
 def path_delays(spine, sclk, start, stop, period=SLICER_PERIOD):
     """Mean delay from a spine phase's rising edge to its slicer clock's, modulo the slicer period, over the
     slicer clock edges between start and stop. Only differences of these delays are used, so the whole
-    periods that the line adds are left out."""
+    periods that the line adds are left out. Each edge's delay is taken within half a period of the first
+    edge's, so a delay near a whole number of periods does not split between the two ends of the range."""
     spine = np.asarray(spine, dtype=float)
     found = []
     for edge in np.asarray(sclk, dtype=float):
         if start <= edge <= stop:
-            cause = latest_before(edge, spine, period)
+            cause = latest_before(edge, spine, 2 * period)
             if cause is None:
-                raise SkewError(f"no spine edge lies within a period before the slicer clock edge at {edge * 1e12:.1f} ps")
-            found.append(edge - cause)
+                raise SkewError(f"no spine edge lies within two periods before the slicer clock edge at {edge * 1e12:.1f} ps")
+            delay = edge - cause
+            found.append(delay if not found else found[0] + wrapped(delay - found[0], period))
     if len(found) < 2:
         raise SkewError(f"{len(found)} slicer clock edges lie between {start * 1e12:.0f} and {stop * 1e12:.0f} ps, "
                         f"fewer than two")

@@ -208,10 +208,16 @@ class TrimTable(unittest.TestCase):
         self.assertAlmostEqual(measure.wrapped(150e-12 - 10e-12) * 1e12, -20.0, places=6)
         self.assertAlmostEqual(measure.wrapped(12e-12 - 10e-12) * 1e12, 2.0, places=6)
 
+    def test_path_delay_near_a_whole_period(self):
+        spine = np.arange(0.0, 2e-9, 160e-12) + np.tile([0.0, 1e-12], 7)[:13]
+        sclk = np.arange(0.0, 2e-9, 160e-12) + 320.5e-12
+        delay = measure.path_delays(spine, sclk, 0.5e-9, 1.9e-9)
+        self.assertLess(abs(measure.wrapped(delay - 0.5e-12)), 1e-12)
+
     def test_path_delay_without_edges_fails(self):
         spine = np.arange(0.0, 2e-9, 160e-12)
         with self.assertRaises(SkewError):
-            measure.path_delays(spine, spine + 230e-12, 1.9e-9, 2.5e-9)
+            measure.path_delays(spine, spine + 230e-12, 2.1e-9, 2.5e-9)
         with self.assertRaises(SkewError):
             measure.path_delays(np.asarray([]), spine + 230e-12, 0.5e-9, 1.5e-9)
 
