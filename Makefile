@@ -20,11 +20,11 @@ test: measure
 	ctest --test-dir $(BUILD)/model --output-on-failure
 
 # the whole lane on transistors at one corner, run by hand
-lane: measure
+lane: measure model
 	python3 benches/lane/lane.py --corner $(CORNER) --dir $(BUILD)/lane/$(CORNER)
 
 # the same bench with every assembly behavioural, for bring-up of the bench itself
-lane-standin: measure
+lane-standin: measure model
 	python3 benches/lane/lane.py --corner $(CORNER) --dir $(BUILD)/lane-standin/$(CORNER) \
 		--standin tx_core,tx_line,tx_clock,rx_clock,rx_lane_clock,rx_lane_load,rx_data
 
