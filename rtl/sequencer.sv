@@ -20,9 +20,10 @@ module sequencer #(
 
     output logic                  meas_start,
     output logic                  meas_msb_only,
+    output logic [1:0]            meas_phase_select,
     input  logic                  meas_done,
     input  logic [LANES*12-1:0]   errors,
-    input  logic [LANES*4*8-1:0]  lsb_phase_errors,
+    input  logic [LANES*4*8-1:0]  phase_errors,
     input  logic [LANES*4*8-1:0]  msb_ones,
     input  logic [LANES*4*8-1:0]  lsb_ones,
 
@@ -33,6 +34,9 @@ module sequencer #(
     output logic [LANES*12*6-1:0] trim,
     output logic [LANES*12*7-1:0] thr,
     output logic [LANES*7-1:0]    dly,
+    output logic [LANES*4*5-1:0]  ptrim,
+    input  logic [LANES-1:0]      ptrim_write,
+    input  logic [19:0]           ptrim_value,
     output logic [LANES-1:0]      rx_en,
     output logic                  clkpath_en,
     output logic                  bias_en_b,
@@ -55,6 +59,7 @@ module sequencer #(
     localparam logic [3:0] ACTIVE     = 4'd8;
     localparam logic [3:0] SLEEP      = 4'd9;
     localparam logic [3:0] IDLE       = 4'd10;
+    localparam logic [3:0] PHASE_TRIM = 4'd11;
     localparam logic [3:0] FAIL       = 4'd15;
 
     localparam logic [1:0] CMD_ZERO    = 2'd0;
@@ -67,22 +72,25 @@ module sequencer #(
     localparam logic [6:0] THR_HIGH = 7'h3f;
     localparam logic [6:0] THR_LOW  = 7'h40;
 
+    localparam logic [4:0] PTRIM_MID = 5'd16;
+
     localparam int SLICERS = LANES * 12;
     localparam int SEARCHES = LANES * 4;
 
     // time-outs in ref_clk_b cycles, with room for 15 settle and 15 counted
     // words on every step of a sweep
-    function automatic logic [14:0] time_limit(input logic [3:0] which);
+    function automatic logic [15:0] time_limit(input logic [3:0] which);
         case (which)
-            WAKE:       return 15'd256;
-            TRIM:       return 15'd16383;
-            THR_LOAD:   return 15'd256;
-            DESKEW_MSB: return 15'd8191;
-            CENTRE:     return 15'd16383;
-            DESKEW_ALL: return 15'd8191;
-            FRAMING:    return 15'd512;
-            SLEEP:      return 15'd256;
-            default:    return 15'd0;
+            WAKE:       return 16'd256;
+            TRIM:       return 16'd16383;
+            THR_LOAD:   return 16'd256;
+            DESKEW_MSB: return 16'd65535;
+            CENTRE:     return 16'd32767;
+            DESKEW_ALL: return 16'd8191;
+            PHASE_TRIM: return 16'd32767;
+            FRAMING:    return 16'd512;
+            SLEEP:      return 16'd256;
+            default:    return 16'd0;
         endcase
     endfunction
 
@@ -92,7 +100,7 @@ module sequencer #(
     endfunction
 
     logic [2:0]          sub;
-    logic [14:0]         timer;
+    logic [15:0]         timer;
     logic                training;
     logic                second_pass;
     logic [7:0]          count;
@@ -100,6 +108,7 @@ module sequencer #(
     logic [6:0]          first_position;
     logic [6:0]          last_position;
     logic [LANES*7-1:0]  dly_msb;
+    logic [1:0]          trim_phase;
     logic [2:0]          arm_age;
 
     logic                issue;
@@ -117,6 +126,10 @@ module sequencer #(
     logic                search_start;
     logic                search_step;
     logic [SEARCHES-1:0] search_pass;
+    logic [SEARCHES-1:0] search_clean;
+    logic [1:0]          repeat_count;
+    logic [1:0]          repeats;
+    logic [2:0]          min_run;
     logic [SEARCHES-1:0] search_done;
     logic [SEARCHES-1:0] search_fail;
     logic [SEARCHES*7-1:0] search_best;
@@ -127,13 +140,15 @@ module sequencer #(
     logic                timed_out;
     logic [LANES-1:0]    trim_lane_fail;
     logic [LANES-1:0]    deskew_lane_fail;
-    logic [LANES-1:0]    centre_lane_fail;
+    logic [LANES-1:0]    phases_lane_fail;
+    logic [LANES*7-1:0]  phases_mean;
+    logic [LANES-1:0]    phase_lane_fail;
 
     // outer thresholds at 2/3 of the expected level, clamped to the DAC
     assign outer_wide = ({1'b0, level, 1'b0} + 9'd1) / 9'd3;
     assign outer = (outer_wide > 9'd63) ? 7'd63 : outer_wide[6:0];
 
-    assign timed_out = (time_limit(state) != 15'd0) && (timer >= time_limit(state));
+    assign timed_out = (time_limit(state) != 16'd0) && (timer >= time_limit(state));
 
     // sideband commands wait for the previous handshake to finish
     assign sb_send = issue && sb_ready;
@@ -163,32 +178,59 @@ module sequencer #(
         );
     end
 
-    // window searches, one a lane and phase, with phase 0 for deskew
+    // window searches, one a lane and phase, with phase 0 for deskew on all bits.
+    // The skew of the phases can leave no delay code at which all four are open
+    // before their trims are set, so the deskew on msb finds phase 0's window
+    // first and then each phase's own window nearest it, and takes their mean.
     for (genvar w = 0; w < SEARCHES; w++) begin : g_search
         localparam int LANE  = w / 4;
         localparam int PHASE = w % 4;
 
-        assign search_pass[w] = (state == CENTRE) ? (lsb_phase_errors[8*w +: 8] == 8'd0)
-                                                  : (errors[12*LANE +: 12] == 12'd0);
+        assign search_pass[w] = (state == DESKEW_MSB && !second_pass) ? (phase_errors[8*4*LANE +: 8] == 8'd0)
+                              : (state == DESKEW_MSB || state == CENTRE || state == PHASE_TRIM)
+                                  ? (phase_errors[8*w +: 8] == 8'd0)
+                              : (errors[12*LANE +: 12] == 12'd0);
         assign search_goal[7*w +: 7] = (state == CENTRE) ? (second_pass ? 7'd64 - outer : 7'd64 + outer)
-                                     : (state == DESKEW_ALL) ? dly_msb[7*LANE +: 7] : dly_goal;
+                                     : (state == PHASE_TRIM) ? {2'b0, PTRIM_MID}
+                                     : (state == DESKEW_ALL || second_pass) ? dly_msb[7*LANE +: 7] : dly_goal;
 
         window_search #(.WIDTH(7)) u_search (
             .clk(clk), .rst_n(rst_n), .start(search_start), .step(search_step),
-            .pass(search_pass[w]), .last(position == last_position),
-            .ends_bound(state == CENTRE), .position(position),
+            .pass(search_pass[w] && search_clean[w]), .last(position == last_position),
+            .ends_bound(state == CENTRE || state == PHASE_TRIM), .min_run(min_run), .position(position),
             .goal(search_goal[7*w +: 7]), .best(search_best[7*w +: 7]),
             .done(search_done[w]), .fail(search_fail[w])
         );
 
         if (PHASE == 0) begin : g_lane
             assign deskew_lane_fail[LANE] = search_fail[w];
-            assign centre_lane_fail[LANE] = |search_fail[w +: 4];
+            assign phases_lane_fail[LANE] = |search_fail[w +: 4];
+            assign phases_mean[7*LANE +: 7] = 7'(({2'b0, search_best[7*w +: 7]} + {2'b0, search_best[7*(w + 1) +: 7]}
+                                                 + {2'b0, search_best[7*(w + 2) +: 7]} + {2'b0, search_best[7*(w + 3) +: 7]}
+                                                 + 9'd2) >> 2);
+            assign phase_lane_fail[LANE] = search_fail[w + 32'(trim_phase)];
             assign trim_lane_fail[LANE] = |trim_fail[12*LANE +: 12];
         end
     end
 
+    // a search on one phase's count sees a quarter of the symbols, so each of its
+    // steps takes four measurements, which must all be error-free to pass
+    assign repeats = (state == DESKEW_ALL) ? 2'd0 : 2'd3;
+
+    // a phase's window on all its bits is the narrowest, and with four measurements
+    // a step its edges are seen well enough to accept runs of two codes
+    assign min_run = (state == PHASE_TRIM && second_pass) ? 3'd2 : 3'd4;
+
+    // bits of each phase's error count: msb alone until the outer thresholds are centred
     assign meas_msb_only = (state == DESKEW_MSB);
+    always_comb begin
+        if (state == DESKEW_MSB || (state == PHASE_TRIM && !second_pass))
+            meas_phase_select = 2'b10;
+        else if (state == CENTRE)
+            meas_phase_select = 2'b01;
+        else
+            meas_phase_select = 2'b11;
+    end
 
     always_comb begin
         first_position = 7'd0;
@@ -196,16 +238,22 @@ module sequencer #(
         if (state == CENTRE) begin
             first_position = second_pass ? 7'd1 : 7'd65;
             last_position  = second_pass ? 7'd63 : 7'd127;
+        end else if (state == PHASE_TRIM) begin
+            last_position = 7'd31;
         end
     end
 
     // sweep codes for one position
     task automatic apply_position(input logic [6:0] where);
-        position <= where;
+        position     <= where;
+        search_clean <= '1;
+        repeat_count <= '0;
         for (int l = 0; l < LANES; l++) begin
             if (state == CENTRE) begin
                 for (int p = 0; p < 4; p++)
                     thr[7*(12*l + 3*p + (second_pass ? 0 : 2)) +: 7] <= position_code(where);
+            end else if (state == PHASE_TRIM) begin
+                ptrim[5*(4*l + 32'(trim_phase)) +: 5] <= where[4:0];
             end else begin
                 dly[7*l +: 7] <= where;
             end
@@ -239,12 +287,14 @@ module sequencer #(
     task automatic begin_training();
         enter(WAKE);
         training     <= 1'b1;
+        second_pass  <= 1'b0;
         fail         <= 1'b0;
         fail_cause   <= '0;
         lane_fail    <= '0;
         trim_clear   <= 1'b1;
         thr          <= '0;
         dly          <= '0;
+        ptrim        <= {LANES*4{PTRIM_MID}};
         framing_arm  <= 1'b0;
         link_up      <= 1'b0;
         count_enable <= 1'b0;
@@ -259,7 +309,10 @@ module sequencer #(
             second_pass       <= 1'b0;
             count             <= '0;
             position          <= '0;
+            search_clean      <= '1;
+            repeat_count      <= '0;
             dly_msb           <= '0;
+            trim_phase        <= '0;
             arm_age           <= '0;
             issue             <= 1'b0;
             issue_command     <= CMD_ZERO;
@@ -274,6 +327,7 @@ module sequencer #(
             framing_arm       <= 1'b0;
             thr               <= '0;
             dly               <= '0;
+            ptrim             <= {LANES*4{PTRIM_MID}};
             rx_en             <= '0;
             clkpath_en        <= 1'b0;
             bias_en_b         <= 1'b0;
@@ -295,8 +349,12 @@ module sequencer #(
             search_start <= 1'b0;
             search_step  <= 1'b0;
             meas_start   <= 1'b0;
-            if (timer != 15'h7fff)
-                timer <= timer + 15'd1;
+            // a write from the register block; a sweep in progress overrides it
+            for (int l = 0; l < LANES; l++)
+                if (ptrim_write[l])
+                    ptrim[20*l +: 20] <= ptrim_value;
+            if (timer != 16'hffff)
+                timer <= timer + 16'd1;
             if (!framing_arm)
                 arm_age <= '0;
             else if (arm_age != 3'd7)
@@ -393,7 +451,7 @@ module sequencer #(
                         end
                     end
 
-                    DESKEW_MSB, CENTRE, DESKEW_ALL: begin
+                    DESKEW_MSB, CENTRE, DESKEW_ALL, PHASE_TRIM: begin
                         case (sub)
                             3'd0: begin
                                 apply_position(first_position);
@@ -405,7 +463,11 @@ module sequencer #(
                                 sub        <= 3'd2;
                             end
                             3'd2: begin
-                                if (meas_done) begin
+                                if (meas_done && repeat_count != repeats) begin
+                                    search_clean <= search_clean & search_pass;
+                                    repeat_count <= repeat_count + 2'd1;
+                                    sub          <= 3'd1;
+                                end else if (meas_done) begin
                                     search_step <= 1'b1;
                                     sub         <= 3'd3;
                                 end
@@ -422,11 +484,11 @@ module sequencer #(
                                 if (search_done != '1) begin
                                     sub <= 3'd4;
                                 end else if (state == CENTRE) begin
-                                    if (centre_lane_fail != '0) begin
+                                    if (phases_lane_fail != '0) begin
                                         second_pass <= 1'b0;
                                         fail        <= 1'b1;
                                         fail_cause  <= CENTRE;
-                                        lane_fail   <= centre_lane_fail;
+                                        lane_fail   <= phases_lane_fail;
                                         enter(FAIL);
                                     end else begin
                                         for (int l = 0; l < LANES; l++)
@@ -439,17 +501,56 @@ module sequencer #(
                                         else
                                             sub <= 3'd0;
                                     end
+                                end else if (state == PHASE_TRIM) begin
+                                    if (phase_lane_fail != '0) begin
+                                        second_pass <= 1'b0;
+                                        trim_phase  <= '0;
+                                        fail        <= 1'b1;
+                                        fail_cause  <= PHASE_TRIM;
+                                        lane_fail   <= phase_lane_fail;
+                                        enter(FAIL);
+                                    end else begin
+                                        for (int l = 0; l < LANES; l++)
+                                            ptrim[5*(4*l + 32'(trim_phase)) +: 5]
+                                                <= search_best[7*(4*l + 32'(trim_phase)) +: 5];
+                                        trim_phase <= trim_phase + 2'd1;
+                                        if (trim_phase != 2'd3) begin
+                                            sub <= 3'd0;
+                                        end else begin
+                                            second_pass <= 1'b0;
+                                            enter(second_pass ? FRAMING : CENTRE);
+                                        end
+                                    end
+                                end else if (state == DESKEW_MSB && second_pass) begin
+                                    second_pass <= 1'b0;
+                                    if (phases_lane_fail != '0) begin
+                                        fail       <= 1'b1;
+                                        fail_cause <= DESKEW_MSB;
+                                        lane_fail  <= phases_lane_fail;
+                                        enter(FAIL);
+                                    end else begin
+                                        dly        <= phases_mean;
+                                        dly_msb    <= phases_mean;
+                                        trim_phase <= '0;
+                                        enter(PHASE_TRIM);
+                                    end
                                 end else if (deskew_lane_fail != '0) begin
                                     fail       <= 1'b1;
                                     fail_cause <= state;
                                     lane_fail  <= deskew_lane_fail;
                                     enter(FAIL);
-                                end else begin
-                                    for (int l = 0; l < LANES; l++) begin
-                                        dly[7*l +: 7]     <= search_best[7*4*l +: 7];
+                                end else if (state == DESKEW_MSB) begin
+                                    for (int l = 0; l < LANES; l++)
                                         dly_msb[7*l +: 7] <= search_best[7*4*l +: 7];
-                                    end
-                                    enter(state == DESKEW_MSB ? CENTRE : FRAMING);
+                                    second_pass <= 1'b1;
+                                    sub         <= 3'd0;
+                                end else begin
+                                    // the phase trims again, now on all bits
+                                    for (int l = 0; l < LANES; l++)
+                                        dly[7*l +: 7] <= search_best[7*4*l +: 7];
+                                    second_pass <= 1'b1;
+                                    trim_phase  <= '0;
+                                    enter(PHASE_TRIM);
                                 end
                             end
                         endcase
