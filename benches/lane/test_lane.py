@@ -391,6 +391,11 @@ class PulseDeck(unittest.TestCase):
                 level = (pwl_value(source, at) - (VDD - 0.32)) / 0.25 * 3
                 self.assertAlmostEqual(level, characterise.NEIGHBOUR_LEVEL if number == others[name] else 0.0, places=3)
 
+    def test_spine_carries_seven_lanes_loads(self):
+        spine = [line for line in self.text.splitlines() if line.startswith("xspine")]
+        self.assertEqual(spine, ["xspine1 rph0 rph1 rph2 rph3 vddb 0 rx_lane_load lanes=7"])
+        self.assertIn("gminsteps=0", self.text)
+
     def test_every_driver_sends_one_pulse(self):
         drivers = characterise.pulse_symbols()[0]
         self.assertEqual(sorted(number % 4 for number in drivers.values()), [0, 1, 2, 3])
