@@ -3,8 +3,8 @@ the slicer clocks' lags, the clock at the pads, and the clock path's delay per c
 import re
 import sys
 
-from decks import (DELAY_HOLD, DELAY_POINTS, DELAY_TRIM_HOLD, DELAY_TRIM_POINTS, SLOT, THRESHOLD_LSB, TRIM_LSB, UI, Lane,
-                   delay_deck)
+from decks import (DELAY_POINTS, DELAY_TRIM_POINTS, SLOT, THRESHOLD_LSB, TRIM_LSB, UI, Lane,
+                   delay_deck, delay_steps)
 from spice import ROOT, BenchError, rising, simulate
 
 sys.path.insert(0, str(ROOT / "benches" / "common"))
@@ -155,24 +155,32 @@ def delay_per_code(lane, folder, header, netlist, found, sample=None):
                 raise BenchError(f"the delay run printed {name}_{code} = {match[1]}; see {folder / 'lane_delay.log'}") from None
         return found
 
-    points = delays_from_edges(edges("sample", DELAY_POINTS))
+    opened = {name: at + read for at, _, _, names, read in delay_steps()[0] for name in names}
+    points = delays_from_edges(edges("sample", DELAY_POINTS), [opened[f"sample_{code}"] for code in DELAY_POINTS])
     for code, value in zip(DELAY_POINTS, points):
         print(f"delay_code{code}_ps = {value * 1e12:.2f}")
-    trims = delays_from_edges(edges("trim", DELAY_TRIM_POINTS), DELAY_TRIM_HOLD)
+    trims = delays_from_edges(edges("trim", DELAY_TRIM_POINTS), [opened[f"trim_{code}"] for code in DELAY_TRIM_POINTS])
     for code, value in zip(DELAY_TRIM_POINTS, trims):
         print(f"phase_trim_code{code}_ps = {value * 1e12:.2f}")
     return ([float(value) for value in numpy.interp(range(128), DELAY_POINTS, points)],
             [float(value) for value in numpy.interp(range(32), DELAY_TRIM_POINTS, trims)])
 
 
-def delays_from_edges(edges, hold=DELAY_HOLD, slot=SLOT):
-    """Delay of each stepped code against the first, from the sclk0 edge read in each code's own hold.
+def delays_from_edges(edges, opened, slot=SLOT):
+    """Delay of each stepped code against the first, from the first edge after each code's read opened.
 
-    Each hold is a whole number of slicer clock periods, so an edge moves within its window by the
-    delay alone. The line only adds delay, so a drop of more than half a period means the next edge was read."""
+    The reads open whole slicer clock periods apart, so an edge moves against its read's opening by the
+    delay alone. The delay grows with the code, so a drop of more than half a period means an edge one
+    period later was read for the code before."""
+    if len(edges) != len(opened):
+        raise BenchError(f"{len(edges)} edges for {len(opened)} reads")
+    for start in opened:
+        periods = (start - opened[0]) / slot
+        if abs(periods - round(periods)) > 1e-3:
+            raise BenchError(f"a read opens {(start - opened[0]) * 1e12:.1f} ps after the first, not a whole number of periods")
     points, previous = [], None
-    for index, edge in enumerate(edges):
-        value = edge - index * hold
+    for edge, start in zip(edges, opened):
+        value = edge - start
         while previous is not None and value < previous - slot / 2:
             value += slot
         points.append(value)

@@ -332,20 +332,41 @@ def signed_code(value, bits):
 
 
 DELAY_POINTS = [0, 21, 42, 64, 85, 106, 127]
-# each code is held for four slicer clock periods and read on an edge at least 480 ps after it changed,
-# because an edge at sclk0 passed the switched loads up to the line's whole delay earlier
+DELAY_SETTLE = 0.6e-9
+# each delay code is held for four slicer clock periods and read on the first sclk0 edge at least 480 ps after
+# it changed; that edge entered the line after the code lines settled and leaves the switched loads before the
+# next change, because the line's delay from the spine to sclk0 is 100 to 280 ps over the corners
 DELAY_HOLD = 4 * SLOT
 DELAY_READ = 480e-12
-DELAY_SETTLE = 0.6e-9
-# phase 0's trim is stepped after the delay codes, at delay code 64 and with the other phases at mid-code;
-# its range is about half the line's, so three periods a code and a read 320 ps after the change suffice.
-# Codes 15 and 16 both sit on the points, because the binary-weighted trim carries into its top bit there.
+# phase 0's trim is stepped at delay code 64, with the other phases at mid-code, right after that code's own
+# step, which is the trim's mid-code point. The trim pair sits next to the line's end and its lines settle in
+# about 50 ps, so two periods a code and a read 160 ps after the change suffice. Codes 15 and 16 both sit on
+# the points, because the binary-weighted trim carries into its top bit there.
 DELAY_TRIM_POINTS = [0, 8, 15, 16, 24, 31]
 DELAY_TRIM_PHASE = 0
 DELAY_TRIM_CODE = 64
-DELAY_TRIM_HOLD = 3 * SLOT
-DELAY_TRIM_READ = 2 * SLOT
+DELAY_TRIM_HOLD = 2 * SLOT
+DELAY_TRIM_READ = SLOT
 DELAY_TRIM_PRESET = 16
+# the delay deck reads clock edges alone and no slicer decision, so it takes 2 ps, which moved no delay or
+# trim step by more than 0.11 ps against 1 ps at ss_hot and took a third of the deck's Newton iterations off
+DELAY_MAX_STEP = 2e-12
+
+
+def delay_steps():
+    """(start, delay code, trim code, measurement names, read after) of each step of the delay deck, with the
+    delay codes held DELAY_HOLD and the trim codes DELAY_TRIM_HOLD."""
+    steps, at = [], PHASE_START + DELAY_SETTLE
+    for code in DELAY_POINTS:
+        names = [f"sample_{code}"] + ([f"trim_{DELAY_TRIM_PRESET}"] if code == DELAY_TRIM_CODE else [])
+        steps.append((at, code, DELAY_TRIM_PRESET, names, DELAY_READ))
+        at += DELAY_HOLD
+        if code == DELAY_TRIM_CODE:
+            for trim in DELAY_TRIM_POINTS:
+                if trim != DELAY_TRIM_PRESET:
+                    steps.append((at, code, trim, [f"trim_{trim}"], DELAY_TRIM_READ))
+                    at += DELAY_TRIM_HOLD
+    return steps, at + 20e-12
 
 
 def slicer_load():
@@ -362,8 +383,8 @@ def slicer_load():
 
 def delay_deck(lane, header, netlist, found):
     """Delay of the lane's clock path in one run, with a clock source at the pads of the swing the lane
-    delivers: the delay code stepped through DELAY_POINTS, then one phase's trim code through
-    DELAY_TRIM_POINTS.
+    delivers: the delay code stepped through DELAY_POINTS, with one phase's trim stepped through
+    DELAY_TRIM_POINTS at DELAY_TRIM_CODE.
 
     The path is loaded as in the lane: seven dummy lanes on the spine, twelve slicers on the slicer
     clocks and one gate on the ring clock.
@@ -381,16 +402,13 @@ def delay_deck(lane, header, netlist, found):
               "Rclkp cps clkp 50", "Rclkn cns clkn 50", "Ven ens 0 {vdd}", "Ren ens en 1k",
               f"Vcmp cmps 0 {vdd - 0.14:.4f}", "Rcmp cmps cmp 50", f"Vcmn cmns 0 {vdd - 0.18:.4f}", "Rcmn cmns cmn 50"]
 
-    # the codes in force from each step on: delay code, then the stepped phase's trim code
-    delay_start = start + DELAY_SETTLE
-    trim_start = delay_start + len(DELAY_POINTS) * DELAY_HOLD
-    steps = [(delay_start + index * DELAY_HOLD, code, DELAY_TRIM_PRESET) for index, code in enumerate(DELAY_POINTS)]
-    steps += [(trim_start + index * DELAY_TRIM_HOLD, DELAY_TRIM_CODE, code) for index, code in enumerate(DELAY_TRIM_POINTS)]
+    # the codes in force from each step on
+    steps, stop = delay_steps()
 
     def stepped(name, codes):
         """A code bit through 1 kohm, changed with 20 ps edges at the steps."""
         points, level = [(0.0, 0.0)], 0.0
-        for (at, _, _), value in zip(steps, codes):
+        for (at, *_), value in zip(steps, codes):
             value = vdd * value
             if value != level:
                 points += [(at, level), (at + 20e-12, value)]
@@ -398,18 +416,18 @@ def delay_deck(lane, header, netlist, found):
         return [f"V{name} {name}s 0 pwl({pwl(points)})", f"R{name} {name}s {name} 1k"]
 
     for bit in range(7):
-        lines += stepped(f"dly{bit}", [(code >> bit) & 1 for _, code, _ in steps])
+        lines += stepped(f"dly{bit}", [(code >> bit) & 1 for _, code, *_ in steps])
     for phase in range(4):
         for bit in range(5):
             if phase == DELAY_TRIM_PHASE:
-                lines += stepped(f"ptrim_{phase}_{bit}", [(code >> bit) & 1 for _, _, code in steps])
+                lines += stepped(f"ptrim_{phase}_{bit}", [(code >> bit) & 1 for _, _, code, *_ in steps])
             else:
                 lines += [f"Vptrim_{phase}_{bit} ptrim_{phase}_{bit}s 0 {vdd * ((DELAY_TRIM_PRESET >> bit) & 1):.4g}",
                           f"Rptrim_{phase}_{bit} ptrim_{phase}_{bit}s ptrim_{phase}_{bit} 1k"]
 
     lines.append("xrxclock clkp clkn en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
-    for index in range(1, 8):
-        lines.append(f"xspine{index} rph0 rph1 rph2 rph3 vddb 0 rx_lane_load")
+    # the other lanes' loads as one instance of seven, which drops only their own mismatch
+    lines.append("xspine1 rph0 rph1 rph2 rph3 vddb 0 rx_lane_load lanes=7")
     delays = " ".join(f"dly{bit}" for bit in range(7))
     trims = " ".join(f"ptrim_{phase}_{bit}" for phase in range(4) for bit in range(5))
     lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} {trims} en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
@@ -419,14 +437,10 @@ def delay_deck(lane, header, netlist, found):
     lines.append("xringload ring_clk ring_clkb vddb 0 inv nf=4")
     texts = [pathlib.Path(netlist).read_text()] + [path.read_text() for path in assemblies] + ["\n".join(lines)]
     lines += hierarchy.ic_lines(hierarchy.holds(lines, texts, vdd)) + [f"* transistors {hierarchy.transistors(lines, texts)}"]
-    stop = trim_start + len(DELAY_TRIM_POINTS) * DELAY_TRIM_HOLD + 20e-12
-    lines += [".options klu method=trap reltol=1e-3", f".tran 0.5p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:.1f}p", ".control", "run"]
-    for index, code in enumerate(DELAY_POINTS):
-        after = delay_start + index * DELAY_HOLD + DELAY_READ
-        lines += [f"meas tran sample_{code} when v(sclk0)={vdd / 2:.4f} rise=1 td={after * 1e12:.0f}p", f"print sample_{code}"]
-    for index, code in enumerate(DELAY_TRIM_POINTS):
-        after = trim_start + index * DELAY_TRIM_HOLD + DELAY_TRIM_READ
-        lines += [f"meas tran trim_{code} when v(sclk{DELAY_TRIM_PHASE})={vdd / 2:.4f} rise=1 td={after * 1e12:.0f}p",
-                  f"print trim_{code}"]
+    lines += [".options klu method=trap reltol=1e-3", f".tran 0.5p {stop * 1e12:.0f}p 0 {DELAY_MAX_STEP * 1e12:.1f}p", ".control", "run"]
+    for at, _, _, names, read in steps:
+        for name in names:
+            clock = 0 if name.startswith("sample") else DELAY_TRIM_PHASE
+            lines += [f"meas tran {name} when v(sclk{clock})={vdd / 2:.4f} rise=1 td={(at + read) * 1e12:.0f}p", f"print {name}"]
     lines += ["rusage all", "echo lane_run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -248,24 +248,50 @@ class ModelError(unittest.TestCase):
 class DelayEdges(unittest.TestCase):
     HOLD = 4 * decks.SLOT
 
+    def starts(self, count):
+        return [1e-9 + index * self.HOLD for index in range(count)]
+
     def edges(self, delays, phase=30e-12):
-        return [1e-9 + index * self.HOLD + phase + delay for index, delay in enumerate(delays)]
+        return [start + phase + delay for start, delay in zip(self.starts(len(delays)), delays)]
 
     def test_known_delays(self):
         delays = [0.0, 12e-12, 25e-12, 41e-12]
-        found = characterise.delays_from_edges(self.edges(delays), self.HOLD, decks.SLOT)
+        found = characterise.delays_from_edges(self.edges(delays), self.starts(4), decks.SLOT)
         for wanted, got in zip(delays, found):
             self.assertAlmostEqual(got * 1e12, wanted * 1e12, places=6)
+
+    def test_twice_the_delays(self):
+        once = characterise.delays_from_edges(self.edges([0.0, 10e-12, 20e-12]), self.starts(3), decks.SLOT)
+        twice = characterise.delays_from_edges(self.edges([0.0, 20e-12, 40e-12]), self.starts(3), decks.SLOT)
+        self.assertAlmostEqual(twice[2] / once[2], 2.0, places=6)
+
+    def test_steps_of_unequal_length(self):
+        # two periods, then four: each edge is taken against its own step's start
+        starts = [1e-9, 1e-9 + 2 * decks.SLOT, 1e-9 + 6 * decks.SLOT]
+        edges = [start + 150e-12 + delay for start, delay in zip(starts, [0.0, 7e-12, 13e-12])]
+        found = characterise.delays_from_edges(edges, starts, decks.SLOT)
+        self.assertAlmostEqual(found[1] * 1e12, 7.0, places=6)
+        self.assertAlmostEqual(found[2] * 1e12, 13.0, places=6)
 
     def test_edge_that_wrapped_to_the_next_period(self):
         # 150 ps of delay pushes the edge out of its window, so the edge one period earlier is read
         edges = self.edges([0.0, 100e-12, 150e-12 - decks.SLOT])
-        found = characterise.delays_from_edges(edges, self.HOLD, decks.SLOT)
+        found = characterise.delays_from_edges(edges, self.starts(3), decks.SLOT)
         self.assertAlmostEqual(found[2] * 1e12, 150.0, places=6)
 
     def test_delay_grows_in_order_of_code(self):
-        found = characterise.delays_from_edges(self.edges([0.0, 30e-12, 20e-12]), self.HOLD, decks.SLOT)
+        found = characterise.delays_from_edges(self.edges([0.0, 30e-12, 20e-12]), self.starts(3), decks.SLOT)
         self.assertLess(found[2], found[1])
+
+    def test_step_off_the_clock_grid_fails(self):
+        starts = self.starts(3)
+        starts[2] += 30e-12
+        with self.assertRaisesRegex(spice.BenchError, "whole number of periods"):
+            characterise.delays_from_edges(self.edges([0.0, 1e-12, 2e-12]), starts, decks.SLOT)
+
+    def test_missing_edge_fails(self):
+        with self.assertRaises(spice.BenchError):
+            characterise.delays_from_edges(self.edges([0.0, 1e-12]), self.starts(3), decks.SLOT)
 
 
 class PhaseTrim(unittest.TestCase):
@@ -279,11 +305,14 @@ class PhaseTrim(unittest.TestCase):
     def printed(self, trims, skip=None, garble=None):
         """ngspice's printed edges: the delay line 0.5 ps a code, the trim as given per stepped code."""
         lines = []
-        for index, code in enumerate(decks.DELAY_POINTS):
-            lines.append(f"sample_{code} = {1e-9 + index * decks.DELAY_HOLD + 30e-12 + code * 0.5e-12:.6e}")
-        for index, code in enumerate(decks.DELAY_TRIM_POINTS):
-            value = f"{2e-9 + index * decks.DELAY_TRIM_HOLD + 50e-12 + trims[code]:.6e}"
-            lines.append(f"trim_{code} = {garble.split(':')[1] if code == garble_code(garble) else value}")
+        steps = decks.delay_steps()[0]
+        for at, _, _, names, read in steps:
+            for name in names:
+                # the first edge after the read opens, on a grid that the first step's start sets
+                code = int(name.split("_")[1])
+                delay = 30e-12 + (code * 0.5e-12 if name.startswith("sample") else trims[code])
+                value = at + read + (steps[0][0] + delay - at - read) % decks.SLOT
+                lines.append(f"{name} = {garble.split(':')[1] if name == f'trim_{garble_code(garble)}' else f'{value:.6e}'}")
         return "\n".join(line for line in lines if not (skip and line.startswith(skip))) + "\n"
 
     def run_with(self, output):
@@ -316,27 +345,69 @@ class PhaseTrim(unittest.TestCase):
         with self.assertRaisesRegex(spice.BenchError, "trim_16"):
             self.run_with(self.printed(trims, garble="16:2.0e-9x"))
 
-    def test_deck_steps_one_phase(self):
+    def deck(self):
         netlist = pathlib.Path(self.folder.name) / "cells.spice"
         netlist.write_text("\n".join(path.read_text() for path in sorted((spice.ROOT / "circuits").glob("*.sp"))))
-        text = decks.delay_deck(bench(), "header.spice", netlist, self.found)
-        sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("Vptrim_")}
-        self.assertEqual(len(sources), 20)
+        return decks.delay_deck(bench(), "header.spice", netlist, self.found)
+
+    def test_spine_carries_seven_lanes_loads(self):
+        spine = [line for line in self.deck().splitlines() if line.startswith("xspine")]
+        self.assertEqual(spine, ["xspine1 rph0 rph1 rph2 rph3 vddb 0 rx_lane_load lanes=7"])
+
+    def test_clock_path_draws_the_lane_decks_mismatch(self):
+        folder = pathlib.Path(self.folder.name)
+        corner_header.main_for("tt", folder)
+        text = self.deck()
+        whole = decks.Lane({"vdd": VDD, "corner": "tt"}, [])
+        whole.aggressor_levels = [1] * 64
+        lane_text = whole.deck("lane", folder, folder / "header.spice", folder / "cells.spice", [0] * 64, 0, decks.default_codes(),
+                               1e-9, ["v(inp)"], "wave.txt")
+        # a slicer's key starts at its phase, below rx_data in the lane deck
+        delay, lane_deck = ({key[key.find(".xph"):] if ".xph" in key else key: value for key, value in offsets(folder, deck, name).items()}
+                            for deck, name in ((text, "delay.sp"), (lane_text, "lane.sp")))
+        for part in (".xrxclock.xdiv.", ".xrxclock.xcmos.", ".xrxlaneclock.xdly.", ".xrxlaneclock.xbuf.", ".xph2.xslc1."):
+            own = {name: value for name, value in delay.items() if part in name}
+            self.assertGreater(len(own), 8, part)
+            self.assertEqual(own, {name: lane_deck[name] for name in own})
+
+    def test_deck_steps_one_phase(self):
+        text = self.deck()
+        sources = {line.split()[0]: line for line in text.splitlines() if line.startswith(("Vptrim_", "Vdly"))}
+        self.assertEqual(len(sources), 27)
         # every other phase rests at mid-code, bit 4 high
         for phase in (1, 2, 3):
             for bit in range(5):
                 self.assertTrue(sources[f"Vptrim_{phase}_{bit}"].endswith(" 0.7" if bit == 4 else " 0"), sources[f"Vptrim_{phase}_{bit}"])
-        # phase 0 sits at 16 through the delay steps, then steps 0, 8, 15, 16, 24, 31
-        trim_start = decks.PHASE_START + decks.DELAY_SETTLE + len(decks.DELAY_POINTS) * decks.DELAY_HOLD
-        for index, code in enumerate(decks.DELAY_TRIM_POINTS):
-            at = trim_start + index * decks.DELAY_TRIM_HOLD + decks.DELAY_TRIM_READ
-            got = sum(pwl_value(sources[f"Vptrim_0_{bit}"], at) / VDD * (1 << bit) for bit in range(5))
-            self.assertAlmostEqual(got, code)
-        self.assertAlmostEqual(sum(pwl_value(sources[f"Vptrim_0_{bit}"], trim_start - 1e-12) / VDD * (1 << bit) for bit in range(5)), 16)
+        # phase 0 sits at 16 through the delay steps and steps 0, 8, 15, 24 and 31 at delay code 64
+        steps = decks.delay_steps()[0]
+        trims = [step for step in steps if step[2] != decks.DELAY_TRIM_PRESET]
+        self.assertEqual([step[2] for step in trims], [0, 8, 15, 24, 31])
+        for at, code, trim, names, read in steps:
+            for source, wanted in (("Vptrim_0_", trim), ("Vdly", code)):
+                got = sum(pwl_value(sources[f"{source}{bit}"], at + read) / VDD * (1 << bit) for bit in range(5 if source == "Vptrim_0_" else 7))
+                self.assertAlmostEqual(got, wanted, msg=names)
+            for name in names:
+                self.assertIn(f"meas tran {name} when v(sclk0)={VDD / 2:.4f} rise=1 td={(at + read) * 1e12:.0f}p", text)
+        self.assertEqual(sorted(name for step in steps for name in step[3] if name.startswith("trim")),
+                         sorted(f"trim_{code}" for code in decks.DELAY_TRIM_POINTS))
+        self.assertEqual(next(step for step in steps if "trim_16" in step[3])[3], ["sample_64", "trim_16"])
+        # every step is a whole number of periods long, and one that changes the delay code at least four
+        ends = [step[0] for step in steps[1:]] + [decks.delay_steps()[1]]
+        for index, ((at, code, *_), end) in enumerate(zip(steps, ends)):
+            if index < len(steps) - 1:
+                self.assertAlmostEqual((end - at) / decks.SLOT, round((end - at) / decks.SLOT))
+            if index == 0 or code != steps[index - 1][1]:
+                self.assertGreaterEqual(end - at, 4 * decks.SLOT - 1e-15)
         line = next(line for line in text.splitlines() if line.startswith("xrxlaneclock"))
         self.assertIn("dly6 ptrim_0_0 ptrim_0_1", line)
         self.assertIn("ptrim_3_4 en sclk0", line)
         self.assertIn("meas tran trim_31 when v(sclk0)", text)
+
+
+def offsets(folder, text, name):
+    deck = pathlib.Path(folder) / name
+    deck.write_text(text)
+    return mismatch.offsets(mismatch.read_deck(deck), 11, 0.02)
 
 
 def garble_code(garble):
