@@ -183,3 +183,10 @@ Crosstalk under the drivers' hand-over ripple
 The first pulse deck with an isolated pulse on each driver and on each neighbour read the neighbours' far-end crosstalk at up to -3.5 and -4.1 mV a level unit at tt (lane bench's pulse deck, run by hand at tt, folder ``pulse_tt``). The four drivers' hand-over leaves a ripple of about 8 mVpp at the slicer input that repeats every four symbols, and the neighbours' windows read it as crosstalk. The ripple is now averaged over three periods of quiet line ahead of the first pulse and taken off every response. The crosstalk is then +1.5 and -1.8 mV a level unit, and driver 0's first post-cursor falls from 13.8 to 10.3 mV.
 
 The neighbours' sources drive their lines without a driver ahead of them, so their crosstalk reaches the slicer input about one UI ahead of the victim's pulse, and it began before the frame that opens two UI ahead of driver 0's peak. The crosstalk responses now start 80 ps earlier, and the neighbours send their pulses two UI later so that the last driver's tail has died down by then (folder ``pulse2_tt``).
+
+Cost of the lane's characterisation
+-----------------------------------
+
+The pulse deck and the delay deck took 493 and 510 CPU seconds at ss_hot and the slicer offsets 143 (lane bench at ss_hot on the integration of commit bf82949, schematic), against about 8 CPU minutes for the whole characterisation at a corner. The pulse deck's operating point took 1,267 of its 18,419 Newton iterations under dynamic gmin stepping, and it now uses source stepping like the PRBS deck (139 iterations). The seven other lanes' loads on the spine are one instance of seven lanes in both decks, which leaves out only their own mismatch. The delay deck steps phase 0's trim at delay code 64 inside the delay sweep, two clock periods a trim code, and runs at a 2 ps largest time step, because it reads clock edges alone. Every delay and trim step stayed within 0.11 ps of the earlier deck, and the pulses, t_0 and the lags within 0.002 mV and 0.04 ps (runs by hand at ss_hot, folders ``d_old2`` and ``p_v2``).
+
+Two further cuts moved figures and were left out. With a 1.5 ps largest step the pulse deck's responses stayed within 0.1 mV of the 1 ps run, but the peaks of drivers 1 and 2 moved by 1 ps on the 1 ps grid, so their printed pre-cursors moved by 0.6 and 0.8 mV (folder ``p_v3``). A delay deck on the lane's own clock path alone, with clk_cmos fed from sources that replay the divider's outputs as the pulse deck gives them, read up to 1.3 ps less delay at code 127 with sines at the inputs, 0.17 to 0.30 ps less with 8 ps edges and equal high and low times, and 0.56 ps less with the pulse deck's own high times of 80.6 to 81.3 ps (folders ``d_dev2``, ``d_dev3`` and ``d_dev4``). The line's delay per code depends on the edges and the duty cycle of the spine at that level, so the delay deck keeps the shared path from the clock pads.
