@@ -348,9 +348,7 @@ DELAY_TRIM_CODE = 64
 DELAY_TRIM_HOLD = 2 * SLOT
 DELAY_TRIM_READ = SLOT
 DELAY_TRIM_PRESET = 16
-# the delay deck reads clock edges alone and no slicer decision, so it takes 2 ps, which moved no delay or
-# trim step by more than 0.11 ps against 1 ps at ss_hot and took a third of the deck's Newton iterations off
-DELAY_MAX_STEP = 2e-12
+DELAY_MAX_STEP = MAX_STEP
 
 
 def delay_steps():
