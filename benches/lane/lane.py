@@ -134,6 +134,8 @@ def train(lane, folder, header, netlist):
     # off, delay code 0; the stand-ins have no analog path of their own
     pattern, neighbours, length = pulse_pattern()
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), "v(clkp_far)", "v(clkn_far)"]
+    if not lane.standins:
+        probes += [name for name in hierarchy.divider_state.probes() if name not in probes]
     title = f"lane characterisation at {lane.params['corner']}"
     if lane.standins:
         timing = lane
@@ -147,6 +149,9 @@ def train(lane, folder, header, netlist):
         stop = timing.first_symbol + (length + 1) * UI
         text = timing.pulse_deck(title, folder, header, netlist, pattern, BACKGROUND, stop, probes, "wave_char.txt", neighbours)
     simulate(folder, "lane_char", text, sample)
+    if not lane.standins:
+        # the lags and t0 belong to the state that the PRBS run holds, so the pulse deck's state is checked too
+        print(f"char_divider_state = {divider_state_of(timing, folder / 'wave_char.txt', timing.first_symbol + 16 * UI, 'pulse deck')}")
     found = characterise(timing, folder / "wave_char.txt")
     delays, trims = delay_per_code(lane, folder, header, netlist, found, sample)
     codes = choose_taps(found)
@@ -206,16 +211,16 @@ def run_prbs(lane, folder, header, netlist, gray, codes):
         raise BenchError("the PRBS run printed no count of Newton iterations or of transistors")
     print(f"prbs_transistor_iterations = {work:.4g}")
     if "rx_clock" not in lane.standins:
-        print(f"divider_state = {divider_state_of(lane, folder / 'wave.txt')}")
+        print(f"divider_state = {divider_state_of(lane, folder / 'wave.txt', lane.first_symbol, 'PRBS run')}")
 
 
-def divider_state_of(lane, path):
-    """The RX divider's state over the compared words, which must be the state the deck held."""
+def divider_state_of(lane, path, settled, run):
+    """The RX divider's state after settled, which must be the state the deck held."""
     try:
         table = read(path, [name[2:-1] for name in hierarchy.divider_state.probes()])
-        return hierarchy.divider_state.check(table, lane.divider_state, lane.vdd, settled=lane.first_symbol)
+        return hierarchy.divider_state.check(table, lane.divider_state, lane.vdd, settled=settled)
     except hierarchy.divider_state.DividerStateError as error:
-        raise BenchError(f"PRBS run: {error}") from None
+        raise BenchError(f"{run}: {error}") from None
 
 
 # the threshold pair of every slicer, as the lane deck names it

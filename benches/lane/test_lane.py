@@ -524,7 +524,7 @@ class ThresholdDrift(unittest.TestCase):
 
 
 class DividerState(unittest.TestCase):
-    """The PRBS run's state check on a written table, with the divider's edges of the common tests."""
+    """The state check of the PRBS run and the pulse deck on a written table, with the divider's edges of the common tests."""
 
     def write(self, folder, initial):
         sys.path.insert(0, str(spice.ROOT / "benches" / "common"))
@@ -539,17 +539,22 @@ class DividerState(unittest.TestCase):
 
     def test_stated_state_passes(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.assertEqual(lane.divider_state_of(bench(), self.write(folder, initial=1)), 0)
+            self.assertEqual(lane.divider_state_of(bench(), self.write(folder, initial=1), bench().first_symbol, "PRBS run"), 0)
 
     def test_other_state_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(spice.BenchError):
-                lane.divider_state_of(bench(), self.write(folder, initial=0))
+                lane.divider_state_of(bench(), self.write(folder, initial=0), bench().first_symbol, "PRBS run")
 
     def test_missing_table_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(spice.BenchError):
-                lane.divider_state_of(bench(), pathlib.Path(folder) / "wave.txt")
+                lane.divider_state_of(bench(), pathlib.Path(folder) / "wave.txt", bench().first_symbol, "PRBS run")
+
+    def test_settled_after_the_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(spice.BenchError):
+                lane.divider_state_of(bench(), self.write(folder, initial=1), 2.4e-9, "pulse deck")
 
 
 class ComparedWindow(unittest.TestCase):
