@@ -290,3 +290,8 @@ Cost of the lane's characterisation
 The pulse deck and the delay deck took 493 and 510 CPU seconds at ss_hot and the slicer offsets 143 (lane bench at ss_hot on the integration of commit bf82949, schematic), against about 8 CPU minutes for the whole characterisation at a corner. The pulse deck's operating point took 1,267 of its 18,419 Newton iterations under dynamic gmin stepping, and it now uses source stepping like the PRBS deck (139 iterations). The seven other lanes' loads on the spine are one instance of seven lanes in both decks, which leaves out only their own mismatch. The delay deck steps phase 0's trim at delay code 64 inside the delay sweep, two clock periods a trim code, which shortens it from 8.1 to 6.8 ns. Every delay and trim step stayed within 0.18 ps of the earlier deck at ss_hot and within 0.01 ps at ff_cold, and the pulses, t_0 and the lags within 0.002 mV and 0.04 ps (runs by hand at ss_hot and ff_cold, folders ``d_old1``, ``ab_ff_after1`` and ``p_v2``).
 
 Three further cuts moved figures or failed and were left out. At a 2 ps largest time step the delay deck took half the Newton iterations and stayed within 0.11 ps at ss_hot (folder ``d_old2``), but it stopped at ff_cold with a time step too small at the clock pads (folder ``ab_ff_after``). With a 1.5 ps largest step the pulse deck's responses stayed within 0.1 mV of the 1 ps run, but the peaks of drivers 1 and 2 moved by 1 ps on the 1 ps grid, so their printed pre-cursors moved by 0.6 and 0.8 mV (folder ``p_v3``). A delay deck on the lane's own clock path alone, with clk_cmos fed from sources that replay the divider's outputs as the pulse deck gives them, read up to 1.3 ps less delay at code 127 with sines at the inputs, 0.17 to 0.30 ps less with 8 ps edges and equal high and low times, and 0.56 ps less with the pulse deck's own high times of 80.6 to 81.3 ps (folders ``d_dev2``, ``d_dev3`` and ``d_dev4``). The line's delay per code depends on the edges and the duty cycle of the spine at that level, so the delay deck keeps the shared path from the clock pads.
+
+Model against transistors over the eye
+--------------------------------------
+
+With the phase trims the lane trained on the model and carried PRBS7 without error over 128 symbols at ss_hot, but the transistors' eye at the slicer clocks was 37.1 mV against the model's 60.0 mV (lane bench run by hand at ss_hot on the integration of commit bf82949, schematic, eye over the window before the compared symbols were placed). The eye scans of the two, heights against a common sampling offset, have nearly the same peak (60.7 mV at +4 ps on transistors, 60.2 mV at +1 ps in the model), so the transistors' data reach the slicer clocks about 3.5 ps later than the model places them. The pulse deck's slicer clocks, moved by the delay and trim codes that the training chose, predict the PRBS run's edges within 1.4 to 2.0 ps, so most of the difference lies on the data's side: the pulse deck feeds the driver line from sources that change 60 ps before each window, while the PRBS run's copies come from the retime flops. At tt the same comparison gave 50.9 mV against 58.9 mV (15.8 %), and there the transistors' scan falls from 50.9 mV at 0 ps to 2.1 mV at +6 ps while the model's holds 45.7 mV, because after the clock edge the input carries the slicers' own kickback, which neither the model nor the pulse deck's averaged responses hold (run by hand at tt on the integration of commit 46cbb87). The cause of the data's lateness is not found yet, and the model's t_0 is still taken from the pulse deck (``lane:spec:model_agreement``).
