@@ -28,6 +28,9 @@ EDGE = 5e-12
 BITS = {-3: (0, 0), -1: (0, 1), 1: (1, 0), 3: (1, 1)}
 COLUMNS = ["outp", "outn", "clkp", "clkn", "itx", "iclk", "ifar", "ifarclk"]
 MAX_STEP = "3p"
+# the forwarded clock's blends at eight times their first size stopped the levels run at ff_cold with a time
+# step too small at 3 ps, so the runs that carry the clock take 2 ps
+CLOCK_MAX_STEP = "2p"
 
 # levels run: the enables rise at EN_TIME on a steady +3, then runs of six of each level
 EN_TIME = 100e-12
@@ -177,7 +180,7 @@ def deck(symbols, vdd, header, netlist, clock=False, enable_step=False, blocks=N
         lines += ["rclkp vddfarclk clkp 1k", "rclkn vddfarclk clkn 1k"]
 
     stop = (len(symbols) + 2) * UI
-    lines += ["", f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP}", ".control", "run",
+    lines += ["", f".tran 1p {stop * 1e12:.0f}p 0 {CLOCK_MAX_STEP if clock else MAX_STEP}", ".control", "run",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata wave.txt v(outp) v(outn) v(clkp) v(clkn) i(vtx) i(vclk) i(vfar) i(vfarclk)",
               "rusage all", "echo driver_run_done", ".endc", ".end"]
