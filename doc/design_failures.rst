@@ -295,3 +295,8 @@ Model against transistors over the eye
 --------------------------------------
 
 With the phase trims the lane trained on the model and carried PRBS7 without error over 128 symbols at ss_hot, but the transistors' eye at the slicer clocks was 37.1 mV against the model's 60.0 mV (lane bench run by hand at ss_hot on the integration of commit bf82949, schematic, eye over the window before the compared symbols were placed). The eye scans of the two, heights against a common sampling offset, have nearly the same peak (60.7 mV at +4 ps on transistors, 60.2 mV at +1 ps in the model), so the transistors' data reach the slicer clocks about 3.5 ps later than the model places them. The pulse deck's slicer clocks, moved by the delay and trim codes that the training chose, predict the PRBS run's edges within 1.4 to 2.0 ps, so most of the difference lies on the data's side: the pulse deck feeds the driver line from sources that change 60 ps before each window, while the PRBS run's copies come from the retime flops. At tt the same comparison gave 50.9 mV against 58.9 mV (15.8 %), and there the transistors' scan falls from 50.9 mV at 0 ps to 2.1 mV at +6 ps while the model's holds 45.7 mV, because after the clock edge the input carries the slicers' own kickback, which neither the model nor the pulse deck's averaged responses hold (run by hand at tt on the integration of commit 46cbb87). The cause of the data's lateness is not found yet, and the model's t_0 is still taken from the pulse deck (``lane:spec:model_agreement``).
+
+Driver testbench at ff_cold with the resized forwarded clock
+------------------------------------------------------------
+
+With tx_clkfwd's blends at eight times their first size, the driver testbench's levels run, the one that carries the forwarded clock, stopped at ff_cold with a time step too small (at 0.94 ns, reported at a bench phase input), at its 3 ps largest step (CI run on a clean clone of commit 7dbd222). The forwarded clock was checked at tt and ss_hot only when it was resized. The same deck with gear integration, with 10 fF at each phase input or with a tighter relative tolerance stopped as well, and at a 2 ps largest step it ran through. The runs that carry the clock now take 2 ps, and the testbench meets its rows at the four corners (``signoff sim`` of the driver testbench at commit 73e144c: level ratio 0.993 at ss_hot, de-emphasis range 8.86 dB at ff_cold, largest step 0.79 dB at ss_hot).
