@@ -294,6 +294,12 @@ def report(lane, folder, gray, model):
     # time, which the eye's own alignment gives, less half a UI to keep the edges off the window's ends
     flight = (first - eye_over(start, end)["offset_symbols"]) * UI - UI / 2
     start, end = start + flight, end + flight
+    # with the phases' own lags and trims a window edge can fall within a few ps of a sample, so the first
+    # sample may still be a neighbouring symbol; the window then moves by half a UI at a time
+    for shift in (0.0, UI / 2, -UI / 2):
+        if round(eye_over(start + shift, end + shift)["offset_symbols"]) == first:
+            start, end = start + shift, end + shift
+            break
     eye = eye_over(start, end, "--scan", folder / "eye_scan.csv")
     if round(eye["offset_symbols"]) != first:
         raise BenchError(f"the eye's first sample is sent symbol {eye['offset_symbols']:.0f}, not the first compared one, {first}")
