@@ -17,72 +17,67 @@ Every block is hand-written SPICE on ASAP7 0.7 V FinFETs (BSIM-CMG), simulated i
 
 ## Results
 
-Every figure below comes from the schematic (pre-layout transistors in ngspice) or, where the row says so, from the model. The lane's figures come from the lane bench run by hand at each corner on commit b542b0e (`python3 benches/lane/lane.py --corner CORNER`), and the blocks' figures from the CI run on a clean clone of commit 42a8c45 under `signoff run`, whose circuits are unchanged since. `signoff/pending` lists every row and part that is not met, with its reason.
+Every figure below comes from the schematic (pre-layout transistors in ngspice) or, where the row says so, from the model. Unless a row says otherwise, the figures come from the CI run on a clean clone of commit 7dbd222 under `signoff run`. Its lane bench at ss_hot stopped in its report on an off-by-one in the eye window, so ss_hot's lane figures were measured again from that run's own waves after the fix (commit a00d390, `lane.py --report-only`), and its driver testbench at ff_cold stopped with a time step too small, so the driver's ff_cold figures come from `signoff sim` at commit 73e144c, which runs the clock at a 2 ps step. `signoff/pending` lists every row and part that is not met, with its reason.
 
-The lane's blocks meet their rows at all four corners. The whole lane trains itself on the model with its logic and then carries PRBS7 on transistors without error over 128 symbols (256 bits) at tt, ss_cold and ff_cold. A short run proves no low error rate. At ss_hot the four slicer clocks lag quadrature by up to 11.0 ps with the lane's mismatch sample, the logic's training ends in the failure status and no PRBS run follows. At ss_cold phase 0 samples about 10 ps ahead of its eye centre, which leaves an eye of 16.3 mV against the 30 mV that the specification asks for at the slow corner. Both are open in the pending list (`review-sclk-skew`, `review-tx-driver-skew`).
+Each phase of the receiver now has a 5-bit phase trim at the end of its delay chain, which the logic centres on that phase's own error count after the common deskew, and the model knows the four drivers' pulses, both neighbours' crosstalk and each phase's lag and trim. The lane trains itself on the model at all four corners and carries PRBS7 on transistors without error over 128 symbols (256 bits) at tt and ss_hot. A short run proves no low error rate. At ss_cold the transistors' eye peaks about 8 ps after the slicer clocks that the training placed, which leaves a 4.2 mV eye and 1 error in 128 symbols. At ff_cold the PRBS run stops with a time step too small at 3.46 ns at its 1.5 ps largest step. Both are open in the pending list.
 
 ![Eye at the slicer input at tt](doc/lane_eye_tt.png)
 
 ![Eye at the slicer input at ss_cold](doc/lane_eye_ss_cold.png)
 
-The eyes above come from the lane bench's PRBS runs at tt and at ss_cold, the slow corner that ran (runs by hand at commit b542b0e, schematic). Each overlays two UI around every slicer clock edge of the compared window, with the three thresholds of phase 0 dashed.
+The eyes above come from the lane bench's PRBS runs at tt and at ss_cold, the worst slow corner (CI run of 7dbd222, schematic). Each overlays two UI around every slicer clock edge of the compared symbols, with the three thresholds of phase 0 dashed.
 
 ### Rows of the specification
 
 | Row | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| PRBS7 errors over at least 127 symbols (lane) | 0 | 0 of 128 | training failed | 0 of 128 | 0 of 128 |
-| Smallest eye height at the slicer input (lane) | at least 30 mVppd, slow corner | 63.3 mV | no PRBS run | 16.3 mV | 65.0 mV |
-| Lane energy (lane) | at most 0.8 pJ/bit at typical | 0.536 pJ/bit | | 0.558 pJ/bit | 0.665 pJ/bit |
+| PRBS7 errors over at least 127 symbols (lane) | 0 | 0 of 128 | 0 of 128 | 1 of 128 | run stopped |
+| Smallest eye height at the slicer input (lane) | at least 30 mVppd, slow corner | 50.9 mV | 35.6 mV | 4.2 mV | |
+| Eye width at the slicer input (lane, stretch) | at least 0.4 UI, slow corner | 0.486 UI | 0.385 UI | 0.362 UI | |
+| Lane energy (lane) | at most 0.8 pJ/bit at typical | 0.548 pJ/bit | 0.440 pJ/bit | 0.546 pJ/bit | |
 | Level ratio into 100 ohm (driver) | at least 0.92, slow corner | 0.995 | 0.993 | 0.996 | 0.996 |
-| De-emphasis range (driver) | at least 7 dB | 9.04 dB | 9.08 dB | 8.92 dB | 8.88 dB |
-| Largest de-emphasis step (driver) | at most 1 dB | 0.80 dB | 0.87 dB | 0.80 dB | 0.70 dB |
+| De-emphasis range (driver) | at least 7 dB | 9.01 dB | 8.85 dB | 8.92 dB | 8.86 dB |
+| Largest de-emphasis step (driver) | at most 1 dB | 0.76 dB | 0.79 dB | 0.76 dB | 0.67 dB |
 | Slicer offset after trim, 30 seeds (offset) | at most 8 mV | 3.02 mV | 3.02 mV | 2.60 mV | 2.74 mV |
-| Clock delay line range (delay) | at least 40 ps | 72.2 ps | 78.0 ps | 73.1 ps | 71.6 ps |
-| Largest delay step over 128 codes (delay) | at most 2.5 ps | 0.69 ps | 0.83 ps | 0.73 ps | 0.69 ps |
-| Model against transistors, eye height | within 20% | 6.1% | no PRBS run | 240% | 9.0% |
-| Wake of eight lanes (model) | at most 64 word clocks | 48 word clocks on the model's typical test input (logic bench), no model bench yet | | | |
-| Logic bench failures, cases, unknown outputs after reset in Icarus | 0, at least 6, 0 | 0, 22, 0 | | | |
+| Clock delay line range (delay) | at least 40 ps | 72.1 ps | 77.5 ps | 72.8 ps | 71.6 ps |
+| Largest delay step over 128 codes (delay) | at most 2.5 ps | 0.73 ps | 0.77 ps | 0.68 ps | 0.73 ps |
+| Model against transistors, eye height | within 20% | 15.8% | 67.9% | 1070% | |
+| Wake of eight lanes (model) | at most 64 word clocks | 47 word clocks on the model's typical test input (logic bench), no model bench yet | | | |
+| Logic bench failures, cases, unknown outputs after reset in Icarus | 0, at least 6, 0 | 0, 31, 0 | | | |
 | Channel loss, far-end crosstalk, pad capacitance | 6.0 to 6.3 dB, -36 to -32 dB, 150 fF | 6.15 dB, -34.0 dB, 150 fF | | | |
 
-### Blocks at the corners
+### Rows of the project's own
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| Divider divides 12.5 GHz from both start states, quiet without a clock | yes | yes | yes | yes |
-| Divider window at half of clk_buf's swing | 6 to 30 GHz | 6 to 26 GHz | 6 to 22 GHz | 6 to 30 GHz |
-| Quadrature at the spine (divider) | 0.52 ps | 1.26 ps | 0.53 ps | 0.14 ps |
-| clk_buf swing from the pads (divider) | 538 mVppd | 458 mVppd | 488 mVppd | 576 mVppd |
-| Shared RX clock path power (divider) | 0.77 mW | 0.59 mW | 0.80 mW | 1.05 mW |
-| Slicer-clock quadrature (delay) | 0.29 ps | 0.30 ps | 0.24 ps | 0.25 ps |
-| Delay line and phase buffers of one lane (delay) | 0.55 mW | 0.44 mW | 0.43 mW | 0.70 mW |
-| Main current, target 10 mA/rfactor (driver) | 10.36 mA | 8.63 mA | 12.08 mA | 12.99 mA |
-| Outer swing into 100 ohm (driver) | 259 mV | 259 mV | 242 mV | 260 mV |
-| Bias settling after tx_en (driver) | 370 ps | 450 ps | 450 ps | 290 ps |
-| Raw slicer offset sigma (offset) | 31.1 mV | 34.6 mV | 29.9 mV | 31.0 mV |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Phase trim range, smallest of the four phases (delay) | at least 30 ps at ss_hot | 32.5 ps | 39.7 ps | 36.9 ps | 27.9 ps |
+| Largest phase trim step (delay) | at most 2 ps | 1.23 ps | 1.59 ps | 1.43 ps | 1.24 ps |
+| Skew after the phase-trim search, every seed and divider state (skew) | at most 1.6 ps | 0.48 ps | 0.72 ps | 0.46 ps | 0.33 ps |
+| Raw skew before the trims (skew) | | 2.61 ps | 5.55 ps | 3.32 ps | 2.15 ps |
+| Skew difference between the divider's start states (skew) | at most 1.25 ps | 0.55 ps | 3.09 ps | 1.44 ps | 1.04 ps |
+| PRBS run's transistor-iterations (lane) | at most 1.2e8 | 1.67e8 | 1.60e8 | 1.66e8 | run stopped |
+| Divider toggles, window at half of clk_buf's swing (divider) | 6 to 15 GHz inside | 6 to 30 GHz | 6 to 26 GHz | 6 to 22 GHz | 6 to 30 GHz |
+| Quadrature at the spine, of the slicer clocks (divider, delay) | at most 2 ps | 0.52, 0.26 ps | 1.26, 0.34 ps | 0.53, 0.29 ps | 0.14, 0.24 ps |
+
+The skew testbench runs the lane's seed at every corner and seeds 1 to 8 more at ss_hot, each in both divider start states. At ss_hot over the nine seeds the forwarded clock's duty error has a sigma of 1.76 ps and its period alternation 0.74 ps, after tx_clkfwd's blends went to eight times and its window gates to four times their first size.
 
 ### The lane's characterisation, training and PRBS run
 
-The lane bench's partial decks, the model's training and the PRBS run at each corner, from the runs by hand at commit b542b0e. The cursors are those of the pulse with the tap codes in use, per level unit. The slicer clocks' lags are read from the pulse deck with the lane's mismatch sample, and the model's eye (noise-free, no crosstalk) samples each phase at its own lag.
-
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Main cursor, post-1, post-2, pre-cursor | 49.5, -0.6, 0.3, 1.6 mV | 47.0, 0.2, -0.5, 2.7 mV | 44.4, -0.3, -0.3, 1.4 mV | 50.0, 0.0, 0.3, 1.1 mV |
-| Post-1 and post-2 codes | 8, 1 | 10, 2 | 7, 2 | 6, 1 |
-| t_0, delay line range | 34.2 ps, 71.9 ps | 18.9 ps, 77.5 ps | 0.1 ps, 72.7 ps | 35.9 ps, 71.3 ps |
-| Lag of sclk1, sclk2, sclk3 behind quadrature | 6.2, 4.5, 3.7 ps | 11.0, 7.1, 5.9 ps | 9.5, 6.4, 5.6 ps | 4.0, 3.2, 2.4 ps |
-| Largest raw offset of the lane's twelve slicers | 56.0 mV | 59.9 mV | 51.7 mV | 56.7 mV |
-| Delay code found by the logic, training time | 69, 7,675 word clocks | training failed in framing (lane 2) | 58, 7,640 | 68, 7,693 |
-| Outer thresholds found by the logic | +100.0, -107.5 mV | | +92.5, -92.5 mV | +97.5, -107.5 mV |
-| Model eye height and width, lane 0 | 59.4 mV, 0.41 UI | | 55.5 mV, 0.36 UI | 59.1 mV, 0.48 UI |
-| PRBS7 errors, symbols compared | 0, 128 | no PRBS run | 0, 128 | 0, 128 |
-| Eye height and width at the slicer clocks | 63.3 mV, 0.406 UI | | 16.3 mV, 0.326 UI | 65.0 mV, 0.448 UI |
-| Mean -3 and +3 levels at the slicer input | -152.3, +147.1 mV | | -124.5, +118.9 mV | -152.9, +148.5 mV |
-| Power of both dies, energy, supply ripple | 26.8 mW, 0.536 pJ/bit, 8.0 mV | | 27.9 mW, 0.558 pJ/bit, 5.9 mV | 33.3 mW, 0.665 pJ/bit, 6.3 mV |
+| Post-1 and post-2 codes | 6, 2 | 7, 1 | 4, 1 | 6, 2 |
+| t_0, lags of sclk0 to sclk3 behind the fitted grid | 14.3 ps; -2.6, 1.8, -0.7, 1.6 ps | 8.8 ps; -4.4, 3.1, -1.3, 2.5 ps | 27.1 ps; -3.9, 2.8, -1.2, 2.3 ps | 11.7 ps; -1.7, 1.1, -0.4, 1.1 ps |
+| Delay code and phase trims found by the logic | 41; 18, 14, 17, 15 | 52; 18, 12, 16, 14 | 41; 10, 5, 9, 6 | 41; 18, 14, 16, 15 |
+| Model eye height (lane 0), training time | 58.9 mV, 42,124 word clocks | 59.7 mV, 42,196 | 48.9 mV, 42,088 | 75.9 mV, 42,142 |
+| Mean -3 and +3 levels at the slicer input | -156.2, +149.0 mV | -137.9, +132.4 mV | -129.2, +122.0 mV | |
+| Power of both dies, supply ripple over the compared symbols | 27.4 mW, 14.9 mV | 22.0 mW, 9.2 mV | 27.3 mW, 15.4 mV | |
+| Largest difference of the eye scans, -10 to +10 ps | 59.5 mV | 53.0 mV | 73.7 mV | |
+
+The eye scans give the smallest eye height when every slicer clock moves by a common offset. At ss_hot the transistors' scan peaks at 54.0 mV 4 ps after the clocks and the model's at 59.7 mV at the clocks, and at ss_cold the transistors' peaks at 43.6 mV 8 ps after them, so the lane samples early by the difference between the pulse deck's and the PRBS run's data timing (`review-model-timing`). The model's training takes about 42,000 word clocks with the phase trims, against 7,700 before.
 
 ![Training of lane 0 on the model at tt](doc/training_tt.png)
 
-The training trace above comes from the lane bench's training on the model at tt in the same run (model, not transistors).
+The training trace above comes from an earlier lane bench run at tt, before the phase trims (model, not transistors).
 
 ### Crossed corners
 
@@ -90,8 +85,7 @@ Each block's shortest testbench ran once by hand at the crossings of tools/cross
 
 ### Cost
 
-In the CI run on a clean clone of commit fe9c79a the lane bench took 43, 43 and 45 CPU minutes at tt, ss_cold and ff_cold, and stopped after the training at ss_hot. Its PRBS run takes 33 to 34 CPU minutes and 2.20e8 to 2.30e8 transistor-iterations, against the project's goal of 1.2e8 (`lane:goals`). The characterisation decks take about 7 (pulse), 4 (delay) and 2 (slicer offsets) CPU minutes. The delay testbench took 10.5 to 11.2 CPU minutes a corner and the offset testbench 4.1 to 5.3. The whole CI run, faults (164 s), tests and build included, took 233 CPU minutes and 51 minutes on eight cores, against the 200 CPU minutes that a 2-core machine can give it in 120 minutes (`review-lane-cpu`). That run reproduced every lane figure of the runs by hand above.
-
+In the CI run on a clean clone of commit 7dbd222 the whole run took 433 CPU minutes and 78 minutes on eight cores, against the 200 CPU minutes that a 2-core machine can give it in 120 minutes (`review-lane-cpu`). The lane bench took 57 to 61 CPU minutes a corner: about 16 for the characterisation (pulse deck about 8, delay deck about 7, slicer offsets about 2) and 38 to 42 for the PRBS run, whose 1.60e8 to 1.67e8 transistor-iterations at a 1.5 ps largest step stay above the project's 1.2e8 (`lane:spec:lane_cost`). The delay testbench took about 20 CPU minutes a corner with the phase trims' sweeps, the skew testbench about 9 a corner and 48 at ss_hot with its nine seeds in both divider states, the offset testbench 6 to 7, and the logic testbench about 3 plus the model's build.
 
 ## Running it
 
@@ -120,7 +114,7 @@ The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, cmake a
 | `channel/` | the package channel's generator and the generated RLGC ladder |
 | `rtl/` | the logic of both dies for eight lanes, one module a file (`doc/logic.rst`) |
 | `model/` | the C++ model around the Verilated logic, its lane program and the logic bench (`doc/model.rst`) |
-| `benches/` | testbenches: the lane, the channel, the driver, the divider, the delay line, the slicer offset, the slicer, the transmitter core, the receiver data path and the logic's reset test |
+| `benches/` | testbenches: the lane, the channel, the driver, the divider, the delay line, the slicer clocks' skew, the slicer offset, the slicer, the transmitter core, the receiver data path and the logic's reset test |
 | `measure/` | the lane bench's measurements in C++ (PRBS reference, word comparison, eye, energy) with their tests |
 | `standins/` | behavioural stand-ins of the assemblies, used only to bring the lane bench up |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
