@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Delay, range and step of the RX clock path and of the phase trims, from the waveforms of the delay decks.
 
-Reads shared_waves.txt, shared.log, delay_waves.txt and run.log from each run folder given (or $SIGNOFF_DIR),
-and prints every figure as name = value. Any missing or unreadable input, or a code window that holds no
-settled edge, stops it with exit status 1.
+Reads shared_waves.txt, shared.log, sweep_waves.txt, sweep.log, delay_waves.txt and run.log from each run folder
+given (or $SIGNOFF_DIR), and prints every figure as name = value. Any missing or unreadable input, or a code
+window that holds no settled edge, stops it with exit status 1.
 """
 import argparse
 import os
@@ -28,6 +28,11 @@ LEAD_PS = 20.0
 SHARED_WARMUP_PS = 1600.0
 TRIM_MIDDLE = 16
 TRIM_CODES = 32
+# the sweep deck leaves out what phase 0 does not see, so over the codes that the lane deck also holds its
+# delay must agree on average within a fraction of the smallest step. A single code can differ by more,
+# because the first edge after a change still reads the code lines' last settling (up to 0.32 ps at
+# ss_hot), and the two decks reach a code from different codes
+SWEEP_OFFSET_PS = 0.1
 PHASES = [f"ph{k}" for k in range(4)]
 SCLKS = [f"sclk{k}" for k in range(4)]
 CODE_PINS = [f"dly{k}" for k in range(7)]
@@ -50,6 +55,7 @@ def past_segments(times):
     """Time at the first node past the segment loads, from the times that trace() gives."""
     return times[len(chain_nodes(0)) - PAST_SEGMENTS]
 SHARED_COLUMNS = ["pad", "buf", "div"] + PHASES + ["clkp", "clkn", "iclk"]
+SWEEP_COLUMNS = ["ph0", *chain_nodes(0), "sclk0", *CODE_PINS, *trim_pins(0)]
 LANE_COLUMNS = (PHASES + [node for phase in range(4) for node in chain_nodes(phase)] + SCLKS + CODE_PINS
                 + [pin for phase in range(4) for pin in trim_pins(phase)] + ["ilane"])
 
@@ -194,9 +200,55 @@ def settled(times, start, stop):
     return times[-1] - start >= SETTLE_PS * 1e-12 and past_segments(times) <= stop
 
 
+def code_delays(waves, supply, windows, first_change, last_change, trims=(0,)):
+    """Delay of every settled sclk0 edge behind ph0, per window of a delay code that opens before last_change,
+    and the largest spread of one window's edges. The first code is held through the warm-up, so only its
+    last stretch, as long as the shortest whole window, counts."""
+    time = waves["time"]
+    half = supply / 2
+    chain = [crossings(time, waves[name], half) for name in chain_nodes(0)[::-1]] + [crossings(time, waves["ph0"], half)]
+    sclk = crossings(time, waves["sclk0"], half)
+    lengths = [stop - start for _, start, stop in windows if first_change < start and stop < last_change]
+    typical = float(min(lengths)) if lengths else time[-1] - first_change
+    delays, spread, counted = {}, 0.0, []
+    for code, start, stop in windows:
+        if start >= last_change:
+            continue
+        if stop <= first_change:
+            start = max(start, first_change - typical)
+        found = [read_code(waves, trim_pins(phase), 0.5 * (start + stop), half) for phase in trims]
+        if any(value != TRIM_MIDDLE for value in found):
+            raise DelayError(f"code {code}: the trims read {found}, not {TRIM_MIDDLE}")
+        values = []
+        for edge in sclk[sclk > start]:
+            times = trace(edge, chain)
+            if times is None:
+                continue
+            if times[-2] > stop:
+                break
+            if not settled(times, start, stop):
+                continue
+            values.append((edge - times[-1]) * 1e12)
+            counted.append((code, start, stop, edge))
+        if not values:
+            raise DelayError(f"code {code}: no sclk0 edge passed the line with the code settled; lengthen the window")
+        spread = max(spread, max(values) - min(values))
+        delays.setdefault(code, []).append(float(np.mean(values)))
+    return delays, spread, counted
+
+
+def analyse_sweep(waves, supply):
+    """Delay of sclk0 behind ph0 per delay code on the sweep deck, where phase 0's path alone is whole."""
+    windows, changes = code_windows(waves, supply / 2, CODE_PINS)
+    if len(changes) < 2:
+        raise DelayError("the delay code never changes")
+    delays, spread, _ = code_delays(waves, supply, windows, changes[0], waves["time"][-1] + 1.0)
+    return delays, {"delay_spread_ps": spread}
+
+
 def analyse_lane(waves, supply, partial=False):
-    """Delay of sclk0 behind ph0 per delay code, slicer-clock quadrature, the lane's current, and the delay
-    of each sclk behind its phase per trim code."""
+    """Slicer-clock quadrature and sclk0's delay in the windows of the delay codes held for it, the lane's
+    current over them, and the delay of each sclk behind its phase per trim code."""
     time = waves["time"]
     half = supply / 2
     windows, changes = code_windows(waves, half, CODE_PINS)
@@ -209,58 +261,35 @@ def analyse_lane(waves, supply, partial=False):
     last_main = changes[-1]
     if trim_changes[0] < last_main:
         raise DelayError("the trims change before the delay code has stopped")
-    sweep_end = last_main
 
     phase_edges = [crossings(time, waves[name], half) for name in PHASES]
     node_edges = [[crossings(time, waves[name], half) for name in chain_nodes(phase)] for phase in range(4)]
     sclk_edges = [crossings(time, waves[name], half) for name in SCLKS]
     chains = [node_edges[phase][::-1] + [phase_edges[phase]] for phase in range(4)]
 
-    # delay of every settled sclk0 edge, per code window
-    # the first code is held through the warm-up, so only its last stretch counts
-    delays, spread = {}, 0.0
-    sclk_quad, sclk_sets = 0.0, 0
-    lengths = [stop - start for _, start, stop in windows if changes[0] < start and stop < last_main]
-    typical = float(min(lengths)) if lengths else time[-1] - changes[0]
-    for code, start, stop in windows:
-        if start >= last_main:
-            continue
-        if stop <= changes[0]:
-            start = max(start, changes[0] - typical)
-        trims = [read_code(waves, trim_pins(phase), 0.5 * (start + stop), half) for phase in range(4)]
-        if any(value != TRIM_MIDDLE for value in trims):
-            raise DelayError(f"code {code}: the trims read {trims}, not {TRIM_MIDDLE}")
-        found = []
-        for edge in sclk_edges[0][sclk_edges[0] > start]:
-            times = trace(edge, chains[0])
-            if times is None:
-                continue
-            if times[-2] > stop:
+    # the four slicer clocks after every counted sclk0 edge, each traced to an edge with the code settled
+    delays, spread, counted = code_delays(waves, supply, windows, changes[0], last_main, range(4))
+    sclk_quad, sclk_sets, quad_codes = 0.0, 0, set()
+    for code, start, stop, edge in counted:
+        spacing = [edge]
+        for phase in range(1, 4):
+            later = sclk_edges[phase][sclk_edges[phase] > spacing[-1]]
+            traced = trace(later[0], chains[phase]) if len(later) else None
+            if traced is None or not settled(traced, start, stop):
                 break
-            if not settled(times, start, stop):
-                continue
-            found.append((edge - times[-1]) * 1e12)
-            spacing = [edge]
-            for phase in range(1, 4):
-                later = sclk_edges[phase][sclk_edges[phase] > spacing[-1]]
-                traced = trace(later[0], chains[phase]) if len(later) else None
-                if traced is None or not settled(traced, start, stop):
-                    break
-                spacing.append(later[0])
-            else:
-                spacing.append(edge + PERIOD_PS * 1e-12)
-                sclk_quad = max(sclk_quad, float(np.max(np.abs(np.diff(spacing) * 1e12 - UI_PS))))
-                sclk_sets += 1
-        if not found:
-            raise DelayError(f"code {code}: no sclk0 edge passed the line with the code settled; lengthen the window")
-        spread = max(spread, max(found) - min(found))
-        delays.setdefault(code, []).append(float(np.mean(found)))
-    if not sclk_sets:
-        raise DelayError("no code window holds a settled edge of all four slicer clocks; lengthen the quadrature windows")
+            spacing.append(later[0])
+        else:
+            spacing.append(edge + PERIOD_PS * 1e-12)
+            sclk_quad = max(sclk_quad, float(np.max(np.abs(np.diff(spacing) * 1e12 - UI_PS))))
+            sclk_sets += 1
+            quad_codes.add(code)
+    absent = sorted(set(delays) - quad_codes)
+    if absent:
+        raise DelayError(f"codes {absent} hold no settled edge of all four slicer clocks; lengthen the quadrature windows")
 
     # delay of every settled sclk edge per trim code, each phase on its own trims
     trim_delays = []
-    fixed = read_code(waves, CODE_PINS, 0.5 * (sweep_end + time[-1]), half)
+    fixed = read_code(waves, CODE_PINS, 0.5 * (last_main + time[-1]), half)
     for phase in range(4):
         found = {}
         trim_windows = code_windows(waves, half, trim_pins(phase))[0]
@@ -285,7 +314,7 @@ def analyse_lane(waves, supply, partial=False):
             raise DelayError(f"phase {phase} trim codes not measured: {absent[:8]}{' ...' if len(absent) > 8 else ''}")
         trim_delays.append({code: float(np.mean(values)) for code, values in found.items()})
 
-    span = (time >= changes[0]) & (time <= sweep_end)
+    span = (time >= changes[0]) & (time <= last_main)
     window_time = time[span]
     current = 1e3 * np.trapezoid(waves["ilane"][span], window_time) / np.ptp(window_time)
     figures = {"sclk_quad_error_ps": sclk_quad, "delay_spread_ps": spread, "i_lane_ma": current,
@@ -330,10 +359,18 @@ def summarise_trims(trim_delays):
     return result
 
 
+def sweep_offset(sweep, lane):
+    """Mean difference of the sweep deck's delay less the lane deck's over the codes that both measure."""
+    common = sorted(set(sweep) & set(lane))
+    if not common:
+        raise DelayError("the sweep deck and the lane deck measure no delay code in common")
+    return float(np.mean([np.mean(sweep[code]) - np.mean(lane[code]) for code in common]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("runs", nargs="*", type=pathlib.Path,
-                        help="run folders holding the waves and logs of both decks (default $SIGNOFF_DIR)")
+                        help="run folders holding the waves and logs of the three decks (default $SIGNOFF_DIR)")
     parser.add_argument("--partial", action="store_true", help="allow a sweep that leaves codes out")
     parser.add_argument("--table", type=pathlib.Path, help="write the delay of every code to this file")
     args = parser.parse_args(argv)
@@ -341,13 +378,17 @@ def main(argv=None):
     try:
         if not runs:
             raise DelayError("no run folder given and SIGNOFF_DIR is not set")
-        delays, trims, shared, lanes = {}, [{} for _ in range(4)], [], []
+        delays, trims, shared, lanes, offsets = {}, [{} for _ in range(4)], [], [], []
         for run in runs:
             log = read_log(run / "shared.log")
             shared.append(analyse_shared(read_waves(run / "shared_waves.txt", SHARED_COLUMNS), log["supply_v"], log["rfactor"]))
+            log = read_log(run / "sweep.log")
+            found, sweep = analyse_sweep(read_waves(run / "sweep_waves.txt", SWEEP_COLUMNS), log["supply_v"])
             log = read_log(run / "run.log")
-            found, trim_found, figures = analyse_lane(read_waves(run / "delay_waves.txt", LANE_COLUMNS), log["supply_v"],
-                                                      args.partial or len(runs) > 1)
+            quad_delays, trim_found, figures = analyse_lane(read_waves(run / "delay_waves.txt", LANE_COLUMNS), log["supply_v"],
+                                                            args.partial or len(runs) > 1)
+            offsets.append(sweep_offset(found, quad_delays))
+            figures["delay_spread_ps"] = max(figures["delay_spread_ps"], sweep["delay_spread_ps"])
             for code, values in found.items():
                 delays.setdefault(code, []).extend(values)
             for phase in range(4):
@@ -356,12 +397,17 @@ def main(argv=None):
         result, delay = summarise(delays, args.partial)
         if not args.partial and any(sorted(trim) != list(range(TRIM_CODES)) for trim in trims):
             raise DelayError("trim codes not measured on every phase")
+        worst = max(offsets, key=abs)
+        if abs(worst) > SWEEP_OFFSET_PS:
+            raise DelayError(f"the sweep deck's delay is {worst:+.3f} ps from the lane deck's on average over the codes "
+                             f"that both measure, more than {SWEEP_OFFSET_PS} ps")
     except DelayError as error:
         print(f"delay_figures: {error}", file=sys.stderr)
         return 1
     figures = {"quad_error_ps": max(item["quad_error_ps"] for item in shared),
                "sclk_quad_error_ps": max(item["sclk_quad_error_ps"] for item in lanes),
                "delay_spread_ps": max(item["delay_spread_ps"] for item in lanes),
+               "sweep_offset_ps": max(offsets, key=abs),
                "clk_div_in_mvppd": min(item["clk_div_in_mvppd"] for item in shared)}
     figures.update({name: float(np.mean([item[name] for item in shared])) for name in ("i_shared_ma", "i_term_ma", "pad_to_spine_ps")})
     figures.update({name: float(np.mean([item[name] for item in lanes])) for name in ("i_lane_ma", "lane_power_mw")})

@@ -1,4 +1,4 @@
-* clock loads of the lane under test, shared by both decks
+* clock loads of the lane under test, shared by the decks
 
 * clock gates of n strongarm slicers
 .subckt slicer_clock_load clk vdd vss n=1
@@ -15,13 +15,3 @@ Cw_clkb clkb vss {cwire*n}
 Cw_clki clki vss {cwire*n}
 .ends
 
-* three slicers and two retiming flops on each slicer clock, eight slot flops on the ring clock
-Xs0 sclk0 vdd 0 slicer_clock_load n=3
-Xs1 sclk1 vdd 0 slicer_clock_load n=3
-Xs2 sclk2 vdd 0 slicer_clock_load n=3
-Xs3 sclk3 vdd 0 slicer_clock_load n=3
-Xf0 sclk0 vdd 0 flop_clock_load n=2
-Xf1 sclk1 vdd 0 flop_clock_load n=2
-Xf2 sclk2 vdd 0 flop_clock_load n=2
-Xf3 sclk3 vdd 0 flop_clock_load n=2
-Xr ring_clk vdd 0 flop_clock_load n=8

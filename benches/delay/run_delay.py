@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches" / "common"))
 sys.path.insert(0, str(HERE))
 import corner_header  # noqa: E402
 import delay_figures  # noqa: E402
+import one_phase  # noqa: E402
 import divider  # noqa: E402
 import numpy as np  # noqa: E402
 from ngspice_table import TableError, as_arrays, read_table  # noqa: E402
@@ -59,7 +60,8 @@ TRIM_LEAD = 60e-12
 # the stage ahead of the trim pair already moves its first node, so the trim lines must settle that much earlier
 STAGE = 15e-12
 
-# largest time step; at 4 ps the transient stopped with a time step too small at a code pin
+# largest time step; at 4 ps the transient stopped with a time step too small at a code pin, and the sweep deck
+# at a spine driver's input even with 5 fF on it
 STEP = 2e-12
 DONE = "delay_run_done"
 CODE_LINES = ["xlane.xdly.cb0", "xlane.xdly.cb2", "xlane.xdly.c1", "xlane.xdly.c8", "xlane.xdly.c15"]
@@ -156,7 +158,7 @@ def shared_deck(corner, header, netlist, output):
              f".param padcm={common:.5f} padside={side:.5f}",
              ".csparam supply={vdd}", ".csparam rfactor={rfactor}",
              *code_sources(code, vdd), *trim_sources([trim] * 4, vdd),
-             f".include {HERE / 'delay.sp'}", f".include {HERE / 'loads.sp'}",
+             f".include {HERE / 'loads.sp'}", f".include {HERE / 'delay.sp'}",
              # the divider and the word clock start from a held state, as on the divider bench
              *divider.holds("a", vdd, "xrx.xdiv", [f"xrx.{port}" for port in divider.PORTS], "xrx.xcmos",
                             ["ph0", "ph1", "ph2", "ph3"])]
@@ -166,6 +168,26 @@ def shared_deck(corner, header, netlist, output):
     return "\n".join(lines + control(SHARED_STOP, output, probes, lets)) + "\n"
 
 
+def phase_source(vdd, phase, delay):
+    """Sine at the divider's rate into a spine driver, rising through mid-supply at SOURCE_START plus delay."""
+    degrees = -360.0 * (SOURCE_START + delay) / PERIOD
+    return [f"Vz{phase} zs{phase} 0 sin({vdd / 2:.4f} {vdd / 2:.4f} {1 / PERIOD:.6g} 0 0 {degrees:.4f})",
+            f"Rz{phase} zs{phase} z{phase} 1k"]
+
+
+def sweep_deck(corner, header, netlist, cells, replay, code, stop, output):
+    vdd = corner["vdd"]
+    lines = [f"phase 0 of one lane's clock path over the delay codes at {corner['name']}",
+             f".include {header}", f".include {netlist}", f".include {cells}",
+             f".include {ROOT / 'circuits' / 'assembly' / 'rx_lane_load.sp'}",
+             ".csparam supply={vdd}", ".csparam rfactor={rfactor}",
+             *(line for phase, delay in enumerate(replay) for line in phase_source(vdd, phase, delay)),
+             *code_sources(code, vdd), *trim_sources([[(0.0, TRIM_MIDDLE)]], vdd),
+             *(f".include {HERE / name}" for name in ("spine.sp", "loads.sp", "sweep.sp"))]
+    probes = [f"v({name})" for name in delay_figures.SWEEP_COLUMNS]
+    return "\n".join(lines + control(stop, output, probes)) + "\n"
+
+
 def lane_deck(corner, header, netlist, replay, code, trims, stop, output):
     vdd = corner["vdd"]
     lines = [f"one lane's clock path over the delay and trim codes at {corner['name']}",
@@ -173,12 +195,9 @@ def lane_deck(corner, header, netlist, replay, code, trims, stop, output):
              *(f".include {ROOT / 'circuits' / 'assembly' / name}.sp" for name in ASSEMBLIES),
              ".csparam supply={vdd}", ".csparam rfactor={rfactor}"]
     for phase, delay in enumerate(replay):
-        # rising through mid-supply at SOURCE_START plus the phase's spacing
-        degrees = -360.0 * (SOURCE_START + delay) / PERIOD
-        lines += [f"Vz{phase} zs{phase} 0 sin({vdd / 2:.4f} {vdd / 2:.4f} {1 / PERIOD:.6g} 0 0 {degrees:.4f})",
-                  f"Rz{phase} zs{phase} z{phase} 1k"]
+        lines += phase_source(vdd, phase, delay)
     lines += [*code_sources(code, vdd), *trim_sources(trims, vdd),
-              f".include {HERE / 'lane.sp'}", f".include {HERE / 'loads.sp'}"]
+              *(f".include {HERE / name}" for name in ("spine.sp", "loads.sp", "lane.sp"))]
     probes = [name if name == "ilane" else f"v({name})" for name in delay_figures.LANE_COLUMNS]
     return "\n".join(lines + control(stop, output, probes, ["let ilane = -i(Vlane)"])) + "\n"
 
@@ -205,9 +224,8 @@ def read_shared(path):
 
 
 def plan(waves, vdd):
-    """Settling time of the code lines and of the trim lines, the span from ph0 to the first node past the
-    segment loads at codes 0 and 127, and the longest delay to sclk0 at code 127, from the shared run that
-    changes code and trim at PROBE_ZERO."""
+    """Settling time of the code lines and of the trim lines, and the span from ph0 to the first node past the
+    segment loads at codes 0 and 127, from the shared run that changes code and trim at PROBE_ZERO."""
     time = waves["time"]
     nodes = delay_figures.chain_nodes(0)
     edges = {name: delay_figures.crossings(time, waves[name], vdd / 2) for name in ("ph0", "sclk0", "dly6")}
@@ -232,8 +250,7 @@ def plan(waves, vdd):
                              f"{delay_figures.SETTLE_PS:.0f} ps that the figures allow")
         settles.append(settle)
 
-    # spans before and after the change, and the longest delay to sclk0 at code 127
-    spans, longest = {0: [], 127: []}, None
+    spans = {0: [], 127: []}
     for arrival in edges["sclk0"]:
         times = delay_figures.trace(arrival, chain)
         if times is None or times[-1] < 2 * PERIOD:
@@ -241,11 +258,10 @@ def plan(waves, vdd):
         if arrival < change:
             spans[0].append(delay_figures.past_segments(times) - times[-1])
         elif times[-1] > change + settles[0]:
-            longest = max(longest or 0.0, arrival - times[-1])
             spans[127].append(delay_figures.past_segments(times) - times[-1])
-    if longest is None or not spans[0]:
+    if not spans[0] or not spans[127]:
         raise BenchError("the shared run shows no sclk0 edge launched at code 0 or at code 127")
-    return settles[0], settles[1], float(np.mean(spans[0])), float(max(spans[127])), float(longest)
+    return settles[0], settles[1], float(np.mean(spans[0])), float(max(spans[127]))
 
 
 def replay_period(waves, vdd):
@@ -270,21 +286,35 @@ def replay_period(waves, vdd):
     return spacings
 
 
+def first_change():
+    """Moment of the first code change, LEAD ahead of ph0's first edge after the warm-up."""
+    offset = SOURCE_START + DRIVER_DELAY
+    return offset + PERIOD * np.ceil((LANE_WARMUP + LEAD - offset) / PERIOD) - LEAD
+
+
+def sweep_schedule(window, codes=range(1, CODES)):
+    """Delay code schedule of the sweep deck, each code after 0 held for window, and the end of the last
+    window."""
+    code, moment = [(0.0, 0)], first_change()
+    for value in codes:
+        code.append((moment, value))
+        moment += window
+    return code, float(moment)
+
+
+def quad_codes():
+    return [code for code in range(CODES) if code % QUAD_EVERY == 0] + [CODES - 1]
+
+
 def schedules(replay, window_main, window_quad, trim_span):
     """Delay code and trim schedules of the lane deck, and its stop time.
 
-    Code k > 0 is set LEAD before a ph0 edge; a code that QUAD_EVERY divides, and 127, is held for
-    window_quad. Then the delay code goes to TRIM_SWEEP_CODE, a main window later every trim goes to 0, and each
+    The codes of quad_codes() are each set LEAD before a ph0 edge and held for window_quad, code 0 from the
+    start. Then the delay code goes to TRIM_SWEEP_CODE, a main window later every trim goes to 0, and each
     phase's trim steps through its codes one period apart, set TRIM_LEAD before that phase's edge is due at
     the trim pair, trim_span after it leaves the spine.
     """
-    offset = SOURCE_START + DRIVER_DELAY
-    first = offset + PERIOD * np.ceil((LANE_WARMUP + LEAD - offset) / PERIOD)
-    code = [(0.0, 0)]
-    moment = first - LEAD
-    for value in range(1, CODES):
-        code.append((moment, value))
-        moment += window_quad if value % QUAD_EVERY == 0 or value == CODES - 1 else window_main
+    code, moment = sweep_schedule(window_quad, quad_codes()[1:])
     code.append((moment, TRIM_SWEEP_CODE))
     launch = moment + LEAD + window_main + PERIOD
     trims = []
@@ -307,15 +337,25 @@ def main():
         vdd = corner["vdd"]
         cpu = simulate(folder, "shared", shared_deck(corner, header, netlist, "shared_waves.txt"))
         waves = read_shared(folder / "shared_waves.txt")
-        settle, trim_settle, span_low, span_high, longest = plan(waves, vdd)
+        settle, trim_settle, span_low, span_high = plan(waves, vdd)
         replay = replay_period(waves, vdd)
-        window_main = PERIOD * np.ceil((LEAD + span_high + MARGIN) / PERIOD)
-        window_quad = PERIOD * np.ceil((LEAD + 3 * UI + longest + MARGIN) / PERIOD)
+        span = max(span_low, span_high)
+        window_main = PERIOD * np.ceil((LEAD + span + MARGIN) / PERIOD)
+        window_quad = PERIOD * np.ceil((LEAD + 3 * UI + span + MARGIN) / PERIOD)
         # the trim pair's first node is reached at about this span at the trim sweep's code
         trim_span = span_low + (span_high - span_low) * TRIM_SWEEP_CODE / (CODES - 1)
         if trim_settle + STAGE > delay_figures.TRIM_SETTLE_PS * 1e-12:
             raise BenchError(f"the trim lines take {trim_settle * 1e12:.0f} ps to settle, longer than the "
                              f"{delay_figures.TRIM_SETTLE_PS:.0f} ps that the figures allow less a stage")
+        try:
+            (folder / "phase0.spice").write_text(one_phase.cells())
+        except one_phase.CutError as error:
+            raise BenchError(f"phase 0's cut of the lane clock: {error}") from None
+        # the last code's edge reaches sclk0 after its window, so the run goes on for one more
+        code, end = sweep_schedule(window_main)
+        stop = end + window_main
+        cpu += simulate(folder, "sweep", sweep_deck(corner, header, netlist, folder / "phase0.spice", replay, code, stop,
+                                                    "sweep_waves.txt"))
         code, trims, stop = schedules(replay, window_main, window_quad, trim_span)
         cpu += simulate(folder, "run", lane_deck(corner, header, netlist, replay, code, trims, stop, "delay_waves.txt"))
     except BenchError as error:
@@ -324,6 +364,7 @@ def main():
     print(f"code_settle_ps = {settle * 1e12:.1f}")
     print(f"trim_settle_ps = {trim_settle * 1e12:.1f}")
     print(f"window_ps = {window_main * 1e12:.0f}")
+    print(f"quad_window_ps = {window_quad * 1e12:.0f}")
     print(f"cpu_s = {cpu:.1f}")
     return subprocess.run([sys.executable, str(HERE / "delay_figures.py"), "--table", str(folder / "delay_table.txt"),
                            str(folder)]).returncode

@@ -48,14 +48,19 @@ def code_at(schedule, moment):
     return found
 
 
-def lane_schedule(codes=128, trim_codes=32, fixed=64, spacing=(0.0, 40e-12, 80e-12, 120e-12)):
-    """Main code k set 80 ps ahead of a ph0 edge, every sixteenth held longer, then the trims one period
-    apart per phase, as the bench writes them."""
-    code = [(0.0, 0)]
+QUAD_CODES = list(range(0, 128, 16)) + [127]
+
+
+def lane_schedule(codes, windows, trim_codes=32, fixed=64, spacing=(0.0, 40e-12, 80e-12, 120e-12)):
+    """Each code of codes after the first set 80 ps ahead of a ph0 edge and held for its window, then with
+    trim_codes the trims one period apart per phase, as the bench writes them."""
+    code = [(0.0, codes[0])]
     moment = FIRST_CHANGE
-    for value in range(1, codes):
+    for value, window in zip(codes[1:], windows[1:]):
         code.append((moment, value))
-        moment += QUAD_WINDOW if value % 16 == 0 or value == codes - 1 else MAIN_WINDOW
+        moment += window
+    if not trim_codes:
+        return code, [[(0.0, 16)]] * 4, moment + windows[-1]
     code.append((moment, fixed))
     launch = moment + 80e-12 + MAIN_WINDOW + PERIOD
     trims = []
@@ -67,12 +72,13 @@ def lane_schedule(codes=128, trim_codes=32, fixed=64, spacing=(0.0, 40e-12, 80e-
     return code, trims, launch + trim_codes * PERIOD + MAIN_WINDOW
 
 
-def lane_waves(delay_of_code, trim_of_code=None, codes=128, trim_codes=32, sclk_quad=(0.0, 0.0, 0.0, 0.0),
-               fall_shift=0.0, spread=0.0):
-    """Waves of the lane deck: ph0 rises 80 ps after each code change, each phase's chain delay follows
-    the code of the launch, and trim_of_code(phase, code) adds after the trim pair."""
+def lane_waves(delay_of_code, trim_of_code=None, codes=QUAD_CODES, trim_codes=32, sclk_quad=(0.0, 0.0, 0.0, 0.0),
+               fall_shift=0.0, spread=0.0, window=QUAD_WINDOW):
+    """Waves of the lane deck (or with trim_codes=0 of the sweep deck): ph0 rises 80 ps after each code change,
+    each phase's chain delay follows the code of the launch, and trim_of_code(phase, code) adds after the
+    trim pair."""
     trim_of_code = trim_of_code or (lambda phase, code: 1.2 * code)
-    code, trims, stop = lane_schedule(codes, trim_codes)
+    code, trims, stop = lane_schedule(list(codes), [window] * len(codes), trim_codes)
     time = np.arange(0.0, stop + STEP / 2, STEP)
     waves = {"time": time}
     for phase in range(4):
@@ -127,13 +133,21 @@ def write_table(path, waves, columns, drop=None, garble=False):
         path.write_text("\n".join(lines) + "\n")
 
 
-def write_run(folder, lane, shared=None, log="supply_v = 0.7\nrfactor = 1\n", drop=None, garble=None, no_log=None):
+def sweep_waves(delay_of_code, codes=128, **options):
+    """Waves of the sweep deck: every code held for the main window, the trims at 16."""
+    return lane_waves(delay_of_code, codes=range(codes), trim_codes=0, window=MAIN_WINDOW, **options)
+
+
+def write_run(folder, lane, shared=None, log="supply_v = 0.7\nrfactor = 1\n", drop=None, garble=None, no_log=None,
+              sweep=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_table(folder / "delay_waves.txt", lane, delay_figures.LANE_COLUMNS, drop, garble == "lane")
+    write_table(folder / "sweep_waves.txt", sweep or sweep_waves(linear), delay_figures.SWEEP_COLUMNS, drop,
+                garble == "sweep")
     write_table(folder / "shared_waves.txt", shared or shared_waves(), delay_figures.SHARED_COLUMNS, drop,
                 garble == "shared")
-    for name in ("run.log", "shared.log"):
+    for name in ("run.log", "shared.log", "sweep.log"):
         if name != no_log:
             (folder / name).write_text(log)
     return folder
@@ -178,6 +192,7 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(self.figures["step_ps"], 0.9, delta=0.02)
         self.assertAlmostEqual(self.figures["min_step_ps"], 0.9, delta=0.02)
         self.assertEqual(self.figures["steps_measured"], 127)
+        self.assertLess(abs(self.figures["sweep_offset_ps"]), 0.02)
 
     def test_trim(self):
         self.assertAlmostEqual(self.figures["ptrim_range_ps"], 1.2 * 31, delta=0.05)
@@ -196,14 +211,16 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(self.figures["lane_power_mw"], 0.7 * 0.6, delta=0.01)
 
     def test_largest_step_either_order(self):
-        early = run(write_run(self.base / "early", lane_waves(with_step(20, 1.8))))[1]
-        late = run(write_run(self.base / "late", lane_waves(with_step(110, 1.8))))[1]
-        for figures in (early, late):
+        for at in (20, 110):
+            line = with_step(at, 1.8)
+            status, figures, error = run(write_run(self.base / f"step{at}", lane_waves(line), sweep=sweep_waves(line)))
+            self.assertEqual(status, 0, error)
             self.assertAlmostEqual(figures["step_ps"], 1.8, delta=0.02)
             self.assertAlmostEqual(figures["range_ps"], 0.9 * 126 + 1.8, delta=0.05)
 
     def test_backward_step(self):
-        figures = run(write_run(self.base / "back", lane_waves(with_step(64, -1.5))))[1]
+        line = with_step(64, -1.5)
+        figures = run(write_run(self.base / "back", lane_waves(line), sweep=sweep_waves(line)))[1]
         self.assertAlmostEqual(figures["step_ps"], 1.5, delta=0.02)
         self.assertAlmostEqual(figures["min_step_ps"], -1.5, delta=0.02)
 
@@ -217,44 +234,70 @@ class KnownAnswers(unittest.TestCase):
             self.assertAlmostEqual(figures["ptrim_range_ps"], 1.2 * 31 - 6.0, delta=0.05)
 
     def test_trim_backward_step(self):
-        status, figures, error = run(write_run(self.base / "trimback", lane_waves(linear, lambda phase, code: 1.2 * code - (2.0 if code > 15 else 0.0))))
+        def trim(phase, code):
+            return 1.2 * code - (2.0 if code > 15 else 0.0)
+        status, figures, error = run(write_run(self.base / "trimback", lane_waves(linear, trim), sweep=sweep_waves(linear, trim_of_code=trim)))
         self.assertEqual(status, 0, error)
         self.assertAlmostEqual(figures["ptrim_min_step_ps"], -0.8, delta=0.02)
 
     def test_slicer_clock_quadrature_either_order(self):
         for name, quad in (("s1", (0, 0.8, -0.4, 0)), ("s2", (0, -0.4, 0.8, 0))):
-            status, figures, error = run(write_run(self.base / name, lane_waves(linear, codes=20, sclk_quad=quad)), partial=True)
+            status, figures, error = run(write_run(self.base / name, lane_waves(linear, sclk_quad=quad)))
             self.assertEqual(status, 0, error)
             self.assertAlmostEqual(figures["sclk_quad_error_ps"], 1.2, delta=0.02)
 
     def test_spine_quadrature_either_phase_and_sign(self):
         for name, quad in (("q1", (0, 1.5, 0, -0.5)), ("q2", (0, 0.5, 0, -1.5))):
-            status, figures, error = run(write_run(self.base / name, lane_waves(linear, codes=20), shared_waves(quad=quad)),
-                                         partial=True)
+            status, figures, error = run(write_run(self.base / name, lane_waves(linear), shared_waves(quad=quad)))
             self.assertEqual(status, 0, error)
             self.assertAlmostEqual(figures["quad_error_ps"], 1.5, delta=0.02)
 
     def test_falling_edges_ignored(self):
-        status, figures, error = run(write_run(self.base / "fall", lane_waves(linear, codes=20, fall_shift=3.0)), partial=True)
+        status, figures, error = run(write_run(self.base / "fall", lane_waves(linear, fall_shift=3.0),
+                                               sweep=sweep_waves(linear, fall_shift=3.0)))
         self.assertEqual(status, 0, error)
         self.assertAlmostEqual(figures["step_ps"], 0.9, delta=0.02)
 
     def test_divider_ahead_of_its_clock(self):
-        status, figures, error = run(write_run(self.base / "ahead", lane_waves(linear, codes=20), shared_waves(div_delay=17e-12)),
-                                     partial=True)
+        status, figures, error = run(write_run(self.base / "ahead", lane_waves(linear), shared_waves(div_delay=17e-12)))
         self.assertEqual(status, 0, error)
         self.assertAlmostEqual(figures["pad_to_spine_ps"], 57.0, delta=0.05)
 
     def test_spread(self):
-        status, figures, error = run(write_run(self.base / "spread", lane_waves(linear, codes=20, spread=0.4)), partial=True)
+        # the quadrature windows hold two edges, one of them later by the spread
+        status, figures, error = run(write_run(self.base / "spread", lane_waves(linear, spread=0.16)))
         self.assertEqual(status, 0, error)
-        self.assertAlmostEqual(figures["delay_spread_ps"], 0.4, delta=0.02)
+        self.assertAlmostEqual(figures["delay_spread_ps"], 0.16, delta=0.02)
+
+    def test_sweep_offset_either_sign(self):
+        for name, offset in (("above", 0.06), ("below", -0.06)):
+            status, figures, error = run(write_run(self.base / name, lane_waves(linear),
+                                                   sweep=sweep_waves(lambda code, offset=offset: linear(code) + offset)))
+            self.assertEqual(status, 0, error)
+            self.assertAlmostEqual(figures["sweep_offset_ps"], offset, delta=0.01)
+            self.assertAlmostEqual(figures["t_clk0_ps"], 90.0 + 120.0 + 30.0 + 1.2 * 16 + offset, delta=0.05)
+
+    def test_one_code_apart_passes(self):
+        # 0.36 ps at code 96 alone is 0.04 ps over the nine codes that both decks hold
+        def line(code):
+            return linear(code) + (0.36 if code == 96 else 0.0)
+        status, figures, error = run(write_run(self.base / "one", lane_waves(linear), sweep=sweep_waves(line)))
+        self.assertEqual(status, 0, error)
+        self.assertAlmostEqual(figures["sweep_offset_ps"], 0.04, delta=0.005)
+
+    def test_sweep_far_from_lane_deck_fails(self):
+        for name, offset in (("far_above", 0.3), ("far_below", -0.3)):
+            status, _, error = run(write_run(self.base / name, lane_waves(linear),
+                                             sweep=sweep_waves(lambda code, offset=offset: linear(code) + offset)))
+            self.assertEqual(status, 1)
+            self.assertIn("sweep deck", error)
 
 
 class BadInput(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.waves = lane_waves(linear, codes=6, trim_codes=4)
+        cls.waves = lane_waves(linear, codes=[0, 16, 32], trim_codes=4)
+        cls.sweep = sweep_waves(linear, codes=6)
 
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -263,8 +306,11 @@ class BadInput(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
+    def write(self, name, waves=None, **options):
+        return write_run(self.base / name, waves or self.waves, sweep=options.pop("sweep", self.sweep), **options)
+
     def test_clean_short_run_passes(self):
-        status, figures, error = run(write_run(self.base / "clean", self.waves), partial=True)
+        status, figures, error = run(self.write("clean"), partial=True)
         self.assertEqual(status, 0, error)
         self.assertEqual(figures["steps_measured"], 5)
 
@@ -272,41 +318,42 @@ class BadInput(unittest.TestCase):
         self.assertEqual(run(self.base / "none")[0], 1)
 
     def test_missing_lane_column(self):
-        self.assertEqual(run(write_run(self.base / "a", self.waves, drop="sclk0"), partial=True)[0], 1)
+        self.assertEqual(run(self.write("a", drop="sclk0"), partial=True)[0], 1)
+        self.assertEqual(run(self.write("a1", drop="sclk3"), partial=True)[0], 1)
 
     def test_missing_shared_column(self):
-        self.assertEqual(run(write_run(self.base / "a2", self.waves, drop="buf"), partial=True)[0], 1)
+        self.assertEqual(run(self.write("a2", drop="buf"), partial=True)[0], 1)
 
     def test_garbled_lines(self):
-        for deck in ("lane", "shared"):
-            self.assertEqual(run(write_run(self.base / deck, self.waves, garble=deck), partial=True)[0], 1)
+        for deck in ("lane", "shared", "sweep"):
+            self.assertEqual(run(self.write(deck, garble=deck), partial=True)[0], 1)
 
     def test_missing_logs(self):
-        for name in ("run.log", "shared.log"):
-            self.assertEqual(run(write_run(self.base / name, self.waves, no_log=name), partial=True)[0], 1)
+        for name in ("run.log", "shared.log", "sweep.log"):
+            self.assertEqual(run(self.write(name, no_log=name), partial=True)[0], 1)
 
     def test_log_without_supply(self):
-        self.assertEqual(run(write_run(self.base / "d", self.waves, log="rfactor = 1\n"), partial=True)[0], 1)
+        self.assertEqual(run(self.write("d", log="rfactor = 1\n"), partial=True)[0], 1)
 
     def test_slicer_clock_missing(self):
         waves = dict(self.waves)
         waves["sclk2"] = np.zeros_like(waves["time"])
-        status, _, error = run(write_run(self.base / "g", waves), partial=True)
+        status, _, error = run(self.write("g", waves), partial=True)
         self.assertEqual(status, 1)
 
     def test_spine_phase_missing(self):
         shared = shared_waves()
         shared["ph3"] = np.zeros_like(shared["time"])
-        status, _, error = run(write_run(self.base / "h", self.waves, shared), partial=True)
+        status, _, error = run(self.write("h", shared=shared), partial=True)
         self.assertEqual(status, 1)
         self.assertIn("four spine phases", error)
 
     def test_short_shared_run(self):
-        status, _, error = run(write_run(self.base / "s", self.waves, shared_waves(stop=1.65e-9)), partial=True)
+        status, _, error = run(self.write("s", shared=shared_waves(stop=1.65e-9)), partial=True)
         self.assertEqual(status, 1)
 
     def test_codes_left_out(self):
-        status, _, error = run(write_run(self.base / "e", self.waves))
+        status, _, error = run(self.write("e"))
         self.assertEqual(status, 1)
         self.assertIn("not measured", error)
 
@@ -315,15 +362,21 @@ class BadInput(unittest.TestCase):
         for phase in range(4):
             for bit in range(5):
                 waves[f"pt{phase}_{bit}"] = np.full_like(waves["time"], SUPPLY * ((16 >> bit) & 1))
-        status, _, error = run(write_run(self.base / "t", waves), partial=True)
+        status, _, error = run(self.write("t", waves), partial=True)
         self.assertEqual(status, 1)
         self.assertIn("never change", error)
 
     def test_window_too_short(self):
-        waves = lane_waves(lambda code: 330.0, codes=6, trim_codes=4)
-        status, _, error = run(write_run(self.base / "f", waves), partial=True)
+        status, _, error = run(self.write("f", sweep=sweep_waves(lambda code: 330.0, codes=6)), partial=True)
         self.assertEqual(status, 1)
         self.assertIn("lengthen the window", error)
+
+    def test_quadrature_window_too_short(self):
+        # the main window holds sclk0's edge but not the three that follow it
+        waves = lane_waves(lambda code: 200.0, codes=[0, 16, 32], trim_codes=4, window=MAIN_WINDOW)
+        status, _, error = run(self.write("q", waves, sweep=sweep_waves(lambda code: 200.0, codes=6)), partial=True)
+        self.assertEqual(status, 1)
+        self.assertIn("quadrature", error)
 
 
 if __name__ == "__main__":

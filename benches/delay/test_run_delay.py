@@ -67,18 +67,18 @@ def write(folder, waves, drop=None, garble=False):
 
 class Plan(unittest.TestCase):
     def test_known_answer(self):
-        settle, trim_settle, span_low, span_high, longest = run_delay.plan(shared(), SUPPLY)
+        settle, trim_settle, span_low, span_high = run_delay.plan(shared(), SUPPLY)
         fraction = 6 / 8
         self.assertAlmostEqual(settle, 45e-12, delta=1.5e-12)
         self.assertAlmostEqual(trim_settle, 25e-12, delta=1.5e-12)
         self.assertAlmostEqual(span_low, 150e-12 * fraction, delta=0.1e-12)
         self.assertAlmostEqual(span_high, 200e-12 * fraction, delta=0.1e-12)
-        self.assertAlmostEqual(longest, 200e-12, delta=0.1e-12)
 
-    def test_code_zero_delay_not_the_longest(self):
-        # a long delay at code 0 alone must not set the longest delay
-        longest = run_delay.plan(shared(short=250e-12, long=150e-12), SUPPLY)[4]
-        self.assertAlmostEqual(longest, 150e-12, delta=0.1e-12)
+    def test_spans_either_order(self):
+        # a longer delay at code 0 than at code 127 comes back as it is, not sorted
+        span_low, span_high = run_delay.plan(shared(short=220e-12, long=150e-12), SUPPLY)[2:]
+        self.assertAlmostEqual(span_low, 220e-12 * 6 / 8, delta=0.1e-12)
+        self.assertAlmostEqual(span_high, 150e-12 * 6 / 8, delta=0.1e-12)
 
     def test_slowest_line_either_order(self):
         for settles in ((20e-12, 52e-12), (52e-12, 20e-12)):
@@ -130,7 +130,7 @@ class Files(unittest.TestCase):
 
     def test_reads_back(self):
         waves = run_delay.read_shared(write(self.folder.name, shared()))
-        self.assertAlmostEqual(run_delay.plan(waves, SUPPLY)[4], 200e-12, delta=0.1e-12)
+        self.assertAlmostEqual(run_delay.plan(waves, SUPPLY)[3], 200e-12 * 6 / 8, delta=0.1e-12)
 
     def test_missing_column(self):
         with self.assertRaises(run_delay.BenchError):
@@ -161,21 +161,26 @@ class Schedules(unittest.TestCase):
         self.replay = [0.0, 40e-12, 80e-12, 120e-12]
         self.code, self.trims, self.stop = run_delay.schedules(self.replay, 320e-12, 480e-12, 150e-12)
 
-    def test_code_counts_up_then_holds(self):
-        lines = run_delay.code_sources(self.code, SUPPLY)
-        sources = levels(lines, "Vc")
-        for index, (moment, code) in enumerate(self.code):
+    def test_sweep_counts_up(self):
+        code, end = run_delay.sweep_schedule(320e-12)
+        sources = levels(run_delay.code_sources(code, SUPPLY), "Vc")
+        for index, (moment, value) in enumerate(code):
             after = moment + 20e-12 if index else 0.0
             found = sum(int(np.interp(after, *sources[f"Vc{bit}"]) > SUPPLY / 2) << bit for bit in range(7))
-            self.assertEqual(found, code)
-        self.assertEqual([code for _, code in self.code], list(range(128)) + [run_delay.TRIM_SWEEP_CODE])
+            self.assertEqual(found, value)
+        self.assertEqual([value for _, value in code], list(range(128)))
+        lengths = np.diff([moment for moment, _ in code[1:]] + [end]) * 1e12
+        self.assertTrue(np.allclose(lengths, 320.0))
+        # the first change comes LEAD ahead of a ph0 edge, after the warm-up
+        edge = code[1][0] + run_delay.LEAD - run_delay.SOURCE_START - run_delay.DRIVER_DELAY
+        self.assertAlmostEqual(edge / run_delay.PERIOD, round(edge / run_delay.PERIOD), delta=1e-9)
+        self.assertGreaterEqual(code[1][0] + run_delay.LEAD, run_delay.LANE_WARMUP)
 
-    def test_windows(self):
-        lengths = np.diff([moment for moment, _ in self.code]) * 1e12
-        self.assertAlmostEqual(lengths[16], 480.0, delta=1e-6)
-        self.assertAlmostEqual(lengths[127], 480.0, delta=1e-6)
-        self.assertAlmostEqual(lengths[15], 320.0, delta=1e-6)
-        self.assertEqual(int(np.sum(np.abs(lengths[1:] - 480.0) < 1e-6)), 8)
+    def test_quadrature_codes_then_trim_code(self):
+        values = [value for _, value in self.code]
+        self.assertEqual(values, [0, 16, 32, 48, 64, 80, 96, 112, 127, run_delay.TRIM_SWEEP_CODE])
+        lengths = np.diff([moment for moment, _ in self.code[1:]]) * 1e12
+        self.assertTrue(np.allclose(lengths, 480.0))
 
     def test_trims_per_phase(self):
         sources = levels(run_delay.trim_sources(self.trims, SUPPLY), "Vpt")
