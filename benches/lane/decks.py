@@ -6,6 +6,8 @@ import hierarchy
 from spice import ROOT, BenchError, tool
 
 sys.path.insert(0, str(ROOT / "standins"))
+sys.path.insert(0, str(ROOT / "benches" / "delay"))
+import one_phase  # noqa: E402
 
 UI = 40e-12
 SLOT = 160e-12
@@ -339,16 +341,15 @@ DELAY_SETTLE = 0.6e-9
 # next change, because the line's delay from the spine to sclk0 is 100 to 280 ps over the corners
 DELAY_HOLD = 4 * SLOT
 DELAY_READ = 480e-12
-# phase 0's trim is stepped at delay code 64, with the other phases at mid-code, right after that code's own
-# step, which is the trim's mid-code point. The trim pair sits next to the line's end and its lines settle in
+# phase 0's trim is stepped at delay code 64, right after that code's own step, which is the trim's mid-code point. The trim pair sits next to the line's end and its lines settle in
 # about 50 ps, so two periods a code and a read 160 ps after the change suffice. Codes 15 and 16 both sit on
 # the points, because the binary-weighted trim carries into its top bit there.
 DELAY_TRIM_POINTS = [0, 8, 15, 16, 24, 31]
-DELAY_TRIM_PHASE = 0
 DELAY_TRIM_CODE = 64
 DELAY_TRIM_HOLD = 2 * SLOT
 DELAY_TRIM_READ = SLOT
 DELAY_TRIM_PRESET = 16
+# at 2 ps, and at 1.5 ps, the deck stopped at ff_cold with a time step too small at the clock pads
 DELAY_MAX_STEP = MAX_STEP
 
 
@@ -380,13 +381,22 @@ def slicer_load():
             "Vaux vaux vss 0.54", ".ends"]
 
 
+def slicer_clock_gates():
+    """The clock pins of a phase's three slicers: their tails and their four precharge devices each."""
+    return [".subckt slicer_clock_gates clk vdd vss",
+            "Ntail vss clk vss vss nmos_lvt l=21n nfin=48",
+            "Npre vdd clk vdd vdd pmos_lvt l=21n nfin=24",
+            ".ends"]
+
+
 def delay_deck(lane, header, netlist, found):
     """Delay of the lane's clock path in one run, with a clock source at the pads of the swing the lane
-    delivers: the delay code stepped through DELAY_POINTS, with one phase's trim stepped through
+    delivers: the delay code stepped through DELAY_POINTS, with phase 0's trim stepped through
     DELAY_TRIM_POINTS at DELAY_TRIM_CODE.
 
-    The path is loaded as in the lane: seven dummy lanes on the spine, twelve slicers on the slicer
-    clocks and one gate on the ring clock.
+    The path is loaded as in the lane: seven dummy lanes on the spine, the clock gates of three slicers on
+    sclk0 and one gate on the ring clock. Only sclk0 is read, so the other phases' paths end after their last
+    segment load.
     """
     vdd = lane.vdd
     swing, common = found["clock_swing"], found["clock_common"]
@@ -398,8 +408,7 @@ def delay_deck(lane, header, netlist, found):
     lines += ["Vsupb vddb 0 {vdd}",
               f"Vclkp cps 0 pulse({low:.4f} {high:.4f} {start * 1e12:.0f}p 10p 10p 30p 80p)",
               f"Vclkn cns 0 pulse({high:.4f} {low:.4f} {start * 1e12:.0f}p 10p 10p 30p 80p)",
-              "Rclkp cps clkp 50", "Rclkn cns clkn 50", "Ven ens 0 {vdd}", "Ren ens en 1k",
-              f"Vcmp cmps 0 {vdd - 0.14:.4f}", "Rcmp cmps cmp 50", f"Vcmn cmns 0 {vdd - 0.18:.4f}", "Rcmn cmns cmn 50"]
+              "Rclkp cps clkp 50", "Rclkn cns clkn 50", "Ven ens 0 {vdd}", "Ren ens en 1k"]
 
     # the codes in force from each step on
     steps, stop = delay_steps()
@@ -416,30 +425,31 @@ def delay_deck(lane, header, netlist, found):
 
     for bit in range(7):
         lines += stepped(f"dly{bit}", [(code >> bit) & 1 for _, code, *_ in steps])
-    for phase in range(4):
-        for bit in range(5):
-            if phase == DELAY_TRIM_PHASE:
-                lines += stepped(f"ptrim_{phase}_{bit}", [(code >> bit) & 1 for _, _, code, *_ in steps])
-            else:
-                lines += [f"Vptrim_{phase}_{bit} ptrim_{phase}_{bit}s 0 {vdd * ((DELAY_TRIM_PRESET >> bit) & 1):.4g}",
-                          f"Rptrim_{phase}_{bit} ptrim_{phase}_{bit}s ptrim_{phase}_{bit} 1k"]
+    for bit in range(5):
+        lines += stepped(f"ptrim_0_{bit}", [(code >> bit) & 1 for _, _, code, *_ in steps])
 
     lines.append("xrxclock clkp clkn en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
     # the other lanes' loads as one instance of seven, which drops only their own mismatch
     lines.append("xspine1 rph0 rph1 rph2 rph3 vddb 0 rx_lane_load lanes=7")
+    # phase 0's path whole; the other phases' chains stay up to their last segment load, because their edges
+    # move sclk0's delay through the shared code lines
+    try:
+        lines += one_phase.cells().splitlines()
+    except one_phase.CutError as error:
+        raise BenchError(f"phase 0's cut of the lane clock: {error}") from None
     delays = " ".join(f"dly{bit}" for bit in range(7))
-    trims = " ".join(f"ptrim_{phase}_{bit}" for phase in range(4) for bit in range(5))
-    lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} {trims} en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
-    # the slicers see 40 mV, so none of them sits in a metastable decision at every clock
-    lines += slicer_load()
-    lines += [f"xph{phase} cmp cmn sclk{phase} vddb 0 slicer_load" for phase in range(4)]
+    trims = " ".join(f"ptrim_0_{bit}" for bit in range(5))
+    lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} {trims} en sclk0 ring_clk vddb 0 lane_phase0")
+    # sclk0 carries its slicers' clock gates alone, because the delays are read against code 0 and trim 0
+    # and the load after the trim pair drops out of them
+    lines += slicer_clock_gates()
+    lines.append("xph0 sclk0 vddb 0 slicer_clock_gates")
     lines.append("xringload ring_clk ring_clkb vddb 0 inv nf=4")
     texts = [pathlib.Path(netlist).read_text()] + [path.read_text() for path in assemblies] + ["\n".join(lines)]
     lines += hierarchy.ic_lines(hierarchy.holds(lines, texts, vdd)) + [f"* transistors {hierarchy.transistors(lines, texts)}"]
     lines += [".options klu method=trap reltol=1e-3", f".tran 0.5p {stop * 1e12:.0f}p 0 {DELAY_MAX_STEP * 1e12:.1f}p", ".control", "run"]
     for at, _, _, names, read in steps:
         for name in names:
-            clock = 0 if name.startswith("sample") else DELAY_TRIM_PHASE
-            lines += [f"meas tran {name} when v(sclk{clock})={vdd / 2:.4f} rise=1 td={(at + read) * 1e12:.0f}p", f"print {name}"]
+            lines += [f"meas tran {name} when v(sclk0)={vdd / 2:.4f} rise=1 td={(at + read) * 1e12:.0f}p", f"print {name}"]
     lines += ["rusage all", "echo lane_run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"

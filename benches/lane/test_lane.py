@@ -350,6 +350,10 @@ class PhaseTrim(unittest.TestCase):
         netlist.write_text("\n".join(path.read_text() for path in sorted((spice.ROOT / "circuits").glob("*.sp"))))
         return decks.delay_deck(bench(), "header.spice", netlist, self.found)
 
+    def test_slicer_clocks_carry_the_slicers_gates(self):
+        loads = [line for line in self.deck().splitlines() if line.startswith("xph")]
+        self.assertEqual(loads, ["xph0 sclk0 vddb 0 slicer_clock_gates"])
+
     def test_spine_carries_seven_lanes_loads(self):
         spine = [line for line in self.deck().splitlines() if line.startswith("xspine")]
         self.assertEqual(spine, ["xspine1 rph0 rph1 rph2 rph3 vddb 0 rx_lane_load lanes=7"])
@@ -365,7 +369,7 @@ class PhaseTrim(unittest.TestCase):
         # a slicer's key starts at its phase, below rx_data in the lane deck
         delay, lane_deck = ({key[key.find(".xph"):] if ".xph" in key else key: value for key, value in offsets(folder, deck, name).items()}
                             for deck, name in ((text, "delay.sp"), (lane_text, "lane.sp")))
-        for part in (".xrxclock.xdiv.", ".xrxclock.xcmos.", ".xrxlaneclock.xdly.", ".xrxlaneclock.xbuf.", ".xph2.xslc1."):
+        for part in (".xrxclock.xdiv.", ".xrxclock.xcmos.", ".xrxlaneclock.xdly.", ".xrxlaneclock.xbuf."):
             own = {name: value for name, value in delay.items() if part in name}
             self.assertGreater(len(own), 8, part)
             self.assertEqual(own, {name: lane_deck[name] for name in own})
@@ -373,11 +377,8 @@ class PhaseTrim(unittest.TestCase):
     def test_deck_steps_one_phase(self):
         text = self.deck()
         sources = {line.split()[0]: line for line in text.splitlines() if line.startswith(("Vptrim_", "Vdly"))}
-        self.assertEqual(len(sources), 27)
-        # every other phase rests at mid-code, bit 4 high
-        for phase in (1, 2, 3):
-            for bit in range(5):
-                self.assertTrue(sources[f"Vptrim_{phase}_{bit}"].endswith(" 0.7" if bit == 4 else " 0"), sources[f"Vptrim_{phase}_{bit}"])
+        # phase 0's path alone is whole, so only its trim has sources
+        self.assertEqual(len(sources), 12)
         # phase 0 sits at 16 through the delay steps and steps 0, 8, 15, 24 and 31 at delay code 64
         steps = decks.delay_steps()[0]
         trims = [step for step in steps if step[2] != decks.DELAY_TRIM_PRESET]
@@ -400,7 +401,7 @@ class PhaseTrim(unittest.TestCase):
                 self.assertGreaterEqual(end - at, 4 * decks.SLOT - 1e-15)
         line = next(line for line in text.splitlines() if line.startswith("xrxlaneclock"))
         self.assertIn("dly6 ptrim_0_0 ptrim_0_1", line)
-        self.assertIn("ptrim_3_4 en sclk0", line)
+        self.assertIn("ptrim_0_4 en sclk0 ring_clk vddb 0 lane_phase0", line)
         self.assertIn("meas tran trim_31 when v(sclk0)", text)
 
 
