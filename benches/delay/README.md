@@ -18,7 +18,7 @@ Three decks run one after the other.
 
 The sweep and lane decks leave out the pads, clk_buf and clk_div, on which no sweep figure depends. Their phases have the spacing of the shared run's spine, averaged over its settled periods (from 1.6 ns), and edges from the same driver and load as in the shared deck. The sine source has no corners, which would cut the time step at every edge.
 
-The sweep deck's cut of dly_line and clk_phbuf is made from the circuit files at every run (`one_phase.py`), so it follows any change to them. The other phases' chains must stay, because the code lines are shared: with those chains held still, sclk0's delay at ss_hot fell by 1.5 ps at code 0 and by 0.2 ps more at every segment. Their phase trims, last stage pair and clk_phbuf gates load nothing that phase 0 sees. Over the codes that both decks hold, the sweep deck's delay must agree with the lane deck's on average within 0.1 ps (sweep_offset_ps), or the bench fails.
+The sweep deck's cut of dly_line and clk_phbuf is made from the circuit files at every run (`one_phase.py`), so it follows any change to them. The other phases' chains must stay, because the code lines are shared: with those chains held still, sclk0's delay at ss_hot fell by 1.5 ps at code 0 and by about 0.2 ps more with each segment switched in (codes 8 and 16). Their phase trims, last stage pair and clk_phbuf gates load nothing that phase 0 sees. The lane bench's delay deck uses the same cut. Over the codes that both decks hold, the sweep deck's delay must agree with the lane deck's on average within 0.1 ps (sweep_offset_ps), or the bench fails.
 
 In the sweep deck each code is set 80 ps before a ph0 edge and held for whole periods (two at every corner so far), until that edge has passed the last segment load, and the run goes on for one more window so that code 127's edge reaches sclk0. In the lane deck the codes of the quadrature windows are held until the four phases' edges have passed the last segment load (three periods at every corner so far), with the trims at 16. Then the delay code goes to 64, and a period of code 64 later each phase's trim steps through its 32 codes one period apart, timed from the shared run so that each phase's edge meets a settled trim at the trim pair.
 
