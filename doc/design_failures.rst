@@ -315,4 +315,4 @@ Over the nine codes that both decks hold, the sweep deck's delay was first requi
 Delay deck of the lane bench at a larger step
 ---------------------------------------------
 
-The lane bench's delay deck with the slicers' clock gates in place of the twelve slicers stopped at ff_cold with a time step too small at the clock pads at a 2 ps largest step (2.44 ns), with 20 ps edges at the pad sources (0.57 ns) and at 1.5 ps (2.93 ns) (runs by hand, folders ``ld_ffcold_D``, ``ld_ffcold_E`` and ``ld_ffcold_F``), as the deck with the slicers had at 2 ps. The deck keeps its 1 ps step. It now holds phase 0's clock path whole, the other phases' chains up to their last segment load as the delay testbench's sweep deck does, and the slicers' clock gates on sclk0 alone: 646 transistors and 27,814 Newton iterations at ss_cold and 29,572 at ff_cold, against 1,229 transistors and 28,760 and 30,530 in the CI run of commit 7dbd222. Every delay and trim point stayed within 0.04 ps of that run (folders ``ld_sscold_H`` and ``ld_ffcold_H``, 191 and 189 CPU seconds against 470 and 493 in CI).
+The lane bench's delay deck with the slicers' clock gates in place of the twelve slicers stopped at ff_cold with a time step too small at the clock pads at a 2 ps largest step (2.44 ns), with 20 ps edges at the pad sources (0.57 ns) and at 1.5 ps (2.93 ns) (runs by hand, folders ``ld_ffcold_D``, ``ld_ffcold_E`` and ``ld_ffcold_F``), as the deck with the slicers had at 2 ps. The deck keeps its 1 ps step. It now holds phase 0's clock path whole, the other phases' chains up to their last segment load as the delay testbench's sweep deck does, and the slicers' clock gates on sclk0 alone. That is 646 transistors against 1,229, and 1.70e7 to 1.91e7 transistor-iterations at the four corners against 3.34e7 to 3.75e7 in the CI run of commit 7dbd222. Every delay and trim point stayed within 0.04 ps of that run (folders ``ld_tt_H``, ``ld_sshot_H``, ``ld_sscold_H`` and ``ld_ffcold_H``, 189 to 226 CPU seconds against 441 to 493 in CI).
