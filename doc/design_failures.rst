@@ -308,7 +308,7 @@ The delay testbench's sweep was first cut to phase 0's path alone, with the othe
 
 The first whole sweep deck stopped at the end of code 127's window, 272 ps after ph0's edge at ss_hot, before that edge reached sclk0. The unit test's waveforms found it, and the deck now runs one window past the last code.
 
-At a 4 ps largest step the sweep deck stopped with a time step too small at a spine driver's input at ss_hot (15.7 ns) and at ff_cold (0.81 ns), with or without 5 fF on that input (folders ``st4_sshot`` and ``st4_ffcold``), so the decks keep 2 ps.
+At a 4 ps largest step the sweep deck stopped with a time step too small at a spine driver's input at ss_hot (15.7 ns) and at ff_cold (0.81 ns), with or without 5 fF on that input (folders ``st4_sshot`` and ``st4_ffcold``), and at 3 ps at ff_cold (1.01 ns, folder ``st3_ffcold``), so the decks keep 2 ps.
 
 Over the nine codes that both decks hold, the sweep deck's delay was first required to stay within 0.1 ps of the lane deck's at every code, and ss_hot failed at code 112 by 0.105 ps (folder ``new_sshot``). The first edge after a code change still reads the last of the code lines' settling, and the two decks reach each code from a different code: at ss_hot the lane deck's first edge at code 96 read 0.32 ps more than its second. The check is now on the mean difference over those codes (-0.017 ps at ss_hot).
 
