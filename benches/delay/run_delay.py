@@ -61,7 +61,7 @@ TRIM_LEAD = 60e-12
 STAGE = 15e-12
 
 # largest time step; at 4 ps the transient stopped with a time step too small at a code pin, and the sweep deck
-# at a spine driver's input even with 5 fF on it
+# at a spine driver's input at 3 ps and at 4 ps, even with 5 fF on it
 STEP = 2e-12
 DONE = "delay_run_done"
 CODE_LINES = ["xlane.xdly.cb0", "xlane.xdly.cb2", "xlane.xdly.c1", "xlane.xdly.c8", "xlane.xdly.c15"]

@@ -72,4 +72,4 @@ Schematic, runs by hand at each corner on this version of the bench (`run_delay.
 
 The phase trims' figures are the worst of the four phases, whose trims are the same circuit and differ only in their place on the spine. The shared deck holds 915 transistors, the sweep deck 496 and the lane deck 754. The sweep deck simulates 41.7 ns and the lane deck 10.5 ns, both at a 2 ps largest step. Against the earlier bench, which swept the codes on the lane deck, range_ps moved by at most 0.03 ps and step_ps by at most 0.012 ps, and every trim figure and the shared deck's figures are unchanged. sclk_quad_error_ps moved by up to 0.04 ps and delay_spread_ps grew, because every quadrature window now holds two edges of sclk0. The lane power is now the mean over the quadrature windows and came out 2.0 to 3.0 % higher.
 
-The bench's cost is 6.5e7 to 6.9e7 transistor-iterations a corner, against 8.3e7 to 8.7e7 for the earlier bench. The runs above shared the machine with up to eleven other simulations and took 740 to 921 CPU seconds a corner, where the earlier bench took 15 to 18 CPU minutes on a quieter machine. The project's goal of 3 CPU minutes is not met: the sweep alone needs 128 codes of two periods each (41 ns) on about 500 transistors, because the other phases' chains must run, and the decks stop with a time step too small at a 4 ps largest step.
+The bench's cost is 6.5e7 to 6.9e7 transistor-iterations a corner, against 8.3e7 to 8.7e7 for the earlier bench. The runs above shared the machine with up to eleven other simulations and took 740 to 921 CPU seconds a corner, where the earlier bench took 15 to 18 CPU minutes on a quieter machine. The project's goal of 3 CPU minutes is not met: the sweep alone needs 128 codes of two periods each (41 ns) on about 500 transistors, because the other phases' chains must run, and the sweep deck stops with a time step too small at a 3 or 4 ps largest step.
