@@ -26,6 +26,10 @@ MAX_STEP = 1e-12
 # clocks' edges by about 0.4 ps against 1 ps; a slicer alone at ff_cold stopped with a time step too small
 # at 2 ps and decided inputs of 0.1 mV correctly at 1.75 ps
 PRBS_MAX_STEP = 1.5e-12
+# a MOS capacitor with drain, source and bulk on one net (phase_trim, dly_line) left a zero pivot at its inner
+# drain node during a clock edge at ff_cold, which no shorter step recovered; 1 nS from every node to ground
+# takes it out and draws 0.7 nA from a node at 0.7 V
+PRBS_SHUNT = 1e9
 # the slicer DACs' reference (low impedance) and the driver's reference for its replica resistor
 VREF_RX = 0.65
 VREF_TX = 0.42
@@ -71,6 +75,23 @@ def words_from_symbols(symbols):
 
 def pwl(points):
     return " ".join(f"{time * 1e12:.2f}p {value:.4g}" for time, value in points)
+
+
+def without_breakpoints(line, vdd):
+    """A PWL voltage source line as a behavioural source of the same waveform, which sets no breakpoints;
+    any other line is returned as it is."""
+    words = line.split(None, 3)
+    if len(words) < 4 or not words[0].upper().startswith("V") or not words[3].lower().startswith("pwl("):
+        return line
+    values = []
+    for word in words[3][4:].rstrip(")").split():
+        if word == "{vdd}":
+            values.append(vdd)
+        else:
+            values.append(float(word[:-1]) * 1e-12 if word.endswith("p") else float(word))
+    if len(values) < 2 or len(values) % 2:
+        raise BenchError(f"source {words[0]} has an odd PWL list")
+    return f"B{words[0][1:]} {words[1]} {words[2]} v = pwl(time, {', '.join(f'{value:.6g}' for value in values)})"
 
 
 def bit_sources(words, initial, first_change, vdd, edge=20e-12):
@@ -164,7 +185,8 @@ class Lane:
         vdd = self.vdd
         self.symbols = symbols
         lines = [f"* {title}", *self.includes(folder, header, netlist, codes), ""]
-        lines += self.supplies_and_phases(codes)
+        lines += self.supplies_and_phases(codes, until=stop)
+
         for name, end in (("rst", self.reset_end), ("rst_rx", self.rx_reset_end)):
             lines.append(f"V{name} {name}s 0 pwl(0 {{vdd}} {end * 1e12:.1f}p {{vdd}} {end * 1e12 + 20:.1f}p 0)")
             lines.append(f"R{name} {name}s {name} 200")
@@ -173,7 +195,10 @@ class Lane:
         # die A
         wordbits = " ".join(f"w{bit}" for bit in range(64))
         lines.append(f"xtxcore ph_in0 ph_in1 ph_in2 ph_in3 rst {wordbits} ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 wclk_tx {COPIES} vdda 0 tx_core")
-        lines += self.line_and_channel(quiet_neighbours)
+        channel = self.line_and_channel(quiet_neighbours)
+        # the other lanes' spine loads as one instance of seven, which drops only their own mismatch
+        spine = [line for line in channel if line.startswith("xspine")]
+        lines += [line for line in channel if not line.startswith("xspine")] + [f"{spine[0]} lanes={len(spine)}"]
 
         # die B
         thresholds = " ".join(f"thr_{p}_{s}_{b}" for p in range(4) for s in range(3) for b in range(7))
@@ -181,10 +206,14 @@ class Lane:
         received = " ".join(f"rw{bit}" for bit in range(64))
         slots = " ".join(f"slot{slot}" for slot in range(8))
         lines.append(f"xrxdata inp inn sclk0 sclk1 sclk2 sclk3 ring_clk rst_rx vref_rx {thresholds} {trims} {received} {slots} vddb 0 rx_data")
+
+        # every corner of a PWL source is a breakpoint, after which ngspice restarts at a tenth of the step, so
+        # the sources are behavioural with the same corners; that took a fifth of the time points
+        lines = [without_breakpoints(line, vdd) for line in lines]
         # the first Newton solve of the whole lane meets a singular matrix at a device's inner node, and dynamic
         # gmin stepping then ran for over 50 CPU minutes where source stepping converges in about 200 iterations
         return self.finish(lines, folder, header, netlist, codes, stop, probes, output, source_stepping=True,
-                           max_step=PRBS_MAX_STEP)
+                           max_step=PRBS_MAX_STEP, shunt=PRBS_SHUNT)
 
     def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output, neighbours=None):
         """The analog path alone, for the characterisation: the driver line fed with retimed copies, the
@@ -246,15 +275,24 @@ class Lane:
         # took about 1,270
         return self.finish(lines, folder, header, netlist, codes, stop, probes, output, source_stepping=True)
 
-    def supplies_and_phases(self, codes):
-        """Both dies' supply networks, the four bench phases, and the static codes and references."""
+    def supplies_and_phases(self, codes, until=None):
+        """Both dies' supply networks, the four bench phases, and the static codes and references. With until,
+        each phase is a PWL source of the same pulses up to that time."""
         vdd = self.vdd
         lines = []
         for die in ("a", "b"):
             lines += [f"Vsup{die} vsrc{die} 0 {{vdd}}", f"Lpkg{die} vsrc{die} vdd{die} 0.3n",
                       f"Rdec{die} vdd{die} dec{die} {{0.1*rfactor}}", f"Cdec{die} dec{die} 0 {{20p*cfactor}}"]
         for index in range(4):
-            lines.append(f"Vph{index} phs{index} 0 pulse(0 {{vdd}} {(self.phase_start + index * UI) * 1e12:.1f}p 10p 10p 70p 160p)")
+            start = self.phase_start + index * UI
+            if until is None:
+                lines.append(f"Vph{index} phs{index} 0 pulse(0 {{vdd}} {start * 1e12:.1f}p 10p 10p 70p 160p)")
+            else:
+                points = [(0.0, 0.0)]
+                while start < until:
+                    points += [(start, 0.0), (start + 10e-12, vdd), (start + 80e-12, vdd), (start + 90e-12, 0.0)]
+                    start += SLOT
+                lines.append(f"Vph{index} phs{index} 0 pwl({pwl(points)})")
             lines.append(f"Rph{index} phs{index} ph_in{index} 50")
             # the source's own 5 fF: 50 ohm straight into a gate is a femtosecond node that stopped the
             # characterisation at ff_cold with a time step too small
@@ -302,14 +340,17 @@ class Lane:
         lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} {trims} rx_en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
         return lines
 
-    def finish(self, lines, folder, header, netlist, codes, stop, probes, output, source_stepping=False, max_step=MAX_STEP):
-        """Holds on the bistable nodes through the operating point, and the analysis."""
+    def finish(self, lines, folder, header, netlist, codes, stop, probes, output, source_stepping=False, max_step=MAX_STEP,
+               shunt=None):
+        """Holds on the bistable nodes through the operating point, and the analysis; shunt puts that resistance
+        from every node to ground."""
         included = [pathlib.Path(line.split(None, 1)[1]) for line in self.includes(folder, header, netlist, codes)[1:]]
         texts = [path.read_text() for path in included] + ["\n".join(lines)]
         # with every assembly behavioural there is nothing to hold
         held = hierarchy.holds(lines, texts, self.vdd, self.divider_state)
         lines += ["", *(hierarchy.ic_lines(held) if held or not self.standins else []), f"* transistors {hierarchy.transistors(lines, texts)}"]
-        lines += ["", f".options klu method=trap reltol=1e-3 indverbosity=1{' gminsteps=0' if source_stepping else ''}",
+        options = "klu method=trap reltol=1e-3 indverbosity=1" + (" gminsteps=0" if source_stepping else "") + (f" rshunt={shunt:g}" if shunt else "")
+        lines += ["", f".options {options}",
                   f".tran 0.5p {stop * 1e12:.1f}p 0 {max_step * 1e12:.2f}p", ".control", "set wr_singlescale", "set wr_vecnames",
                   "run", "rusage all", f"wrdata {output} {' '.join(probes)}", "echo lane_run_done", ".endc", ".end"]
         return "\n".join(lines) + "\n"

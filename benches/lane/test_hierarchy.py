@@ -1,5 +1,6 @@
 import pathlib
 import sys
+import tempfile
 import unittest
 from unittest import mock
 
@@ -115,6 +116,92 @@ class Faults(unittest.TestCase):
     def test_stray_continuation_fails(self):
         with self.assertRaises(hierarchy.HierarchyError):
             hierarchy.holds(["xi a y vdda 0 inv"], ["+ a b\n" + CELLS], 0.7)
+
+
+class LaneDeck(unittest.TestCase):
+    """The PRBS deck's holds, sources and spine, built from the project's own circuits."""
+
+    @classmethod
+    def setUpClass(cls):
+        import decks
+        sys.path.insert(0, str(decks.ROOT / "tools"))
+        import corner_header
+        cls.decks = decks
+        cls.folder = tempfile.TemporaryDirectory()
+        folder = pathlib.Path(cls.folder.name)
+        corner_header.main_for("tt", folder)
+        netlist = folder / "cells.spice"
+        netlist.write_text("\n".join(path.read_text() for path in sorted((decks.ROOT / "circuits").glob("*.sp"))))
+        cls.lane = decks.Lane({"vdd": 0.7, "corner": "tt"}, [])
+        cls.lane.aggressor_levels = [3, -1, 1, -3] * 16
+        symbols = [0, 1, 3, 2] * 64
+        cls.stop = 2e-9
+        cls.text = cls.lane.deck("lane", folder, folder / "header.spice", netlist, symbols, 0, decks.default_codes(), cls.stop,
+                                 ["v(inp)"], "wave.txt")
+        cls.lines = cls.text.splitlines()
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def source(self, name):
+        line = next(line for line in self.lines if line.split()[:1] == [name])
+        values = [float(word) for word in line[line.index("pwl(time,") + 9:line.rindex(")")].split(",")]
+        return values[0::2], values[1::2]
+
+    def test_no_pwl_source_left(self):
+        self.assertFalse([line for line in self.lines if line.startswith("V") and "pwl(" in line.lower()])
+        self.assertEqual(len([line for line in self.lines if line.startswith("Bw")]), 64)
+
+    def test_phase_pulses_kept(self):
+        for index in range(4):
+            times, values = self.source(f"Bph{index}")
+            start = self.lane.phase_start + index * self.decks.UI
+            # a rising edge of 10 ps every 160 ps, the next one after the stop, at the pulse source's levels
+            rising = [at for at, before, after in zip(times[1:], values, values[1:]) if after > before]
+            self.assertAlmostEqual(rising[0], start + 10e-12)
+            self.assertAlmostEqual(rising[1] - rising[0], self.decks.SLOT)
+            self.assertGreaterEqual(rising[-1] - 10e-12 + self.decks.SLOT, self.stop)
+            self.assertLess(rising[-1], self.stop)
+            self.assertEqual(sorted(set(values)), [0.0, 0.7])
+
+    def test_resets_keep_their_times(self):
+        for name, end in (("Brst", self.lane.reset_end), ("Brst_rx", self.lane.rx_reset_end)):
+            times, values = self.source(name)
+            self.assertEqual(values, [0.7, 0.7, 0.0])
+            self.assertAlmostEqual(times[1], end)
+            self.assertAlmostEqual(times[2], end + 20e-12)
+
+    def test_spine_carries_seven_lanes_loads(self):
+        spine = [line for line in self.lines if line.startswith("xspine")]
+        self.assertEqual(spine, ["xspine1 rph0 rph1 rph2 rph3 vddb 0 rx_lane_load lanes=7"])
+
+    def test_every_node_shunted(self):
+        options = next(line for line in self.lines if line.startswith(".options"))
+        self.assertIn("rshunt=1e+09", options.split())
+        self.assertIn("gminsteps=0", options.split())
+
+
+class WithoutBreakpoints(unittest.TestCase):
+    def test_same_corners(self):
+        import decks
+        line = decks.without_breakpoints("Vw3 ws3 0 pwl(0.00p 0 100.00p 0 120.00p 0.7)", 0.7)
+        self.assertEqual(line, "Bw3 ws3 0 v = pwl(time, 0, 0, 1e-10, 0, 1.2e-10, 0.7)")
+
+    def test_supply_parameter_and_plain_times(self):
+        import decks
+        line = decks.without_breakpoints("Vrst rsts 0 pwl(0 {vdd} 40.0p {vdd} 60.0p 0)", 0.665)
+        self.assertEqual(line, "Brst rsts 0 v = pwl(time, 0, 0.665, 4e-11, 0.665, 6e-11, 0)")
+
+    def test_other_lines_unchanged(self):
+        import decks
+        for line in ("Vvref vrefs 0 0.42", "Rw0 ws0 w0 200", "Vph0 phs0 0 pulse(0 {vdd} 100.0p 10p 10p 70p 160p)"):
+            self.assertEqual(decks.without_breakpoints(line, 0.7), line)
+
+    def test_odd_list_fails(self):
+        import decks
+        with self.assertRaises(decks.BenchError):
+            decks.without_breakpoints("Vw0 ws0 0 pwl(0 0 100p)", 0.7)
 
 
 if __name__ == "__main__":
