@@ -91,6 +91,8 @@ def without_breakpoints(line, vdd):
             values.append(float(word[:-1]) * 1e-12 if word.endswith("p") else float(word))
     if len(values) < 2 or len(values) % 2:
         raise BenchError(f"source {words[0]} has an odd PWL list")
+    # a behavioural PWL extends its last segment past its last point, so the last value is held for a second
+    values += [values[-2] + 1.0, values[-1]]
     return f"B{words[0][1:]} {words[1]} {words[2]} v = pwl(time, {', '.join(f'{value:.6g}' for value in values)})"
 
 

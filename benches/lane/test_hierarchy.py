@@ -164,11 +164,12 @@ class LaneDeck(unittest.TestCase):
             self.assertGreaterEqual(rising[-1] - 10e-12 + self.decks.SLOT, self.stop)
             self.assertLess(rising[-1], self.stop)
             self.assertEqual(sorted(set(values)), [0.0, 0.7])
+            self.assertEqual(values[-1], values[-2])
 
     def test_resets_keep_their_times(self):
         for name, end in (("Brst", self.lane.reset_end), ("Brst_rx", self.lane.rx_reset_end)):
             times, values = self.source(name)
-            self.assertEqual(values, [0.7, 0.7, 0.0])
+            self.assertEqual(values, [0.7, 0.7, 0.0, 0.0])
             self.assertAlmostEqual(times[1], end)
             self.assertAlmostEqual(times[2], end + 20e-12)
 
@@ -186,12 +187,12 @@ class WithoutBreakpoints(unittest.TestCase):
     def test_same_corners(self):
         import decks
         line = decks.without_breakpoints("Vw3 ws3 0 pwl(0.00p 0 100.00p 0 120.00p 0.7)", 0.7)
-        self.assertEqual(line, "Bw3 ws3 0 v = pwl(time, 0, 0, 1e-10, 0, 1.2e-10, 0.7)")
+        self.assertEqual(line, "Bw3 ws3 0 v = pwl(time, 0, 0, 1e-10, 0, 1.2e-10, 0.7, 1, 0.7)")
 
     def test_supply_parameter_and_plain_times(self):
         import decks
         line = decks.without_breakpoints("Vrst rsts 0 pwl(0 {vdd} 40.0p {vdd} 60.0p 0)", 0.665)
-        self.assertEqual(line, "Brst rsts 0 v = pwl(time, 0, 0.665, 4e-11, 0.665, 6e-11, 0)")
+        self.assertEqual(line, "Brst rsts 0 v = pwl(time, 0, 0.665, 4e-11, 0.665, 6e-11, 0, 1, 0)")
 
     def test_other_lines_unchanged(self):
         import decks
