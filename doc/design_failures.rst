@@ -308,4 +308,6 @@ The PRBS run at ff_cold stopped with a time step too small at 3.462 ns (CI run o
 
 The PRBS run took 828 time points a nanosecond at its 1.5 ps largest step, against 667 if every step had been the largest. Every corner of a PWL or pulse source is a breakpoint, after which ngspice takes a tenth of the step and doubles it back, and the bench phases, the neighbours and the word bits put about 50 such corners in a nanosecond. The PRBS deck now gives every PWL and pulse source as a behavioural source of the same waveform, which sets no breakpoints. Over the first 2.5 ns of the CI run's tt deck the time points fell from 2,072 to 1,701 and the Newton iterations came to 7,049, while the slicer clock edges stayed within 0.2 ps and the line within 0.73 mV of the CI run. A relative tolerance of 2e-3 saved a further 1% of the iterations (folder ``e3_tt_rel2``) and was left out. The seven other lanes' spine loads are one instance of seven lanes, as in the characterisation decks, which leaves 6,058 transistors.
 
-Starting the lane with the TX ring's token held in slot 2 at the operating point, so that the first word leaves three slots earlier, and releasing the receiver's ring from reset before its clock runs, would have shortened the run by about 0.4 ns. In the first trial (tt, folder ``d1_tt``) the receiver's eight slot outputs rose together 0.13 ns after the ring clock's first falling edge and stayed high to the end of the 1.6 ns run while the clock ran, so the ring does not start from reset released ahead of its clock. The cause was not found, and the bench keeps its reset released 0.7 ns ahead of the first symbol, with the clock running.
+A behavioural source's ``pwl`` extends its last segment past its last point instead of holding the last value. The first whole lane bench with these sources gave the resets and the word bits the same form, so rst and rst_rx ran to several volts below ground after their last corner, the TX and RX slot rings filled with tokens, and the supply currents climbed to 430 mA on vdda and 300 mA on vddb until the run stopped at 2.845 ns (ff_cold, the first attempt in folder ``ff_cold``, whose files the second replaced). Every converted source now holds its last value for a second after its last point.
+
+Starting the lane with the TX ring's token held in slot 2 at the operating point, so that the first word leaves three slots earlier, and releasing the receiver's ring from reset before its clock runs, would have shortened the run by about 0.4 ns. Its one trial (tt, folder ``d1_tt``) carried the same fault on rst_rx, so its receiver ring filled at 0.65 ns and told nothing. It was not repeated.
