@@ -26,10 +26,6 @@ MAX_STEP = 1e-12
 # clocks' edges by about 0.4 ps against 1 ps; a slicer alone at ff_cold stopped with a time step too small
 # at 2 ps and decided inputs of 0.1 mV correctly at 1.75 ps
 PRBS_MAX_STEP = 1.5e-12
-# a MOS capacitor with drain, source and bulk on one net (phase_trim, dly_line) left a zero pivot at its inner
-# drain node during a clock edge at ff_cold, which no shorter step recovered; 1 nS from every node to ground
-# takes it out and draws 0.7 nA from a node at 0.7 V
-PRBS_SHUNT = 1e9
 # the slicer DACs' reference (low impedance) and the driver's reference for its replica resistor
 VREF_RX = 0.65
 VREF_TX = 0.42
@@ -215,7 +211,7 @@ class Lane:
         # the first Newton solve of the whole lane meets a singular matrix at a device's inner node, and dynamic
         # gmin stepping then ran for over 50 CPU minutes where source stepping converges in about 200 iterations
         return self.finish(lines, folder, header, netlist, codes, stop, probes, output, source_stepping=True,
-                           max_step=PRBS_MAX_STEP, shunt=PRBS_SHUNT)
+                           max_step=PRBS_MAX_STEP)
 
     def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output, neighbours=None):
         """The analog path alone, for the characterisation: the driver line fed with retimed copies, the
@@ -342,17 +338,14 @@ class Lane:
         lines.append(f"xrxlaneclock rph0 rph1 rph2 rph3 {delays} {trims} rx_en sclk0 sclk1 sclk2 sclk3 ring_clk vddb 0 rx_lane_clock")
         return lines
 
-    def finish(self, lines, folder, header, netlist, codes, stop, probes, output, source_stepping=False, max_step=MAX_STEP,
-               shunt=None):
-        """Holds on the bistable nodes through the operating point, and the analysis; shunt puts that resistance
-        from every node to ground."""
+    def finish(self, lines, folder, header, netlist, codes, stop, probes, output, source_stepping=False, max_step=MAX_STEP):
+        """Holds on the bistable nodes through the operating point, and the analysis."""
         included = [pathlib.Path(line.split(None, 1)[1]) for line in self.includes(folder, header, netlist, codes)[1:]]
         texts = [path.read_text() for path in included] + ["\n".join(lines)]
         # with every assembly behavioural there is nothing to hold
         held = hierarchy.holds(lines, texts, self.vdd, self.divider_state)
         lines += ["", *(hierarchy.ic_lines(held) if held or not self.standins else []), f"* transistors {hierarchy.transistors(lines, texts)}"]
-        options = "klu method=trap reltol=1e-3 indverbosity=1" + (" gminsteps=0" if source_stepping else "") + (f" rshunt={shunt:g}" if shunt else "")
-        lines += ["", f".options {options}",
+        lines += ["", f".options klu method=trap reltol=1e-3 indverbosity=1{' gminsteps=0' if source_stepping else ''}",
                   f".tran 0.5p {stop * 1e12:.1f}p 0 {max_step * 1e12:.2f}p", ".control", "set wr_singlescale", "set wr_vecnames",
                   "run", "rusage all", f"wrdata {output} {' '.join(probes)}", "echo lane_run_done", ".endc", ".end"]
         return "\n".join(lines) + "\n"

@@ -177,9 +177,8 @@ class LaneDeck(unittest.TestCase):
         spine = [line for line in self.lines if line.startswith("xspine")]
         self.assertEqual(spine, ["xspine1 rph0 rph1 rph2 rph3 vddb 0 rx_lane_load lanes=7"])
 
-    def test_every_node_shunted(self):
+    def test_source_stepping(self):
         options = next(line for line in self.lines if line.startswith(".options"))
-        self.assertIn("rshunt=1e+09", options.split())
         self.assertIn("gminsteps=0", options.split())
 
 
