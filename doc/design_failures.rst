@@ -306,7 +306,7 @@ Lane run at ff_cold and its time points
 
 The PRBS run at ff_cold stopped with a time step too small at 3.462 ns (CI run on a clean clone of commit 7dbd222), and again at 2.343 ns once its sources had no breakpoints (folder ``e1_ff_smooth``). ngspice named vddb, the first node of the matrix, but in both runs the warnings before it name a singular matrix at the inner drain node of a MOS capacitor whose drain, source and bulk sit on one net: a segment load of the delay line (``xrxlaneclock.xdly.nl2_9_8``) in the CI run, and the bit 4 capacitor of phase 1's trim (``xrxlaneclock.xdly.xt1.ncna4``) in the second, both times while sclk1 rose. The retries at shorter steps failed as well, down to a step of 1.9e-24 s. A trial with 1 Gohm from every node to ground (``rshunt``) ran the second deck through 2.6 ns with no rejected time point (folder ``e4_ff_rshunt``), and at tt it moved the line by at most 1.1 mV from 1.8 ns on and the slicer clock edges by at most 0.92 ps in the first nanosecond and 0.30 ps after it (folders ``e2_tt_smooth`` and ``e6_tt_rshunt``, 2.5 ns runs of the CI run's tt deck). It did not mend the fault: the whole lane bench at ff_cold with the shunt stopped the same way at 4.348 ns, with a singular matrix at another segment load of the delay line (``xrxlaneclock.xdly.nl2_3_6``) while sclk1 fell (folder ``ff_cold``). The shunt was taken out again, and the PRBS run at ff_cold still stops. The capacitors' form in the circuits, or a largest step of 1 ps at ff_cold, are the next things to try.
 
-The PRBS run took 828 time points a nanosecond at its 1.5 ps largest step, against 667 if every step had been the largest. Every corner of a PWL or pulse source is a breakpoint, after which ngspice takes a tenth of the step and doubles it back, and the bench phases, the neighbours and the word bits put about 50 such corners in a nanosecond. The PRBS deck now gives every PWL and pulse source as a behavioural source of the same waveform, which sets no breakpoints. Over the first 2.5 ns of the CI run's tt deck the time points fell from 2,072 to 1,701 and the Newton iterations came to 7,049, while the slicer clock edges stayed within 0.2 ps and the line within 0.73 mV of the CI run. A relative tolerance of 2e-3 saved a further 1% of the iterations (folder ``e3_tt_rel2``) and was left out. The seven other lanes' spine loads are one instance of seven lanes, as in the characterisation decks, which leaves 6,058 transistors.
+The PRBS run took 828 time points a nanosecond at its 1.5 ps largest step, against 667 if every step had been the largest. Every corner of a PWL or pulse source is a breakpoint, after which ngspice takes a tenth of the step and doubles it back, and the bench phases, the neighbours and the word bits put about 50 such corners in a nanosecond. The PRBS deck now gives every PWL and pulse source as a behavioural source of the same waveform, which sets no breakpoints. Over the first 2.5 ns of the CI run's tt deck the time points fell from 2,072 to 1,701 and the Newton iterations came to 7,049, while the slicer clock edges stayed within 0.2 ps and the line within 0.73 mV of the CI run. A relative tolerance of 2e-3 saved a further 1% of the iterations (folder ``e3_tt_rel2``) and was left out. The seven other lanes' spine loads as one instance of seven lanes, as in the characterisation decks, would leave 6,058 transistors of 6,154, but the skew testbench's test requires every device of its own deck, which keeps the seven instances, to draw the lane deck's mismatch, so the PRBS deck keeps them as well.
 
 A behavioural source's ``pwl`` extends its last segment past its last point instead of holding the last value. The first whole lane bench with these sources gave the resets and the word bits the same form, so rst and rst_rx ran to several volts below ground after their last corner, the TX and RX slot rings filled with tokens, and the supply currents climbed to 430 mA on vdda and 300 mA on vddb until the run stopped at 2.845 ns (ff_cold, the first attempt in folder ``ff_cold``, whose files the second replaced). Every converted source now holds its last value for a second after its last point.
 

@@ -193,10 +193,7 @@ class Lane:
         # die A
         wordbits = " ".join(f"w{bit}" for bit in range(64))
         lines.append(f"xtxcore ph_in0 ph_in1 ph_in2 ph_in3 rst {wordbits} ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 wclk_tx {COPIES} vdda 0 tx_core")
-        channel = self.line_and_channel(quiet_neighbours)
-        # the other lanes' spine loads as one instance of seven, which drops only their own mismatch
-        spine = [line for line in channel if line.startswith("xspine")]
-        lines += [line for line in channel if not line.startswith("xspine")] + [f"{spine[0]} lanes={len(spine)}"]
+        lines += self.line_and_channel(quiet_neighbours)
 
         # die B
         thresholds = " ".join(f"thr_{p}_{s}_{b}" for p in range(4) for s in range(3) for b in range(7))

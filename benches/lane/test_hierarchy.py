@@ -173,10 +173,6 @@ class LaneDeck(unittest.TestCase):
             self.assertAlmostEqual(times[1], end)
             self.assertAlmostEqual(times[2], end + 20e-12)
 
-    def test_spine_carries_seven_lanes_loads(self):
-        spine = [line for line in self.lines if line.startswith("xspine")]
-        self.assertEqual(spine, ["xspine1 rph0 rph1 rph2 rph3 vddb 0 rx_lane_load lanes=7"])
-
     def test_source_stepping(self):
         options = next(line for line in self.lines if line.startswith(".options"))
         self.assertIn("gminsteps=0", options.split())
