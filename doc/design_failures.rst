@@ -308,6 +308,8 @@ The PRBS run at ff_cold stopped with a time step too small at 3.462 ns (CI run o
 
 The PRBS run took 828 time points a nanosecond at its 1.5 ps largest step, against 667 if every step had been the largest. Every corner of a PWL or pulse source is a breakpoint, after which ngspice takes a tenth of the step and doubles it back, and the bench phases, the neighbours and the word bits put about 50 such corners in a nanosecond. The PRBS deck now gives every PWL and pulse source as a behavioural source of the same waveform, which sets no breakpoints. Over the first 2.5 ns of the CI run's tt deck the time points fell from 2,072 to 1,701 and the Newton iterations came to 7,049, while the slicer clock edges stayed within 0.2 ps and the line within 0.73 mV of the CI run. A relative tolerance of 2e-3 saved a further 1% of the iterations (folder ``e3_tt_rel2``) and was left out. The seven other lanes' spine loads as one instance of seven lanes, as in the characterisation decks, would leave 6,058 transistors of 6,154, but the skew testbench's test requires every device of its own deck, which keeps the seven instances, to draw the lane deck's mismatch, so the PRBS deck keeps them as well.
 
+The whole lane bench at tt with these sources, the merged spine loads and the shunt of the trials above (characterisation in folder ``tt``, with the model's training and the PRBS run continued from its saved characterisation) gave 0 errors over 128 symbols at rotation 23, the divider in state 0, an eye of 50.40 mV and 0.489 UI, 0.5478 pJ/bit and a ripple of 15.10 mV, against 50.90 mV, 0.486 UI, 0.5478 pJ/bit and 14.92 mV in the CI run of commit 7dbd222. Its PRBS run took 23,172 Newton iterations, 1.404e8 transistor-iterations on 6,058 transistors and 1,734 CPU seconds, against 27,113, 1.669e8 and 2,299. With the seven spine instances the same iterations come to 1.43e8, still above the project's 1.2e8.
+
 A behavioural source's ``pwl`` extends its last segment past its last point instead of holding the last value. The first whole lane bench with these sources gave the resets and the word bits the same form, so rst and rst_rx ran to several volts below ground after their last corner, the TX and RX slot rings filled with tokens, and the supply currents climbed to 430 mA on vdda and 300 mA on vddb until the run stopped at 2.845 ns (ff_cold, the first attempt in folder ``ff_cold``, whose files the second replaced). Every converted source now holds its last value for a second after its last point.
 
 Starting the lane with the TX ring's token held in slot 2 at the operating point, so that the first word leaves three slots earlier, and releasing the receiver's ring from reset before its clock runs, would have shortened the run by about 0.4 ns. Its one trial (tt, folder ``d1_tt``) carried the same fault on rst_rx, so its receiver ring filled at 0.65 ns and told nothing. It was not repeated.
