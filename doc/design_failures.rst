@@ -316,3 +316,15 @@ Delay deck of the lane bench at a larger step
 ---------------------------------------------
 
 The lane bench's delay deck with the slicers' clock gates in place of the twelve slicers stopped at ff_cold with a time step too small at the clock pads at a 2 ps largest step (2.44 ns), with 20 ps edges at the pad sources (0.57 ns) and at 1.5 ps (2.93 ns) (runs by hand, folders ``ld_ffcold_D``, ``ld_ffcold_E`` and ``ld_ffcold_F``), as the deck with the slicers had at 2 ps. The deck keeps its 1 ps step. It now holds phase 0's clock path whole, the other phases' chains up to their last segment load as the delay testbench's sweep deck does, and the slicers' clock gates on sclk0 alone. That is 646 transistors against 1,229, and 1.70e7 to 1.91e7 transistor-iterations at the four corners against 3.34e7 to 3.75e7 in the CI run of commit 7dbd222. Every delay and trim point stayed within 0.04 ps of that run (folders ``ld_tt_H``, ``ld_sshot_H``, ``ld_sscold_H`` and ``ld_ffcold_H``, 189 to 226 CPU seconds against 441 to 493 in CI).
+Lane run at ff_cold and its time points
+---------------------------------------
+
+The PRBS run at ff_cold stopped with a time step too small at 3.462 ns (CI run on a clean clone of commit 7dbd222), and again at 2.343 ns once its sources had no breakpoints (folder ``e1_ff_smooth``). ngspice named vddb, the first node of the matrix, but in both runs the warnings before it name a singular matrix at the inner drain node of a MOS capacitor whose drain, source and bulk sit on one net: a segment load of the delay line (``xrxlaneclock.xdly.nl2_9_8``) in the CI run, and the bit 4 capacitor of phase 1's trim (``xrxlaneclock.xdly.xt1.ncna4``) in the second, both times while sclk1 rose. The retries at shorter steps failed as well, down to a step of 1.9e-24 s. A trial with 1 Gohm from every node to ground (``rshunt``) ran the second deck through 2.6 ns with no rejected time point (folder ``e4_ff_rshunt``), and at tt it moved the line by at most 1.1 mV from 1.8 ns on and the slicer clock edges by at most 0.92 ps in the first nanosecond and 0.30 ps after it (folders ``e2_tt_smooth`` and ``e6_tt_rshunt``, 2.5 ns runs of the CI run's tt deck). It did not mend the fault: the whole lane bench at ff_cold with the shunt stopped the same way at 4.348 ns, with a singular matrix at another segment load of the delay line (``xrxlaneclock.xdly.nl2_3_6``) while sclk1 fell (folder ``ff_cold``). The shunt was taken out again, and the PRBS run at ff_cold still stops. The capacitors' form in the circuits, or a largest step of 1 ps at ff_cold, are the next things to try.
+
+The PRBS run took 828 time points a nanosecond at its 1.5 ps largest step, against 667 if every step had been the largest. Every corner of a PWL or pulse source is a breakpoint, after which ngspice takes a tenth of the step and doubles it back, and the bench phases, the neighbours and the word bits put about 50 such corners in a nanosecond. The PRBS deck now gives every PWL and pulse source as a behavioural source of the same waveform, which sets no breakpoints. Over the first 2.5 ns of the CI run's tt deck the time points fell from 2,072 to 1,701 and the Newton iterations came to 7,049, while the slicer clock edges stayed within 0.2 ps and the line within 0.73 mV of the CI run. A relative tolerance of 2e-3 saved a further 1% of the iterations (folder ``e3_tt_rel2``) and was left out. The seven other lanes' spine loads as one instance of seven lanes, as in the characterisation decks, would leave 6,058 transistors of 6,154, but the skew testbench's test requires every device of its own deck, which keeps the seven instances, to draw the lane deck's mismatch, so the PRBS deck keeps them as well.
+
+The whole lane bench at tt with these sources, the merged spine loads and the shunt of the trials above (characterisation in folder ``tt``, with the model's training and the PRBS run continued from its saved characterisation) gave 0 errors over 128 symbols at rotation 23, the divider in state 0, an eye of 50.40 mV and 0.489 UI, 0.5478 pJ/bit and a ripple of 15.10 mV, against 50.90 mV, 0.486 UI, 0.5478 pJ/bit and 14.92 mV in the CI run of commit 7dbd222. Its PRBS run took 23,172 Newton iterations, 1.404e8 transistor-iterations on 6,058 transistors and 1,734 CPU seconds, against 27,113, 1.669e8 and 2,299. With the seven spine instances the same iterations come to 1.43e8, still above the project's 1.2e8.
+
+A behavioural source's ``pwl`` extends its last segment past its last point instead of holding the last value. The first whole lane bench with these sources gave the resets and the word bits the same form, so rst and rst_rx ran to several volts below ground after their last corner, the TX and RX slot rings filled with tokens, and the supply currents climbed to 430 mA on vdda and 300 mA on vddb until the run stopped at 2.845 ns (ff_cold, the first attempt in folder ``ff_cold``, whose files the second replaced). Every converted source now holds its last value for a second after its last point.
+
+Starting the lane with the TX ring's token held in slot 2 at the operating point, so that the first word leaves three slots earlier, and releasing the receiver's ring from reset before its clock runs, would have shortened the run by about 0.4 ns. Its one trial (tt, folder ``d1_tt``) carried the same fault on rst_rx, so its receiver ring filled at 0.65 ns and told nothing. It was not repeated.

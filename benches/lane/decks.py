@@ -75,6 +75,25 @@ def pwl(points):
     return " ".join(f"{time * 1e12:.2f}p {value:.4g}" for time, value in points)
 
 
+def without_breakpoints(line, vdd):
+    """A PWL voltage source line as a behavioural source of the same waveform, which sets no breakpoints;
+    any other line is returned as it is."""
+    words = line.split(None, 3)
+    if len(words) < 4 or not words[0].upper().startswith("V") or not words[3].lower().startswith("pwl("):
+        return line
+    values = []
+    for word in words[3][4:].rstrip(")").split():
+        if word == "{vdd}":
+            values.append(vdd)
+        else:
+            values.append(float(word[:-1]) * 1e-12 if word.endswith("p") else float(word))
+    if len(values) < 2 or len(values) % 2:
+        raise BenchError(f"source {words[0]} has an odd PWL list")
+    # a behavioural PWL extends its last segment past its last point, so the last value is held for a second
+    values += [values[-2] + 1.0, values[-1]]
+    return f"B{words[0][1:]} {words[1]} {words[2]} v = pwl(time, {', '.join(f'{value:.6g}' for value in values)})"
+
+
 def bit_sources(words, initial, first_change, vdd, edge=20e-12):
     """One PWL source a word bit, through 200 ohm; word n holds from first_change + n*WORD."""
     lines = []
@@ -166,7 +185,8 @@ class Lane:
         vdd = self.vdd
         self.symbols = symbols
         lines = [f"* {title}", *self.includes(folder, header, netlist, codes), ""]
-        lines += self.supplies_and_phases(codes)
+        lines += self.supplies_and_phases(codes, until=stop)
+
         for name, end in (("rst", self.reset_end), ("rst_rx", self.rx_reset_end)):
             lines.append(f"V{name} {name}s 0 pwl(0 {{vdd}} {end * 1e12:.1f}p {{vdd}} {end * 1e12 + 20:.1f}p 0)")
             lines.append(f"R{name} {name}s {name} 200")
@@ -183,6 +203,10 @@ class Lane:
         received = " ".join(f"rw{bit}" for bit in range(64))
         slots = " ".join(f"slot{slot}" for slot in range(8))
         lines.append(f"xrxdata inp inn sclk0 sclk1 sclk2 sclk3 ring_clk rst_rx vref_rx {thresholds} {trims} {received} {slots} vddb 0 rx_data")
+
+        # every corner of a PWL source is a breakpoint, after which ngspice restarts at a tenth of the step, so
+        # the sources are behavioural with the same corners; that took a fifth of the time points
+        lines = [without_breakpoints(line, vdd) for line in lines]
         # the first Newton solve of the whole lane meets a singular matrix at a device's inner node, and dynamic
         # gmin stepping then ran for over 50 CPU minutes where source stepping converges in about 200 iterations
         return self.finish(lines, folder, header, netlist, codes, stop, probes, output, source_stepping=True,
@@ -248,15 +272,24 @@ class Lane:
         # took about 1,270
         return self.finish(lines, folder, header, netlist, codes, stop, probes, output, source_stepping=True)
 
-    def supplies_and_phases(self, codes):
-        """Both dies' supply networks, the four bench phases, and the static codes and references."""
+    def supplies_and_phases(self, codes, until=None):
+        """Both dies' supply networks, the four bench phases, and the static codes and references. With until,
+        each phase is a PWL source of the same pulses up to that time."""
         vdd = self.vdd
         lines = []
         for die in ("a", "b"):
             lines += [f"Vsup{die} vsrc{die} 0 {{vdd}}", f"Lpkg{die} vsrc{die} vdd{die} 0.3n",
                       f"Rdec{die} vdd{die} dec{die} {{0.1*rfactor}}", f"Cdec{die} dec{die} 0 {{20p*cfactor}}"]
         for index in range(4):
-            lines.append(f"Vph{index} phs{index} 0 pulse(0 {{vdd}} {(self.phase_start + index * UI) * 1e12:.1f}p 10p 10p 70p 160p)")
+            start = self.phase_start + index * UI
+            if until is None:
+                lines.append(f"Vph{index} phs{index} 0 pulse(0 {{vdd}} {start * 1e12:.1f}p 10p 10p 70p 160p)")
+            else:
+                points = [(0.0, 0.0)]
+                while start < until:
+                    points += [(start, 0.0), (start + 10e-12, vdd), (start + 80e-12, vdd), (start + 90e-12, 0.0)]
+                    start += SLOT
+                lines.append(f"Vph{index} phs{index} 0 pwl({pwl(points)})")
             lines.append(f"Rph{index} phs{index} ph_in{index} 50")
             # the source's own 5 fF: 50 ohm straight into a gate is a femtosecond node that stopped the
             # characterisation at ff_cold with a time step too small
