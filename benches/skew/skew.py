@@ -184,13 +184,13 @@ def read_waves(path):
         raise spice.BenchError(str(error)) from None
 
 
-def figures_of(waves, vdd, start, stop):
-    """Lags, duty error and alternation of one run, from the slicer clock periods that start between start
-    and stop."""
+def figures_of(waves, vdd, start, count):
+    """Lags, duty error and alternation of one run, from the first count slicer clock periods after start."""
     time = waves["time"]
     level = vdd / 2
     sclk = [measure.crossings(time, waves[f"sclk{phase}"], level, hysteresis=0.1 * vdd) for phase in range(4)]
-    lags, periods = measure.grid_lags(sclk, start, stop)
+    lags, periods = measure.grid_lags(sclk, start, count)
+    stop = start + count * PERIOD
 
     near = waves["clkp"] - waves["clkn"]
     far = waves["clkp_far"] - waves["clkn_far"]
@@ -203,7 +203,7 @@ def figures_of(waves, vdd, start, stop):
                 for window in (0, 2)}
     delay = measure.channel_delay(near, far, time)
     labels = measure.window_labels(far_rising, near_rising, launches, delay)
-    duty, alternation = measure.clock_timing(far_rising, far_falling, labels, start, stop + PERIOD)
+    duty, alternation = measure.clock_timing(far_rising, far_falling, labels, start, stop)
 
     return {"lags": lags, "periods": periods, "duty": duty, "alternation": alternation, "channel_delay": delay,
             "far_swing": far_swing}
@@ -245,7 +245,7 @@ def run(lane, folder, header, netlist, seed, state, codes, label, table=False):
         divider_state.check(waves, state, lane.vdd, settled=MEASURE_FROM)
     except divider_state.DividerStateError as error:
         raise spice.BenchError(f"{label}: {error}") from None
-    found = figures_of(waves, lane.vdd, MEASURE_FROM, MEASURE_FROM + (MEASURED_PERIODS - 0.5) * PERIOD)
+    found = figures_of(waves, lane.vdd, MEASURE_FROM, MEASURED_PERIODS)
     if table:
         found["table"], found["spread"] = table_of(waves, lane.vdd)
     found["cpu_s"] = seconds

@@ -47,18 +47,27 @@ def latest_before(edge, candidates, reach):
 
 # slicer clock skew
 
-def grid_lags(edges, start, stop):
+def grid_lags(edges, start, count):
     """Lag of each slicer clock behind its nominal instant on a 40 ps grid fitted to the four.
 
-    edges holds the rising edges of sclk0 to sclk3. Each sclk0 edge between start and stop opens a period
-    in which phase p's edge is the one within half a UI of sclk0 + p*UI. The grid a + p*UI is fitted to the
-    four edges by least squares, so the four lags of a period sum to zero. Returns the mean lags over the
-    periods and the count of periods."""
+    edges holds the rising edges of sclk0 to sclk3. The first count sclk0 edges at or after start each open
+    a period in which phase p's edge is the one within half a UI of sclk0 + p*UI. The grid a + p*UI is
+    fitted to the four edges by least squares, so the four lags of a period sum to zero. Returns the mean
+    lags over the periods and the count of periods.
+
+    The count is fixed rather than the window, because the two divider states put sclk0 half a period
+    apart, and a fixed window then held two periods in one state and three in the other, so the die
+    supplies' ring entered the two states' lags with different weights."""
     if len(edges) != 4:
         raise SkewError(f"four slicer clocks are needed, not {len(edges)}")
+    if count < 2:
+        raise SkewError(f"{count} slicer clock periods are too few to average")
     edges = [np.asarray(phase, dtype=float) for phase in edges]
+    firsts = edges[0][edges[0] >= start][:count]
+    if len(firsts) < count:
+        raise SkewError(f"sclk0 has {len(firsts)} edges after {start * 1e12:.0f} ps, fewer than {count}")
     periods = []
-    for first in edges[0][(edges[0] >= start) & (edges[0] <= stop)]:
+    for first in firsts:
         instants = [first]
         for phase in range(1, 4):
             near = edges[phase][np.abs(edges[phase] - first - phase * UI) < UI / 2]
@@ -68,8 +77,6 @@ def grid_lags(edges, start, stop):
             instants.append(float(near[0]))
         offsets = np.asarray(instants) - UI * np.arange(4)
         periods.append(offsets - offsets.mean())
-    if len(periods) < 2:
-        raise SkewError(f"{len(periods)} slicer clock periods lie in the measured window, fewer than two")
     return np.mean(periods, axis=0), len(periods)
 
 

@@ -63,36 +63,50 @@ class Crossings(unittest.TestCase):
 class GridLags(unittest.TestCase):
     def test_known_lags(self):
         lags = [-3e-12, 1e-12, 0.5e-12, 1.5e-12]
-        found, periods = measure.grid_lags(slicer_clocks(lags), 0.0, 2e-9)
+        found, periods = measure.grid_lags(slicer_clocks(lags), 0.0, 6)
         np.testing.assert_allclose(found, lags, atol=1e-16)
         self.assertEqual(periods, 6)
 
     def test_a_common_delay_is_no_skew(self):
-        found, _ = measure.grid_lags(slicer_clocks([7e-12] * 4), 0.0, 2e-9)
+        found, _ = measure.grid_lags(slicer_clocks([7e-12] * 4), 0.0, 6)
         np.testing.assert_allclose(found, 0.0, atol=1e-16)
 
     def test_factor_of_two_and_sign(self):
         lags = np.asarray([-2e-12, 2e-12, -1e-12, 1e-12])
-        found, _ = measure.grid_lags(slicer_clocks(2 * lags), 0.0, 2e-9)
+        found, _ = measure.grid_lags(slicer_clocks(2 * lags), 0.0, 6)
         np.testing.assert_allclose(found, 2 * lags, atol=1e-16)
-        found, _ = measure.grid_lags(slicer_clocks(-lags), 0.0, 2e-9)
+        found, _ = measure.grid_lags(slicer_clocks(-lags), 0.0, 6)
         np.testing.assert_allclose(found, -lags, atol=1e-16)
+
+    def test_exactly_the_count_of_periods_from_start(self):
+        # each period's lags differ, so the mean tells which periods were taken
+        edges = slicer_clocks([0.0] * 4)
+        for period in range(6):
+            edges[1][period] += period * 1e-12
+        found, periods = measure.grid_lags(edges, 250e-12, 3)
+        self.assertEqual(periods, 3)
+        # periods 1, 2 and 3 (sclk0 at 260, 420 and 580 ps): sclk1 2 ps late on average
+        np.testing.assert_allclose(found, [-0.5e-12, 1.5e-12, -0.5e-12, -0.5e-12], atol=1e-16)
+        found, _ = measure.grid_lags(edges, 0.0, 3)
+        np.testing.assert_allclose(found, [-0.25e-12, 0.75e-12, -0.25e-12, -0.25e-12], atol=1e-16)
 
     def test_swapped_phases_fail(self):
         edges = slicer_clocks([0.0] * 4)
         edges[1], edges[3] = edges[3], edges[1]
         with self.assertRaises(SkewError):
-            measure.grid_lags(edges, 0.0, 2e-9)
+            measure.grid_lags(edges, 0.0, 6)
 
     def test_missing_clock_or_periods_fail(self):
         edges = slicer_clocks([0.0] * 4)
         with self.assertRaises(SkewError):
-            measure.grid_lags(edges[:3], 0.0, 2e-9)
+            measure.grid_lags(edges[:3], 0.0, 6)
         edges[2] = edges[2][:3]
         with self.assertRaises(SkewError):
-            measure.grid_lags(edges, 0.0, 2e-9)
+            measure.grid_lags(edges, 0.0, 6)
         with self.assertRaises(SkewError):
-            measure.grid_lags(slicer_clocks([0.0] * 4), 0.0, 150e-12)
+            measure.grid_lags(slicer_clocks([0.0] * 4), 700e-12, 3)
+        with self.assertRaises(SkewError):
+            measure.grid_lags(slicer_clocks([0.0] * 4), 0.0, 1)
 
 
 class ClockTiming(unittest.TestCase):
