@@ -37,25 +37,32 @@ SLOW_SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
 SLOW_CORNER = "ss_hot"
 
 # the lane deck's instances of the clock path, taken from its own line list so that they keep its names
-CLOCK_INSTANCES = ("xtxclock", "xclockchannel", "xrxclock", "xspine", "xrxlaneclock")
+CLOCK_INSTANCES = ("xtxclock", "xclockchannel", "xrxclock", "xrxlaneclock")
+
+# the seven other lanes on the spine as one load of seven lanes, which leaves out only their own mismatch
+SPINE_LOAD = "xspine1 rph0 rph1 rph2 rph3 vddb 0 rx_lane_load lanes=7"
 
 # the spine has locked by about 0.5 ns; the lags are read over three slicer periods, about one period of
-# the die supplies' ring (2.05 GHz at tt), which moves each period's lags by up to 2 ps
-MEASURE_FROM = 1.0e-9
+# the die supplies' ring (2.05 GHz at tt), which moves each period's lags by up to 2 ps. Moving the three
+# periods from 1.0 to 0.7 ns moved the state difference by at most 0.26 ps at ss_hot, less than moving
+# them by one ring period later does
+MEASURE_FROM = 0.7e-9
 MEASURED_PERIODS = 3
 PERIOD = measure.SLICER_PERIOD
 STOP = MEASURE_FROM + (MEASURED_PERIODS + 1) * PERIOD
-# at a 2 ps largest step the transient stopped with a time step too small at vddb
+# the transient stopped with a time step too small at vddb with a 2 ps largest step at tt, and at vdda
+# with 1.5 ps at ff_cold
 MAX_STEP = 1e-12
 
 # the trim table is measured in the lane seed's run in state 0, after its own lags: each phase goes through
-# codes 0, 8, 24 and 31 in turn, each block held for one period to settle and three to measure; with the
+# codes 0, 8, 24 and 31 in turn, each block held for one period to settle and two to measure; with the
 # preset code 16 of the lags that gives five points of each phase. Single bits measured alone added up to
 # 3.8 ps more than code 31 at ss_hot, so the table is read from whole codes, not built from bits
 TABLE_CODES = [0, 8, 24, 31]
 TABLE_BLOCKS = [[TABLE_CODES[(block + phase) % 4] for phase in range(4)] for block in range(4)]
 TABLE_SETTLE = PERIOD
-TABLE_BLOCK = (MEASURED_PERIODS + 1) * PERIOD
+TABLE_MEASURED_PERIODS = 2
+TABLE_BLOCK = TABLE_SETTLE + TABLE_MEASURED_PERIODS * PERIOD
 PROBES = ["v(sclk0)", "v(sclk1)", "v(sclk2)", "v(sclk3)", "v(clkp)", "v(clkn)", "v(clkp_far)", "v(clkn_far)",
           "v(xrxclock.cp)", "v(xrxclock.cn)", "v(xrxclock.xdiv.ck)", "v(xrxclock.i)", "v(rph0)",
           "v(xtxclock.xfwd.q0)", "v(xtxclock.xfwd.q2)", "v(rph1)", "v(rph2)", "v(rph3)"]
@@ -161,6 +168,7 @@ def deck(lane, header, netlist, state, codes, stop=STOP, output="waves.txt", tab
         lines = trim_sources(lines, vdd, STOP)
     lines += tx_core() + window_load()
     lines += [line for line in lane.line_and_channel(True) if line.split()[0].startswith(CLOCK_INSTANCES)]
+    lines.append(SPINE_LOAD)
     lines += rx_loads()
     channel = ROOT / "channel" / "channel.sp"
     texts = [pathlib.Path(netlist).read_text(), channel.read_text()] + [path.read_text() for path in assemblies] + ["\n".join(lines)]
@@ -237,7 +245,8 @@ def run(lane, folder, header, netlist, seed, state, codes, label, table=False):
     folder = folder / label
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(corner_header.spiceinit(os.environ["PDK_ROOT"]))
-    stop = STOP + (len(TABLE_BLOCKS) * TABLE_BLOCK if table else 0.0)
+    # half a period past the last block, so that its last slicer clock edge is whole
+    stop = STOP + (len(TABLE_BLOCKS) * TABLE_BLOCK + PERIOD / 2 if table else 0.0)
     text = deck(lane, header, netlist, state, codes, stop=stop, table=table)
     _, seconds, _ = spice.simulate(folder, "skew", text, (seed, float(lane.params["vt_sigma"])))
     waves = read_waves(folder / "waves.txt")

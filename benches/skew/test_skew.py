@@ -48,8 +48,13 @@ class Paths(unittest.TestCase):
 
     def test_the_clock_path_is_whole(self):
         for prefix in ("xtxcore.xclkbuf.", "xtxclock.xfwd.", "xtxclock.xbias.", "xrxclock.xdiv.", "xrxclock.xbuf.",
-                       "xspine7.", "xrxlaneclock.xdly.", "xrxlaneclock.xbuf.", "xph3.xslc2.", "xrxdata.xret.xb3a."):
+                       "xspine1.", "xrxlaneclock.xdly.", "xrxlaneclock.xbuf.", "xph3.xslc2.", "xrxdata.xret.xb3a."):
             self.assertTrue(any(key.startswith(prefix) for key in self.skew_keys), prefix)
+
+    def test_the_spine_carries_seven_lanes_in_one_load(self):
+        spines = [line for line in self.skew_text.splitlines() if line.lower().startswith("xspine")]
+        self.assertEqual(spines, [skew.SPINE_LOAD])
+        self.assertTrue(spines[0].endswith("rx_lane_load lanes=7"))
 
     def test_each_state_holds_the_divider_its_own_way(self):
         other = skew.deck(decks.Lane(PARAMS, []), self.folder / "header.spice", self.folder / "cells.spice", 1,
