@@ -300,3 +300,179 @@ Driver testbench at ff_cold with the resized forwarded clock
 ------------------------------------------------------------
 
 With tx_clkfwd's blends at eight times their first size, the driver testbench's levels run, the one that carries the forwarded clock, stopped at ff_cold with a time step too small (at 0.94 ns, reported at a bench phase input), at its 3 ps largest step (CI run on a clean clone of commit 7dbd222). The forwarded clock was checked at tt and ss_hot only when it was resized. The same deck with gear integration, with 10 fF at each phase input or with a tighter relative tolerance stopped as well, and at a 2 ps largest step it ran through. The runs that carry the clock now take 2 ps, and the testbench meets its rows at the four corners (``signoff sim`` of the driver testbench at commit 73e144c: level ratio 0.993 at ss_hot, de-emphasis range 8.86 dB at ff_cold, largest step 0.79 dB at ss_hot).
+
+Forwarded clock's duty error and alternation over mismatch
+----------------------------------------------------------
+
+With the blends at eight times and the window gates at four times their first size, the skew testbench still gave a state difference of 3.09 ps at ss_hot against 1.25 ps, with the forwarded clock's duty error at 1.76 ps sigma and its alternation at 0.74 ps sigma over the nine seeds (CI run on a clean clone of commit 7dbd222). The divider takes sclk0 and sclk2 from the window 0 and window 2 edges of the clock in one state and the other way round in the other, and sclk1 and sclk3 likewise from the window 1 and window 3 edges. The state difference therefore follows the difference of the window 0 and window 2 edges (the alternation) and the difference of the window 1 and window 3 edges, which the testbench does not print. Both come from the four TX phases and from tx_clkfwd.
+
+A TX-only deck held tx_clkbuf and tx_clock under the lane's instance paths with the clock channel and rx_term, ran 1.3 ns, and cost about 18 CPU seconds a seed. Over the nine seeds at ss_hot it gave the skew testbench's figures within 0.03 ps (1.73 and 0.73 ps sigma). With the mismatch of one group of devices at a time it gave the following sigmas, in ps (run folders ``tx/o_*`` of this work).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch
+     - Duty error
+     - Window 0 less window 2 edge
+     - Window 1 less window 3 edge
+   * - tx_clkbuf's phase buffers (2 and 4 fins)
+     - 0.90
+     - 0.77
+     - 0.62
+   * - Blends
+     - 0.87
+     - 0.82
+     - 0.51
+   * - Window gates
+     - 0.45
+     - 0.37
+     - 0.49
+   * - Restoring inverters
+     - 0.28
+     - 0.31
+     - 0.32
+   * - tx_bias
+     - 0.28
+     - 0.08
+     - 0.14
+   * - Window output inverters
+     - 0.09
+     - 0.12
+     - 0.09
+   * - Switches
+     - 0.07
+     - 0.05
+     - 0.05
+
+Larger phase buffers alone (4 and 16 fins) cut the buffers' own share, but their faster edges left the blends less interpolation between the two phases, and the window 1 less window 3 edge grew from 0.90 to 1.00 ps sigma. The buffers and the blends were therefore sized together. The variants below were run on the same deck and seeds at ss_hot, with die A's power from the lane's seed at tt (folders ``tx/v*`` and ``tx/p_*``). Sizes are fins of the buffers' two stages and multiples of the last cut's blends, restoring inverters and window gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffers, blends, restore, gates
+     - Duty error sigma
+     - Window 0 less 2, sigma
+     - Window 1 less 3, sigma
+     - Largest of the two, any seed
+     - Die A at tt
+   * - 2/4, 1, 1, 1
+     - 1.73 ps
+     - 0.73 ps
+     - 0.90 ps
+     - 2.22 ps
+     - 3.54 mW
+   * - 4/16, 1, 1, 1
+     - 1.39 ps
+     - 0.60 ps
+     - 1.00 ps
+     - 2.68 ps
+     - 3.74 mW
+   * - 4/16, 2, 1, 1
+     - 1.22 ps
+     - 0.59 ps
+     - 0.83 ps
+     - 2.34 ps
+     - 4.53 mW
+   * - 6/24, 2, 2, 1
+     - 0.97 ps
+     - 0.43 ps
+     - 0.65 ps
+     - 1.68 ps
+     - 4.63 mW
+   * - 8/32, 2, 2, 2
+     - 0.88 ps
+     - 0.36 ps
+     - 0.63 ps
+     - 1.73 ps
+     - 4.71 mW
+   * - 8/32, 4, 4, 4, output inverters 2
+     - 0.79 ps
+     - 0.32 ps
+     - 0.52 ps
+     - 1.47 ps
+     - 6.78 mW
+   * - 8/32, 4, 4, 2
+     - 0.72 ps
+     - 0.29 ps
+     - 0.45 ps
+     - 1.31 ps
+     - 6.40 mW
+   * - 12/48, 4, 4, 2
+     - 0.64 ps
+     - 0.24 ps
+     - 0.40 ps
+     - 1.13 ps
+     - 6.54 mW
+
+The last row is kept: phase buffers of 12 and 48 fins, blends of 64 and 32 fins, restoring inverters of 64 fins and window gates at eight times the data gate. It costs 3.0 mW more on die A at tt, about 0.06 pJ/bit at 50 Gb/s, most of it in the blends' contention current. In the variant with 8/32, 4, 4, 4 the largest edge difference (seed 3, window 1 less window 3) came in about equal parts from the buffers' first stage, the blends and the restoring inverters (0.50, 0.58 and 0.42 ps with each group's mismatch alone, folders ``tx/F3_*``), so a further halving would take about four times these devices again.
+
+The faster phase edges move the TX phases that the data windows see. From ``ph_in`` to ``ph0`` to ``ph3`` and ``phb0`` to ``phb3`` at ss_cold with the lane's seed, the rising edges took 24.96 to 26.87 ps before and 13.13 to 13.82 ps after, the falling edges 26.55 to 28.98 ps before and 14.65 to 15.21 ps after (TX-only deck, folders ``tx/d_base2`` and ``tx/d_H``). Both the windows and the forwarded clock therefore start about 12 ps earlier, and the eight phases are closer together.
+
+The skew testbench then gave the figures below, schematic, with the cost cuts of the next note (runs by hand on this work's commits, folders ``bench/*_after``). The figures before are the CI run of commit 7dbd222, whose window differed (next note).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - State difference
+     - Raw skew
+     - Residual after the trims
+     - Duty error and alternation sigma
+   * - tt
+     - 0.55 to 0.24 ps
+     - 2.61 to 2.65 ps
+     - 0.48 to 0.57 ps
+     -
+   * - ss_hot
+     - 3.09 to 1.21 ps
+     - 5.55 to 5.72 ps
+     - 0.72 to 0.70 ps
+     - 1.76 and 0.74 to 0.66 and 0.25 ps
+   * - ss_cold
+     - 1.44 to 0.24 ps
+     - 3.32 to 4.10 ps
+     - 0.46 to 0.44 ps
+     -
+   * - ff_cold
+     - 1.04 to 0.29 ps
+     - 2.15 to 1.85 ps
+     - 0.33 to 0.38 ps
+     -
+
+On the same testbench as the figures after, the first sizing gave at ss_hot a state difference of 2.51 ps, a raw skew of 5.67 ps, a residual of 0.67 ps, and duty error and alternation sigmas of 1.73 and 0.74 ps (folder ``bench/ss_hot_before``). The state difference at ss_hot (seed 3, sclk1) is 0.04 ps inside its limit, while moving the three measured periods by 0.1 to 0.3 ns moved it by up to 0.4 ps on the earlier waves, so the margin is smaller than the testbench's own spread from the supplies' ring. The raw skew is nearly the same in both states while the clock's edges now move far less, so it comes mostly from the path after the divider, and it is left to the phase trims.
+
+Cost of the skew testbench
+--------------------------
+
+The skew testbench took 2,889 CPU seconds at ss_hot and 521 to 550 at the other corners (CI run on a clean clone of commit 7dbd222), against a whole CI run of 200 CPU minutes. Its decks hold 1,582 transistors, and the lane's own delay line (616) and the twelve slicers with their output gates (348) are most of them. Four cuts were tried on seed 8 at ss_hot in state 0 and compared period by period with that CI run's waves (folders ``exp/X1`` to ``exp/X7`` of this work).
+
+The seven other lanes on the spine are now one rx_lane_load of seven lanes, as in the lane bench's characterisation decks (1,486 transistors). No lag moved by more than 0.05 ps. The three slicers of a phase could not be lumped the same way, because an instance multiplier on a subcircuit does not reach the OSDI devices in ngspice (an inverter with ``m=3`` switched as the single inverter, not as the one of three times its fins).
+
+A larger step was not kept. At a 2 ps largest step the ss_hot run took 1,064 time points against 1,883 and every lag stayed within 0.06 ps, but the same deck at tt stopped with a time step too small at vddb (1.50 ns), and with ``xmu=0.4`` at vdda (0.16 ns). At 1.5 ps it ran at tt (1,350 time points) but stopped at ff_cold at vdda (0.40 ns), while 1 ps ran through at ff_cold. The largest step stays at 1 ps.
+
+The lags are now read from 0.7 ns instead of 1.0 ns, and the trim table's blocks measure two periods instead of three after their settling period. On the CI run's waves, reading the three periods from 0.7 ns moved the state difference by at most 0.26 ps at ss_hot and 0.09 ps at ff_cold, no more than windows from 0.8 and 0.9 ns moved it (0.16 to 0.46 ps), and two measured periods moved the trim table's mean by at most 0.24 ps at ss_hot and 0.07 ps at ff_cold.
+
+The same waves showed a fault in the testbench's window. The lags were read from the slicer clock periods that started in a fixed window of two and a half periods, and since the two divider states put sclk0 half a period apart, one state's run averaged two periods where the other averaged three. The die supplies' ring, which moves each period's lags by up to 2 ps, then entered the two states differently. Over exactly three periods from 1.0 ns in both states the CI run's state difference at ss_hot is 2.41 ps instead of 3.09 ps. The testbench now takes exactly three periods from the start of its window.
+
+With these cuts and the resized forwarded clock the testbench took the CPU seconds below (runs by hand, folders ``bench/*_after`` of this work). The aim of about 3 CPU minutes a corner and 15 at ss_hot is not reached. Every run spends about 0.5 ns locking and 0.5 ns on its three periods at a 1 ps largest step, and the trim table's run is 2.5 times as long as the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU seconds, CI run of commit 7dbd222
+     - CPU seconds, this work
+   * - tt
+     - 533
+     - 361
+   * - ss_hot
+     - 2,889
+     - 1,820
+   * - ss_cold
+     - 521
+     - 391
+   * - ff_cold
+     - 550
+     - 364
+
+CPU seconds depend on the machine's load as well, and the first sizing took 2,081 CPU seconds at ss_hot on this testbench. The transistor-iterations, which do not, fell from 2.12e8 to 1.64e8 at ss_hot and from 4.08e7 to 3.10e7 at tt.
