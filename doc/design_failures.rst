@@ -444,7 +444,7 @@ On the same testbench as the figures after, the first sizing gave at ss_hot a st
 Cost of the skew testbench
 --------------------------
 
-The skew testbench took 2,889 CPU seconds at ss_hot and 521 to 550 at the other corners (CI run on a clean clone of commit 7dbd222), against a whole CI run of 200 CPU minutes. Its decks hold 1,582 transistors, and the lane's own delay line (616) and the twelve slicers with their output gates (348) are most of them. Four cuts were tried on seed 8 at ss_hot in state 0 and compared period by period with that CI run's waves (folders ``exp/X1`` to ``exp/X7`` of this work).
+The skew testbench took 2,889 CPU seconds at ss_hot and 521 to 550 at the other corners (CI run on a clean clone of commit 7dbd222), against a whole CI run of 200 CPU minutes. Its decks hold 1,582 transistors, and the lane's own delay line (616) and the twelve slicers with their output gates (348) are most of them. Four cuts were tried. The lumped load and the larger steps ran on seed 8 at ss_hot in state 0 and were compared period by period with that CI run's waves, and the larger steps also ran on the lane's seed at tt and ff_cold (folders ``exp/X1`` to ``exp/X7`` of this work). The later window and the shorter table blocks were read from the CI run's own waves.
 
 The seven other lanes on the spine are now one rx_lane_load of seven lanes, as in the lane bench's characterisation decks (1,486 transistors). No lag moved by more than 0.05 ps. The three slicers of a phase could not be lumped the same way, because an instance multiplier on a subcircuit does not reach the OSDI devices in ngspice (an inverter with ``m=3`` switched as the single inverter, not as the one of three times its fins).
 
