@@ -482,4 +482,4 @@ Driver testbench with the resized forwarded clock
 
 The driver testbench feeds the window gates through its own phase buffers of 4 and 16 fins, and in its levels run these also drive the forwarded clock's blends. With the blends at four times their last size the levels run's phase-to-line delay at ss_hot rose from 51.43 to 59.39 ps, and the sweep, which carries no clock but is sampled with that delay, read a de-emphasis range of 6.28 dB against 8.86 dB, below the specification's 7 dB (runs by hand at ss_hot, folders ``driver_ss_hot_before`` and ``driver_ss_hot`` of this work). On a copy with the testbench's phase buffers at 12 and 48 fins, as in tx_clkbuf, the range was 8.59 dB at ss_hot and 8.84 dB at ff_cold, with largest steps of 0.72 and 0.66 dB and level ratios of 0.993 and 0.996 (folders ``driver_ss_hot_buf48`` and ``driver_ff_cold_buf48``). The testbench itself is not changed in this work, so its de-emphasis rows fail at ss_hot until its phase buffers follow tx_clkbuf's.
 
-In the same runs the forwarded clock's edges moved about 9 ps earlier against the data's (clock offset 6.95 ps before, 0.90 ps after with the testbench's buffers unchanged, and 37.84 ps, that is -2.2 ps modulo one UI, with them at 12 and 48 fins). The deskew takes this up within the delay line's range.
+In the same runs the forwarded clock's edges moved 6 to 9 ps earlier against the data's (clock offset 6.95 ps before, 0.90 ps after with the testbench's buffers unchanged, and 37.84 ps, that is -2.2 ps modulo one UI, with them at 12 and 48 fins). The deskew takes this up within the delay line's range.
