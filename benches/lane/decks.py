@@ -28,6 +28,10 @@ MAX_STEP = 1e-12
 # clocks' edges by about 0.4 ps against 1 ps; a slicer alone at ff_cold stopped with a time step too small
 # at 2 ps and decided inputs of 0.1 mV correctly at 1.75 ps
 PRBS_MAX_STEP = 1.5e-12
+# at ff_cold the PRBS run stopped with a time step too small at 1.5 ps, where a MOS capacitor of the delay
+# line or phase trim with drain, source and bulk on one net leaves a zero pivot at its inner drain node
+# while a slicer clock switches; the run takes 1 ps there, which costs about a third more
+PRBS_CORNER_STEP = {"ff_cold": 1e-12}
 # the slicer DACs' reference (low impedance) and the driver's reference for its replica resistor
 VREF_RX = 0.65
 VREF_TX = 0.42
@@ -210,7 +214,7 @@ class Lane:
         # the first Newton solve of the whole lane meets a singular matrix at a device's inner node, and dynamic
         # gmin stepping then ran for over 50 CPU minutes where source stepping converges in about 200 iterations
         return self.finish(lines, folder, header, netlist, codes, stop, probes, output, source_stepping=True,
-                           max_step=PRBS_MAX_STEP)
+                           max_step=PRBS_CORNER_STEP.get(self.params.get("corner"), PRBS_MAX_STEP))
 
     def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output, neighbours=None):
         """The analog path alone, for the characterisation: the driver line fed with retimed copies, the
