@@ -12,16 +12,20 @@ from ngspice_table import TableError, as_arrays, read_table  # noqa: E402
 
 
 # pulse deck: every response is read from PRE_CURSORS UI ahead of driver 0's peak over WINDOW UI, against
-# a baseline from BASELINE UI before that; the first SETTLE UI carry the supply's ring from the clocks'
-# start, and each driver sends its pulse on a symbol of its own (index mod 4), WINDOW UI after the last
+# a baseline from BASELINE UI before that; each driver sends its pulse on a symbol of its own (index mod 4),
+# WINDOW UI after the last
 PRE_CURSORS = 2
 BASELINE = 2
-SETTLE = 16
+# the first SETTLE UI carry the supplies' ring from the clocks' start. With 16 UI the first pulse and the
+# first slicer clock edges fell in it, and at ss_cold sclk0's edges still wandered by up to 6 ps there
+SETTLE = 40
 # the four drivers' hand-over leaves a ripple of about 8 mVpp at the slicer input that repeats every four
-# symbols, as large as the crosstalk itself; it is averaged over three periods of the quiet line before the
-# first pulse and taken off every response
-QUIET_FROM = 4
+# symbols, as large as the crosstalk itself; it is averaged over three periods of the quiet line that end
+# one period before the first pulse, and taken off every response
 QUIET_PERIODS = 3
+QUIET_FROM = SETTLE - 4 * (QUIET_PERIODS + 1)
+# the slicer clocks' settled edges may spread this far about their mean place on the grid
+CLOCK_SPREAD = 10e-12
 WINDOW = 11
 DRIVER_ORDER = [0, 3, 2, 1]
 NEIGHBOURS = ["agg1", "agg2"]
@@ -122,8 +126,9 @@ def characterise(lane, path):
     if numpy.max(numpy.abs(spacing - 4 * UI)) > 10e-12:
         raise BenchError(f"sclk0 is not periodic at 160 ps: edges {numpy.round(spacing[:6] * 1e12, 1)} ps apart")
     lags = phase_lags(time, [table[f"sclk{phase}"] for phase in range(4)], lane.vdd / 2, settled)
-    # the grid instant behind sclk0's first edge, against the peak
-    t0 = float((clocks[0] - lags[0] - peak_time) % UI)
+    # the grid instant behind sclk0's edges, against the peak, from every settled edge rather than the first,
+    # because the supplies still ring there
+    t0 = grid_offset(clocks - lags[0], peak_time)
     late = time > settled
     clock = (table["clkp_far"] - table["clkn_far"])[late]
     common = (table["clkp_far"] + table["clkn_far"])[late] / 2
@@ -196,6 +201,21 @@ JITTER = 0.5e-12
 REF_CLOCK_PPM = 100.0
 # the wake budget's settling times in word clocks, until a wake bench on transistors gives them
 WAKE = {"bias_words": 2, "clock_path_words": 10, "lane_rx_words": 1, "driver_words": 1}
+
+
+def grid_offset(instants, reference, period=UI):
+    """Mean place of the instants after reference, modulo period. The mean is taken on the circle, so
+    instants on either side of a multiple of the period do not average to half a period."""
+    import numpy
+    instants = numpy.asarray(instants, dtype=float)
+    if len(instants) < 3:
+        raise BenchError(f"{len(instants)} clock edges to place on the grid, fewer than three")
+    angles = 2 * numpy.pi * (instants - reference) / period
+    mean = float(numpy.angle(numpy.mean(numpy.exp(1j * angles))) / (2 * numpy.pi) * period)
+    spread = (instants - reference - mean + period / 2) % period - period / 2
+    if numpy.max(numpy.abs(spread)) > CLOCK_SPREAD:
+        raise BenchError(f"the clock edges spread by {numpy.max(numpy.abs(spread)) * 1e12:.1f} ps about their mean place")
+    return mean % period
 
 
 def phase_lags(time, clocks, level, settled):
