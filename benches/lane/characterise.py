@@ -208,6 +208,8 @@ def grid_offset(instants, reference, period=UI):
     instants on either side of a multiple of the period do not average to half a period."""
     import numpy
     instants = numpy.asarray(instants, dtype=float)
+    if not numpy.all(numpy.isfinite(instants)):
+        raise BenchError("a clock edge to place on the grid is not a finite time")
     if len(instants) < 3:
         raise BenchError(f"{len(instants)} clock edges to place on the grid, fewer than three")
     angles = 2 * numpy.pi * (instants - reference) / period

@@ -232,6 +232,47 @@ class Characterise(unittest.TestCase):
             characterise.read(path)
 
 
+class GridOffset(unittest.TestCase):
+    def edges(self, offset, ringing=()):
+        edges = 1e-9 + offset + numpy.arange(12) * 4 * decks.UI
+        edges[:len(ringing)] += numpy.asarray(ringing)
+        return edges
+
+    def test_known_offset(self):
+        found = characterise.grid_offset(self.edges(13e-12, (6e-12, -6e-12, 3e-12, -3e-12)), 1e-9)
+        self.assertAlmostEqual(found * 1e12, 13.0, delta=0.01)
+
+    def test_one_late_edge_moves_the_mean_by_its_share(self):
+        # the first settled edge 6 ps late, as the supplies' ring left it, over twelve edges
+        found = characterise.grid_offset(self.edges(13e-12, (6e-12,)), 1e-9)
+        self.assertAlmostEqual(found * 1e12, 13.5, delta=0.1)
+
+    def test_twice_the_offset(self):
+        self.assertAlmostEqual(characterise.grid_offset(self.edges(10e-12), 1e-9) * 1e12, 10.0, delta=0.01)
+        self.assertAlmostEqual(characterise.grid_offset(self.edges(20e-12), 1e-9) * 1e12, 20.0, delta=0.01)
+
+    def test_early_edges_wrap_to_the_end_of_the_ui(self):
+        self.assertAlmostEqual(characterise.grid_offset(self.edges(-5e-12), 1e-9) * 1e12, 35.0, delta=0.01)
+
+    def test_edges_across_the_wrap_average_on_the_circle(self):
+        # half the edges 1 ps early and half 1 ps late on a multiple of the UI: the mean is 0, not 20 ps
+        found = characterise.grid_offset(self.edges(0.0, (-1e-12, 1e-12) * 6), 1e-9)
+        self.assertAlmostEqual(min(found, decks.UI - found) * 1e12, 0.0, delta=0.01)
+
+    def test_spread_edges_fail(self):
+        with self.assertRaisesRegex(spice.BenchError, "spread"):
+            characterise.grid_offset(self.edges(13e-12, (15e-12,)), 1e-9)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaisesRegex(spice.BenchError, "fewer than three"):
+            characterise.grid_offset(self.edges(13e-12)[:2], 1e-9)
+
+    def test_garbled_edge_fails(self):
+        edges = self.edges(13e-12)
+        edges[3] = numpy.nan
+        with self.assertRaisesRegex(spice.BenchError, "finite"):
+            characterise.grid_offset(edges, 1e-9)
+
 
 class ModelError(unittest.TestCase):
     def test_known_difference_either_side(self):
