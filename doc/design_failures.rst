@@ -304,7 +304,7 @@ With tx_clkfwd's blends at eight times their first size, the driver testbench's 
 The model's t_0 from one clock edge in the supplies' ring
 ---------------------------------------------------------
 
-At ss_cold the lane trained on the model left 1 error in 128 symbols and a 4.2 mV eye, and the transistors' eye scan peaked 8 ps after the slicer clocks, 4 ps at ss_hot (CI run on a clean clone of commit 7dbd222, schematic). The cause was read from that run's waves without a new simulation. The superposition of the pulse deck's four pulses (with the run's tap codes) and both neighbours' responses, driven by the sent levels, was fitted to the PRBS run's slicer input over 110 UI. It matched with the data 1.5 ps (ss_cold), 2.0 ps (ss_hot) and 2.0 to 2.5 ps (tt) later than in the pulse deck, at 6.5 to 7.6 mV rms. The PRBS run's slicer clocks came 0.7 to 1.9 ps later than the pulse deck's clocks moved by the trained delay and trim codes. Data and clocks therefore agreed within about 1 ps, and no TX copy was late for its window, so no TX deck was run.
+At ss_cold the lane trained on the model left 1 error in 128 symbols and a 4.2 mV eye, and the transistors' eye scan peaked 8 ps after the slicer clocks, 4 ps at ss_hot (CI run on a clean clone of commit 7dbd222, schematic). The cause was read from that run's waves without a new simulation. The superposition of the pulse deck's four pulses (with the run's tap codes) and both neighbours' responses, driven by the sent levels, was fitted to the PRBS run's slicer input over 110 UI. It matched with the data 1.5 ps (ss_cold), 2.0 ps (ss_hot) and 2.0 to 2.5 ps (tt) later than in the pulse deck, at 6.5 to 7.6 mV rms. The PRBS run's slicer clocks came 0.7 to 1.9 ps later than the pulse deck's clocks moved by the trained delay and trim codes. Data and clocks therefore agreed within about 1 ps. Nothing pointed at a TX copy arriving late for its window, and no TX deck was run, so the retimed copies were not probed.
 
 The difference lay in t_0 itself. It was read from the first sclk0 edge after 16 UI, about 1 ns after the bench phases start, where the supplies still ring and sclk0's edges wander by up to 6 ps from one period to the next. That edge sat 5.8 ps late at ss_cold, 3.3 ps late at ss_hot and 3.0 ps early at tt against the mean of the later edges, so the model sampled that far from the clocks it was training, and its codes put the real clocks early in the eye at the slow corners. Driver 0's pulse, the first of the four, fell in the same ring. It peaked 1 to 4 ps ahead of the other drivers', and its post-cursor read 5.6 mV where the settled deck reads 7.4 mV at ss_cold.
 
