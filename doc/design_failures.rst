@@ -334,6 +334,14 @@ Forwarded clock's duty error and alternation over mismatch
 With the blends at eight times and the window gates at four times their first size, the skew testbench still gave a state difference of 3.09 ps at ss_hot against 1.25 ps, with the forwarded clock's duty error at 1.76 ps sigma and its alternation at 0.74 ps sigma over the nine seeds (CI run on a clean clone of commit 7dbd222). The divider takes sclk0 and sclk2 from the window 0 and window 2 edges of the clock in one state and the other way round in the other, and sclk1 and sclk3 likewise from the window 1 and window 3 edges. The state difference therefore follows the difference of the window 0 and window 2 edges (the alternation) and the difference of the window 1 and window 3 edges, which the testbench does not print. Both come from the four TX phases and from tx_clkfwd.
 
 A TX-only deck held tx_clkbuf and tx_clock under the lane's instance paths with the clock channel and rx_term, ran 1.3 ns, and cost about 18 CPU seconds a seed. Over the nine seeds at ss_hot it gave the skew testbench's figures within 0.03 ps (1.73 and 0.73 ps sigma). With the mismatch of one group of devices at a time it gave the following sigmas, in ps (run folders ``tx/o_*`` of this work).
+The model's t_0 from one clock edge in the supplies' ring
+---------------------------------------------------------
+
+At ss_cold the lane trained on the model left 1 error in 128 symbols and a 4.2 mV eye, and the transistors' eye scan peaked 8 ps after the slicer clocks, 4 ps at ss_hot (CI run on a clean clone of commit 7dbd222, schematic). The cause was read from that run's waves without a new simulation. The superposition of the pulse deck's four pulses (with the run's tap codes) and both neighbours' responses, driven by the sent levels, was fitted to the PRBS run's slicer input over 110 UI. It matched with the data 1.5 ps (ss_cold), 2.0 ps (ss_hot) and 2.0 to 2.5 ps (tt) later than in the pulse deck, at 6.5 to 7.6 mV rms. The PRBS run's slicer clocks came 0.7 to 1.9 ps later than the pulse deck's clocks moved by the trained delay and trim codes. Data and clocks therefore agreed within about 1 ps. Nothing pointed at a TX copy arriving late for its window, and no TX deck was run, so the retimed copies were not probed.
+
+The difference lay in t_0 itself. It was read from the first sclk0 edge after 16 UI, about 1 ns after the bench phases start, where the supplies still ring and sclk0's edges wander by up to 6 ps from one period to the next. That edge sat 5.8 ps late at ss_cold, 3.3 ps late at ss_hot and 3.0 ps early at tt against the mean of the later edges, so the model sampled that far from the clocks it was training, and its codes put the real clocks early in the eye at the slow corners. Driver 0's pulse, the first of the four, fell in the same ring. It peaked 1 to 4 ps ahead of the other drivers', and its post-cursor read 5.6 mV where the settled deck reads 7.4 mV at ss_cold.
+
+t_0 is now the mean place of every settled sclk0 edge on the fitted grid, taken on the circle of one UI. The first pulse leaves 40 UI after the first symbol instead of 16, and the hand-over ripple is read over the three periods that end one period before it. The pulse deck took 589 CPU seconds at ss_cold and 576 at ss_hot, against 500 and 493. Its four drivers then peak within 1 ps of each other at ss_cold and 2 ps at ss_hot, and the fit against the new PRBS runs leaves a common shift of 1.5 to 2.5 ps on every driver at 4.8 to 5.3 mV rms, with the clocks 0.9 to 1.8 ps later than predicted (lane bench run by hand at commit 1e89a3e, schematic, folders ``ss_cold`` and ``ss_hot``).
 
 .. list-table::
    :header-rows: 1
@@ -510,3 +518,29 @@ Driver testbench with the resized forwarded clock
 The driver testbench feeds the window gates through its own phase buffers of 4 and 16 fins, and in its levels run these also drive the forwarded clock's blends. With the blends at four times their last size the levels run's phase-to-line delay at ss_hot rose from 51.43 to 59.39 ps, and the sweep, which carries no clock but is sampled with that delay, read a de-emphasis range of 6.28 dB against 8.86 dB, below the specification's 7 dB (runs by hand at ss_hot, folders ``driver_ss_hot_before`` and ``driver_ss_hot`` of this work). On a copy with the testbench's phase buffers at 12 and 48 fins, as in tx_clkbuf, the range was 8.59 dB at ss_hot and 8.84 dB at ff_cold, with largest steps of 0.72 and 0.66 dB and level ratios of 0.993 and 0.996 (folders ``driver_ss_hot_buf48`` and ``driver_ff_cold_buf48``). The testbench itself is not changed in this work, so its de-emphasis rows fail at ss_hot until its phase buffers follow tx_clkbuf's.
 
 In the same runs the forwarded clock's edges moved 6 to 9 ps earlier against the data's (clock offset 6.95 ps before, 0.90 ps after with the testbench's buffers unchanged, and 37.84 ps, that is -2.2 ps modulo one UI, with them at 12 and 48 fins). The deskew takes this up within the delay line's range.
+   * - Figure
+     - ss_cold
+     - ss_hot
+   * - Errors over compared symbols
+     - 0 of 128
+     - 0 of 128
+   * - Eye height and width at the slicer clocks
+     - 57.15 mV, 0.455 UI
+     - 61.83 mV, 0.460 UI
+   * - Model's eye height, difference from the transistors
+     - 63.59 mV, 11.3 %
+     - 70.14 mV, 13.4 %
+   * - Peak of the transistors' eye scan
+     - 58.9 mV at +1 ps
+     - 64.8 mV at +2 ps
+   * - Largest difference of the eye scans, -10 to +10 ps
+     - 17.8 mV
+     - 9.7 mV
+   * - t_0, post-1 and post-2 codes
+     - 20.2 ps, 5, 2
+     - 4.5 ps, 8, 1
+   * - Delay code, phase trims
+     - 33; 19, 13, 16, 14
+     - 55; 19, 13, 16, 14
+
+These runs carried 256 bits each, which proves no low error rate.
