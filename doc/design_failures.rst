@@ -339,3 +339,5 @@ t_0 is now the mean place of every settled sclk0 edge on the fitted grid, taken 
      - 55; 19, 13, 16, 14
 
 These runs carried 256 bits each, which proves no low error rate.
+
+At tt the same commit gave 0 errors over 128 symbols, an eye of 47.03 mV and 0.483 UI against the model's 55.85 mV (18.8 %, against 15.8 % before), with t_0 at 17.3 ps, delay code 36 and phase trims 17, 13, 16 and 14 (folder ``tt``). Its transistors' scan peaks at 50.7 mV 4 ps after the clocks and the model's at 58.4 mV 2 ps after them, so a lateness of 2 to 4 ps remains at tt that the fit of data and clocks does not show. At ff_cold the pulse deck ran through with the new timing (623 CPU seconds, t_0 15.1 ps, drivers' peaks within 1 ps) and the model trained to a 70.6 mV eye, and the PRBS run was stopped by hand before its end (folder ``ff_cold``).
