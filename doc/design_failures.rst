@@ -316,6 +316,7 @@ Delay deck of the lane bench at a larger step
 ---------------------------------------------
 
 The lane bench's delay deck with the slicers' clock gates in place of the twelve slicers stopped at ff_cold with a time step too small at the clock pads at a 2 ps largest step (2.44 ns), with 20 ps edges at the pad sources (0.57 ns) and at 1.5 ps (2.93 ns) (runs by hand, folders ``ld_ffcold_D``, ``ld_ffcold_E`` and ``ld_ffcold_F``), as the deck with the slicers had at 2 ps. The deck keeps its 1 ps step. It now holds phase 0's clock path whole, the other phases' chains up to their last segment load as the delay testbench's sweep deck does, and the slicers' clock gates on sclk0 alone. That is 646 transistors against 1,229, and 1.70e7 to 1.91e7 transistor-iterations at the four corners against 3.34e7 to 3.75e7 in the CI run of commit 7dbd222. Every delay and trim point stayed within 0.04 ps of that run (folders ``ld_tt_H``, ``ld_sshot_H``, ``ld_sscold_H`` and ``ld_ffcold_H``, 189 to 226 CPU seconds against 441 to 493 in CI).
+
 Lane run at ff_cold and its time points
 ---------------------------------------
 
@@ -328,20 +329,13 @@ The whole lane bench at tt with these sources, the merged spine loads and the sh
 A behavioural source's ``pwl`` extends its last segment past its last point instead of holding the last value. The first whole lane bench with these sources gave the resets and the word bits the same form, so rst and rst_rx ran to several volts below ground after their last corner, the TX and RX slot rings filled with tokens, and the supply currents climbed to 430 mA on vdda and 300 mA on vddb until the run stopped at 2.845 ns (ff_cold, the first attempt in folder ``ff_cold``, whose files the second replaced). Every converted source now holds its last value for a second after its last point.
 
 Starting the lane with the TX ring's token held in slot 2 at the operating point, so that the first word leaves three slots earlier, and releasing the receiver's ring from reset before its clock runs, would have shortened the run by about 0.4 ns. Its one trial (tt, folder ``d1_tt``) carried the same fault on rst_rx, so its receiver ring filled at 0.65 ns and told nothing. It was not repeated.
+
 Forwarded clock's duty error and alternation over mismatch
 ----------------------------------------------------------
 
 With the blends at eight times and the window gates at four times their first size, the skew testbench still gave a state difference of 3.09 ps at ss_hot against 1.25 ps, with the forwarded clock's duty error at 1.76 ps sigma and its alternation at 0.74 ps sigma over the nine seeds (CI run on a clean clone of commit 7dbd222). The divider takes sclk0 and sclk2 from the window 0 and window 2 edges of the clock in one state and the other way round in the other, and sclk1 and sclk3 likewise from the window 1 and window 3 edges. The state difference therefore follows the difference of the window 0 and window 2 edges (the alternation) and the difference of the window 1 and window 3 edges, which the testbench does not print. Both come from the four TX phases and from tx_clkfwd.
 
 A TX-only deck held tx_clkbuf and tx_clock under the lane's instance paths with the clock channel and rx_term, ran 1.3 ns, and cost about 18 CPU seconds a seed. Over the nine seeds at ss_hot it gave the skew testbench's figures within 0.03 ps (1.73 and 0.73 ps sigma). With the mismatch of one group of devices at a time it gave the following sigmas, in ps (run folders ``tx/o_*`` of this work).
-The model's t_0 from one clock edge in the supplies' ring
----------------------------------------------------------
-
-At ss_cold the lane trained on the model left 1 error in 128 symbols and a 4.2 mV eye, and the transistors' eye scan peaked 8 ps after the slicer clocks, 4 ps at ss_hot (CI run on a clean clone of commit 7dbd222, schematic). The cause was read from that run's waves without a new simulation. The superposition of the pulse deck's four pulses (with the run's tap codes) and both neighbours' responses, driven by the sent levels, was fitted to the PRBS run's slicer input over 110 UI. It matched with the data 1.5 ps (ss_cold), 2.0 ps (ss_hot) and 2.0 to 2.5 ps (tt) later than in the pulse deck, at 6.5 to 7.6 mV rms. The PRBS run's slicer clocks came 0.7 to 1.9 ps later than the pulse deck's clocks moved by the trained delay and trim codes. Data and clocks therefore agreed within about 1 ps. Nothing pointed at a TX copy arriving late for its window, and no TX deck was run, so the retimed copies were not probed.
-
-The difference lay in t_0 itself. It was read from the first sclk0 edge after 16 UI, about 1 ns after the bench phases start, where the supplies still ring and sclk0's edges wander by up to 6 ps from one period to the next. That edge sat 5.8 ps late at ss_cold, 3.3 ps late at ss_hot and 3.0 ps early at tt against the mean of the later edges, so the model sampled that far from the clocks it was training, and its codes put the real clocks early in the eye at the slow corners. Driver 0's pulse, the first of the four, fell in the same ring. It peaked 1 to 4 ps ahead of the other drivers', and its post-cursor read 5.6 mV where the settled deck reads 7.4 mV at ss_cold.
-
-t_0 is now the mean place of every settled sclk0 edge on the fitted grid, taken on the circle of one UI. The first pulse leaves 40 UI after the first symbol instead of 16, and the hand-over ripple is read over the three periods that end one period before it. The pulse deck took 589 CPU seconds at ss_cold and 576 at ss_hot, against 500 and 493. Its four drivers then peak within 1 ps of each other at ss_cold and 2 ps at ss_hot, and the fit against the new PRBS runs leaves a common shift of 1.5 to 2.5 ps on every driver at 4.8 to 5.3 mV rms, with the clocks 0.9 to 1.8 ps later than predicted (lane bench run by hand at commit 1e89a3e, schematic, folders ``ss_cold`` and ``ss_hot``).
 
 .. list-table::
    :header-rows: 1
@@ -518,6 +512,19 @@ Driver testbench with the resized forwarded clock
 The driver testbench feeds the window gates through its own phase buffers of 4 and 16 fins, and in its levels run these also drive the forwarded clock's blends. With the blends at four times their last size the levels run's phase-to-line delay at ss_hot rose from 51.43 to 59.39 ps, and the sweep, which carries no clock but is sampled with that delay, read a de-emphasis range of 6.28 dB against 8.86 dB, below the specification's 7 dB (runs by hand at ss_hot, folders ``driver_ss_hot_before`` and ``driver_ss_hot`` of this work). On a copy with the testbench's phase buffers at 12 and 48 fins, as in tx_clkbuf, the range was 8.59 dB at ss_hot and 8.84 dB at ff_cold, with largest steps of 0.72 and 0.66 dB and level ratios of 0.993 and 0.996 (folders ``driver_ss_hot_buf48`` and ``driver_ff_cold_buf48``). The testbench itself is not changed in this work, so its de-emphasis rows fail at ss_hot until its phase buffers follow tx_clkbuf's.
 
 In the same runs the forwarded clock's edges moved 6 to 9 ps earlier against the data's (clock offset 6.95 ps before, 0.90 ps after with the testbench's buffers unchanged, and 37.84 ps, that is -2.2 ps modulo one UI, with them at 12 and 48 fins). The deskew takes this up within the delay line's range.
+
+The model's t_0 from one clock edge in the supplies' ring
+---------------------------------------------------------
+
+At ss_cold the lane trained on the model left 1 error in 128 symbols and a 4.2 mV eye, and the transistors' eye scan peaked 8 ps after the slicer clocks, 4 ps at ss_hot (CI run on a clean clone of commit 7dbd222, schematic). The cause was read from that run's waves without a new simulation. The superposition of the pulse deck's four pulses (with the run's tap codes) and both neighbours' responses, driven by the sent levels, was fitted to the PRBS run's slicer input over 110 UI. It matched with the data 1.5 ps (ss_cold), 2.0 ps (ss_hot) and 2.0 to 2.5 ps (tt) later than in the pulse deck, at 6.5 to 7.6 mV rms. The PRBS run's slicer clocks came 0.7 to 1.9 ps later than the pulse deck's clocks moved by the trained delay and trim codes. Data and clocks therefore agreed within about 1 ps. Nothing pointed at a TX copy arriving late for its window, and no TX deck was run, so the retimed copies were not probed.
+
+The difference lay in t_0 itself. It was read from the first sclk0 edge after 16 UI, about 1 ns after the bench phases start, where the supplies still ring and sclk0's edges wander by up to 6 ps from one period to the next. That edge sat 5.8 ps late at ss_cold, 3.3 ps late at ss_hot and 3.0 ps early at tt against the mean of the later edges, so the model sampled that far from the clocks it was training, and its codes put the real clocks early in the eye at the slow corners. Driver 0's pulse, the first of the four, fell in the same ring. It peaked 1 to 4 ps ahead of the other drivers', and its post-cursor read 5.6 mV where the settled deck reads 7.4 mV at ss_cold.
+
+t_0 is now the mean place of every settled sclk0 edge on the fitted grid, taken on the circle of one UI. The first pulse leaves 40 UI after the first symbol instead of 16, and the hand-over ripple is read over the three periods that end one period before it. The pulse deck took 589 CPU seconds at ss_cold and 576 at ss_hot, against 500 and 493. Its four drivers then peak within 1 ps of each other at ss_cold and 2 ps at ss_hot, and the fit against the new PRBS runs leaves a common shift of 1.5 to 2.5 ps on every driver at 4.8 to 5.3 mV rms, with the clocks 0.9 to 1.8 ps later than predicted (lane bench run by hand at commit 1e89a3e, schematic, folders ``ss_cold`` and ``ss_hot``).
+
+.. list-table::
+   :header-rows: 1
+
    * - Figure
      - ss_cold
      - ss_hot
@@ -546,3 +553,8 @@ In the same runs the forwarded clock's edges moved 6 to 9 ps earlier against the
 These runs carried 256 bits each, which proves no low error rate.
 
 At tt the same commit gave 0 errors over 128 symbols, an eye of 47.03 mV and 0.483 UI against the model's 55.85 mV (18.8 %, against 15.8 % before), with t_0 at 17.3 ps, delay code 36 and phase trims 17, 13, 16 and 14 (folder ``tt``). Its transistors' scan peaks at 50.7 mV 4 ps after the clocks and the model's at 58.4 mV 2 ps after them, so a lateness of 2 to 4 ps remains at tt that the fit of data and clocks does not show. At ff_cold the pulse deck ran through with the new timing (623 CPU seconds, t_0 15.1 ps, drivers' peaks within 1 ps) and the model trained to a 70.6 mV eye, and the PRBS run was stopped by hand before its end (folder ``ff_cold``).
+
+Driver testbench's sweep with tx_clkbuf's phase buffers
+-------------------------------------------------------
+
+With the testbench's phase buffers at tx_clkbuf's 12 and 48 fins in both runs, the sweep, which carries no forwarded clock, stopped at tt with a time step too small at the buffer input ``phr0`` at 0.13 ns (CI run on a clean clone of commit 72880e1). There the 48-fin buffers drive the window gates alone, a quarter of their load in tx_clkbuf. The sweep now takes buffers of 4 and 16 fins, which give the window gates the fanout and edges of tx_clkbuf's buffers, and the levels run keeps 12 and 48 fins because it also drives the blends. That gave a de-emphasis range of 9.02 dB at tt and 9.02 dB at ss_hot, largest steps of 0.785 and 0.836 dB and level ratios of 0.995 and 0.993 (runs by hand at commit 710bfa9, schematic).
