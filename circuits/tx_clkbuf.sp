@@ -3,24 +3,24 @@
 * every output then has the same chain and no path carries an extra inversion.
 
 * window phases
-Xph0a ph_in0 ph0x vdd vss inv nf=12 $ fanout of four into the second stage, so its edge stays short against its mismatch
-Xph0b ph0x ph0 vdd vss inv nf=48 $ window gates and blends, about 280 fins; at 2 and 4 fins this buffer alone gave the clock 0.77 ps sigma of alternation at ss_hot
-Xph1a ph_in1 ph1x vdd vss inv nf=12 $ fanout of four into the second stage, so its edge stays short against its mismatch
-Xph1b ph1x ph1 vdd vss inv nf=48 $ window gates and blends, about 280 fins; at 2 and 4 fins this buffer alone gave the clock 0.77 ps sigma of alternation at ss_hot
-Xph2a ph_in2 ph2x vdd vss inv nf=12 $ fanout of four into the second stage, so its edge stays short against its mismatch
-Xph2b ph2x ph2 vdd vss inv nf=48 $ window gates and blends, about 280 fins; at 2 and 4 fins this buffer alone gave the clock 0.77 ps sigma of alternation at ss_hot
-Xph3a ph_in3 ph3x vdd vss inv nf=12 $ fanout of four into the second stage, so its edge stays short against its mismatch
-Xph3b ph3x ph3 vdd vss inv nf=48 $ window gates and blends, about 280 fins; at 2 and 4 fins this buffer alone gave the clock 0.77 ps sigma of alternation at ss_hot
+Xph0a ph_in0 ph0x vdd vss inv nf=2 $ same input load on every phase
+Xph0b ph0x ph0 vdd vss inv nf=4 $ eight 2-fin window gates
+Xph1a ph_in1 ph1x vdd vss inv nf=2 $ same input load on every phase
+Xph1b ph1x ph1 vdd vss inv nf=4 $ eight 2-fin window gates
+Xph2a ph_in2 ph2x vdd vss inv nf=2 $ same input load on every phase
+Xph2b ph2x ph2 vdd vss inv nf=4 $ eight 2-fin window gates
+Xph3a ph_in3 ph3x vdd vss inv nf=2 $ same input load on every phase
+Xph3b ph3x ph3 vdd vss inv nf=4 $ eight 2-fin window gates
 
 * window complements
-Xphb0a ph_in2 phb0x vdd vss inv nf=12 $ fanout of four into the second stage, so its edge stays short against its mismatch
-Xphb0b phb0x phb0 vdd vss inv nf=48 $ window gates and blends, about 280 fins; at 2 and 4 fins this buffer alone gave the clock 0.77 ps sigma of alternation at ss_hot
-Xphb1a ph_in3 phb1x vdd vss inv nf=12 $ fanout of four into the second stage, so its edge stays short against its mismatch
-Xphb1b phb1x phb1 vdd vss inv nf=48 $ window gates and blends, about 280 fins; at 2 and 4 fins this buffer alone gave the clock 0.77 ps sigma of alternation at ss_hot
-Xphb2a ph_in0 phb2x vdd vss inv nf=12 $ fanout of four into the second stage, so its edge stays short against its mismatch
-Xphb2b phb2x phb2 vdd vss inv nf=48 $ window gates and blends, about 280 fins; at 2 and 4 fins this buffer alone gave the clock 0.77 ps sigma of alternation at ss_hot
-Xphb3a ph_in1 phb3x vdd vss inv nf=12 $ fanout of four into the second stage, so its edge stays short against its mismatch
-Xphb3b phb3x phb3 vdd vss inv nf=48 $ window gates and blends, about 280 fins; at 2 and 4 fins this buffer alone gave the clock 0.77 ps sigma of alternation at ss_hot
+Xphb0a ph_in2 phb0x vdd vss inv nf=2 $ same input load on every phase
+Xphb0b phb0x phb0 vdd vss inv nf=4 $ eight 2-fin window gates
+Xphb1a ph_in3 phb1x vdd vss inv nf=2 $ same input load on every phase
+Xphb1b phb1x phb1 vdd vss inv nf=4 $ eight 2-fin window gates
+Xphb2a ph_in0 phb2x vdd vss inv nf=2 $ same input load on every phase
+Xphb2b phb2x phb2 vdd vss inv nf=4 $ eight 2-fin window gates
+Xphb3a ph_in1 phb3x vdd vss inv nf=2 $ same input load on every phase
+Xphb3b phb3x phb3 vdd vss inv nf=4 $ eight 2-fin window gates
 
 * flop clocks, kept off the window lines
 Xclk0a ph_in0 clk0x vdd vss inv nf=2 $ same input load on every phase

@@ -124,24 +124,20 @@ def deck(symbols, vdd, header, netlist, clock=False, enable_step=False, blocks=N
     lines += ["vtx vddtx 0 {vdd}", "vbuf vddbuf 0 {vdd}", "vfar vddfar 0 {vdd}", "vclk vddclk 0 {vdd}",
               "vfarclk vddfarclk 0 {vdd}", ""]
 
-    # phases through buffers of tx_clkbuf's size where they also drive tx_clkfwd's blends, and of a quarter of
-    # it where they drive the window gates alone, so that the fanout and the edges match in both runs. At
-    # tx_clkbuf's size without the blends the sweep stopped with a time step too small at the buffer input.
-    # Without the source's 5 fF that input behind 50 ohm has a time constant of femtoseconds, and ngspice
-    # stopped there with a time step too small at ff_cold
-    first, second = (12, 48) if clock else (4, 16)
+    # phases through real buffers; without the source's 5 fF the buffer input behind 50 ohm has a time constant
+    # of femtoseconds, and ngspice stopped there with a time step too small at ff_cold
     for i in range(4):
         delay = f"{40 * i}p"
         lines += [f"vph{i} phs{i} 0 pulse(0 {{vdd}} {delay} 10p 10p 70p 160p)",
                   f"rph{i} phs{i} phr{i} 50",
                   f"cph{i} phr{i} 0 5f",
-                  f"xph{i}a phr{i} phn{i} vddbuf 0 inv nf={first}",
-                  f"xph{i}b phn{i} ph{i} vddbuf 0 inv nf={second}",
+                  f"xph{i}a phr{i} phn{i} vddbuf 0 inv nf=4",
+                  f"xph{i}b phn{i} ph{i} vddbuf 0 inv nf=16",
                   f"vphb{i} phbs{i} 0 pulse({{vdd}} 0 {delay} 10p 10p 70p 160p)",
                   f"rphb{i} phbs{i} phbr{i} 50",
                   f"cphb{i} phbr{i} 0 5f",
-                  f"xphb{i}a phbr{i} phbn{i} vddbuf 0 inv nf={first}",
-                  f"xphb{i}b phbn{i} phb{i} vddbuf 0 inv nf={second}"]
+                  f"xphb{i}a phbr{i} phbn{i} vddbuf 0 inv nf=4",
+                  f"xphb{i}b phbn{i} phb{i} vddbuf 0 inv nf=16"]
     lines.append("")
 
     # data copies
