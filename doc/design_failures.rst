@@ -558,3 +558,10 @@ Driver testbench's sweep with tx_clkbuf's phase buffers
 -------------------------------------------------------
 
 With the testbench's phase buffers at tx_clkbuf's 12 and 48 fins in both runs, the sweep, which carries no forwarded clock, stopped at tt with a time step too small at the buffer input ``phr0`` at 0.13 ns (CI run on a clean clone of commit 72880e1). There the 48-fin buffers drive the window gates alone, a quarter of their load in tx_clkbuf. The sweep now takes buffers of 4 and 16 fins, which give the window gates the fanout and edges of tx_clkbuf's buffers, and the levels run keeps 12 and 48 fins because it also drives the blends. That gave a de-emphasis range of 9.02 dB at tt and 9.02 dB at ss_hot, largest steps of 0.785 and 0.836 dB and level ratios of 0.995 and 0.993 (runs by hand at commit 710bfa9, schematic).
+
+Resized forwarded clock in the whole lane
+-----------------------------------------
+
+The TX clock buffer's phase buffers at 12 and 48 fins with the blends, restoring inverters and window gates of the note on the forwarded clock's duty error brought the skew testbench's state difference to 0.24 ps at tt, 1.21 ps at ss_hot, 0.24 ps at ss_cold and 0.29 ps at ff_cold. In the whole lane (CI run on a clean clone of commit 72880e1, schematic) they left the model's eye well above the transistors'. At tt the lane gave 0 errors over 128 symbols and an eye of 55.47 mV against the model's 71.39 mV (28.7 %), at ss_hot 40.05 mV against 49.57 mV (23.8 %), and at ff_cold 55.15 mV against 73.36 mV (33.0 %). The two eye scans peak at the same offset (+2 ps at tt), 15 to 19 mV apart over the whole scan, so the difference lies in amplitude and not in timing. At ss_cold the PRBS run's operating point failed (source stepping failed and the transient operating point stopped at vdda). Energy at tt rose from 0.548 to 0.609 pJ/bit. The phase edges now arrive about 12 ps earlier at the window gates while the flop clocks keep their buffers, so the retimed copies sit 12 ps nearer their windows than in the pulse deck, whose copies change 60 ps ahead of each window. That is the likely cause, but no TX deck probed it.
+
+tx_clkbuf and tx_clkfwd are back at their last sizes, with the driver testbench's phase buffers at 4 and 16 fins, and the skew testbench keeps its window fix and cost cuts. On that testbench the last sizing gives a state difference of 2.51 ps at ss_hot (``lane:spec:skew_states``).
