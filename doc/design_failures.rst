@@ -565,3 +565,8 @@ Resized forwarded clock in the whole lane
 The TX clock buffer's phase buffers at 12 and 48 fins with the blends, restoring inverters and window gates of the note on the forwarded clock's duty error brought the skew testbench's state difference to 0.24 ps at tt, 1.21 ps at ss_hot, 0.24 ps at ss_cold and 0.29 ps at ff_cold. In the whole lane (CI run on a clean clone of commit 72880e1, schematic) they left the model's eye well above the transistors'. At tt the lane gave 0 errors over 128 symbols and an eye of 55.47 mV against the model's 71.39 mV (28.7 %), at ss_hot 40.05 mV against 49.57 mV (23.8 %), and at ff_cold 55.15 mV against 73.36 mV (33.0 %). The two eye scans peak at the same offset (+2 ps at tt), 15 to 19 mV apart over the whole scan, so the difference lies in amplitude and not in timing. At ss_cold the PRBS run's operating point failed (source stepping failed and the transient operating point stopped at vdda). Energy at tt rose from 0.548 to 0.609 pJ/bit. The phase edges now arrive about 12 ps earlier at the window gates while the flop clocks keep their buffers, so the retimed copies sit 12 ps nearer their windows than in the pulse deck, whose copies change 60 ps ahead of each window. That is the likely cause, but no TX deck probed it.
 
 tx_clkbuf and tx_clkfwd are back at their last sizes, with the driver testbench's phase buffers at 4 and 16 fins, and the skew testbench keeps its window fix and cost cuts. On that testbench the last sizing gives a state difference of 2.51 ps at ss_hot (``lane:spec:skew_states``).
+
+PRBS run at ff_cold at a 1 ps step
+----------------------------------
+
+With the PRBS run's sources free of breakpoints, the run at ff_cold still stopped with a time step too small at a 1.5 ps largest step, at a zero pivot of a MOS capacitor's inner drain node in dly_line or phase_trim while a slicer clock switched (note on the lane run at ff_cold). The run takes a 1 ps largest step at ff_cold only. It then ran through with 0 errors over 128 symbols and an eye of 53.86 mV and 0.470 UI, at 2.08e8 transistor-iterations and 2,177 CPU seconds (run by hand at commit 4927976, schematic). The model's eye there was 70.51 mV (30.9 %), and both eye scans peak 2 to 3 ps after the clocks about 15 mV apart over the whole scan, so the model's gap at ff_cold lies in amplitude and not in timing (``lane:spec:model_agreement``). The same commit gave 0 errors over 128 symbols at tt, ss_hot and ss_cold with eyes of 47.11, 62.09 and 57.37 mV and model differences of 18.6, 13.0 and 10.8 %.

@@ -146,17 +146,17 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - Mismatch skews the four slicer clocks by a sigma of 3.6 ps a phase at ss_hot (worst 14.9 ps over nine seeds), and one lane delay code cannot centre four phases, so training failed at ss_hot and the eye at ss_cold was 16.3 mV.
      - high
      - A 5-bit phase trim per phase and lane on a stage pair of its own at the end of each delay chain (``phase_trim``), preset at mid-code and centred by the logic on each phase's own error count after the common deskew. Five bits, because four cannot give at least 30 ps in steps of at most 2 ps (15 steps of 2 ps are exactly 30 ps). tx_clkfwd's blends at eight times and its window gates at four times their first size.
-     - The delay testbench's ``ptrim_range_slow`` and ``ptrim_step`` rows at every corner, the skew testbench's ``skew_residual`` row (lane seed at every corner, seeds 1 to 8 at ss_hot, both divider states, residual after the trim search on a trim table measured on the same deck), and the lane's eye rows at every corner. The forwarded clock's duty error is 1.76 ps sigma at ss_hot over the nine seeds against the 1 ps aimed at, because tx_clkbuf's own phase buffers give about 1 ps (``review-clock-duty``).
+     - The delay testbench's ``ptrim_range_slow`` and ``ptrim_step`` rows at every corner, the skew testbench's ``skew_residual`` row (lane seed at every corner, seeds 1 to 8 at ss_hot, both divider states, residual after the trim search on a trim table measured on the same deck), and the lane's eye rows at every corner. The forwarded clock's duty error is 1.73 ps sigma at ss_hot over the nine seeds against the 1 ps aimed at. Phase buffers of 12 and 48 fins in tx_clkbuf with the blends, restoring inverters and window gates enlarged brought it to 0.66 ps, but in the whole lane the model's eye then stood 24 to 33 % above the transistors' and the PRBS run's operating point failed at ss_cold, so that sizing is not kept (design failures, ``review-clock-duty``).
    * - 29
      - The divider's start state changes the slicer clocks' skews (at ss_hot, seed 3, by up to 20.6 ps), and the bench's holds did not fix the state, so characterisation and PRBS run could run in different states.
      - high
      - Every deck holds the divider in a stated state (``ck`` and one storage node of each latch) and the lane bench checks the state on the PRBS run's spine edges (``benches/common/divider_state.py``). The alternation that makes the states differ is held smaller at its source (finding 28's tx_clkfwd).
-     - The lane bench's ``divider_state`` and the skew testbench's ``skew_states`` row. The two states still differ by 3.09 ps at ss_hot and 1.44 ps at ss_cold against 1.25 ps (``lane:spec:skew_states``), so one set of phase trims per state in the logic remains to be built.
+     - The lane bench's ``divider_state`` and the skew testbench's ``skew_states`` row. The skew testbench reads the lags over exactly three slicer periods in either state (its first window held two periods in one state and three in the other). The two states differ by 0.42 ps at tt, 0.63 ps at ss_cold and 0.32 ps at ff_cold, and by 2.51 ps at ss_hot against 1.25 ps (runs by hand at commit 4927976, schematic, ``lane:spec:skew_states``), so one set of phase trims per state in the logic, or the forwarded clock's sizing of finding 28 without its cost to the lane, remains to be built.
    * - 30
      - The model knew one driver and no neighbours, so its eye was 55.5 mV against the transistors' 16.3 mV at ss_cold (240%).
      - high
      - The pulse deck puts one isolated pulse on each driver and on each neighbour, under the lane deck's instance paths, and the model sums each symbol through its own driver's pulse and the neighbours through their far-end responses, with the neighbour data of the transistor run.
-     - The ``model_agreement`` row at every corner, and the lane bench's ``eye_scan_difference_mv``, the largest difference of the two eyes' heights from -10 to +10 ps of sampling offset.
+     - The ``model_agreement`` row at every corner, and the lane bench's ``eye_scan_difference_mv``, the largest difference of the two eyes' heights from -10 to +10 ps of sampling offset. The model's t_0 is the mean place of every settled sclk0 edge, because the single edge read first, in the supplies' ring, put the model's clocks up to 5.8 ps off the transistors' and left 1 error and a 4.2 mV eye at ss_cold (design failures).
    * - 37
      - ``wake_into_noise`` ended in a failure status before its check, so it passed for a logic that never raised ``link_up`` after a noisy wake, and no case set a phase skew.
      - medium

@@ -17,31 +17,31 @@ Every block is hand-written SPICE on ASAP7 0.7 V FinFETs (BSIM-CMG), simulated i
 
 ## Results
 
-Every figure below comes from the schematic (pre-layout transistors in ngspice) or, where the row says so, from the model. Unless a row says otherwise, the figures come from the CI run on a clean clone of commit 7dbd222 under `signoff run`. Its lane bench at ss_hot stopped in its report on an off-by-one in the eye window, so ss_hot's lane figures were measured again from that run's own waves after the fix (commit a00d390, `lane.py --report-only`), and its driver testbench at ff_cold stopped with a time step too small, so the driver's ff_cold figures come from `signoff sim` at commit 73e144c, which runs the clock at a 2 ps step. `signoff/pending` lists every row and part that is not met, with its reason.
+Every figure below comes from the schematic (pre-layout transistors in ngspice) or, where the row says so, from the model. The lane's figures come from lane bench runs by hand at commit 4927976, one a corner. The skew testbench's figures come from runs by hand at the same commit, and at ss_hot from a run by hand on the same testbench and circuits at an earlier commit of the same work (state difference 2.51 ps). The delay, divider, offset, logic and channel figures come from the CI run on a clean clone of commit 72880e1 under `signoff run`, whose circuits on those benches' paths are the same. The driver's figures come from the CI run on a clean clone of commit 7dbd222 and, at ff_cold, from `signoff sim` at commit 73e144c, whose driver testbench and circuits are those of commit 4927976. `signoff/pending` lists every row and part that is not met, with its reason.
 
-Each phase of the receiver now has a 5-bit phase trim at the end of its delay chain, which the logic centres on that phase's own error count after the common deskew, and the model knows the four drivers' pulses, both neighbours' crosstalk and each phase's lag and trim. The lane trains itself on the model at all four corners and carries PRBS7 on transistors without error over 128 symbols (256 bits) at tt and ss_hot. A short run proves no low error rate. At ss_cold the transistors' eye peaks about 8 ps after the slicer clocks that the training placed, which leaves a 4.2 mV eye and 1 error in 128 symbols. At ff_cold the PRBS run stops with a time step too small at 3.46 ns at its 1.5 ps largest step. Both are open in the pending list.
+Each phase of the receiver has a 5-bit phase trim at the end of its delay chain, which the logic centres on that phase's own error count after the common deskew, and the model knows the four drivers' pulses, both neighbours' crosstalk and each phase's lag and trim. The lane trains itself on the model at all four corners and carries PRBS7 on transistors without error over 128 symbols (256 bits) at every corner. A short run proves no low error rate. The model's eye lies within 20% of the transistors' at tt and at both slow corners, and 30.9% above it at ff_cold, where both eye scans peak at the same instant about 15 mV apart (`lane:spec:model_agreement`).
 
 ![Eye at the slicer input at tt](doc/lane_eye_tt.png)
 
 ![Eye at the slicer input at ss_cold](doc/lane_eye_ss_cold.png)
 
-The eyes above come from the lane bench's PRBS runs at tt and at ss_cold, the worst slow corner (CI run of 7dbd222, schematic). Each overlays two UI around every slicer clock edge of the compared symbols, with the three thresholds of phase 0 dashed.
+The eyes above come from the lane bench's PRBS runs at tt and at ss_cold, the worst slow corner (runs by hand at commit 4927976, schematic). Each overlays two UI around every slicer clock edge of the compared symbols, with the three thresholds of phase 0 dashed.
 
 ### Rows of the specification
 
 | Row | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| PRBS7 errors over at least 127 symbols (lane) | 0 | 0 of 128 | 0 of 128 | 1 of 128 | run stopped |
-| Smallest eye height at the slicer input (lane) | at least 30 mVppd, slow corner | 50.9 mV | 35.6 mV | 4.2 mV | |
-| Eye width at the slicer input (lane, stretch) | at least 0.4 UI, slow corner | 0.486 UI | 0.385 UI | 0.362 UI | |
-| Lane energy (lane) | at most 0.8 pJ/bit at typical | 0.548 pJ/bit | 0.440 pJ/bit | 0.546 pJ/bit | |
+| PRBS7 errors over at least 127 symbols (lane) | 0 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 |
+| Smallest eye height at the slicer input (lane) | at least 30 mVppd, slow corner | 47.1 mV | 62.1 mV | 57.4 mV | 53.9 mV |
+| Eye width at the slicer input (lane, stretch) | at least 0.4 UI, slow corner | 0.485 UI | 0.460 UI | 0.453 UI | 0.470 UI |
+| Lane energy (lane) | at most 0.8 pJ/bit at typical | 0.548 pJ/bit | 0.443 pJ/bit | 0.557 pJ/bit | 0.693 pJ/bit |
 | Level ratio into 100 ohm (driver) | at least 0.92, slow corner | 0.995 | 0.993 | 0.996 | 0.996 |
 | De-emphasis range (driver) | at least 7 dB | 9.01 dB | 8.85 dB | 8.92 dB | 8.86 dB |
 | Largest de-emphasis step (driver) | at most 1 dB | 0.76 dB | 0.79 dB | 0.76 dB | 0.67 dB |
 | Slicer offset after trim, 30 seeds (offset) | at most 8 mV | 3.02 mV | 3.02 mV | 2.60 mV | 2.74 mV |
-| Clock delay line range (delay) | at least 40 ps | 72.1 ps | 77.5 ps | 72.8 ps | 71.6 ps |
-| Largest delay step over 128 codes (delay) | at most 2.5 ps | 0.73 ps | 0.77 ps | 0.68 ps | 0.73 ps |
-| Model against transistors, eye height | within 20% | 15.8% | 67.9% | 1070% | |
+| Clock delay line range (delay) | at least 40 ps | 72.1 ps | 77.6 ps | 72.8 ps | 71.6 ps |
+| Largest delay step over 128 codes (delay) | at most 2.5 ps | 0.73 ps | 0.77 ps | 0.69 ps | 0.74 ps |
+| Model against transistors, eye height | within 20% | 18.6% | 13.0% | 10.8% | 30.9% |
 | Wake of eight lanes (model) | at most 64 word clocks | 47 word clocks on the model's typical test input (logic bench), no model bench yet | | | |
 | Logic bench failures, cases, unknown outputs after reset in Icarus | 0, at least 6, 0 | 0, 31, 0 | | | |
 | Channel loss, far-end crosstalk, pad capacitance | 6.0 to 6.3 dB, -36 to -32 dB, 150 fF | 6.15 dB, -34.0 dB, 150 fF | | | |
@@ -52,40 +52,40 @@ The eyes above come from the lane bench's PRBS runs at tt and at ss_cold, the wo
 |---|---|---|---|---|---|
 | Phase trim range, smallest of the four phases (delay) | at least 30 ps at ss_hot | 32.5 ps | 39.7 ps | 36.9 ps | 27.9 ps |
 | Largest phase trim step (delay) | at most 2 ps | 1.23 ps | 1.59 ps | 1.43 ps | 1.24 ps |
-| Skew after the phase-trim search, every seed and divider state (skew) | at most 1.6 ps | 0.48 ps | 0.72 ps | 0.46 ps | 0.33 ps |
-| Raw skew before the trims (skew) | | 2.61 ps | 5.55 ps | 3.32 ps | 2.15 ps |
-| Skew difference between the divider's start states (skew) | at most 1.25 ps | 0.55 ps | 3.09 ps | 1.44 ps | 1.04 ps |
-| PRBS run's transistor-iterations (lane) | at most 1.2e8 | 1.67e8 | 1.60e8 | 1.66e8 | run stopped |
+| Skew after the phase-trim search, every seed and divider state (skew) | at most 1.6 ps | 0.48 ps | 0.67 ps | 0.54 ps | 0.38 ps |
+| Raw skew before the trims (skew) | | 3.13 ps | 5.67 ps | 4.59 ps | 1.91 ps |
+| Skew difference between the divider's start states (skew) | at most 1.25 ps | 0.42 ps | 2.51 ps | 0.63 ps | 0.32 ps |
+| PRBS run's transistor-iterations (lane) | at most 1.2e8 | 1.43e8 | 1.37e8 | 1.43e8 | 2.08e8 at 1 ps |
 | Divider toggles, window at half of clk_buf's swing (divider) | 6 to 15 GHz inside | 6 to 30 GHz | 6 to 26 GHz | 6 to 22 GHz | 6 to 30 GHz |
-| Quadrature at the spine, of the slicer clocks (divider, delay) | at most 2 ps | 0.52, 0.26 ps | 1.26, 0.34 ps | 0.53, 0.29 ps | 0.14, 0.24 ps |
+| Quadrature at the spine, of the slicer clocks (divider, delay) | at most 2 ps | 0.52, 0.25 ps | 1.26, 0.35 ps | 0.53, 0.25 ps | 0.14, 0.23 ps |
 
-The skew testbench runs the lane's seed at every corner and seeds 1 to 8 more at ss_hot, each in both divider start states. At ss_hot over the nine seeds the forwarded clock's duty error has a sigma of 1.76 ps and its period alternation 0.74 ps, after tx_clkfwd's blends went to eight times and its window gates to four times their first size.
+The skew testbench runs the lane's seed at every corner and seeds 1 to 8 more at ss_hot, each in both divider start states, and reads every lag over exactly three slicer periods. At ss_hot over the nine seeds the forwarded clock's duty error has a sigma of 1.73 ps and its period alternation 0.74 ps. A larger TX clock buffer and forwarded-clock interpolator brought the state difference to 1.21 ps at ss_hot but cost the lane its model agreement, so it was not kept (`lane:spec:skew_states`, design failures).
 
 ### The lane's characterisation, training and PRBS run
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Post-1 and post-2 codes | 6, 2 | 7, 1 | 4, 1 | 6, 2 |
-| t_0, lags of sclk0 to sclk3 behind the fitted grid | 14.3 ps; -2.6, 1.8, -0.7, 1.6 ps | 8.8 ps; -4.4, 3.1, -1.3, 2.5 ps | 27.1 ps; -3.9, 2.8, -1.2, 2.3 ps | 11.7 ps; -1.7, 1.1, -0.4, 1.1 ps |
-| Delay code and phase trims found by the logic | 41; 18, 14, 17, 15 | 52; 18, 12, 16, 14 | 41; 10, 5, 9, 6 | 41; 18, 14, 16, 15 |
-| Model eye height (lane 0), training time | 58.9 mV, 42,124 word clocks | 59.7 mV, 42,196 | 48.9 mV, 42,088 | 75.9 mV, 42,142 |
-| Mean -3 and +3 levels at the slicer input | -156.2, +149.0 mV | -137.9, +132.4 mV | -129.2, +122.0 mV | |
-| Power of both dies, supply ripple over the compared symbols | 27.4 mW, 14.9 mV | 22.0 mW, 9.2 mV | 27.3 mW, 15.4 mV | |
-| Largest difference of the eye scans, -10 to +10 ps | 59.5 mV | 53.0 mV | 73.7 mV | |
+| Post-1 and post-2 codes | 6, 2 | 8, 1 | 5, 2 | 5, 2 |
+| t_0, lags of sclk0 to sclk3 behind the fitted grid | 17.3 ps; -2.6, 1.8, -0.7, 1.5 ps | 4.5 ps; -4.4, 3.0, -1.2, 2.6 ps | 20.2 ps; -4.0, 2.7, -1.2, 2.4 ps | 15.1 ps; -1.7, 1.1, -0.4, 1.0 ps |
+| Delay code and phase trims found by the logic | 36; 17, 13, 16, 14 | 55; 19, 13, 16, 14 | 33; 19, 13, 16, 14 | 37; 18, 14, 15, 14 |
+| Model eye height (lane 0), training time | 55.9 mV, 42,124 word clocks | 70.2 mV, 42,196 | 63.6 mV, 42,088 | 70.5 mV, 42,142 |
+| Mean -3 and +3 levels at the slicer input | -151.0, +144.5 mV | -142.2, +135.8 mV | -136.4, +128.8 mV | -151.0, +144.5 mV |
+| Power of both dies, supply ripple over the compared symbols | 27.4 mW, 15.0 mV | 22.2 mW, 9.2 mV | 27.8 mW, 15.7 mV | 34.6 mW, 15.8 mV |
+| Largest difference of the eye scans, -10 to +10 ps | 16.4 mV | 9.6 mV | 17.9 mV | 16.8 mV |
 
-The eye scans give the smallest eye height when every slicer clock moves by a common offset. At ss_hot the transistors' scan peaks at 54.0 mV 4 ps after the clocks and the model's at 59.7 mV at the clocks, and at ss_cold the transistors' peaks at 43.6 mV 8 ps after them, so the lane samples early by the difference between the pulse deck's and the PRBS run's data timing (`review-model-timing`). The model's training takes about 42,000 word clocks with the phase trims, against 7,700 before.
+t_0 is the mean place of every settled sclk0 edge of the pulse deck on the fitted grid. It was read from one edge in the die supplies' ring before, which put the model's clocks up to 5.8 ps off the transistors' and left 1 error and a 4.2 mV eye at ss_cold (design failures). The eye scans give the smallest eye height when every slicer clock moves by a common offset. At tt the transistors' scan still peaks about 1 ps later than the model's (50.4 mV at +3 ps against 58.4 mV at +2 ps). The model's training takes about 42,000 word clocks with the phase trims.
 
 ![Training of lane 0 on the model at tt](doc/training_tt.png)
 
-The training trace above comes from an earlier lane bench run at tt, before the phase trims (model, not transistors).
+The training trace above comes from the lane bench's run at tt at commit 4927976 (model, not transistors).
 
 ### Crossed corners
 
-Each block's shortest testbench ran once by hand at the crossings of tools/crossed_corners.toml. The divider divides at all four (window 6 to 18 GHz at the narrowest, x_ss_hot_rc_low). The driver meets its rows at all four, with the main current 6.0% low to 8.6% high. The delay line spans 71.6 to 78.9 ps with steps of at most 0.88 ps. The slicer offset after trim is 2.74 mV at x_ss_cold_rc_high. The transmitter's retime margins are 52.6 ps (setup) and 61.5 ps (hold) at x_ss_hot_rc_low and 59.2 and 56.4 ps at x_ff_hot_low_supply, and the receiver data path carries its 96 symbols without error at x_ss_cold_rc_high and x_ff_hot_low_supply. The slicer's threshold step is 2.46 to 3.02 mV and its trim step 2.95 to 3.58 mV over the four crossings, up to 20% above their nominal 2.5 and 3 mV at x_ss_cold_rc_high (slicer testbench).
+Each block's shortest testbench ran once by hand at the crossings of tools/crossed_corners.toml. The divider divides at all four (window 6 to 18 GHz at the narrowest, x_ss_hot_rc_low). The driver meets its rows at all four, with the main current 6.0% low to 8.6% high. With the phase trims the delay line spans 71.6 to 77.5 ps with steps of at most 0.80 ps, and the phase trims span 27.9 to 39.7 ps with steps of at most 1.58 ps (runs by hand at commit a41349d). The skew testbench's lane seed leaves 0.36 to 0.54 ps after the trim search, with raw skews of 2.27 to 4.86 ps and state differences of 0.33 to 0.80 ps (runs by hand at commit 4927976). The slicer offset after trim is 2.74 mV at x_ss_cold_rc_high. The transmitter's retime margins are 52.6 ps (setup) and 61.5 ps (hold) at x_ss_hot_rc_low and 59.2 and 56.4 ps at x_ff_hot_low_supply, and the receiver data path carries its 96 symbols without error at x_ss_cold_rc_high and x_ff_hot_low_supply. The slicer's threshold step is 2.46 to 3.02 mV and its trim step 2.95 to 3.58 mV over the four crossings, up to 20% above their nominal 2.5 and 3 mV at x_ss_cold_rc_high (slicer testbench).
 
 ### Cost
 
-In the CI run on a clean clone of commit 7dbd222 the whole run took 433 CPU minutes and 78 minutes on eight cores, against the 200 CPU minutes that a 2-core machine can give it in 120 minutes (`review-lane-cpu`). The lane bench took 57 to 61 CPU minutes a corner: about 16 for the characterisation (pulse deck about 8, delay deck about 7, slicer offsets about 2) and 38 to 42 for the PRBS run, whose 1.60e8 to 1.67e8 transistor-iterations at a 1.5 ps largest step stay above the project's 1.2e8 (`lane:spec:lane_cost`). The delay testbench took about 20 CPU minutes a corner with the phase trims' sweeps, the skew testbench about 9 a corner and 48 at ss_hot with its nine seeds in both divider states, the offset testbench 6 to 7, and the logic testbench about 3 plus the model's build.
+In the CI run on a clean clone of commit 72880e1 the whole run took about 275 CPU minutes and 60 minutes on eight cores, against the 200 CPU minutes that a 2-core machine can give it in 120 minutes (`review-lane-cpu`). The lane bench took 36 to 49 CPU minutes a corner: about 12 for the characterisation (pulse deck about 7.5, delay deck about 3, slicer offsets about 2) and 24 to 26 for the PRBS run (36 at ff_cold, whose run takes a 1 ps largest step). The PRBS run's 1.37e8 to 1.43e8 transistor-iterations at a 1.5 ps largest step stay above the project's 1.2e8 (`lane:spec:lane_cost`). The delay testbench took 10 to 11 CPU minutes a corner, the skew testbench about 5 a corner and 28 at ss_hot, the offset testbench about 4, and the logic testbench about 3 plus the model's build.
 
 ## Running it
 
