@@ -19,7 +19,7 @@ Every block is hand-written SPICE on ASAP7 0.7 V FinFETs (BSIM-CMG), simulated i
 
 Every figure below comes from the schematic (pre-layout transistors in ngspice) or, where the row says so, from the model. The lane's figures come from lane bench runs by hand at commit 4927976, one a corner. The skew testbench's figures come from runs by hand at the same commit, and at ss_hot from a run by hand on the same testbench and circuits at an earlier commit of the same work (state difference 2.51 ps). The delay, divider, offset, logic and channel figures come from the CI run on a clean clone of commit 72880e1 under `signoff run`, whose circuits on those benches' paths are the same. The driver's figures come from the CI run on a clean clone of commit 7dbd222 and, at ff_cold, from `signoff sim` at commit 73e144c, whose driver testbench and circuits are those of commit 4927976. `signoff/pending` lists every row and part that is not met, with its reason.
 
-Each phase of the receiver has a 5-bit phase trim at the end of its delay chain, which the logic centres on that phase's own error count after the common deskew, and the model knows the four drivers' pulses, both neighbours' crosstalk and each phase's lag and trim. The lane trains itself on the model at all four corners and carries PRBS7 on transistors without error over 128 symbols (256 bits) at every corner. A short run proves no low error rate. The model's eye lies within 20% of the transistors' at tt and at both slow corners, and 30.9% above it at ff_cold, where both eye scans peak at the same instant about 15 mV apart (`lane:spec:model_agreement`).
+Each phase of the receiver has a 5-bit phase trim at the end of its delay chain, which the logic centres on that phase's own error count after the common deskew, and the model knows the four drivers' pulses, both neighbours' crosstalk and each phase's lag and trim. The lane trains itself on the model at all four corners and carries PRBS7 on transistors without error over 128 symbols (256 bits) at every corner. A short run proves no low error rate. The model's eye lies within 20% of the transistors' at tt and at both slow corners, and 30.9% above it at ff_cold, where both eye scans peak within 1 ps of each other and about 15 mV apart (`lane:spec:model_agreement`).
 
 ![Eye at the slicer input at tt](doc/lane_eye_tt.png)
 
