@@ -32,6 +32,8 @@ PRBS_MAX_STEP = 1.5e-12
 # line or phase trim with drain, source and bulk on one net leaves a zero pivot at its inner drain node
 # while a slicer clock switches; the run takes 1 ps there, which costs about a third more
 PRBS_CORNER_STEP = {"ff_cold": 1e-12}
+# the other lanes' loads on the spine as one instance of seven, which drops only their own mismatch
+SPINE_LOAD = "xspine1 rph0 rph1 rph2 rph3 vddb 0 rx_lane_load lanes=7"
 # the slicer DACs' reference (low impedance) and the driver's reference for its replica resistor
 VREF_RX = 0.65
 VREF_TX = 0.42
@@ -378,8 +380,8 @@ DELAY_SETTLE = 0.6e-9
 # next change, because the line's delay from the spine to sclk0 is 100 to 280 ps over the corners
 DELAY_HOLD = 4 * SLOT
 DELAY_READ = 480e-12
-# phase 0's trim is stepped at delay code 64, right after that code's own step, which is the trim's mid-code point. The trim pair sits next to the line's end and its lines settle in
-# about 50 ps, so two periods a code and a read 160 ps after the change suffice. Codes 15 and 16 both sit on
+# phase 0's trim is stepped at delay code 64, right after that code's own step, which is the trim's
+# mid-code point. The trim pair sits next to the line's end and its lines settle in about 50 ps, so two periods a code and a read 160 ps after the change suffice. Codes 15 and 16 both sit on
 # the points, because the binary-weighted trim carries into its top bit there.
 DELAY_TRIM_POINTS = [0, 8, 15, 16, 24, 31]
 DELAY_TRIM_CODE = 64
@@ -466,8 +468,7 @@ def delay_deck(lane, header, netlist, found):
         lines += stepped(f"ptrim_0_{bit}", [(code >> bit) & 1 for _, _, code, *_ in steps])
 
     lines.append("xrxclock clkp clkn en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
-    # the other lanes' loads as one instance of seven, which drops only their own mismatch
-    lines.append("xspine1 rph0 rph1 rph2 rph3 vddb 0 rx_lane_load lanes=7")
+    lines.append(SPINE_LOAD)
     # phase 0's path whole; the other phases' chains stay up to their last segment load, because their edges
     # move sclk0's delay through the shared code lines
     try:

@@ -39,8 +39,6 @@ SLOW_CORNER = "ss_hot"
 # the lane deck's instances of the clock path, taken from its own line list so that they keep its names
 CLOCK_INSTANCES = ("xtxclock", "xclockchannel", "xrxclock", "xrxlaneclock")
 
-# the seven other lanes on the spine as one load of seven lanes, which leaves out only their own mismatch
-SPINE_LOAD = "xspine1 rph0 rph1 rph2 rph3 vddb 0 rx_lane_load lanes=7"
 
 # the spine has locked by about 0.5 ns; the lags are read over three slicer periods, about one period of
 # the die supplies' ring (2.05 GHz at tt), which moves each period's lags by up to 2 ps. Moving the three
@@ -168,7 +166,7 @@ def deck(lane, header, netlist, state, codes, stop=STOP, output="waves.txt", tab
         lines = trim_sources(lines, vdd, STOP)
     lines += tx_core() + window_load()
     lines += [line for line in lane.line_and_channel(True) if line.split()[0].startswith(CLOCK_INSTANCES)]
-    lines.append(SPINE_LOAD)
+    lines.append(decks.SPINE_LOAD)
     lines += rx_loads()
     channel = ROOT / "channel" / "channel.sp"
     texts = [pathlib.Path(netlist).read_text(), channel.read_text()] + [path.read_text() for path in assemblies] + ["\n".join(lines)]

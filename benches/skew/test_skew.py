@@ -53,7 +53,7 @@ class Paths(unittest.TestCase):
 
     def test_the_spine_carries_seven_lanes_in_one_load(self):
         spines = [line for line in self.skew_text.splitlines() if line.lower().startswith("xspine")]
-        self.assertEqual(spines, [skew.SPINE_LOAD])
+        self.assertEqual(spines, [skew.decks.SPINE_LOAD])
         self.assertTrue(spines[0].endswith("rx_lane_load lanes=7"))
 
     def test_each_state_holds_the_divider_its_own_way(self):
