@@ -85,7 +85,7 @@ Each block's shortest testbench ran once by hand at the crossings of tools/cross
 
 ### Cost
 
-In the CI run on a clean clone of commit 72880e1 the whole run took about 275 CPU minutes and 60 minutes on eight cores, against the 200 CPU minutes that a 2-core machine can give it in 120 minutes (`review-lane-cpu`). The lane bench took 36 to 49 CPU minutes a corner in that run and 37 to 50 in the runs by hand at commit 4927976: about 12 for the characterisation (pulse deck about 7.5, delay deck about 3, slicer offsets about 2) and 24 to 26 for the PRBS run (36 at ff_cold, whose run takes a 1 ps largest step). The PRBS run's 1.37e8 to 1.43e8 transistor-iterations at a 1.5 ps largest step stay above the project's 1.2e8 (`lane:spec:lane_cost`). The delay testbench took 10 to 11 CPU minutes a corner, the skew testbench about 5 a corner and 28 at ss_hot, the offset testbench about 4, and the logic testbench about 3 plus the model's build.
+In the CI run on a clean clone of commit 72880e1 the whole run took about 275 CPU minutes (the sum of the CPU seconds that each testbench prints, with the lane at ss_cold, whose PRBS run stopped there, estimated) and 60 minutes on eight cores, against the 200 CPU minutes that a 2-core machine can give it in 120 minutes (`review-lane-cpu`). The lane bench took 36 to 49 CPU minutes a corner in that run and 37 to 50 in the runs by hand at commit 4927976: about 12 for the characterisation (pulse deck about 7.5, delay deck about 3, slicer offsets about 2) and 24 to 26 for the PRBS run (36 at ff_cold, whose run takes a 1 ps largest step). The PRBS run's 1.37e8 to 1.43e8 transistor-iterations at a 1.5 ps largest step stay above the project's 1.2e8 (`lane:spec:lane_cost`). The delay testbench took 10 to 11 CPU minutes a corner, the skew testbench about 5 a corner and 28 at ss_hot, the offset testbench about 4, and the logic testbench about 3 plus the model's build.
 
 ## Running it
 
