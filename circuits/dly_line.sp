@@ -55,42 +55,42 @@ Xs0_11 n10_0 n11_0 vdd vss inv nf=4
 Xs0_12 n11_0 n12_0 vdd vss inv nf=4
 Xo0 n12_0 phd0 vdd vss inv nf=4
 Xt0 n11_0 n12_0 pt0_0 pt0_1 pt0_2 pt0_3 pt0_4 vdd vss phase_trim
-Nl0_1_1 c1 n1_0 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_1_2 c1 n2_0 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_2_3 c2 n3_0 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_2_4 c2 n4_0 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_3_5 c3 n5_0 c3 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_3_6 c3 n6_0 c3 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_4_7 c4 n7_0 c4 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_4_8 c4 n8_0 c4 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_5_9 c5 n9_0 c5 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_5_10 c5 n10_0 c5 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_6_1 c6 n1_0 c6 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_6_2 c6 n2_0 c6 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_7_3 c7 n3_0 c7 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_7_4 c7 n4_0 c7 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_8_5 c8 n5_0 c8 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_8_6 c8 n6_0 c8 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_9_7 c9 n7_0 c9 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_9_8 c9 n8_0 c9 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_10_9 c10 n9_0 c10 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_10_10 c10 n10_0 c10 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_11_1 c11 n1_0 c11 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_11_2 c11 n2_0 c11 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_12_3 c12 n3_0 c12 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_12_4 c12 n4_0 c12 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_13_5 c13 n5_0 c13 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_13_6 c13 n6_0 c13 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_14_7 c14 n7_0 c14 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_14_8 c14 n8_0 c14 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_15_9 c15 n9_0 c15 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_15_10 c15 n10_0 c15 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl0_b0_1 cb0 n1_0 cb0 vss nmos_lvt l=21n nfin={floor(unit/2)} $ one unit split over the pair, a rising node alone weighs less
-Nl0_b0_2 cb0 n2_0 cb0 vss nmos_lvt l=21n nfin={unit-floor(unit/2)} $ one unit split over the pair, a rising node alone weighs less
-Nl0_b1_5 cb1 n5_0 cb1 vss nmos_lvt l=21n nfin={unit} $ one unit each side of the pair
-Nl0_b1_6 cb1 n6_0 cb1 vss nmos_lvt l=21n nfin={unit} $ one unit each side of the pair
-Nl0_b2_7 cb2 n7_0 cb2 vss nmos_lvt l=21n nfin={2*unit} $ two units each side of the pair
-Nl0_b2_8 cb2 n8_0 cb2 vss nmos_lvt l=21n nfin={2*unit} $ two units each side of the pair
+Nl0_1_1 c1 n1_0 c1 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_1_2 c1 n2_0 c1 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_2_3 c2 n3_0 c2 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_2_4 c2 n4_0 c2 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_3_5 c3 n5_0 c3 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_3_6 c3 n6_0 c3 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_4_7 c4 n7_0 c4 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_4_8 c4 n8_0 c4 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_5_9 c5 n9_0 c5 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_5_10 c5 n10_0 c5 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_6_1 c6 n1_0 c6 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_6_2 c6 n2_0 c6 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_7_3 c7 n3_0 c7 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_7_4 c7 n4_0 c7 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_8_5 c8 n5_0 c8 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_8_6 c8 n6_0 c8 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_9_7 c9 n7_0 c9 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_9_8 c9 n8_0 c9 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_10_9 c10 n9_0 c10 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_10_10 c10 n10_0 c10 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_11_1 c11 n1_0 c11 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_11_2 c11 n2_0 c11 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_12_3 c12 n3_0 c12 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_12_4 c12 n4_0 c12 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_13_5 c13 n5_0 c13 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_13_6 c13 n6_0 c13 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_14_7 c14 n7_0 c14 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_14_8 c14 n8_0 c14 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_15_9 c15 n9_0 c15 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_15_10 c15 n10_0 c15 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl0_b0_1 cb0 n1_0 cb0 vss nmos_lvt l=21n nfin={floor(unit/2)} asej={(floor(unit/2))*891e-18} adej={(floor(unit/2))*891e-18} psej={2*((floor(unit/2))*27e-9+33e-9)} pdej={2*((floor(unit/2))*27e-9+33e-9)} $ one unit split over the pair, a rising node alone weighs less
+Nl0_b0_2 cb0 n2_0 cb0 vss nmos_lvt l=21n nfin={unit-floor(unit/2)} asej={(unit-floor(unit/2))*891e-18} adej={(unit-floor(unit/2))*891e-18} psej={2*((unit-floor(unit/2))*27e-9+33e-9)} pdej={2*((unit-floor(unit/2))*27e-9+33e-9)} $ one unit split over the pair, a rising node alone weighs less
+Nl0_b1_5 cb1 n5_0 cb1 vss nmos_lvt l=21n nfin={unit} asej={(unit)*891e-18} adej={(unit)*891e-18} psej={2*((unit)*27e-9+33e-9)} pdej={2*((unit)*27e-9+33e-9)} $ one unit each side of the pair
+Nl0_b1_6 cb1 n6_0 cb1 vss nmos_lvt l=21n nfin={unit} asej={(unit)*891e-18} adej={(unit)*891e-18} psej={2*((unit)*27e-9+33e-9)} pdej={2*((unit)*27e-9+33e-9)} $ one unit each side of the pair
+Nl0_b2_7 cb2 n7_0 cb2 vss nmos_lvt l=21n nfin={2*unit} asej={(2*unit)*891e-18} adej={(2*unit)*891e-18} psej={2*((2*unit)*27e-9+33e-9)} pdej={2*((2*unit)*27e-9+33e-9)} $ two units each side of the pair
+Nl0_b2_8 cb2 n8_0 cb2 vss nmos_lvt l=21n nfin={2*unit} asej={(2*unit)*891e-18} adej={(2*unit)*891e-18} psej={2*((2*unit)*27e-9+33e-9)} pdej={2*((2*unit)*27e-9+33e-9)} $ two units each side of the pair
 
 * phase 1
 Xi1 ph1 a1 vdd vss inv nf=2
@@ -108,42 +108,42 @@ Xs1_11 n10_1 n11_1 vdd vss inv nf=4
 Xs1_12 n11_1 n12_1 vdd vss inv nf=4
 Xo1 n12_1 phd1 vdd vss inv nf=4
 Xt1 n11_1 n12_1 pt1_0 pt1_1 pt1_2 pt1_3 pt1_4 vdd vss phase_trim
-Nl1_1_1 c1 n1_1 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_1_2 c1 n2_1 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_2_3 c2 n3_1 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_2_4 c2 n4_1 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_3_5 c3 n5_1 c3 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_3_6 c3 n6_1 c3 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_4_7 c4 n7_1 c4 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_4_8 c4 n8_1 c4 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_5_9 c5 n9_1 c5 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_5_10 c5 n10_1 c5 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_6_1 c6 n1_1 c6 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_6_2 c6 n2_1 c6 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_7_3 c7 n3_1 c7 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_7_4 c7 n4_1 c7 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_8_5 c8 n5_1 c8 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_8_6 c8 n6_1 c8 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_9_7 c9 n7_1 c9 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_9_8 c9 n8_1 c9 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_10_9 c10 n9_1 c10 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_10_10 c10 n10_1 c10 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_11_1 c11 n1_1 c11 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_11_2 c11 n2_1 c11 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_12_3 c12 n3_1 c12 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_12_4 c12 n4_1 c12 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_13_5 c13 n5_1 c13 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_13_6 c13 n6_1 c13 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_14_7 c14 n7_1 c14 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_14_8 c14 n8_1 c14 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_15_9 c15 n9_1 c15 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_15_10 c15 n10_1 c15 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl1_b0_1 cb0 n1_1 cb0 vss nmos_lvt l=21n nfin={floor(unit/2)} $ one unit split over the pair, a rising node alone weighs less
-Nl1_b0_2 cb0 n2_1 cb0 vss nmos_lvt l=21n nfin={unit-floor(unit/2)} $ one unit split over the pair, a rising node alone weighs less
-Nl1_b1_5 cb1 n5_1 cb1 vss nmos_lvt l=21n nfin={unit} $ one unit each side of the pair
-Nl1_b1_6 cb1 n6_1 cb1 vss nmos_lvt l=21n nfin={unit} $ one unit each side of the pair
-Nl1_b2_7 cb2 n7_1 cb2 vss nmos_lvt l=21n nfin={2*unit} $ two units each side of the pair
-Nl1_b2_8 cb2 n8_1 cb2 vss nmos_lvt l=21n nfin={2*unit} $ two units each side of the pair
+Nl1_1_1 c1 n1_1 c1 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_1_2 c1 n2_1 c1 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_2_3 c2 n3_1 c2 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_2_4 c2 n4_1 c2 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_3_5 c3 n5_1 c3 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_3_6 c3 n6_1 c3 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_4_7 c4 n7_1 c4 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_4_8 c4 n8_1 c4 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_5_9 c5 n9_1 c5 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_5_10 c5 n10_1 c5 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_6_1 c6 n1_1 c6 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_6_2 c6 n2_1 c6 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_7_3 c7 n3_1 c7 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_7_4 c7 n4_1 c7 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_8_5 c8 n5_1 c8 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_8_6 c8 n6_1 c8 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_9_7 c9 n7_1 c9 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_9_8 c9 n8_1 c9 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_10_9 c10 n9_1 c10 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_10_10 c10 n10_1 c10 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_11_1 c11 n1_1 c11 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_11_2 c11 n2_1 c11 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_12_3 c12 n3_1 c12 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_12_4 c12 n4_1 c12 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_13_5 c13 n5_1 c13 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_13_6 c13 n6_1 c13 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_14_7 c14 n7_1 c14 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_14_8 c14 n8_1 c14 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_15_9 c15 n9_1 c15 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_15_10 c15 n10_1 c15 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl1_b0_1 cb0 n1_1 cb0 vss nmos_lvt l=21n nfin={floor(unit/2)} asej={(floor(unit/2))*891e-18} adej={(floor(unit/2))*891e-18} psej={2*((floor(unit/2))*27e-9+33e-9)} pdej={2*((floor(unit/2))*27e-9+33e-9)} $ one unit split over the pair, a rising node alone weighs less
+Nl1_b0_2 cb0 n2_1 cb0 vss nmos_lvt l=21n nfin={unit-floor(unit/2)} asej={(unit-floor(unit/2))*891e-18} adej={(unit-floor(unit/2))*891e-18} psej={2*((unit-floor(unit/2))*27e-9+33e-9)} pdej={2*((unit-floor(unit/2))*27e-9+33e-9)} $ one unit split over the pair, a rising node alone weighs less
+Nl1_b1_5 cb1 n5_1 cb1 vss nmos_lvt l=21n nfin={unit} asej={(unit)*891e-18} adej={(unit)*891e-18} psej={2*((unit)*27e-9+33e-9)} pdej={2*((unit)*27e-9+33e-9)} $ one unit each side of the pair
+Nl1_b1_6 cb1 n6_1 cb1 vss nmos_lvt l=21n nfin={unit} asej={(unit)*891e-18} adej={(unit)*891e-18} psej={2*((unit)*27e-9+33e-9)} pdej={2*((unit)*27e-9+33e-9)} $ one unit each side of the pair
+Nl1_b2_7 cb2 n7_1 cb2 vss nmos_lvt l=21n nfin={2*unit} asej={(2*unit)*891e-18} adej={(2*unit)*891e-18} psej={2*((2*unit)*27e-9+33e-9)} pdej={2*((2*unit)*27e-9+33e-9)} $ two units each side of the pair
+Nl1_b2_8 cb2 n8_1 cb2 vss nmos_lvt l=21n nfin={2*unit} asej={(2*unit)*891e-18} adej={(2*unit)*891e-18} psej={2*((2*unit)*27e-9+33e-9)} pdej={2*((2*unit)*27e-9+33e-9)} $ two units each side of the pair
 
 * phase 2
 Xi2 ph2 a2 vdd vss inv nf=2
@@ -161,42 +161,42 @@ Xs2_11 n10_2 n11_2 vdd vss inv nf=4
 Xs2_12 n11_2 n12_2 vdd vss inv nf=4
 Xo2 n12_2 phd2 vdd vss inv nf=4
 Xt2 n11_2 n12_2 pt2_0 pt2_1 pt2_2 pt2_3 pt2_4 vdd vss phase_trim
-Nl2_1_1 c1 n1_2 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_1_2 c1 n2_2 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_2_3 c2 n3_2 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_2_4 c2 n4_2 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_3_5 c3 n5_2 c3 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_3_6 c3 n6_2 c3 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_4_7 c4 n7_2 c4 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_4_8 c4 n8_2 c4 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_5_9 c5 n9_2 c5 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_5_10 c5 n10_2 c5 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_6_1 c6 n1_2 c6 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_6_2 c6 n2_2 c6 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_7_3 c7 n3_2 c7 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_7_4 c7 n4_2 c7 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_8_5 c8 n5_2 c8 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_8_6 c8 n6_2 c8 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_9_7 c9 n7_2 c9 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_9_8 c9 n8_2 c9 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_10_9 c10 n9_2 c10 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_10_10 c10 n10_2 c10 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_11_1 c11 n1_2 c11 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_11_2 c11 n2_2 c11 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_12_3 c12 n3_2 c12 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_12_4 c12 n4_2 c12 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_13_5 c13 n5_2 c13 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_13_6 c13 n6_2 c13 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_14_7 c14 n7_2 c14 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_14_8 c14 n8_2 c14 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_15_9 c15 n9_2 c15 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_15_10 c15 n10_2 c15 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl2_b0_1 cb0 n1_2 cb0 vss nmos_lvt l=21n nfin={floor(unit/2)} $ one unit split over the pair, a rising node alone weighs less
-Nl2_b0_2 cb0 n2_2 cb0 vss nmos_lvt l=21n nfin={unit-floor(unit/2)} $ one unit split over the pair, a rising node alone weighs less
-Nl2_b1_5 cb1 n5_2 cb1 vss nmos_lvt l=21n nfin={unit} $ one unit each side of the pair
-Nl2_b1_6 cb1 n6_2 cb1 vss nmos_lvt l=21n nfin={unit} $ one unit each side of the pair
-Nl2_b2_7 cb2 n7_2 cb2 vss nmos_lvt l=21n nfin={2*unit} $ two units each side of the pair
-Nl2_b2_8 cb2 n8_2 cb2 vss nmos_lvt l=21n nfin={2*unit} $ two units each side of the pair
+Nl2_1_1 c1 n1_2 c1 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_1_2 c1 n2_2 c1 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_2_3 c2 n3_2 c2 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_2_4 c2 n4_2 c2 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_3_5 c3 n5_2 c3 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_3_6 c3 n6_2 c3 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_4_7 c4 n7_2 c4 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_4_8 c4 n8_2 c4 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_5_9 c5 n9_2 c5 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_5_10 c5 n10_2 c5 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_6_1 c6 n1_2 c6 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_6_2 c6 n2_2 c6 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_7_3 c7 n3_2 c7 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_7_4 c7 n4_2 c7 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_8_5 c8 n5_2 c8 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_8_6 c8 n6_2 c8 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_9_7 c9 n7_2 c9 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_9_8 c9 n8_2 c9 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_10_9 c10 n9_2 c10 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_10_10 c10 n10_2 c10 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_11_1 c11 n1_2 c11 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_11_2 c11 n2_2 c11 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_12_3 c12 n3_2 c12 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_12_4 c12 n4_2 c12 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_13_5 c13 n5_2 c13 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_13_6 c13 n6_2 c13 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_14_7 c14 n7_2 c14 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_14_8 c14 n8_2 c14 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_15_9 c15 n9_2 c15 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_15_10 c15 n10_2 c15 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl2_b0_1 cb0 n1_2 cb0 vss nmos_lvt l=21n nfin={floor(unit/2)} asej={(floor(unit/2))*891e-18} adej={(floor(unit/2))*891e-18} psej={2*((floor(unit/2))*27e-9+33e-9)} pdej={2*((floor(unit/2))*27e-9+33e-9)} $ one unit split over the pair, a rising node alone weighs less
+Nl2_b0_2 cb0 n2_2 cb0 vss nmos_lvt l=21n nfin={unit-floor(unit/2)} asej={(unit-floor(unit/2))*891e-18} adej={(unit-floor(unit/2))*891e-18} psej={2*((unit-floor(unit/2))*27e-9+33e-9)} pdej={2*((unit-floor(unit/2))*27e-9+33e-9)} $ one unit split over the pair, a rising node alone weighs less
+Nl2_b1_5 cb1 n5_2 cb1 vss nmos_lvt l=21n nfin={unit} asej={(unit)*891e-18} adej={(unit)*891e-18} psej={2*((unit)*27e-9+33e-9)} pdej={2*((unit)*27e-9+33e-9)} $ one unit each side of the pair
+Nl2_b1_6 cb1 n6_2 cb1 vss nmos_lvt l=21n nfin={unit} asej={(unit)*891e-18} adej={(unit)*891e-18} psej={2*((unit)*27e-9+33e-9)} pdej={2*((unit)*27e-9+33e-9)} $ one unit each side of the pair
+Nl2_b2_7 cb2 n7_2 cb2 vss nmos_lvt l=21n nfin={2*unit} asej={(2*unit)*891e-18} adej={(2*unit)*891e-18} psej={2*((2*unit)*27e-9+33e-9)} pdej={2*((2*unit)*27e-9+33e-9)} $ two units each side of the pair
+Nl2_b2_8 cb2 n8_2 cb2 vss nmos_lvt l=21n nfin={2*unit} asej={(2*unit)*891e-18} adej={(2*unit)*891e-18} psej={2*((2*unit)*27e-9+33e-9)} pdej={2*((2*unit)*27e-9+33e-9)} $ two units each side of the pair
 
 * phase 3
 Xi3 ph3 a3 vdd vss inv nf=2
@@ -214,42 +214,42 @@ Xs3_11 n10_3 n11_3 vdd vss inv nf=4
 Xs3_12 n11_3 n12_3 vdd vss inv nf=4
 Xo3 n12_3 phd3 vdd vss inv nf=4
 Xt3 n11_3 n12_3 pt3_0 pt3_1 pt3_2 pt3_3 pt3_4 vdd vss phase_trim
-Nl3_1_1 c1 n1_3 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_1_2 c1 n2_3 c1 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_2_3 c2 n3_3 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_2_4 c2 n4_3 c2 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_3_5 c3 n5_3 c3 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_3_6 c3 n6_3 c3 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_4_7 c4 n7_3 c4 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_4_8 c4 n8_3 c4 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_5_9 c5 n9_3 c5 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_5_10 c5 n10_3 c5 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_6_1 c6 n1_3 c6 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_6_2 c6 n2_3 c6 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_7_3 c7 n3_3 c7 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_7_4 c7 n4_3 c7 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_8_5 c8 n5_3 c8 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_8_6 c8 n6_3 c8 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_9_7 c9 n7_3 c9 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_9_8 c9 n8_3 c9 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_10_9 c10 n9_3 c10 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_10_10 c10 n10_3 c10 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_11_1 c11 n1_3 c11 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_11_2 c11 n2_3 c11 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_12_3 c12 n3_3 c12 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_12_4 c12 n4_3 c12 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_13_5 c13 n5_3 c13 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_13_6 c13 n6_3 c13 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_14_7 c14 n7_3 c14 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_14_8 c14 n8_3 c14 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_15_9 c15 n9_3 c15 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_15_10 c15 n10_3 c15 vss nmos_lvt l=21n nfin={4*unit} $ segment load, four units
-Nl3_b0_1 cb0 n1_3 cb0 vss nmos_lvt l=21n nfin={floor(unit/2)} $ one unit split over the pair, a rising node alone weighs less
-Nl3_b0_2 cb0 n2_3 cb0 vss nmos_lvt l=21n nfin={unit-floor(unit/2)} $ one unit split over the pair, a rising node alone weighs less
-Nl3_b1_5 cb1 n5_3 cb1 vss nmos_lvt l=21n nfin={unit} $ one unit each side of the pair
-Nl3_b1_6 cb1 n6_3 cb1 vss nmos_lvt l=21n nfin={unit} $ one unit each side of the pair
-Nl3_b2_7 cb2 n7_3 cb2 vss nmos_lvt l=21n nfin={2*unit} $ two units each side of the pair
-Nl3_b2_8 cb2 n8_3 cb2 vss nmos_lvt l=21n nfin={2*unit} $ two units each side of the pair
+Nl3_1_1 c1 n1_3 c1 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_1_2 c1 n2_3 c1 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_2_3 c2 n3_3 c2 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_2_4 c2 n4_3 c2 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_3_5 c3 n5_3 c3 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_3_6 c3 n6_3 c3 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_4_7 c4 n7_3 c4 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_4_8 c4 n8_3 c4 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_5_9 c5 n9_3 c5 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_5_10 c5 n10_3 c5 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_6_1 c6 n1_3 c6 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_6_2 c6 n2_3 c6 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_7_3 c7 n3_3 c7 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_7_4 c7 n4_3 c7 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_8_5 c8 n5_3 c8 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_8_6 c8 n6_3 c8 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_9_7 c9 n7_3 c9 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_9_8 c9 n8_3 c9 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_10_9 c10 n9_3 c10 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_10_10 c10 n10_3 c10 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_11_1 c11 n1_3 c11 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_11_2 c11 n2_3 c11 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_12_3 c12 n3_3 c12 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_12_4 c12 n4_3 c12 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_13_5 c13 n5_3 c13 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_13_6 c13 n6_3 c13 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_14_7 c14 n7_3 c14 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_14_8 c14 n8_3 c14 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_15_9 c15 n9_3 c15 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_15_10 c15 n10_3 c15 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
+Nl3_b0_1 cb0 n1_3 cb0 vss nmos_lvt l=21n nfin={floor(unit/2)} asej={(floor(unit/2))*891e-18} adej={(floor(unit/2))*891e-18} psej={2*((floor(unit/2))*27e-9+33e-9)} pdej={2*((floor(unit/2))*27e-9+33e-9)} $ one unit split over the pair, a rising node alone weighs less
+Nl3_b0_2 cb0 n2_3 cb0 vss nmos_lvt l=21n nfin={unit-floor(unit/2)} asej={(unit-floor(unit/2))*891e-18} adej={(unit-floor(unit/2))*891e-18} psej={2*((unit-floor(unit/2))*27e-9+33e-9)} pdej={2*((unit-floor(unit/2))*27e-9+33e-9)} $ one unit split over the pair, a rising node alone weighs less
+Nl3_b1_5 cb1 n5_3 cb1 vss nmos_lvt l=21n nfin={unit} asej={(unit)*891e-18} adej={(unit)*891e-18} psej={2*((unit)*27e-9+33e-9)} pdej={2*((unit)*27e-9+33e-9)} $ one unit each side of the pair
+Nl3_b1_6 cb1 n6_3 cb1 vss nmos_lvt l=21n nfin={unit} asej={(unit)*891e-18} adej={(unit)*891e-18} psej={2*((unit)*27e-9+33e-9)} pdej={2*((unit)*27e-9+33e-9)} $ one unit each side of the pair
+Nl3_b2_7 cb2 n7_3 cb2 vss nmos_lvt l=21n nfin={2*unit} asej={(2*unit)*891e-18} adej={(2*unit)*891e-18} psej={2*((2*unit)*27e-9+33e-9)} pdej={2*((2*unit)*27e-9+33e-9)} $ two units each side of the pair
+Nl3_b2_8 cb2 n8_3 cb2 vss nmos_lvt l=21n nfin={2*unit} asej={(2*unit)*891e-18} adej={(2*unit)*891e-18} psej={2*((2*unit)*27e-9+33e-9)} pdej={2*((2*unit)*27e-9+33e-9)} $ two units each side of the pair
 
 Cw_cb0 cb0 vss {cwire}
 Cw_cb1 cb1 vss {cwire}
