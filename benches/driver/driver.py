@@ -17,8 +17,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 sys.path.insert(0, str(ROOT / "tools"))
 
-from measure_driver import (common_mode_error, crossings, deemphasis_db, edge_offset, largest_step,  # noqa: E402
-                            level_ratio, sample, settling_time, window_means)
+from measure_driver import (common_mode_error, crossings, current_ratio, deemphasis_db, deemphasis_range,  # noqa: E402
+                            edge_offset, largest_step, level_ratio, sample, settling_time, window_means)
 from ngspice_table import TableError, read_table  # noqa: E402
 
 CELLS = ["inv", "tx_term", "tx_gate", "tx_leg", "tx_bias", "tx_tapdac", "tx_clkfwd"]
@@ -40,15 +40,27 @@ SETTLE_TOLERANCE = 0.02
 RUN = 6
 CLOCK_SYMBOLS = 12
 
-# sweep run: alternating runs of nine, one for each block; the first symbol is the peak and symbols 3 and 4
+# sweep run: alternating runs of thirteen, one for each block; the first symbol is the peak and symbols 3 and 4
 # the steady level, because at ss_hot the line still moves by 5 percent in the second symbol of a run.
-# A tap code reaches the line within a few ps, so the next block's codes are applied at symbol 6, after the
-# last steady sample even with 1.25 UI of phase-to-line delay, and have about 4 UI to settle before the
-# next peak. The run length moves the measured first symbol across the four drivers.
-SWEEP_RUN = 9
+# The next block's codes are applied at symbol 6, after the last steady sample even with 1.5 UI of
+# phase-to-line delay. A tap DAC gate charges from vbias through its own switch in about 6 UI at ss_cold,
+# so runs of nine (4 UI to settle) read post-1 code 8 about 0.17 dB low; thirteen leave 8 UI.
+# The run length moves the measured first symbol across the four drivers.
+SWEEP_RUN = 13
 STEADY_FROM = 3
 MEASURED_SYMBOLS = 5
 CODE_CHANGE = 6
+FULL_POST1 = 15
+FULL_POST2 = 7
+
+# held run: driver 0's main window open at DC with +3, and the post-1 of driver 3 and the post-2 of driver 2,
+# whose windows open with it, at -3, so every module pulls outn
+HOLD_PHASE = 0
+HOLD_MAIN_DRIVER = 0
+HOLD_POST_DRIVERS = {"post1": 3, "post2": 2}
+HOLD_LOW = "outn"
+MAIN_TAILS = ["nt1_0", "nt0_0"]
+HOLD_FIGURES = ["main", "tail_b1", "tail_b0", "vdsat_b1", "vdsat_b0", "low", "high"]
 
 
 class BenchError(Exception):
@@ -67,7 +79,7 @@ def levels_pattern():
 
 def sweep_blocks(codes):
     """(post-1, post-2, zero) of each block: the post-1 codes, then full codes, then zero mode at code zero."""
-    return [(code, 0, 0) for code in codes] + [(15, 7, 0), (0, 0, 1)]
+    return [(code, 0, 0) for code in codes] + [(FULL_POST1, FULL_POST2, 0), (0, 0, 1)]
 
 
 def sweep_pattern(blocks):
@@ -187,6 +199,68 @@ def deck(symbols, vdd, header, netlist, clock=False, enable_step=False, blocks=N
     return "\n".join(lines) + "\n"
 
 
+def hold_deck(vdd, header, netlist, low):
+    """Two operating points of one window held open: taps at zero on a free line, then full taps with the low
+    side held at low by a bench source, as the sweep's lowest output puts it."""
+    lines = ["* driver bench, held window", f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'circuits' / 'assembly' / 'tx_line'}.sp",
+             "vtx vddtx 0 {vdd}", "vbuf vddbuf 0 {vdd}", "vfar vddfar 0 {vdd}", ""]
+    for i in range(4):
+        high = i == HOLD_PHASE
+        lines += [f"vph{i} phs{i} 0 {vdd if high else 0}", f"rph{i} phs{i} phr{i} 50",
+                  f"xph{i}a phr{i} phn{i} vddbuf 0 inv nf=4", f"xph{i}b phn{i} ph{i} vddbuf 0 inv nf=16",
+                  f"vphb{i} phbs{i} 0 {0 if high else vdd}", f"rphb{i} phbs{i} phbr{i} 50",
+                  f"xphb{i}a phbr{i} phbn{i} vddbuf 0 inv nf=4", f"xphb{i}b phbn{i} phb{i} vddbuf 0 inv nf=16"]
+    copies = []
+    for i in range(4):
+        for name in ("main", "post1", "post2"):
+            for bit, label in ((0, "b1"), (1, "b0")):
+                net = f"{name}_{label}_{i}"
+                copies.append(net)
+                level = 3 if name == "main" and i == HOLD_MAIN_DRIVER else -3
+                lines += [f"v{net} s{net} 0 {BITS[level][bit] * vdd}", f"r{net} s{net} {net} 200"]
+    taps = [f"tap1_{bit}" for bit in range(4)] + [f"tap2_{bit}" for bit in range(3)]
+    for net in taps + ["zero"]:
+        lines += [f"v{net} s{net} 0 0", f"r{net} s{net} {net} 1k"]
+    lines += [f"vtx_en stx_en 0 {vdd}", "rtx_en stx_en tx_en 1k", "vref svref 0 0.42", "rref svref vref 1k", ""]
+    phases = " ".join(f"ph{i}" for i in range(4)) + " " + " ".join(f"phb{i}" for i in range(4))
+    lines += [f"xline {phases}"]
+    lines += ["+ " + " ".join(copies[6 * i:6 * i + 6]) for i in range(4)]
+    lines += ["+ zero tx_en vref " + " ".join(taps) + " outp outn vddtx 0 tx_line",
+              "rloadp vddfar outp {50*rfactor}", "rloadn vddfar outn {50*rfactor}",
+              f"vhold shold 0 {low:.5g}", f"rhold shold {HOLD_LOW} 1e12", ""]
+
+    device = "@n.xline.xbias.{}[{}]"
+    probes = {"main": " + ".join(device.format(name, "ids") for name in MAIN_TAILS),
+              "tail_b1": "v(xline.tail_b1_0)", "tail_b0": "v(xline.tail_b0_0)",
+              "vdsat_b1": device.format(MAIN_TAILS[0], "vdssat"), "vdsat_b0": device.format(MAIN_TAILS[1], "vdssat"),
+              "low": f"v({HOLD_LOW})", "high": "v(outp)" if HOLD_LOW == "outn" else "v(outn)"}
+    lines += [".control"]
+    for case in ("zero", "full"):
+        if case == "full":
+            lines += [f"alter v{net} dc = {vdd}" for net in taps] + ["alter rhold = 1e-3"]
+        lines += ["op"] + [f"let {case}_{name} = {probe}" for name, probe in probes.items()]
+        lines += ["print " + " ".join(f"{case}_{name}" for name in probes)]
+    lines += ["echo driver_run_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hold_figures(text):
+    """The held run's printed values by name; every one of both cases must be there exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^(zero|full)_(\w+) = (\S+)$", line.strip())
+        if match:
+            key = (match.group(1), match.group(2))
+            if key in found:
+                raise ValueError(f"{key[0]}_{key[1]} printed twice")
+            found[key] = float(match.group(3))
+    missing = [f"{case}_{name}" for case in ("zero", "full") for name in HOLD_FIGURES if (case, name) not in found]
+    if missing:
+        raise ValueError(f"the held run printed no {', '.join(missing)}")
+    return found
+
+
 # runs
 
 def cpu_seconds():
@@ -194,7 +268,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(folder, name, text):
+def run_ngspice(folder, name, text):
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     spiceinit = folder / ".spiceinit"
@@ -207,12 +281,19 @@ def simulate(folder, name, text):
     (run / "log.txt").write_text(output)
     problems = [line for line in output.splitlines()
                 if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                             r"Unable to open|Undefined parameter|Too (few|many) parameters", line)]
+                             r"Unable to open|Undefined parameter|Too (few|many) parameters|no such vector|"
+                             r"could not find|not found|is not available", line, re.IGNORECASE)]
     if result.returncode != 0 or problems:
         raise BenchError(f"{name}: ngspice failed ({(problems or ['exit code %d' % result.returncode])[0].strip()}), "
                          f"see {run / 'log.txt'}")
     if "driver_run_done" not in output:
         raise BenchError(f"{name}: ngspice stopped before the end of the analysis, see {run / 'log.txt'}")
+    print(f"note: {name} took {cpu_seconds() - started:.1f} CPU seconds")
+    return run, output
+
+
+def simulate(folder, name, text):
+    run, _ = run_ngspice(folder, name, text)
     try:
         table = read_table(run / "wave.txt", ["outp", "outn", "clkp", "clkn", "i(vtx)", "i(vclk)", "i(vfar)",
                                               "i(vfarclk)"])
@@ -223,7 +304,6 @@ def simulate(folder, name, text):
                                                      "i(vfar)", "i(vfarclk)"])))
     if waves["time"][-1] < stop_time(text) * 0.999:
         raise BenchError(f"{name}: the analysis stopped at {waves['time'][-1]:.4g} s")
-    print(f"note: {name} took {cpu_seconds() - started:.1f} CPU seconds")
     return waves
 
 
@@ -430,13 +510,14 @@ def run_bench(args):
     for index, code in enumerate(codes):
         curve.append(deemphasis_block(values, sweep_symbols, index))
         print(f"deemphasis_code{code}_db = {curve[-1]:.3f}")
-    print(f"deemphasis_db = {max(curve) - min(curve):.3f}")
+    print(f"deemphasis_db = {deemphasis_range(curve, codes, FULL_POST1):.3f}")
     print(f"deemphasis_step_db = {largest_step(curve):.3f}")
 
     # full tap codes
     runs_full = measured_runs(len(codes))
     start, stop = runs_full[0][0] * UI, runs_full[-1][1] * UI
-    print(f"lowest_output_mv = {lowest_output(sweep, start, stop) * 1e3:.1f}")
+    lowest = lowest_output(sweep, start, stop)
+    print(f"lowest_output_mv = {lowest * 1e3:.1f}")
     supply = -mean_over(sweep, "itx", start, stop)
     print(f"supply_ma_full_taps = {supply * 1e3:.3f}")
 
@@ -450,6 +531,17 @@ def run_bench(args):
     print(f"zero_diff_peak_mv = {peak_difference(sweep, start, stop) * 1e3:.2f}")
     print(f"zero_common_mode_mv = {(average(positive) + average(negative)) / 2 * 1e3:.1f}")
     print(f"zero_cm_error_mv = {common_mode_error(average(positive), average(negative), data_cm) * 1e3:.1f}")
+
+    # main tails of one held window at the lowest output with full taps, against taps at zero
+    _, output = run_ngspice(folder, "held", hold_deck(vdd, header, netlist, lowest))
+    held = hold_figures(output)
+    print(f"main_held_ma = {held['zero', 'main'] * 1e3:.3f}")
+    print(f"main_full_taps_ma = {held['full', 'main'] * 1e3:.3f}")
+    print(f"main_full_taps_ratio = {current_ratio(held['full', 'main'], held['zero', 'main']):.4f}")
+    print(f"held_low_mv = {held['full', 'low'] * 1e3:.1f}")
+    print(f"tail_full_taps_mv = {min(held['full', 'tail_b1'], held['full', 'tail_b0']) * 1e3:.1f}")
+    print(f"tail_vdsat_mv = {max(held['full', 'vdsat_b1'], held['full', 'vdsat_b0']) * 1e3:.1f}")
+    print(f"tail_taps_zero_mv = {min(held['zero', 'tail_b1'], held['zero', 'tail_b0']) * 1e3:.1f}")
 
 
 def rfactor_of(header):

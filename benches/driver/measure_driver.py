@@ -45,6 +45,22 @@ def deemphasis_db(peak, steady):
     return 20 * math.log10(peak / steady)
 
 
+def deemphasis_range(curve, codes, full):
+    """De-emphasis at the full post-1 code against 0 dB, so the line's own ISI at code 0 adds nothing."""
+    if len(curve) != len(codes):
+        raise ValueError(f"{len(curve)} de-emphasis figures for {len(codes)} codes")
+    if full not in codes:
+        raise ValueError(f"the sweep does not reach the full code {full}")
+    return curve[codes.index(full)]
+
+
+def current_ratio(loaded, free):
+    """A current at a loaded operating point over the same current at its free one; both must flow the same way."""
+    if free == 0 or loaded == 0 or (loaded > 0) != (free > 0):
+        raise ValueError(f"currents {loaded:.4g} and {free:.4g} must share a sign")
+    return loaded / free
+
+
 def largest_step(values):
     if len(values) < 2:
         raise ValueError("need at least two values")

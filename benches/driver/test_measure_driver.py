@@ -8,8 +8,8 @@ import unittest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "common"))
 
 import driver  # noqa: E402
-from measure_driver import (common_mode_error, crossings, deemphasis_db, edge_offset, largest_step,  # noqa: E402
-                            level_ratio, sample, settling_time, window_means)
+from measure_driver import (common_mode_error, crossings, current_ratio, deemphasis_db, deemphasis_range,  # noqa: E402
+                            edge_offset, largest_step, level_ratio, sample, settling_time, window_means)
 from ngspice_table import TableError, read_table  # noqa: E402
 
 
@@ -51,6 +51,35 @@ class Deemphasis(unittest.TestCase):
         with self.assertRaises(ValueError):
             deemphasis_db(0.2, 0.0)
 
+    def test_range_from_zero_db(self):
+        # code 0 at -1 dB of the line's own ISI adds nothing: the range is the full code's figure, 7.85 dB
+        codes = list(range(16))
+        curve = [-1.0 + 0.59 * code for code in codes]
+        self.assertAlmostEqual(deemphasis_range(curve, codes, 15), 7.85)
+
+    def test_range_of_a_known_peak(self):
+        # a first symbol twice the steady level is 6.02 dB, never 3.01 (10 log10) or 12.04 (20 log10 of the square)
+        codes = [0, 15]
+        curve = [0.0, deemphasis_db(0.2, 0.1)]
+        self.assertAlmostEqual(deemphasis_range(curve, codes, 15), 6.0206, places=4)
+
+    def test_range_keeps_its_sign(self):
+        # taps that add to the tail instead of cancelling it give a negative range, not its magnitude
+        codes = list(range(16))
+        curve = [-0.4 * code for code in codes]
+        self.assertAlmostEqual(deemphasis_range(curve, codes, 15), -6.0)
+
+    def test_range_in_code_order(self):
+        codes = [15, 14, 0]
+        self.assertAlmostEqual(deemphasis_range([7.5, 7.0, 0.2], codes, 15), 7.5)
+        self.assertAlmostEqual(deemphasis_range([0.2, 7.0, 7.5], [0, 14, 15], 15), 7.5)
+
+    def test_range_without_the_full_code(self):
+        with self.assertRaises(ValueError):
+            deemphasis_range([0.0, 0.5], [0, 1], 15)
+        with self.assertRaises(ValueError):
+            deemphasis_range([0.0], [0, 15], 15)
+
     def test_largest_step_in_both_orders(self):
         self.assertAlmostEqual(largest_step([0.0, 0.5, 0.6, 1.3]), 0.7)
         self.assertAlmostEqual(largest_step([1.3, 0.6, 0.5, 0.0]), 0.7)
@@ -59,6 +88,22 @@ class Deemphasis(unittest.TestCase):
     def test_largest_step_needs_two(self):
         with self.assertRaises(ValueError):
             largest_step([1.0])
+
+
+class Currents(unittest.TestCase):
+    def test_known_ratio(self):
+        self.assertAlmostEqual(current_ratio(10.62e-3, 12.02e-3), 0.88353, places=5)
+        self.assertAlmostEqual(current_ratio(-6e-3, -12e-3), 0.5)
+
+    def test_order_matters(self):
+        self.assertAlmostEqual(current_ratio(12e-3, 6e-3), 2.0)
+        self.assertAlmostEqual(current_ratio(6e-3, 12e-3), 0.5)
+
+    def test_sign_mismatch(self):
+        with self.assertRaises(ValueError):
+            current_ratio(6e-3, -12e-3)
+        with self.assertRaises(ValueError):
+            current_ratio(6e-3, 0.0)
 
 
 class Waveforms(unittest.TestCase):
@@ -268,6 +313,48 @@ class Bench(unittest.TestCase):
         waves = {"time": [0.0, 1.0, 2.0, 4.0], "i": [0.0, 2.0, 2.0, 6.0]}
         self.assertAlmostEqual(driver.mean_over(waves, "i", 0.0, 4.0), (1.0 + 2.0 + 8.0) / 4)
         self.assertAlmostEqual(driver.mean_over(waves, "i", 1.0, 2.0), 2.0)
+
+    def held_output(self):
+        values = {"main": 0.012, "tail_b1": 0.2, "tail_b0": 0.21, "vdsat_b1": 0.13, "vdsat_b0": 0.12, "low": 0.42,
+                  "high": 0.66}
+        lines = ["Note: Dynamic gmin stepping completed"]
+        for case, scale in (("zero", 1.0), ("full", 0.9)):
+            lines += [f"{case}_{name} = {value * scale:.10e}" for name, value in values.items()]
+        return "\n".join(lines) + "\n"
+
+    def test_held_figures(self):
+        found = driver.hold_figures(self.held_output())
+        self.assertAlmostEqual(found["zero", "main"], 0.012)
+        self.assertAlmostEqual(found["full", "main"], 0.0108)
+        self.assertAlmostEqual(found["full", "tail_b0"], 0.189)
+
+    def test_held_figure_missing(self):
+        text = "\n".join(line for line in self.held_output().splitlines() if not line.startswith("full_main"))
+        with self.assertRaises(ValueError):
+            driver.hold_figures(text)
+        with self.assertRaises(ValueError):
+            driver.hold_figures("")
+
+    def test_held_figure_garbled(self):
+        with self.assertRaises(ValueError):
+            driver.hold_figures(self.held_output().replace("full_main = 1.08", "full_main = x1.08"))
+        with self.assertRaises(ValueError):
+            driver.hold_figures(self.held_output() + "zero_main = 1.0e-02\n")
+
+    def test_held_window_pulls_one_side(self):
+        # driver 0's main at +3 and the post modules that share its window at -3 all pull outn
+        text = driver.hold_deck(0.7, pathlib.Path("header.spice"), pathlib.Path("cells.spice"), 0.25)
+        levels = {}
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) == 4 and words[0].startswith("v") and words[2] == "0" and "{" not in words[3]:
+                levels[words[0][1:]] = float(words[3])
+        self.assertEqual((levels["main_b1_0"], levels["main_b0_0"]), (0.7, 0.7))
+        self.assertEqual((levels["post1_b1_3"], levels["post1_b0_3"]), (0.0, 0.0))
+        self.assertEqual((levels["post2_b1_2"], levels["post2_b0_2"]), (0.0, 0.0))
+        self.assertEqual((levels["ph0"], levels["phb1"], levels["ph1"], levels["phb0"]), (0.7, 0.7, 0.0, 0.0))
+        self.assertIn("vhold shold 0 0.25", text)
+        self.assertIn("rhold shold outn", text)
 
     def test_header_without_rfactor_fails(self):
         saved = os.environ.pop("SIGNOFF_RFACTOR", None)
