@@ -18,6 +18,7 @@ import corner_header  # noqa: E402
 import delay_figures  # noqa: E402
 import one_phase  # noqa: E402
 import divider  # noqa: E402
+import ngspice  # noqa: E402
 import numpy as np  # noqa: E402
 from ngspice_table import TableError, as_arrays, read_table  # noqa: E402
 
@@ -205,12 +206,10 @@ def lane_deck(corner, header, netlist, replay, code, trims, stop, output):
 
 def simulate(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    log = (folder / f"{name}.log").read_text()
-    # an aborted transient can still reach the echo lines and exit 0
-    if status != 0 or DONE not in log or re.search(r"aborted|timestep too small|^Error", log, re.M | re.I):
-        raise BenchError(f"ngspice did not finish the transient (status {status}); see {folder / name}.log")
+    try:
+        log = ngspice.run(folder, f"{name}.sp", DONE)
+    except ngspice.NgspiceError as error:
+        raise BenchError(f"ngspice did not finish the transient: {error}") from None
     cpu = re.search(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
     if not cpu:
         raise BenchError(f"{name}.log gives no analysis time")

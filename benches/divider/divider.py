@@ -7,8 +7,6 @@ python3 benches/divider/divider.py --corner x_ss_cold_rc_high --dir /tmp/divider
 import argparse
 import os
 import pathlib
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -20,6 +18,7 @@ sys.path.insert(0, str(HERE))
 
 import corner_header  # noqa: E402
 import divider_figures as measure  # noqa: E402
+import ngspice  # noqa: E402
 from ngspice_table import TableError, as_arrays, read_table  # noqa: E402
 
 CELLS = ["inv", "nand2", "dffr", "rx_term", "clk_buf", "clk_div", "clk_cmos"]
@@ -182,16 +181,10 @@ def simulate(folder, text, probes):
         raise BenchError("PDK_ROOT is not set")
     (folder / ".spiceinit").write_text(corner_header.spiceinit(pdk_root))
     (folder / "deck.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    output = (folder / "run.log").read_text(errors="replace")
-    problems = [line for line in output.splitlines()
-                if re.search(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|"
-                             r"Unable to open|Undefined parameter|Too (few|many) parameters", line)]
-    if status != 0 or problems:
-        raise BenchError(f"{folder.name}: ngspice failed: {(problems or [f'exit code {status}'])[0]}; see {folder / 'run.log'}")
-    if "divider_run_done" not in output:
-        raise BenchError(f"{folder.name}: ngspice ended before its analysis finished; see {folder / 'run.log'}")
+    try:
+        ngspice.run(folder, "deck.sp", "divider_run_done", log="run.log")
+    except ngspice.NgspiceError as error:
+        raise BenchError(f"{folder.name}: ngspice {error}") from None
     return read_waves(folder / "waves.txt", probes)
 
 

@@ -10,7 +10,6 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -19,6 +18,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from measure_driver import (common_mode_error, crossings, deemphasis_db, edge_offset, largest_step,  # noqa: E402
                             level_ratio, sample, settling_time, window_means)
+import ngspice  # noqa: E402
 from ngspice_table import TableError, read_table  # noqa: E402
 
 CELLS = ["inv", "tx_term", "tx_gate", "tx_leg", "tx_bias", "tx_tapdac", "tx_clkfwd"]
@@ -202,17 +202,10 @@ def simulate(folder, name, text):
         (run / ".spiceinit").write_text(spiceinit.read_text())
     (run / "deck.sp").write_text(text)
     started = cpu_seconds()
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (run / "log.txt").write_text(output)
-    problems = [line for line in output.splitlines()
-                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                             r"Unable to open|Undefined parameter|Too (few|many) parameters", line)]
-    if result.returncode != 0 or problems:
-        raise BenchError(f"{name}: ngspice failed ({(problems or ['exit code %d' % result.returncode])[0].strip()}), "
-                         f"see {run / 'log.txt'}")
-    if "driver_run_done" not in output:
-        raise BenchError(f"{name}: ngspice stopped before the end of the analysis, see {run / 'log.txt'}")
+    try:
+        ngspice.run(run, "deck.sp", "driver_run_done", log="log.txt")
+    except ngspice.NgspiceError as error:
+        raise BenchError(f"{name}: {error}") from None
     try:
         table = read_table(run / "wave.txt", ["outp", "outn", "clkp", "clkn", "i(vtx)", "i(vclk)", "i(vfar)",
                                               "i(vfarclk)"])

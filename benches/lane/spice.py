@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 MEASURE = ROOT / "build" / "measure"
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 import mismatch  # noqa: E402
+import ngspice  # noqa: E402
 
 
 class BenchError(Exception):
@@ -60,19 +61,12 @@ def simulate(folder, name, text, sample=None):
     if sample is not None:
         text, values = with_mismatch(deck, text, sample)
     deck.write_text(text)
-    log, errors = folder / f"{name}.log", folder / f"{name}.err"
     started = cpu_seconds()
     # the model warnings on stderr would break the printed values' lines in one file
-    with open(log, "w") as handle, open(errors, "w") as error_handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=error_handle)
-    output = log.read_text(errors="replace")
-    problems = [line for line in (output + "\n" + errors.read_text(errors="replace")).splitlines()
-                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                             r"Unable to open|Undefined parameter|Too (few|many) parameters", line)]
-    if done.returncode != 0 or problems:
-        raise BenchError(f"ngspice run {name} failed: {(problems or ['exit code %d' % done.returncode])[0]}; see {log} and {errors}")
-    if "lane_run_done" not in output:
-        raise BenchError(f"ngspice run {name} ended before its analysis finished; see {log}")
+    try:
+        output = ngspice.run(folder, deck.name, "lane_run_done", errors=f"{name}.err")
+    except ngspice.NgspiceError as error:
+        raise BenchError(f"ngspice run {error}") from None
     if values is not None:
         try:
             mismatch.check_printed(values, output)

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches" / "common"))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import mismatch  # noqa: E402
+import ngspice  # noqa: E402
 
 CELLS = ["inv", "nor2", "slicer", "slicer_thr", "slicer_trim", "rx_decode", "rx_term"]
 # the lane's name of the slicer whose offset the bench draws
@@ -282,6 +283,10 @@ class Session:
         self.count = 0
         self.runs = 0
         self.warnings = 0
+        try:
+            ngspice.check_threads(folder)
+        except ngspice.NgspiceError as error:
+            raise BenchError(str(error)) from None
         self.log = open(folder / log_name, "w")
         self.process = subprocess.Popen(["ngspice", "-p", deck_name], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)

@@ -7,10 +7,12 @@ there, runs ngspice and prints its figures as name = value.
 import argparse
 import bisect
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "common"))
+import ngspice  # noqa: E402
+
 LEAVES = ["inv", "nand2", "nor2", "latch", "dff", "dffr", "rx_term", "slicer", "slicer_thr", "slicer_trim",
           "rx_decode", "rx_retime", "rx_ring", "rx_des"]
 ASSEMBLIES = ["rx_phase", "rx_data"]
@@ -294,17 +296,11 @@ def table_vectors():
 
 def run(folder, lines):
     (folder / "rx_data.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "rx_data.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "rx_data.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed with code {result.returncode}")
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise BenchError(errors[0])
-    if "bench_done = 1" not in log:
-        raise BenchError("the analysis did not finish")
-    return log
+    try:
+        # stderr apart, so that its warnings cannot split the printed values' lines
+        return ngspice.run(folder, "rx_data.sp", "bench_done = 1", errors="rx_data.err")
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def printed_value(log, name):
@@ -405,8 +401,10 @@ def main():
     symbols = symbols_from_bits(prbs7(2 * SYMBOLS))
     if args.reuse:
         log = (folder / "rx_data.log").read_text()
-        if "bench_done = 1" not in log:
-            raise BenchError("the last run did not finish")
+        try:
+            ngspice.check_log(log, "bench_done = 1")
+        except ngspice.NgspiceError as error:
+            raise BenchError(f"the last run: {error}") from None
     else:
         log = run(folder, deck(symbols))
     table = read_table(folder / "rx_data.txt", table_vectors())

@@ -9,10 +9,12 @@ import bisect
 import concurrent.futures
 import math
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "common"))
+import ngspice  # noqa: E402
+
 CELLS = ["inv", "nor2", "nand2", "rx_term", "slicer", "slicer_thr", "slicer_trim", "rx_decode"]
 
 PERIOD = 160e-12
@@ -256,17 +258,11 @@ def cap_deck(name, clock_high, port="vin"):
 def run_deck(folder, name, lines):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name} with code {result.returncode}")
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise BenchError(f"{name}: {errors[0]}")
-    if "bench_done = 1" not in log:
-        raise BenchError(f"{name} did not finish its analysis")
-    return log
+    try:
+        # stderr apart, so that its warnings cannot split the printed values' lines
+        return ngspice.run(folder, deck.name, "bench_done = 1", errors=f"{name}.err")
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def printed_value(log, name):

@@ -1,5 +1,9 @@
 #pragma once
 
+#ifndef CHECK_ERROR
+#error "CHECK_ERROR must name the exception type that CHECK_THROWS expects"
+#endif
+
 #include <cmath>
 #include <functional>
 #include <iostream>
@@ -107,14 +111,18 @@ inline int main(int argc, char** argv)
         }                                                                                    \
     } while (0)
 
-#define CHECK_THROWS(expression)                                                     \
-    do {                                                                             \
-        bool check_thrown = false;                                                   \
-        try {                                                                        \
-            (void)(expression);                                                      \
-        } catch (const measure::Error&) {                                            \
-            check_thrown = true;                                                     \
-        }                                                                            \
-        if (!check_thrown)                                                           \
-            check::fail("no measure::Error from " #expression, __FILE__, __LINE__);  \
+// CHECK_ERROR is the library's exception type, set by each project's tests/CMakeLists.txt
+#define CHECK_STRING(text) CHECK_QUOTE(text)
+#define CHECK_QUOTE(text) #text
+
+#define CHECK_THROWS(expression)                                                              \
+    do {                                                                                      \
+        bool check_thrown = false;                                                            \
+        try {                                                                                 \
+            (void)(expression);                                                               \
+        } catch (const CHECK_ERROR&) {                                                        \
+            check_thrown = true;                                                              \
+        }                                                                                     \
+        if (!check_thrown)                                                                    \
+            check::fail("no " CHECK_STRING(CHECK_ERROR) " from " #expression, __FILE__, __LINE__); \
     } while (0)
