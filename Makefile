@@ -46,3 +46,20 @@ clean:
 .PHONY: lint
 lint:
 	for top in die_a die_b; do verilator --lint-only -Wall rtl/*.sv --top-module $$top || exit 1; done
+
+# committed figures from the lane's run folders at tt and ss_cold, which make lane leaves in RUN/tt and
+# RUN/ss_cold (LANE_TT and LANE_SS_COLD can point elsewhere, for example at a CI run's folders). RUN_NAME
+# names the run in every caption. CI draws nothing, so matplotlib is installed here when it is missing.
+RUN ?= $(BUILD)/lane
+LANE_TT ?= $(RUN)/tt
+LANE_SS_COLD ?= $(RUN)/ss_cold
+.PHONY: plots
+plots:
+	@test -n "$(RUN_NAME)" || { echo 'plots: name the run in RUN_NAME, for example RUN_NAME="CI run of commit 2bf6bb3"'; exit 1; }
+	for file in $(LANE_TT)/training.csv $(foreach folder,$(LANE_TT) $(LANE_SS_COLD),$(addprefix $(folder)/,wave.txt codes.json figures.json eye_window.json)); do \
+		test -f $$file || { echo "plots: $$file is missing"; exit 1; }; done
+	python3 -c 'import matplotlib, PIL' 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 channel/plot_loss.py --dir $(BUILD)/plots/channel
+	python3 benches/lane/plot_eye.py $(LANE_TT) tt doc/lane_eye_tt.png --run "$(RUN_NAME)"
+	python3 benches/lane/plot_eye.py $(LANE_SS_COLD) ss_cold doc/lane_eye_ss_cold.png --run "$(RUN_NAME)"
+	python3 benches/lane/plot_training.py $(LANE_TT)/training.csv tt doc/training_tt.png --run "$(RUN_NAME)"

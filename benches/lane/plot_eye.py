@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Plots the eye at the slicer input from a lane run folder: python3 benches/lane/plot_eye.py build/lane/tt tt doc/lane_eye_tt.png"""
+"""Plots the eye at the slicer input from a lane run folder.
+
+python3 benches/lane/plot_eye.py build/lane/tt tt doc/lane_eye_tt.png --run "make lane at commit 2bf6bb3"
+"""
+import argparse
 import json
 import pathlib
 import sys
@@ -19,10 +23,19 @@ sys.path.insert(0, str(decks.ROOT / "benches" / "common"))
 from ngspice_table import as_arrays  # noqa: E402
 
 
+def shown(path):
+    path = path.resolve()
+    return str(path.relative_to(decks.ROOT)) if path.is_relative_to(decks.ROOT) else str(path)
+
+
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_eye.py RUN_FOLDER CORNER PNG")
-    folder, corner, target = pathlib.Path(sys.argv[1]), sys.argv[2], pathlib.Path(sys.argv[3])
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("folder", type=pathlib.Path, help="the lane bench's run folder at the corner")
+    parser.add_argument("corner")
+    parser.add_argument("target", type=pathlib.Path, help="PNG to write")
+    parser.add_argument("--run", required=True, help="the run that made the folder, for the caption")
+    args = parser.parse_args()
+    folder, corner, target = args.folder, args.corner, args.target
     table = as_arrays(read(folder / "wave.txt"))
     codes = json.loads((folder / "codes.json").read_text())
     figures = json.loads((folder / "figures.json").read_text())
@@ -48,7 +61,9 @@ def main():
     axes.set_title(f"slicer input at {corner}, schematic: smallest eye {figures['eye_height_mv']:.1f} mV, "
                    f"{figures['samples']:.0f} samples", fontsize=10)
     axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"benches/lane/plot_eye.py, lane run {shown(folder)} ({args.run}), schematic",
+                fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
 
     # 64 colours keep the committed file small
     import io

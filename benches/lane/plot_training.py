@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Plots a training trace of the model: python3 benches/lane/plot_training.py build/lane/tt/training.csv tt doc/training_tt.png"""
+"""Plots a training trace of the model.
+
+python3 benches/lane/plot_training.py build/lane/tt/training.csv tt doc/training_tt.png --run "make lane at commit 2bf6bb3"
+"""
+import argparse
 import csv
 import io
 import pathlib
-import sys
 
 import matplotlib
 
@@ -31,11 +34,21 @@ def read_trace(path):
     return rows
 
 
+def shown(path):
+    root = pathlib.Path(__file__).resolve().parents[2]
+    path = path.resolve()
+    return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+
+
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_training.py TRACE CORNER PNG")
-    rows = read_trace(sys.argv[1])
-    corner, target = sys.argv[2], pathlib.Path(sys.argv[3])
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("trace", type=pathlib.Path, help="training.csv of the lane bench's run folder")
+    parser.add_argument("corner")
+    parser.add_argument("target", type=pathlib.Path, help="PNG to write")
+    parser.add_argument("--run", required=True, help="the run that made the trace, for the caption")
+    args = parser.parse_args()
+    rows = read_trace(args.trace)
+    corner, target = args.corner, args.target
     words = [row[0] for row in rows]
 
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.4, 4.4), dpi=80, sharex=True)
@@ -54,7 +67,9 @@ def main():
     bottom.set_ylabel("code being set")
     bottom.grid(True, linewidth=0.3)
     top.set_title(f"training of lane 0 on the model at {corner} (model, not transistors)", fontsize=10)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"benches/lane/plot_training.py, {shown(args.trace)} ({args.run}), model",
+                fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
 
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png")
