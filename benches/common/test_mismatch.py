@@ -3,7 +3,6 @@ import os
 import pathlib
 import re
 import statistics
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -13,6 +12,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "benches" / "offset"))
 import mismatch  # noqa: E402
+import ngspice  # noqa: E402
 import offset_bench  # noqa: E402
 
 MODELS = "\n".join(f".model {kind}_{flavour} bsimcmg_va type={1 if kind == 'nmos' else -1}"
@@ -243,17 +243,18 @@ print -i(vd)
 op
 print -i(vd)
 {mismatch.check_lines({'n.xph1.xslc2.nin1': -0.05})[0]}
+echo alter_done
 .endc
 .end
 """)
-            done = subprocess.run(["ngspice", "-b", "alter.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-        currents = [float(value) for value in re.findall(r"-i\(vd\)\s*=\s*(\S+)", done.stdout)]
-        self.assertEqual(len(currents), 3, done.stdout[-2000:])
+            output = ngspice.run(folder, "alter.sp", "alter_done", errors="alter.err")
+        currents = [float(value) for value in re.findall(r"-i\(vd\)\s*=\s*(\S+)", output)]
+        self.assertEqual(len(currents), 3, output[-2000:])
         nominal, raised, lowered = currents
         # a 50 mV step near threshold moves the current by far more than 30 %
         self.assertGreater(raised, 1.3 * nominal)
         self.assertLess(lowered, nominal / 1.3)
-        mismatch.check_printed({"n.xph1.xslc2.nin1": -0.05}, done.stdout)
+        mismatch.check_printed({"n.xph1.xslc2.nin1": -0.05}, output)
 
 
 if __name__ == "__main__":
