@@ -1,10 +1,12 @@
 import pathlib
-import shutil
-import subprocess
+import sys
 import tempfile
 import unittest
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches" / "common"))
+import ngspice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "channel" / "channel.sp"
@@ -18,7 +20,6 @@ SWEEP_STEP_HZ = 100e6
 SWEEP_STOP_HZ = 200e9
 TRAN_STOP = 2e-9
 TRAN_STEP = 0.1e-12
-NGSPICE_TIMEOUT = 120
 
 PEAK_TOLERANCE = 0.03
 PEAK_TIME_TOLERANCE = 2e-12
@@ -126,25 +127,12 @@ def read_waveform(path):
     return data[:, 0], data[:, 1]
 
 
-def run_ngspice(folder, name, text):
-    """Run one deck in folder; any failure to run or finish raises."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise RuntimeError("ngspice is not on PATH")
+def run_ngspice(folder, name, text, done):
+    """Run one deck in folder through the benches' runner, which fails on any run that does not finish."""
     folder = pathlib.Path(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / name).write_text(text)
-    result = subprocess.run([program, "-b", name], cwd=folder, capture_output=True, text=True,
-                            timeout=NGSPICE_TIMEOUT)
-    log = result.stdout + result.stderr
-    (folder / (name + ".log")).write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode} on {name}:\n{log[-2000:]}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered or "aborted" in lowered:
-            raise RuntimeError(f"ngspice reported a failure on {name}: {line}")
-    return log
+    return ngspice.run(folder, name, done)
 
 
 PAIR_DECK = """{title}
@@ -161,6 +149,7 @@ Rnf n_far 0 50
 {analysis}
 let far = v(p_far)-v(n_far)
 {write}
+echo pair deck done
 .endc
 .end
 """
@@ -280,8 +269,9 @@ class ComparisonHelpers(unittest.TestCase):
 
     def test_failed_ngspice_run_raises(self):
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(RuntimeError):
-                run_ngspice(folder, "broken.sp", "broken deck\nXmissing a b absent_cell\n.tran 1p 10p\n.end\n")
+            with self.assertRaises(ngspice.NgspiceError):
+                run_ngspice(folder, "broken.sp", "broken deck\nXmissing a b absent_cell\n.tran 1p 10p\n.end\n",
+                            "pair deck done")
 
 
 class PulseResponse(unittest.TestCase):
@@ -289,8 +279,8 @@ class PulseResponse(unittest.TestCase):
         self.assertTrue(CHANNEL.is_file(), f"{CHANNEL} is missing")
         ac, tran = pair_decks()
         with tempfile.TemporaryDirectory() as folder:
-            run_ngspice(folder, "transfer.sp", ac)
-            run_ngspice(folder, "pulse.sp", tran)
+            run_ngspice(folder, "transfer.sp", ac, "pair deck done")
+            run_ngspice(folder, "pulse.sp", tran, "pair deck done")
             freqs, transfer = read_transfer(pathlib.Path(folder) / "transfer.txt")
             tran_times, tran_wave = read_waveform(pathlib.Path(folder) / "pulse.txt")
 
@@ -363,7 +353,7 @@ class BenchMeasurement(unittest.TestCase):
 
     def run_bench(self, **stubs):
         with tempfile.TemporaryDirectory() as folder:
-            log = run_ngspice(folder, "bench.sp", bench_with_stubs(**stubs))
+            log = run_ngspice(folder, "bench.sp", bench_with_stubs(**stubs), "pad_cap_ff")
         found = figures(log)
         self.assertEqual(sorted(found), ["fext_db", "loss_db", "pad_cap_ff"], log[-2000:])
         return found
@@ -387,8 +377,8 @@ class BenchMeasurement(unittest.TestCase):
     def test_missing_channel_fails(self):
         text = bench_with_stubs().replace(".subckt chan_lane", ".subckt other_lane")
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(RuntimeError):
-                run_ngspice(folder, "bench.sp", text)
+            with self.assertRaises(ngspice.NgspiceError):
+                run_ngspice(folder, "bench.sp", text, "pad_cap_ff")
 
 
 if __name__ == "__main__":
