@@ -2,7 +2,7 @@
 
 The testbench drives one tx_line and loads each output with 50 ohm to a separate far-end supply, which with the 50 ohm of tx_term gives 100 ohm differential. The four phases come from 50 ohm pulse sources with 10 ps edges and 5 fF, each buffered by two inverters (nf=4, then nf=16), and phb comes from its own complementary source through an equal buffer. Every data copy is a PWL source behind 200 ohm with 20 ps edges. A copy changes 60 ps before its window opens at the phase source, so it is settled about 40 ps before the buffered window opens and is held about 40 ps after the window closes. The reference vref is 0.42 V behind 1 kohm, and the static inputs (zero, tx_en, clk_en, tap codes) are driven behind 1 kohm.
 
-`driver.py` runs two ngspice decks one after the other and prints every figure as `name = value`. Under signoff it is the command bench `driver` of signoff/lane.toml, works in $SIGNOFF_DIR and includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with circuits/assembly/tx_line.sp and tx_clock.sp. By hand, at any corner of the limits or of tools/crossed_corners.toml:
+`driver.py` runs three ngspice decks one after the other and prints every figure as `name = value`. Under signoff it is the command bench `driver` of signoff/lane.toml, works in $SIGNOFF_DIR and includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with circuits/assembly/tx_line.sp and tx_clock.sp. By hand, at any corner of the limits or of tools/crossed_corners.toml:
 
 ```
 python3 benches/driver/driver.py --corner ss_cold --dir build/driver/ss_cold
@@ -11,9 +11,12 @@ python3 benches/driver/driver.py --corner ss_cold --dir build/driver/ss_cold
 | Deck | Pattern | Taps (post-1, post-2) |
 |---|---|---|
 | levels | tx_en and clk_en rise at 0.1 ns on a steady +3 (24 symbols), then runs of six of -3, -1, +1, +3, then 12 alternating outer symbols, with tx_clock on the same phases | 0, 0 |
-| sweep | alternating runs of nine outer symbols, one run for each block: post-1 codes 0 to 15, then full codes, then zero mode | N, 0, then 15, 7, then 0, 0 |
+| sweep | alternating runs of thirteen outer symbols, one run for each block: post-1 codes 0 to 15, then full codes, then zero mode | N, 0, then 15, 7, then 0, 0 |
+| held | two operating points with driver 0's main window held open at +3, and the post-1 of driver 3 and the post-2 of driver 2 (whose windows open with it) at -3, so every module pulls outn: taps at zero on the free line, then full taps with outn held by a bench source at the sweep's lowest output | 0, 0, then 15, 7 |
 
-In the sweep the de-emphasis of a code is 20 log10 of the first symbol of its run over the mean of symbols 3 and 4, which stand for the steady level of a long run (at ss_hot the second symbol is still about 5 % above it). A tap code reaches the line within a few ps of its input, so the next block's codes are applied at symbol 6, after the last steady sample, and have about 4 UI to settle before the next peak. The signs alternate from code to code, and the run length of nine moves the measured first symbol over all four drivers. Levels and the common mode are sampled at the centre of each UI, after the phase-to-line delay measured on the outer transitions of the levels deck, and each level is the mean of the middle four symbols of its run, so it includes all four drivers.
+In the sweep the de-emphasis of a code is 20 log10 of the first symbol of its run over the mean of symbols 3 and 4, which stand for the steady level of a long run (at ss_hot the second symbol is still about 5 % above it). The range is the de-emphasis at full post-1 code (15) against 0 dB, so the line's own ISI, which puts code 0 below 0 dB, counts against it. The next block's codes are applied at symbol 6, after the last steady sample, and have 8 UI to settle before the next peak. A tap DAC gate charges from vbias through its own switch in about 6 UI at ss_cold, and runs of nine (4 UI) read code 8 about 0.17 dB low. The signs alternate from code to code, and the run length of thirteen moves the measured first symbol over all four drivers. Levels and the common mode are sampled at the centre of each UI, after the phase-to-line delay measured on the outer transitions of the levels deck, and each level is the mean of the middle four symbols of its run, so it includes all four drivers.
+
+The held deck gives the main tails' current at the lowest output with full taps, from the devices' own drain current (`@n.xline.xbias.nt1_0[ids]` and `nt0_0`), and their drain voltage against the model's saturation voltage (vdssat). The lowest output of the sweep is a dip at the opening of a window, so holding the line there for the whole operating point errs on the safe side.
 
 The names below are printed as they stand, and signoff reads them as driver.NAME (driver.level_ratio, driver.deemphasis_db and driver.deemphasis_step_db are rows of the specification).
 
@@ -25,8 +28,12 @@ The names below are printed as they stand, and signoff reads them as driver.NAME
 | outer_swing_mv, main_ma, main_target_ma | half the span of the outer levels, the main current that it implies through 25 ohm times rfactor per side, and 10 mA over rfactor |
 | delay_ps | phase edge at the source (50 %) to the line crossing |
 | deemphasis_codeN_db | de-emphasis at post-1 code N, post-2 at zero |
-| deemphasis_db, deemphasis_step_db | range over the codes and the largest step between adjacent codes |
+| deemphasis_db | de-emphasis at post-1 code 15 against 0 dB |
+| deemphasis_step_db | largest step between adjacent codes |
 | lowest_output_mv | lowest single-ended output at full tap codes |
+| main_held_ma, main_full_taps_ma, main_full_taps_ratio | held deck: driver 0's main tail current with taps at zero, the same at full taps with outn at lowest_output_mv, and their ratio |
+| held_low_mv | outn in the held deck at full taps (lowest_output_mv, as held) |
+| tail_taps_zero_mv, tail_full_taps_mv, tail_vdsat_mv | lower of the two main tail voltages with taps at zero and at full taps, and the larger vdssat of the two tail devices at full taps |
 | supply_ma_*, line_ma_taps_zero | current from the TX supply, and the same plus the far-end share of the line current |
 | data_common_mode_mv | common mode at the UI centres while the levels run |
 | zero_diff_mv, zero_diff_peak_mv, zero_common_mode_mv | line in zero mode: differential at the centres, largest differential at any time, common mode at the centres |
@@ -36,6 +43,29 @@ The names below are printed as they stand, and signoff reads them as driver.NAME
 
 A run fails when ngspice exits non-zero, prints an error, stops before the end of the analysis, or when any measurement cannot be made. The measurement functions have their own tests, run from this folder with `python3 -m unittest test_measure_driver`.
 
+## Runs
+
+Runs by hand of commit bc22b3b at the four corners (schematic, junction areas on every device), one ngspice thread each with two runs sharing a loaded 8-core machine. The CPU is the three decks together.
+
+| Figure | ss_cold | ss_hot | tt | ff_cold |
+|---|---|---|---|---|
+| level_ratio (at least 0.92 at the slow corners) | 0.9966 | 0.9957 | 0.9936 | 0.9929 |
+| deemphasis_db (at least 7 dB) | 8.315 | 7.269 | 7.458 | 7.907 |
+| deemphasis_code0_db | -0.802 | -1.921 | -1.706 | -1.175 |
+| deemphasis_step_db (at most 1 dB, at code 0 to 1 at every corner) | 0.830 | 0.759 | 0.931 | 0.935 |
+| main_ma against main_target_ma | 12.338 / 12.500 | 8.660 / 8.333 | 10.693 / 10.000 | 13.287 / 12.500 |
+| main_held_ma, main_full_taps_ma | 12.088, 11.325 | 8.452, 7.913 | 10.183, 9.443 | 12.848, 11.911 |
+| main_full_taps_ratio | 0.9368 | 0.9362 | 0.9273 | 0.9271 |
+| lowest_output_mv | 276.4 | 265.7 | 250.0 | 264.3 |
+| tail_full_taps_mv against tail_vdsat_mv | 146.9 / 133.3 | 167.9 / 136.0 | 170.9 / 117.3 | 187.1 / 110.5 |
+| supply_ma_taps_zero, supply_ma_full_taps | 8.808, 13.026 | 6.856, 9.843 | 8.576, 12.163 | 10.779, 15.282 |
+| settle_ps | 530 | 570 | 490 | 410 |
+| CPU seconds | 114 | 105 | 110 | 119 |
+
+The main tails stay above the model's saturation voltage at the lowest output with full taps at every corner, by 13.6 mV at ss_cold. Their current still falls by 6 to 7 percent there against taps at zero, which is the output conductance of the 21 nm tails over the 58 to 144 mV that their drain moves, not a loss of saturation. The range is smallest at ss_hot, where the line's own ISI puts code 0 at -1.9 dB. The first code's step is the largest at every corner. At tt code 1 lowers the steady level by 10.8 mV against 7.6 to 9.9 mV for each code above it, and raises the first symbol by 14.8 mV against 4.8 to 8.7 mV, so the first LSB alone counts for more than one LSB in both. The cause is not established.
+
+Before these sizes (window gates at fanout sixteen, lvt tail units of 12 fins), the same testbench gave a range of 5.86 dB at ss_hot and 8.03 dB at ff_cold, and the held deck at ss_cold, at the lowest output of 255 mV that the sweep then gave, put the tails at 140 mV against a saturation voltage of 174 mV with the main current at 0.884 of its value at taps zero. The slow window gates alone cost 30 mV of dip at the lowest output at ss_cold and 1.45 dB of range at ss_hot.
+
 ## Fault
 
-tests/faults/driver_tap_weight.patch gives the post-1 DAC's most significant bit the fin counts of bit 2. The [[fault]] entry in signoff/lane.toml expects it to fail the de-emphasis step row.
+tests/faults/driver_tap_weight.patch gives the post-1 DAC's most significant bit the fin counts of bit 2. The [[fault]] entry in signoff/lane.toml expects it to fail the de-emphasis step row. In a run by hand at ss_cold on commit bc22b3b the de-emphasis fell from 3.663 dB at code 7 to 1.903 dB at code 8, a step of 1.761 dB.
