@@ -20,8 +20,10 @@ RING_START = PHASE0 + 4 * PERIOD
 # ph_in0 source edge to the wclk_tx crossing at half supply, as simulated at tt
 WCLK_DELAY = 49e-12
 
-# the words alternate between the two ends of the change window
-CHANGE_EARLY = 0.0
+# the words alternate between the two ends of the change window. The early end sits 40 ps after the tt
+# estimate, because with junction loads wclk_tx rises 74.6 ps after ph_in0's source edge at ss_hot, and a word
+# that changed at the tt estimate was read as the next one before its own word clock
+CHANGE_EARLY = 40e-12
 CHANGE_LATE = 540e-12
 
 
