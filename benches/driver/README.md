@@ -45,27 +45,30 @@ A run fails when ngspice exits non-zero, prints an error, stops before the end o
 
 ## Runs
 
-Runs by hand of commit bc22b3b at the four corners (schematic, junction areas on every device), one ngspice thread each with two runs sharing a loaded 8-core machine. The CPU is the three decks together.
+Runs by hand of commit c221385 at the four corners (schematic, junction areas on every device), one ngspice thread each with two runs sharing a loaded 8-core machine. The CPU is the three decks together.
 
 | Figure | ss_cold | ss_hot | tt | ff_cold |
 |---|---|---|---|---|
-| level_ratio (at least 0.92 at the slow corners) | 0.9966 | 0.9957 | 0.9936 | 0.9929 |
-| deemphasis_db (at least 7 dB) | 8.315 | 7.269 | 7.458 | 7.907 |
-| deemphasis_code0_db | -0.802 | -1.921 | -1.706 | -1.175 |
-| deemphasis_step_db (at most 1 dB, at code 0 to 1 at every corner) | 0.830 | 0.759 | 0.931 | 0.935 |
-| main_ma against main_target_ma | 12.338 / 12.500 | 8.660 / 8.333 | 10.693 / 10.000 | 13.287 / 12.500 |
-| main_held_ma, main_full_taps_ma | 12.088, 11.325 | 8.452, 7.913 | 10.183, 9.443 | 12.848, 11.911 |
-| main_full_taps_ratio | 0.9368 | 0.9362 | 0.9273 | 0.9271 |
-| lowest_output_mv | 276.4 | 265.7 | 250.0 | 264.3 |
-| tail_full_taps_mv against tail_vdsat_mv | 146.9 / 133.3 | 167.9 / 136.0 | 170.9 / 117.3 | 187.1 / 110.5 |
-| supply_ma_taps_zero, supply_ma_full_taps | 8.808, 13.026 | 6.856, 9.843 | 8.576, 12.163 | 10.779, 15.282 |
-| settle_ps | 530 | 570 | 490 | 410 |
-| CPU seconds | 114 | 105 | 110 | 119 |
+| level_ratio (at least 0.92 at the slow corners) | 0.9970 | 0.9953 | 0.9929 | 0.9920 |
+| deemphasis_db (at least 7 dB) | 8.337 | 7.250 | 7.434 | 7.882 |
+| deemphasis_code0_db | -0.801 | -1.925 | -1.715 | -1.179 |
+| deemphasis_step_db (at most 1 dB), at code 0 to 1 at every corner | 0.829 | 0.757 | 0.933 | 0.934 |
+| main_ma against main_target_ma | 12.276 / 12.500 | 8.715 / 8.333 | 10.792 / 10.000 | 13.455 / 12.500 |
+| main_held_ma, main_full_taps_ma | 12.002, 11.289 | 8.501, 7.956 | 10.283, 9.518 | 13.017, 12.033 |
+| main_full_taps_ratio | 0.9406 | 0.9360 | 0.9256 | 0.9244 |
+| lowest_output_mv | 277.0 | 262.6 | 246.4 | 259.9 |
+| tail_full_taps_mv against tail_vdsat_mv | 147.7 / 126.1 | 164.9 / 129.5 | 167.2 / 112.5 | 182.3 / 106.8 |
+| tail_taps_zero_mv | 206.0 | 247.0 | 292.4 | 328.0 |
+| supply_ma_taps_zero, supply_ma_full_taps | 8.760, 12.969 | 6.879, 9.891 | 8.626, 12.250 | 10.866, 15.425 |
+| settle_ps | 530 | 530 | 450 | 370 |
+| zero_diff_mv | -23.57 | -53.89 | -12.13 | -5.36 |
+| clock_swing_mvppd, clock_offset_ps | 234.9, 4.66 | 220.8, 4.85 | 249.6, 3.83 | 260.5, 38.60 |
+| CPU seconds | 175 | 159 | 127 | 140 |
 
-The main tails stay above the model's saturation voltage at the lowest output with full taps at every corner, by 13.6 mV at ss_cold. Their current still falls by 6 to 7 percent there against taps at zero, which is the output conductance of the 21 nm tails over the 58 to 144 mV that their drain moves, not a loss of saturation. The range is smallest at ss_hot, where the line's own ISI puts code 0 at -1.9 dB. The first code's step is the largest at every corner. At tt code 1 lowers the steady level by 10.8 mV against 7.6 to 9.9 mV for each code above it, and raises the first symbol by 14.8 mV against 4.8 to 8.7 mV, so the first LSB alone counts for more than one LSB in both. The cause is not established.
+The main tails stay above the model's saturation voltage at the lowest output with full taps at every corner, by 21.6 mV at ss_cold. Their current still falls by 6 to 8 percent there against taps at zero, which is the output conductance of the 21 nm tails over the 58 to 146 mV that their drain moves, not a loss of saturation. main_ma runs 2 to 5 percent above main_held_ma. The excess grew with the tail width in the sizing runs, as the charge of a main tail that discharges while its window is closed and is charged again from the line when it opens would, but this was not measured apart. The range is smallest at ss_hot, where the line's own ISI puts code 0 at -1.9 dB. The first code's step is the largest at every corner. At tt (commit bc22b3b) code 1 lowered the steady level by 10.8 mV against 7.6 to 9.9 mV for each code above it, and raised the first symbol by 14.8 mV against 4.8 to 8.7 mV, so the first LSB alone counts for more than one LSB in both. The cause is not established. At ff_cold the data crossing now comes 1.4 ps after the forwarded clock's, so clock_offset_ps wraps to 38.60 (1.28 ps before these sizes).
 
-Before these sizes (window gates at fanout sixteen, lvt tail units of 12 fins), the same testbench gave a range of 5.86 dB at ss_hot and 8.03 dB at ff_cold, and the held deck at ss_cold, at the lowest output of 255 mV that the sweep then gave, put the tails at 140 mV against a saturation voltage of 174 mV with the main current at 0.884 of its value at taps zero. The slow window gates alone cost 30 mV of dip at the lowest output at ss_cold and 1.45 dB of range at ss_hot.
+Before these sizes (window gates at fanout sixteen, tail units of 12 fins), the same testbench gave a range of 5.86 dB at ss_hot and 8.03 dB at ff_cold, and the held deck at ss_cold, at the lowest output of 255 mV that the sweep then gave, put the tails at 140 mV against a saturation voltage of 174 mV with the main current at 0.884 of its value at taps zero. The slow window gates alone cost 30 mV of dip at the lowest output at ss_cold and 1.45 dB of range at ss_hot.
 
 ## Fault
 
-tests/faults/driver_tap_weight.patch gives the post-1 DAC's most significant bit the fin counts of bit 2. The [[fault]] entry in signoff/lane.toml expects it to fail the de-emphasis step row. In a run by hand at ss_cold on commit bc22b3b the de-emphasis fell from 3.663 dB at code 7 to 1.903 dB at code 8, a step of 1.761 dB.
+tests/faults/driver_tap_weight.patch gives the post-1 DAC's most significant bit the fin counts of bit 2. The [[fault]] entry in signoff/lane.toml expects it to fail the de-emphasis step row. In a run by hand at ss_cold on commit c221385 the de-emphasis fell from 3.666 dB at code 7 to 1.905 dB at code 8, a step of 1.761 dB.
