@@ -1,16 +1,17 @@
 .subckt phase_trim a b pt0 pt1 pt2 pt3 pt4 vdd vss
 
 * switch gates, on high and off low while the bit is set
+* each driver carries at most about four fins of switch gate a fin, so that it settles within 30 ps at ss_hot
 Xoff0 pt0 off0 vdd vss inv nf=1
 Xon0 off0 on0 vdd vss inv nf=1
-Xoff1 pt1 off1 vdd vss inv nf=1
-Xon1 off1 on1 vdd vss inv nf=1
-Xoff2 pt2 off2 vdd vss inv nf=1
-Xon2 off2 on2 vdd vss inv nf=1
-Xoff3 pt3 off3 vdd vss inv nf=2
-Xon3 off3 on3 vdd vss inv nf=2
-Xoff4 pt4 off4 vdd vss inv nf=4
-Xon4 off4 on4 vdd vss inv nf=4
+Xoff1 pt1 off1 vdd vss inv nf=2
+Xon1 off1 on1 vdd vss inv nf=2
+Xoff2 pt2 off2 vdd vss inv nf=2
+Xon2 off2 on2 vdd vss inv nf=2
+Xoff3 pt3 off3 vdd vss inv nf=3
+Xon3 off3 on3 vdd vss inv nf=3
+Xoff4 pt4 off4 vdd vss inv nf=6
+Xon4 off4 on4 vdd vss inv nf=6
 
 * each bit switches a gate capacitor onto the pair through a transmission gate
 * an nmos and a pmos gate make the capacitor hold over the whole swing, so that both edges move alike

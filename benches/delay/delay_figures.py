@@ -47,13 +47,24 @@ def trim_pins(phase):
     return [f"pt{phase}_{bit}" for bit in range(5)]
 
 
-# the trim pair's first node is the first past the segment loads; a code must hold until an edge has reached it
-PAST_SEGMENTS = 5
+# the trim pair's first node n11 is the first past the segment loads, and n9 the first past the binary loads
+# of the lower code bits; a code must hold until an edge has passed every load that its next change moves
+SEGMENTS_PAST = 11
+BINARY_PAST = 9
+LOW_BITS = 3
 
 
-def past_segments(times):
-    """Time at the first node past the segment loads, from the times that trace() gives."""
-    return times[len(chain_nodes(0)) - PAST_SEGMENTS]
+def past_node(times, stage):
+    """Time at chain node n{stage} of phase 0, from the times that trace() gives."""
+    nodes = chain_nodes(0)
+    return times[len(nodes) - nodes.index(f"xlane.xdly.n{stage}_0")]
+
+
+def passed(code, following):
+    """Chain node that an edge of code must have reached before the change to the code following."""
+    if following is not None and (code ^ following) >> LOW_BITS == 0:
+        return BINARY_PAST
+    return SEGMENTS_PAST
 SHARED_COLUMNS = ["pad", "buf", "div"] + PHASES + ["clkp", "clkn", "iclk"]
 SWEEP_COLUMNS = ["ph0", *chain_nodes(0), "sclk0", *CODE_PINS, *trim_pins(0)]
 LANE_COLUMNS = (PHASES + [node for phase in range(4) for node in chain_nodes(phase)] + SCLKS + CODE_PINS
@@ -194,10 +205,10 @@ def analyse_shared(waves, supply, rfactor):
     return figures
 
 
-def settled(times, start, stop):
+def settled(times, start, stop, stage=SEGMENTS_PAST):
     """A traced edge counts for a code window when it left the spine SETTLE_PS after the window opened and
-    reached the first node past the segment loads before it closed."""
-    return times[-1] - start >= SETTLE_PS * 1e-12 and past_segments(times) <= stop
+    reached node n{stage}, past the loads that the window's closing change moves, before it closed."""
+    return times[-1] - start >= SETTLE_PS * 1e-12 and past_node(times, stage) <= stop
 
 
 def code_delays(waves, supply, windows, first_change, last_change, trims=(0,)):
@@ -211,9 +222,10 @@ def code_delays(waves, supply, windows, first_change, last_change, trims=(0,)):
     lengths = [stop - start for _, start, stop in windows if first_change < start and stop < last_change]
     typical = float(min(lengths)) if lengths else time[-1] - first_change
     delays, spread, counted = {}, 0.0, []
-    for code, start, stop in windows:
+    for index, (code, start, stop) in enumerate(windows):
         if start >= last_change:
             continue
+        stage = passed(code, windows[index + 1][0] if index + 1 < len(windows) else None)
         if stop <= first_change:
             start = max(start, first_change - typical)
         found = [read_code(waves, trim_pins(phase), 0.5 * (start + stop), half) for phase in trims]
@@ -226,10 +238,10 @@ def code_delays(waves, supply, windows, first_change, last_change, trims=(0,)):
                 continue
             if times[-2] > stop:
                 break
-            if not settled(times, start, stop):
+            if not settled(times, start, stop, stage):
                 continue
             values.append((edge - times[-1]) * 1e12)
-            counted.append((code, start, stop, edge))
+            counted.append((code, start, stop, edge, stage))
         if not values:
             raise DelayError(f"code {code}: no sclk0 edge passed the line with the code settled; lengthen the window")
         spread = max(spread, max(values) - min(values))
@@ -270,12 +282,12 @@ def analyse_lane(waves, supply, partial=False):
     # the four slicer clocks after every counted sclk0 edge, each traced to an edge with the code settled
     delays, spread, counted = code_delays(waves, supply, windows, changes[0], last_main, range(4))
     sclk_quad, sclk_sets, quad_codes = 0.0, 0, set()
-    for code, start, stop, edge in counted:
+    for code, start, stop, edge, stage in counted:
         spacing = [edge]
         for phase in range(1, 4):
             later = sclk_edges[phase][sclk_edges[phase] > spacing[-1]]
             traced = trace(later[0], chains[phase]) if len(later) else None
-            if traced is None or not settled(traced, start, stop):
+            if traced is None or not settled(traced, start, stop, stage):
                 break
             spacing.append(later[0])
         else:
@@ -303,7 +315,7 @@ def analyse_lane(waves, supply, partial=False):
                     continue
                 if times[1] > stop:
                     break
-                if past_segments(times) - start >= TRIM_SETTLE_PS * 1e-12 and times[-1] - last_main >= SETTLE_PS * 1e-12:
+                if past_node(times, SEGMENTS_PAST) - start >= TRIM_SETTLE_PS * 1e-12 and times[-1] - last_main >= SETTLE_PS * 1e-12:
                     values.append((edge - times[-1]) * 1e12)
             if not values and stop < time[-1]:
                 raise DelayError(f"phase {phase} trim code {code}: no sclk edge passed the trim settled; lengthen the window")

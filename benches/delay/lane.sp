@@ -9,16 +9,6 @@ Xd1 z1 ph1 vdd 0 spine_driver
 Xd2 z2 ph2 vdd 0 spine_driver
 Xd3 z3 ph3 vdd 0 spine_driver
 
-* clk_cmos's word-clock flop loads ph0 and an inverter of the same size loads each other phase
-Xm0 ph0 m0 vdd 0 inv nf=2
-Xm1 ph1 m1 vdd 0 inv nf=2
-Xm2 ph2 m2 vdd 0 inv nf=2
-Xm3 ph3 m3 vdd 0 inv nf=2
-Cw_m0 m0 0 {cwire}
-Cw_m1 m1 0 {cwire}
-Cw_m2 m2 0 {cwire}
-Cw_m3 m3 0 {cwire}
-
 * the other seven lanes stay on the spine
 Xspine ph0 ph1 ph2 ph3 vdd 0 rx_lane_load lanes=7
 

@@ -65,8 +65,8 @@ STAGE = 15e-12
 # singular-matrix warnings a run and the operating point uses them up, so set ngdebug to see them
 STEP = 2e-12
 DONE = "delay_run_done"
-CODE_LINES = ["xlane.xdly.cb0", "xlane.xdly.cb2", "xlane.xdly.c1", "xlane.xdly.c8", "xlane.xdly.c15"]
-TRIM_LINES = [f"xlane.xdly.xt0.{side}{bit}" for bit in (0, 4) for side in ("on", "off")]
+CODE_LINES = [f"xlane.xdly.{name}" for name in ("cb0", "cb1", "cb2", *(f"c{segment}" for segment in range(1, 16)))]
+TRIM_LINES = [f"xlane.xdly.xt0.{side}{bit}" for bit in range(5) for side in ("on", "off")]
 SHARED_COLUMNS = ["pad", "buf", "div", "ph0", "ph1", "ph2", "ph3", *delay_figures.chain_nodes(0), "sclk0", "dly6",
                   *CODE_LINES, *TRIM_LINES, "clkp", "clkn", "iclk", "ilane"]
 
@@ -224,9 +224,38 @@ def read_shared(path):
         raise BenchError(str(error)) from None
 
 
-def plan(waves, vdd):
-    """Settling time of the code lines and of the trim lines, and the span from ph0 to the first node past the
-    segment loads at codes 0 and 127, from the shared run that changes code and trim at PROBE_ZERO."""
+def loaded_stages(text):
+    """First stage of phase 0's chain that each code line loads, from the load devices of dly_line."""
+    stages = {}
+    for line in text.splitlines():
+        match = re.match(r"^Nl0_\S+\s+(\S+)\s+n(\d+)_0\s+(\S+)\s", line)
+        if match:
+            if match[1] != match[3]:
+                raise BenchError(f"dly_line: {line.split()[0]} has its source and drain on different nets")
+            stages[match[1]] = min(stages.get(match[1], int(match[2])), int(match[2]))
+    found = {name.split(".")[-1] for name in CODE_LINES}
+    if set(stages) != found:
+        raise BenchError(f"dly_line's loads sit on {sorted(stages)}, the bench probes {sorted(found)}")
+    return {f"xlane.xdly.{name}": stage for name, stage in stages.items()}
+
+
+def ahead(stage):
+    """Index in a trace() list of the traced node at least two stages ahead of a stage, ph0 for the first."""
+    nodes = delay_figures.chain_nodes(0)
+    numbers = [int(re.search(r"\.n(\d+)_0$", name)[1]) if re.search(r"\.n(\d+)_0$", name) else None for name in nodes]
+    before = [index for index, number in enumerate(numbers) if number is not None and number <= stage - 2]
+    return len(nodes) - before[-1] if before else len(nodes) + 1
+
+
+def plan(waves, vdd, stages):
+    """Settling of the code lines and of the trim lines, and the spans from ph0 to the first node past the
+    segment loads at codes 0 and 127 and past the binary loads at code 127, from the shared run that changes
+    code and trim at PROBE_ZERO.
+
+    A code line must settle before the edge that left the spine SETTLE_PS after the change reaches the
+    traced node ahead of the first stage it loads, that node's arrival taken at code 0, where it comes
+    earliest. The trim lines must settle within TRIM_SETTLE_PS less a stage.
+    """
     time = waves["time"]
     nodes = delay_figures.chain_nodes(0)
     edges = {name: delay_figures.crossings(time, waves[name], vdd / 2) for name in ("ph0", "sclk0", "dly6")}
@@ -238,31 +267,45 @@ def plan(waves, vdd):
 
     # the lines are settled once every one stays within 10 percent of its final level
     # closer than that they only follow the kicks of the edges through the load gates
-    settles = []
-    for group in (CODE_LINES, TRIM_LINES):
-        settle = 0.0
-        for name in group:
-            final = waves[name][-1]
-            moving = np.nonzero((np.abs(waves[name] - final) > 0.1 * vdd) & (time > change - 10e-12))[0]
-            if len(moving):
-                settle = max(settle, time[moving[-1]] - change)
-        if settle > delay_figures.SETTLE_PS * 1e-12:
-            raise BenchError(f"the code or trim lines take {settle * 1e12:.0f} ps to settle, longer than the "
-                             f"{delay_figures.SETTLE_PS:.0f} ps that the figures allow")
-        settles.append(settle)
+    settles = {}
+    for name in CODE_LINES + TRIM_LINES:
+        final = waves[name][-1]
+        moving = np.nonzero((np.abs(waves[name] - final) > 0.1 * vdd) & (time > change - 10e-12))[0]
+        settles[name] = time[moving[-1]] - change if len(moving) else 0.0
+    code_settle = max(settles[name] for name in CODE_LINES)
+    trim_settle = max(settles[name] for name in TRIM_LINES)
+    if trim_settle + STAGE > delay_figures.TRIM_SETTLE_PS * 1e-12:
+        raise BenchError(f"the trim lines take {trim_settle * 1e12:.0f} ps to settle, longer than the "
+                         f"{delay_figures.TRIM_SETTLE_PS:.0f} ps that the figures allow less a stage")
 
-    spans = {0: [], 127: []}
+    traces = {0: [], 127: []}
     for arrival in edges["sclk0"]:
         times = delay_figures.trace(arrival, chain)
         if times is None or times[-1] < 2 * PERIOD:
             continue
         if arrival < change:
-            spans[0].append(delay_figures.past_segments(times) - times[-1])
-        elif times[-1] > change + settles[0]:
-            spans[127].append(delay_figures.past_segments(times) - times[-1])
-    if not spans[0] or not spans[127]:
+            traces[0].append(times)
+        elif times[-1] > change + code_settle:
+            traces[127].append(times)
+    if not traces[0] or not traces[127]:
         raise BenchError("the shared run shows no sclk0 edge launched at code 0 or at code 127")
-    return settles[0], settles[1], float(np.mean(spans[0])), float(max(spans[127]))
+
+    margin = np.inf
+    for name in CODE_LINES:
+        reach = float(np.mean([times[ahead(stages[name])] - times[-1] for times in traces[0]]))
+        allowed = delay_figures.SETTLE_PS * 1e-12 + reach
+        if settles[name] > allowed:
+            raise BenchError(f"code line {name} takes {settles[name] * 1e12:.0f} ps to settle, longer than the "
+                             f"{allowed * 1e12:.0f} ps before an edge reaches the stages it loads")
+        margin = min(margin, allowed - settles[name])
+
+    def span(code, stage):
+        found = [delay_figures.past_node(times, stage) - times[-1] for times in traces[code]]
+        return float(np.mean(found)) if code == 0 else float(max(found))
+
+    return {"code_settle": code_settle, "trim_settle": trim_settle, "code_margin": float(margin),
+            "span_low": span(0, delay_figures.SEGMENTS_PAST), "span_high": span(127, delay_figures.SEGMENTS_PAST),
+            "span_binary": span(127, delay_figures.BINARY_PAST)}
 
 
 def replay_period(waves, vdd):
@@ -293,13 +336,15 @@ def first_change():
     return offset + PERIOD * np.ceil((LANE_WARMUP + LEAD - offset) / PERIOD) - LEAD
 
 
-def sweep_schedule(window, codes=range(1, CODES)):
-    """Delay code schedule of the sweep deck, each code after 0 held for window, and the end of the last
-    window."""
+def sweep_schedule(window, codes=range(1, CODES), binary_window=None):
+    """Delay code schedule of the sweep deck, each code after 0 held for window, or for binary_window where
+    only the lower code bits change to the next code, and the end of the last window."""
+    codes = list(codes)
     code, moment = [(0.0, 0)], first_change()
-    for value in codes:
+    for value, following in zip(codes, codes[1:] + [None]):
         code.append((moment, value))
-        moment += window
+        low = delay_figures.passed(value, following) == delay_figures.BINARY_PAST
+        moment += binary_window if low and binary_window else window
     return code, float(moment)
 
 
@@ -338,23 +383,21 @@ def main():
         vdd = corner["vdd"]
         cpu = simulate(folder, "shared", shared_deck(corner, header, netlist, "shared_waves.txt"))
         waves = read_shared(folder / "shared_waves.txt")
-        settle, trim_settle, span_low, span_high = plan(waves, vdd)
+        found = plan(waves, vdd, loaded_stages((ROOT / "circuits" / "dly_line.sp").read_text()))
         replay = replay_period(waves, vdd)
-        span = max(span_low, span_high)
+        span = max(found["span_low"], found["span_high"])
         window_main = PERIOD * np.ceil((LEAD + span + MARGIN) / PERIOD)
+        window_binary = PERIOD * np.ceil((LEAD + found["span_binary"] + MARGIN) / PERIOD)
         window_quad = PERIOD * np.ceil((LEAD + 3 * UI + span + MARGIN) / PERIOD)
         # the trim pair's first node is reached at about this span at the trim sweep's code
-        trim_span = span_low + (span_high - span_low) * TRIM_SWEEP_CODE / (CODES - 1)
-        if trim_settle + STAGE > delay_figures.TRIM_SETTLE_PS * 1e-12:
-            raise BenchError(f"the trim lines take {trim_settle * 1e12:.0f} ps to settle, longer than the "
-                             f"{delay_figures.TRIM_SETTLE_PS:.0f} ps that the figures allow less a stage")
+        trim_span = found["span_low"] + (found["span_high"] - found["span_low"]) * TRIM_SWEEP_CODE / (CODES - 1)
         try:
             (folder / "phase0.spice").write_text(one_phase.cells())
         except one_phase.CutError as error:
             raise BenchError(f"phase 0's cut of the lane clock: {error}") from None
-        # the last code's edge reaches sclk0 after its window, so the run goes on for one more
-        code, end = sweep_schedule(window_main)
-        stop = end + window_main
+        # the last code's edge reaches sclk0 after its window, so the run goes on for one more period
+        code, end = sweep_schedule(window_main, binary_window=window_binary)
+        stop = end + PERIOD
         cpu += simulate(folder, "sweep", sweep_deck(corner, header, netlist, folder / "phase0.spice", replay, code, stop,
                                                     "sweep_waves.txt"))
         code, trims, stop = schedules(replay, window_main, window_quad, trim_span)
@@ -362,9 +405,11 @@ def main():
     except BenchError as error:
         print(f"run_delay: {error}", file=sys.stderr)
         return 1
-    print(f"code_settle_ps = {settle * 1e12:.1f}")
-    print(f"trim_settle_ps = {trim_settle * 1e12:.1f}")
+    print(f"code_settle_ps = {found['code_settle'] * 1e12:.1f}")
+    print(f"code_margin_ps = {found['code_margin'] * 1e12:.1f}")
+    print(f"trim_settle_ps = {found['trim_settle'] * 1e12:.1f}")
     print(f"window_ps = {window_main * 1e12:.0f}")
+    print(f"binary_window_ps = {window_binary * 1e12:.0f}")
     print(f"quad_window_ps = {window_quad * 1e12:.0f}")
     print(f"cpu_s = {cpu:.1f}")
     return subprocess.run([sys.executable, str(HERE / "delay_figures.py"), "--table", str(folder / "delay_table.txt"),

@@ -371,6 +371,20 @@ class BadInput(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("lengthen the window", error)
 
+    def test_lower_bits_wait_for_the_binary_loads_alone(self):
+        # 290 ps puts n9 inside a two-period window and n11 outside it, which only a change of the upper bits
+        # (code 7 to 8) must wait for
+        delays, _ = delay_figures.analyse_sweep(sweep_waves(lambda code: 290.0, codes=6), SUPPLY)
+        self.assertEqual(sorted(delays), list(range(6)))
+        with self.assertRaisesRegex(delay_figures.DelayError, "^code 7:"):
+            delay_figures.analyse_sweep(sweep_waves(lambda code: 290.0, codes=10), SUPPLY)
+
+    def test_passed_node_either_order(self):
+        for code, following in ((5, 6), (6, 5), (8, 15), (120, 127)):
+            self.assertEqual(delay_figures.passed(code, following), delay_figures.BINARY_PAST)
+        for code, following in ((7, 8), (8, 7), (127, 64), (0, 16), (127, None)):
+            self.assertEqual(delay_figures.passed(code, following), delay_figures.SEGMENTS_PAST)
+
     def test_quadrature_window_too_short(self):
         # the main window holds sclk0's edge but not the three that follow it
         waves = lane_waves(lambda code: 200.0, codes=[0, 16, 32], trim_codes=4, window=MAIN_WINDOW)

@@ -65,40 +65,92 @@ def write(folder, waves, drop=None, garble=False):
     return path
 
 
+FIRST = {name: 1 for name in run_delay.CODE_LINES}
+
+
 class Plan(unittest.TestCase):
     def test_known_answer(self):
-        settle, trim_settle, span_low, span_high = run_delay.plan(shared(), SUPPLY)
-        fraction = 6 / 8
-        self.assertAlmostEqual(settle, 45e-12, delta=1.5e-12)
-        self.assertAlmostEqual(trim_settle, 25e-12, delta=1.5e-12)
-        self.assertAlmostEqual(span_low, 150e-12 * fraction, delta=0.1e-12)
-        self.assertAlmostEqual(span_high, 200e-12 * fraction, delta=0.1e-12)
+        found = run_delay.plan(shared(), SUPPLY, FIRST)
+        self.assertAlmostEqual(found["code_settle"], 45e-12, delta=1.5e-12)
+        self.assertAlmostEqual(found["code_margin"], 15e-12, delta=1.5e-12)
+        self.assertAlmostEqual(found["trim_settle"], 25e-12, delta=1.5e-12)
+        self.assertAlmostEqual(found["span_low"], 150e-12 * 6 / 8, delta=0.1e-12)
+        self.assertAlmostEqual(found["span_high"], 200e-12 * 6 / 8, delta=0.1e-12)
+        self.assertAlmostEqual(found["span_binary"], 200e-12 * 5 / 8, delta=0.1e-12)
 
     def test_spans_either_order(self):
         # a longer delay at code 0 than at code 127 comes back as it is, not sorted
-        span_low, span_high = run_delay.plan(shared(short=220e-12, long=150e-12), SUPPLY)[2:]
-        self.assertAlmostEqual(span_low, 220e-12 * 6 / 8, delta=0.1e-12)
-        self.assertAlmostEqual(span_high, 150e-12 * 6 / 8, delta=0.1e-12)
+        found = run_delay.plan(shared(short=220e-12, long=150e-12), SUPPLY, FIRST)
+        self.assertAlmostEqual(found["span_low"], 220e-12 * 6 / 8, delta=0.1e-12)
+        self.assertAlmostEqual(found["span_high"], 150e-12 * 6 / 8, delta=0.1e-12)
 
     def test_slowest_line_either_order(self):
         for settles in ((20e-12, 52e-12), (52e-12, 20e-12)):
-            settle = run_delay.plan(shared(settles=settles), SUPPLY)[0]
-            self.assertAlmostEqual(settle, 52e-12, delta=1.5e-12)
+            self.assertAlmostEqual(run_delay.plan(shared(settles=settles), SUPPLY, FIRST)["code_settle"], 52e-12, delta=1.5e-12)
         for settles in ((10e-12, 28e-12), (28e-12, 10e-12)):
-            settle = run_delay.plan(shared(trim_settles=settles), SUPPLY)[1]
-            self.assertAlmostEqual(settle, 28e-12, delta=1.5e-12)
+            self.assertAlmostEqual(run_delay.plan(shared(trim_settles=settles), SUPPLY, FIRST)["trim_settle"], 28e-12,
+                                   delta=1.5e-12)
 
     def test_slow_lines_fail(self):
         with self.assertRaises(run_delay.BenchError):
-            run_delay.plan(shared(settles=(20e-12, 75e-12)), SUPPLY)
+            run_delay.plan(shared(settles=(20e-12, 75e-12)), SUPPLY, FIRST)
         with self.assertRaises(run_delay.BenchError):
-            run_delay.plan(shared(trim_settles=(20e-12, 75e-12)), SUPPLY)
+            run_delay.plan(shared(trim_settles=(20e-12, 75e-12)), SUPPLY, FIRST)
+
+    def test_late_stage_allows_the_edge_time(self):
+        # n3 is reached 150 * 2 / 8 = 37.5 ps after ph0 at code 0, so a line on stage 5 may take 97.5 ps
+        slow = run_delay.CODE_LINES[1]
+        for stage, fails in ((5, False), (3, True), (1, True)):
+            stages = dict(FIRST, **{slow: stage})
+            waves = shared(settles=(20e-12,))
+            time, change = waves["time"], run_delay.PROBE_ZERO
+            waves[slow] = np.interp(time, [0, change, change + 90e-12, time[-1]], [SUPPLY, SUPPLY, 0.1 * SUPPLY, 0.0])
+            if fails:
+                with self.assertRaises(run_delay.BenchError):
+                    run_delay.plan(waves, SUPPLY, stages)
+            else:
+                self.assertAlmostEqual(run_delay.plan(waves, SUPPLY, stages)["code_margin"], 7.5e-12, delta=1.5e-12)
 
     def test_no_code_change_fails(self):
         waves = shared()
         waves["dly6"] = np.zeros_like(waves["time"])
         with self.assertRaises(run_delay.BenchError):
-            run_delay.plan(waves, SUPPLY)
+            run_delay.plan(waves, SUPPLY, FIRST)
+
+
+class Stages(unittest.TestCase):
+    def test_line_circuit(self):
+        stages = run_delay.loaded_stages((run_delay.ROOT / "circuits" / "dly_line.sp").read_text())
+        self.assertEqual(stages["xlane.xdly.c1"], 1)
+        self.assertEqual(stages["xlane.xdly.c15"], 9)
+        self.assertEqual(stages["xlane.xdly.cb2"], 7)
+
+    def test_lower_bits_move_binary_loads_alone(self):
+        # a window that only the lower bits close need last only until the edge has passed every binary load
+        text = (run_delay.ROOT / "circuits" / "dly_line.sp").read_text()
+        lower = [f"dly{bit}" for bit in range(delay_figures.LOW_BITS)]
+        driven = {line.split()[-5] for line in text.splitlines() if line.startswith("X") and set(line.split()[1:-4]) & set(lower)}
+        self.assertEqual(driven, {f"cb{bit}" for bit in range(delay_figures.LOW_BITS)})
+        for line in text.splitlines():
+            words = line.split()
+            if line.startswith("Nl") and words[1] in driven:
+                self.assertLess(int(words[2].split("_")[0][1:]), delay_figures.BINARY_PAST)
+            elif line.startswith("Nl"):
+                self.assertLess(int(words[2].split("_")[0][1:]), delay_figures.SEGMENTS_PAST)
+
+    def test_ahead_of_a_stage(self):
+        self.assertEqual(run_delay.ahead(1), len(delay_figures.chain_nodes(0)) + 1)
+        self.assertEqual(run_delay.ahead(3), len(delay_figures.chain_nodes(0)))
+        self.assertEqual(run_delay.ahead(9), len(delay_figures.chain_nodes(0)) - 3)
+
+    def test_split_nets_fail(self):
+        with self.assertRaises(run_delay.BenchError):
+            run_delay.loaded_stages("Nl0_1_1 c1 n1_0 c2 vss nmos_lvt l=21n nfin=24\n")
+
+    def test_missing_line_fails(self):
+        text = (run_delay.ROOT / "circuits" / "dly_line.sp").read_text()
+        with self.assertRaises(run_delay.BenchError):
+            run_delay.loaded_stages("\n".join(line for line in text.splitlines() if not line.startswith("Nl0_15_")))
 
 
 class Replay(unittest.TestCase):
@@ -130,7 +182,7 @@ class Files(unittest.TestCase):
 
     def test_reads_back(self):
         waves = run_delay.read_shared(write(self.folder.name, shared()))
-        self.assertAlmostEqual(run_delay.plan(waves, SUPPLY)[3], 200e-12 * 6 / 8, delta=0.1e-12)
+        self.assertAlmostEqual(run_delay.plan(waves, SUPPLY, FIRST)["span_high"], 200e-12 * 6 / 8, delta=0.1e-12)
 
     def test_missing_column(self):
         with self.assertRaises(run_delay.BenchError):
