@@ -36,10 +36,10 @@ WARMUP = 1.6e-9
 SHARED_STOP = 2.1e-9
 
 # each spine driver's input is a sine at the divider's rate through 1 kohm, which has no corners to cut
-# the time step; its first two inverters make the edges that clk_cmos's drivers see. The drivers' delay is
-# only guessed for placing the codes, and the figures check every edge they use
+# the time step; its first two inverters make the edges that clk_cmos's drivers see. The codes are placed
+# by the delay from the divider to ph0 in the shared run, which the sine's slower crossing lengthens by a
+# few ps, and the figures check every edge they use
 SOURCE_START = 100e-12
-DRIVER_DELAY = 30e-12
 
 # lane deck: each code is set LEAD before a ph0 edge and held for whole periods, so the code lines have
 # settled before that edge reaches the first loaded stage and stay until it has left the last
@@ -330,17 +330,29 @@ def replay_period(waves, vdd):
     return spacings
 
 
-def first_change():
+def spine_delay(waves, vdd):
+    """Delay of each rising edge of ph0 behind the divider's rising crossing before it, averaged over the
+    settled periods of the shared run."""
+    time = waves["time"]
+    divider = delay_figures.crossings(time, waves["div"], 0.0)
+    found = [edge - divider[divider < edge][-1] for edge in delay_figures.crossings(time, waves["ph0"], vdd / 2)
+             if edge >= WARMUP and np.any(divider < edge)]
+    if not found:
+        raise BenchError("the shared run shows no settled ph0 edge behind a divider edge")
+    return float(np.mean(found))
+
+
+def first_change(driver_delay):
     """Moment of the first code change, LEAD ahead of ph0's first edge after the warm-up."""
-    offset = SOURCE_START + DRIVER_DELAY
+    offset = SOURCE_START + driver_delay
     return offset + PERIOD * np.ceil((LANE_WARMUP + LEAD - offset) / PERIOD) - LEAD
 
 
-def sweep_schedule(window, codes=range(1, CODES), binary_window=None):
+def sweep_schedule(window, driver_delay, codes=range(1, CODES), binary_window=None):
     """Delay code schedule of the sweep deck, each code after 0 held for window, or for binary_window where
     only the lower code bits change to the next code, and the end of the last window."""
     codes = list(codes)
-    code, moment = [(0.0, 0)], first_change()
+    code, moment = [(0.0, 0)], first_change(driver_delay)
     for value, following in zip(codes, codes[1:] + [None]):
         code.append((moment, value))
         low = delay_figures.passed(value, following) == delay_figures.BINARY_PAST
@@ -352,7 +364,7 @@ def quad_codes():
     return [code for code in range(CODES) if code % QUAD_EVERY == 0] + [CODES - 1]
 
 
-def schedules(replay, window_main, window_quad, trim_span):
+def schedules(replay, driver_delay, window_main, window_quad, trim_span):
     """Delay code and trim schedules of the lane deck, and its stop time.
 
     The codes of quad_codes() are each set LEAD before a ph0 edge and held for window_quad, code 0 from the
@@ -360,7 +372,7 @@ def schedules(replay, window_main, window_quad, trim_span):
     phase's trim steps through its codes one period apart, set TRIM_LEAD before that phase's edge is due at
     the trim pair, trim_span after it leaves the spine.
     """
-    code, moment = sweep_schedule(window_quad, quad_codes()[1:])
+    code, moment = sweep_schedule(window_quad, driver_delay, quad_codes()[1:])
     code.append((moment, TRIM_SWEEP_CODE))
     launch = moment + LEAD + window_main + PERIOD
     trims = []
@@ -385,6 +397,7 @@ def main():
         waves = read_shared(folder / "shared_waves.txt")
         found = plan(waves, vdd, loaded_stages((ROOT / "circuits" / "dly_line.sp").read_text()))
         replay = replay_period(waves, vdd)
+        driver_delay = spine_delay(waves, vdd)
         span = max(found["span_low"], found["span_high"])
         window_main = PERIOD * np.ceil((LEAD + span + MARGIN) / PERIOD)
         window_binary = PERIOD * np.ceil((LEAD + found["span_binary"] + MARGIN) / PERIOD)
@@ -396,11 +409,11 @@ def main():
         except one_phase.CutError as error:
             raise BenchError(f"phase 0's cut of the lane clock: {error}") from None
         # the last code's edge reaches sclk0 after its window, so the run goes on for one more period
-        code, end = sweep_schedule(window_main, binary_window=window_binary)
+        code, end = sweep_schedule(window_main, driver_delay, binary_window=window_binary)
         stop = end + PERIOD
         cpu += simulate(folder, "sweep", sweep_deck(corner, header, netlist, folder / "phase0.spice", replay, code, stop,
                                                     "sweep_waves.txt"))
-        code, trims, stop = schedules(replay, window_main, window_quad, trim_span)
+        code, trims, stop = schedules(replay, driver_delay, window_main, window_quad, trim_span)
         cpu += simulate(folder, "run", lane_deck(corner, header, netlist, replay, code, trims, stop, "delay_waves.txt"))
     except BenchError as error:
         print(f"run_delay: {error}", file=sys.stderr)
@@ -410,6 +423,7 @@ def main():
     print(f"trim_settle_ps = {found['trim_settle'] * 1e12:.1f}")
     print(f"window_ps = {window_main * 1e12:.0f}")
     print(f"binary_window_ps = {window_binary * 1e12:.0f}")
+    print(f"spine_delay_ps = {driver_delay * 1e12:.1f}")
     print(f"quad_window_ps = {window_quad * 1e12:.0f}")
     print(f"cpu_s = {cpu:.1f}")
     return subprocess.run([sys.executable, str(HERE / "delay_figures.py"), "--table", str(folder / "delay_table.txt"),

@@ -8,7 +8,7 @@ Xg w vdd x vdd vss nand2 nf=3
 Xd x s vdd vss inv nf=10
 Xm s m vdd vss inv nf=2
 Cs s vss {200*0.2e-15*cwire/1.5e-16}
-Rs s ph {500*rfactor}
+Rs s ph {625*rfactor}
 Cf ph vss {200*0.2e-15*cwire/1.5e-16}
 Cw_y y vss {cwire}
 Cw_w w vss {cwire}

@@ -35,6 +35,8 @@ def shared(short=150e-12, long=200e-12, settles=(20e-12, 45e-12), trim_settles=(
         launches = np.arange(phase + spacing[index], run_delay.SHARED_STOP, run_delay.PERIOD)
         waves[f"ph{index}"] = square(time, launches, high[index])
     launches = np.arange(phase, run_delay.SHARED_STOP, run_delay.PERIOD)
+    # the divider rises 70 ps ahead of ph0 and falls half a period later
+    waves["div"] = 2 * square(time, launches - 70e-12, 80e-12) - SUPPLY
     delay = np.where(launches > change, long, short)
     nodes = delay_figures.chain_nodes(0)
     for number, name in enumerate(nodes):
@@ -153,6 +155,23 @@ class Stages(unittest.TestCase):
             run_delay.loaded_stages("\n".join(line for line in text.splitlines() if not line.startswith("Nl0_15_")))
 
 
+class SpineDelay(unittest.TestCase):
+    def test_known_answer(self):
+        self.assertAlmostEqual(run_delay.spine_delay(shared(), SUPPLY), 70e-12, delta=0.1e-12)
+
+    def test_rising_crossing_alone(self):
+        # a divider that rises 90 ps ahead gives 90, not the 10 ps to its falling crossing
+        waves = shared()
+        waves["div"] = np.interp(waves["time"] + 20e-12, waves["time"], waves["div"])
+        self.assertAlmostEqual(run_delay.spine_delay(waves, SUPPLY), 90e-12, delta=0.1e-12)
+
+    def test_still_divider_fails(self):
+        waves = shared()
+        waves["div"] = np.full_like(waves["time"], -SUPPLY)
+        with self.assertRaises(run_delay.BenchError):
+            run_delay.spine_delay(waves, SUPPLY)
+
+
 class Replay(unittest.TestCase):
     def test_known_answer(self):
         spacing = (0.0, 40.5e-12, 79.0e-12, 120.2e-12)
@@ -197,6 +216,34 @@ class Files(unittest.TestCase):
             run_delay.read_shared(pathlib.Path(self.folder.name) / "none.txt")
 
 
+def element_lines(path, subcircuit):
+    """Element lines of one subcircuit by instance name, without their comments."""
+    found, inside = {}, False
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words[:2] == [".subckt", subcircuit]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return found
+        elif inside and words and not words[0].startswith("*"):
+            found[words[0]] = words
+    raise AssertionError(f"no subcircuit {subcircuit} in {path}")
+
+
+class Spine(unittest.TestCase):
+    def test_driver_follows_the_shared_path(self):
+        # the sweep and lane decks drive each spine phase through a copy of clk_cmos's path and rx_clock's wire
+        copy = element_lines(run_delay.HERE / "spine.sp", "spine_driver")
+        cmos = element_lines(run_delay.ROOT / "circuits" / "clk_cmos.sp", "clk_cmos")
+        clock = element_lines(run_delay.ROOT / "circuits" / "assembly" / "rx_clock.sp", "rx_clock")
+        for name in ("Xa", "Xb", "Xg", "Xd"):
+            self.assertEqual(copy[name][-2:], cmos[f"{name}0"][-2:], name)
+        for name in ("Cs", "Rs", "Cf"):
+            self.assertEqual(copy[name][-1], clock[f"{name}0"][-1], name)
+        self.assertEqual(cmos["Xd0"][2], "ph0")
+        self.assertEqual([clock["Rs0"][1], clock["Rs0"][2]], [clock["Xcmos"][6], "ph0"])
+
+
 def levels(lines, prefix):
     """Times and levels of each pwl source whose name starts with prefix."""
     found = {}
@@ -211,10 +258,10 @@ def levels(lines, prefix):
 class Schedules(unittest.TestCase):
     def setUp(self):
         self.replay = [0.0, 40e-12, 80e-12, 120e-12]
-        self.code, self.trims, self.stop = run_delay.schedules(self.replay, 320e-12, 480e-12, 150e-12)
+        self.code, self.trims, self.stop = run_delay.schedules(self.replay, 45e-12, 320e-12, 480e-12, 150e-12)
 
     def test_sweep_counts_up(self):
-        code, end = run_delay.sweep_schedule(320e-12)
+        code, end = run_delay.sweep_schedule(320e-12, 45e-12)
         sources = levels(run_delay.code_sources(code, SUPPLY), "Vc")
         for index, (moment, value) in enumerate(code):
             after = moment + 20e-12 if index else 0.0
@@ -224,9 +271,16 @@ class Schedules(unittest.TestCase):
         lengths = np.diff([moment for moment, _ in code[1:]] + [end]) * 1e12
         self.assertTrue(np.allclose(lengths, 320.0))
         # the first change comes LEAD ahead of a ph0 edge, after the warm-up
-        edge = code[1][0] + run_delay.LEAD - run_delay.SOURCE_START - run_delay.DRIVER_DELAY
+        edge = code[1][0] + run_delay.LEAD - run_delay.SOURCE_START - 45e-12
         self.assertAlmostEqual(edge / run_delay.PERIOD, round(edge / run_delay.PERIOD), delta=1e-9)
         self.assertGreaterEqual(code[1][0] + run_delay.LEAD, run_delay.LANE_WARMUP)
+
+    def test_binary_windows(self):
+        # a code is held for the shorter window only where the next code differs in the lower three bits alone
+        code, end = run_delay.sweep_schedule(480e-12, 45e-12, binary_window=320e-12)
+        lengths = np.diff([moment for moment, _ in code[1:]] + [end]) * 1e12
+        for (_, value), length in zip(code[1:], lengths):
+            self.assertAlmostEqual(length, 480.0 if value % 8 == 7 or value == 127 else 320.0, delta=1e-6, msg=value)
 
     def test_quadrature_codes_then_trim_code(self):
         values = [value for _, value in self.code]
