@@ -1,24 +1,26 @@
 .subckt clk_cmos i ib q qb en ph0 ph1 ph2 ph3 wclk_rx vdd vss
 
 * input inverters, the divider's outputs are full cmos levels
-Xa0 i y0 vdd vss inv nf=2
-Xa1 q y1 vdd vss inv nf=2
-Xa2 ib y2 vdd vss inv nf=2
-Xa3 qb y3 vdd vss inv nf=2
+Xa0 i y0 vdd vss inv nf=4
+Xa1 q y1 vdd vss inv nf=4
+Xa2 ib y2 vdd vss inv nf=4
+Xa3 qb y3 vdd vss inv nf=4
 
 * gating and spine drivers
-Xb0 y0 z0 vdd vss inv nf=2
-Xb1 y1 z1 vdd vss inv nf=2
-Xb2 y2 z2 vdd vss inv nf=2
-Xb3 y3 z3 vdd vss inv nf=2
-Xg0 z0 en w0 vdd vss nand2 nf=3
-Xg1 z1 en w1 vdd vss nand2 nf=3
-Xg2 z2 en w2 vdd vss nand2 nf=3
-Xg3 z3 en w3 vdd vss nand2 nf=3
-Xd0 w0 ph0 vdd vss inv nf=10
-Xd1 w1 ph1 vdd vss inv nf=10
-Xd2 w2 ph2 vdd vss inv nf=10
-Xd3 w3 ph3 vdd vss inv nf=10
+* each phase drives 40 fF, then 625 ohm x rfactor to 40 fF more and the lanes, so the driver takes 96 fins
+* for a far-end 20 to 80 percent rise of about 40 ps at ss_cold; a fanout of about four ahead of it
+Xb0 y0 z0 vdd vss inv nf=12
+Xb1 y1 z1 vdd vss inv nf=12
+Xb2 y2 z2 vdd vss inv nf=12
+Xb3 y3 z3 vdd vss inv nf=12
+Xg0 z0 en w0 vdd vss nand2 nf=24
+Xg1 z1 en w1 vdd vss nand2 nf=24
+Xg2 z2 en w2 vdd vss nand2 nf=24
+Xg3 z3 en w3 vdd vss nand2 nf=24
+Xd0 w0 ph0 vdd vss inv nf=96
+Xd1 w1 ph1 vdd vss inv nf=96
+Xd2 w2 ph2 vdd vss inv nf=96
+Xd3 w3 ph3 vdd vss inv nf=96
 
 * word clock, ph0 divided by 8, cleared while disabled
 * ph1 to ph3 carry a dummy of the first clock inverter so the spine loads stay equal
