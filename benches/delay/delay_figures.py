@@ -205,10 +205,19 @@ def analyse_shared(waves, supply, rfactor):
     return figures
 
 
-def settled(times, start, stop, stage=SEGMENTS_PAST):
-    """A traced edge counts for a code window when it left the spine SETTLE_PS after the window opened and
+def settle_time(previous, code):
+    """How long after the change from previous to code an edge must leave the spine to count: SETTLE_PS, and
+    after a change of the upper bits half a period more, so that the falling edge ahead of it met settled
+    segment lines too."""
+    if previous is None or passed(previous, code) == BINARY_PAST:
+        return SETTLE_PS * 1e-12
+    return (SETTLE_PS + PERIOD_PS / 2) * 1e-12
+
+
+def settled(times, start, stop, stage=SEGMENTS_PAST, settle=SETTLE_PS * 1e-12):
+    """A traced edge counts for a code window when it left the spine settle after the window opened and
     reached node n{stage}, past the loads that the window's closing change moves, before it closed."""
-    return times[-1] - start >= SETTLE_PS * 1e-12 and past_node(times, stage) <= stop
+    return times[-1] - start >= settle and past_node(times, stage) <= stop
 
 
 def code_delays(waves, supply, windows, first_change, last_change, trims=(0,)):
@@ -226,6 +235,7 @@ def code_delays(waves, supply, windows, first_change, last_change, trims=(0,)):
         if start >= last_change:
             continue
         stage = passed(code, windows[index + 1][0] if index + 1 < len(windows) else None)
+        settle = settle_time(windows[index - 1][0] if index else None, code)
         if stop <= first_change:
             start = max(start, first_change - typical)
         found = [read_code(waves, trim_pins(phase), 0.5 * (start + stop), half) for phase in trims]
@@ -238,10 +248,10 @@ def code_delays(waves, supply, windows, first_change, last_change, trims=(0,)):
                 continue
             if times[-2] > stop:
                 break
-            if not settled(times, start, stop, stage):
+            if not settled(times, start, stop, stage, settle):
                 continue
             values.append((edge - times[-1]) * 1e12)
-            counted.append((code, start, stop, edge, stage))
+            counted.append((code, start, stop, edge, stage, settle))
         if not values:
             raise DelayError(f"code {code}: no sclk0 edge passed the line with the code settled; lengthen the window")
         spread = max(spread, max(values) - min(values))
@@ -282,12 +292,12 @@ def analyse_lane(waves, supply, partial=False):
     # the four slicer clocks after every counted sclk0 edge, each traced to an edge with the code settled
     delays, spread, counted = code_delays(waves, supply, windows, changes[0], last_main, range(4))
     sclk_quad, sclk_sets, quad_codes = 0.0, 0, set()
-    for code, start, stop, edge, stage in counted:
+    for code, start, stop, edge, stage, settle in counted:
         spacing = [edge]
         for phase in range(1, 4):
             later = sclk_edges[phase][sclk_edges[phase] > spacing[-1]]
             traced = trace(later[0], chains[phase]) if len(later) else None
-            if traced is None or not settled(traced, start, stop, stage):
+            if traced is None or not settled(traced, start, stop, stage, settle):
                 break
             spacing.append(later[0])
         else:

@@ -42,11 +42,15 @@ SHARED_STOP = 2.1e-9
 # few ps, and the figures check every edge they use
 SOURCE_START = 100e-12
 
-# lane deck: each code is set LEAD before a ph0 edge and held for whole periods, so the code lines have
-# settled before that edge reaches the first loaded stage and stay until it has left the last
+# each code is set a lead before a ph0 edge and held until that edge has passed every load that the next
+# change moves. A change of the upper bits comes half a period earlier than one of the binary bits alone, so
+# that the falling edge ahead of the counted one meets settled segment lines too: with both 80 ps ahead, the
+# first edge after a segment line on the first stage pair turned on read up to 1.5 ps more than the next
+# edge of the same code at ss_hot
 PERIOD = 160e-12
 UI = 40e-12
 LEAD = 80e-12
+SEGMENT_LEAD = LEAD + PERIOD / 2
 MARGIN = 10e-12
 LANE_WARMUP = 0.64e-9
 CODES = 128
@@ -341,39 +345,42 @@ def spine_delay(waves, vdd):
     return float(np.mean(found))
 
 
-def first_change(driver_delay):
-    """Moment of the first code change, LEAD ahead of ph0's first edge after the warm-up."""
+def lead(code, following):
+    return LEAD if delay_figures.passed(code, following) == delay_figures.BINARY_PAST else SEGMENT_LEAD
+
+
+def code_schedule(codes, driver_delay, reach):
+    """Delay code schedule from codes[0] at the start, and the moment the last code's counted edge has
+    passed its loads. Each later code is set lead() ahead of a ph0 edge, the first after the warm-up, each
+    next one as many whole periods after the last as reach(code, following) plus MARGIN and the next lead
+    take; reach is the span from ph0 to the node that the change to following must wait for."""
     offset = SOURCE_START + driver_delay
-    return offset + PERIOD * np.ceil((LANE_WARMUP + LEAD - offset) / PERIOD) - LEAD
-
-
-def sweep_schedule(window, driver_delay, codes=range(1, CODES), binary_window=None):
-    """Delay code schedule of the sweep deck, each code after 0 held for window, or for binary_window where
-    only the lower code bits change to the next code, and the end of the last window."""
-    codes = list(codes)
-    code, moment = [(0.0, 0)], first_change(driver_delay)
-    for value, following in zip(codes, codes[1:] + [None]):
-        code.append((moment, value))
-        low = delay_figures.passed(value, following) == delay_figures.BINARY_PAST
-        moment += binary_window if low and binary_window else window
-    return code, float(moment)
+    ahead = lead(codes[0], codes[1])
+    edge = offset + PERIOD * np.ceil((LANE_WARMUP + ahead - offset) / PERIOD)
+    schedule = [(0.0, codes[0]), (float(edge - ahead), codes[1])]
+    for code, following in zip(codes[1:-1], codes[2:]):
+        ahead = lead(code, following)
+        edge += PERIOD * np.ceil((reach(code, following) + MARGIN + ahead) / PERIOD)
+        schedule.append((float(edge - ahead), following))
+    return schedule, float(edge + reach(codes[-1], None) + MARGIN)
 
 
 def quad_codes():
     return [code for code in range(CODES) if code % QUAD_EVERY == 0] + [CODES - 1]
 
 
-def schedules(replay, driver_delay, window_main, window_quad, trim_span):
+def schedules(replay, driver_delay, span, window_main, trim_span):
     """Delay code and trim schedules of the lane deck, and its stop time.
 
-    The codes of quad_codes() are each set LEAD before a ph0 edge and held for window_quad, code 0 from the
-    start. Then the delay code goes to TRIM_SWEEP_CODE, a main window later every trim goes to 0, and each
-    phase's trim steps through its codes one period apart, set TRIM_LEAD before that phase's edge is due at
-    the trim pair, trim_span after it leaves the spine.
+    The codes of quad_codes() follow code_schedule() with code 0 from the start, each held until the four
+    slicer clocks' edges have passed their loads, span from ph0 at the slowest code. Then the delay code goes
+    to TRIM_SWEEP_CODE, a main window later every trim goes to 0, and each phase's trim steps through its
+    codes one period apart, set TRIM_LEAD before that phase's edge is due at the trim pair, trim_span after
+    it leaves the spine.
     """
-    code, moment = sweep_schedule(window_quad, driver_delay, quad_codes()[1:])
-    code.append((moment, TRIM_SWEEP_CODE))
-    launch = moment + LEAD + window_main + PERIOD
+    code, _ = code_schedule(quad_codes() + [TRIM_SWEEP_CODE], driver_delay, lambda *_: 3 * UI + span)
+    moment = code[-1][0]
+    launch = moment + lead(quad_codes()[-1], TRIM_SWEEP_CODE) + window_main + PERIOD
     trims = []
     for spacing in replay:
         trim = [(0.0, TRIM_MIDDLE), (moment + window_main, 0)]
@@ -398,21 +405,22 @@ def main():
         replay = replay_period(waves, vdd)
         driver_delay = spine_delay(waves, vdd)
         span = max(found["span_low"], found["span_high"])
-        window_main = PERIOD * np.ceil((LEAD + span + MARGIN) / PERIOD)
+        window_main = PERIOD * np.ceil((SEGMENT_LEAD + span + MARGIN) / PERIOD)
         window_binary = PERIOD * np.ceil((LEAD + found["span_binary"] + MARGIN) / PERIOD)
-        window_quad = PERIOD * np.ceil((LEAD + 3 * UI + span + MARGIN) / PERIOD)
+        window_quad = PERIOD * np.ceil((SEGMENT_LEAD + 3 * UI + span + MARGIN) / PERIOD)
         # the trim pair's first node is reached at about this span at the trim sweep's code
         trim_span = found["span_low"] + (found["span_high"] - found["span_low"]) * TRIM_SWEEP_CODE / (CODES - 1)
         try:
             (folder / "phase0.spice").write_text(one_phase.cells())
         except one_phase.CutError as error:
             raise BenchError(f"phase 0's cut of the lane clock: {error}") from None
-        # the last code's edge reaches sclk0 after its window, so the run goes on for one more period
-        code, end = sweep_schedule(window_main, driver_delay, binary_window=window_binary)
+        # the last code's edge reaches sclk0 after it has passed the loads, so the run goes on for one more period
+        reach = lambda code, following: found["span_binary"] if lead(code, following) == LEAD else span  # noqa: E731
+        code, end = code_schedule(list(range(CODES)), driver_delay, reach)
         stop = end + PERIOD
         cpu += simulate(folder, "sweep", sweep_deck(corner, header, netlist, folder / "phase0.spice", replay, code, stop,
                                                     "sweep_waves.txt"))
-        code, trims, stop = schedules(replay, driver_delay, window_main, window_quad, trim_span)
+        code, trims, stop = schedules(replay, driver_delay, span, window_main, trim_span)
         cpu += simulate(folder, "run", lane_deck(corner, header, netlist, replay, code, trims, stop, "delay_waves.txt"))
     except BenchError as error:
         print(f"run_delay: {error}", file=sys.stderr)

@@ -17,7 +17,7 @@ EDGE = 8e-12
 PAD_PERIOD = 80e-12
 PERIOD = 160e-12
 MAIN_WINDOW = 320e-12
-QUAD_WINDOW = 480e-12
+QUAD_WINDOW = 640e-12
 FIRST_CHANGE = 0.6e-9
 TRIM_SPAN = 165e-12
 
@@ -51,18 +51,24 @@ def code_at(schedule, moment):
 QUAD_CODES = list(range(0, 128, 16)) + [127]
 
 
+def lead(code, following):
+    return 80e-12 if delay_figures.passed(code, following) == delay_figures.BINARY_PAST else 160e-12
+
+
 def lane_schedule(codes, windows, trim_codes=32, fixed=64, spacing=(0.0, 40e-12, 80e-12, 120e-12)):
-    """Each code of codes after the first set 80 ps ahead of a ph0 edge and held for its window, then with
-    trim_codes the trims one period apart per phase, as the bench writes them."""
+    """Each code of codes after the first set 80 ps ahead of a ph0 edge, 160 ps where the upper bits change,
+    its edge a window after the last, then with trim_codes the trims one period apart per phase, as the bench
+    writes them."""
     code = [(0.0, codes[0])]
-    moment = FIRST_CHANGE
-    for value, window in zip(codes[1:], windows[1:]):
-        code.append((moment, value))
-        moment += window
+    edge = FIRST_CHANGE + 80e-12
+    for previous, value, window in zip(codes, codes[1:], windows[1:]):
+        code.append((edge - lead(previous, value), value))
+        edge += window
     if not trim_codes:
-        return code, [[(0.0, 16)]] * 4, moment + windows[-1]
+        return code, [[(0.0, 16)]] * 4, edge - 80e-12 + windows[-1]
+    moment = edge - lead(codes[-1], fixed)
     code.append((moment, fixed))
-    launch = moment + 80e-12 + MAIN_WINDOW + PERIOD
+    launch = edge + MAIN_WINDOW + PERIOD
     trims = []
     for offset in spacing:
         trim = [(0.0, 16), (moment + MAIN_WINDOW, 0)]
@@ -78,7 +84,8 @@ def lane_waves(delay_of_code, trim_of_code=None, codes=QUAD_CODES, trim_codes=32
     each phase's chain delay follows the code of the launch, and trim_of_code(phase, code) adds after the
     trim pair."""
     trim_of_code = trim_of_code or (lambda phase, code: 1.2 * code)
-    code, trims, stop = lane_schedule(list(codes), [window] * len(codes), trim_codes)
+    windows = list(window) if np.ndim(window) else [window] * len(codes)
+    code, trims, stop = lane_schedule(list(codes), windows, trim_codes)
     time = np.arange(0.0, stop + STEP / 2, STEP)
     waves = {"time": time}
     for phase in range(4):
@@ -134,8 +141,11 @@ def write_table(path, waves, columns, drop=None, garble=False):
 
 
 def sweep_waves(delay_of_code, codes=128, **options):
-    """Waves of the sweep deck: every code held for the main window, the trims at 16."""
-    return lane_waves(delay_of_code, codes=range(codes), trim_codes=0, window=MAIN_WINDOW, **options)
+    """Waves of the sweep deck: every code held for the main window, 480 ps where the upper bits change next,
+    the trims at 16."""
+    windows = [MAIN_WINDOW if delay_figures.passed(code, code + 1) == delay_figures.BINARY_PAST else 480e-12
+               for code in range(codes)]
+    return lane_waves(delay_of_code, codes=range(codes), trim_codes=0, window=windows, **options)
 
 
 def write_run(folder, lane, shared=None, log="supply_v = 0.7\nrfactor = 1\n", drop=None, garble=None, no_log=None,
@@ -376,8 +386,10 @@ class BadInput(unittest.TestCase):
         # (code 7 to 8) must wait for
         delays, _ = delay_figures.analyse_sweep(sweep_waves(lambda code: 290.0, codes=6), SUPPLY)
         self.assertEqual(sorted(delays), list(range(6)))
+        # code 0 at 80 ps fits the 240 ps left of code 7's window, which the warm-up's last stretch is cut to
+        short = lane_waves(lambda code: 290.0 if code else 80.0, codes=range(10), trim_codes=0, window=MAIN_WINDOW)
         with self.assertRaisesRegex(delay_figures.DelayError, "^code 7:"):
-            delay_figures.analyse_sweep(sweep_waves(lambda code: 290.0, codes=10), SUPPLY)
+            delay_figures.analyse_sweep(short, SUPPLY)
 
     def test_passed_node_either_order(self):
         for code, following in ((5, 6), (6, 5), (8, 15), (120, 127)):
@@ -386,9 +398,9 @@ class BadInput(unittest.TestCase):
             self.assertEqual(delay_figures.passed(code, following), delay_figures.SEGMENTS_PAST)
 
     def test_quadrature_window_too_short(self):
-        # the main window holds sclk0's edge but not the three that follow it
-        waves = lane_waves(lambda code: 200.0, codes=[0, 16, 32], trim_codes=4, window=MAIN_WINDOW)
-        status, _, error = run(self.write("q", waves, sweep=sweep_waves(lambda code: 200.0, codes=6)), partial=True)
+        # three periods hold sclk0's edge at 220 ps but not sclk3's, 120 ps later
+        waves = lane_waves(lambda code: 220.0, codes=[0, 16, 32], trim_codes=4, window=480e-12)
+        status, _, error = run(self.write("q", waves, sweep=sweep_waves(lambda code: 220.0, codes=6)), partial=True)
         self.assertEqual(status, 1)
         self.assertIn("quadrature", error)
 

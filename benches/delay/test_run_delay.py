@@ -238,6 +238,7 @@ class Spine(unittest.TestCase):
         clock = element_lines(run_delay.ROOT / "circuits" / "assembly" / "rx_clock.sp", "rx_clock")
         for name in ("Xa", "Xb", "Xg", "Xd"):
             self.assertEqual(copy[name][-2:], cmos[f"{name}0"][-2:], name)
+        self.assertEqual(copy["Xm"][-2:], cmos["Xm1"][-2:])
         for name in ("Cs", "Rs", "Cf"):
             self.assertEqual(copy[name][-1], clock[f"{name}0"][-1], name)
         self.assertEqual(cmos["Xd0"][2], "ph0")
@@ -258,35 +259,41 @@ def levels(lines, prefix):
 class Schedules(unittest.TestCase):
     def setUp(self):
         self.replay = [0.0, 40e-12, 80e-12, 120e-12]
-        self.code, self.trims, self.stop = run_delay.schedules(self.replay, 45e-12, 320e-12, 480e-12, 150e-12)
+        self.code, self.trims, self.stop = run_delay.schedules(self.replay, 45e-12, 250e-12, 480e-12, 150e-12)
+
+    def reach(self, code, following):
+        return 200e-12 if run_delay.lead(code, following) == run_delay.LEAD else 250e-12
 
     def test_sweep_counts_up(self):
-        code, end = run_delay.sweep_schedule(320e-12, 45e-12)
+        code, end = run_delay.code_schedule(list(range(128)), 45e-12, self.reach)
         sources = levels(run_delay.code_sources(code, SUPPLY), "Vc")
         for index, (moment, value) in enumerate(code):
             after = moment + 20e-12 if index else 0.0
             found = sum(int(np.interp(after, *sources[f"Vc{bit}"]) > SUPPLY / 2) << bit for bit in range(7))
             self.assertEqual(found, value)
         self.assertEqual([value for _, value in code], list(range(128)))
-        lengths = np.diff([moment for moment, _ in code[1:]] + [end]) * 1e12
-        self.assertTrue(np.allclose(lengths, 320.0))
         # the first change comes LEAD ahead of a ph0 edge, after the warm-up
         edge = code[1][0] + run_delay.LEAD - run_delay.SOURCE_START - 45e-12
         self.assertAlmostEqual(edge / run_delay.PERIOD, round(edge / run_delay.PERIOD), delta=1e-9)
-        self.assertGreaterEqual(code[1][0] + run_delay.LEAD, run_delay.LANE_WARMUP)
+        self.assertGreaterEqual(code[1][0], run_delay.LANE_WARMUP)
+        self.assertAlmostEqual(end, code[-1][0] + run_delay.LEAD + 260e-12, delta=1e-18)
 
-    def test_binary_windows(self):
-        # a code is held for the shorter window only where the next code differs in the lower three bits alone
-        code, end = run_delay.sweep_schedule(480e-12, 45e-12, binary_window=320e-12)
-        lengths = np.diff([moment for moment, _ in code[1:]] + [end]) * 1e12
-        for (_, value), length in zip(code[1:], lengths):
-            self.assertAlmostEqual(length, 480.0 if value % 8 == 7 or value == 127 else 320.0, delta=1e-6, msg=value)
+    def test_leads_and_windows(self):
+        # binary changes 80 ps ahead of an edge two periods after the last, changes of the upper bits 160 ps
+        # ahead of an edge three periods after it
+        code, _ = run_delay.code_schedule(list(range(128)), 45e-12, self.reach)
+        edges = [moment + run_delay.lead(previous, value) for (_, previous), (moment, value) in zip(code, code[1:])]
+        for (_, value), gap in zip(code[1:], np.diff(edges) * 1e12):
+            self.assertAlmostEqual(gap, 480.0 if value % 8 == 7 else 320.0, delta=1e-6, msg=value)
+        for (_, previous), (moment, value), edge in zip(code, code[1:], edges):
+            self.assertAlmostEqual(edge - moment, 80e-12 if value % 8 else 160e-12, delta=1e-18, msg=value)
 
     def test_quadrature_codes_then_trim_code(self):
         values = [value for _, value in self.code]
         self.assertEqual(values, [0, 16, 32, 48, 64, 80, 96, 112, 127, run_delay.TRIM_SWEEP_CODE])
+        # 160 ps ahead, 120 ps for the other phases' edges and 250 ps with the margin take four periods
         lengths = np.diff([moment for moment, _ in self.code[1:]]) * 1e12
-        self.assertTrue(np.allclose(lengths, 480.0))
+        self.assertTrue(np.allclose(lengths, 640.0))
 
     def test_trims_per_phase(self):
         sources = levels(run_delay.trim_sources(self.trims, SUPPLY), "Vpt")
