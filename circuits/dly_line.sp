@@ -41,6 +41,8 @@ Xc15 h3 l3 c15 vdd vss nand2 nf=24
 * every segment loads two adjacent stages so that rising and falling edges move alike
 * stages of four fins keep the loaded edges short at ss_hot, where two-fin stages made the upper steps grow
 * the last stage pair carries the phase trim alone, so that no segment load adds to its edges
+* the stages driving that pair take five and six fins, so that at code 31 its nodes swing to within 15 percent
+* of the rails at ss_hot, where four fins with junction loads stopped 25 percent short
 
 * phase 0
 Xi0 ph0 a0 vdd vss inv nf=2
@@ -54,8 +56,8 @@ Xs0_7 n6_0 n7_0 vdd vss inv nf=4
 Xs0_8 n7_0 n8_0 vdd vss inv nf=4
 Xs0_9 n8_0 n9_0 vdd vss inv nf=4
 Xs0_10 n9_0 n10_0 vdd vss inv nf=4
-Xs0_11 n10_0 n11_0 vdd vss inv nf=4
-Xs0_12 n11_0 n12_0 vdd vss inv nf=4
+Xs0_11 n10_0 n11_0 vdd vss inv nf=5
+Xs0_12 n11_0 n12_0 vdd vss inv nf=6
 Xo0 n12_0 phd0 vdd vss inv nf=4
 Xt0 n11_0 n12_0 pt0_0 pt0_1 pt0_2 pt0_3 pt0_4 vdd vss phase_trim
 Nl0_1_1 c1 n1_0 c1 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
@@ -107,8 +109,8 @@ Xs1_7 n6_1 n7_1 vdd vss inv nf=4
 Xs1_8 n7_1 n8_1 vdd vss inv nf=4
 Xs1_9 n8_1 n9_1 vdd vss inv nf=4
 Xs1_10 n9_1 n10_1 vdd vss inv nf=4
-Xs1_11 n10_1 n11_1 vdd vss inv nf=4
-Xs1_12 n11_1 n12_1 vdd vss inv nf=4
+Xs1_11 n10_1 n11_1 vdd vss inv nf=5
+Xs1_12 n11_1 n12_1 vdd vss inv nf=6
 Xo1 n12_1 phd1 vdd vss inv nf=4
 Xt1 n11_1 n12_1 pt1_0 pt1_1 pt1_2 pt1_3 pt1_4 vdd vss phase_trim
 Nl1_1_1 c1 n1_1 c1 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
@@ -160,8 +162,8 @@ Xs2_7 n6_2 n7_2 vdd vss inv nf=4
 Xs2_8 n7_2 n8_2 vdd vss inv nf=4
 Xs2_9 n8_2 n9_2 vdd vss inv nf=4
 Xs2_10 n9_2 n10_2 vdd vss inv nf=4
-Xs2_11 n10_2 n11_2 vdd vss inv nf=4
-Xs2_12 n11_2 n12_2 vdd vss inv nf=4
+Xs2_11 n10_2 n11_2 vdd vss inv nf=5
+Xs2_12 n11_2 n12_2 vdd vss inv nf=6
 Xo2 n12_2 phd2 vdd vss inv nf=4
 Xt2 n11_2 n12_2 pt2_0 pt2_1 pt2_2 pt2_3 pt2_4 vdd vss phase_trim
 Nl2_1_1 c1 n1_2 c1 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units
@@ -213,8 +215,8 @@ Xs3_7 n6_3 n7_3 vdd vss inv nf=4
 Xs3_8 n7_3 n8_3 vdd vss inv nf=4
 Xs3_9 n8_3 n9_3 vdd vss inv nf=4
 Xs3_10 n9_3 n10_3 vdd vss inv nf=4
-Xs3_11 n10_3 n11_3 vdd vss inv nf=4
-Xs3_12 n11_3 n12_3 vdd vss inv nf=4
+Xs3_11 n10_3 n11_3 vdd vss inv nf=5
+Xs3_12 n11_3 n12_3 vdd vss inv nf=6
 Xo3 n12_3 phd3 vdd vss inv nf=4
 Xt3 n11_3 n12_3 pt3_0 pt3_1 pt3_2 pt3_3 pt3_4 vdd vss phase_trim
 Nl3_1_1 c1 n1_3 c1 vss nmos_lvt l=21n nfin={4*unit} asej={(4*unit)*891e-18} adej={(4*unit)*891e-18} psej={2*((4*unit)*27e-9+33e-9)} pdej={2*((4*unit)*27e-9+33e-9)} $ segment load, four units

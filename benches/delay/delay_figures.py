@@ -325,7 +325,9 @@ def analyse_lane(waves, supply, partial=False):
                     continue
                 if times[1] > stop:
                     break
-                if past_node(times, SEGMENTS_PAST) - start >= TRIM_SETTLE_PS * 1e-12 and times[-1] - last_main >= SETTLE_PS * 1e-12:
+                # the falling edge ahead of it must meet the same trim
+                reached = past_node(times, SEGMENTS_PAST) - start
+                if reached >= (TRIM_SETTLE_PS + PERIOD_PS / 2) * 1e-12 and times[-1] - last_main >= SETTLE_PS * 1e-12:
                     values.append((edge - times[-1]) * 1e12)
             if not values and stop < time[-1]:
                 raise DelayError(f"phase {phase} trim code {code}: no sclk edge passed the trim settled; lengthen the window")

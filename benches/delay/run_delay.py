@@ -60,8 +60,11 @@ TRIM_MIDDLE = 16
 TRIM_SWEEP_CODE = 64
 # every sixteenth code and the last hold until the four slicer clocks have passed, for their quadrature
 QUAD_EVERY = 16
-# each phase's trim is set TRIM_LEAD before its edge is due at the trim pair and held one period
+# each phase's trim is set TRIM_LEAD and half a period before its edge is due at the trim pair and held two
+# periods, so that the falling edge ahead of it meets the same trim: with one period a code, the trim pair's
+# slow edges at high codes carried the previous code into the next and made steps of -1.2 and 2.6 ps at ss_hot
 TRIM_LEAD = 60e-12
+TRIM_HOLD = 2 * PERIOD
 # the stage ahead of the trim pair already moves its first node, so the trim lines must settle that much earlier
 STAGE = 15e-12
 
@@ -375,8 +378,8 @@ def schedules(replay, driver_delay, span, window_main, trim_span):
     The codes of quad_codes() follow code_schedule() with code 0 from the start, each held until the four
     slicer clocks' edges have passed their loads, span from ph0 at the slowest code. Then the delay code goes
     to TRIM_SWEEP_CODE, a main window later every trim goes to 0, and each phase's trim steps through its
-    codes one period apart, set TRIM_LEAD before that phase's edge is due at the trim pair, trim_span after
-    it leaves the spine.
+    codes TRIM_HOLD apart, set TRIM_LEAD and half a period before that phase's edge is due at the trim pair,
+    trim_span after it leaves the spine.
     """
     code, _ = code_schedule(quad_codes() + [TRIM_SWEEP_CODE], driver_delay, lambda *_: 3 * UI + span)
     moment = code[-1][0]
@@ -385,9 +388,9 @@ def schedules(replay, driver_delay, span, window_main, trim_span):
     for spacing in replay:
         trim = [(0.0, TRIM_MIDDLE), (moment + window_main, 0)]
         for value in range(1, TRIM_CODES):
-            trim.append((launch + spacing + trim_span - TRIM_LEAD + (value - 1) * PERIOD, value))
+            trim.append((launch + spacing + trim_span - TRIM_LEAD - PERIOD / 2 + (value - 1) * TRIM_HOLD, value))
         trims.append(trim)
-    stop = launch + TRIM_CODES * PERIOD + window_main
+    stop = launch + TRIM_CODES * TRIM_HOLD + window_main
     return code, trims, float(stop)
 
 

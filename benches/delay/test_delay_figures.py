@@ -57,7 +57,7 @@ def lead(code, following):
 
 def lane_schedule(codes, windows, trim_codes=32, fixed=64, spacing=(0.0, 40e-12, 80e-12, 120e-12)):
     """Each code of codes after the first set 80 ps ahead of a ph0 edge, 160 ps where the upper bits change,
-    its edge a window after the last, then with trim_codes the trims one period apart per phase, as the bench
+    its edge a window after the last, then with trim_codes the trims two periods apart per phase, as the bench
     writes them."""
     code = [(0.0, codes[0])]
     edge = FIRST_CHANGE + 80e-12
@@ -73,9 +73,9 @@ def lane_schedule(codes, windows, trim_codes=32, fixed=64, spacing=(0.0, 40e-12,
     for offset in spacing:
         trim = [(0.0, 16), (moment + MAIN_WINDOW, 0)]
         for value in range(1, trim_codes):
-            trim.append((launch + offset + TRIM_SPAN - 60e-12 + (value - 1) * PERIOD, value))
+            trim.append((launch + offset + TRIM_SPAN - 140e-12 + (value - 1) * 2 * PERIOD, value))
         trims.append(trim)
-    return code, trims, launch + trim_codes * PERIOD + MAIN_WINDOW
+    return code, trims, launch + trim_codes * 2 * PERIOD + MAIN_WINDOW
 
 
 def lane_waves(delay_of_code, trim_of_code=None, codes=QUAD_CODES, trim_codes=32, sclk_quad=(0.0, 0.0, 0.0, 0.0),

@@ -301,8 +301,8 @@ class Schedules(unittest.TestCase):
         for phase, trim in enumerate(self.trims):
             self.assertEqual([code for _, code in trim], [16] + list(range(32)))
             self.assertGreater(trim[1][0], last_main)
-            # each phase's trim moves one period apart, its own spacing after phase 0's
-            self.assertAlmostEqual(trim[3][0] - trim[2][0], run_delay.PERIOD, delta=1e-18)
+            # each phase's trim moves two periods apart, its own spacing after phase 0's
+            self.assertAlmostEqual(trim[3][0] - trim[2][0], 2 * run_delay.PERIOD, delta=1e-18)
             self.assertAlmostEqual(trim[2][0] - self.trims[0][2][0], self.replay[phase], delta=1e-18)
             for moment, code in trim[1:]:
                 found = sum(int(np.interp(moment + 10e-12, *sources[f"Vpt{phase}_{bit}"]) > SUPPLY / 2) << bit for bit in range(5))
