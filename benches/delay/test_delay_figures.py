@@ -55,7 +55,8 @@ def lead(code, following):
     return 80e-12 if delay_figures.passed(code, following) == delay_figures.BINARY_PAST else 160e-12
 
 
-def lane_schedule(codes, windows, trim_codes=32, fixed=64, spacing=(0.0, 40e-12, 80e-12, 120e-12)):
+def lane_schedule(codes, windows, trim_codes=32, fixed=64, spacing=(0.0, 40e-12, 80e-12, 120e-12), trim_hold=2 * PERIOD,
+                  trim_lead=140e-12):
     """Each code of codes after the first set 80 ps ahead of a ph0 edge, 160 ps where the upper bits change,
     its edge a window after the last, then with trim_codes the trims two periods apart per phase, as the bench
     writes them."""
@@ -73,19 +74,19 @@ def lane_schedule(codes, windows, trim_codes=32, fixed=64, spacing=(0.0, 40e-12,
     for offset in spacing:
         trim = [(0.0, 16), (moment + MAIN_WINDOW, 0)]
         for value in range(1, trim_codes):
-            trim.append((launch + offset + TRIM_SPAN - 140e-12 + (value - 1) * 2 * PERIOD, value))
+            trim.append((launch + offset + TRIM_SPAN - trim_lead + (value - 1) * trim_hold, value))
         trims.append(trim)
-    return code, trims, launch + trim_codes * 2 * PERIOD + MAIN_WINDOW
+    return code, trims, launch + trim_codes * trim_hold + MAIN_WINDOW
 
 
 def lane_waves(delay_of_code, trim_of_code=None, codes=QUAD_CODES, trim_codes=32, sclk_quad=(0.0, 0.0, 0.0, 0.0),
-               fall_shift=0.0, spread=0.0, window=QUAD_WINDOW):
+               fall_shift=0.0, spread=0.0, window=QUAD_WINDOW, **trim_timing):
     """Waves of the lane deck (or with trim_codes=0 of the sweep deck): ph0 rises 80 ps after each code change,
     each phase's chain delay follows the code of the launch, and trim_of_code(phase, code) adds after the
     trim pair."""
     trim_of_code = trim_of_code or (lambda phase, code: 1.2 * code)
     windows = list(window) if np.ndim(window) else [window] * len(codes)
-    code, trims, stop = lane_schedule(list(codes), windows, trim_codes)
+    code, trims, stop = lane_schedule(list(codes), windows, trim_codes, **trim_timing)
     time = np.arange(0.0, stop + STEP / 2, STEP)
     waves = {"time": time}
     for phase in range(4):
@@ -396,6 +397,13 @@ class BadInput(unittest.TestCase):
             self.assertEqual(delay_figures.passed(code, following), delay_figures.BINARY_PAST)
         for code, following in ((7, 8), (8, 7), (127, 64), (0, 16), (127, None)):
             self.assertEqual(delay_figures.passed(code, following), delay_figures.SEGMENTS_PAST)
+
+    def test_trim_with_its_falling_edge_on_the_old_code_fails(self):
+        # one period a trim code leaves the falling edge ahead of each counted edge on the code before
+        waves = lane_waves(linear, codes=[0, 16, 32], trim_codes=4, trim_hold=PERIOD, trim_lead=60e-12)
+        status, _, error = run(self.write("o", waves), partial=True)
+        self.assertEqual(status, 1)
+        self.assertIn("trim code", error)
 
     def test_quadrature_window_too_short(self):
         # three periods hold sclk0's edge at 220 ps but not sclk3's, 120 ps later
