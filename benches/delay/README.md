@@ -14,13 +14,15 @@ Three decks run one after the other.
 |---|---|---|
 | shared | a 50 ohm source on each clock pad, rx_clock, the spine with seven lumped lanes and the word-clock load, and the lane's rx_lane_clock with its slicer and flop clock loads | 2.1 ns: delay code 0 and trims 16 until 0.9 ns, then code 127 and trims 15, which flips every code and trim line |
 | sweep | phase 0 of rx_lane_clock whole (its chain, segment loads, phase trim and clk_phbuf gates, with the slicer and flop loads of sclk0 and the ring clock), the other three phases' chains up to stage 11 with their segment loads, the code decoder, and the spine as in the lane deck | the 128 delay codes, trims at 16 |
-| lane | rx_lane_clock with the same loads and the seven lumped lanes on the spine; each spine phase is driven by a copy of clk_cmos's path for that phase (two inverters, the enabled gate and the ten-fin driver) from a sine at the divider's rate, with the word-clock flop's load matched by an inverter on every phase | every sixteenth code and code 127 for the slicer clocks' quadrature, then the trim sweep |
+| lane | rx_lane_clock with the same loads and the seven lumped lanes on the spine; each spine phase is driven by a copy of clk_cmos's path for that phase (two inverters, the enabled gate and the 96-fin driver) and rx_clock's half of the spine wire (`spine.sp`), from a sine at the divider's rate, with the word-clock flop's load matched by an inverter on every phase | every sixteenth code and code 127 for the slicer clocks' quadrature, then the trim sweep |
 
-The sweep and lane decks leave out the pads, clk_buf and clk_div, on which no sweep figure depends. Their phases have the spacing of the shared run's spine, averaged over its settled periods (from 1.6 ns), and edges from the same driver and load as in the shared deck. The sine source has no corners, which would cut the time step at every edge.
+The sweep and lane decks leave out the pads, clk_buf and clk_div, on which no sweep figure depends. Their phases have the spacing of the shared run's spine, averaged over its settled periods (from 1.6 ns), and edges from the same driver, wire and load as in the shared deck. A unit test fails when `spine.sp` no longer matches clk_cmos's drivers or rx_clock's wire. The sine source has no corners, which would cut the time step at every edge. The codes are placed by the delay from the divider's output to ph0 in the shared run (spine_delay_ps), which the sine's slower crossing lengthens by about 5 ps.
 
 The sweep deck's cut of dly_line and clk_phbuf is made from the circuit files at every run (`one_phase.py`), so it follows any change to them. The other phases' chains must stay, because the code lines are shared: with those chains held still, sclk0's delay at ss_hot fell by 1.5 ps at code 0 and by about 0.2 ps more with each segment switched in (codes 8 and 16). Their phase trims, last stage pair and clk_phbuf gates load nothing that phase 0 sees. The lane bench's delay deck uses the same cut. Over the codes that both decks hold, the sweep deck's delay must agree with the lane deck's on average within 0.1 ps (sweep_offset_ps), or the bench fails.
 
-In the sweep deck each code is set 80 ps before a ph0 edge and held for whole periods (two at every corner so far), until that edge has passed the last segment load, and the run goes on for one more window so that code 127's edge reaches sclk0. In the lane deck the codes of the quadrature windows are held until the four phases' edges have passed the last segment load (three periods at every corner so far), with the trims at 16. Then the delay code goes to 64, and a period of code 64 later each phase's trim steps through its 32 codes one period apart, timed from the shared run so that each phase's edge meets a settled trim at the trim pair.
+Each code is set ahead of a ph0 edge, the counted edge, and held until that edge has passed every load that the next change moves. The three lower code bits switch only the binary loads, the last of them on stage 8, so a change of them waits for the edge to reach n9; any other change waits for n11, the trim pair's first node. A change of the lower bits alone is set 80 ps ahead of the counted edge, and a change of the upper bits 160 ps ahead, so that the falling edge ahead of the counted one also meets settled segment lines. With both at 80 ps, the first edge after a segment line on the first stage pair turned on read up to 1.5 ps more delay than the next edge of the same code at ss_hot, because the falling edge before it had crossed that pair while the line was still moving, and the largest step read 2.0 ps with a step of -0.76 ps beside it (run d1_ss_hot). In the sweep deck this holds 111 codes for two periods and 16 for three at every corner run so far. The run goes on for one period after code 127's counted edge so that it reaches sclk0.
+
+In the lane deck the codes of the quadrature windows are held until the four phases' edges have passed the last segment load (four periods at every corner run so far), with the trims at 16. Then the delay code goes to 64, and a window of code 64 later each phase's trim steps through its 32 codes two periods apart. Each trim is set 140 ps before its phase's counted edge is due at the trim pair, timed from the shared run, so that this edge and the falling edge ahead of it both meet the new trim. At one period a code, the trim pair's slow edges at high codes carried the previous code into the next and gave steps of -1.16 and 2.57 ps at ss_hot (run d2_ss_hot).
 
 ## Figures
 
@@ -37,9 +39,14 @@ In the sweep deck each code is set 80 ps before a ph0 edge and held for whole pe
 | quad_error_ps | shared | largest error of the four spine phases' rising edges from 40 ps spacing after 1.6 ns |
 | pad_to_spine_ps | shared | delay of ph0 behind the pad crossing that launched it |
 | i_shared_ma, i_term_ma | shared | the shared path's mean current without the termination's, and the termination's |
-| code_settle_ps, trim_settle_ps, window_ps, quad_window_ps, cpu_s | shared, all | settling of the code and trim lines to 10% of their swing, the sweep's and the quadrature windows, and the CPU seconds of the three analyses |
+| code_settle_ps, code_margin_ps, trim_settle_ps | shared | the slowest code line's and trim line's settling to 10% of their swing after code 0 and trim 16 change to code 127 and trim 15, and the smallest time left to a code line before the stages it loads |
+| window_ps, binary_window_ps, quad_window_ps, spine_delay_ps, cpu_s | shared, all | the spacing of counted edges where the upper code bits change, where only the lower bits change, and in the quadrature windows, the delay from the divider to ph0 that places the codes, and the CPU seconds of the three analyses |
 
-An edge counts for a delay code when it left the spine at least 60 ps after the code changed and reached the trim pair's first node before the next change. An edge counts for a trim code when it reached the trim pair at least 45 ps after the trim changed and its phase buffer's input before the next change. A failed or aborted ngspice run, a missing or garbled table or log, lines that settle slower than that, a code or trim code without a counted edge, a quadrature window without the four slicer clocks, a code left out, or a sweep deck whose delay is off the lane deck's makes the bench exit non-zero.
+An edge counts for a delay code when it left the spine at least 60 ps after the code changed (140 ps after a change of the upper bits) and reached n9 or n11, as the next change requires, before that change. An edge counts for a trim code when it reached the trim pair at least 125 ps after the trim changed and its phase buffer's input before the next change.
+
+The shared run checks every code line against the stage it loads. A line must settle to 10 percent of its swing before an edge that left the spine 60 ps after the change reaches the traced node at least two stages ahead of the first stage that the line loads (ph0 for the first stage pair), that node's arrival taken at code 0, where it comes earliest. The stages are read from dly_line's load devices. code_margin_ps is the smallest time left over all lines. Every trim line of phase 0 must settle within 30 ps, so that a trim edge meets a settled trim one stage ahead of the trim pair.
+
+A failed or aborted ngspice run, a missing or garbled table or log, lines that settle slower than that, a code or trim code without a counted edge, a quadrature window without the four slicer clocks, a code left out, or a sweep deck whose delay is off the lane deck's makes the bench exit non-zero.
 
 The first edge after a code change still reads the code lines' last settling. At ss_hot it read up to 0.32 ps more delay than the next edge of the same window (code 96, reached from code 80), which delay_spread_ps shows. The sweep deck reads the first edge of every code, as the earlier single lane deck did.
 

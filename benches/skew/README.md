@@ -35,3 +35,24 @@ The run of the lane seed in state 0 goes on to measure the phase trim's delay ag
 | cpu_s | CPU seconds of every run of the corner |
 
 A run fails when ngspice exits non-zero, prints an error or stops before the end of the analysis, when the divider is not in the stated state, or when any measurement cannot be made. The measurement functions have their own tests, run from this folder with `python3 -m unittest`.
+
+## Results
+
+Schematic, runs by hand (`skew.py --corner X --jobs 1`) on the delay line with its junction-loaded code and trim drivers and on the RX clock path with the spine's wire and 96-fin spine drivers. Each run holds 1,486 transistors.
+
+| Figure | ss_hot | tt |
+|---|---|---|
+| raw_ps | 8.15 | 5.00 |
+| state_difference_ps | 4.03 | 0.49 |
+| residual_ps | 0.65 | 0.49 |
+| trim_range_ps | 36.46 | 31.38 |
+| trim_phase_spread_ps | -3.67 | 1.38 |
+| duty_error_ps, alternation_ps | 0.86, 0.30 | 0.90, 0.35 |
+| duty_sigma_ps, alternation_sigma_ps | 1.89, 0.86 | |
+| clock_swing_mvppd | 100.8 | 108.8 |
+| runs, Newton iterations | 18, 79,992 | 2, 16,635 |
+| cpu_s | 709 | 132 |
+
+The residual meets its row at both corners. The state difference does not: at ss_hot it is 4.03 ps against 1.25, at seed 3, whose forwarded clock alternates its periods by 1.53 ps, and it stays in signoff/pending. The cost is 1.19e8 transistor-iterations at ss_hot and 2.5e7 at tt. The first run of each corner also carries the trim table and takes about 2.5 times the iterations of the others. The CPU seconds were measured beside up to six other simulations on an 8-core machine.
+
+An earlier run at ss_hot with the trim pair driven by four-fin stages (run s1_ss_hot) gave a raw skew of 9.70 ps, a state difference of 5.85 ps and a residual of 0.85 ps, and its table read phase 0 at code 31 2.5 ps below code 24, because the trim pair's nodes no longer swung to the rails at high codes.
