@@ -8,6 +8,7 @@ import argparse
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -20,12 +21,15 @@ sys.path.insert(0, str(HERE))
 
 import corner_header  # noqa: E402
 import divider_figures as measure  # noqa: E402
+import mismatch  # noqa: E402
 from ngspice_table import TableError, as_arrays, read_table  # noqa: E402
 
 CELLS = ["inv", "nand2", "dffr", "rx_term", "clk_buf", "clk_div", "clk_cmos"]
 ASSEMBLIES = [ROOT / "circuits" / "assembly" / "rx_clock.sp", ROOT / "circuits" / "assembly" / "rx_lane_load.sp"]
 CLOCK = 12.5e9
 SPINE_LANES = 8
+# mismatch seeds run besides the lane's own, at every corner
+SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
 
 # forwarded clock at the RX clock pads, differential peak to peak
 # tt is the first lane's figure; ss takes the first lane's ss_cold estimate with the bias that lost a
@@ -73,11 +77,13 @@ def prepare(args):
         netlist.write_text("\n".join(file.read_text() for file in files))
         corner = corner_header.corners()[args.corner]
         values = {"name": args.corner, "process": corner["process"], "vdd": corner["vdd"],
-                  "rfactor": corner["params"]["rfactor"]}
+                  "rfactor": corner["params"]["rfactor"], "vt_sigma": corner["params"]["vt_sigma"],
+                  "lane_seed": int(corner["params"]["lane_seed"])}
         return folder, folder / "header.spice", netlist, values
     folder = pathlib.Path(setting("dir"))
     values = {"name": setting("corner"), "process": setting("process").lower(), "vdd": float(setting("vdd")),
-              "rfactor": float(setting("rfactor"))}
+              "rfactor": float(setting("rfactor")), "vt_sigma": float(setting("vt_sigma")),
+              "lane_seed": int(float(setting("lane_seed")))}
     return folder, pathlib.Path(setting("header")), pathlib.Path(setting("netlist")), values
 
 
@@ -105,8 +111,9 @@ def head(title, header, netlist):
 
 
 def spine_loads(phases, supply):
-    lines = [f"xspine{lane} {' '.join(phases)} {supply} 0 rx_lane_load" for lane in range(1, SPINE_LANES + 1)]
-    return lines + [f"xword wclk_rx wclk_load {supply} 0 inv nf=2"]
+    # the lanes' loads as one instance, which drops only their own mismatch
+    return [f"xspine {' '.join(phases)} {supply} 0 rx_lane_load lanes={SPINE_LANES}",
+            f"xword wclk_rx wclk_load {supply} 0 inv nf=2"]
 
 
 def tail(stop, step, probes, output):
@@ -130,14 +137,17 @@ def pad_deck(corner, header, netlist, state, clocked, enabled=True):
     period = 1 / CLOCK
     # the channel leaves the 12.5 GHz clock rounded, so the source has quarter-period edges
     edge = period / 4
+    # the source starts halfway up its first edge, so the operating point sees the clock's mean and the
+    # ac coupled converter starts centred; from its low level it took the first 0.6 ns to settle
+    delay = -edge / 2
     phases = ["rph0", "rph1", "rph2", "rph3"]
     stop = SETTLE + (IDLE if not enabled else MEASURED if clocked else QUIET)
     mode = "idle" if not enabled else "clocked" if clocked else "quiet"
     lines = head(f"divider at {corner['name']}, start {state}, {mode}", header, netlist)
     lines += [f"Vclk vdd_clk 0 {vdd}", f"Vload vdd_load 0 {vdd}", f"Ven ens 0 {vdd if enabled else 0}", "Ren ens en 1k",
-              f"Vsp srcp 0 pulse({common - side / 2:.5f} {common + side / 2:.5f} 0 {edge * 1e12:.1f}p {edge * 1e12:.1f}p "
+              f"Vsp srcp 0 pulse({common - side / 2:.5f} {common + side / 2:.5f} {delay * 1e12:.1f}p {edge * 1e12:.1f}p {edge * 1e12:.1f}p "
               f"{(period / 2 - edge) * 1e12:.1f}p {period * 1e12:.1f}p)",
-              f"Vsn srcn 0 pulse({common + side / 2:.5f} {common - side / 2:.5f} 0 {edge * 1e12:.1f}p {edge * 1e12:.1f}p "
+              f"Vsn srcn 0 pulse({common + side / 2:.5f} {common - side / 2:.5f} {delay * 1e12:.1f}p {edge * 1e12:.1f}p {edge * 1e12:.1f}p "
               f"{(period / 2 - edge) * 1e12:.1f}p {period * 1e12:.1f}p)",
               "Rsp srcp clkp 50", "Rsn srcn clkn 50",
               f"xrxclock clkp clkn en {' '.join(phases)} wclk_rx vdd_clk 0 rx_clock"]
@@ -174,25 +184,76 @@ def read_waves(path, probes):
         raise BenchError(f"{path.parent.name}: {error}") from None
 
 
-def simulate(folder, text, probes):
-    """One ngspice run in its own folder; returns its table."""
+def with_mismatch(deck, text, seed, vt_sigma):
+    """The deck with every transistor's delvtrand drawn for seed, set and printed back ahead of its run line."""
+    deck.write_text(text)
+    try:
+        values = mismatch.offsets(mismatch.read_deck(deck), seed, vt_sigma)
+    except mismatch.MismatchError as error:
+        raise BenchError(f"{deck.parent.name}: mismatch: {error}") from None
+    lines = text.splitlines()
+    if lines.count("run") != 1:
+        raise BenchError(f"{deck.parent.name}: the deck must hold exactly one run line for its mismatch")
+    place = lines.index("run")
+    lines[place:place + 1] = [*mismatch.alter_lines(values), *mismatch.check_lines(values), "run"]
+    return "\n".join(lines) + "\n", values
+
+
+def iterations(output):
+    """Newton iterations of a run, operating point and transient together, from rusage all."""
+    found = re.findall(r"(?m)^Total iterations = (\d+)\s*$", output)
+    if len(found) != 1:
+        raise BenchError(f"the log gives {len(found)} counts of Newton iterations, not one")
+    return int(found[0])
+
+
+def transistor_count(deck):
+    try:
+        return len(mismatch.transistors(mismatch.read_deck(deck)))
+    except mismatch.MismatchError as error:
+        raise BenchError(f"{deck.parent.name}: {error}") from None
+
+
+def simulate(folder, text, probes, sample=None):
+    """One ngspice run in its own folder, with the mismatch of sample (seed, vt_sigma) when given.
+    Returns its table and its transistor-iterations."""
     folder.mkdir(parents=True, exist_ok=True)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
     (folder / ".spiceinit").write_text(corner_header.spiceinit(pdk_root))
-    (folder / "deck.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    deck = folder / "deck.sp"
+    values = None
+    if sample is not None:
+        text, values = with_mismatch(deck, text, *sample)
+    deck.write_text(text)
+    # stderr goes to a file of its own, because its warnings break the printed values' lines in one file
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as errors:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=errors).returncode
     output = (folder / "run.log").read_text(errors="replace")
-    problems = [line for line in output.splitlines()
+    warnings = (folder / "run.err").read_text(errors="replace")
+    problems = [line for line in (output + "\n" + warnings).splitlines()
                 if re.search(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|"
                              r"Unable to open|Undefined parameter|Too (few|many) parameters", line)]
     if status != 0 or problems:
         raise BenchError(f"{folder.name}: ngspice failed: {(problems or [f'exit code {status}'])[0]}; see {folder / 'run.log'}")
     if "divider_run_done" not in output:
         raise BenchError(f"{folder.name}: ngspice ended before its analysis finished; see {folder / 'run.log'}")
-    return read_waves(folder / "waves.txt", probes)
+    if values is not None:
+        try:
+            mismatch.check_printed(values, output)
+        except mismatch.MismatchError as error:
+            raise BenchError(f"{folder.name}: {error}") from None
+    try:
+        work = iterations(output) * transistor_count(deck)
+    except BenchError as error:
+        raise BenchError(f"{folder.name}: {error}") from None
+    return read_waves(folder / "waves.txt", probes), work
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def pad_figures(waves, vdd, rfactor, clocked, enabled=True):
@@ -222,7 +283,23 @@ def pad_figures(waves, vdd, rfactor, clocked, enabled=True):
     if found["toggles"]:
         phases = [waves[f"rph{index}"] for index in range(4)]
         found["quadrature_error_ps"] = 1e12 * measure.quadrature_error(time, phases, vdd / 2, start, stop, 2 / CLOCK)
+        found["spine_edge_ps"] = 1e12 * max(measure.slowest_edge(time, phase, 0.2 * vdd, 0.8 * vdd, start, stop)
+                                            for phase in phases)
     return found
+
+
+def seed_figures(clocked, sampled):
+    """Toggling and quadrature over the start runs without mismatch (clocked, a list) and the runs of the
+    mismatch seeds (sampled, by seed). Quadrature is given only when every run divides."""
+    if not clocked or not sampled:
+        raise BenchError("the summary needs the start runs and at least one mismatch seed")
+    figures = {"toggles_seeds": min(item["toggles"] for item in sampled.values())}
+    figures["toggles"] = min(figures["toggles_seeds"], *(item["toggles"] for item in clocked))
+    if figures["toggles"]:
+        figures["quadrature_nominal_ps"] = max(item["quadrature_error_ps"] for item in clocked)
+        seed, error = measure.worst_seed({seed: item["quadrature_error_ps"] for seed, item in sampled.items()})
+        figures["quadrature_error_ps"], figures["quadrature_worst_seed"] = error, seed
+    return figures
 
 
 def window_toggles(waves, vdd, frequency):
@@ -247,10 +324,18 @@ def main():
 
     # the idle run keeps the pads clocked, so nothing but the enable stops the path
     runs = {"start_a": ("a", True, True), "start_b": ("b", True, True), "quiet": ("a", False, True), "idle": ("a", True, False)}
+    seeds = list(dict.fromkeys([corner["lane_seed"], *SEEDS]))
+    started = cpu_seconds()
     with ThreadPoolExecutor(args.jobs) as pool:
         jobs = {name: pool.submit(simulate, folder / name, pad_deck(corner, header, netlist, *setup), PAD_PROBES)
                 for name, setup in runs.items()}
-        found = {name: pad_figures(job.result(), vdd, corner["rfactor"], *runs[name][1:]) for name, job in jobs.items()}
+        jobs.update({seed: pool.submit(simulate, folder / f"seed{seed}", pad_deck(corner, header, netlist, "a", True),
+                                       PAD_PROBES, (seed, corner["vt_sigma"]))
+                     for seed in seeds})
+        results = {key: job.result() for key, job in jobs.items()}
+    work = sum(result[1] for result in results.values())
+    found = {name: pad_figures(results[name][0], vdd, corner["rfactor"], *runs[name][1:]) for name in runs}
+    sampled = {seed: pad_figures(results[seed][0], vdd, corner["rfactor"], True) for seed in seeds}
     clocked = [found["start_a"], found["start_b"]]
 
     swing = 0.5 * min(item["clk_buf_mvppd"] for item in clocked) / 1e3
@@ -260,29 +345,43 @@ def main():
         jobs = {frequency: pool.submit(simulate, folder / f"window_{frequency / 1e9:g}ghz",
                                        window_deck(corner, header, netlist, frequency, swing, common), WINDOW_PROBES)
                 for frequency in frequencies}
-        divided = {frequency: window_toggles(job.result(), vdd, frequency) for frequency, job in jobs.items()}
+        results = {frequency: job.result() for frequency, job in jobs.items()}
+    work += sum(result[1] for result in results.values())
+    divided = {frequency: window_toggles(result[0], vdd, frequency) for frequency, result in results.items()}
     low, high = measure.window(divided, CLOCK)
+    cpu = cpu_seconds() - started
 
-    toggles = min(item["toggles"] for item in clocked)
-    print(f"note: divider bench at {corner['name']} from the schematic, pads at {PAD_SWING[corner['process']] * 1e3:.0f} mVppd")
+    summary = seed_figures(clocked, sampled)
+    toggles = summary["toggles"]
+    print(f"note: divider bench at {corner['name']} from the schematic, pads at {PAD_SWING[corner['process']] * 1e3:.0f} mVppd, "
+          f"mismatch seeds {', '.join(map(str, seeds))} at vt_sigma {corner['vt_sigma'] * 1e3:g} mV for one fin, start state a")
     print("note: window runs divided at " + ", ".join(f"{frequency / 1e9:g}" for frequency in frequencies if divided[frequency])
           + f" GHz of {', '.join(f'{value:g}' for value in WINDOW_GHZ)}")
+    for seed, item in sampled.items():
+        error = f"{item['quadrature_error_ps']:.3f} ps" if item["toggles"] else "none, no division"
+        print(f"note: seed {seed}: toggles {item['toggles']}, quadrature error {error}")
     print(f"toggles = {toggles}")
     print(f"toggles_start_a = {found['start_a']['toggles']}")
     print(f"toggles_start_b = {found['start_b']['toggles']}")
+    print(f"toggles_seeds = {summary['toggles_seeds']}")
     print(f"quiet_transitions = {found['quiet']['transitions']}")
     print(f"idle_transitions = {found['idle']['transitions']}")
     print(f"idle_power_uw = {found['idle']['power_uw']:.2f}")
     if toggles:
-        print(f"quadrature_error_ps = {max(item['quadrature_error_ps'] for item in clocked):.3f}")
+        print(f"quadrature_nominal_ps = {summary['quadrature_nominal_ps']:.3f}")
+        print(f"quadrature_error_ps = {summary['quadrature_error_ps']:.3f}")
+        print(f"quadrature_worst_seed = {summary['quadrature_worst_seed']}")
+        print(f"spine_edge_ps = {max(item['spine_edge_ps'] for item in clocked):.1f}")
     print(f"pad_mvppd = {min(item['pad_mvppd'] for item in clocked):.1f}")
     print(f"clk_buf_mvppd = {min(item['clk_buf_mvppd'] for item in clocked):.1f}")
     print(f"power_mw = {found['start_a']['power_mw']:.3f}")
     print(f"window_swing_mvppd = {swing * 1e3:.1f}")
     print(f"window_low_ghz = {low / 1e9:g}")
     print(f"window_high_ghz = {high / 1e9:g}")
+    print(f"cpu_s = {cpu:.0f}")
+    print(f"transistor_iterations = {work:.4g}")
     if not toggles:
-        print("divider: no division by two at 12.5 GHz, so the phases have no quadrature figure", file=sys.stderr)
+        print("divider: no division by two at 12.5 GHz in every run, so the phases have no quadrature figure", file=sys.stderr)
         return 1
     return 0
 

@@ -88,6 +88,47 @@ def quadrature_error(time, phases, threshold, start, stop, period):
     return worst
 
 
+def transition_times(time, values, low, high, start, stop):
+    """Durations of the rises from low to high inside the window, each timed from the last upward
+    crossing of low before the crossing of high. A rise that falls back below low is dropped."""
+    inside = span(time, start, stop)
+    time, values = time[inside], values[inside]
+    durations, since = [], None
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if before < low <= after:
+            since = time[index - 1] + (low - before) / (after - before) * (time[index] - time[index - 1])
+        if after < low:
+            since = None
+        elif since is not None and before < high <= after:
+            reached = time[index - 1] + (high - before) / (after - before) * (time[index] - time[index - 1])
+            durations.append(reached - since)
+            since = None
+    return durations
+
+
+def slowest_edge(time, values, low, high, start, stop):
+    """Longest rise from low to high or fall from high to low inside the window."""
+    if not low < high:
+        raise MeasureError(f"the edge levels {low} and {high} are not in order")
+    rises = transition_times(time, values, low, high, start, stop)
+    falls = transition_times(time, -values, -high, -low, start, stop)
+    if not rises or not falls:
+        raise MeasureError(f"{len(rises)} whole rises and {len(falls)} whole falls between {low:.3f} and {high:.3f} V")
+    return float(max(max(rises), max(falls)))
+
+
+def worst_seed(errors):
+    """Seed and value of the largest error in a mapping of seed to error; the first seed wins a tie."""
+    if not errors:
+        raise MeasureError("no seed has a quadrature error")
+    for seed, value in errors.items():
+        if not np.isfinite(value) or value < 0:
+            raise MeasureError(f"seed {seed} has the quadrature error {value!r}")
+    seed = max(errors, key=lambda key: errors[key])
+    return seed, float(errors[seed])
+
+
 def peak_to_peak(time, values, start, stop):
     inside = span(time, start, stop)
     return float(np.max(values[inside]) - np.min(values[inside]))

@@ -47,6 +47,8 @@ class PadFigures(unittest.TestCase):
         self.assertAlmostEqual(found["clk_buf_common"], 0.55, delta=1e-3)
         # ph3 3 ps late: errors 0, 0, 0, 3 less their mean of 0.75
         self.assertAlmostEqual(found["quadrature_error_ps"], 2.25, delta=0.05)
+        # 20 to 80 percent of the phases' 6 ps edges
+        self.assertAlmostEqual(found["spine_edge_ps"], 3.6, delta=0.05)
 
     def test_power_is_drawn_from_the_supply_less_the_termination(self):
         # ngspice gives a source's current into its positive node, so a drawn current is negative
@@ -139,6 +141,106 @@ class ReadWaves(unittest.TestCase):
             divider.read_waves(path, ["v(cp)", "v(cn)"])
 
 
+class SeedFigures(unittest.TestCase):
+    START = [{"toggles": 1, "quadrature_error_ps": 0.07}, {"toggles": 1, "quadrature_error_ps": 0.09}]
+
+    def test_worst_seed_in_either_order(self):
+        for sampled in ({11: {"toggles": 1, "quadrature_error_ps": 0.56}, 7: {"toggles": 1, "quadrature_error_ps": 1.06}},
+                        {7: {"toggles": 1, "quadrature_error_ps": 1.06}, 11: {"toggles": 1, "quadrature_error_ps": 0.56}}):
+            found = divider.seed_figures(self.START, sampled)
+            self.assertEqual(found["toggles"], 1)
+            self.assertEqual(found["quadrature_worst_seed"], 7)
+            self.assertAlmostEqual(found["quadrature_error_ps"], 1.06)
+            self.assertAlmostEqual(found["quadrature_nominal_ps"], 0.09)
+
+    def test_nominal_start_runs_do_not_set_the_seed_figure(self):
+        start = [{"toggles": 1, "quadrature_error_ps": 1.9}, {"toggles": 1, "quadrature_error_ps": 0.1}]
+        found = divider.seed_figures(start, {11: {"toggles": 1, "quadrature_error_ps": 0.4}})
+        self.assertAlmostEqual(found["quadrature_error_ps"], 0.4)
+        self.assertAlmostEqual(found["quadrature_nominal_ps"], 1.9)
+
+    def test_seed_that_does_not_divide_fails_toggles(self):
+        sampled = {11: {"toggles": 1, "quadrature_error_ps": 0.56}, 3: {"toggles": 0}}
+        found = divider.seed_figures(self.START, sampled)
+        self.assertEqual((found["toggles"], found["toggles_seeds"]), (0, 0))
+        self.assertNotIn("quadrature_error_ps", found)
+
+    def test_start_run_that_does_not_divide_fails_toggles(self):
+        found = divider.seed_figures([self.START[0], {"toggles": 0}], {11: {"toggles": 1, "quadrature_error_ps": 0.56}})
+        self.assertEqual((found["toggles"], found["toggles_seeds"]), (0, 1))
+
+    def test_no_seed_fails(self):
+        with self.assertRaises(divider.BenchError):
+            divider.seed_figures(self.START, {})
+
+
+DECK = """divider mismatch test
+.model nmos_lvt bsimcmg_va type=1
+.model pmos_lvt bsimcmg_va type=-1
+.subckt inv a y vdd vss nf=2
+Nn y a vss vss nmos_lvt l=21n nfin={nf}
+Np y a vdd vdd pmos_lvt l=21n nfin={nf}
+.ends
+xa in mid vdd 0 inv nf=4
+xb mid out vdd 0 inv nf=1
+.control
+run
+echo divider_run_done
+.endc
+.end
+"""
+
+
+class Mismatch(unittest.TestCase):
+    def deck(self, text=DECK, seed=11):
+        folder = pathlib.Path(tempfile.mkdtemp()) / "seed"
+        folder.mkdir()
+        return divider.with_mismatch(folder / "deck.sp", text, seed, 0.025)
+
+    def test_every_device_is_set_and_printed_before_the_run(self):
+        text, values = self.deck()
+        self.assertEqual(sorted(values), ["n.xa.nn", "n.xa.np", "n.xb.nn", "n.xb.np"])
+        lines = text.splitlines()
+        place = lines.index("run")
+        self.assertEqual(sum(line.startswith("alter @") for line in lines[:place]), 4)
+        self.assertEqual(sum(line.startswith("print @") for line in lines[:place]), 4)
+        self.assertIn(f"alter @n.xa.nn[delvtrand] = {values['n.xa.nn']:.9e}", lines)
+
+    def test_sigma_follows_the_fins(self):
+        # over many seeds a four-fin device spreads half as far as a one-fin device
+        four = [self.deck(seed=seed)[1]["n.xa.nn"] for seed in range(1, 201)]
+        one = [self.deck(seed=seed)[1]["n.xb.nn"] for seed in range(1, 201)]
+        self.assertAlmostEqual(np.std(four) / np.std(one), 0.5, delta=0.1)
+
+    def test_seeds_draw_apart_and_repeat(self):
+        self.assertEqual(self.deck(seed=11)[1], self.deck(seed=11)[1])
+        self.assertNotEqual(self.deck(seed=11)[1], self.deck(seed=1)[1])
+
+    def test_deck_without_one_run_line_fails(self):
+        with self.assertRaises(divider.BenchError):
+            self.deck(DECK.replace("run\n", ""))
+        with self.assertRaises(divider.BenchError):
+            self.deck(DECK.replace("run\n", "run\nrun\n"))
+
+
+class Iterations(unittest.TestCase):
+    def test_count_from_rusage(self):
+        log = "Total analysis time (seconds) = 16.4\nTotal iterations = 5712\nTransient iterations = 5533\n"
+        self.assertEqual(divider.iterations(log), 5712)
+
+    def test_missing_count_fails(self):
+        with self.assertRaises(divider.BenchError):
+            divider.iterations("Transient iterations = 5533\n")
+
+    def test_garbled_count_fails(self):
+        with self.assertRaises(divider.BenchError):
+            divider.iterations("Total iterations = 57x2\n")
+
+    def test_two_counts_fail(self):
+        with self.assertRaises(divider.BenchError):
+            divider.iterations("Total iterations = 5712\nTotal iterations = 10\n")
+
+
 class Decks(unittest.TestCase):
     CORNER = {"name": "tt", "process": "tt", "vdd": 0.7, "rfactor": 1.0}
 
@@ -149,6 +251,18 @@ class Decks(unittest.TestCase):
         # 50 ohm against 50 ohm halves the source: 134 mVppd differential is 134 mV a side at the source
         self.assertAlmostEqual(high - low, 0.134, delta=1e-4)
         self.assertAlmostEqual((high + low) / 2, 0.7 - 2 * 0.08, delta=1e-4)
+
+    def test_pad_source_starts_halfway_up_its_first_edge(self):
+        deck = divider.pad_deck(self.CORNER, "header.spice", "cells.spice", "a", clocked=True).splitlines()
+        for name in ("Vsp ", "Vsn "):
+            fields = next(line for line in deck if line.startswith(name)).split("(")[1].split()
+            # delay, rise and fall: 20 ps edges, the first one half done at the start
+            self.assertEqual(fields[2:5], ["-10.0p", "20.0p", "20.0p"])
+
+    def test_spine_carries_eight_lanes(self):
+        deck = divider.pad_deck(self.CORNER, "header.spice", "cells.spice", "a", clocked=True).splitlines()
+        spine = [line for line in deck if line.startswith("xspine")]
+        self.assertEqual(spine, ["xspine rph0 rph1 rph2 rph3 vdd_load 0 rx_lane_load lanes=8"])
 
     def test_start_states_are_opposite(self):
         first = divider.pad_deck(self.CORNER, "header.spice", "cells.spice", "a", clocked=True).splitlines()

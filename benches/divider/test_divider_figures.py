@@ -180,6 +180,74 @@ class Quadrature(unittest.TestCase):
             self.error(time, waves[:3])
 
 
+def trapezoid(time, period, rise, fall, delay=20e-12, low=0.0, high=SUPPLY):
+    """Linear rise from delay and linear fall from delay + period / 2, each over its own time."""
+    phase = np.mod(time - delay, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / fall, 0, 1)
+    return low + (high - low) * (up - down)
+
+
+class SlowestEdge(unittest.TestCase):
+    PERIOD = 160e-12
+
+    def edge(self, wave, time):
+        return measure.slowest_edge(time, wave, 0.2 * SUPPLY, 0.8 * SUPPLY, 0.1e-9, 1.1e-9)
+
+    def test_known_rise(self):
+        # 20 to 80 percent of a 50 ps linear rise takes 30 ps
+        time = np.arange(0, 1.2e-9, STEP)
+        self.assertAlmostEqual(self.edge(trapezoid(time, self.PERIOD, 50e-12, 20e-12), time) * 1e12, 30.0, delta=0.1)
+
+    def test_slow_fall_wins_in_either_order(self):
+        time = np.arange(0, 1.2e-9, STEP)
+        self.assertAlmostEqual(self.edge(trapezoid(time, self.PERIOD, 20e-12, 50e-12), time) * 1e12, 30.0, delta=0.1)
+        self.assertAlmostEqual(self.edge(trapezoid(time, self.PERIOD, 50e-12, 20e-12), time) * 1e12, 30.0, delta=0.1)
+
+    def test_one_slow_cycle_wins(self):
+        time = np.arange(0, 1.2e-9, STEP)
+        wave = trapezoid(time, self.PERIOD, 20e-12, 20e-12)
+        cycle = (time >= 500e-12) & (time < 660e-12)
+        wave[cycle] = trapezoid(time[cycle], self.PERIOD, 40e-12, 20e-12)
+        self.assertAlmostEqual(self.edge(wave, time) * 1e12, 24.0, delta=0.1)
+
+    def test_short_swing_fails(self):
+        # the far end of a slow spine swinging from 0.3 to 0.7 of the supply never falls to 0.2
+        time = np.arange(0, 1.2e-9, STEP)
+        wave = trapezoid(time, self.PERIOD, 20e-12, 20e-12, low=0.3 * SUPPLY, high=0.7 * SUPPLY)
+        with self.assertRaises(measure.MeasureError):
+            self.edge(wave, time)
+
+    def test_still_wave_fails(self):
+        time = np.arange(0, 1.2e-9, STEP)
+        with self.assertRaises(measure.MeasureError):
+            self.edge(np.full_like(time, SUPPLY), time)
+
+    def test_levels_out_of_order_fail(self):
+        time = np.arange(0, 1.2e-9, STEP)
+        with self.assertRaises(measure.MeasureError):
+            measure.slowest_edge(time, trapezoid(time, self.PERIOD, 20e-12, 20e-12), 0.8 * SUPPLY, 0.2 * SUPPLY, 0.1e-9, 1.1e-9)
+
+
+class WorstSeed(unittest.TestCase):
+    def test_largest_error_in_either_order(self):
+        self.assertEqual(measure.worst_seed({11: 0.56, 1: 1.06, 2: 0.88}), (1, 1.06))
+        self.assertEqual(measure.worst_seed({2: 0.88, 1: 1.06, 11: 0.56}), (1, 1.06))
+        self.assertEqual(measure.worst_seed({11: 1.06, 1: 0.56}), (11, 1.06))
+
+    def test_tie_goes_to_the_first_seed(self):
+        self.assertEqual(measure.worst_seed({11: 0.9, 3: 0.9}), (11, 0.9))
+
+    def test_no_seed_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.worst_seed({})
+
+    def test_garbled_error_fails(self):
+        for value in (float("nan"), float("inf"), -0.5):
+            with self.assertRaises(measure.MeasureError):
+                measure.worst_seed({11: 0.5, 1: value})
+
+
 class Levels(unittest.TestCase):
     def test_peak_to_peak_and_average(self):
         time = np.arange(0, 1e-9, STEP)
