@@ -9,7 +9,6 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -22,6 +21,7 @@ sys.path.insert(0, str(HERE))
 import corner_header  # noqa: E402
 import divider_figures as measure  # noqa: E402
 import mismatch  # noqa: E402
+import ngspice  # noqa: E402
 from ngspice_table import TableError, as_arrays, read_table  # noqa: E402
 
 CELLS = ["inv", "nand2", "dffr", "rx_term", "clk_buf", "clk_div", "clk_cmos"]
@@ -228,17 +228,10 @@ def simulate(folder, text, probes, sample=None):
         text, values = with_mismatch(deck, text, *sample)
     deck.write_text(text)
     # stderr goes to a file of its own, because its warnings break the printed values' lines in one file
-    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as errors:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=errors).returncode
-    output = (folder / "run.log").read_text(errors="replace")
-    warnings = (folder / "run.err").read_text(errors="replace")
-    problems = [line for line in (output + "\n" + warnings).splitlines()
-                if re.search(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|"
-                             r"Unable to open|Undefined parameter|Too (few|many) parameters", line)]
-    if status != 0 or problems:
-        raise BenchError(f"{folder.name}: ngspice failed: {(problems or [f'exit code {status}'])[0]}; see {folder / 'run.log'}")
-    if "divider_run_done" not in output:
-        raise BenchError(f"{folder.name}: ngspice ended before its analysis finished; see {folder / 'run.log'}")
+    try:
+        output = ngspice.run(folder, "deck.sp", "divider_run_done", log="run.log", errors="run.err")
+    except ngspice.NgspiceError as error:
+        raise BenchError(f"{folder.name}: ngspice {error}") from None
     if values is not None:
         try:
             mismatch.check_printed(values, output)
