@@ -216,6 +216,14 @@ class Mismatch(unittest.TestCase):
         self.assertEqual(self.deck(seed=11)[1], self.deck(seed=11)[1])
         self.assertNotEqual(self.deck(seed=11)[1], self.deck(seed=1)[1])
 
+    def test_transistor_count(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        (folder / "deck.sp").write_text(DECK)
+        self.assertEqual(divider.transistor_count(folder / "deck.sp"), 4)
+        (folder / "deck.sp").write_text(DECK.replace("xb mid out vdd 0 inv nf=1", "xb mid out vdd 0 nokit nf=1"))
+        with self.assertRaises(divider.BenchError):
+            divider.transistor_count(folder / "deck.sp")
+
     def test_deck_without_one_run_line_fails(self):
         with self.assertRaises(divider.BenchError):
             self.deck(DECK.replace("run\n", ""))
