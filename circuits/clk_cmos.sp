@@ -7,8 +7,8 @@ Xa2 ib y2 vdd vss inv nf=4
 Xa3 qb y3 vdd vss inv nf=4
 
 * gating and spine drivers
-* each phase drives 40 fF, then 625 ohm x rfactor to 40 fF more and the lanes, so the driver takes 96 fins
-* for a far-end 20 to 80 percent rise of about 40 ps at ss_cold; a fanout of about four ahead of it
+* each phase drives the spine's 40 fF, then its resistance to 40 fF more and the lanes, so the driver takes
+* 96 fins for far-end edges near the wire's own limit; a fanout of about four ahead of it
 Xb0 y0 z0 vdd vss inv nf=12
 Xb1 y1 z1 vdd vss inv nf=12
 Xb2 y2 z2 vdd vss inv nf=12
