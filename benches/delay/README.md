@@ -20,9 +20,9 @@ The sweep and lane decks leave out the pads, clk_buf and clk_div, on which no sw
 
 The sweep deck's cut of dly_line and clk_phbuf is made from the circuit files at every run (`one_phase.py`), so it follows any change to them. The other phases' chains must stay, because the code lines are shared: with those chains held still, sclk0's delay at ss_hot fell by 1.5 ps at code 0 and by about 0.2 ps more with each segment switched in (codes 8 and 16). Their phase trims, last stage pair and clk_phbuf gates load nothing that phase 0 sees. The lane bench's delay deck uses the same cut. Over the codes that both decks hold, the sweep deck's delay must agree with the lane deck's on average within 0.1 ps (sweep_offset_ps), or the bench fails.
 
-Each code is set ahead of a ph0 edge, the counted edge, and held until that edge has passed every load that the next change moves. The three lower code bits switch only the binary loads, the last of them on stage 8, so a change of them waits for the edge to reach n9; any other change waits for n11, the trim pair's first node. A change of the lower bits alone is set 80 ps ahead of the counted edge, and a change of the upper bits 160 ps ahead, so that the falling edge ahead of the counted one also meets settled segment lines. With both at 80 ps, the first edge after a segment line on the first stage pair turned on read up to 1.5 ps more delay than the next edge of the same code at ss_hot, because the falling edge before it had crossed that pair while the line was still moving, and the largest step read 2.0 ps with a step of -0.76 ps beside it (run d1_ss_hot). In the sweep deck this holds 111 codes for two periods and 16 for three at every corner run so far. The run goes on for one period after code 127's counted edge so that it reaches sclk0.
+Each code is set ahead of a ph0 edge, the counted edge, and held until that edge has passed every load that the next change moves. The three lower code bits switch only the binary loads, the last of them on stage 8, so a change of them waits for the edge to reach n9, and any other change waits for n11, the trim pair's first node. A change of the lower bits alone is set 80 ps ahead of the counted edge, and a change of the upper bits 160 ps ahead, so that the falling edge ahead of the counted one also meets settled segment lines. With both at 80 ps, the first edge after a segment line on the first stage pair turned on read up to 1.5 ps more delay than the next edge of the same code at ss_hot, because the falling edge before it had crossed that pair while the line was still moving, and the largest step read 2.0 ps with a step of -0.76 ps beside it (run by hand at commit be0044f). In the sweep deck this holds 111 codes for two periods and 15 for three at every corner run so far. The run goes on for one period after code 127's counted edge so that it reaches sclk0.
 
-In the lane deck the codes of the quadrature windows are held until the four phases' edges have passed the last segment load (four periods at every corner run so far), with the trims at 16. Then the delay code goes to 64, and a window of code 64 later each phase's trim steps through its 32 codes two periods apart. Each trim is set 140 ps before its phase's counted edge is due at the trim pair, timed from the shared run, so that this edge and the falling edge ahead of it both meet the new trim. At one period a code, the trim pair's slow edges at high codes carried the previous code into the next and gave steps of -1.16 and 2.57 ps at ss_hot (run d2_ss_hot).
+In the lane deck the codes of the quadrature windows are held until the four phases' edges have passed the last segment load (four periods at every corner run so far), with the trims at 16. Then the delay code goes to 64, and a window of code 64 later each phase's trim steps through its 32 codes two periods apart. Each trim is set 140 ps before its phase's counted edge is due at the trim pair, timed from the shared run, so that this edge and the falling edge ahead of it both meet the new trim. At one period a code, the trim pair's slow edges at high codes carried the previous code into the next and gave steps of -1.16 and 2.57 ps at ss_hot (run by hand at commit 84c8cf0).
 
 ## Figures
 
@@ -48,37 +48,39 @@ The shared run checks every code line against the stage it loads. A line must se
 
 A failed or aborted ngspice run, a missing or garbled table or log, lines that settle slower than that, a code or trim code without a counted edge, a quadrature window without the four slicer clocks, a code left out, or a sweep deck whose delay is off the lane deck's makes the bench exit non-zero.
 
-The first edge after a code change still reads the code lines' last settling. At ss_hot it read up to 0.32 ps more delay than the next edge of the same window (code 96, reached from code 80), which delay_spread_ps shows. The sweep deck reads the first edge of every code, as the earlier single lane deck did.
+The sweep deck reads the first counted edge of every code. delay_spread_ps, the largest difference between the counted edges of one window, stays below 0.08 ps at every corner.
 
 The project's rows hold range_ps at least 65, step_ps at most 2.2 at ss_hot, sclk_quad_error_ps at most 2, ptrim_range_ps at least 30 at ss_hot and ptrim_step_ps at most 2. The specification's rows hold range_ps at least 40 and step_ps at most 2.5 at every corner.
 
 ## Results
 
-Schematic, runs by hand at each corner on this version of the bench (`run_delay.py --corner X`).
+Schematic, runs by hand at each corner (`run_delay.py --corner X`) at commit 4346d73, on the delay line with its junction-loaded drivers, the RX clock path with the spine's wire and 96-fin spine drivers, and this version of the bench. Every row is met at every corner.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| range_ps | 72.12 | 77.57 | 72.79 | 71.62 |
-| step_ps | 0.729 | 0.766 | 0.694 | 0.736 |
-| min_step_ps | 0.434 | 0.325 | 0.410 | 0.484 |
-| ptrim_range_ps | 32.50 | 39.69 | 36.92 | 27.91 |
-| ptrim_step_ps | 1.229 | 1.587 | 1.431 | 1.244 |
-| ptrim_min_step_ps | 0.608 | 0.680 | 0.475 | 0.595 |
-| sclk_quad_error_ps | 0.250 | 0.346 | 0.253 | 0.225 |
-| quad_error_ps | 0.013 | 0.041 | 0.007 | 0.007 |
-| t_clk0_ps | 193.9 | 254.9 | 234.1 | 156.4 |
-| delay_spread_ps | 0.053 | 0.321 | 0.125 | 0.020 |
-| sweep_offset_ps | -0.007 | -0.017 | -0.007 | -0.002 |
-| clk_div_in_mvppd | 536.8 | 455.2 | 487.1 | 574.5 |
-| lane_power_mw | 0.652 | 0.523 | 0.511 | 0.841 |
-| i_shared_ma | 1.098 | 0.891 | 1.199 | 1.431 |
-| code_settle_ps, trim_settle_ps | 46.4, 13.4 | 56.5, 17.5 | 50.5, 17.5 | 36.3, 13.3 |
-| window_ps, quad_window_ps | 320, 480 | 320, 480 | 320, 480 | 320, 480 |
-| CPU seconds, shared, sweep and lane deck | 47, 336, 154 | 57, 456, 223 | 46, 380, 177 | 47, 355, 157 |
-| Newton iterations, shared, sweep and lane deck | 5,551, 88,514, 24,813 | 5,414, 85,735, 23,827 | 5,964, 86,283, 24,309 | 6,001, 90,082, 25,367 |
+| range_ps | 71.53 | 75.30 | 71.81 | 71.26 |
+| step_ps | 0.652 | 0.782 | 0.693 | 0.628 |
+| min_step_ps | 0.427 | 0.178 | 0.366 | 0.498 |
+| ptrim_range_ps | 31.07 | 35.84 | 35.08 | 26.18 |
+| ptrim_step_ps | 1.295 | 1.821 | 1.667 | 1.010 |
+| ptrim_min_step_ps | 0.295 | 0.250 | 0.073 | 0.563 |
+| sclk_quad_error_ps | 0.131 | 0.179 | 0.136 | 0.113 |
+| quad_error_ps | 0.009 | 0.038 | 0.007 | 0.001 |
+| t_clk0_ps | 254.5 | 336.7 | 304.3 | 201.5 |
+| delay_spread_ps | 0.040 | 0.049 | 0.009 | 0.073 |
+| sweep_offset_ps | -0.007 | 0.003 | 0.002 | 0.002 |
+| clk_div_in_mvppd | 519.5 | 419.9 | 461.2 | 561.7 |
+| lane_power_mw | 0.792 | 0.648 | 0.633 | 1.008 |
+| i_shared_ma | 3.116 | 2.728 | 3.085 | 3.729 |
+| code_settle_ps, code_margin_ps, trim_settle_ps | 39.7, 30.7, 16.3 | 53.5, 20.1, 21.5 | 47.6, 24.4, 20.0 | 33.0, 35.0, 12.0 |
+| spine_delay_ps | 45.6 | 58.0 | 50.5 | 37.0 |
+| window_ps, binary_window_ps, quad_window_ps | 480, 320, 640 | 480, 320, 640 | 480, 320, 640 | 480, 320, 480 |
+| CPU seconds, shared, sweep and lane deck | 28, 200, 142 | 29, 194, 129 | 37, 204, 114 | 24, 185, 153 |
+| Newton iterations, shared, sweep and lane deck | 5,121, 88,782, 36,974 | 4,862, 83,662, 35,488 | 5,084, 87,427, 36,741 | 5,163, 89,636, 35,124 |
+| transistor-iterations | 7.66e7 | 7.27e7 | 7.57e7 | 7.57e7 |
 
-The phase trims' figures are the worst of the four phases, whose trims are the same circuit and differ only in their place on the spine. The shared deck holds 915 transistors, the sweep deck 496 and the lane deck 754. The sweep deck simulates 41.7 ns and the lane deck 10.5 ns, both at a 2 ps largest step. Against the earlier bench, which swept the codes on the lane deck, range_ps moved by at most 0.03 ps and step_ps by at most 0.012 ps, and every trim figure and the shared deck's figures are unchanged. sclk_quad_error_ps moved by up to 0.04 ps and delay_spread_ps grew, because every quadrature window now holds two edges of sclk0. The lane power is now the mean over the quadrature windows and came out 2.0 to 3.0 % higher.
+The phase trims' figures are the worst of the four phases, whose trims are the same circuit and differ only in their place on the spine. Their ranges differ by at most 0.06 ps. The shared deck holds 915 transistors, the sweep deck 496 and the lane deck 754. The sweep deck simulates 43.8 to 44.0 ns and the lane deck 16.1 to 17.4 ns, both at a 2 ps largest step. The CPU seconds were measured beside up to six other simulations on an 8-core machine.
 
-The bench's cost is 6.5e7 to 6.9e7 transistor-iterations a corner, against 8.3e7 to 8.7e7 for the earlier bench. The CPU seconds above come from later runs by hand of the same decks, which gave the same Newton iterations and figures on a machine shared with up to seven other simulations (537 to 736 CPU seconds a corner). The first runs, beside up to eleven others, took 740 to 921. The sweep deck takes about two thirds of it and the lane deck a quarter. The project's goal of 3 CPU minutes a corner is not met, and no cut that keeps every figure's meaning was found. Each code of the sweep must be held for two periods, because an edge takes 153 to 230 ps at ss_hot (91 to 162 ps at ff_cold) from ph0 to the trim pair and its code must be settled 60 ps before it leaves the spine, so one period would allow at most 100 ps. The 128 codes then need 41 ns of a deck whose other phases' chains, a third of its 496 transistors, must run (Decks), about 86,000 Newton iterations at a 2 ps largest step. A larger step stops at ff_cold with a singular matrix, and a 2.5 ps step saved about 12 % of the sweep at ff_cold while every delay per code rose by 0.23 to 0.37 ps (design failures, Singular matrices at a larger time step).
+Against the bench before junction loads (6.5e7 to 6.9e7 transistor-iterations a corner) the cost rose by about 11%. The sweep holds the 15 codes whose next change moves the upper bits for three periods and the other 111 for two (43.9 ns against 41.7 ns), the quadrature windows take four periods instead of three, and each trim code two periods instead of one (about 5 ns more of the lane deck). Holding every code of the sweep until its edge had passed the last segment load would have put every window on three periods, because an edge now takes 266 ps at ss_hot from ph0 to the trim pair, and would have raised the sweep's cost by half. The project's goal of 3 CPU minutes a corner is not met. A larger time step stops at ff_cold with a singular matrix, and a 2.5 ps step moved every delay per code by 0.23 to 0.37 ps (design failures, Singular matrices at a larger time step).
 
-At ss_hot the span from ph0 to the trim pair at code 127 is 229.99 ps, against the 230 ps that a window of two periods allows with LEAD and MARGIN. A slightly slower line therefore puts every sweep window on three periods, which still measures correctly but raises the sweep's cost by half (104,631 Newton iterations in a trial at 2.5 ps).
+A further cut was not made: the trim sweep could run on the sweep deck for phase 0 alone, about 7% less, but the ptrim rows read the worst of the four phases.

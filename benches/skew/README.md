@@ -38,7 +38,7 @@ A run fails when ngspice exits non-zero, prints an error or stops before the end
 
 ## Results
 
-Schematic, runs by hand (`skew.py --corner X --jobs 1`) on the delay line with its junction-loaded code and trim drivers and on the RX clock path with the spine's wire and 96-fin spine drivers. Each run holds 1,486 transistors.
+Schematic, runs by hand (`skew.py --corner X --jobs 1`) at commit 4346d73, on the delay line with its junction-loaded code and trim drivers and on the RX clock path with the spine's wire and 96-fin spine drivers. Each run holds 1,486 transistors.
 
 | Figure | ss_hot | tt |
 |---|---|---|
@@ -55,4 +55,4 @@ Schematic, runs by hand (`skew.py --corner X --jobs 1`) on the delay line with i
 
 The residual meets its row at both corners. The state difference does not: at ss_hot it is 4.03 ps against 1.25, at seed 3, whose forwarded clock alternates its periods by 1.53 ps, and it stays in signoff/pending. The cost is 1.19e8 transistor-iterations at ss_hot and 2.5e7 at tt. The first run of each corner also carries the trim table and takes about 2.5 times the iterations of the others. The CPU seconds were measured beside up to six other simulations on an 8-core machine.
 
-An earlier run at ss_hot with the trim pair driven by four-fin stages (run s1_ss_hot) gave a raw skew of 9.70 ps, a state difference of 5.85 ps and a residual of 0.85 ps, and its table read phase 0 at code 31 2.5 ps below code 24, because the trim pair's nodes no longer swung to the rails at high codes.
+An earlier run at ss_hot with the trim pair driven by four-fin stages (run by hand at commit be0044f) gave a raw skew of 9.70 ps, a state difference of 5.85 ps and a residual of 0.85 ps, and its table read phase 0 at code 31 2.5 ps below code 24, because the trim pair's nodes no longer swung to the rails at high codes.
