@@ -48,7 +48,7 @@ def trim_pins(phase):
 
 
 # the trim pair's first node n11 is the first past the segment loads, and n9 the first past the binary loads
-# of the lower code bits; a code must hold until an edge has passed every load that its next change moves
+# of the lower code bits. A code must hold until an edge has passed every load that its next change moves
 SEGMENTS_PAST = 11
 BINARY_PAST = 9
 LOW_BITS = 3

@@ -358,13 +358,13 @@ def code_schedule(codes, driver_delay, reach):
     next one as many whole periods after the last as reach(code, following) plus MARGIN and the next lead
     take; reach is the span from ph0 to the node that the change to following must wait for."""
     offset = SOURCE_START + driver_delay
-    ahead = lead(codes[0], codes[1])
-    edge = offset + PERIOD * np.ceil((LANE_WARMUP + ahead - offset) / PERIOD)
-    schedule = [(0.0, codes[0]), (float(edge - ahead), codes[1])]
+    early = lead(codes[0], codes[1])
+    edge = offset + PERIOD * np.ceil((LANE_WARMUP + early - offset) / PERIOD)
+    schedule = [(0.0, codes[0]), (float(edge - early), codes[1])]
     for code, following in zip(codes[1:-1], codes[2:]):
-        ahead = lead(code, following)
-        edge += PERIOD * np.ceil((reach(code, following) + MARGIN + ahead) / PERIOD)
-        schedule.append((float(edge - ahead), following))
+        early = lead(code, following)
+        edge += PERIOD * np.ceil((reach(code, following) + MARGIN + early) / PERIOD)
+        schedule.append((float(edge - early), following))
     return schedule, float(edge + reach(codes[-1], None) + MARGIN)
 
 
