@@ -67,6 +67,8 @@ Runs by hand of commit c221385 at the four corners (schematic, junction areas on
 
 The main tails stay above the model's saturation voltage at the lowest output with full taps at every corner, by 21.6 mV at ss_cold. Their current still falls by 6 to 8 percent there against taps at zero, which is the output conductance of the 21 nm tails over the 58 to 146 mV that their drain moves, not a loss of saturation. main_ma runs 2 to 5 percent above main_held_ma. The excess grew with the tail width in the sizing runs, as the charge of a main tail that discharges while its window is closed and is charged again from the line when it opens would, but this was not measured apart. The range is smallest at ss_hot, where the line's own ISI puts code 0 at -1.9 dB. The first code's step is the largest at every corner. At tt (commit bc22b3b) code 1 lowered the steady level by 10.8 mV against 7.6 to 9.9 mV for each code above it, and raised the first symbol by 14.8 mV against 4.8 to 8.7 mV, so the first LSB alone counts for more than one LSB in both. The cause is not established. At ff_cold the data crossing now comes 1.4 ps after the forwarded clock's, so clock_offset_ps wraps to 38.60 (1.28 ps before these sizes).
 
+At two crossed corners of tools/crossed_corners.toml the range is 7.341 dB (x_ss_cold_rc_high) and 6.141 dB (x_ff_cold_rc_high), with the largest steps 0.798 and 0.945 dB and the level ratio 0.9951 and 0.9828 (same commit). x_ff_cold_rc_high misses 7 dB, as it did before these sizes (6.370 dB), because code 0 sits at -2.8 dB there and main_ma runs 7 percent above main_held_ma.
+
 Before these sizes (window gates at fanout sixteen, tail units of 12 fins), the same testbench gave a range of 5.86 dB at ss_hot and 8.03 dB at ff_cold, and the held deck at ss_cold, at the lowest output of 255 mV that the sweep then gave, put the tails at 140 mV against a saturation voltage of 174 mV with the main current at 0.884 of its value at taps zero. The slow window gates alone cost 30 mV of dip at the lowest output at ss_cold and 1.45 dB of range at ss_hot.
 
 ## Fault
