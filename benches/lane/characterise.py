@@ -3,7 +3,7 @@ the slicer clocks' lags, the clock at the pads, and the clock path's delay per c
 import re
 import sys
 
-from decks import (DELAY_POINTS, DELAY_TRIM_POINTS, SLOT, THRESHOLD_LSB, TRIM_LSB, UI, Lane,
+from decks import (DELAY_POINTS, DELAY_TRIM_POINTS, IDLE_WORDS, PRBS_PERIOD, SLOT, THRESHOLD_LSB, TRIM_LSB, UI, Lane,
                    delay_deck, delay_steps)
 from spice import ROOT, BenchError, rising, simulate
 
@@ -259,16 +259,18 @@ def pulse_at_taps(pulse, post1, post2, step=1e-12):
     return total
 
 
-def neighbour_shifts(lane):
-    """Symbols by which the lane deck advances the victim's level sequence on the lower and the upper
-    neighbour, read back from the sources that its line_and_channel writes for a known sequence."""
+def neighbour_shifts(lane, own):
+    """Symbols by which the lower and the upper neighbour's sequence in the lane deck leads the lane's own
+    (own, its levels from the first symbol on), read back from the sources that line_and_channel writes."""
     import numpy
-    import random
+    period = PRBS_PERIOD
+    if len(own) < period or any(level != own[number % period] for number, level in enumerate(own)):
+        raise BenchError(f"the lane's own {len(own)} levels do not repeat every {period} symbols")
     probe = Lane(lane.params, [])
-    draw = random.Random(7)
-    levels = [draw.choice([-3, -1, 1, 3]) for _ in range(192)]
-    probe.aggressor_levels = levels
+    probe.neighbour_delay = lane.neighbour_delay
+    probe.symbols = [0] * len(own)
     lines = probe.line_and_channel(False)
+    start = probe.symbol_time(32 * IDLE_WORDS) + probe.neighbour_delay
     shifts = []
     for name in NEIGHBOURS:
         source = next((line for line in lines if line.split()[0] == f"V{name}p"), None)
@@ -276,13 +278,48 @@ def neighbour_shifts(lane):
             raise BenchError(f"the lane deck has no source V{name}p")
         points = numpy.array([float(word.rstrip("p")) for word in source[source.index("pwl(") + 4:source.rindex(")")].split()])
         times, volts = points[0::2] * 1e-12, points[1::2]
-        middles = probe.first_symbol + (numpy.arange(len(levels)) + 0.5) * UI
+        middles = start + (numpy.arange(len(own)) + 0.5) * UI
         sent = numpy.rint((numpy.interp(middles, times, volts) - (probe.vdd - 0.32)) / 0.25 * 3).astype(int).tolist()
-        found = [shift for shift in range(len(levels)) if levels[shift:] + levels[:shift] == sent]
+        found = [shift for shift in range(period) if all(level == own[(number + shift) % period] for number, level in enumerate(sent))]
         if len(found) != 1:
-            raise BenchError(f"the lane deck's {name} carries no shifted copy of the victim's levels")
+            raise BenchError(f"the lane deck's {name} carries no shifted copy of the lane's own levels from its first symbol on")
         shifts.append(found[0])
     return shifts
+
+
+def launch_delay(lane, path):
+    """How much later the lane's own symbols reach the line's near end than the neighbours' do, when both
+    start on the same symbol: each driver's pulse and each neighbour's, taken half way up its rising edge."""
+    import numpy
+    names = ["outp", "outn", *(f"{name}{side}" for name in NEIGHBOURS for side in "pn")]
+    table = as_arrays(read(path, names))
+    time = table["time"]
+    drivers, neighbours = pulse_symbols()
+
+    def rise(signal, number, what):
+        origin = lane.symbol_time(number)
+        grid = origin + numpy.arange(-2 * UI, 4 * UI, 0.25e-12)
+        if grid[0] < time[0] or grid[-1] > time[-1]:
+            raise BenchError(f"{what}'s pulse is not inside the characterisation run")
+        piece = numpy.interp(grid, time, signal)
+        base = numpy.mean(piece[grid < origin])
+        top = int(numpy.argmax(piece))
+        height = piece[top] - base
+        if not height > 0.01:
+            raise BenchError(f"{what} shows no pulse at the line's near end ({height * 1e3:.2f} mV)")
+        above = numpy.nonzero(piece[:top + 1] - base >= height / 2)[0]
+        first = int(above[0])
+        if first == 0 or grid[first] < origin:
+            raise BenchError(f"{what}'s pulse rises before its own symbol")
+        low, high = piece[first - 1] - base, piece[first] - base
+        return grid[first - 1] + (height / 2 - low) / (high - low) * (grid[first] - grid[first - 1]) - origin
+
+    own = [rise(table["outp"] - table["outn"], drivers[driver], f"driver {driver}") for driver in range(4)]
+    others = [rise(table[f"{name}p"] - table[f"{name}n"], neighbours[name], name) for name in NEIGHBOURS]
+    delay = float(numpy.mean(own) - numpy.mean(others))
+    if not -UI < delay < 4 * UI:
+        raise BenchError(f"the lane's symbols reach the line {delay * 1e12:.1f} ps after the neighbours'")
+    return delay
 
 
 def model_parameters(found, delays, trims, offsets, codes, params, corner, shifts, state1_lags=None):
@@ -307,8 +344,9 @@ def model_parameters(found, delays, trims, offsets, codes, params, corner, shift
         "source": f"lane bench at {corner}: pulse deck, delay deck and offset deck of this run, schematic",
         "ui_s": UI,
         "pulses": [{"start_s": 0.0, "step_s": 1e-12, "values_v": [float(value) for value in pulse]} for pulse in pulses],
-        "crosstalk": [{"start_s": float(found["crosstalk_start_s"]), "step_s": 1e-12, "values_v": [float(value) for value in response]}
-                      for response in found["crosstalk"]],
+        # the PRBS run starts its neighbours later by the lane's launch delay than the pulse deck does
+        "crosstalk": [{"start_s": float(found["crosstalk_start_s"] + found["neighbour_delay_s"]), "step_s": 1e-12,
+                       "values_v": [float(value) for value in response]} for response in found["crosstalk"]],
         "levels": [-3.0, -1.0, 1.0, 3.0],
         "thr_lsb_v": THRESHOLD_LSB,
         "trim_lsb_v": TRIM_LSB,

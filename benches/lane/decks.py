@@ -131,6 +131,39 @@ def bit_sources(words, initial, first_change, vdd, edge=20e-12):
     return lines
 
 
+# the lane under test and its neighbours in the logic's numbering, agg1 the lower neighbour (the model's
+# lane l - 1) and agg2 the upper
+LANE = 0
+NEIGHBOUR_LANES = {"agg1": 7, "agg2": 1}
+PRBS_PERIOD = 127
+
+
+def lane_seed(lane):
+    """Seed of a lane's generator in die A's logic."""
+    return (19 * lane) % 127 + 1
+
+
+def generator_levels(seed, count):
+    """Levels of the first count symbols that die A's generator sends from seed after a restart, marker word
+    left out: x[n] = x[n-7] xor x[n-6] from the seed's seven bits (bit 0 oldest), paired msb first."""
+    if not 0 < seed < 128:
+        raise BenchError(f"seed {seed} is no non-zero 7-bit seed")
+    bits = [(seed >> bit) & 1 for bit in range(7)]
+    while len(bits) < 7 + 2 * count:
+        bits.append(bits[-7] ^ bits[-6])
+    table = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
+    return [table[bits[7 + 2 * symbol], bits[8 + 2 * symbol]] for symbol in range(count)]
+
+
+def neighbour_levels(count):
+    """Each neighbour's levels from the lane's first symbol on, repeating every PRBS7 period."""
+    found = {}
+    for name, lane in NEIGHBOUR_LANES.items():
+        period = generator_levels(lane_seed(lane), PRBS_PERIOD)
+        found[name] = [period[number % PRBS_PERIOD] for number in range(count)]
+    return found
+
+
 def aggressor_sources(name, levels, start, vdd):
     """A neighbour pair driven through 50 ohm per side at the victim's launch swing, 10 ps edges."""
     common = vdd - 0.32
@@ -176,7 +209,9 @@ class Lane:
         self.low_half_slot = 6
         self.high_half_slot = 0
         self.symbols = []
-        self.aggressor_levels = []
+        # the neighbours send their first symbol this long after the lane's own first window opens, so
+        # that both reach the pads together; the characterisation measures it
+        self.neighbour_delay = 0.0
         # every deck of the bench starts the RX divider in state 0 (divider_state), and the runs whose
         # waves are read check it
         self.divider_state = 0
@@ -405,10 +440,13 @@ class Lane:
                  "xtxclock ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 clk_en vref clkp clkn vdda 0 tx_clock",
                  "xchannel agg1p agg1n outp outn agg2p agg2n agg1p_far agg1n_far inp inn agg2p_far agg2n_far 0 chan_lane",
                  "xclockchannel clkp clkn clkp_far clkn_far 0 chan_pair"]
-        for name, shift in (("agg1", 41), ("agg2", 83)):
-            neighbour = [] if quiet_neighbours else self.aggressor_levels[shift:] + self.aggressor_levels[:shift]
-            lines += aggressor_sources(name, neighbour, self.first_symbol, self.vdd)
-            lines.append(f"x{name}term {name}p_far {name}n_far vddb 0 rx_term")
+        sequences = neighbour_levels(0 if quiet_neighbours else len(self.symbols))
+        start = self.symbol_time(32 * IDLE_WORDS) + self.neighbour_delay
+        # the neighbours' far ends sit on a supply of their own, so the lane's energy carries none of it
+        lines.append("Vsupn vddn 0 {vdd}")
+        for name, levels in sequences.items():
+            lines += aggressor_sources(name, levels, start, self.vdd)
+            lines.append(f"x{name}term {name}p_far {name}n_far vddn 0 rx_term")
         lines.append("xrxterm inp inn vddb 0 rx_term")
         lines.append("xrxclock clkp_far clkn_far rx_clk_en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
         for index in range(1, 8):

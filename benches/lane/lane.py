@@ -14,8 +14,8 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import hierarchy  # noqa: E402
-from characterise import (BACKGROUND, characterise, delay_per_code, model_parameters, neighbour_shifts,  # noqa: E402
-                          pulse_pattern, read)
+from characterise import (BACKGROUND, NEIGHBOURS, characterise, delay_per_code, launch_delay, model_parameters,  # noqa: E402
+                          neighbour_shifts, pulse_pattern, read)
 from decks import (ASSEMBLIES, BIT_RATE, COMPARED_WORDS, IDLE_WORDS, PRBS_PHASE_START, SENT_WORDS, SLOT, UI, WARMUP_WORDS, WORD,  # noqa: E402
                    Lane, default_codes, levels_of, symbols_of, words_from_symbols, words_from_tool)
 from spice import COST, ROOT, BenchError, cpu_seconds, figures, simulate, tool  # noqa: E402
@@ -85,9 +85,8 @@ def main():
     lane = Lane(params, standins, PRBS_PHASE_START)
     print(f"note: lane bench at {params['corner']}, stand-ins: {', '.join(standins) or 'none'}")
     gray = words_from_tool(SENT_WORDS)
-    lane.aggressor_levels = levels_of(gray)
     if not args.report_only:
-        codes, model = train(lane, folder, header, netlist)
+        codes, model = train(lane, folder, header, netlist, levels_of(gray))
         run_prbs(lane, folder, header, netlist, gray, codes)
     else:
         model = json.loads((folder / "model.json").read_text())
@@ -127,7 +126,7 @@ def slicer_offsets(lane, folder, header, netlist):
     return [own[index:] + own[:index] for index in range(8)]
 
 
-def train(lane, folder, header, netlist):
+def train(lane, folder, header, netlist, own):
     sample = mismatch_sample(lane)
 
     # isolated +1 pulses on -1, one on each driver, then one on each neighbour with the victim quiet; taps
@@ -136,6 +135,7 @@ def train(lane, folder, header, netlist):
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), "v(clkp_far)", "v(clkn_far)"]
     if not lane.standins:
         probes += [name for name in hierarchy.divider_state.probes() if name not in probes]
+        probes += ["v(outp)", "v(outn)", *(f"v({name}{side})" for name in NEIGHBOURS for side in "pn")]
     title = f"lane characterisation at {lane.params['corner']}"
     if lane.standins:
         timing = lane
@@ -153,6 +153,9 @@ def train(lane, folder, header, netlist):
         # the lags and t0 belong to the state that the PRBS run holds, so the pulse deck's state is checked too
         print(f"char_divider_state = {divider_state_of(timing, folder / 'wave_char.txt', timing.first_symbol + 16 * UI, 'pulse deck')}")
     found = characterise(timing, folder / "wave_char.txt")
+    # the neighbours' sources carry no driver, so they start as much later as the lane's own driver takes
+    found["neighbour_delay_s"] = 0.0 if lane.standins else launch_delay(timing, folder / "wave_char.txt")
+    lane.neighbour_delay = found["neighbour_delay_s"]
     delays, trims = delay_per_code(lane, folder, header, netlist, found, sample)
     codes = choose_taps(found)
     offsets = slicer_offsets(lane, folder, header, netlist)
@@ -169,6 +172,7 @@ def train(lane, folder, header, netlist):
     for name, response in zip(("lower", "upper"), found["crosstalk"]):
         print(f"crosstalk_{name}_max_mv = {max(response) * 1e3:.3f}")
         print(f"crosstalk_{name}_min_mv = {min(response) * 1e3:.3f}")
+    print(f"neighbour_delay_ps = {found['neighbour_delay_s'] * 1e12:.2f}")
     print(f"t0_ps = {found['t0'] * 1e12:.2f}")
     for phase in range(4):
         print(f"sclk{phase}_lag_ps = {found['lags'][phase] * 1e12:.2f}")
@@ -181,7 +185,10 @@ def train(lane, folder, header, netlist):
 
     # the logic trains lane 0 on the model, with this corner's parameters; the decks run in divider state 0
     print("note: no lags of divider state 1 yet, so the model takes state 0's lags for both states")
-    parameters = model_parameters(found, delays, trims, offsets, codes, lane.params, lane.params["corner"], neighbour_shifts(lane))
+    shifts = neighbour_shifts(lane, own)
+    for name, shift in zip(("lower", "upper"), shifts):
+        print(f"neighbour_{name}_lead_symbols = {shift}")
+    parameters = model_parameters(found, delays, trims, offsets, codes, lane.params, lane.params["corner"], shifts)
     codes, model = train_on_model(folder, parameters, codes)
     print(f"delay_code = {codes['delay']}")
     for phase in range(4):

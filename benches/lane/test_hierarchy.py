@@ -142,7 +142,6 @@ class LaneDeck(unittest.TestCase):
         netlist = folder / "cells.spice"
         netlist.write_text("\n".join(path.read_text() for path in sorted((decks.ROOT / "circuits").glob("*.sp"))))
         cls.lane = decks.Lane({"vdd": 0.7, "corner": "tt"}, [])
-        cls.lane.aggressor_levels = [3, -1, 1, -3] * 16
         cls.symbols = ([0, 1, 3, 2, 2, 0, 1] * 40)[:256]
         cls.initial = decks.words_from_symbols(([3, 2, 0, 1, 1] * 7)[:32])[0]
         cls.stop = 2e-9

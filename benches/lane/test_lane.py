@@ -404,7 +404,6 @@ class PhaseTrim(unittest.TestCase):
         corner_header.main_for("tt", folder)
         text = self.deck()
         whole = decks.Lane({"vdd": VDD, "corner": "tt"}, [])
-        whole.aggressor_levels = [1] * 64
         lane_text = whole.deck("lane", folder, folder / "header.spice", folder / "cells.spice", [0] * 64, 0, decks.default_codes(),
                                1e-9, ["v(inp)"], "wave.txt")
         # a slicer's key starts at its phase, below rx_data in the lane deck
@@ -486,7 +485,6 @@ class PulseDeck(unittest.TestCase):
 
     def test_clock_buffer_draws_the_lane_decks_mismatch(self):
         lane_deck = decks.Lane({"vdd": VDD, "corner": "tt"}, [])
-        lane_deck.aggressor_levels = [1] * 64
         text = lane_deck.deck("lane", pathlib.Path(self.folder.name), self.header, self.netlist, [0] * 64, 0,
                               decks.default_codes(), 1e-9, ["v(inp)"], "wave.txt")
         pulse = {name: value for name, value in self.devices(self.text, "pulse.sp").items() if ".xtxcore.xclkbuf." in name}
@@ -597,6 +595,119 @@ class DividerState(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(spice.BenchError):
                 lane.divider_state_of(bench(), self.write(folder, initial=1), 2.4e-9, "pulse deck")
+
+
+class Neighbours(unittest.TestCase):
+    def test_generator_gives_the_documented_first_word(self):
+        # word 0 of prbs_words (5f2b9a278a18207f) comes from the seven bits ahead of seven ones
+        self.assertEqual(decks.generator_levels(42, 32), decks.levels_of([0x5F2B9A278A18207F]))
+
+    def test_each_seed_repeats_every_127_symbols(self):
+        for lane_number in range(8):
+            levels = decks.generator_levels(decks.lane_seed(lane_number), 3 * 127)
+            self.assertEqual(levels[127:254], levels[:127])
+            self.assertNotEqual(levels[1:128], levels[:127])
+            self.assertEqual(sorted(set(levels)), [-3, -1, 1, 3])
+
+    def test_seeds_are_the_logics(self):
+        text = (spice.ROOT / "rtl" / "die_a.sv").read_text()
+        self.assertIn("prbs_gen #(.SEED(7'((l * 19) % 127 + 1)))", text)
+        self.assertEqual([decks.lane_seed(number) for number in (0, 1, 7)], [1, 20, 7])
+
+    def test_zero_seed_fails(self):
+        for seed in (0, 128):
+            with self.assertRaises(spice.BenchError):
+                decks.generator_levels(seed, 8)
+
+    def test_neighbours_wrap_at_their_period(self):
+        levels = decks.neighbour_levels(300)
+        for name, lane_number in decks.NEIGHBOUR_LANES.items():
+            period = decks.generator_levels(decks.lane_seed(lane_number), 127)
+            self.assertEqual(levels[name], (period * 3)[:300])
+
+    def deck(self, delay):
+        owner = bench()
+        owner.neighbour_delay = delay
+        owner.symbols = [0] * 192
+        return owner, owner.line_and_channel(False)
+
+    def test_neighbours_start_at_the_lanes_launch(self):
+        for delay in (0.0, 45e-12, 90e-12):
+            owner, lines = self.deck(delay)
+            for name in characterise.NEIGHBOURS:
+                source = next(line for line in lines if line.startswith(f"V{name}p "))
+                first = decks.neighbour_levels(1)[name][0]
+                start = owner.first_symbol + delay
+                self.assertAlmostEqual(pwl_value(source, start - 1e-12), VDD - 0.32)
+                self.assertAlmostEqual(pwl_value(source, start + 20e-12), VDD - 0.32 + first / 3 * 0.25, places=3)
+
+    def test_neighbours_terminated_off_the_lanes_supplies(self):
+        _, lines = self.deck(0.0)
+        terms = {line.split()[0]: line.split()[3] for line in lines if line.endswith(" rx_term")}
+        self.assertEqual(terms, {"xagg1term": "vddn", "xagg2term": "vddn", "xrxterm": "vddb"})
+        self.assertIn("Vsupn vddn 0 {vdd}", lines)
+
+
+def launch_table(folder, driver_launch, neighbour_launch, drop=None, height=0.25):
+    """The pulse deck's near ends: each driver's pulse rising at its symbol plus driver_launch, each neighbour's
+    at its symbol plus neighbour_launch, both 20 ps edges centred there."""
+    owner = bench()
+    drivers, others = characterise.pulse_symbols()
+    length = characterise.pulse_pattern()[2]
+    time = numpy.arange(0, owner.symbol_time(length + 2), 0.5e-12)
+
+    def pulse(start, top):
+        rise = numpy.clip((time - start) / 20e-12 + 0.5, 0, 1)
+        fall = numpy.clip((time - start - decks.UI) / 20e-12 + 0.5, 0, 1)
+        return top * (rise - fall)
+
+    victim = -height / 3 + sum(pulse(owner.symbol_time(number) + driver_launch, 2 * height / 3) for number in drivers.values())
+    columns = {"time": time, "v(outp)": 0.5 + victim / 2, "v(outn)": 0.5 - victim / 2}
+    for name in characterise.NEIGHBOURS:
+        wave = pulse(owner.symbol_time(others[name]) + neighbour_launch, height)
+        columns[f"v({name}p)"] = VDD - 0.32 + wave / 2
+        columns[f"v({name}n)"] = VDD - 0.32 - wave / 2
+    if drop:
+        del columns[drop]
+    path = pathlib.Path(folder) / "wave_char.txt"
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        numpy.savetxt(handle, numpy.column_stack(list(columns.values())), fmt="%.6e")
+    return path
+
+
+class LaunchDelay(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_known_delay(self):
+        self.assertAlmostEqual(characterise.launch_delay(bench(), launch_table(self.folder.name, 52e-12, 7e-12)), 45e-12, delta=0.2e-12)
+
+    def test_twice_the_delay(self):
+        self.assertAlmostEqual(characterise.launch_delay(bench(), launch_table(self.folder.name, 97e-12, 7e-12)), 90e-12, delta=0.2e-12)
+
+    def test_neighbours_later_than_the_lane(self):
+        self.assertAlmostEqual(characterise.launch_delay(bench(), launch_table(self.folder.name, 12e-12, 27e-12)), -15e-12, delta=0.2e-12)
+
+    def test_missing_near_end_fails(self):
+        for column in ("v(outn)", "v(agg2p)"):
+            with self.assertRaises(spice.BenchError):
+                characterise.launch_delay(bench(), launch_table(self.folder.name, 52e-12, 7e-12, drop=column))
+
+    def test_no_pulse_fails(self):
+        with self.assertRaisesRegex(spice.BenchError, "no pulse"):
+            characterise.launch_delay(bench(), launch_table(self.folder.name, 52e-12, 7e-12, height=0.001))
+
+    def test_garbled_table_fails(self):
+        path = launch_table(self.folder.name, 52e-12, 7e-12)
+        text = path.read_text().splitlines()
+        text[40] = text[40].replace("e", "x", 1)
+        path.write_text("\n".join(text) + "\n")
+        with self.assertRaises(spice.BenchError):
+            characterise.launch_delay(bench(), path)
 
 
 class ComparedWindow(unittest.TestCase):

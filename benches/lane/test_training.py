@@ -11,10 +11,10 @@ import spice  # noqa: E402
 import training  # noqa: E402
 
 
-def found(pulse, crosstalk=None):
+def found(pulse, crosstalk=None, neighbour_delay=0.0):
     pulses = [list(pulse)] + [[value * (2 + driver) for value in pulse] for driver in range(1, 4)]
     return {"pulses": pulses, "crosstalk": crosstalk or [[0.0, 1e-3, 0.0], [0.0, -2e-3, 0.0]], "crosstalk_start_s": -80e-12, "t0": 2e-12,
-            "lags": [1e-12, 3e-12, -1e-12, -3e-12]}
+            "lags": [1e-12, 3e-12, -1e-12, -3e-12], "neighbour_delay_s": neighbour_delay}
 
 
 class PulseAtTaps(unittest.TestCase):
@@ -34,11 +34,11 @@ class PulseAtTaps(unittest.TestCase):
 
 
 class ModelParameters(unittest.TestCase):
-    def parameters(self, offsets=None, delays=None, trims=None, shifts=(41, 83), state1=None, pulse=None, post1=0):
+    def parameters(self, offsets=None, delays=None, trims=None, shifts=(41, 83), state1=None, pulse=None, post1=0, neighbour_delay=0.0):
         if pulse is None:
             pulse = [0.0] * 100
             pulse[40] = 0.05
-        return characterise.model_parameters(found(pulse), delays or [code * 1e-12 for code in range(128)],
+        return characterise.model_parameters(found(pulse, neighbour_delay=neighbour_delay), delays or [code * 1e-12 for code in range(128)],
                                              trims or [code * 1.5e-12 for code in range(32)],
                                              offsets or [[0.001] * 12 for _ in range(8)],
                                              {"post1": post1, "post2": 0}, {"lane_seed": 11}, "tt", list(shifts), state1)
@@ -71,6 +71,13 @@ class ModelParameters(unittest.TestCase):
         self.assertEqual(crosstalk[1]["values_v"], [0.0, -2e-3, 0.0])
         self.assertEqual({entry["start_s"] for entry in crosstalk}, {-80e-12})
 
+    def test_crosstalk_later_by_the_neighbours_delay(self):
+        # the PRBS run starts its neighbours 45 ps after the pulse deck does, so the responses arrive as much later
+        crosstalk = self.parameters(neighbour_delay=45e-12)["crosstalk"]
+        for entry in crosstalk:
+            self.assertAlmostEqual(entry["start_s"], -35e-12)
+        self.assertEqual(crosstalk[0]["values_v"], [0.0, 1e-3, 0.0])
+
     def test_lags_of_both_states(self):
         self.assertEqual(self.parameters()["phase_skew_s"], [[1e-12, 3e-12, -1e-12, -3e-12]] * 2)
         state1 = [-2e-12, 0.0, 4e-12, -2e-12]
@@ -94,33 +101,38 @@ class ModelParameters(unittest.TestCase):
                 self.parameters(shifts=shifts)
 
 
+# the lane's own levels as prbs_words gives them: die A's generator from the seven bits ahead of seven ones
+OWN = decks.generator_levels(42, 192)
+
+
 class NeighbourShifts(unittest.TestCase):
     def test_lane_deck_shifts(self):
+        # lane 7 (seed 7) leads the lane's own levels by 69 symbols and lane 1 (seed 20) by 15
         lane = decks.Lane({"vdd": 0.7, "corner": "tt"}, [])
-        self.assertEqual(characterise.neighbour_shifts(lane), [41, 83])
+        self.assertEqual(characterise.neighbour_shifts(lane, OWN), [69, 15])
+
+    def test_read_back_after_the_neighbours_delay(self):
+        lane = decks.Lane({"vdd": 0.7, "corner": "tt"}, [])
+        lane.neighbour_delay = 47e-12
+        self.assertEqual(characterise.neighbour_shifts(lane, OWN), [69, 15])
 
     def test_other_shift_is_read_back(self):
         lane = decks.Lane({"vdd": 0.7, "corner": "tt"}, [])
-        original = decks.Lane.line_and_channel
+        with mock.patch.dict(decks.NEIGHBOUR_LANES, {"agg1": 1, "agg2": 7}):
+            self.assertEqual(characterise.neighbour_shifts(lane, OWN), [15, 69])
 
-        def swapped(self, quiet):
-            # the neighbours' sequences exchanged, as a deck with its shifts swapped would send them
-            levels = self.aggressor_levels
-            self.aggressor_levels = levels[42:] + levels[:42]
-            try:
-                return original(self, quiet)
-            finally:
-                self.aggressor_levels = levels
-
-        with mock.patch.object(decks.Lane, "line_and_channel", swapped):
-            self.assertEqual(characterise.neighbour_shifts(lane), [83, 125])
+    def test_own_levels_that_do_not_repeat_fail(self):
+        lane = decks.Lane({"vdd": 0.7, "corner": "tt"}, [])
+        for own in (OWN[:100], OWN[:130] + [-OWN[130]] + OWN[131:]):
+            with self.assertRaisesRegex(spice.BenchError, "repeat"):
+                characterise.neighbour_shifts(lane, own)
 
     def test_quiet_neighbours_fail(self):
         lane = decks.Lane({"vdd": 0.7, "corner": "tt"}, [])
         original = decks.Lane.line_and_channel
         with mock.patch.object(decks.Lane, "line_and_channel", lambda self, quiet: original(self, True)):
             with self.assertRaisesRegex(spice.BenchError, "agg1"):
-                characterise.neighbour_shifts(lane)
+                characterise.neighbour_shifts(lane, OWN)
 
 
 class Codes(unittest.TestCase):
