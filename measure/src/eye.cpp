@@ -54,32 +54,31 @@ std::array<double, 3> heights_at(const std::vector<double>& time, const std::vec
 
 }  // namespace
 
-std::vector<double> sampling_instants(const std::vector<double>& time,
-                                      const std::vector<std::vector<double>>& clocks,
-                                      const EyeSetup& setup)
+std::vector<Instant> clock_instants(const std::vector<double>& time, const std::vector<std::vector<double>>& clocks,
+                                    const EyeSetup& setup)
 {
     if (!(setup.from < setup.to))
         throw Error("empty window: --from must be earlier than --to");
     if (clocks.empty())
         throw Error("no slicer clock given");
 
-    std::vector<double> instants;
-    for (const auto& clock : clocks)
-        for (const double crossing : crossings(time, clock, setup.vth, Edge::rising)) {
+    std::vector<Instant> instants;
+    for (std::size_t c = 0; c < clocks.size(); ++c)
+        for (const double crossing : crossings(time, clocks[c], setup.vth, Edge::rising)) {
             const double t = crossing + setup.aperture;
             if (t >= setup.from && t <= setup.to)
-                instants.push_back(t);
+                instants.push_back({t, c});
         }
-    std::sort(instants.begin(), instants.end());
+    std::sort(instants.begin(), instants.end(), [](const Instant& a, const Instant& b) { return a.time < b.time; });
     if (instants.size() < 2)
         throw Error("fewer than two sampling instants in the window");
 
     // one symbol per instant only holds if the merged clocks tick once per unit interval
     for (std::size_t j = 1; j < instants.size(); ++j) {
-        const double gap = instants[j] - instants[j - 1];
+        const double gap = instants[j].time - instants[j - 1].time;
         if (gap < 0.5 * unit_interval || gap > 1.5 * unit_interval) {
             std::ostringstream text;
-            text << "sampling instants " << gap * 1e12 << " ps apart at " << instants[j]
+            text << "sampling instants " << gap * 1e12 << " ps apart at " << instants[j].time
                  << " s, not one unit interval";
             throw Error(text.str());
         }
@@ -87,11 +86,24 @@ std::vector<double> sampling_instants(const std::vector<double>& time,
     return instants;
 }
 
+std::vector<double> sampling_instants(const std::vector<double>& time,
+                                      const std::vector<std::vector<double>>& clocks,
+                                      const EyeSetup& setup)
+{
+    std::vector<double> instants;
+    for (const auto& instant : clock_instants(time, clocks, setup))
+        instants.push_back(instant.time);
+    return instants;
+}
+
 EyeResult measure_eye(const std::vector<double>& time, const std::vector<double>& signal,
                       const std::vector<std::vector<double>>& clocks, const std::vector<int>& levels,
                       const EyeSetup& setup)
 {
-    const auto instants = sampling_instants(time, clocks, setup);
+    const auto tagged = clock_instants(time, clocks, setup);
+    std::vector<double> instants;
+    for (const auto& instant : tagged)
+        instants.push_back(instant.time);
     const std::size_t count = instants.size();
     if (levels.size() < count)
         throw Error(std::to_string(count) + " sampling instants but only " + std::to_string(levels.size()) +
@@ -176,6 +188,36 @@ EyeResult measure_eye(const std::vector<double>& time, const std::vector<double>
 
     result.smallest_height = *std::min_element(result.height.begin(), result.height.end());
     result.smallest_width = *std::min_element(result.width.begin(), result.width.end());
+
+    // each clock's own eye, with the levels that the common alignment gave
+    for (std::size_t c = 0; c < clocks.size(); ++c) {
+        PhaseEye phase;
+        std::array<double, 4> lowest, highest, total{};
+        std::array<std::size_t, 4> count_of{};
+        lowest.fill(std::numeric_limits<double>::infinity());
+        highest.fill(-std::numeric_limits<double>::infinity());
+        for (std::size_t j = 0; j < count; ++j) {
+            if (tagged[j].clock != c)
+                continue;
+            const int index = assigned[j];
+            lowest[index] = std::min(lowest[index], samples[j]);
+            highest[index] = std::max(highest[index], samples[j]);
+            total[index] += samples[j];
+            ++count_of[index];
+            ++phase.samples;
+        }
+        for (int i = 0; i < 4; ++i) {
+            if (count_of[i] == 0)
+                throw Error("clock " + std::to_string(c + 1) + " has no sample of level " + names[i] + " in the window");
+            phase.mean[i] = total[i] / static_cast<double>(count_of[i]);
+        }
+        for (int e = 0; e < 3; ++e)
+            phase.height[e] = lowest[e + 1] - highest[e];
+        phase.smallest_height = *std::min_element(phase.height.begin(), phase.height.end());
+        if (c > 0 && phase.smallest_height < result.phases[result.worst_phase].smallest_height)
+            result.worst_phase = c;
+        result.phases.push_back(phase);
+    }
     return result;
 }
 

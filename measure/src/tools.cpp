@@ -134,6 +134,17 @@ void eye_measure(const std::vector<std::string>& args, std::ostream& out)
     print(out, "mean_m1_mv", eye.mean[1] * 1e3);
     print(out, "mean_p1_mv", eye.mean[2] * 1e3);
     print(out, "mean_p3_mv", eye.mean[3] * 1e3);
+    static const char* level_names[4] = {"m3", "m1", "p1", "p3"};
+    for (std::size_t c = 0; c < eye.phases.size(); ++c) {
+        const auto& phase = eye.phases[c];
+        const std::string name = "phase" + std::to_string(c);
+        print(out, name + "_eye_height_mv", phase.smallest_height * 1e3);
+        for (int i = 0; i < 4; ++i)
+            print(out, name + "_mean_" + level_names[i] + "_mv", phase.mean[i] * 1e3);
+        print(out, name + "_samples", static_cast<long>(phase.samples));
+    }
+    print(out, "phase_eye_height_min_mv", eye.phases[eye.worst_phase].smallest_height * 1e3);
+    print(out, "phase_eye_worst", static_cast<long>(eye.worst_phase));
     if (options.has("--scan"))
         write_scan(options.text("--scan"), eye.scan);
 }

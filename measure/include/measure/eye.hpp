@@ -25,6 +25,14 @@ struct EyeSetup {
     double to = 0.0;
 };
 
+// one slicer clock's own samples at its edges, without any shift
+struct PhaseEye {
+    std::array<double, 3> height{};
+    std::array<double, 4> mean{};
+    double smallest_height = 0.0;
+    std::size_t samples = 0;
+};
+
 struct EyeResult {
     std::array<double, 3> height{};
     std::array<double, 3> width{};
@@ -36,7 +44,19 @@ struct EyeResult {
     double correlation = 0.0;
     // every sampling instant moved by the same offset
     std::vector<ScanPoint> scan;
+    // one entry a clock, in the order given, and the clock whose own eye is smallest
+    std::vector<PhaseEye> phases;
+    std::size_t worst_phase = 0;
 };
+
+struct Instant {
+    double time = 0.0;
+    std::size_t clock = 0;
+};
+
+// every instant with the clock it came from, in time order
+std::vector<Instant> clock_instants(const std::vector<double>& time, const std::vector<std::vector<double>>& clocks,
+                                    const EyeSetup& setup);
 
 std::vector<double> sampling_instants(const std::vector<double>& time,
                                       const std::vector<std::vector<double>>& clocks,
