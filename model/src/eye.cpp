@@ -71,6 +71,56 @@ Eye measure_eye(const std::function<double(std::size_t, double)>& sample, const 
     return eye;
 }
 
+std::array<PhaseEye, phases> measure_phase_eyes(const std::function<double(std::size_t)>& sample, const std::vector<int>& levels,
+                                                const std::vector<int>& phase_of)
+{
+    if (phase_of.size() != levels.size())
+        throw Error(std::to_string(levels.size()) + " levels but " + std::to_string(phase_of.size()) + " phases");
+    std::array<PhaseEye, phases> eyes{};
+    std::array<std::array<double, 4>, phases> lowest, highest, total{};
+    std::array<std::array<std::size_t, 4>, phases> members{};
+    for (auto& row : lowest)
+        row.fill(std::numeric_limits<double>::infinity());
+    for (auto& row : highest)
+        row.fill(-std::numeric_limits<double>::infinity());
+    for (std::size_t j = 0; j < levels.size(); ++j) {
+        const int level = levels[j];
+        const int phase = phase_of[j];
+        if (level < 0 || level > 3)
+            throw Error("level index " + std::to_string(level) + " is not 0 to 3");
+        if (phase < 0 || phase >= phases)
+            throw Error("phase " + std::to_string(phase) + " is not 0 to 3");
+        const double v = sample(j);
+        const auto p = static_cast<std::size_t>(phase);
+        const auto l = static_cast<std::size_t>(level);
+        lowest[p][l] = std::min(lowest[p][l], v);
+        highest[p][l] = std::max(highest[p][l], v);
+        total[p][l] += v;
+        ++members[p][l];
+        ++eyes[p].samples;
+    }
+    for (std::size_t p = 0; p < phases; ++p) {
+        for (std::size_t l = 0; l < 4; ++l) {
+            if (members[p][l] == 0)
+                throw Error("phase " + std::to_string(p) + " has no symbol of level index " + std::to_string(l));
+            eyes[p].mean[l] = total[p][l] / static_cast<double>(members[p][l]);
+        }
+        for (std::size_t e = 0; e < 3; ++e)
+            eyes[p].height[e] = lowest[p][e + 1] - highest[p][e];
+        eyes[p].smallest_height = *std::min_element(eyes[p].height.begin(), eyes[p].height.end());
+    }
+    return eyes;
+}
+
+std::size_t worst_phase(const std::array<PhaseEye, phases>& eyes)
+{
+    std::size_t worst = 0;
+    for (std::size_t p = 1; p < eyes.size(); ++p)
+        if (eyes[p].smallest_height < eyes[worst].smallest_height)
+            worst = p;
+    return worst;
+}
+
 std::vector<int> prbs7_levels(std::size_t count)
 {
     // x^7 + x^6 + 1 from all ones, bits paired msb first into Gray symbols
@@ -122,6 +172,7 @@ LaneSampling::LaneSampling(const Params& params, int lane, const SlicerCodes& co
         times_.push_back(line_.sample_time(n, codes.dly) + lag);
         symbols_.push_back(k);
         levels_.push_back(level_at(k));
+        phases_.push_back(p);
     }
 }
 
@@ -129,6 +180,11 @@ Eye LaneSampling::eye(double offset_s) const
 {
     return measure_eye([&](std::size_t j, double shift) { return sample(j, shift + offset_s); }, levels_,
                        line_.params().ui_s);
+}
+
+std::array<PhaseEye, phases> LaneSampling::phase_eyes() const
+{
+    return measure_phase_eyes([&](std::size_t j) { return sample(j, 0.0); }, levels_, phases_);
 }
 
 Eye lane_eye(const Params& params, int lane, const SlicerCodes& codes, int divider_state, long phase_origin,

@@ -24,6 +24,22 @@ struct Eye {
 Eye measure_eye(const std::function<double(std::size_t, double)>& sample, const std::vector<int>& levels,
                 double ui_s);
 
+// one phase's own samples: heights and level means at its instants, without any shift
+struct PhaseEye {
+    std::array<double, 3> height{};
+    std::array<double, 4> mean{};
+    double smallest_height = 0.0;
+    std::size_t samples = 0;
+};
+
+// sample(j) is symbol j's slicer input at its own instant, phase_of[j] the phase (0 to 3) that samples it;
+// every phase must hold every level
+std::array<PhaseEye, phases> measure_phase_eyes(const std::function<double(std::size_t)>& sample, const std::vector<int>& levels,
+                                                const std::vector<int>& phase_of);
+
+// the phase with the smallest eye, the first of equals
+std::size_t worst_phase(const std::array<PhaseEye, phases>& eyes);
+
 std::vector<int> prbs7_levels(std::size_t count);
 
 // one lane's slicer input in the eye that is compared with a transistor run: three periods of
@@ -40,6 +56,7 @@ public:
 
     // every phase's instant moved by offset_s
     Eye eye(double offset_s = 0.0) const;
+    std::array<PhaseEye, phases> phase_eyes() const;
 
 private:
     Line line_;
@@ -47,6 +64,7 @@ private:
     std::vector<double> times_;
     std::vector<long> symbols_;
     std::vector<int> levels_;
+    std::vector<int> phases_;
 };
 
 Eye lane_eye(const Params& params, int lane, const SlicerCodes& codes, int divider_state, long phase_origin,

@@ -152,6 +152,15 @@ int main(int argc, char** argv)
         const Eye eye = sampling.eye();
         std::printf("model.eye_height_mv = %.3f\n", eye.smallest_height * 1e3);
         std::printf("model.eye_width_ui = %.4f\n", eye.smallest_width_ui);
+        const auto own = sampling.phase_eyes();
+        static const char* level_names[4] = {"m3", "m1", "p1", "p3"};
+        for (int p = 0; p < phases; ++p) {
+            std::printf("model.phase%d_eye_height_mv = %.3f\n", p, own[p].smallest_height * 1e3);
+            for (int l = 0; l < 4; ++l)
+                std::printf("model.phase%d_mean_%s_mv = %.3f\n", p, level_names[l], own[p].mean[l] * 1e3);
+        }
+        std::printf("model.phase_eye_height_min_mv = %.3f\n", own[worst_phase(own)].smallest_height * 1e3);
+        std::printf("model.phase_eye_worst = %zu\n", worst_phase(own));
 
         if (scan.is_open()) {
             scan << "offset_ps,height_mv\n";
