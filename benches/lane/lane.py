@@ -18,7 +18,7 @@ from characterise import (BACKGROUND, NEIGHBOURS, characterise, delay_per_code, 
                           neighbour_shifts, pulse_pattern, read)
 from decks import (ASSEMBLIES, BIT_RATE, COMPARED_WORDS, IDLE_WORDS, PRBS_PHASE_START, SENT_WORDS, SLOT, UI, WARMUP_WORDS, WORD,  # noqa: E402
                    Lane, default_codes, levels_of, symbols_of, words_from_symbols, words_from_tool)
-from spice import COST, ROOT, BenchError, cpu_seconds, figures, simulate, tool  # noqa: E402
+from spice import COST, ROOT, BenchError, cpu_seconds, figures, rising, simulate, tool  # noqa: E402
 from training import choose_taps, train_on_model  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches" / "offset"))
@@ -258,6 +258,91 @@ def threshold_drift(table, start, end, pairs=THRESHOLD_NODES):
     return drift, distance
 
 
+# every phase's slicers decide for this long before the first compared symbol, so that no compared symbol
+# is a slicer's first decision
+SETTLE_PERIODS = 2
+# the supply ring's period, about 1.9 GHz
+RING_PERIOD = 0.53e-9
+
+
+def first_edges(table, vdd):
+    """First rising edge of each slicer clock in the run."""
+    import numpy
+    time = numpy.asarray(table["time"])
+    edges = []
+    for phase in range(4):
+        name = f"sclk{phase}"
+        if name not in table:
+            raise BenchError(f"the wave table has no column {name}")
+        found = rising(time, numpy.asarray(table[name]), vdd / 2)
+        if not len(found):
+            raise BenchError(f"sclk{phase} never rises in the PRBS run")
+        edges.append(float(found[0]))
+    return edges
+
+
+def first_sample(table, vdd, start, end):
+    """The first slicer clock edge inside the compared window, which samples the first compared symbol."""
+    import numpy
+    time = numpy.asarray(table["time"])
+    inside = []
+    for phase in range(4):
+        found = rising(time, numpy.asarray(table[f"sclk{phase}"]), vdd / 2)
+        inside += [edge for edge in found if start <= edge <= end]
+    if not inside:
+        raise BenchError(f"no slicer clock rises between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    return float(min(inside))
+
+
+def settled_margin(sampled, edges, periods=SETTLE_PERIODS):
+    """How long after the last phase's slicers have run the given slicer periods the first compared symbol is
+    sampled. A compared symbol sampled earlier stops the bench."""
+    margins = [sampled - (edge + periods * SLOT) for edge in edges]
+    worst = min(range(4), key=lambda phase: margins[phase])
+    if margins[worst] < 0:
+        raise BenchError(f"the first compared symbol is sampled at {sampled * 1e9:.3f} ns, {-margins[worst] * 1e12:.0f} ps before "
+                         f"phase {worst}'s slicers have run {periods} periods from their first edge at {edges[worst] * 1e9:.3f} ns")
+    return margins[worst]
+
+
+def ring_at(table, start, columns=("vdda", "vddb"), period=RING_PERIOD):
+    """Largest peak-to-peak supply voltage over one ring period from start."""
+    import numpy
+    time = numpy.asarray(table["time"])
+    if start < time[0] or start + period > time[-1]:
+        raise BenchError(f"one ring period from {start * 1e9:.3f} ns is not inside the run")
+    grid = numpy.linspace(start, start + period, 1061)
+    worst = 0.0
+    for name in columns:
+        if name not in table:
+            raise BenchError(f"the wave table has no column {name}")
+        piece = numpy.interp(grid, time, numpy.asarray(table[name]))
+        worst = max(worst, float(piece.max() - piece.min()))
+    return worst
+
+
+LEVEL_NAMES = ("m3", "m1", "p1", "p3")
+
+
+def phase_figures(eye, model):
+    """Each phase's own eye and level means at its trained instant, on transistors and in the model."""
+    for phase in range(4):
+        for source, prefix, key in ((eye, "", "phase{phase}_{what}"), (model, "model_", "model.phase{phase}_{what}")):
+            names = [key.format(phase=phase, what="eye_height_mv")] + [key.format(phase=phase, what=f"mean_{level}_mv") for level in LEVEL_NAMES]
+            missing = [name for name in names if name not in source]
+            if missing:
+                raise BenchError(f"no figure {missing[0]} from {'the model' if prefix else 'eye_measure'}")
+            print(f"{prefix}phase{phase}_eye_height_mv = {source[names[0]]:.2f}")
+            for level, name in zip(LEVEL_NAMES, names[1:]):
+                print(f"{prefix}phase{phase}_level_{level}_mv = {source[name]:.2f}")
+    for source, prefix, key in ((eye, "", "phase_eye_"), (model, "model_", "model.phase_eye_")):
+        for what in ("height_min_mv", "worst"):
+            if key + what not in source:
+                raise BenchError(f"no figure {key + what}")
+        print(f"{prefix}phase_eye_height_min_mv = {source[key + 'height_min_mv']:.2f}")
+        print(f"{prefix}phase_eye_worst = {source[key + 'worst']:.0f}")
+
+
 def model_error(model_height, transistor_height):
     """Difference of the model's eye height from the transistors', in percent of the transistors'."""
     if not transistor_height > 0:
@@ -318,6 +403,9 @@ def report(lane, folder, gray, model):
     if round(eye["offset_symbols"]) != first:
         raise BenchError(f"the eye's first sample is sent symbol {eye['offset_symbols']:.0f}, not the first compared one, {first}")
     scan = figures(tool("eye_scan_compare", "--transistors", folder / "eye_scan.csv", "--model", folder / "model_scan.csv"))
+    table = read(folder / "wave.txt")
+    edges = first_edges(table, lane.vdd)
+    sampled = first_sample(table, lane.vdd, start, end)
     energy = figures(tool("supply_energy", "--wave", folder / "wave.txt", "--supplies", "i(vsupa):v(vsrca),i(vsupb):v(vsrcb)",
                           "--from", start, "--to", end, "--bit-rate", BIT_RATE, "--ripple", "v(vdda),v(vddb)"))
     print(f"rotation_symbols = {compared['rotation']:.0f}")
@@ -329,9 +417,15 @@ def report(lane, folder, gray, model):
     print(f"power_mw = {energy['power_mw']:.3f}")
     print(f"ripple_mv = {energy['ripple_mv']:.2f}")
     if "rx_data" not in lane.standins:
-        drift, distance = threshold_drift(read(folder / "wave.txt"), start, end)
+        drift, distance = threshold_drift(table, start, end)
         print(f"threshold_drift_mv = {drift * 1e3:.2f}")
         print(f"dac_settle_mv = {distance * 1e3:.2f}")
+    print(f"first_compared_sample_ns = {sampled * 1e9:.3f}")
+    for phase, edge in enumerate(edges):
+        print(f"phase{phase}_first_edge_ns = {edge * 1e9:.3f}")
+    print(f"settled_margin_ps = {settled_margin(sampled, edges) * 1e12:.1f}")
+    print(f"ripple_first_period_mv = {ring_at(table, sampled) * 1e3:.2f}")
+    phase_figures(eye, model)
     print(f"errors = {compared['errors']:.0f}")
     print(f"symbols = {compared['symbols']:.0f}")
     print(f"eye_height_mv = {eye['eye_height_mv']:.2f}")

@@ -710,6 +710,119 @@ class LaunchDelay(unittest.TestCase):
             characterise.launch_delay(bench(), path)
 
 
+def clock_table(first_edges, stop=3e-9, ring=0.0, ring_decay=0.0):
+    """Slicer clocks of 160 ps period that start at their first rising edges, low before, and both supplies
+    ringing at 1.9 GHz from 0.2 ns."""
+    time = numpy.arange(0, stop, 0.5e-12)
+    table = {"time": time}
+    for phase, first in enumerate(first_edges):
+        into = numpy.mod(time - first + 5e-12, decks.SLOT)
+        table[f"sclk{phase}"] = numpy.where((time >= first - 5e-12) & (into < 80e-12), VDD * numpy.clip(into / 10e-12, 0, 1), 0.0)
+    swing = ring * numpy.exp(-numpy.clip(time - 0.2e-9, 0, None) * ring_decay) * numpy.sin(2 * numpy.pi * 1.9e9 * time)
+    table["vdda"] = VDD + swing
+    table["vddb"] = VDD - 0.5 * swing
+    return table
+
+
+class SteadyState(unittest.TestCase):
+    EDGES = [0.53e-9, 0.57e-9, 0.61e-9, 0.65e-9]
+
+    def test_first_edges(self):
+        edges = lane.first_edges(clock_table(self.EDGES), VDD)
+        for found, wanted in zip(edges, self.EDGES):
+            self.assertAlmostEqual(found, wanted, delta=0.1e-12)
+
+    def test_clock_that_never_rises_fails(self):
+        table = clock_table(self.EDGES)
+        table["sclk2"] = numpy.zeros_like(table["time"])
+        with self.assertRaisesRegex(spice.BenchError, "sclk2"):
+            lane.first_edges(table, VDD)
+        del table["sclk2"]
+        with self.assertRaisesRegex(spice.BenchError, "sclk2"):
+            lane.first_edges(table, VDD)
+
+    def test_first_sample_in_the_window(self):
+        table = clock_table(self.EDGES)
+        # sclk1 rises at 0.57 + 2 x 0.16 ns, the first edge after 0.88 ns
+        self.assertAlmostEqual(lane.first_sample(table, VDD, 0.88e-9, 2e-9), 0.89e-9, delta=0.1e-12)
+        self.assertAlmostEqual(lane.first_sample(table, VDD, 0.90e-9, 2e-9), 0.93e-9, delta=0.1e-12)
+        with self.assertRaises(spice.BenchError):
+            lane.first_sample(table, VDD, 0.90e-9, 0.92e-9)
+
+    def test_margin_against_the_last_phase(self):
+        # phase 3 starts last, at 0.65 ns, so it has run two periods at 0.97 ns
+        self.assertAlmostEqual(lane.settled_margin(1.01e-9, self.EDGES), 40e-12)
+        self.assertAlmostEqual(lane.settled_margin(1.17e-9, self.EDGES), 200e-12)
+        self.assertAlmostEqual(lane.settled_margin(0.97e-9, self.EDGES), 0.0)
+
+    def test_early_sample_fails_on_its_phase_in_either_order(self):
+        with self.assertRaisesRegex(spice.BenchError, "phase 3's"):
+            lane.settled_margin(0.93e-9, self.EDGES)
+        with self.assertRaisesRegex(spice.BenchError, "phase 0's"):
+            lane.settled_margin(0.93e-9, list(reversed(self.EDGES)))
+        with self.assertRaisesRegex(spice.BenchError, "phase 1's"):
+            lane.settled_margin(0.93e-9, [0.53e-9, 0.66e-9, 0.57e-9, 0.61e-9])
+
+    def test_ring_over_one_period(self):
+        table = clock_table(self.EDGES, ring=0.004)
+        self.assertAlmostEqual(lane.ring_at(table, 1.0e-9), 0.008, delta=0.05e-3)
+        table = clock_table(self.EDGES, ring=0.008)
+        self.assertAlmostEqual(lane.ring_at(table, 1.0e-9), 0.016, delta=0.1e-3)
+        # the ring decays by a factor of e in a nanosecond, so it is smaller a nanosecond later
+        table = clock_table(self.EDGES, ring=0.008, ring_decay=1e9)
+        ratio = lane.ring_at(table, 2.0e-9) / lane.ring_at(table, 1.0e-9)
+        self.assertGreater(ratio, 0.3)
+        self.assertLess(ratio, 0.5)
+
+    def test_ring_on_either_supply(self):
+        table = clock_table(self.EDGES, ring=0.004)
+        table["vdda"], table["vddb"] = table["vddb"], table["vdda"]
+        self.assertAlmostEqual(lane.ring_at(table, 1.0e-9), 0.008, delta=0.05e-3)
+
+    def test_ring_outside_the_run_or_without_a_supply_fails(self):
+        table = clock_table(self.EDGES, ring=0.004)
+        with self.assertRaises(spice.BenchError):
+            lane.ring_at(table, 2.8e-9)
+        del table["vddb"]
+        with self.assertRaisesRegex(spice.BenchError, "vddb"):
+            lane.ring_at(table, 1.0e-9)
+
+
+def phase_sources(shift=0.0):
+    eye, model = {}, {}
+    for phase in range(4):
+        for source, key in ((eye, "phase{}_{}"), (model, "model.phase{}_{}")):
+            offset = shift if source is model else 0.0
+            source[key.format(phase, "eye_height_mv")] = 50.0 + phase + offset
+            for index, level in enumerate(lane.LEVEL_NAMES):
+                source[key.format(phase, f"mean_{level}_mv")] = (2 * index - 3) * 50.0 + phase + offset
+    eye.update({"phase_eye_height_min_mv": 50.0, "phase_eye_worst": 0})
+    model.update({"model.phase_eye_height_min_mv": 50.0 + shift, "model.phase_eye_worst": 0})
+    return eye, model
+
+
+class PhaseFigures(unittest.TestCase):
+    def printed(self, eye, model):
+        with mock.patch("builtins.print") as printer:
+            lane.phase_figures(eye, model)
+        return spice.figures("\n".join(call.args[0] for call in printer.call_args_list))
+
+    def test_both_sides_printed(self):
+        found = self.printed(*phase_sources(shift=4.0))
+        self.assertEqual(found["phase2_eye_height_mv"], 52.0)
+        self.assertEqual(found["model_phase2_eye_height_mv"], 56.0)
+        self.assertEqual(found["phase3_level_p3_mv"], 153.0)
+        self.assertEqual(found["model_phase0_level_m3_mv"], -146.0)
+        self.assertEqual(found["model_phase_eye_height_min_mv"], 54.0)
+
+    def test_missing_figure_fails(self):
+        for side, name in ((0, "phase1_mean_p1_mv"), (1, "model.phase3_eye_height_mv"), (1, "model.phase_eye_worst")):
+            sources = phase_sources()
+            del sources[side][name]
+            with self.assertRaisesRegex(spice.BenchError, name):
+                self.printed(*sources)
+
+
 class ComparedWindow(unittest.TestCase):
     def test_rotation_zero_is_the_word_after_the_warm_up(self):
         owner = bench()
