@@ -25,10 +25,13 @@ PRBS_PHASE_START = 40e-12
 # the slicer clocks run; on transistors the ring holds its token from the operating point instead
 RX_RESET_LEAD = 0.7e-9
 # slot that holds the receiver ring's token at the operating point. The ring's first step comes about 0.5 ns
-# after the phases start, so received word 1 starts with sent symbol 5 at tt (rotation 27) and 6 and 7 at
-# ss_cold and ss_hot; sent symbols 0 to 2 pass the slicers before their clocks run and fall in the warm-up
-# word. A slot later every compared word would wait 160 ps longer, a slot earlier would compare symbol 1
-RX_TOKEN_SLOT = 5
+# after the phases start; from slot 5 received word 1 started with sent symbol 5 at tt (rotation 27), which
+# the slicers decided in their first two periods. From slot 1 each word boundary comes four slots later, so
+# word 1 starts 16 symbols later and the run lasts 640 ps longer, where a whole warm-up word more would cost
+# 1.28 ns
+RX_TOKEN_SLOT = 1
+# slots by which the last compared word's strobe comes later than from slot 5
+RX_TOKEN_LAG = (5 - RX_TOKEN_SLOT) % 8
 # a bench load on each die's supply carries the running current less the operating point's, in mA, and
 # is taken off as the die's clocks start; without it the step of about 10 mA rings the package inductance
 # against the decap for about 3 ns (Q of about 39), and the compared symbols would sit in that ring
@@ -313,7 +316,7 @@ class Lane:
             states["xtxcore.xser.xf0_3.m"] = bit(63, previous_word)
         if "rx_data" not in self.standins:
             states[f"xrxdata.xring.xs{RX_TOKEN_SLOT}.s"] = 0.0
-            states[f"xrxdata.xring.xs{RX_TOKEN_SLOT + 1}.m"] = 1.0
+            states[f"xrxdata.xring.xs{(RX_TOKEN_SLOT + 1) % 8}.m"] = 1.0
         return states
 
     def supply_preload(self):

@@ -16,8 +16,8 @@ sys.path.insert(0, str(HERE))
 import hierarchy  # noqa: E402
 from characterise import (BACKGROUND, NEIGHBOURS, characterise, delay_per_code, launch_delay, model_parameters,  # noqa: E402
                           neighbour_shifts, pulse_pattern, read)
-from decks import (ASSEMBLIES, BIT_RATE, COMPARED_WORDS, IDLE_WORDS, PRBS_PHASE_START, SENT_WORDS, SLOT, UI, WARMUP_WORDS, WORD,  # noqa: E402
-                   Lane, default_codes, levels_of, symbols_of, words_from_symbols, words_from_tool)
+from decks import (ASSEMBLIES, BIT_RATE, COMPARED_WORDS, IDLE_WORDS, PRBS_PHASE_START, RX_TOKEN_LAG, SENT_WORDS, SLOT, UI,  # noqa: E402
+                   WARMUP_WORDS, WORD, Lane, default_codes, levels_of, symbols_of, words_from_symbols, words_from_tool)
 from spice import COST, ROOT, BenchError, cpu_seconds, figures, rising, simulate, tool  # noqa: E402
 from training import choose_taps, train_on_model  # noqa: E402
 
@@ -206,8 +206,8 @@ def run_prbs(lane, folder, header, netlist, gray, codes):
     symbols = [0] * (32 * IDLE_WORDS) + symbols_of(words_from_tool(SENT_WORDS, binary=True))
     # the receiver's ring takes its first step about 0.5 ns after the phases start, at ss_hot about 0.1 ns
     # later, and from its held token it reads the last compared word's high half in slot 0 of its sixth
-    # turn; that strobe ends about 0.2 ns before this stop at tt and 0.1 ns at ss_hot
-    stop = lane.first_symbol + (IDLE_WORDS + WARMUP_WORDS + COMPARED_WORDS - 1) * WORD + 6 * SLOT
+    # turn; from slot 5 that strobe ended about 0.2 ns before this stop at tt and 0.1 ns at ss_hot
+    stop = lane.first_symbol + (IDLE_WORDS + WARMUP_WORDS + COMPARED_WORDS - 1) * WORD + (6 + RX_TOKEN_LAG) * SLOT
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), *(f"v(rw{bit})" for bit in range(64)),
               *(f"v(slot{slot})" for slot in range(8)), "i(vsupa)", "i(vsupb)", "v(vsrca)", "v(vsrcb)", "v(vdda)", "v(vddb)",
               *(f"v({node})" for pair in THRESHOLD_NODES for node in pair if "rx_data" not in lane.standins)]
@@ -321,6 +321,15 @@ def ring_at(table, start, columns=("vdda", "vddb"), period=RING_PERIOD):
     return worst
 
 
+def preload_error(table, power, vdd, die):
+    """The die's running current over the compared symbols less the current that its supply carried at the
+    operating point, bench load included. The step between them rings the supply."""
+    name = f"i(vsup{die})"
+    if name not in table:
+        raise BenchError(f"the wave table has no column {name}")
+    return power / vdd + table[name][0]
+
+
 LEVEL_NAMES = ("m3", "m1", "p1", "p3")
 
 
@@ -415,6 +424,8 @@ def report(lane, folder, gray, model):
     print(f"level_p1_mv = {eye['mean_p1_mv']:.2f}")
     print(f"level_p3_mv = {eye['mean_p3_mv']:.2f}")
     print(f"power_mw = {energy['power_mw']:.3f}")
+    for die, number in (("a", 1), ("b", 2)):
+        print(f"preload_error_{die}_ma = {preload_error(table, energy[f'power_{number}_mw'] * 1e-3, lane.vdd, die) * 1e3:.2f}")
     print(f"ripple_mv = {energy['ripple_mv']:.2f}")
     if "rx_data" not in lane.standins:
         drift, distance = threshold_drift(table, start, end)

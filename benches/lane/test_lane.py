@@ -788,6 +788,19 @@ class SteadyState(unittest.TestCase):
             lane.ring_at(table, 1.0e-9)
 
 
+class PreloadError(unittest.TestCase):
+    def test_running_current_above_the_operating_point(self):
+        # 20 mA at the operating point (bench load included), 14 mW running at 0.7 V
+        table = {"time": [0.0, 1e-9], "i(vsupa)": [-0.020, -0.021], "i(vsupb)": [-0.010, -0.012]}
+        self.assertAlmostEqual(lane.preload_error(table, 0.014, VDD, "a"), 0.0)
+        self.assertAlmostEqual(lane.preload_error(table, 0.0154, VDD, "a"), 0.002)
+        self.assertAlmostEqual(lane.preload_error(table, 0.0056, VDD, "b"), -0.002)
+
+    def test_missing_supply_fails(self):
+        with self.assertRaisesRegex(spice.BenchError, "vsupb"):
+            lane.preload_error({"time": [0.0], "i(vsupa)": [-0.02]}, 0.014, VDD, "b")
+
+
 def phase_sources(shift=0.0):
     eye, model = {}, {}
     for phase in range(4):
