@@ -134,6 +134,8 @@ For each eye, between levels -3 and -1 (low), -1 and +1 (mid) and +1 and +3 (hig
 
 For the width every instant is shifted by a common tau, scanned from -0.5 UI to +0.5 UI in steps of 0.5 ps, and the heights are taken again. An eye's width is the contiguous range of tau around 0 where its height is positive. Each edge is placed by linear interpolation between the last positive and the first non-positive step, and an eye that stays open to the end of the scan is cut at 0.5 UI. An eye that is closed at tau = 0 has a width of 0. Every shifted instant must lie inside the table.
 
+Each slicer clock's own eye is taken from its own instants alone, unshifted, with the levels that the common alignment assigned. Its heights and level means are formed as for the common eye, so a phase whose clusters sit apart from the others' shows an eye larger than the common one. Every clock must have at least one sample of each level in the window. The phase with the smallest eye is printed as its index in ``--clocks`` (the first clock is phase 0), and of equal eyes the first is taken.
+
 The eye scan moves every instant by the same offset, so every phase's slicer clock moves together, from -10 to +10 ps (the central half of the UI) in 1 ps steps. At each offset it takes the smallest of the three heights with the levels assigned at offset 0. ``--scan`` writes it as a CSV file with the header line ``offset_ps,height_mv`` and one row an offset, in the same form as the model's ``--eye-scan`` output.
 
 =========================== ===========================================================
@@ -150,25 +152,30 @@ Option                      Meaning
 --scan FILE                 eye scan against sampling time, written as CSV (optional)
 =========================== ===========================================================
 
-==================== ========================================
-Result               Meaning
-==================== ========================================
-eye_height_mv        smallest of the three heights
-eye_height_low_mv    height of the -3/-1 eye
-eye_height_mid_mv    height of the -1/+1 eye
-eye_height_high_mv   height of the +1/+3 eye
-eye_width_ui         smallest of the three widths
-eye_width_low_ui     width of the -3/-1 eye
-eye_width_mid_ui     width of the -1/+1 eye
-eye_width_high_ui    width of the +1/+3 eye
-samples              number of sampling instants
-offset_symbols       sent symbol of the first instant
-correlation          correlation coefficient at that offset
-mean_m3_mv           mean sample of level -3
-mean_m1_mv           mean sample of level -1
-mean_p1_mv           mean sample of level +1
-mean_p3_mv           mean sample of level +3
-==================== ========================================
+========================= ==================================================
+Result                    Meaning
+========================= ==================================================
+eye_height_mv             smallest of the three heights
+eye_height_low_mv         height of the -3/-1 eye
+eye_height_mid_mv         height of the -1/+1 eye
+eye_height_high_mv        height of the +1/+3 eye
+eye_width_ui              smallest of the three widths
+eye_width_low_ui          width of the -3/-1 eye
+eye_width_mid_ui          width of the -1/+1 eye
+eye_width_high_ui         width of the +1/+3 eye
+samples                   number of sampling instants
+offset_symbols            sent symbol of the first instant
+correlation               correlation coefficient at that offset
+mean_m3_mv                mean sample of level -3
+mean_m1_mv                mean sample of level -1
+mean_p1_mv                mean sample of level +1
+mean_p3_mv                mean sample of level +3
+phaseP_eye_height_mv      smallest of the three heights of clock P's own eye
+phaseP_mean_m3_mv         mean sample of level -3 at clock P, likewise ``_m1``, ``_p1``, ``_p3``
+phaseP_samples            number of clock P's instants
+phase_eye_height_min_mv   smallest of the clocks' own eyes
+phase_eye_worst           index of that clock
+========================= ==================================================
 
 Eye scans compared (eye_scan_compare)
 -------------------------------------

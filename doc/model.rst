@@ -70,7 +70,7 @@ Field                       Unit         Meaning
 ``source``                  text         where the figures come from
 ``ui_s``                    s            unit interval
 ``pulses``                  list of four p_d(t) of drivers 0 to 3 per level unit, each an object of ``start_s``, ``step_s`` and ``values_v`` (at least two samples, not all zero); all four on the time axis of the symbol that each driver sends
-``crosstalk``               list of two  x_j(t) of the lower and the upper neighbour at the victim's slicer input, in the same form; all-zero values give no crosstalk
+``crosstalk``               list of two  x_j(t) of the lower and the upper neighbour at the victim's slicer input, in the same form, on the time axis of the neighbour's symbol as the lane deck launches it; all-zero values give no crosstalk
 ``neighbour_shift_symbols`` list of two  whole numbers of symbols by which the lower and the upper neighbour's sequence leads the lane's own, in the eye that is compared with a transistor run
 ``levels``                  list of four a_k of levels -3, -1, +1, +3, in units of p_d; rising
 ``thr_lsb_v``               V            threshold DAC step
@@ -115,24 +115,28 @@ Programs
 
 ``lane_model --params FILE --train [--trace CSV] [--eye-scan CSV] [--wake]`` resets both dies, writes ``LEVEL``, asserts ``start`` and runs until ``link_up`` or the failure status, for at most 400,000 ``ref_clk_b`` cycles. After ``link_up`` it checks 64 words of error-free traffic on every lane. It then prints:
 
-=============================== ==================================================================
-Figure                          Meaning
-=============================== ==================================================================
-``model.train_words``           ``ref_clk_b`` cycles from ``start`` to the end of training
-``code.trim_P_K``               lane 0's trim code of slicer K of phase P, as ``die_b`` drives it
-``code.thr_P_K``                lane 0's threshold code, same naming
-``code.delay``                  lane 0's delay code
-``code.ptrim_stateD_P``         lane 0's phase trim code of phase P in divider state D, from the set in use and the set kept for the other state
-``model.other_state_trained``   1 when training reached the other start state and centred its trims, 0 when that state's set is a copy
-``model.state_tries``           wakes that the search for the other start state made
-``model.divider_state``         the divider state that the link was in at the end of training
-``model.eye_height_mv``         smallest of the three eye heights of lane 0 in divider state 0, noise-free
-``model.eye_width_ui``          smallest of the three eye widths of lane 0 in divider state 0, noise-free
-``model.wake_link_up_words``    with ``--wake``: word clocks from the wake request to ``link_up``
-``model.wake_words``            with ``--wake``: word clocks from the wake request to ``link_up`` and error-free traffic on all eight lanes, whichever is later
-=============================== ==================================================================
+=================================== ==================================================================
+Figure                              Meaning
+=================================== ==================================================================
+``model.train_words``               ``ref_clk_b`` cycles from ``start`` to the end of training
+``code.trim_P_K``                   lane 0's trim code of slicer K of phase P, as ``die_b`` drives it
+``code.thr_P_K``                    lane 0's threshold code, same naming
+``code.delay``                      lane 0's delay code
+``code.ptrim_stateD_P``             lane 0's phase trim code of phase P in divider state D, from the set in use and the set kept for the other state
+``model.other_state_trained``       1 when training reached the other start state and centred its trims, 0 when that state's set is a copy
+``model.state_tries``               wakes that the search for the other start state made
+``model.divider_state``             the divider state that the link was in at the end of training
+``model.eye_height_mv``             smallest of the three eye heights of lane 0 in divider state 0, noise-free
+``model.eye_width_ui``              smallest of the three eye widths of lane 0 in divider state 0, noise-free
+``model.phaseP_eye_height_mv``      smallest of the three heights of phase P's own eye, from phase P's samples alone at its trained instant
+``model.phaseP_mean_m3_mv``         mean slicer input of level -3 at phase P, likewise ``_m1``, ``_p1``, ``_p3``
+``model.phase_eye_height_min_mv``   smallest of the four phases' own eyes
+``model.phase_eye_worst``           the phase of that eye, the first of equals
+``model.wake_link_up_words``        with ``--wake``: word clocks from the wake request to ``link_up``
+``model.wake_words``                with ``--wake``: word clocks from the wake request to ``link_up`` and error-free traffic on all eight lanes, whichever is later
+=================================== ==================================================================
 
-The eye is measured as the transistor lane's eye measurement defines it. Lane 0 carries three periods of PRBS7. Its lower neighbour carries the same sequence advanced by the first of ``neighbour_shift_symbols`` (its symbol k is lane 0's symbol k + 41 in the lane deck) and its upper neighbour by the second, as in the transistor run. The eye is taken in divider state 0 with state 0's phase trims, because the transistor decks run in that state, and every phase samples at its own instant t_s with the trained delay code and those trims. Each slot is credited with the symbol nearest its phase's instant, so that the middle period's 127 symbols are sampled once each. The samples are grouped by the level sent, and each eye height is the lowest sample of the upper level less the highest sample of the lower level, negative where the eye is closed. The width is the span of sampling shifts, within half a unit interval either side in 0.5 ps steps, over which that height stays positive.
+The eye is measured as the transistor lane's eye measurement defines it. Lane 0 carries three periods of PRBS7. Its lower neighbour carries the same sequence advanced by the first of ``neighbour_shift_symbols`` and its upper neighbour by the second, as in the transistor run. The lane deck sends on each neighbour the PRBS7 of die A's seed for lane 7 (lower) and lane 1 (upper), repeating every 127 symbols, so lane 7's symbol k is lane 0's symbol k + 69 and lane 1's is symbol k + 15. The eye is taken in divider state 0 with state 0's phase trims, because the transistor decks run in that state, and every phase samples at its own instant t_s with the trained delay code and those trims. Each slot is credited with the symbol nearest its phase's instant, so that the middle period's 127 symbols are sampled once each. The samples are grouped by the level sent, and each eye height is the lowest sample of the upper level less the highest sample of the lower level, negative where the eye is closed. Each phase's own eye is formed in the same way from the samples of that phase alone, at its trained instant without a shift. The width is the span of sampling shifts, within half a unit interval either side in 0.5 ps steps, over which that height stays positive.
 
 With ``--eye-scan``, the program writes a CSV file with the header ``offset_ps,height_mv`` and one row for each offset from -10 to +10 ps in 1 ps steps. The height is the smallest of lane 0's three eye heights when every phase's instant is moved by the same offset, each slot still credited with the symbol of its trained instant. The row at offset 0 equals ``model.eye_height_mv``.
 
