@@ -34,8 +34,10 @@ RX_TOKEN_SLOT = 1
 RX_TOKEN_LAG = (5 - RX_TOKEN_SLOT) % 8
 # a bench load on each die's supply carries the running current less the operating point's, in mA, and
 # is taken off as the die's clocks start; without it the step of about 10 mA rings the package inductance
-# against the decap for about 3 ns (Q of about 39), and the compared symbols would sit in that ring
-SUPPLY_PRELOAD = {"tt": (13.9, 10.5), "ss_hot": (11.2, 8.8), "ss_cold": (14.4, 11.0), "ff_cold": (17.5, 12.7)}
+# against the decap for about 3 ns (Q of about 39), and the compared symbols would sit in that ring. The tt
+# pair adds the error that the PRBS run printed with junction loads and the spine's drivers (1.3 and
+# 3.0 mA); the other corners' pairs are scaled by the same ratios until a run of theirs prints its own
+SUPPLY_PRELOAD = {"tt": (15.2, 13.5), "ss_hot": (12.3, 11.3), "ss_cold": (15.8, 14.1), "ff_cold": (19.1, 16.3)}
 # the preload falls over these spans after the phases start, as die A's drivers and die B's clock path start
 PRELOAD_OFF = {"a": (0.03e-9, 0.15e-9), "b": (0.10e-9, 0.22e-9)}
 # the largest time step must stay below a deciding latch's regeneration time, because ngspice's charge
@@ -331,7 +333,7 @@ class Lane:
                          f"{end:.4g}, 0, {end + 1:.4g}, 0)")
         return lines
 
-    def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output, neighbours=None):
+    def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output, neighbours=None, taps=(0, 0)):
         """The analog path alone, for the characterisation: the driver line fed with retimed copies, the
         forwarded clock, both channels with their neighbours and the receiver's clock path down to the twelve
         slicers.
@@ -342,7 +344,7 @@ class Lane:
         load on the aux nodes, and their outputs see one gate each.
         """
         vdd = self.vdd
-        codes = default_codes()
+        codes = {**default_codes(), "post1": taps[0], "post2": taps[1]}
         lines = [f"* {title}", *self.includes(folder, header, netlist, codes), ""]
         lines += self.supplies_and_phases(codes)
 
