@@ -37,16 +37,20 @@ WARMUP = 1.6e-9
 SHARED_STOP = 2.1e-9
 
 # each spine driver's input is a sine at the divider's rate through 1 kohm, which has no corners to cut
-# the time step; its first two inverters make the edges that clk_cmos's drivers see. The drivers' delay is
-# only guessed for placing the codes, and the figures check every edge they use
+# the time step; its first two inverters make the edges that clk_cmos's drivers see. The codes are placed
+# by the delay from the divider to ph0 in the shared run, which the sine's slower crossing lengthens by a
+# few ps, and the figures check every edge they use
 SOURCE_START = 100e-12
-DRIVER_DELAY = 30e-12
 
-# lane deck: each code is set LEAD before a ph0 edge and held for whole periods, so the code lines have
-# settled before that edge reaches the first loaded stage and stay until it has left the last
+# each code is set a lead before a ph0 edge and held until that edge has passed every load that the next
+# change moves. A change of the upper bits comes half a period earlier than one of the binary bits alone, so
+# that the falling edge ahead of the counted one meets settled segment lines too: with both 80 ps ahead, the
+# first edge after a segment line on the first stage pair turned on read up to 1.5 ps more than the next
+# edge of the same code at ss_hot
 PERIOD = 160e-12
 UI = 40e-12
 LEAD = 80e-12
+SEGMENT_LEAD = LEAD + PERIOD / 2
 MARGIN = 10e-12
 LANE_WARMUP = 0.64e-9
 CODES = 128
@@ -56,8 +60,11 @@ TRIM_MIDDLE = 16
 TRIM_SWEEP_CODE = 64
 # every sixteenth code and the last hold until the four slicer clocks have passed, for their quadrature
 QUAD_EVERY = 16
-# each phase's trim is set TRIM_LEAD before its edge is due at the trim pair and held one period
+# each phase's trim is set TRIM_LEAD and half a period before its edge is due at the trim pair and held two
+# periods, so that the falling edge ahead of it meets the same trim: with one period a code, the trim pair's
+# slow edges at high codes carried the previous code into the next and made steps of -1.2 and 2.6 ps at ss_hot
 TRIM_LEAD = 60e-12
+TRIM_HOLD = 2 * PERIOD
 # the stage ahead of the trim pair already moves its first node, so the trim lines must settle that much earlier
 STAGE = 15e-12
 
@@ -329,46 +336,61 @@ def replay_period(waves, vdd):
     return spacings
 
 
-def first_change():
-    """Moment of the first code change, LEAD ahead of ph0's first edge after the warm-up."""
-    offset = SOURCE_START + DRIVER_DELAY
-    return offset + PERIOD * np.ceil((LANE_WARMUP + LEAD - offset) / PERIOD) - LEAD
+def spine_delay(waves, vdd):
+    """Delay of each rising edge of ph0 behind the divider's rising crossing before it, averaged over the
+    settled periods of the shared run."""
+    time = waves["time"]
+    divider = delay_figures.crossings(time, waves["div"], 0.0)
+    found = [edge - divider[divider < edge][-1] for edge in delay_figures.crossings(time, waves["ph0"], vdd / 2)
+             if edge >= WARMUP and np.any(divider < edge)]
+    if not found:
+        raise BenchError("the shared run shows no settled ph0 edge behind a divider edge")
+    return float(np.mean(found))
 
 
-def sweep_schedule(window, codes=range(1, CODES), binary_window=None):
-    """Delay code schedule of the sweep deck, each code after 0 held for window, or for binary_window where
-    only the lower code bits change to the next code, and the end of the last window."""
-    codes = list(codes)
-    code, moment = [(0.0, 0)], first_change()
-    for value, following in zip(codes, codes[1:] + [None]):
-        code.append((moment, value))
-        low = delay_figures.passed(value, following) == delay_figures.BINARY_PAST
-        moment += binary_window if low and binary_window else window
-    return code, float(moment)
+def lead(code, following):
+    return LEAD if delay_figures.passed(code, following) == delay_figures.BINARY_PAST else SEGMENT_LEAD
+
+
+def code_schedule(codes, driver_delay, reach):
+    """Delay code schedule from codes[0] at the start, and the moment the last code's counted edge has
+    passed its loads. Each later code is set lead() ahead of a ph0 edge, the first after the warm-up, each
+    next one as many whole periods after the last as reach(code, following) plus MARGIN and the next lead
+    take; reach is the span from ph0 to the node that the change to following must wait for."""
+    offset = SOURCE_START + driver_delay
+    ahead = lead(codes[0], codes[1])
+    edge = offset + PERIOD * np.ceil((LANE_WARMUP + ahead - offset) / PERIOD)
+    schedule = [(0.0, codes[0]), (float(edge - ahead), codes[1])]
+    for code, following in zip(codes[1:-1], codes[2:]):
+        ahead = lead(code, following)
+        edge += PERIOD * np.ceil((reach(code, following) + MARGIN + ahead) / PERIOD)
+        schedule.append((float(edge - ahead), following))
+    return schedule, float(edge + reach(codes[-1], None) + MARGIN)
 
 
 def quad_codes():
     return [code for code in range(CODES) if code % QUAD_EVERY == 0] + [CODES - 1]
 
 
-def schedules(replay, window_main, window_quad, trim_span):
+def schedules(replay, driver_delay, span, window_main, trim_span):
     """Delay code and trim schedules of the lane deck, and its stop time.
 
-    The codes of quad_codes() are each set LEAD before a ph0 edge and held for window_quad, code 0 from the
-    start. Then the delay code goes to TRIM_SWEEP_CODE, a main window later every trim goes to 0, and each
-    phase's trim steps through its codes one period apart, set TRIM_LEAD before that phase's edge is due at
-    the trim pair, trim_span after it leaves the spine.
+    The codes of quad_codes() follow code_schedule() with code 0 from the start, each held until the four
+    slicer clocks' edges have passed their loads, span from ph0 at the slowest code. Then the delay code goes
+    to TRIM_SWEEP_CODE, a main window later every trim goes to 0, and each phase's trim steps through its
+    codes TRIM_HOLD apart, set TRIM_LEAD and half a period before that phase's edge is due at the trim pair,
+    trim_span after it leaves the spine.
     """
-    code, moment = sweep_schedule(window_quad, quad_codes()[1:])
-    code.append((moment, TRIM_SWEEP_CODE))
-    launch = moment + LEAD + window_main + PERIOD
+    code, _ = code_schedule(quad_codes() + [TRIM_SWEEP_CODE], driver_delay, lambda *_: 3 * UI + span)
+    moment = code[-1][0]
+    launch = moment + lead(quad_codes()[-1], TRIM_SWEEP_CODE) + window_main + PERIOD
     trims = []
     for spacing in replay:
         trim = [(0.0, TRIM_MIDDLE), (moment + window_main, 0)]
         for value in range(1, TRIM_CODES):
-            trim.append((launch + spacing + trim_span - TRIM_LEAD + (value - 1) * PERIOD, value))
+            trim.append((launch + spacing + trim_span - TRIM_LEAD - PERIOD / 2 + (value - 1) * TRIM_HOLD, value))
         trims.append(trim)
-    stop = launch + TRIM_CODES * PERIOD + window_main
+    stop = launch + TRIM_CODES * TRIM_HOLD + window_main
     return code, trims, float(stop)
 
 
@@ -384,22 +406,24 @@ def main():
         waves = read_shared(folder / "shared_waves.txt")
         found = plan(waves, vdd, loaded_stages((ROOT / "circuits" / "dly_line.sp").read_text()))
         replay = replay_period(waves, vdd)
+        driver_delay = spine_delay(waves, vdd)
         span = max(found["span_low"], found["span_high"])
-        window_main = PERIOD * np.ceil((LEAD + span + MARGIN) / PERIOD)
+        window_main = PERIOD * np.ceil((SEGMENT_LEAD + span + MARGIN) / PERIOD)
         window_binary = PERIOD * np.ceil((LEAD + found["span_binary"] + MARGIN) / PERIOD)
-        window_quad = PERIOD * np.ceil((LEAD + 3 * UI + span + MARGIN) / PERIOD)
+        window_quad = PERIOD * np.ceil((SEGMENT_LEAD + 3 * UI + span + MARGIN) / PERIOD)
         # the trim pair's first node is reached at about this span at the trim sweep's code
         trim_span = found["span_low"] + (found["span_high"] - found["span_low"]) * TRIM_SWEEP_CODE / (CODES - 1)
         try:
             (folder / "phase0.spice").write_text(one_phase.cells())
         except one_phase.CutError as error:
             raise BenchError(f"phase 0's cut of the lane clock: {error}") from None
-        # the last code's edge reaches sclk0 after its window, so the run goes on for one more period
-        code, end = sweep_schedule(window_main, binary_window=window_binary)
+        # the last code's edge reaches sclk0 after it has passed the loads, so the run goes on for one more period
+        reach = lambda code, following: found["span_binary"] if lead(code, following) == LEAD else span  # noqa: E731
+        code, end = code_schedule(list(range(CODES)), driver_delay, reach)
         stop = end + PERIOD
         cpu += simulate(folder, "sweep", sweep_deck(corner, header, netlist, folder / "phase0.spice", replay, code, stop,
                                                     "sweep_waves.txt"))
-        code, trims, stop = schedules(replay, window_main, window_quad, trim_span)
+        code, trims, stop = schedules(replay, driver_delay, span, window_main, trim_span)
         cpu += simulate(folder, "run", lane_deck(corner, header, netlist, replay, code, trims, stop, "delay_waves.txt"))
     except BenchError as error:
         print(f"run_delay: {error}", file=sys.stderr)
@@ -409,6 +433,7 @@ def main():
     print(f"trim_settle_ps = {found['trim_settle'] * 1e12:.1f}")
     print(f"window_ps = {window_main * 1e12:.0f}")
     print(f"binary_window_ps = {window_binary * 1e12:.0f}")
+    print(f"spine_delay_ps = {driver_delay * 1e12:.1f}")
     print(f"quad_window_ps = {window_quad * 1e12:.0f}")
     print(f"cpu_s = {cpu:.1f}")
     return subprocess.run([sys.executable, str(HERE / "delay_figures.py"), "--table", str(folder / "delay_table.txt"),
