@@ -112,13 +112,7 @@ TEST_CASE(phase_without_a_level_fails)
 {
     const std::vector<int> levels = {0, 1, 2, 3, 0, 1, 2, 2};
     const std::vector<int> phase_of = {0, 0, 0, 0, 1, 1, 1, 1};
-    bool thrown = false;
-    try {
-        measure_phase_eyes([](std::size_t j) { return 0.1 * static_cast<double>(j); }, levels, phase_of);
-    } catch (const Error&) {
-        thrown = true;
-    }
-    CHECK(thrown);
+    CHECK_THROWS(measure_phase_eyes([](std::size_t j) { return 0.1 * static_cast<double>(j); }, levels, phase_of));
 }
 
 TEST_CASE(garbled_phase_list_fails)
@@ -131,19 +125,14 @@ TEST_CASE(garbled_phase_list_fails)
             phase_of.push_back(p);
         }
     const auto sample = [](std::size_t j) { return 0.01 * static_cast<double>(j % 4); };
-    for (const auto& broken : {std::vector<int>(phase_of.begin(), phase_of.end() - 1), [&] {
-             auto copy = phase_of;
-             copy[3] = 4;
-             return copy;
-         }()}) {
-        bool thrown = false;
-        try {
-            measure_phase_eyes(sample, levels, broken);
-        } catch (const Error&) {
-            thrown = true;
-        }
-        CHECK(thrown);
-    }
+    const std::vector<int> short_list(phase_of.begin(), phase_of.end() - 1);
+    CHECK_THROWS(measure_phase_eyes(sample, levels, short_list));
+    auto beyond = phase_of;
+    beyond[3] = 4;
+    CHECK_THROWS(measure_phase_eyes(sample, levels, beyond));
+    auto negative = phase_of;
+    negative[5] = -1;
+    CHECK_THROWS(measure_phase_eyes(sample, levels, negative));
 }
 
 int main(int argc, char** argv) { return check::main(argc, argv); }
