@@ -38,8 +38,11 @@ RX_TOKEN_LAG = (5 - RX_TOKEN_SLOT) % 8
 # pair adds the error that the PRBS run printed with junction loads and the spine's drivers (1.3 and
 # 3.0 mA); the other corners' pairs are scaled by the same ratios until a run of theirs prints its own
 SUPPLY_PRELOAD = {"tt": (15.2, 13.5), "ss_hot": (12.3, 11.3), "ss_cold": (15.8, 14.1), "ff_cold": (19.1, 16.3)}
-# the preload falls over these spans after the phases start, as die A's drivers and die B's clock path start
-PRELOAD_OFF = {"a": (0.03e-9, 0.15e-9), "b": (0.10e-9, 0.22e-9)}
+# the preload falls in steps (share, begin and end after the phases start) as each die's own current rises.
+# Die B's clock path draws about 83% of its running current from about 0.2 ns and the rest once the slicer
+# clocks run; taken off whole by 0.22 ns, its load left die B 2.3 mA short until 0.7 ns at tt, which rang
+# both supplies at 7 mV peak to peak where the compared symbols start
+PRELOAD_OFF = {"a": [(1.0, 0.03e-9, 0.15e-9)], "b": [(0.83, 0.10e-9, 0.22e-9), (0.17, 0.38e-9, 0.70e-9)]}
 # the largest time step must stay below a deciding latch's regeneration time, because ngspice's charge
 # tolerance (1e-14 C) is above every node's charge and never shortens the step; 2 ps lost a slicer decision
 MAX_STEP = 1e-12
@@ -206,7 +209,7 @@ class Lane:
         self.first_symbol = self.phase_start + SLOT
         self.second_word_change = self.phase_start + 3 * SLOT + 50e-12 + 280e-12
         self.rx_reset_end = self.first_symbol - RX_RESET_LEAD
-        self.preload_end = self.phase_start + max(end for _, end in PRELOAD_OFF.values())
+        self.preload_end = self.phase_start + max(end for steps in PRELOAD_OFF.values() for _, _, end in steps)
         # the deserialiser holds the low half of its word during slots 4..7 and the high half during 0..3.
         # The high half is read in the slot after its last latch closed, so the run ends a slot after the last
         # compared word. The low half is read in slot 6, because the ring's first, partial turn starts from
@@ -328,9 +331,15 @@ class Lane:
             print(f"note: no supply preload for corner {corner}, so the tt values are used")
         lines = []
         for die, current in zip("ab", SUPPLY_PRELOAD.get(corner, SUPPLY_PRELOAD["tt"])):
-            begin, end = (self.phase_start + at for at in PRELOAD_OFF[die])
-            lines.append(f"Bpre{die} vdd{die} 0 i = pwl(time, 0, {current * 1e-3:.4g}, {begin:.4g}, {current * 1e-3:.4g}, "
-                         f"{end:.4g}, 0, {end + 1:.4g}, 0)")
+            if abs(sum(share for share, _, _ in PRELOAD_OFF[die]) - 1) > 1e-9:
+                raise BenchError(f"die {die}'s preload steps do not add up to its whole load")
+            level = current * 1e-3
+            points = [(0.0, level)]
+            for share, begin, end in PRELOAD_OFF[die]:
+                points += [(self.phase_start + begin, level), (self.phase_start + end, max(level - share * current * 1e-3, 0.0))]
+                level = points[-1][1]
+            points.append((points[-1][0] + 1, 0.0))
+            lines.append(f"Bpre{die} vdd{die} 0 i = pwl(time, {', '.join(f'{at:.4g}, {value:.4g}' for at, value in points)})")
         return lines
 
     def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output, neighbours=None, taps=(0, 0)):

@@ -238,14 +238,29 @@ class LaneDeck(unittest.TestCase):
         self.assertLess(self.lane.second_word_change, self.lane.phase_start + 3 * self.decks.SLOT + 560e-12)
         self.assertAlmostEqual(self.lane.first_symbol, self.lane.phase_start + self.decks.SLOT)
 
-    def test_supply_preload_off_before_the_first_symbol(self):
+    def test_supply_preload_off_before_the_compared_symbols(self):
         for die, current in zip("ab", self.decks.SUPPLY_PRELOAD["tt"]):
             times, values = self.source(f"Bpre{die}")
             self.assertAlmostEqual(values[0], current * 1e-3)
-            self.assertEqual(values[2:], [0.0, 0.0])
+            self.assertEqual(values[-2:], [0.0, 0.0])
+            self.assertEqual(values, sorted(values, reverse=True))
+            self.assertEqual(times, sorted(times))
             self.assertGreater(times[1], self.lane.phase_start)
-            self.assertLessEqual(times[2], self.lane.preload_end)
-            self.assertLess(times[2], self.lane.first_symbol + 4 * self.decks.UI)
+            self.assertLessEqual(times[-2], self.lane.preload_end + 1e-15)
+            self.assertLess(self.lane.preload_end, self.lane.first_symbol + self.decks.WORD)
+
+    def test_die_b_keeps_a_share_until_its_slicer_clocks_run(self):
+        times, values = self.source("Bpreb")
+        current = self.decks.SUPPLY_PRELOAD["tt"][1] * 1e-3
+        self.assertAlmostEqual(values[2], 0.17 * current, places=6)
+        self.assertAlmostEqual(values[3], 0.17 * current, places=6)
+        self.assertAlmostEqual(times[3], self.lane.phase_start + 0.38e-9)
+
+    def test_preload_steps_that_miss_the_load_fail(self):
+        from unittest import mock
+        with mock.patch.dict(self.decks.PRELOAD_OFF, {"b": [(0.83, 0.10e-9, 0.22e-9)]}):
+            with self.assertRaises(self.decks.BenchError):
+                self.lane.supply_preload()
 
     def held(self):
         import re
