@@ -35,9 +35,9 @@ RX_TOKEN_LAG = (5 - RX_TOKEN_SLOT) % 8
 # a bench load on each die's supply carries the running current less the operating point's, in mA, and
 # is taken off as the die's clocks start; without it the step of about 10 mA rings the package inductance
 # against the decap for about 3 ns (Q of about 39), and the compared symbols would sit in that ring. The tt
-# pair adds the error that the PRBS run printed with junction loads and the spine's drivers (1.3 and
-# 3.0 mA); the other corners' pairs are scaled by the same ratios until a run of theirs prints its own
-SUPPLY_PRELOAD = {"tt": (15.2, 13.5), "ss_hot": (12.3, 11.3), "ss_cold": (15.8, 14.1), "ff_cold": (19.1, 16.3)}
+# and ss_cold pairs add the errors that their PRBS runs printed with junction loads and the spine's
+# drivers; ss_hot and ff_cold are scaled by tt's ratios until a run of theirs prints its own
+SUPPLY_PRELOAD = {"tt": (15.2, 13.5), "ss_hot": (12.3, 11.3), "ss_cold": (13.2, 11.6), "ff_cold": (19.1, 16.3)}
 # the preload falls in steps (share, begin and end after the phases start) as each die's own current rises.
 # Die B's clock path draws about 83% of its running current from about 0.2 ns and the rest once the slicer
 # clocks run; taken off whole by 0.22 ns, its load left die B 2.3 mA short until 0.7 ns at tt, which rang
