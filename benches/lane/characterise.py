@@ -24,6 +24,9 @@ SETTLE = 40
 # one period before the first pulse, and taken off every response
 QUIET_PERIODS = 3
 QUIET_FROM = SETTLE - 4 * (QUIET_PERIODS + 1)
+# the model's fixed line latency in symbols, from its sampled slot to phase 0 (latency_symbols in the model's
+# link options)
+MODEL_LATENCY = 13
 # the slicer clocks' settled edges may spread this far about their mean place on the grid
 CLOCK_SPREAD = 10e-12
 WINDOW = 11
@@ -127,12 +130,15 @@ def characterise(lane, path):
         raise BenchError(f"sclk0 is not periodic at 160 ps: edges {numpy.round(spacing[:6] * 1e12, 1)} ps apart")
     lags = phase_lags(time, [table[f"sclk{phase}"] for phase in range(4)], lane.vdd / 2, settled)
     # the grid instant behind sclk0's edges, against the peak, from every settled edge rather than the first,
-    # because the supplies still ring there
-    t0 = grid_offset(clocks - lags[0], peak_time)
+    # because the supplies still ring there. It is taken over a whole slicer period, because which driver's
+    # symbols each phase samples follows from it; the model's phase 0 samples MODEL_LATENCY symbols after a
+    # symbol of driver 0, so its t_0 is the rest
+    t0_period = grid_offset(clocks - lags[0], peak_time, SLOT)
+    t0 = (t0_period - MODEL_LATENCY * UI) % SLOT
     late = time > settled
     clock = (table["clkp_far"] - table["clkn_far"])[late]
     common = (table["clkp_far"] + table["clkn_far"])[late] / 2
-    return {**{name: cursors[0][name] for name in ("h0", "h1", "h2", "hm1")}, "cursors": cursors, "t0": t0, "lags": lags,
+    return {**{name: cursors[0][name] for name in ("h0", "h1", "h2", "hm1")}, "cursors": cursors, "t0": t0, "t0_period": t0_period, "lags": lags,
             "pulses": [[float(value) for value in pulse] for pulse in pulses],
             "crosstalk": [[float(value) for value in response] for response in crosstalk], "crosstalk_start_s": -CROSSTALK_LEAD * UI,
             "clock_swing": float(clock.max() - clock.min()), "clock_common": float(common.mean())}

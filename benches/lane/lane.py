@@ -173,6 +173,7 @@ def train(lane, folder, header, netlist, own):
         print(f"crosstalk_{name}_max_mv = {max(response) * 1e3:.3f}")
         print(f"crosstalk_{name}_min_mv = {min(response) * 1e3:.3f}")
     print(f"neighbour_delay_ps = {found['neighbour_delay_s'] * 1e12:.2f}")
+    print(f"sclk0_after_driver0_ps = {found['t0_period'] * 1e12:.2f}")
     print(f"t0_ps = {found['t0'] * 1e12:.2f}")
     for phase in range(4):
         print(f"sclk{phase}_lag_ps = {found['lags'][phase] * 1e12:.2f}")

@@ -171,13 +171,28 @@ class Characterise(unittest.TestCase):
         peak = 120e-12
         path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], peak, 13e-12)
         found = characterise.characterise(owner, path)
-        expected = (13e-12 - (owner.symbol_time(characterise.pulse_symbols()[0][0]) + peak)) % decks.UI
+        after = (13e-12 - (owner.symbol_time(characterise.pulse_symbols()[0][0]) + peak)) % decks.SLOT
+        self.assertAlmostEqual(found["t0_period"] * 1e12, after * 1e12, delta=1.0)
+        expected = (after - characterise.MODEL_LATENCY * decks.UI) % decks.SLOT
         self.assertAlmostEqual(found["t0"] * 1e12, expected * 1e12, delta=1.0)
 
     def test_later_clock_gives_later_t0(self):
         early = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12))
         late = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 23e-12))
-        self.assertAlmostEqual(((late["t0"] - early["t0"]) % decks.UI) * 1e12, 10.0, delta=1.0)
+        self.assertAlmostEqual(((late["t0"] - early["t0"]) % decks.SLOT) * 1e12, 10.0, delta=1.0)
+
+    def test_clocks_a_symbol_later_sample_the_next_driver(self):
+        # every slicer clock 40 ps later puts phase 0 on the symbols that phase 1 sampled, which a t_0 taken
+        # within one UI would not tell apart
+        early = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12))
+        late = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 53e-12))
+        self.assertAlmostEqual(((late["t0"] - early["t0"]) % decks.SLOT) * 1e12, 40.0, delta=1.0)
+        later = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 93e-12))
+        self.assertAlmostEqual(((later["t0"] - early["t0"]) % decks.SLOT) * 1e12, 80.0, delta=1.0)
+
+    def test_model_latency_is_the_models(self):
+        text = (spice.ROOT / "model" / "include" / "model" / "link.hpp").read_text()
+        self.assertIn(f"long latency_symbols = {characterise.MODEL_LATENCY};", text)
 
     def test_inverted_pulse_fails(self):
         path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12, sign=-1.0)
