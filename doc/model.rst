@@ -21,7 +21,7 @@ The peak of driver 0's pulse (its sample of largest magnitude, at t_peak) marks 
    t_s(n) = (n + L + 2 d) T + t_peak + t_0 + delay(code) - delay(0)
             + skew(d, p) + trim(ptrim_p) - trim(16)
 
-with L = 13 symbols of fixed line latency, d the divider's start state (0 or 1), skew(d, p) the lag of sclk<p>'s sampling instant behind its nominal instant in state d (``phase_skew_s``), and trim(c) the delay of the phase trim at code c (``phase_trim_s``). ``ptrim_p`` is phase p's trim code as ``die_b`` drives it. At the preset code 16 the trim adds nothing, so the characterised lags hold as measured. A delay code that moves the sample by whole unit intervals therefore samples a later symbol, as the transistor line does. The divider state is drawn from the parameter file's seed each time the RX word clock starts, so every wake may rotate the phases by 2 UI and change the four lags.
+with L = 13 symbols of fixed line latency, d the divider's start state (0 or 1), skew(d, p) the lag of sclk<p>'s sampling instant behind its nominal instant in state d (``phase_skew_s``), and trim(c) the delay of the phase trim at code c (``phase_trim_s``). ``ptrim_p`` is phase p's trim code as ``die_b`` drives it. At the preset code 16 the trim adds nothing, so the characterised lags hold as measured. A delay code that moves the sample by whole unit intervals therefore samples a later symbol, as the transistor line does. Which driver's symbols each phase samples follows from t_0 taken over a whole slicer period (0 to 160 ps), so t_0 can exceed a unit interval. Taken within one unit interval, it had the model's phases sample other drivers than the transistor lane's phases do, one symbol off at tt and two at ss_cold, and the phase trims were trained against the wrong drivers' pulses. The divider state is drawn from the parameter file's seed each time the RX word clock starts, so every wake may rotate the phases by 2 UI and change the four lags.
 
 Slot n is decided by the three slicers of phase n mod 4. Slicer k decides ``y(t_s) > thr + offset + trim``, with ``thr`` and ``trim`` from ``die_b``'s codes and ``offset`` from the parameter file. Gaussian jitter (``jitter_s``) is added to t_s and Gaussian noise (``noise_v``) to y, drawn from the same seed. The decoder gives msb = t1 and lsb = t0 xor t2, and 32 decisions form ``rx_word`` with symbol s at bits [2s+1:2s].
 
@@ -77,7 +77,7 @@ Field                       Unit         Meaning
 ``trim_lsb_v``              V            trim DAC step
 ``offsets_v``               8 x 12 V     slicer offsets, lane by lane; slicer 3p+k is slicer k of phase p (0 lower, 1 middle, 2 upper); lane 0 is the lane deck's own mismatch sample
 ``delay_s``                 128 s        delay of the RX clock path at each code, not falling; only differences to code 0 are used
-``t0_s``                    s            data eye centre at the RX pads to the slicer clock at code 0
+``t0_s``                    s            data eye centre at the RX pads to the slicer clock at code 0, within 0 to 160 ps: sclk0's grid instant after the pulse peak of a symbol of driver 0, less L unit intervals
 ``phase_skew_s``            2 x 4 s      lag of sclk<p>'s sampling instant behind its nominal instant, divider state 0 first, each within half a UI
 ``phase_trim_s``            32 s         delay of the phase trim at each code relative to code 0; not falling, first 0, each below two UI
 ``noise_v``                 V            Gaussian noise at the slicer input, one sigma
