@@ -208,3 +208,19 @@ No rate is given, because the test input has neither noise nor jitter, and the 1
    Training of lane 0 at tt (model, not transistors), from ``lane_model --train --trace`` on the parameter file that the lane bench wrote at tt in the CI run of commit b5db687, whose circuits are those of commit 4927976, run by hand with the logic of commit 5e441a5.
 
 In that run training took 51,409 cycles. It ran in divider state 1, and the first wake of the search reached state 0, where the phase trims were centred again from cycle 42,205 of the trace. State 0's set (18, 14, 16, 13) differs from state 1's (17, 13, 16, 14) by one code on three phases, although the file gives both states the same lags, because the two states sample every symbol 2 UI apart, so each phase samples the symbols of another of the four drivers. In state 0 with its own set the model's eye is 56.5 mV and 0.535 UI.
+
+Agreement with the transistor lane
+----------------------------------
+
+The lane bench prints each phase's own eye and level means at the trained instant from the transistor run and from the model, beside the common eye. In the lane bench's run by hand at tt at commit f860a9e, the transistor lane carried 128 symbols without error, and the eyes in mV were as follows (schematic and model, noise-free).
+
+============ ======== ======== ======== ======== ===========
+Eye          Phase 0  Phase 1  Phase 2  Phase 3  Common eye
+============ ======== ======== ======== ======== ===========
+schematic    78.3     78.5     79.6     82.3     71.4
+model        72.7     82.4     81.5     84.7     67.3
+============ ======== ======== ======== ======== ===========
+
+The model's common eye was 5.8% from the transistors'. Its level means lie within 6 mV of the transistors' at every phase and level. Fitted over the 128 compared symbols, the samples differ from the model's by a common offset of -2.7 mV, which moves no eye, a compression of the outer levels of about 1 mV, a tail of up to 0.4 mV per level unit and symbol from 4 to 40 symbols back, which the model's 11-UI pulses leave out, and 2.9 mV rms that follows no neighbouring symbol. At ss_cold on the same circuits the logic did not finish training on the model (framing failed on lane 4, and with the neighbours' crosstalk set to zero it trained), so the lane bench stopped before its PRBS run.
+
+An isolated pulse with the taps on, taken in place of the pulses with the taps added linearly, raised the model's eye at tt from 65.2 to 72.4 mV against the transistors' 58.2 mV (runs by hand at commit 332ff70, before the driver's window gates and tail units changed). Pulses fitted by least squares to a PRBS7 burst in the pulse deck with the taps on held a pre-cursor of 5 to 7 mV that the lane itself did not show, so neither is used.
