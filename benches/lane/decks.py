@@ -139,9 +139,7 @@ def bit_sources(words, initial, first_change, vdd, edge=20e-12):
     return lines
 
 
-# the lane under test and its neighbours in the logic's numbering, agg1 the lower neighbour (the model's
-# lane l - 1) and agg2 the upper
-LANE = 0
+# the neighbours of lane 0 in the logic's numbering, agg1 the lower (the model's lane l - 1) and agg2 the upper
 NEIGHBOUR_LANES = {"agg1": 7, "agg2": 1}
 PRBS_PERIOD = 127
 
