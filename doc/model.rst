@@ -21,7 +21,7 @@ The peak of driver 0's pulse (its sample of largest magnitude, at t_peak) marks 
    t_s(n) = (n + L + 2 d) T + t_peak + t_0 + delay(code) - delay(0)
             + skew(d, p) + trim(ptrim_p) - trim(16)
 
-with L = 13 symbols of fixed line latency, d the divider's start state (0 or 1), skew(d, p) the lag of sclk<p>'s sampling instant behind its nominal instant in state d (``phase_skew_s``), and trim(c) the delay of the phase trim at code c (``phase_trim_s``). ``ptrim_p`` is phase p's trim code as ``die_b`` drives it. At the preset code 16 the trim adds nothing, so the characterised lags hold as measured. A delay code that moves the sample by whole unit intervals therefore samples a later symbol, as the transistor line does. The divider state is drawn from the parameter file's seed each time the RX word clock starts, so every wake may rotate the phases by 2 UI and change the four lags.
+with L = 13 symbols of fixed line latency, d the divider's start state (0 or 1), skew(d, p) the lag of sclk<p>'s sampling instant behind its nominal instant in state d (``phase_skew_s``), and trim(c) the delay of the phase trim at code c (``phase_trim_s``). ``ptrim_p`` is phase p's trim code as ``die_b`` drives it. At the preset code 16 the trim adds nothing, so the characterised lags hold as measured. A delay code that moves the sample by whole unit intervals therefore samples a later symbol, as the transistor line does. Which driver's symbols each phase samples follows from t_0 taken over a whole slicer period (0 to 160 ps), so t_0 can exceed a unit interval. Taken within one unit interval, it had the model's phases sample other drivers than the transistor lane's phases do, one symbol off at tt and two at ss_cold, and the phase trims were trained against the wrong drivers' pulses. The divider state is drawn from the parameter file's seed each time the RX word clock starts, so every wake may rotate the phases by 2 UI and change the four lags.
 
 Slot n is decided by the three slicers of phase n mod 4. Slicer k decides ``y(t_s) > thr + offset + trim``, with ``thr`` and ``trim`` from ``die_b``'s codes and ``offset`` from the parameter file. Gaussian jitter (``jitter_s``) is added to t_s and Gaussian noise (``noise_v``) to y, drawn from the same seed. The decoder gives msb = t1 and lsb = t0 xor t2, and 32 decisions form ``rx_word`` with symbol s at bits [2s+1:2s].
 
@@ -70,14 +70,14 @@ Field                       Unit         Meaning
 ``source``                  text         where the figures come from
 ``ui_s``                    s            unit interval
 ``pulses``                  list of four p_d(t) of drivers 0 to 3 per level unit, each an object of ``start_s``, ``step_s`` and ``values_v`` (at least two samples, not all zero); all four on the time axis of the symbol that each driver sends
-``crosstalk``               list of two  x_j(t) of the lower and the upper neighbour at the victim's slicer input, in the same form; all-zero values give no crosstalk
+``crosstalk``               list of two  x_j(t) of the lower and the upper neighbour at the victim's slicer input, in the same form, on the time axis of the neighbour's symbol as the lane deck launches it; all-zero values give no crosstalk
 ``neighbour_shift_symbols`` list of two  whole numbers of symbols by which the lower and the upper neighbour's sequence leads the lane's own, in the eye that is compared with a transistor run
 ``levels``                  list of four a_k of levels -3, -1, +1, +3, in units of p_d; rising
 ``thr_lsb_v``               V            threshold DAC step
 ``trim_lsb_v``              V            trim DAC step
 ``offsets_v``               8 x 12 V     slicer offsets, lane by lane; slicer 3p+k is slicer k of phase p (0 lower, 1 middle, 2 upper); lane 0 is the lane deck's own mismatch sample
 ``delay_s``                 128 s        delay of the RX clock path at each code, not falling; only differences to code 0 are used
-``t0_s``                    s            data eye centre at the RX pads to the slicer clock at code 0
+``t0_s``                    s            data eye centre at the RX pads to the slicer clock at code 0, within 0 to 160 ps: sclk0's grid instant after the pulse peak of a symbol of driver 0, less L unit intervals
 ``phase_skew_s``            2 x 4 s      lag of sclk<p>'s sampling instant behind its nominal instant, divider state 0 first, each within half a UI
 ``phase_trim_s``            32 s         delay of the phase trim at each code relative to code 0; not falling, first 0, each below two UI
 ``noise_v``                 V            Gaussian noise at the slicer input, one sigma
@@ -115,24 +115,28 @@ Programs
 
 ``lane_model --params FILE --train [--trace CSV] [--eye-scan CSV] [--wake]`` resets both dies, writes ``LEVEL``, asserts ``start`` and runs until ``link_up`` or the failure status, for at most 400,000 ``ref_clk_b`` cycles. After ``link_up`` it checks 64 words of error-free traffic on every lane. It then prints:
 
-=============================== ==================================================================
-Figure                          Meaning
-=============================== ==================================================================
-``model.train_words``           ``ref_clk_b`` cycles from ``start`` to the end of training
-``code.trim_P_K``               lane 0's trim code of slicer K of phase P, as ``die_b`` drives it
-``code.thr_P_K``                lane 0's threshold code, same naming
-``code.delay``                  lane 0's delay code
-``code.ptrim_stateD_P``         lane 0's phase trim code of phase P in divider state D, from the set in use and the set kept for the other state
-``model.other_state_trained``   1 when training reached the other start state and centred its trims, 0 when that state's set is a copy
-``model.state_tries``           wakes that the search for the other start state made
-``model.divider_state``         the divider state that the link was in at the end of training
-``model.eye_height_mv``         smallest of the three eye heights of lane 0 in divider state 0, noise-free
-``model.eye_width_ui``          smallest of the three eye widths of lane 0 in divider state 0, noise-free
-``model.wake_link_up_words``    with ``--wake``: word clocks from the wake request to ``link_up``
-``model.wake_words``            with ``--wake``: word clocks from the wake request to ``link_up`` and error-free traffic on all eight lanes, whichever is later
-=============================== ==================================================================
+=================================== ==================================================================
+Figure                              Meaning
+=================================== ==================================================================
+``model.train_words``               ``ref_clk_b`` cycles from ``start`` to the end of training
+``code.trim_P_K``                   lane 0's trim code of slicer K of phase P, as ``die_b`` drives it
+``code.thr_P_K``                    lane 0's threshold code, same naming
+``code.delay``                      lane 0's delay code
+``code.ptrim_stateD_P``             lane 0's phase trim code of phase P in divider state D, from the set in use and the set kept for the other state
+``model.other_state_trained``       1 when training reached the other start state and centred its trims, 0 when that state's set is a copy
+``model.state_tries``               wakes that the search for the other start state made
+``model.divider_state``             the divider state that the link was in at the end of training
+``model.eye_height_mv``             smallest of the three eye heights of lane 0 in divider state 0, noise-free
+``model.eye_width_ui``              smallest of the three eye widths of lane 0 in divider state 0, noise-free
+``model.phaseP_eye_height_mv``      smallest of the three heights of phase P's own eye, from phase P's samples alone at its trained instant
+``model.phaseP_mean_m3_mv``         mean slicer input of level -3 at phase P, likewise ``_m1``, ``_p1``, ``_p3``
+``model.phase_eye_height_min_mv``   smallest of the four phases' own eyes
+``model.phase_eye_worst``           the phase of that eye, the first of equals
+``model.wake_link_up_words``        with ``--wake``: word clocks from the wake request to ``link_up``
+``model.wake_words``                with ``--wake``: word clocks from the wake request to ``link_up`` and error-free traffic on all eight lanes, whichever is later
+=================================== ==================================================================
 
-The eye is measured as the transistor lane's eye measurement defines it. Lane 0 carries three periods of PRBS7. Its lower neighbour carries the same sequence advanced by the first of ``neighbour_shift_symbols`` (its symbol k is lane 0's symbol k + 41 in the lane deck) and its upper neighbour by the second, as in the transistor run. The eye is taken in divider state 0 with state 0's phase trims, because the transistor decks run in that state, and every phase samples at its own instant t_s with the trained delay code and those trims. Each slot is credited with the symbol nearest its phase's instant, so that the middle period's 127 symbols are sampled once each. The samples are grouped by the level sent, and each eye height is the lowest sample of the upper level less the highest sample of the lower level, negative where the eye is closed. The width is the span of sampling shifts, within half a unit interval either side in 0.5 ps steps, over which that height stays positive.
+The eye is measured as the transistor lane's eye measurement defines it. Lane 0 carries three periods of PRBS7. Its lower neighbour carries the same sequence advanced by the first of ``neighbour_shift_symbols`` and its upper neighbour by the second, as in the transistor run. The lane deck sends on each neighbour the PRBS7 of die A's seed for lane 7 (lower) and lane 1 (upper), repeating every 127 symbols, so lane 7's symbol k is lane 0's symbol k + 69 and lane 1's is symbol k + 15. The eye is taken in divider state 0 with state 0's phase trims, because the transistor decks run in that state, and every phase samples at its own instant t_s with the trained delay code and those trims. Each slot is credited with the symbol nearest its phase's instant, so that the middle period's 127 symbols are sampled once each. The samples are grouped by the level sent, and each eye height is the lowest sample of the upper level less the highest sample of the lower level, negative where the eye is closed. Each phase's own eye is formed in the same way from the samples of that phase alone, at its trained instant without a shift. The width is the span of sampling shifts, within half a unit interval either side in 0.5 ps steps, over which that height stays positive.
 
 With ``--eye-scan``, the program writes a CSV file with the header ``offset_ps,height_mv`` and one row for each offset from -10 to +10 ps in 1 ps steps. The height is the smallest of lane 0's three eye heights when every phase's instant is moved by the same offset, each slot still credited with the symbol of its trained instant. The row at offset 0 equals ``model.eye_height_mv``.
 
@@ -204,3 +208,19 @@ No rate is given, because the test input has neither noise nor jitter, and the 1
    Training of lane 0 at tt (model, not transistors), from ``lane_model --train --trace`` on the parameter file that the lane bench wrote at tt in the CI run of commit b5db687, whose circuits are those of commit 4927976, run by hand with the logic of commit 5e441a5.
 
 In that run training took 51,409 cycles. It ran in divider state 1, and the first wake of the search reached state 0, where the phase trims were centred again from cycle 42,205 of the trace. State 0's set (18, 14, 16, 13) differs from state 1's (17, 13, 16, 14) by one code on three phases, although the file gives both states the same lags, because the two states sample every symbol 2 UI apart, so each phase samples the symbols of another of the four drivers. In state 0 with its own set the model's eye is 56.5 mV and 0.535 UI.
+
+Agreement with the transistor lane
+----------------------------------
+
+The lane bench prints each phase's own eye and level means at the trained instant from the transistor run and from the model, beside the common eye. In the lane bench's run by hand at tt at commit f860a9e, the transistor lane carried 128 symbols without error, and the eyes in mV were as follows (schematic and model, noise-free).
+
+============ ======== ======== ======== ======== ===========
+Eye          Phase 0  Phase 1  Phase 2  Phase 3  Common eye
+============ ======== ======== ======== ======== ===========
+schematic    78.3     78.5     79.6     82.3     71.4
+model        72.7     82.4     81.5     84.7     67.3
+============ ======== ======== ======== ======== ===========
+
+The model's common eye was 5.8% from the transistors'. Its level means lie within 6 mV of the transistors' at every phase and level. Fitted over the 128 compared symbols, the samples differ from the model's by a common offset of -2.7 mV, which moves no eye, a compression of the outer levels of about 1 mV, a tail of up to 0.4 mV per level unit and symbol from 4 to 40 symbols back, which the model's 11-UI pulses leave out, and 2.9 mV rms that follows no neighbouring symbol. At ss_cold on the same circuits the logic did not finish training on the model (framing failed on lane 4, and with the neighbours' crosstalk set to zero it trained), so the lane bench stopped before its PRBS run.
+
+An isolated pulse with the taps on, taken in place of the pulses with the taps added linearly, raised the model's eye at tt from 65.2 to 72.4 mV against the transistors' 58.2 mV (runs by hand at commit 332ff70, before the driver's window gates and tail units changed). Pulses fitted by least squares to a PRBS7 burst in the pulse deck with the taps on held a pre-cursor of 5 to 7 mV that the lane itself did not show, so neither is used.

@@ -25,16 +25,24 @@ PRBS_PHASE_START = 40e-12
 # the slicer clocks run; on transistors the ring holds its token from the operating point instead
 RX_RESET_LEAD = 0.7e-9
 # slot that holds the receiver ring's token at the operating point. The ring's first step comes about 0.5 ns
-# after the phases start, so received word 1 starts with sent symbol 5 at tt (rotation 27) and 6 and 7 at
-# ss_cold and ss_hot; sent symbols 0 to 2 pass the slicers before their clocks run and fall in the warm-up
-# word. A slot later every compared word would wait 160 ps longer, a slot earlier would compare symbol 1
-RX_TOKEN_SLOT = 5
+# after the phases start; from slot 5 received word 1 started with sent symbol 5 at tt (rotation 27), which
+# the slicers decided in their first two periods. From slot 1 each word boundary comes four slots later, so
+# word 1 starts 16 symbols later and the run lasts 640 ps longer, where a whole warm-up word more would cost
+# 1.28 ns
+RX_TOKEN_SLOT = 1
+# slots by which the last compared word's strobe comes later than from slot 5
+RX_TOKEN_LAG = (5 - RX_TOKEN_SLOT) % 8
 # a bench load on each die's supply carries the running current less the operating point's, in mA, and
 # is taken off as the die's clocks start; without it the step of about 10 mA rings the package inductance
-# against the decap for about 3 ns (Q of about 39), and the compared symbols would sit in that ring
-SUPPLY_PRELOAD = {"tt": (13.9, 10.5), "ss_hot": (11.2, 8.8), "ss_cold": (14.4, 11.0), "ff_cold": (17.5, 12.7)}
-# the preload falls over these spans after the phases start, as die A's drivers and die B's clock path start
-PRELOAD_OFF = {"a": (0.03e-9, 0.15e-9), "b": (0.10e-9, 0.22e-9)}
+# against the decap for about 3 ns (Q of about 39), and the compared symbols would sit in that ring. The tt
+# and ss_cold pairs add the errors that their PRBS runs printed with junction loads and the spine's
+# drivers; ss_hot and ff_cold are scaled by tt's ratios until a run of theirs prints its own
+SUPPLY_PRELOAD = {"tt": (15.2, 13.5), "ss_hot": (12.3, 11.3), "ss_cold": (13.2, 11.6), "ff_cold": (19.1, 16.3)}
+# the preload falls in steps (share, begin and end after the phases start) as each die's own current rises.
+# Die B's clock path draws about 83% of its running current from about 0.2 ns and the rest once the slicer
+# clocks run; taken off whole by 0.22 ns, its load left die B 2.3 mA short until 0.7 ns at tt, which rang
+# both supplies at 7 mV peak to peak where the compared symbols start
+PRELOAD_OFF = {"a": [(1.0, 0.03e-9, 0.15e-9)], "b": [(0.83, 0.10e-9, 0.22e-9), (0.17, 0.38e-9, 0.70e-9)]}
 # the largest time step must stay below a deciding latch's regeneration time, because ngspice's charge
 # tolerance (1e-14 C) is above every node's charge and never shortens the step; 2 ps lost a slicer decision
 MAX_STEP = 1e-12
@@ -131,6 +139,37 @@ def bit_sources(words, initial, first_change, vdd, edge=20e-12):
     return lines
 
 
+# the neighbours of lane 0 in the logic's numbering, agg1 the lower (the model's lane l - 1) and agg2 the upper
+NEIGHBOUR_LANES = {"agg1": 7, "agg2": 1}
+PRBS_PERIOD = 127
+
+
+def lane_seed(lane):
+    """Seed of a lane's generator in die A's logic."""
+    return (19 * lane) % 127 + 1
+
+
+def generator_levels(seed, count):
+    """Levels of the first count symbols that die A's generator sends from seed after a restart, marker word
+    left out: x[n] = x[n-7] xor x[n-6] from the seed's seven bits (bit 0 oldest), paired msb first."""
+    if not 0 < seed < 128:
+        raise BenchError(f"seed {seed} is no non-zero 7-bit seed")
+    bits = [(seed >> bit) & 1 for bit in range(7)]
+    while len(bits) < 7 + 2 * count:
+        bits.append(bits[-7] ^ bits[-6])
+    table = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
+    return [table[bits[7 + 2 * symbol], bits[8 + 2 * symbol]] for symbol in range(count)]
+
+
+def neighbour_levels(count):
+    """Each neighbour's levels from the lane's first symbol on, repeating every PRBS7 period."""
+    found = {}
+    for name, lane in NEIGHBOUR_LANES.items():
+        period = generator_levels(lane_seed(lane), PRBS_PERIOD)
+        found[name] = [period[number % PRBS_PERIOD] for number in range(count)]
+    return found
+
+
 def aggressor_sources(name, levels, start, vdd):
     """A neighbour pair driven through 50 ohm per side at the victim's launch swing, 10 ps edges."""
     common = vdd - 0.32
@@ -168,7 +207,7 @@ class Lane:
         self.first_symbol = self.phase_start + SLOT
         self.second_word_change = self.phase_start + 3 * SLOT + 50e-12 + 280e-12
         self.rx_reset_end = self.first_symbol - RX_RESET_LEAD
-        self.preload_end = self.phase_start + max(end for _, end in PRELOAD_OFF.values())
+        self.preload_end = self.phase_start + max(end for steps in PRELOAD_OFF.values() for _, _, end in steps)
         # the deserialiser holds the low half of its word during slots 4..7 and the high half during 0..3.
         # The high half is read in the slot after its last latch closed, so the run ends a slot after the last
         # compared word. The low half is read in slot 6, because the ring's first, partial turn starts from
@@ -176,7 +215,9 @@ class Lane:
         self.low_half_slot = 6
         self.high_half_slot = 0
         self.symbols = []
-        self.aggressor_levels = []
+        # the neighbours send their first symbol this long after the lane's own first window opens, so
+        # that both reach the pads together; the characterisation measures it
+        self.neighbour_delay = 0.0
         # every deck of the bench starts the RX divider in state 0 (divider_state), and the runs whose
         # waves are read check it
         self.divider_state = 0
@@ -278,7 +319,7 @@ class Lane:
             states["xtxcore.xser.xf0_3.m"] = bit(63, previous_word)
         if "rx_data" not in self.standins:
             states[f"xrxdata.xring.xs{RX_TOKEN_SLOT}.s"] = 0.0
-            states[f"xrxdata.xring.xs{RX_TOKEN_SLOT + 1}.m"] = 1.0
+            states[f"xrxdata.xring.xs{(RX_TOKEN_SLOT + 1) % 8}.m"] = 1.0
         return states
 
     def supply_preload(self):
@@ -288,12 +329,18 @@ class Lane:
             print(f"note: no supply preload for corner {corner}, so the tt values are used")
         lines = []
         for die, current in zip("ab", SUPPLY_PRELOAD.get(corner, SUPPLY_PRELOAD["tt"])):
-            begin, end = (self.phase_start + at for at in PRELOAD_OFF[die])
-            lines.append(f"Bpre{die} vdd{die} 0 i = pwl(time, 0, {current * 1e-3:.4g}, {begin:.4g}, {current * 1e-3:.4g}, "
-                         f"{end:.4g}, 0, {end + 1:.4g}, 0)")
+            if abs(sum(share for share, _, _ in PRELOAD_OFF[die]) - 1) > 1e-9:
+                raise BenchError(f"die {die}'s preload steps do not add up to its whole load")
+            level = current * 1e-3
+            points = [(0.0, level)]
+            for share, begin, end in PRELOAD_OFF[die]:
+                points += [(self.phase_start + begin, level), (self.phase_start + end, max(level - share * current * 1e-3, 0.0))]
+                level = points[-1][1]
+            points.append((points[-1][0] + 1, 0.0))
+            lines.append(f"Bpre{die} vdd{die} 0 i = pwl(time, {', '.join(f'{at:.4g}, {value:.4g}' for at, value in points)})")
         return lines
 
-    def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output, neighbours=None):
+    def pulse_deck(self, title, folder, header, netlist, symbols, background, stop, probes, output, neighbours=None, taps=(0, 0)):
         """The analog path alone, for the characterisation: the driver line fed with retimed copies, the
         forwarded clock, both channels with their neighbours and the receiver's clock path down to the twelve
         slicers.
@@ -304,7 +351,7 @@ class Lane:
         load on the aux nodes, and their outputs see one gate each.
         """
         vdd = self.vdd
-        codes = default_codes()
+        codes = {**default_codes(), "post1": taps[0], "post2": taps[1]}
         lines = [f"* {title}", *self.includes(folder, header, netlist, codes), ""]
         lines += self.supplies_and_phases(codes)
 
@@ -405,10 +452,13 @@ class Lane:
                  "xtxclock ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 clk_en vref clkp clkn vdda 0 tx_clock",
                  "xchannel agg1p agg1n outp outn agg2p agg2n agg1p_far agg1n_far inp inn agg2p_far agg2n_far 0 chan_lane",
                  "xclockchannel clkp clkn clkp_far clkn_far 0 chan_pair"]
-        for name, shift in (("agg1", 41), ("agg2", 83)):
-            neighbour = [] if quiet_neighbours else self.aggressor_levels[shift:] + self.aggressor_levels[:shift]
-            lines += aggressor_sources(name, neighbour, self.first_symbol, self.vdd)
-            lines.append(f"x{name}term {name}p_far {name}n_far vddb 0 rx_term")
+        sequences = neighbour_levels(0 if quiet_neighbours else len(self.symbols))
+        start = self.symbol_time(32 * IDLE_WORDS) + self.neighbour_delay
+        # the neighbours' far ends sit on a supply of their own, so the lane's energy carries none of it
+        lines.append("Vsupn vddn 0 {vdd}")
+        for name, levels in sequences.items():
+            lines += aggressor_sources(name, levels, start, self.vdd)
+            lines.append(f"x{name}term {name}p_far {name}n_far vddn 0 rx_term")
         lines.append("xrxterm inp inn vddb 0 rx_term")
         lines.append("xrxclock clkp_far clkn_far rx_clk_en rph0 rph1 rph2 rph3 wclk_rx vddb 0 rx_clock")
         for index in range(1, 8):

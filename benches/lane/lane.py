@@ -14,11 +14,11 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import hierarchy  # noqa: E402
-from characterise import (BACKGROUND, characterise, delay_per_code, model_parameters, neighbour_shifts,  # noqa: E402
-                          pulse_pattern, read)
-from decks import (ASSEMBLIES, BIT_RATE, COMPARED_WORDS, IDLE_WORDS, PRBS_PHASE_START, SENT_WORDS, SLOT, UI, WARMUP_WORDS, WORD,  # noqa: E402
-                   Lane, default_codes, levels_of, symbols_of, words_from_symbols, words_from_tool)
-from spice import COST, ROOT, BenchError, cpu_seconds, figures, simulate, tool  # noqa: E402
+from characterise import (BACKGROUND, NEIGHBOURS, characterise, delay_per_code, launch_delay, model_parameters,  # noqa: E402
+                          neighbour_shifts, pulse_pattern, read)
+from decks import (ASSEMBLIES, BIT_RATE, COMPARED_WORDS, IDLE_WORDS, PRBS_PHASE_START, RX_TOKEN_LAG, SENT_WORDS, SLOT, UI,  # noqa: E402
+                   WARMUP_WORDS, WORD, Lane, default_codes, levels_of, symbols_of, words_from_symbols, words_from_tool)
+from spice import COST, ROOT, BenchError, cpu_seconds, figures, rising, simulate, tool  # noqa: E402
 from training import choose_taps, train_on_model  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches" / "offset"))
@@ -85,9 +85,8 @@ def main():
     lane = Lane(params, standins, PRBS_PHASE_START)
     print(f"note: lane bench at {params['corner']}, stand-ins: {', '.join(standins) or 'none'}")
     gray = words_from_tool(SENT_WORDS)
-    lane.aggressor_levels = levels_of(gray)
     if not args.report_only:
-        codes, model = train(lane, folder, header, netlist)
+        codes, model = train(lane, folder, header, netlist, levels_of(gray))
         run_prbs(lane, folder, header, netlist, gray, codes)
     else:
         model = json.loads((folder / "model.json").read_text())
@@ -127,7 +126,7 @@ def slicer_offsets(lane, folder, header, netlist):
     return [own[index:] + own[:index] for index in range(8)]
 
 
-def train(lane, folder, header, netlist):
+def train(lane, folder, header, netlist, own):
     sample = mismatch_sample(lane)
 
     # isolated +1 pulses on -1, one on each driver, then one on each neighbour with the victim quiet; taps
@@ -136,6 +135,7 @@ def train(lane, folder, header, netlist):
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), "v(clkp_far)", "v(clkn_far)"]
     if not lane.standins:
         probes += [name for name in hierarchy.divider_state.probes() if name not in probes]
+        probes += ["v(outp)", "v(outn)", *(f"v({name}{side})" for name in NEIGHBOURS for side in "pn")]
     title = f"lane characterisation at {lane.params['corner']}"
     if lane.standins:
         timing = lane
@@ -153,6 +153,9 @@ def train(lane, folder, header, netlist):
         # the lags and t0 belong to the state that the PRBS run holds, so the pulse deck's state is checked too
         print(f"char_divider_state = {divider_state_of(timing, folder / 'wave_char.txt', timing.first_symbol + 16 * UI, 'pulse deck')}")
     found = characterise(timing, folder / "wave_char.txt")
+    # the neighbours' sources carry no driver, so they start as much later as the lane's own driver takes
+    found["neighbour_delay_s"] = 0.0 if lane.standins else launch_delay(timing, folder / "wave_char.txt")
+    lane.neighbour_delay = found["neighbour_delay_s"]
     delays, trims = delay_per_code(lane, folder, header, netlist, found, sample)
     codes = choose_taps(found)
     offsets = slicer_offsets(lane, folder, header, netlist)
@@ -169,6 +172,8 @@ def train(lane, folder, header, netlist):
     for name, response in zip(("lower", "upper"), found["crosstalk"]):
         print(f"crosstalk_{name}_max_mv = {max(response) * 1e3:.3f}")
         print(f"crosstalk_{name}_min_mv = {min(response) * 1e3:.3f}")
+    print(f"neighbour_delay_ps = {found['neighbour_delay_s'] * 1e12:.2f}")
+    print(f"sclk0_after_driver0_ps = {found['t0_period'] * 1e12:.2f}")
     print(f"t0_ps = {found['t0'] * 1e12:.2f}")
     for phase in range(4):
         print(f"sclk{phase}_lag_ps = {found['lags'][phase] * 1e12:.2f}")
@@ -181,7 +186,10 @@ def train(lane, folder, header, netlist):
 
     # the logic trains lane 0 on the model, with this corner's parameters; the decks run in divider state 0
     print("note: no lags of divider state 1 yet, so the model takes state 0's lags for both states")
-    parameters = model_parameters(found, delays, trims, offsets, codes, lane.params, lane.params["corner"], neighbour_shifts(lane))
+    shifts = neighbour_shifts(lane, own)
+    for name, shift in zip(("lower", "upper"), shifts):
+        print(f"neighbour_{name}_lead_symbols = {shift}")
+    parameters = model_parameters(found, delays, trims, offsets, codes, lane.params, lane.params["corner"], shifts)
     codes, model = train_on_model(folder, parameters, codes)
     print(f"delay_code = {codes['delay']}")
     for phase in range(4):
@@ -199,8 +207,8 @@ def run_prbs(lane, folder, header, netlist, gray, codes):
     symbols = [0] * (32 * IDLE_WORDS) + symbols_of(words_from_tool(SENT_WORDS, binary=True))
     # the receiver's ring takes its first step about 0.5 ns after the phases start, at ss_hot about 0.1 ns
     # later, and from its held token it reads the last compared word's high half in slot 0 of its sixth
-    # turn; that strobe ends about 0.2 ns before this stop at tt and 0.1 ns at ss_hot
-    stop = lane.first_symbol + (IDLE_WORDS + WARMUP_WORDS + COMPARED_WORDS - 1) * WORD + 6 * SLOT
+    # turn; from slot 5 that strobe ended about 0.2 ns before this stop at tt and 0.1 ns at ss_hot
+    stop = lane.first_symbol + (IDLE_WORDS + WARMUP_WORDS + COMPARED_WORDS - 1) * WORD + (6 + RX_TOKEN_LAG) * SLOT
     probes = ["v(inp)", "v(inn)", *(f"v(sclk{index})" for index in range(4)), *(f"v(rw{bit})" for bit in range(64)),
               *(f"v(slot{slot})" for slot in range(8)), "i(vsupa)", "i(vsupb)", "v(vsrca)", "v(vsrcb)", "v(vdda)", "v(vddb)",
               *(f"v({node})" for pair in THRESHOLD_NODES for node in pair if "rx_data" not in lane.standins)]
@@ -249,6 +257,100 @@ def threshold_drift(table, start, end, pairs=THRESHOLD_NODES):
         drift = max(drift, float(numpy.max(window) - numpy.min(window)))
         distance = max(distance, float(numpy.max(numpy.abs(window - threshold[0]))))
     return drift, distance
+
+
+# every phase's slicers decide for this long before the first compared symbol, so that no compared symbol
+# is a slicer's first decision
+SETTLE_PERIODS = 2
+# the supply ring's period, about 1.9 GHz
+RING_PERIOD = 0.53e-9
+
+
+def first_edges(table, vdd):
+    """First rising edge of each slicer clock in the run."""
+    import numpy
+    time = numpy.asarray(table["time"])
+    edges = []
+    for phase in range(4):
+        name = f"sclk{phase}"
+        if name not in table:
+            raise BenchError(f"the wave table has no column {name}")
+        found = rising(time, numpy.asarray(table[name]), vdd / 2)
+        if not len(found):
+            raise BenchError(f"sclk{phase} never rises in the PRBS run")
+        edges.append(float(found[0]))
+    return edges
+
+
+def first_sample(table, vdd, start, end):
+    """The first slicer clock edge inside the compared window, which samples the first compared symbol."""
+    import numpy
+    time = numpy.asarray(table["time"])
+    inside = []
+    for phase in range(4):
+        found = rising(time, numpy.asarray(table[f"sclk{phase}"]), vdd / 2)
+        inside += [edge for edge in found if start <= edge <= end]
+    if not inside:
+        raise BenchError(f"no slicer clock rises between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    return float(min(inside))
+
+
+def settled_margin(sampled, edges, periods=SETTLE_PERIODS):
+    """How long after the last phase's slicers have run the given slicer periods the first compared symbol is
+    sampled. A compared symbol sampled earlier stops the bench."""
+    margins = [sampled - (edge + periods * SLOT) for edge in edges]
+    worst = min(range(4), key=lambda phase: margins[phase])
+    if margins[worst] < 0:
+        raise BenchError(f"the first compared symbol is sampled at {sampled * 1e9:.3f} ns, {-margins[worst] * 1e12:.0f} ps before "
+                         f"phase {worst}'s slicers have run {periods} periods from their first edge at {edges[worst] * 1e9:.3f} ns")
+    return margins[worst]
+
+
+def ring_at(table, start, columns=("vdda", "vddb"), period=RING_PERIOD):
+    """Largest peak-to-peak supply voltage over one ring period from start."""
+    import numpy
+    time = numpy.asarray(table["time"])
+    if start < time[0] or start + period > time[-1]:
+        raise BenchError(f"one ring period from {start * 1e9:.3f} ns is not inside the run")
+    grid = numpy.linspace(start, start + period, 1061)
+    worst = 0.0
+    for name in columns:
+        if name not in table:
+            raise BenchError(f"the wave table has no column {name}")
+        piece = numpy.interp(grid, time, numpy.asarray(table[name]))
+        worst = max(worst, float(piece.max() - piece.min()))
+    return worst
+
+
+def preload_error(table, power, vdd, die):
+    """The die's running current over the compared symbols less the current that its supply carried at the
+    operating point, bench load included. The step between them rings the supply."""
+    name = f"i(vsup{die})"
+    if name not in table:
+        raise BenchError(f"the wave table has no column {name}")
+    return power / vdd + table[name][0]
+
+
+LEVEL_NAMES = ("m3", "m1", "p1", "p3")
+
+
+def phase_figures(eye, model):
+    """Each phase's own eye and level means at its trained instant, on transistors and in the model."""
+    for phase in range(4):
+        for source, prefix, key in ((eye, "", "phase{phase}_{what}"), (model, "model_", "model.phase{phase}_{what}")):
+            names = [key.format(phase=phase, what="eye_height_mv")] + [key.format(phase=phase, what=f"mean_{level}_mv") for level in LEVEL_NAMES]
+            missing = [name for name in names if name not in source]
+            if missing:
+                raise BenchError(f"no figure {missing[0]} from {'the model' if prefix else 'eye_measure'}")
+            print(f"{prefix}phase{phase}_eye_height_mv = {source[names[0]]:.2f}")
+            for level, name in zip(LEVEL_NAMES, names[1:]):
+                print(f"{prefix}phase{phase}_level_{level}_mv = {source[name]:.2f}")
+    for source, prefix, key in ((eye, "", "phase_eye_"), (model, "model_", "model.phase_eye_")):
+        for what in ("height_min_mv", "worst"):
+            if key + what not in source:
+                raise BenchError(f"no figure {key + what}")
+        print(f"{prefix}phase_eye_height_min_mv = {source[key + 'height_min_mv']:.2f}")
+        print(f"{prefix}phase_eye_worst = {source[key + 'worst']:.0f}")
 
 
 def model_error(model_height, transistor_height):
@@ -311,6 +413,9 @@ def report(lane, folder, gray, model):
     if round(eye["offset_symbols"]) != first:
         raise BenchError(f"the eye's first sample is sent symbol {eye['offset_symbols']:.0f}, not the first compared one, {first}")
     scan = figures(tool("eye_scan_compare", "--transistors", folder / "eye_scan.csv", "--model", folder / "model_scan.csv"))
+    table = read(folder / "wave.txt")
+    edges = first_edges(table, lane.vdd)
+    sampled = first_sample(table, lane.vdd, start, end)
     energy = figures(tool("supply_energy", "--wave", folder / "wave.txt", "--supplies", "i(vsupa):v(vsrca),i(vsupb):v(vsrcb)",
                           "--from", start, "--to", end, "--bit-rate", BIT_RATE, "--ripple", "v(vdda),v(vddb)"))
     print(f"rotation_symbols = {compared['rotation']:.0f}")
@@ -320,11 +425,19 @@ def report(lane, folder, gray, model):
     print(f"level_p1_mv = {eye['mean_p1_mv']:.2f}")
     print(f"level_p3_mv = {eye['mean_p3_mv']:.2f}")
     print(f"power_mw = {energy['power_mw']:.3f}")
+    for die, number in (("a", 1), ("b", 2)):
+        print(f"preload_error_{die}_ma = {preload_error(table, energy[f'power_{number}_mw'] * 1e-3, lane.vdd, die) * 1e3:.2f}")
     print(f"ripple_mv = {energy['ripple_mv']:.2f}")
     if "rx_data" not in lane.standins:
-        drift, distance = threshold_drift(read(folder / "wave.txt"), start, end)
+        drift, distance = threshold_drift(table, start, end)
         print(f"threshold_drift_mv = {drift * 1e3:.2f}")
         print(f"dac_settle_mv = {distance * 1e3:.2f}")
+    print(f"first_compared_sample_ns = {sampled * 1e9:.3f}")
+    for phase, edge in enumerate(edges):
+        print(f"phase{phase}_first_edge_ns = {edge * 1e9:.3f}")
+    print(f"settled_margin_ps = {settled_margin(sampled, edges) * 1e12:.1f}")
+    print(f"ripple_first_period_mv = {ring_at(table, sampled) * 1e3:.2f}")
+    phase_figures(eye, model)
     print(f"errors = {compared['errors']:.0f}")
     print(f"symbols = {compared['symbols']:.0f}")
     print(f"eye_height_mv = {eye['eye_height_mv']:.2f}")

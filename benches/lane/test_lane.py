@@ -171,13 +171,28 @@ class Characterise(unittest.TestCase):
         peak = 120e-12
         path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], peak, 13e-12)
         found = characterise.characterise(owner, path)
-        expected = (13e-12 - (owner.symbol_time(characterise.pulse_symbols()[0][0]) + peak)) % decks.UI
+        after = (13e-12 - (owner.symbol_time(characterise.pulse_symbols()[0][0]) + peak)) % decks.SLOT
+        self.assertAlmostEqual(found["t0_period"] * 1e12, after * 1e12, delta=1.0)
+        expected = (after - characterise.MODEL_LATENCY * decks.UI) % decks.SLOT
         self.assertAlmostEqual(found["t0"] * 1e12, expected * 1e12, delta=1.0)
 
     def test_later_clock_gives_later_t0(self):
         early = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12))
         late = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 23e-12))
-        self.assertAlmostEqual(((late["t0"] - early["t0"]) % decks.UI) * 1e12, 10.0, delta=1.0)
+        self.assertAlmostEqual(((late["t0"] - early["t0"]) % decks.SLOT) * 1e12, 10.0, delta=1.0)
+
+    def test_clocks_a_symbol_later_sample_the_next_driver(self):
+        # every slicer clock 40 ps later puts phase 0 on the symbols that phase 1 sampled, which a t_0 taken
+        # within one UI would not tell apart
+        early = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12))
+        late = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 53e-12))
+        self.assertAlmostEqual(((late["t0"] - early["t0"]) % decks.SLOT) * 1e12, 40.0, delta=1.0)
+        later = characterise.characterise(bench(), pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 93e-12))
+        self.assertAlmostEqual(((later["t0"] - early["t0"]) % decks.SLOT) * 1e12, 80.0, delta=1.0)
+
+    def test_model_latency_is_the_models(self):
+        text = (spice.ROOT / "model" / "include" / "model" / "link.hpp").read_text()
+        self.assertIn(f"long latency_symbols = {characterise.MODEL_LATENCY};", text)
 
     def test_inverted_pulse_fails(self):
         path = pulse_table(self.folder.name, [0.0, 0.040, 0.0, 0.0], 120e-12, 13e-12, sign=-1.0)
@@ -404,7 +419,6 @@ class PhaseTrim(unittest.TestCase):
         corner_header.main_for("tt", folder)
         text = self.deck()
         whole = decks.Lane({"vdd": VDD, "corner": "tt"}, [])
-        whole.aggressor_levels = [1] * 64
         lane_text = whole.deck("lane", folder, folder / "header.spice", folder / "cells.spice", [0] * 64, 0, decks.default_codes(),
                                1e-9, ["v(inp)"], "wave.txt")
         # a slicer's key starts at its phase, below rx_data in the lane deck
@@ -486,7 +500,6 @@ class PulseDeck(unittest.TestCase):
 
     def test_clock_buffer_draws_the_lane_decks_mismatch(self):
         lane_deck = decks.Lane({"vdd": VDD, "corner": "tt"}, [])
-        lane_deck.aggressor_levels = [1] * 64
         text = lane_deck.deck("lane", pathlib.Path(self.folder.name), self.header, self.netlist, [0] * 64, 0,
                               decks.default_codes(), 1e-9, ["v(inp)"], "wave.txt")
         pulse = {name: value for name, value in self.devices(self.text, "pulse.sp").items() if ".xtxcore.xclkbuf." in name}
@@ -597,6 +610,245 @@ class DividerState(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(spice.BenchError):
                 lane.divider_state_of(bench(), self.write(folder, initial=1), 2.4e-9, "pulse deck")
+
+
+class Neighbours(unittest.TestCase):
+    def test_generator_gives_the_documented_first_word(self):
+        # word 0 of prbs_words (5f2b9a278a18207f) comes from the seven bits ahead of seven ones
+        self.assertEqual(decks.generator_levels(42, 32), decks.levels_of([0x5F2B9A278A18207F]))
+
+    def test_each_seed_repeats_every_127_symbols(self):
+        for lane_number in range(8):
+            levels = decks.generator_levels(decks.lane_seed(lane_number), 3 * 127)
+            self.assertEqual(levels[127:254], levels[:127])
+            self.assertNotEqual(levels[1:128], levels[:127])
+            self.assertEqual(sorted(set(levels)), [-3, -1, 1, 3])
+
+    def test_seeds_are_the_logics(self):
+        text = (spice.ROOT / "rtl" / "die_a.sv").read_text()
+        self.assertIn("prbs_gen #(.SEED(7'((l * 19) % 127 + 1)))", text)
+        self.assertEqual([decks.lane_seed(number) for number in (0, 1, 7)], [1, 20, 7])
+
+    def test_zero_seed_fails(self):
+        for seed in (0, 128):
+            with self.assertRaises(spice.BenchError):
+                decks.generator_levels(seed, 8)
+
+    def test_neighbours_wrap_at_their_period(self):
+        levels = decks.neighbour_levels(300)
+        for name, lane_number in decks.NEIGHBOUR_LANES.items():
+            period = decks.generator_levels(decks.lane_seed(lane_number), 127)
+            self.assertEqual(levels[name], (period * 3)[:300])
+
+    def deck(self, delay):
+        owner = bench()
+        owner.neighbour_delay = delay
+        owner.symbols = [0] * 192
+        return owner, owner.line_and_channel(False)
+
+    def test_neighbours_start_at_the_lanes_launch(self):
+        for delay in (0.0, 45e-12, 90e-12):
+            owner, lines = self.deck(delay)
+            for name in characterise.NEIGHBOURS:
+                source = next(line for line in lines if line.startswith(f"V{name}p "))
+                first = decks.neighbour_levels(1)[name][0]
+                start = owner.first_symbol + delay
+                self.assertAlmostEqual(pwl_value(source, start - 1e-12), VDD - 0.32)
+                self.assertAlmostEqual(pwl_value(source, start + 20e-12), VDD - 0.32 + first / 3 * 0.25, places=3)
+
+    def test_neighbours_terminated_off_the_lanes_supplies(self):
+        _, lines = self.deck(0.0)
+        terms = {line.split()[0]: line.split()[3] for line in lines if line.endswith(" rx_term")}
+        self.assertEqual(terms, {"xagg1term": "vddn", "xagg2term": "vddn", "xrxterm": "vddb"})
+        self.assertIn("Vsupn vddn 0 {vdd}", lines)
+
+
+def launch_table(folder, driver_launch, neighbour_launch, drop=None, height=0.25):
+    """The pulse deck's near ends: each driver's pulse rising at its symbol plus driver_launch, each neighbour's
+    at its symbol plus neighbour_launch, both 20 ps edges centred there."""
+    owner = bench()
+    drivers, others = characterise.pulse_symbols()
+    length = characterise.pulse_pattern()[2]
+    time = numpy.arange(0, owner.symbol_time(length + 2), 0.5e-12)
+
+    def pulse(start, top):
+        rise = numpy.clip((time - start) / 20e-12 + 0.5, 0, 1)
+        fall = numpy.clip((time - start - decks.UI) / 20e-12 + 0.5, 0, 1)
+        return top * (rise - fall)
+
+    victim = -height / 3 + sum(pulse(owner.symbol_time(number) + driver_launch, 2 * height / 3) for number in drivers.values())
+    columns = {"time": time, "v(outp)": 0.5 + victim / 2, "v(outn)": 0.5 - victim / 2}
+    for name in characterise.NEIGHBOURS:
+        wave = pulse(owner.symbol_time(others[name]) + neighbour_launch, height)
+        columns[f"v({name}p)"] = VDD - 0.32 + wave / 2
+        columns[f"v({name}n)"] = VDD - 0.32 - wave / 2
+    if drop:
+        del columns[drop]
+    path = pathlib.Path(folder) / "wave_char.txt"
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        numpy.savetxt(handle, numpy.column_stack(list(columns.values())), fmt="%.6e")
+    return path
+
+
+class LaunchDelay(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_known_delay(self):
+        self.assertAlmostEqual(characterise.launch_delay(bench(), launch_table(self.folder.name, 52e-12, 7e-12)), 45e-12, delta=0.2e-12)
+
+    def test_twice_the_delay(self):
+        self.assertAlmostEqual(characterise.launch_delay(bench(), launch_table(self.folder.name, 97e-12, 7e-12)), 90e-12, delta=0.2e-12)
+
+    def test_neighbours_later_than_the_lane(self):
+        self.assertAlmostEqual(characterise.launch_delay(bench(), launch_table(self.folder.name, 12e-12, 27e-12)), -15e-12, delta=0.2e-12)
+
+    def test_missing_near_end_fails(self):
+        for column in ("v(outn)", "v(agg2p)"):
+            with self.assertRaises(spice.BenchError):
+                characterise.launch_delay(bench(), launch_table(self.folder.name, 52e-12, 7e-12, drop=column))
+
+    def test_no_pulse_fails(self):
+        with self.assertRaisesRegex(spice.BenchError, "no pulse"):
+            characterise.launch_delay(bench(), launch_table(self.folder.name, 52e-12, 7e-12, height=0.001))
+
+    def test_garbled_table_fails(self):
+        path = launch_table(self.folder.name, 52e-12, 7e-12)
+        text = path.read_text().splitlines()
+        text[40] = text[40].replace("e", "x", 1)
+        path.write_text("\n".join(text) + "\n")
+        with self.assertRaises(spice.BenchError):
+            characterise.launch_delay(bench(), path)
+
+
+def clock_table(first_edges, stop=3e-9, ring=0.0, ring_decay=0.0):
+    """Slicer clocks of 160 ps period that start at their first rising edges, low before, and both supplies
+    ringing at 1.9 GHz from 0.2 ns."""
+    time = numpy.arange(0, stop, 0.5e-12)
+    table = {"time": time}
+    for phase, first in enumerate(first_edges):
+        into = numpy.mod(time - first + 5e-12, decks.SLOT)
+        table[f"sclk{phase}"] = numpy.where((time >= first - 5e-12) & (into < 80e-12), VDD * numpy.clip(into / 10e-12, 0, 1), 0.0)
+    swing = ring * numpy.exp(-numpy.clip(time - 0.2e-9, 0, None) * ring_decay) * numpy.sin(2 * numpy.pi * 1.9e9 * time)
+    table["vdda"] = VDD + swing
+    table["vddb"] = VDD - 0.5 * swing
+    return table
+
+
+class SteadyState(unittest.TestCase):
+    EDGES = [0.53e-9, 0.57e-9, 0.61e-9, 0.65e-9]
+
+    def test_first_edges(self):
+        edges = lane.first_edges(clock_table(self.EDGES), VDD)
+        for found, wanted in zip(edges, self.EDGES):
+            self.assertAlmostEqual(found, wanted, delta=0.1e-12)
+
+    def test_clock_that_never_rises_fails(self):
+        table = clock_table(self.EDGES)
+        table["sclk2"] = numpy.zeros_like(table["time"])
+        with self.assertRaisesRegex(spice.BenchError, "sclk2"):
+            lane.first_edges(table, VDD)
+        del table["sclk2"]
+        with self.assertRaisesRegex(spice.BenchError, "sclk2"):
+            lane.first_edges(table, VDD)
+
+    def test_first_sample_in_the_window(self):
+        table = clock_table(self.EDGES)
+        # sclk1 rises at 0.57 + 2 x 0.16 ns, the first edge after 0.88 ns
+        self.assertAlmostEqual(lane.first_sample(table, VDD, 0.88e-9, 2e-9), 0.89e-9, delta=0.1e-12)
+        self.assertAlmostEqual(lane.first_sample(table, VDD, 0.90e-9, 2e-9), 0.93e-9, delta=0.1e-12)
+        with self.assertRaises(spice.BenchError):
+            lane.first_sample(table, VDD, 0.90e-9, 0.92e-9)
+
+    def test_margin_against_the_last_phase(self):
+        # phase 3 starts last, at 0.65 ns, so it has run two periods at 0.97 ns
+        self.assertAlmostEqual(lane.settled_margin(1.01e-9, self.EDGES), 40e-12)
+        self.assertAlmostEqual(lane.settled_margin(1.17e-9, self.EDGES), 200e-12)
+        self.assertAlmostEqual(lane.settled_margin(0.97e-9, self.EDGES), 0.0)
+
+    def test_early_sample_fails_on_its_phase_in_either_order(self):
+        with self.assertRaisesRegex(spice.BenchError, "phase 3's"):
+            lane.settled_margin(0.93e-9, self.EDGES)
+        with self.assertRaisesRegex(spice.BenchError, "phase 0's"):
+            lane.settled_margin(0.93e-9, list(reversed(self.EDGES)))
+        with self.assertRaisesRegex(spice.BenchError, "phase 1's"):
+            lane.settled_margin(0.93e-9, [0.53e-9, 0.66e-9, 0.57e-9, 0.61e-9])
+
+    def test_ring_over_one_period(self):
+        table = clock_table(self.EDGES, ring=0.004)
+        self.assertAlmostEqual(lane.ring_at(table, 1.0e-9), 0.008, delta=0.05e-3)
+        table = clock_table(self.EDGES, ring=0.008)
+        self.assertAlmostEqual(lane.ring_at(table, 1.0e-9), 0.016, delta=0.1e-3)
+        # the ring decays by a factor of e in a nanosecond, so it is smaller a nanosecond later
+        table = clock_table(self.EDGES, ring=0.008, ring_decay=1e9)
+        ratio = lane.ring_at(table, 2.0e-9) / lane.ring_at(table, 1.0e-9)
+        self.assertGreater(ratio, 0.3)
+        self.assertLess(ratio, 0.5)
+
+    def test_ring_on_either_supply(self):
+        table = clock_table(self.EDGES, ring=0.004)
+        table["vdda"], table["vddb"] = table["vddb"], table["vdda"]
+        self.assertAlmostEqual(lane.ring_at(table, 1.0e-9), 0.008, delta=0.05e-3)
+
+    def test_ring_outside_the_run_or_without_a_supply_fails(self):
+        table = clock_table(self.EDGES, ring=0.004)
+        with self.assertRaises(spice.BenchError):
+            lane.ring_at(table, 2.8e-9)
+        del table["vddb"]
+        with self.assertRaisesRegex(spice.BenchError, "vddb"):
+            lane.ring_at(table, 1.0e-9)
+
+
+class PreloadError(unittest.TestCase):
+    def test_running_current_above_the_operating_point(self):
+        # 20 mA at the operating point (bench load included), 14 mW running at 0.7 V
+        table = {"time": [0.0, 1e-9], "i(vsupa)": [-0.020, -0.021], "i(vsupb)": [-0.010, -0.012]}
+        self.assertAlmostEqual(lane.preload_error(table, 0.014, VDD, "a"), 0.0)
+        self.assertAlmostEqual(lane.preload_error(table, 0.0154, VDD, "a"), 0.002)
+        self.assertAlmostEqual(lane.preload_error(table, 0.0056, VDD, "b"), -0.002)
+
+    def test_missing_supply_fails(self):
+        with self.assertRaisesRegex(spice.BenchError, "vsupb"):
+            lane.preload_error({"time": [0.0], "i(vsupa)": [-0.02]}, 0.014, VDD, "b")
+
+
+def phase_sources(shift=0.0):
+    eye, model = {}, {}
+    for phase in range(4):
+        for source, key in ((eye, "phase{}_{}"), (model, "model.phase{}_{}")):
+            offset = shift if source is model else 0.0
+            source[key.format(phase, "eye_height_mv")] = 50.0 + phase + offset
+            for index, level in enumerate(lane.LEVEL_NAMES):
+                source[key.format(phase, f"mean_{level}_mv")] = (2 * index - 3) * 50.0 + phase + offset
+    eye.update({"phase_eye_height_min_mv": 50.0, "phase_eye_worst": 0})
+    model.update({"model.phase_eye_height_min_mv": 50.0 + shift, "model.phase_eye_worst": 0})
+    return eye, model
+
+
+class PhaseFigures(unittest.TestCase):
+    def printed(self, eye, model):
+        with mock.patch("builtins.print") as printer:
+            lane.phase_figures(eye, model)
+        return spice.figures("\n".join(call.args[0] for call in printer.call_args_list))
+
+    def test_both_sides_printed(self):
+        found = self.printed(*phase_sources(shift=4.0))
+        self.assertEqual(found["phase2_eye_height_mv"], 52.0)
+        self.assertEqual(found["model_phase2_eye_height_mv"], 56.0)
+        self.assertEqual(found["phase3_level_p3_mv"], 153.0)
+        self.assertEqual(found["model_phase0_level_m3_mv"], -146.0)
+        self.assertEqual(found["model_phase_eye_height_min_mv"], 54.0)
+
+    def test_missing_figure_fails(self):
+        for side, name in ((0, "phase1_mean_p1_mv"), (1, "model.phase3_eye_height_mv"), (1, "model.phase_eye_worst")):
+            sources = phase_sources()
+            del sources[side][name]
+            with self.assertRaisesRegex(spice.BenchError, name):
+                self.printed(*sources)
 
 
 class ComparedWindow(unittest.TestCase):
