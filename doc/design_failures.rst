@@ -196,3 +196,33 @@ Phase trims after a wake into the other start state
 ---------------------------------------------------
 
 With a set of phase trims per start state, the logic's first search for the other state failed training in framing on the typical input (lags 2.5 ps apart between the states), because the copied set left the marker too many errors in that input's eye of 0.163 UI. The search now centres the phase trims in the present state when the first retry finds no marker and lets the next marker tell the state, and a wake that misses its marker tries the other set with the retry. Both cases then trained into both states, but a wake into the other state still takes 85 to 86 word clocks against 64, because the first marker is lost to the previous state's set (logic testbench at commit 5e441a5, model). The lane's eye at the slicer input is 0.453 to 0.485 UI at every corner (lane runs at commit 4927976), and with the input's post-cursors halved (about 0.32 UI) both wakes take 46 to 47 word clocks. The two narrow-eye cases stay in the logic testbench as listed misses.
+
+RX clock path on junction loads and the spine's wire
+----------------------------------------------------
+
+With junction areas on every device and the spine's wire in rx_clock, the 10-fin spine drivers left the phases at the spine's far end between 0.19 and 0.43 V at ss_cold, and the divider testbench found no edge of ph1 (commit 047baf3). With 96-fin drivers the phases swung, but the window ended at 15 GHz, because the converter's lvt inverter biased at mid-supply had a gain of about 1.6 at 18 GHz at ss_cold, and over the lane's seed and seeds 1 to 8 the quadrature error reached 3.19 ps at seed 7. The converter's first stage is now an slvt inverter of 12 fins. Runs with mismatch on one part at a time put most of the remaining error in the latches' keepers and outputs and in clk_cmos's input inverters, which were doubled with the second converter stage. The path now divides from 6 to at least 22 GHz at every corner, with the worst seed at 1.19 ps at ss_hot, for about 1 mW more. The divider testbench's pad source starts halfway up its first edge, because a start from its low level made the ac-coupled converter re-centre over the first 0.6 ns, and that transient had been the quadrature figure (0.94 against 0.10 ps at ss_hot; divider testbench at every corner, commit 396b49f).
+
+Delay line on junction loads
+----------------------------
+
+Each code line of the delay line carries the junctions of both sides of eight 24-fin loads, so with 8-fin drivers the lines took 95 ps to settle at ss_hot against the 60 ps that the delay testbench allows, and the testbench stopped (commit 047baf3). Segment-line drivers of 24 fins and a wider predecode settle the slowest line in 53.5 ps. The sweep then read a step of 2.0 ps beside one of -0.76 ps, because the falling edge ahead of the first counted edge crossed the first stage pair while a segment line still moved (commit be0044f), so the upper bits now change half a period earlier. The same carry-over gave trim steps of 2.57 and -1.16 ps, because the trim pair no longer swung to the rails at code 31. Trim-pair drivers of five and six fins and two periods a trim code give a largest trim step of 1.82 ps at ss_hot (delay testbench at every corner, commit 4346d73).
+
+Driver tails at full taps on junction loads
+-------------------------------------------
+
+With junction areas on every device, the main tails left saturation at the lowest output with full taps at ss_cold (140 mV against a saturation voltage of 174 mV, 0.884 of the main current), and the de-emphasis range measured from 0 dB was 5.86 dB at ss_hot (commit 047baf3). The window gates' output inverters drove the leg switches at a fanout of sixteen, and their slow edges left a 30 mV dip at the lowest output that cost 1.45 dB of range at ss_hot, while the 12-fin tail units needed 174 mV at ss_cold. The window gates now drive at a fanout of eight and the tail units have 24 fins, with a resistor that lifts the replica mirror's drain by 100 mV so the wider tails still copy the reference. The tails sit 21.6 mV above saturation at ss_cold and the range is 7.25 dB at ss_hot (driver testbench at every corner, commit c221385). The driver's runs now have thirteen symbols, because the tap DAC's gates need about 6 UI to settle at ss_cold and nine-symbol runs read code 8 about 0.17 dB low. The tx_core testbench's early word change moved 40 ps later, because wclk_tx now rises 74.6 ps after its source edge at ss_hot against the 49 ps it assumed.
+
+Slicer clocks on the spine's wire
+---------------------------------
+
+With junction areas on every device and the spine's wire in rx_clock, the lane's characterisation stopped in its phase lags: at tt sclk2 and sclk3 skipped pulses until about 1.5 ns, and at ss_cold sclk1 rose only three times (lane bench at tt and ss_cold, commit 047baf3). clk_cmos's 10-fin spine drivers could not swing the wire. The spine drivers of the RX clock path on the spine's wire (above) mend it.
+
+Model phases on the wrong drivers
+---------------------------------
+
+t_0 was read modulo one UI, so the model's phases sampled other drivers than the deck's, one symbol off at tt and two at ss_cold, and the phase trims were trained against the wrong drivers' pulses. The model stood 12.0 % above the transistors at tt (lane bench, commit 332ff70). t_0 is now taken over a whole slicer period less the model's latency of 13 UI, which pairs every phase with the deck's driver on both pulse decks, and the model's error at tt is 5.8 % (lane bench, commit f860a9e). A pulse deck with the taps on and a least-squares fit of the pulses from a PRBS burst were tried and moved the model further away.
+
+Compared window and the supplies' preload
+-----------------------------------------
+
+The PRBS run compared the slicers' first decisions, and with another mismatch seed at tt a first decision of phase 1 was an error. The RX ring's held token now starts in slot 1, so the compared words begin 16 symbols later, about 270 ps past every phase's first two slicer periods, and the lane bench fails when a compared symbol falls earlier (commit 100ed89). Die B's bench preload, taken off whole by 0.22 ns, left die B 2.3 mA short until its clock path drew its current and raised the ripple over the window to 7.33 mV at tt. It now comes off in two steps, the second as the slicer clocks start, for 5.74 mV (lane bench at tt, commit 8ead2bd).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The lane's plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below was worked by hand on a concrete case, and the plan was changed to carry the fix. A later reading of the plan added findings 14 to 16, a review of the first lane on transistors added findings 17 to 26, and a review of the lane at the corners added findings 27 to 39. The rows of 27, 31 to 36, 38 and 39 follow once their fixes are built. The last column names the test or run that covers a finding, or the key in ``signoff/pending`` under which it waits.
+The lane's plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below was worked by hand on a concrete case, and the plan was changed to carry the fix. A later reading of the plan added findings 14 to 16, a review of the first lane on transistors added findings 17 to 26, and a review of the lane at the corners added findings 27 to 39, and a review of the phase trims' landing added findings 40 to 43. The rows of 35, 36, 38 and 39 follow once their fixes are built. The last column names the test or run that covers a finding, or the key in ``signoff/pending`` under which it waits.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +142,11 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - medium
      - Zero mode at the operating common mode.
      - The offset testbench trims at the lane's common mode (pads at vdd - 0.16 V), and the driver testbench prints zero mode's distance from the data common mode (3.5 to 8.2 mV at the four corners): ``review-zero-mode-cm``.
+   * - 27
+     - No transistor had junction capacitance, because no device line gave its junction areas and the kit's cards leave the junction section empty. Each driver output carries 5,184 fins of leg drains, so every edge and the driver's own ISI were optimistic.
+     - high
+     - Every device line gives ``asej``, ``adej``, ``psej`` and ``pdej`` from its fin count, the 27 nm fin pitch and the 33 nm between gates (devices and wire loads). The clock path, the delay line's code and trim lines and the driver's window gates and tails were sized again for the load.
+     - ``tests/test_junction_areas.py`` in ``make test``, and every testbench at every corner (CI run on a clean clone).
    * - 28
      - Mismatch skews the four slicer clocks by a sigma of 3.6 ps a phase at ss_hot (worst 14.9 ps over nine seeds), and one lane delay code cannot centre four phases, so training failed at ss_hot and the eye at ss_cold was 16.3 mV.
      - high
@@ -157,8 +162,48 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - high
      - The pulse deck puts one isolated pulse on each driver and on each neighbour, under the lane deck's instance paths, and the model sums each symbol through its own driver's pulse and the neighbours through their far-end responses, with the neighbour data of the transistor run.
      - The ``model_agreement`` row at every corner, and the lane bench's ``eye_scan_difference_mv``, the largest difference of the two eyes' heights from -10 to +10 ps of sampling offset. The model's t_0 is the mean place of every settled sclk0 edge, because the single edge read first, in the supplies' ring, put the model's clocks up to 5.8 ps off the transistors' and left 1 error and a 4.2 mV eye at ss_cold (design failures).
+   * - 31
+     - The quadrature rows carried no mismatch, and the CML-to-CMOS converter set the divider's I/Q error (up to 2.72 ps at ss_cold over 21 seeds).
+     - high
+     - The divider testbench runs the lane's seed and seeds 1 to 8 at every corner, and its ``quadrature_error_ps`` is the worst of them. The converter's first stage is an slvt inverter of 12 fins, and the latches' keepers and outputs and clk_cmos's input inverters are doubled, because runs with mismatch on one part at a time put most of the error there.
+     - The ``divider_quadrature`` row at every corner: worst seed 0.77 to 1.19 ps (divider testbench, commit 396b49f).
+   * - 32
+     - The energy row counted the neighbours' far-end terminations on vddb, about 0.17 of the reported pJ/bit.
+     - medium
+     - The neighbours' far-end terminations sit on a supply of their own, so the energy row charges only the lane.
+     - The ``energy`` row at every corner.
+   * - 33
+     - The RX clock spine carried no wire load, so its slew, skew and power were measured nowhere.
+     - medium
+     - ``rx_clock`` carries one half of the spine per phase as a pi of 40 fF, 500 ohm x rfactor and 40 fF (200 um of M7 at 0.16 um at a 50 um lane pitch), with every lane's load at its far end. The spine drivers have 96 fins behind a fanout-of-four chain.
+     - The divider testbench's ``spine_edge_ps`` (28.5 to 46.7 ps, 20 to 80 %), the delay and skew testbenches, which hold the same spine, and the energy row.
+   * - 34
+     - The main tails left saturation at full tap codes (13.4 % less current at the lowest output at ss_cold), and the de-emphasis range counted the driver's own ISI at code 0.
+     - medium
+     - Window gates at a fanout of eight and tail units of 24 fins, with the replica mirror's drain lifted by 100 mV. The range is read at full post-1 code against 0 dB.
+     - The driver testbench's held deck (tails 21.6 mV above saturation at ss_cold, main current at full taps 0.92 to 0.94 of its value with the taps at zero) and the ``deemphasis_range`` row against 0 dB (7.25 dB at ss_hot, driver testbench, commit c221385).
    * - 37
      - ``wake_into_noise`` ended in a failure status before its check, so it passed for a logic that never raised ``link_up`` after a noisy wake, and no case set a phase skew.
      - medium
      - ``wake_into_noise`` must reach ``link_up`` only after every lane has seen seven clean words, and ``wake_into_heavy_noise`` must never raise it. Cases with the skew testbench's worst lags in each divider state and the lane's own sample, a wake in each state after training in the other, the phase trim registers and a trim beyond its range.
      - The logic testbench, 39 cases and 3 listed misses (model, at commit 793dd4e).
+   * - 40
+     - The PRBS rows compared the slicers' first decisions, and with another mismatch seed at tt a first decision of phase 1 was an error, 0.57 ns into the run.
+     - high
+     - The RX ring's held token starts in slot 1, so the compared words begin 16 symbols later. The lane bench prints each phase's first slicer clock edge and the first compared sample, and fails when that sample comes less than two slicer periods after any phase's first edge.
+     - The PRBS rows at every corner, with the lane bench's ``phaseN_first_edge_ns``, ``first_sample_ns`` and ripple figures (first sample about 270 ps past two periods at tt and ss_cold, lane bench at commit f860a9e).
+   * - 41
+     - Neither side printed a phase's own eye, so the model's gap at tt could not be located.
+     - medium
+     - The lane bench prints each phase's eye height and four level means at the trained instant, on transistors and in the model. They showed the model's phases paired with other drivers than the deck's, because t_0 was read modulo one UI. t_0 is now taken over a whole slicer period.
+     - The ``model_agreement`` row at every corner, with the per-phase figures beside it (5.8 % at tt, lane bench at commit f860a9e).
+   * - 42
+     - The design failures read as a lab notebook, with notes of 60 and 140 lines.
+     - low
+     - Each note gives the failure, its cause and its fix in a few sentences with the run or commit that shows it.
+     - Reading ``doc/design_failures.rst``.
+   * - 43
+     - Junction capacitance took the divider's window (15 GHz at ss_cold) and the delay line's code and trim lines (93 ps to settle at ss_hot against 60 ps).
+     - high
+     - An slvt converter stage and larger latches in clk_div, 96-fin spine drivers, and code and trim line drivers sized for the load.
+     - ``divider_window_high`` (22 to 30 GHz) and the delay rows at every corner (slowest code line 53.5 ps at ss_hot; divider testbench at commit 396b49f, delay testbench at commit 4346d73).
