@@ -35,6 +35,11 @@ module framing #(
     localparam logic [6:0]  SECOND_HISTORY = FIRST_RUN[70:64];
     localparam logic [63:0] PATTERN = {FIRST_WORD[31:0], 32'b0};
 
+    // the marker symbols are matched on their msb bits alone. A long run at -3
+    // settles nearer the lower slicer than any PRBS symbol does, so its lsb
+    // bits can fail where the data are error-free.
+    localparam logic [63:0] MARKER_BITS = {32'hffff_ffff, {16{2'b10}}};
+
     logic [63:0]  previous;
     logic [63:0]  older;
     logic [127:0] window;
@@ -55,7 +60,7 @@ module framing #(
         match = 1'b0;
         match_offset = '0;
         for (int r = 31; r >= 0; r--) begin
-            if (window[2*r +: 64] == PATTERN && history[2*r + 24 +: 8] != 8'd0) begin
+            if ((window[2*r +: 64] & MARKER_BITS) == PATTERN && history[2*r + 24 +: 8] != 8'd0) begin
                 match = 1'b1;
                 match_offset = 5'(r);
             end

@@ -100,6 +100,26 @@ std::string trains_clean(const Params& params, const LinkOptions& options)
     return problems;
 }
 
+// train, then wake into each start state of the divider; every wake sends the marker again
+std::string trains_and_wakes_in_both_states(const Params& params)
+{
+    Link link(params, LinkOptions{});
+    const Training t = train(link, train_limit_words);
+    if (!t.up || t.failed)
+        return " training: " + describe(t);
+    std::string problems = check_traffic(link, traffic_words) + framing_restores(link);
+    for (int state = 0; state < 2; ++state) {
+        link.force_divider_state(state);
+        const WakeTime wake = sleep_and_wake(link, 200, 4000);
+        if (wake.link_up_words < 0 || link.divider_state() != state) {
+            problems += " no link_up after a wake into divider state " + std::to_string(state) + ";";
+            continue;
+        }
+        problems += framing_restores(link) + check_traffic(link, traffic_words);
+    }
+    return problems;
+}
+
 std::string fails_with(const Params& params, const LinkOptions& options, unsigned cause, int lanes_expected)
 {
     Link link(params, options);
@@ -812,15 +832,18 @@ int main(int argc, char** argv)
 {
     Params typical;
     std::string smooth_path;
+    std::string unequal_path;
     try {
         if (argc != 3 || std::string(argv[1]) != "--params")
             throw Error("usage: logic_bench --params FILE");
         typical = read_params(argv[2]);
 
-        // the smooth pulse case reads its own file from the folder of the given one
+        // the smooth pulse and unequal driver cases read their own files from the folder of the given one
         const std::string given = argv[2];
         const auto slash = given.find_last_of('/');
-        smooth_path = (slash == std::string::npos ? std::string() : given.substr(0, slash + 1)) + "smooth_pulse.json";
+        const std::string folder = slash == std::string::npos ? std::string() : given.substr(0, slash + 1);
+        smooth_path = folder + "smooth_pulse.json";
+        unequal_path = folder + "unequal_drivers.json";
     } catch (const std::exception& error) {
         std::cerr << "logic_bench: " << error.what() << "\n";
         return 2;
@@ -914,6 +937,7 @@ int main(int argc, char** argv)
                          return fails_with(p, o, state_phase_trim, 0xff);
                      }});
     cases.push_back({"phase_trim_registers", [&]() { return phase_trim_registers(typical); }});
+    cases.push_back({"marker_on_unequal_drivers", [&]() { return trains_and_wakes_in_both_states(read_params(unequal_path)); }});
     cases.push_back({"smooth_pulse_in_noise", [&]() { return trains_centred_in_noise(read_params(smooth_path)); }});
 
     int failures = 0;
