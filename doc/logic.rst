@@ -53,7 +53,7 @@ Data
 
 The pattern is PRBS7 with the recurrence x[n] = x[n-7] xor x[n-6] (polynomial x^7 + x^6 + 1), taken 64 bits a word in line order. Serial bit 2s of a word is the Gray msb of symbol s (word bit 2s+1) and serial bit 2s+1 its lsb (word bit 2s). Die A converts each Gray pair to binary level bits (b1 = g1, b0 = g1 xor g0), so the levels -3, -1, +1 and +3 leave as 00, 01, 10 and 11. Each lane has its own seed, (19 l mod 127) + 1, so neighbouring lanes do not carry the same bits.
 
-A restart sends one all-zero word (32 symbols at -3) as a marker and then the PRBS from the seed, starting with its first word. PRBS7 never holds more than six zeros in a row, so the last 16 marker symbols followed by the first 16 symbols of the first word occur only at a restart. The aligner also requires a one among the 8 bits before the marker, as PRBS always holds one there. Otherwise the zeros of an RX lane that was off, followed by data that happens to pass the seed just then, would pass for the marker and give a wrong rotation that the check after it cannot see. The generators restart after reset, when die A's last driver comes up, and on the sideband's restart command.
+A restart sends one all-zero word (32 symbols at -3) as a marker and then the PRBS from the seed, starting with its first word. PRBS7 never holds more than six zeros in a row, and its msb bits are PRBS7 again, so 16 marker symbols with their msb bits at zero followed by the first 16 symbols of the first word occur only at a restart. The aligner compares the marker symbols on their msb bits alone, because a long run at -3 settles nearer the lower slicer's threshold than any PRBS symbol does, and its lsb bits can fail where the PRBS is error-free. The outer thresholds are centred in the divider's start state that training ran in, and in the other state each phase samples another driver, whose gain can differ by a quarter at ss_cold. On the model at ss_cold a marker compared on all its bits timed out the framing in the other state (see Model, Agreement with the transistor lane). The aligner also requires a one among the 8 bits before the marker, as PRBS always holds one there. Otherwise the zeros of an RX lane that was off, followed by data that happens to pass the seed just then, would pass for the marker and give a wrong rotation that the check after it cannot see. The generators restart after reset, when die A's last driver comes up, and on the sideband's restart command.
 
 Die B's checker seeds itself from the received bits and needs no framing. Because decimating PRBS7 by a power of two gives PRBS7 again, the same recurrence checks all 64 bits in line order and, per phase, the eight msb bits (the middle slicer alone) and the eight lsb bits of that phase's symbols. Symbol s of the received word, before framing rotates it, is decided by slicer phase s mod 4. Note that a self-seeding checker counts one line error up to three times.
 
@@ -438,4 +438,4 @@ Verification
 
 A generic synthesis of die B in Yosys 0.69 (``read_slang``, ``synth -flatten``, then ``stat``) gives 60,072 cells, of which 6,504 are flip-flops (run by hand at commit 5e441a5). The same synthesis of the logic with one set of phase trims (commit 8a5a2fa) gives 58,246 cells and 6,309 flip-flops, and the logic before the phase trims gave 53,474 and 6,050. The phase trims added the msb checkers of each phase, the trim codes and their sweep, and the repeated measurements. The second set adds 195 flip-flops (the set itself, the labels and the search's count and flags) and about 1,600 gates, which by a count of their gates should go mostly to the exchange and copy of the sets and to the register reads. A first form that exchanged the sets in two places of the sequencer took 62,743 cells (run by hand). No synthesis per module was run. By a count of their gates, the framing's marker comparison (32 offsets of 64 bits in each lane), the checkers and counters of ``measure`` and the 96 trim loops and 32 window searches of the sequencer should take most of it.
 
-The logic's self-checking testbench closes the loops around the model and is described with the model. Run by hand through ``model/logic_bench.sh`` at commit 793dd4e, it ran its 39 cases on the typical input (model) with no failure, three of them listed misses that failed as listed, and found no unknown output after reset, in 3.8 minutes on one core. On a copy of the same commit with the planted fault ``tests/faults/logic_window_edge.patch`` applied, 32 of the 36 cases that are not listed misses failed, and so did the three listed misses.
+The logic's self-checking testbench closes the loops around the model and is described with the model. Run by hand through ``model/logic_bench.sh`` at commit 555e49c, it ran its 40 cases on the typical input (model) with no failure, three of them listed misses that failed as listed, and found no unknown output after reset. Its case ``marker_on_unequal_drivers`` failed on the logic of commit 32842be, with framing timed out on lane 4 (run by hand). At commit 793dd4e, which had 39 cases, a copy with the planted fault ``tests/faults/logic_window_edge.patch`` applied failed 32 of the 36 cases that are not listed misses, and the three listed misses as well. That run took 3.8 minutes on one core.

@@ -181,18 +181,19 @@ Case                                                          Must
 ``phase_trim_beyond_range``                                   with a trim of 3.1 ps over its range and sclk3 12 ps late, end in the failure status with cause 11 (phase trims) on every lane
 ``phase_trim_registers``                                      the trims in use read back as trained, and a write to lane 3 read back and driven on lane 3 alone
 ``smooth_pulse_in_noise``                                     the same as ``smooth_pulse`` with 1 mV of noise, 0.5 ps of jitter, zero offsets and a 0.87 ps delay step from t_0 = 7.07 ps, for seeds 1 to 8
+``marker_on_unequal_drivers``                                 on ``unequal_drivers.json`` from the folder of the given file (the lane bench's parameters at ss_cold), train, then go idle and wake into each start state: ``link_up``, the rotation of every lane and error-free traffic after training and after each wake
 ============================================================= ============================================================
 
 Results
 -------
 
-All figures here come from the model, on ``tests/cases/model/typical.json`` unless the row says otherwise, not from transistors. Training and wake are counted in ``ref_clk_b`` cycles (word clocks). The logic testbench was run by hand at commit 793dd4e, and ``lane_model`` at commit 5e441a5, whose logic and model are the same.
+All figures here come from the model, on ``tests/cases/model/typical.json`` unless the row says otherwise, not from transistors. Training and wake are counted in ``ref_clk_b`` cycles (word clocks). The logic testbench was run by hand at commit 555e49c, and ``lane_model`` at commit 5e441a5, whose link model is the same and whose logic differs only in the marker's comparison.
 
 ======================================= ========== ================================================================
 Figure                                  Value      Run
 ======================================= ========== ================================================================
 ``logic.failures``                      0          ``model/logic_bench.sh``
-``logic.cases``                         39         same run, 3 of them listed misses
+``logic.cases``                         40         same run, 3 of them listed misses
 ``logic.unknown_outputs``               0          same run (Icarus reset test)
 training, ``start`` to ``link_up``      51,247     ``lane_model --train --wake``
 search for the other start state        3 wakes    same run, other state reached
@@ -221,6 +222,6 @@ schematic    78.3     78.5     79.6     82.3     71.4
 model        72.7     82.4     81.5     84.7     67.3
 ============ ======== ======== ======== ======== ===========
 
-The model's common eye was 5.8% from the transistors'. Its level means lie within 6 mV of the transistors' at every phase and level. Fitted over the 128 compared symbols, the samples differ from the model's by a common offset of -2.7 mV, which moves no eye, a compression of the outer levels of about 1 mV, a tail of up to 0.4 mV per level unit and symbol from 4 to 40 symbols back, which the model's 11-UI pulses leave out, and 2.9 mV rms that follows no neighbouring symbol. At ss_cold on the same circuits the logic did not finish training on the model (framing failed on lane 4, and with the neighbours' crosstalk set to zero it trained), so the lane bench stopped before its PRBS run.
+The model's common eye was 5.8% from the transistors'. Its level means lie within 6 mV of the transistors' at every phase and level. Fitted over the 128 compared symbols, the samples differ from the model's by a common offset of -2.7 mV, which moves no eye, a compression of the outer levels of about 1 mV, a tail of up to 0.4 mV per level unit and symbol from 4 to 40 symbols back, which the model's 11-UI pulses leave out, and 2.9 mV rms that follows no neighbouring symbol. At ss_cold on the same circuits the logic did not finish training on the model, so the lane bench stopped before its PRBS run. Framing timed out on lane 4 after the wake into the divider's other start state, and every error the model counted on that lane during the framing lay in the restart marker, none in the PRBS. The four drivers' pulses at ss_cold peak at 31.5 to 39.7 mV, the outer thresholds are centred in the state that training runs in, and in the other state each phase samples another driver. The marker's 32 symbols at -3 settled at -81.0 mV at phase 0, 0.2 mV below its lower threshold of -80.8 mV and 7.7 mV above the highest PRBS sample at -3 there (a probe of the slicer input in the model, run by hand at commit 32842be). The neighbours send their own marker at the same time and, by the sums of their crosstalk responses (about -1.8 mV per level unit from the lower neighbour and +0.6 mV from the upper), raise the run by about 3.5 mV. With the crosstalk set to zero the logic trained. The marker is now matched on its msb bits (see Logic, Data), and on the same parameter file (``tests/cases/model/unequal_drivers.json``) the logic trained in 51,264 cycles to delay code 39, with a lane 0 eye of 40.1 mV and 0.529 UI in state 0, and woke in 47 (model, ``lane_model --train --wake`` run by hand at commit 555e49c, noise 1 mV and jitter 0.5 ps as the file gives them).
 
 An isolated pulse with the taps on, taken in place of the pulses with the taps added linearly, raised the model's eye at tt from 65.2 to 72.4 mV against the transistors' 58.2 mV (runs by hand at commit 332ff70, before the driver's window gates and tail units changed). Pulses fitted by least squares to a PRBS7 burst in the pulse deck with the taps on held a pre-cursor of 5 to 7 mV that the lane itself did not show, so neither is used.
