@@ -226,3 +226,8 @@ Compared window and the supplies' preload
 -----------------------------------------
 
 The PRBS run compared the slicers' first decisions, and with another mismatch seed at tt a first decision of phase 1 was an error. The RX ring's held token now starts in slot 1, so the compared words begin 16 symbols later, about 270 ps past every phase's first two slicer periods, and the lane bench fails when a compared symbol falls earlier (commit 100ed89). Die B's bench preload, taken off whole by 0.22 ns, left die B 2.3 mA short until its clock path drew its current and raised the ripple over the window to 7.33 mV at tt. It now comes off in two steps, the second as the slicer clocks start, for 5.74 mV (lane bench at tt, commit 8ead2bd).
+
+Restart marker on drivers of unequal gain
+-----------------------------------------
+
+On the model at ss_cold, framing timed out on lane 4 after the wake into the divider's other start state, with the lane's PRBS still error-free (lane bench parameters of commit f0b16da). The drivers' gains differ by up to 26 % there, and the outer thresholds are centred only in the trained state, so in the other state the marker's long run at -3, raised about 3.5 mV by the neighbours' simultaneous markers, settled 0.2 mV from the lower threshold. The aligner now matches the marker's symbols on their msb bits (commit 555e49c). The msb bits of PRBS7 are PRBS7 again, which never holds more than six zeros in a row, so the marker stays unique. The logic testbench's case ``marker_on_unequal_drivers`` covers it.

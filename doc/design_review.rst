@@ -186,7 +186,7 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - ``wake_into_noise`` ended in a failure status before its check, so it passed for a logic that never raised ``link_up`` after a noisy wake, and no case set a phase skew.
      - medium
      - ``wake_into_noise`` must reach ``link_up`` only after every lane has seen seven clean words, and ``wake_into_heavy_noise`` must never raise it. Cases with the skew testbench's worst lags in each divider state and the lane's own sample, a wake in each state after training in the other, the phase trim registers and a trim beyond its range.
-     - The logic testbench, 39 cases and 3 listed misses (model, at commit 793dd4e).
+     - The logic testbench, 40 cases and 3 listed misses (model, at commit 555e49c).
    * - 40
      - The PRBS rows compared the slicers' first decisions, and with another mismatch seed at tt a first decision of phase 1 was an error, 0.57 ns into the run.
      - high
