@@ -231,3 +231,8 @@ Restart marker on drivers of unequal gain
 -----------------------------------------
 
 On the model at ss_cold, framing timed out on lane 4 after the wake into the divider's other start state, with the lane's PRBS still error-free (lane bench parameters of commit f0b16da). The drivers' gains differ by up to 26 % there, and the outer thresholds are centred only in the trained state, so in the other state the marker's long run at -3, raised about 3.5 mV by the neighbours' simultaneous markers, settled 0.2 mV from the lower threshold. The aligner now matches the marker's symbols on their msb bits (commit 555e49c). The msb bits of PRBS7 are PRBS7 again, which never holds more than six zeros in a row, so the marker stays unique. The logic testbench's case ``marker_on_unequal_drivers`` covers it.
+
+Slow window phases at ss_hot
+----------------------------
+
+After the window gates' output inverters were doubled and the tail units widened, the lane's pulse deck at ss_hot gave drivers 0 and 1 pulses of 56 mV against 108 mV for driver 2, and the logic could not train on the model (lane bench at ss_hot, commit f860a9e). tx_clkbuf drove each window phase line of about 136 gate fins through a 4-fin inverter, so the phases rose in 52 ps against a 40 ps window, the leg gates reached only 0.33 to 0.51 V, and mismatch set which drivers fell furthest. The driver testbench missed it, because its own phase buffers were four times tx_clkbuf's. Window buffers of 4 and 16 fins give 17 ps edges and pulses of 147 to 151 mV on every driver at ss_hot (TX-only deck with the lane's mismatch, commit 907e9a1 with the buffers of commit a0516d2).
