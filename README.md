@@ -103,6 +103,18 @@ The tests run with
 
 which also builds the model and the logic bench (`make model`). `make lint` runs Verilator's lint on both dies' logic.
 
+The committed figures are drawn again from run folders with
+
+    make plots RUN_NAME="CI run on a clean clone of commit ..."
+
+It reads the lane bench's folders at tt and ss_cold from `RUN/tt` and `RUN/ss_cold` (RUN is `build/lane`, where `make lane` leaves them) or from `LANE_TT` and `LANE_SS_COLD`, for example a CI run's lane folders, and fails if a wave table, code file, figure file, eye window or the training trace is missing. RUN_NAME names the run in every caption. The target installs matplotlib with pip when Python cannot import it, and CI draws nothing.
+
+| Figure | Script | Source |
+|---|---|---|
+| `doc/lane_eye_tt.png`, `doc/lane_eye_ss_cold.png` | `benches/lane/plot_eye.py` | lane run at the corner, schematic |
+| `doc/training_tt.png` | `benches/lane/plot_training.py` | training trace of the lane run at tt, model |
+| `doc/channel_loss.png` | `channel/plot_loss.py` | its own AC sweep of `channel/channel.sp`, named by commit |
+
 The sign-off runs with `signoff run signoff/lane.toml`. `signoff` is a tool that the project needs, installed on the machine and tested; the project writes none of its checks. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, cmake and a C++17 compiler, Verilator 5 and Icarus Verilog, Python 3.11 with NumPy, and `signoff`. `.ci/run` installs what is missing from Debian's packages and PyPI, builds everything, runs the tests and signs off every configuration in `signoff/`.
@@ -121,5 +133,5 @@ The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, cmake a
 | `standins/` | behavioural stand-ins of the assemblies, used only to bring the lane bench up |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tools/` | the corner header for runs by hand, and the crossed corners |
-| `doc/` | design notes, the design review, the design failures, the channel, the logic, the model and the measurements |
+| `doc/` | design notes, the devices' junctions and the wire loads, the design review, the design failures, the channel, the logic, the model and the measurements |
 | `tests/` | tests, test cases written here (`tests/cases/`), deliberate test bugs for the fault checks (`tests/faults/`) and the list of known misses |
