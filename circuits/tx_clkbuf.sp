@@ -3,27 +3,24 @@
 * every output then has the same chain and no path carries an extra inversion.
 
 * window phases
-* at 4 fins a window phase rose in 52 ps at ss_hot, longer than the window, so the leg gates
-* reached only 0.3 to 0.5 V and the pulses fell to half their height. The driver testbench
-* drives its window gates through these same sizes.
-Xph0a ph_in0 ph0x vdd vss inv nf=4 $ fanout of four into the second stage
-Xph0b ph0x ph0 vdd vss inv nf=16 $ window gates and blends, about 136 fins
-Xph1a ph_in1 ph1x vdd vss inv nf=4 $ fanout of four into the second stage
-Xph1b ph1x ph1 vdd vss inv nf=16 $ window gates and blends, about 136 fins
-Xph2a ph_in2 ph2x vdd vss inv nf=4 $ fanout of four into the second stage
-Xph2b ph2x ph2 vdd vss inv nf=16 $ window gates and blends, about 136 fins
-Xph3a ph_in3 ph3x vdd vss inv nf=4 $ fanout of four into the second stage
-Xph3b ph3x ph3 vdd vss inv nf=16 $ window gates and blends, about 136 fins
+Xph0a ph_in0 ph0x vdd vss inv nf=2 $ same input load on every phase
+Xph0b ph0x ph0 vdd vss inv nf=4 $ eight 2-fin window gates
+Xph1a ph_in1 ph1x vdd vss inv nf=2 $ same input load on every phase
+Xph1b ph1x ph1 vdd vss inv nf=4 $ eight 2-fin window gates
+Xph2a ph_in2 ph2x vdd vss inv nf=2 $ same input load on every phase
+Xph2b ph2x ph2 vdd vss inv nf=4 $ eight 2-fin window gates
+Xph3a ph_in3 ph3x vdd vss inv nf=2 $ same input load on every phase
+Xph3b ph3x ph3 vdd vss inv nf=4 $ eight 2-fin window gates
 
 * window complements
-Xphb0a ph_in2 phb0x vdd vss inv nf=4 $ fanout of four into the second stage
-Xphb0b phb0x phb0 vdd vss inv nf=16 $ window gates and blends, about 136 fins
-Xphb1a ph_in3 phb1x vdd vss inv nf=4 $ fanout of four into the second stage
-Xphb1b phb1x phb1 vdd vss inv nf=16 $ window gates and blends, about 136 fins
-Xphb2a ph_in0 phb2x vdd vss inv nf=4 $ fanout of four into the second stage
-Xphb2b phb2x phb2 vdd vss inv nf=16 $ window gates and blends, about 136 fins
-Xphb3a ph_in1 phb3x vdd vss inv nf=4 $ fanout of four into the second stage
-Xphb3b phb3x phb3 vdd vss inv nf=16 $ window gates and blends, about 136 fins
+Xphb0a ph_in2 phb0x vdd vss inv nf=2 $ same input load on every phase
+Xphb0b phb0x phb0 vdd vss inv nf=4 $ eight 2-fin window gates
+Xphb1a ph_in3 phb1x vdd vss inv nf=2 $ same input load on every phase
+Xphb1b phb1x phb1 vdd vss inv nf=4 $ eight 2-fin window gates
+Xphb2a ph_in0 phb2x vdd vss inv nf=2 $ same input load on every phase
+Xphb2b phb2x phb2 vdd vss inv nf=4 $ eight 2-fin window gates
+Xphb3a ph_in1 phb3x vdd vss inv nf=2 $ same input load on every phase
+Xphb3b phb3x phb3 vdd vss inv nf=4 $ eight 2-fin window gates
 
 * flop clocks, kept off the window lines
 Xclk0a ph_in0 clk0x vdd vss inv nf=2 $ same input load on every phase
