@@ -3,24 +3,26 @@
 * every output then has the same chain and no path carries an extra inversion.
 
 * window phases
-Xph0a ph_in0 ph0x vdd vss inv nf=2 $ same input load on every phase
-Xph0b ph0x ph0 vdd vss inv nf=4 $ eight 2-fin window gates
-Xph1a ph_in1 ph1x vdd vss inv nf=2 $ same input load on every phase
-Xph1b ph1x ph1 vdd vss inv nf=4 $ eight 2-fin window gates
-Xph2a ph_in2 ph2x vdd vss inv nf=2 $ same input load on every phase
-Xph2b ph2x ph2 vdd vss inv nf=4 $ eight 2-fin window gates
-Xph3a ph_in3 ph3x vdd vss inv nf=2 $ same input load on every phase
-Xph3b ph3x ph3 vdd vss inv nf=4 $ eight 2-fin window gates
+* at nf=4 the window edges took 42 ps at ss_cold, the leg gates peaked at 0.55 V within a window, and
+* each driver's level followed its own gates' mismatch by about 4 percent a picosecond of window
+Xph0a ph_in0 ph0x vdd vss inv nf=4 $ drives the window buffer at fanout two
+Xph0b ph0x ph0 vdd vss inv nf=8 $ window gates and the clock's blend, about 136 fins
+Xph1a ph_in1 ph1x vdd vss inv nf=4 $ drives the window buffer at fanout two
+Xph1b ph1x ph1 vdd vss inv nf=8 $ window gates and the clock's blend, about 136 fins
+Xph2a ph_in2 ph2x vdd vss inv nf=4 $ drives the window buffer at fanout two
+Xph2b ph2x ph2 vdd vss inv nf=8 $ window gates and the clock's blend, about 136 fins
+Xph3a ph_in3 ph3x vdd vss inv nf=4 $ drives the window buffer at fanout two
+Xph3b ph3x ph3 vdd vss inv nf=8 $ window gates and the clock's blend, about 136 fins
 
 * window complements
-Xphb0a ph_in2 phb0x vdd vss inv nf=2 $ same input load on every phase
-Xphb0b phb0x phb0 vdd vss inv nf=4 $ eight 2-fin window gates
-Xphb1a ph_in3 phb1x vdd vss inv nf=2 $ same input load on every phase
-Xphb1b phb1x phb1 vdd vss inv nf=4 $ eight 2-fin window gates
-Xphb2a ph_in0 phb2x vdd vss inv nf=2 $ same input load on every phase
-Xphb2b phb2x phb2 vdd vss inv nf=4 $ eight 2-fin window gates
-Xphb3a ph_in1 phb3x vdd vss inv nf=2 $ same input load on every phase
-Xphb3b phb3x phb3 vdd vss inv nf=4 $ eight 2-fin window gates
+Xphb0a ph_in2 phb0x vdd vss inv nf=4 $ drives the window buffer at fanout two
+Xphb0b phb0x phb0 vdd vss inv nf=8 $ window gates and the clock's blend, about 136 fins
+Xphb1a ph_in3 phb1x vdd vss inv nf=4 $ drives the window buffer at fanout two
+Xphb1b phb1x phb1 vdd vss inv nf=8 $ window gates and the clock's blend, about 136 fins
+Xphb2a ph_in0 phb2x vdd vss inv nf=4 $ drives the window buffer at fanout two
+Xphb2b phb2x phb2 vdd vss inv nf=8 $ window gates and the clock's blend, about 136 fins
+Xphb3a ph_in1 phb3x vdd vss inv nf=4 $ drives the window buffer at fanout two
+Xphb3b phb3x phb3 vdd vss inv nf=8 $ window gates and the clock's blend, about 136 fins
 
 * flop clocks, kept off the window lines
 Xclk0a ph_in0 clk0x vdd vss inv nf=2 $ same input load on every phase

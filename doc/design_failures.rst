@@ -196,3 +196,10 @@ Phase trims after a wake into the other start state
 ---------------------------------------------------
 
 With a set of phase trims per start state, the logic's first search for the other state failed training in framing on the typical input (lags 2.5 ps apart between the states), because the copied set left the marker too many errors in that input's eye of 0.163 UI. The search now centres the phase trims in the present state when the first retry finds no marker and lets the next marker tell the state, and a wake that misses its marker tries the other set with the retry. Both cases then trained into both states, but a wake into the other state still takes 85 to 86 word clocks against 64, because the first marker is lost to the previous state's set (logic testbench at commit 5e441a5, model). The lane's eye at the slicer input is 0.453 to 0.485 UI at every corner (lane runs at commit 4927976), and with the input's post-cursors halved (about 0.32 UI) both wakes take 46 to 47 word clocks. The two narrow-eye cases stay in the logic testbench as listed misses.
+
+Window phases slower than a window
+----------------------------------
+
+In the lane's PRBS run at ss_cold, phase 1's four levels sat about 15 mV below the other phases' and spanned 181 mV against 224 mV for phase 2, and the run made 7 errors in 128 symbols (schematic, commit f0b16da, codes from a model trained without crosstalk). In that run every phase samples the symbols of one driver. The phases' sampling instants lay within 1.5 ps of one 40 ps grid, and no instant within 20 ps of its own gave phase 1 the levels of the others, so the receiver's timing was not the cause. A deck of die A and the channel alone, made from the lane's PRBS deck with die B left out and with the lane's mismatch sample, repeated every driver's levels at the lane's sampling instants within 2 mV. Without mismatch the four drivers agreed within 8 mV of swing and 1 mV of offset.
+
+The window buffers of tx_clkbuf (nf=4) drove about 136 fins of window gates and the forwarded clock's blend, and their edges took 42 ps (10 to 90 %) at ss_cold. The leg gates then peaked at 0.55 V and were about 32 ps wide at half the supply within a 40 ps window, so each driver's level followed the width of its own window by about 4 % a picosecond, and each side of a leg followed its own gate. The clock buffer's mismatch alone spread the drivers' swing at the slicer input from 169 to 224 mV. The gates' mismatch alone gave offsets down to -14 mV, because the positive and negative sides of a leg got pulses of different width. The window buffers are now nf=8 behind first stages of nf=4. The leg gates reach 0.65 V and are 42 ps wide, and the same deck gives every driver a swing of 246 to 254 mV with offsets between -3.5 and -1 mV, at an instant 10 ps earlier than the lane's old codes, which the lane's training would move to. The driver testbench buffers its own phases (nf=4, then nf=16), so its rows did not show the fault and are unchanged by the fix.
