@@ -204,4 +204,4 @@ In the lane's PRBS run at ss_cold, phase 1's four levels sat about 15 mV below t
 
 The window buffers of tx_clkbuf (nf=4) drove about 136 fins of window gates and the forwarded clock's blend, and their edges took 42 ps (10 to 90 %) at ss_cold. The leg gates then peaked at 0.55 V and were about 32 ps wide at half the supply within a 40 ps window, so each driver's level followed the width of its own window by about 4 % a picosecond, and each side of a leg followed its own gate. The clock buffer's mismatch alone spread the drivers' swing at the slicer input from 169 to 224 mV. The gates' mismatch alone gave offsets down to -14 mV, because the positive and negative sides of a leg got pulses of different width. The window buffers are now nf=8 behind first stages of nf=4. The leg gates reach 0.65 V and are 42 ps wide, and the same deck gives every driver a swing of 246 to 254 mV with offsets between -3.5 and -1 mV, at an instant 10 ps earlier than the lane's old codes, which the lane's training would move to. The driver testbench buffers its own phases (nf=4, then nf=16), so its rows did not show the fault and are unchanged by the fix.
 
-The lane bench at ss_cold then trained on the model and made no errors in 128 symbols (256 bits), with an eye of 62.45 mV and 0.524 UI against 7.56 mV before, and every phase's four levels within 6 mV of the other phases' (run by hand at commit 512e2b5, schematic). The die A supply then drew 2.7 mA more than the bench's preload at ss_cold, and the lane's power rose from 18.8 to 21.8 mW, mostly as the legs' full current.
+The lane bench at ss_cold then trained on the model and made no errors in 128 symbols (256 bits), with an eye of 62.45 mV and 0.524 UI against 7.56 mV before, and every phase's four levels within 6 mV of the other phases' (run by hand at commit 512e2b5, schematic). The die A supply then drew 2.7 mA more than the bench's preload at ss_cold, and the lane's power rose from 18.8 to 21.8 mW, which this run does not split by block.
