@@ -305,6 +305,21 @@ def check_lines(values):
     return [f"print @{name}[delvtrand]" for name in sorted(values)]
 
 
+def with_mismatch(deck, text, seed, vt_sigma):
+    """The deck's text with every transistor's delvtrand drawn for seed, set and printed back ahead of its one
+    run line, and the values drawn. The text is written to deck first, because the deck's includes are read
+    from its folder."""
+    deck.write_text(text)
+    values = offsets(read_deck(deck), seed, vt_sigma)
+    lines = text.splitlines()
+    if lines.count("run") != 1:
+        raise MismatchError(f"{deck.name} must hold exactly one run line for its mismatch")
+    place = lines.index("run")
+    # printed back ahead of the run, because each print after it took about 16 ms with the run's vectors in place
+    lines[place:place + 1] = [*alter_lines(values), *check_lines(values), "run"]
+    return "\n".join(lines) + "\n", values
+
+
 def check_printed(values, output):
     """Every device's delvtrand as ngspice printed it must be the value drawn."""
     printed = {}

@@ -99,6 +99,23 @@ class Decks(unittest.TestCase):
         found = mismatch.transistors(mismatch.read_deck(self.deck(text + "\nxph0 a b 1 0 inv")))
         self.assertEqual(len(found), 2)
 
+    def control(self, run_lines):
+        return ("* title\n.include header.spice\n.include cells.spice\nxbuf a c 1 0 inv\n"
+                ".control\n" + "run\n" * run_lines + "echo done\n.endc\n.end\n")
+
+    def test_mismatch_set_and_printed_ahead_of_the_run(self):
+        text, values = mismatch.with_mismatch(self.path / "deck.sp", self.control(1), 5, 0.025)
+        lines = text.splitlines()
+        self.assertEqual(sorted(values), ["n.xbuf.nn", "n.xbuf.np"])
+        self.assertEqual(lines[lines.index("run") - 4:lines.index("run")],
+                         mismatch.alter_lines(values) + mismatch.check_lines(values))
+        self.assertEqual(values["n.xbuf.nn"], mismatch.draw(5, "xbuf.nn", 2, 0.025))
+
+    def test_mismatch_needs_exactly_one_run_line(self):
+        for count in (0, 2):
+            with self.assertRaises(mismatch.MismatchError):
+                mismatch.with_mismatch(self.path / "deck.sp", self.control(count), 5, 0.025)
+
     def assert_fails(self, body, words):
         with self.assertRaises(mismatch.MismatchError) as caught:
             mismatch.transistors(mismatch.read_deck(self.deck(body)))

@@ -185,18 +185,10 @@ def read_waves(path, probes):
 
 
 def with_mismatch(deck, text, seed, vt_sigma):
-    """The deck with every transistor's delvtrand drawn for seed, set and printed back ahead of its run line."""
-    deck.write_text(text)
     try:
-        values = mismatch.offsets(mismatch.read_deck(deck), seed, vt_sigma)
+        return mismatch.with_mismatch(deck, text, seed, vt_sigma)
     except mismatch.MismatchError as error:
         raise BenchError(f"{deck.parent.name}: mismatch: {error}") from None
-    lines = text.splitlines()
-    if lines.count("run") != 1:
-        raise BenchError(f"{deck.parent.name}: the deck must hold exactly one run line for its mismatch")
-    place = lines.index("run")
-    lines[place:place + 1] = [*mismatch.alter_lines(values), *mismatch.check_lines(values), "run"]
-    return "\n".join(lines) + "\n", values
 
 
 def iterations(output):

@@ -37,18 +37,10 @@ def with_mismatch(deck, text, sample):
     sample is (seed, vt_sigma); each device draws from the seed and its key, so a slicer keeps its
     offset in every deck that instantiates its phase under the lane's name."""
     seed, vt_sigma = sample
-    deck.write_text(text)
     try:
-        values = mismatch.offsets(mismatch.read_deck(deck), seed, vt_sigma)
+        return mismatch.with_mismatch(deck, text, seed, vt_sigma)
     except mismatch.MismatchError as error:
         raise BenchError(f"mismatch of {deck.name}: {error}") from None
-    lines = text.splitlines()
-    if lines.count("run") != 1:
-        raise BenchError(f"{deck.name} must hold exactly one run line for its mismatch")
-    place = lines.index("run")
-    # printed back ahead of the run, because each print after it took about 16 ms with the run's vectors in place
-    lines[place:place + 1] = [*mismatch.alter_lines(values), *mismatch.check_lines(values), "run"]
-    return "\n".join(lines) + "\n", values
 
 
 def simulate(folder, name, text, sample=None):

@@ -3,6 +3,7 @@
 #include <fstream>
 
 #include "check.hpp"
+#include "synthetic_eye.hpp"
 #include "measure/common.hpp"
 #include "measure/eye.hpp"
 #include "measure/prbs.hpp"
@@ -10,82 +11,9 @@
 #include "measure/words.hpp"
 
 using namespace measure;
+using namespace synthetic;
 
 namespace {
-
-constexpr double ui = 40e-12;
-constexpr double start = 100e-12;
-constexpr double flat = 5e-12;
-constexpr double step = 0.5e-12;
-constexpr double vdd = 0.7;
-constexpr int first_sampled = 50;
-constexpr int last_sampled = 449;
-
-double centre(long j) { return start + (j + 0.5) * ui; }
-
-struct Wave {
-    std::vector<double> time;
-    std::vector<double> signal;
-    std::vector<std::vector<double>> clocks;
-};
-
-// each symbol holds its level for 5 ps either side of its centre and ramps linearly to the next
-double symbol_wave(const std::vector<int>& levels, const std::array<double, 4>& volts, double t)
-{
-    const auto at = [&](long j) {
-        j = std::max(0L, std::min(j, static_cast<long>(levels.size()) - 1));
-        return volts[(levels[j] + 3) / 2];
-    };
-    const long j = static_cast<long>(std::floor((t - start) / ui - 0.5));
-    const double into = t - centre(j);
-    if (into <= flat)
-        return at(j);
-    if (into >= ui - flat)
-        return at(j + 1);
-    return at(j) + (at(j + 1) - at(j)) * (into - flat) / (ui - 2 * flat);
-}
-
-// rising through vdd/2 on the centres of symbols j = phase mod 4, high for 60 ps
-double clock_wave(int phase, double t, double shift)
-{
-    const double period = 4 * ui;
-    double into = std::fmod(t - (centre(phase) - 5e-12 + shift), period);
-    if (into < 0)
-        into += period;
-    if (into < 10e-12)
-        return vdd * into / 10e-12;
-    if (into < 60e-12)
-        return vdd;
-    if (into < 70e-12)
-        return vdd * (1.0 - (into - 60e-12) / 10e-12);
-    return 0.0;
-}
-
-Wave build(const std::vector<int>& levels, const std::array<double, 4>& volts, double clock_shift = 0.0)
-{
-    Wave wave;
-    wave.clocks.resize(4);
-    const double stop = start + levels.size() * ui + 100e-12;
-    for (long r = 0; r * step <= stop; ++r) {
-        const double t = r * step;
-        wave.time.push_back(t);
-        wave.signal.push_back(symbol_wave(levels, volts, t));
-        for (int i = 0; i < 4; ++i)
-            wave.clocks[i].push_back(clock_wave(i, t, clock_shift));
-    }
-    return wave;
-}
-
-EyeSetup window()
-{
-    EyeSetup setup;
-    setup.vth = vdd / 2;
-    setup.from = centre(first_sampled) - 1e-12;
-    setup.to = centre(last_sampled) + 1e-12;
-    return setup;
-}
-
-std::vector<int> sent_levels() { return symbol_levels(prbs7_words(16)); }
 
 // worst case at a shift past the flat top: the upper level ramps towards -3 while the lower ramps towards +3
 double expected_width(double height, double swing)
