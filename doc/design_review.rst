@@ -171,7 +171,7 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - The energy row counted the neighbours' far-end terminations on vddb, about 0.17 of the reported pJ/bit.
      - medium
      - The neighbours' far-end terminations sit on a supply of their own, so the energy row charges only the lane.
-     - The ``energy`` row at every corner.
+     - The ``energy`` row: 0.447 pJ/bit at tt, 0.349 to 0.579 pJ/bit over the corners (CI run on a clean clone of commit 6fd8750).
    * - 33
      - The RX clock spine carried no wire load, so its slew, skew and power were measured nowhere.
      - medium
@@ -191,12 +191,12 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - The PRBS rows compared the slicers' first decisions, and with another mismatch seed at tt a first decision of phase 1 was an error, 0.57 ns into the run.
      - high
      - The RX ring's held token starts in slot 1, so the compared words begin 16 symbols later. The lane bench prints each phase's first slicer clock edge and the first compared sample, and fails when that sample comes less than two slicer periods after any phase's first edge.
-     - The PRBS rows at every corner, with the lane bench's ``phaseN_first_edge_ns``, ``first_sample_ns`` and ripple figures (first sample about 270 ps past two periods at tt and ss_cold, lane bench at commit f860a9e).
+     - The PRBS rows at every corner, with the lane bench's ``phaseN_first_edge_ns``, ``first_sample_ns`` and ripple figures (first sample 274 to 277 ps past two periods at every corner, 0 errors over 128 symbols at every corner, CI run on a clean clone of commit 6fd8750).
    * - 41
      - Neither side printed a phase's own eye, so the model's gap at tt could not be located.
      - medium
      - The lane bench prints each phase's eye height and four level means at the trained instant, on transistors and in the model. They showed the model's phases paired with other drivers than the deck's, because t_0 was read modulo one UI. t_0 is now taken over a whole slicer period.
-     - The ``model_agreement`` row at every corner, with the per-phase figures beside it (5.8 % at tt, lane bench at commit f860a9e).
+     - The ``model_agreement`` row at every corner, with the per-phase figures beside it (7.7, 18.0, 11.0 and 3.2 % at tt, ss_hot, ss_cold and ff_cold, CI run on a clean clone of commit 6fd8750).
    * - 42
      - The design failures read as a lab notebook, with notes of 60 and 140 lines.
      - low

@@ -17,77 +17,80 @@ Every block is hand-written SPICE on ASAP7 0.7 V FinFETs (BSIM-CMG), simulated i
 
 ## Results
 
-Every figure below comes from the schematic (pre-layout transistors in ngspice) or, where the row says so, from the model. Unless a row says otherwise, the figures come from the CI run on a clean clone of commit b1550f2 under `signoff run`, which ended SIGNOFF OPEN with every open row on the pending list. `signoff/pending` lists every row and part that is not met, with its reason.
+Every figure below comes from the schematic (pre-layout transistors in ngspice) or, where the row says so, from the model. Every transistor carries its junction areas and the RX clock spine its wire (`doc/devices.rst`). Unless a row says otherwise, the figures come from the CI run on a clean clone of commit 6fd8750 under `signoff run`, which ended SIGNOFF OPEN with every open row on the pending list. `signoff/pending` lists every row and part that is not met, with its reason.
 
-Each phase of the receiver has a 5-bit phase trim at the end of its delay chain, which the logic centres on that phase's own error count after the common deskew. The logic keeps one set of phase trims for each of the divider's two start states and applies the set of the state that framing finds after each wake. The model knows the four drivers' pulses, both neighbours' crosstalk and each phase's lag and trim. The lane trains itself on the model at all four corners and carries PRBS7 on transistors without error over 128 symbols (256 bits) at every corner. A short run proves no low error rate. The model's eye lies within 20% of the transistors' at ss_hot, ss_cold and ff_cold, and 24.2% above it at tt, where the phase trims of start state 0 leave the transistors' eye at 45.5 mV (`lane:spec:model_agreement`).
+Each phase of the receiver has a 5-bit phase trim at the end of its delay chain, which the logic centres on that phase's own error count after the common deskew. The logic keeps one set of phase trims for each of the divider's two start states and applies the set of the state that framing finds after each wake. The model knows the four drivers' pulses, both neighbours' crosstalk and each phase's lag and trim. The lane trains itself on the model at all four corners and carries PRBS7 on transistors without error over 128 symbols (256 bits) at every corner. A short run proves no low error rate. The compared symbols start about 270 ps after every phase's slicers have decided for two slicer periods, and the lane bench fails when one falls earlier. The model's eye lies within 20% of the transistors' at every corner.
 
 ![Eye at the slicer input at tt](doc/lane_eye_tt.png)
 
 ![Eye at the slicer input at ss_cold](doc/lane_eye_ss_cold.png)
 
-The eyes above come from the lane bench's PRBS runs at tt and at ss_cold, the worst slow corner (CI run on a clean clone of commit b1550f2, schematic, drawn by `benches/lane/plot_eye.py`). Each overlays two UI around every slicer clock edge of the compared symbols, with the three thresholds of phase 0 dashed.
+The eyes above come from the lane bench's PRBS runs at tt and at ss_cold (CI run on a clean clone of commit 6fd8750, schematic, drawn by `make plots`). Each overlays two UI around every slicer clock edge of the compared symbols, with the three thresholds of phase 0 dashed.
 
 ### Rows of the specification
 
 | Row | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 errors over at least 127 symbols (lane) | 0 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 |
-| Smallest eye height at the slicer input (lane) | at least 30 mVppd, slow corner | 45.5 mV | 67.0 mV | 58.9 mV | 63.5 mV |
-| Eye width at the slicer input (lane, stretch) | at least 0.4 UI, slow corner | 0.456 UI | 0.441 UI | 0.449 UI | 0.471 UI |
-| Lane energy (lane) | at most 0.8 pJ/bit at typical | 0.548 pJ/bit | 0.443 pJ/bit | 0.556 pJ/bit | 0.692 pJ/bit |
-| Level ratio into 100 ohm (driver) | at least 0.92, slow corner | 0.995 | 0.993 | 0.996 | 0.996 |
-| De-emphasis range (driver) | at least 7 dB | 9.01 dB | 8.85 dB | 8.92 dB | 8.86 dB |
-| Largest de-emphasis step (driver) | at most 1 dB | 0.76 dB | 0.79 dB | 0.76 dB | 0.67 dB |
-| Slicer offset after trim, 30 seeds (offset) | at most 8 mV | 3.02 mV | 3.02 mV | 3.31 mV | 2.74 mV |
-| Clock delay line range (delay) | at least 40 ps | 72.1 ps | 77.6 ps | 72.8 ps | 71.6 ps |
-| Largest delay step over 128 codes (delay) | at most 2.5 ps | 0.73 ps | 0.77 ps | 0.69 ps | 0.74 ps |
-| Model against transistors, eye height | within 20% | 24.2% | 7.9% | 0.7% | 18.3% |
+| Smallest eye height at the slicer input (lane) | at least 30 mVppd, slow corner | 73.3 mV | 58.3 mV | 62.5 mV | 69.8 mV |
+| Eye width at the slicer input (lane, stretch) | at least 0.4 UI, slow corner | 0.493 UI | 0.513 UI | 0.524 UI | 0.489 UI |
+| Lane energy (lane) | at most 0.8 pJ/bit at typical | 0.447 pJ/bit | 0.349 pJ/bit | 0.436 pJ/bit | 0.579 pJ/bit |
+| Level ratio into 100 ohm (driver) | at least 0.92, slow corner | 0.993 | 0.995 | 0.997 | 0.992 |
+| De-emphasis range from 0 dB (driver) | at least 7 dB | 7.43 dB | 7.25 dB | 8.34 dB | 7.88 dB |
+| Largest de-emphasis step (driver) | at most 1 dB | 0.93 dB | 0.76 dB | 0.83 dB | 0.93 dB |
+| Slicer offset after trim, 30 seeds (offset) | at most 8 mV | 3.02 mV | 3.16 mV | 2.88 mV | 2.74 mV |
+| Clock delay line range (delay) | at least 40 ps | 71.5 ps | 75.3 ps | 71.8 ps | 71.3 ps |
+| Largest delay step over 128 codes (delay) | at most 2.5 ps | 0.65 ps | 0.78 ps | 0.69 ps | 0.63 ps |
+| Model against transistors, eye height | within 20% | 7.7% | 18.0% | 11.0% | 3.2% |
 | Wake of eight lanes (model) | at most 64 word clocks | 47 word clocks on the model's typical test input (logic bench), no model bench yet | | | |
-| Logic bench failures, cases, unknown outputs after reset in Icarus | 0, at least 6, 0 | 0, 39 (3 listed misses), 0 | | | |
+| Logic bench failures, cases, unknown outputs after reset in Icarus | 0, at least 6, 0 | 0, 40 (3 listed misses), 0 | | | |
 | Channel loss, far-end crosstalk, pad capacitance | 6.0 to 6.3 dB, -36 to -32 dB, 150 fF | 6.15 dB, -34.0 dB, 150 fF | | | |
+
+The de-emphasis range is now read at full post-1 code against 0 dB. It used to include the line's own ISI at code 0, which is 0.8 to 1.9 dB.
 
 ### Rows of the project's own
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Phase trim range, smallest of the four phases (delay) | at least 30 ps at ss_hot | 32.5 ps | 39.7 ps | 36.9 ps | 27.9 ps |
-| Largest phase trim step (delay) | at most 2 ps | 1.23 ps | 1.59 ps | 1.43 ps | 1.24 ps |
-| Skew after the phase-trim search, every seed and divider state (skew) | at most 1.6 ps | 0.45 ps | 0.70 ps | 0.63 ps | 0.40 ps |
-| Raw skew before the trims (skew) | | 3.12 ps | 5.67 ps | 4.59 ps | 1.88 ps |
-| Skew difference between the divider's start states (skew) | at most 1.25 ps | 0.41 ps | 2.54 ps | 0.65 ps | 0.30 ps |
-| PRBS run's transistor-iterations (lane) | at most 1.2e8 | 1.11e8 | 1.06e8 | 1.11e8 | 1.62e8 at 1 ps |
-| Divider toggles, window at half of clk_buf's swing (divider) | 6 to 15 GHz inside | 6 to 30 GHz | 6 to 26 GHz | 6 to 22 GHz | 6 to 30 GHz |
-| Quadrature at the spine, of the slicer clocks (divider, delay) | at most 2 ps | 0.52, 0.25 ps | 1.26, 0.35 ps | 0.53, 0.25 ps | 0.14, 0.23 ps |
+| Divider window at half of clk_buf's swing (divider) | 10 GHz or lower to 15 GHz or higher | 6 to 30 GHz | 6 to 22 GHz | 6 to 26 GHz | 6 to 30 GHz |
+| Quadrature at the spine, worst of the lane's seed and seeds 1 to 8 (divider) | at most 2 ps | 0.84 ps | 1.19 ps | 1.04 ps | 0.77 ps |
+| Quadrature of the slicer clocks, lane's seed (delay) | at most 2 ps | 0.13 ps | 0.18 ps | 0.14 ps | 0.11 ps |
+| Phase trim range, smallest of the four phases (delay) | at least 30 ps at ss_hot | 31.1 ps | 35.8 ps | 35.1 ps | 26.2 ps |
+| Largest phase trim step (delay) | at most 2 ps | 1.30 ps | 1.82 ps | 1.67 ps | 1.01 ps |
+| Skew after the phase-trim search, every seed and divider state (skew) | at most 1.6 ps | 0.53 ps | 0.65 ps | 0.40 ps | 0.48 ps |
+| Raw skew before the trims (skew) | | 4.80 ps | 8.40 ps | 6.51 ps | 3.07 ps |
+| Skew difference between the divider's start states (skew) | at most 1.25 ps | 0.58 ps | 6.53 ps | 0.97 ps | 0.35 ps |
+| PRBS run's transistor-iterations (lane) | at most 1.2e8 | 1.143e8 | 1.105e8 | 1.138e8 | 1.702e8 at 1 ps |
 
-The skew testbench runs the lane's seed at every corner and seeds 1 to 8 more at ss_hot, each in both divider start states, and reads every lag over exactly three slicer periods. At ss_hot over the nine seeds the forwarded clock's duty error has a sigma of 1.73 ps and its period alternation 0.74 ps (runs by hand at commit e498adb). A larger TX clock buffer and forwarded-clock interpolator brought the state difference to 1.21 ps at ss_hot but cost the lane its model agreement, so it was not kept (`lane:spec:skew_states`, design failures). The lane does not rely on the state difference, because the logic trains one set of phase trims per start state. It labels each set by bit 1 of the framing rotation, since the two states sample every symbol two UI apart.
+The skew testbench runs the lane's seed at every corner and seeds 1 to 8 more at ss_hot, each in both divider start states. At ss_hot the forwarded clock's duty error has a sigma of 2.35 ps over the nine seeds, and the state difference is far above its row (`lane:spec:skew_states`). The lane does not rely on it, because the logic trains one set of phase trims per start state and labels each set by bit 1 of the framing rotation.
 
 ### The lane's characterisation, training and PRBS run
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Post-1 and post-2 codes | 6, 2 | 8, 1 | 5, 2 | 5, 2 |
-| t_0, lags of sclk0 to sclk3 behind the fitted grid | 17.3 ps; -2.6, 1.8, -0.7, 1.5 ps | 4.5 ps; -4.4, 3.0, -1.2, 2.6 ps | 20.2 ps; -4.0, 2.7, -1.2, 2.4 ps | 15.1 ps; -1.7, 1.1, -0.4, 1.0 ps |
-| Delay code and start state 0's phase trims found by the logic | 36; 18, 14, 16, 13 | 55; 19, 15, 17, 14 | 33; 18, 14, 16, 13 | 37; 17, 15, 16, 14 |
-| Model eye height (lane 0, start state 0), training time | 56.5 mV, 51,409 word clocks | 72.3 mV, 51,481 | 59.3 mV, 51,373 | 75.1 mV, 51,427 |
-| Mean -3 and +3 levels at the slicer input | -150.5, +145.6 mV | -141.4, +138.0 mV | -135.8, +129.1 mV | -149.5, +146.1 mV |
-| Power of both dies, supply ripple over the compared symbols | 27.4 mW, 16.9 mV | 22.1 mW, 8.5 mV | 27.8 mW, 15.3 mV | 34.6 mW, 34.6 mV |
-| Largest difference of the eye scans, -10 to +10 ps | 21.2 mV | 9.5 mV | 31.0 mV | 28.9 mV |
+| Post-1 and post-2 codes | 8, 1 | 10, 1 | 7, 2 | 6, 2 |
+| Delay code and start state 0's phase trims found by the logic | 78; 20, 13, 15, 14 | 52; 23, 13, 17, 15 | 49; 21, 12, 15, 14 | 37; 18, 14, 16, 14 |
+| Model eye height (lane 0, start state 0), training time | 67.6 mV, 51,300 word clocks | 68.8 mV, 51,334 | 69.3 mV, 51,264 | 67.6 mV, 51,298 |
+| Each phase's own eye, transistors (model) | 78.9 (74.4), 78.5 (83.5), 83.3 (79.8), 79.9 (82.8) mV | 65.1 (74.8), 66.3 (77.7), 64.3 (75.4), 60.0 (73.7) mV | 67.9 (71.9), 66.1 (75.0), 67.2 (79.7), 65.5 (74.3) mV | 73.7 (70.0), 72.1 (84.5), 73.0 (69.1), 73.3 (71.5) mV |
+| Mean -3 and +3 levels at the slicer input | -146.0, +142.9 mV | -128.1, +124.9 mV | -127.7, +122.6 mV | -146.9, +143.3 mV |
+| First compared sample, and its distance past every phase's first two slicer periods | 1.248 ns, 275 ps | 1.338 ns, 274 ps | 1.295 ns, 275 ps | 1.159 ns, 277 ps |
+| Power of both dies, supply ripple over the compared symbols | 22.4 mW, 7.9 mV | 17.5 mW, 6.8 mV | 21.8 mW, 7.3 mV | 29.0 mW, 18.1 mV |
+| Forwarded clock's swing at the RX pads | 110.6 mV | 89.0 mV | 100.2 mV | 121.3 mV |
+| Largest difference of the eye scans, -10 to +10 ps | 20.3 mV | 11.0 mV | 22.8 mV | 23.0 mV |
 
-t_0 is the mean place of every settled sclk0 edge of the pulse deck on the fitted grid. It was read from one edge in the die supplies' ring before, which put the model's clocks up to 5.8 ps off the transistors' and left 1 error and a 4.2 mV eye at ss_cold (design failures). The eye scans give the smallest eye height when every slicer clock moves by a common offset. The model's training takes about 51,400 word clocks, of which about 9,000 go to the search for the other start state and its phase trims.
-
-The PRBS run starts from an operating point with the transmitter's pipeline already filled: the first word sits in the serialiser, both slot rings hold their tokens, and each die's supply carries a bench load of its running current that is taken off as its clocks start, so the run lasts 6.28 ns instead of 8.14 ns and the compared symbols start after the load is off. The supply's ring is smaller but not gone, and at ff_cold the ripple over the compared symbols is 34.6 mV (design failures).
+The lane bench prints each phase's own eye and level means at the trained instant, on transistors and in the model. They showed that the model's phases had sampled other drivers than the deck's, because t_0 was read modulo one UI, and t_0 is now taken over a whole slicer period. The eye scans give the smallest eye height when every slicer clock moves by a common offset. The neighbours carry the PRBS7 of the logic's seeds for lanes 7 and 1, from the victim's launch time, and their far-end terminations sit on a supply of their own, so the energy row charges only the lane.
 
 ![Training of lane 0 on the model at tt](doc/training_tt.png)
 
-The training trace above comes from `lane_model` at commit 5e441a5 on the tt parameter file of the CI run of commit b5db687 (model, not transistors), drawn by `benches/lane/plot_training.py`.
+The training trace above comes from the lane bench's run at tt in the CI run on a clean clone of commit 6fd8750 (model, not transistors), drawn by `make plots`.
 
 ### Crossed corners
 
-Each block's shortest testbench ran once by hand at the crossings of tools/crossed_corners.toml. The divider divides at all four (window 6 to 18 GHz at the narrowest, x_ss_hot_rc_low). The driver meets its rows at all four, with the main current 6.0% low to 8.6% high. With the phase trims the delay line spans 71.6 to 77.5 ps with steps of at most 0.80 ps, and the phase trims span 27.9 to 39.7 ps with steps of at most 1.58 ps (runs by hand at commit a41349d). The skew testbench's lane seed leaves 0.36 to 0.54 ps after the trim search, with raw skews of 2.27 to 4.86 ps and state differences of 0.33 to 0.80 ps (runs by hand at commit 4927976). The slicer offset after trim is 2.74 mV at x_ss_cold_rc_high. The transmitter's retime margins are 52.6 ps (setup) and 61.5 ps (hold) at x_ss_hot_rc_low and 59.2 and 56.4 ps at x_ff_hot_low_supply, and the receiver data path carries its 96 symbols without error at x_ss_cold_rc_high and x_ff_hot_low_supply. The slicer's threshold step is 2.46 to 3.02 mV and its trim step 2.95 to 3.58 mV over the four crossings, up to 20% above their nominal 2.5 and 3 mV at x_ss_cold_rc_high (slicer testbench).
+Each block's shortest testbench ran once by hand at the crossings of tools/crossed_corners.toml, on junction loads. The divider divides at all four, with a window of 6 to 22 GHz at the narrowest (x_ss_hot_rc_low) and a worst seed of 1.15 ps (commit 396b49f). The driver's de-emphasis range is 7.34 dB at x_ss_cold_rc_high but 6.14 dB at x_ff_cold_rc_high, below the specification's 7 dB (commit c221385, `review-deemphasis-margin`). The other benches have not been run at the crossings on junction loads. Before them, the delay line spanned 71.6 to 77.5 ps at the crossings, the slicer offset after trim was 2.74 mV at x_ss_cold_rc_high, and the slicer's threshold and trim steps grew up to 20% above nominal at x_ss_cold_rc_high (`review-dac-step-corners`).
 
 ### Cost
 
-In the CI run on a clean clone of commit b1550f2 the benches printed 249 CPU minutes in all, the divider testbench's ngspice runs report 8 minutes of analysis and the driver fault's runs printed 11.5, so 269 CPU minutes were measured, and the run took 51 minutes on eight cores. The logic testbench, its fault and the build were not measured in that run (the logic testbench took 3.8 CPU minutes in a run by hand). The whole run is therefore above the 200 CPU minutes that a 2-core machine can give it in 120 minutes (`review-lane-cpu`). `.ci/run` now prints the CPU of the whole run, its children included, at its end. The lane bench took 32 to 33 CPU minutes a corner and 41 at ff_cold. Of this, the characterisation took about 12 minutes (pulse deck about 8.5, delay deck about 3, slicer offsets about 1) and the PRBS run 20 (27 at ff_cold, whose run takes a 1 ps largest step). The PRBS run's 1.06e8 to 1.11e8 transistor-iterations meet the project's 1.2e8 at tt, ss_hot and ss_cold, and its 1.62e8 at ff_cold does not (`lane:spec:lane_cost`). The delay testbench took 11 to 12 CPU minutes a corner against the 3 aimed at, the skew testbench 5 a corner and 25 at ss_hot, the offset testbench 3 to 4 and the driver testbench about 3. These CPU times were measured with eight simulations sharing the machine.
+The CI run on a clean clone of commit 6fd8750 took 31 minutes on an 8-core machine and 172.5 CPU minutes (the shell's `times`, children included), under the 200 CPU minutes that a 2-core machine can give it in 120 minutes. For the first part of the run one more lane run by hand shared the machine. The lane bench took 19 to 20 CPU minutes a corner and 26 at ff_cold, whose PRBS run takes a 1 ps largest step. The PRBS run's 1.105e8 to 1.143e8 transistor-iterations meet the project's 1.2e8 at tt, ss_hot and ss_cold, and its 1.702e8 at ff_cold does not (`lane:spec:lane_cost`). The delay testbench took 7 CPU minutes a corner (7.3e7 to 7.7e7 transistor-iterations), the skew testbench about 3 a corner and 13 at ss_hot, the divider testbench 2 and the offset testbench 1.5. These are CPU times with eight simulations sharing the machine, so the counts of transistor-iterations are the figures to budget by.
 
 ## Running it
 
