@@ -236,3 +236,8 @@ Window phases slower than a window
 ----------------------------------
 
 At ss_hot the lane's pulse deck gave drivers 0 and 1 pulses of 56 mV against 108 mV for driver 2, and the logic could not train on the model (lane bench, commit f860a9e). At ss_cold phase 1's four levels sat about 15 mV below the other phases', and the PRBS run made 7 errors in 128 symbols with codes trained without crosstalk. tx_clkbuf drove each window phase line of about 136 fins (the window gates and the forwarded clock's blend) through a 4-fin inverter, so its edges took 52 ps at ss_hot and 42 ps at ss_cold, longer than the 40 ps window. The leg gates peaked at 0.33 to 0.55 V, and each driver's level followed the mismatch of its own window width and gates by about 4 % a picosecond. The driver testbench missed it, because it buffers its own phases with inverters of 4 and 16 fins and does not hold tx_clkbuf. The window buffers are now 4 and 8 fins. At ss_cold the lane then made no errors in 128 symbols (256 bits), with an eye of 62.45 mV against 7.56 mV and every phase's levels within 6 mV of the others' (lane bench, commit 512e2b5). Buffers of 4 and 16 fins gave full pulses too, but the lane then made 6 errors at ss_hot and 2 at ss_cold over 128 symbols, the forwarded clock's swing at the pads fell from 97.6 to 85.3 mV and the skew testbench's state difference at ss_hot rose to 6.98 ps (runs by hand at commit a0516d2), so that sizing was not kept.
+
+Zero mode carried a copy of the data
+------------------------------------
+
+The logic trims the slicers with die A in zero mode while its generators keep running. In tx_gate each zero device sat in parallel with its data device, so the side of a leg whose data was high pulled its stack down through two devices and switched earlier and harder within the window. The line carried a weaker copy of the data, 91.8 to 142.6 mVpp at rx_term over the four corners, and the trim loop decided on the data pattern. Over every instant of the UI and raw offsets across the trim range, 2 to 67 of 57,920 loops failed at the ends of the range and the rest left up to 15.0 mV against 8 mV (zero_trim testbench, runs by hand at commit e7b33d5). The offset testbench and the model had trimmed against exactly 0 V, and the driver testbench printed zero mode's differential without a limit (-53.9 mV at ss_hot). tx_gate now gates both data inputs of every leg with zero, so zero mode drives both sides through equal stacks. The input is at most 0.09 mVpp, every loop stops within one trim step (3.00 mV), and zero mode's differential is -0.09 to 0.00 mV at the four corners (zero_trim and driver testbenches by hand at commit 2bf2597).

@@ -141,7 +141,7 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - Zero mode misses the operating common mode by 53 mV, so a slicer trimmed there carries the offset's common-mode dependence into operation.
      - medium
      - Zero mode at the operating common mode.
-     - The offset testbench trims at the lane's common mode (pads at vdd - 0.16 V), and the driver testbench prints zero mode's distance from the data common mode (3.5 to 8.2 mV at the four corners): ``review-zero-mode-cm``.
+     - The offset testbench trims at the lane's common mode (pads at vdd - 0.16 V), and the driver testbench prints zero mode's distance from the data common mode (2.1 to 4.5 mV at the four corners): ``review-zero-mode-cm``.
    * - 27
      - No transistor had junction capacitance, because no device line gave its junction areas and the kit's cards leave the junction section empty. Each driver output carries 5,184 fins of leg drains, so every edge and the driver's own ISI were optimistic.
      - high
@@ -207,3 +207,8 @@ The lane's plan was reviewed before any circuit was drawn, by reviewers who had 
      - high
      - An slvt converter stage and larger latches in clk_div, 96-fin spine drivers, and code and trim line drivers sized for the load.
      - ``divider_window_high`` (22 to 30 GHz) and the delay rows at every corner (slowest code line 53.5 ps at ss_hot; divider testbench at commit 396b49f, delay testbench at commit 4346d73).
+   * - 44
+     - Zero mode carried a copy of the data, 92 to 143 mVpp at rx_term, so trim loops failed or left up to 15 mV.
+     - high
+     - tx_gate gates both data inputs with zero.
+     - ``zero_mode_trim_offset`` at every corner.

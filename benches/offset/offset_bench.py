@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Offset testbench: one slicer with its DACs over the mismatch seeds, the trim search and the residual.
 
+The trim runs on an input of exactly 0 V. The offset that the trim leaves on the input that zero mode delivers
+with the generators running is the zero-mode trim testbench's (benches/zero_trim).
+
 Under signoff it runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. By hand:
 python3 benches/offset/offset_bench.py --corner tt --dir build/offset/tt
 """

@@ -25,8 +25,8 @@ from ngspice_table import TableError, read_table  # noqa: E402
 
 CELLS = ["inv", "tx_term", "tx_gate", "tx_leg", "tx_bias", "tx_tapdac", "rx_term"]
 
-# post-cursor codes that the lane trained to at each corner (lane bench, CI run on a clean clone of 6fd8750);
-# trim runs after TAPS is written, so these are the codes on the line
+# post-cursor codes that the lane bench chose at each corner (CI run on a clean clone of 6fd8750); TAPS is
+# written before training, so the trim runs with them on the line
 TAPS = {"tt": (8, 1), "ss_hot": (10, 1), "ss_cold": (7, 2), "ff_cold": (6, 2)}
 
 LANE = 0
@@ -139,7 +139,7 @@ def taps_for(corner, given):
     if given:
         return given
     if corner not in TAPS:
-        raise BenchError(f"no trained post-cursor codes for corner {corner}; give --taps POST1 POST2")
+        raise BenchError(f"no post-cursor codes for corner {corner}; give --taps POST1 POST2")
     return TAPS[corner]
 
 
@@ -185,7 +185,7 @@ def main():
     parser.add_argument("--corner", help="run by hand at this corner of the limits or of tools/crossed_corners.toml")
     parser.add_argument("--dir", type=pathlib.Path, help="run folder for a run by hand")
     parser.add_argument("--taps", type=int, nargs=2, metavar=("POST1", "POST2"),
-                        help="post-cursor codes, for a corner without trained codes")
+                        help="post-cursor codes, for a corner without codes of its own")
     args = parser.parse_args()
     try:
         run_bench(args)

@@ -45,29 +45,29 @@ A run fails when ngspice exits non-zero, prints an error, stops before the end o
 
 ## Runs
 
-Runs by hand of commit c221385 at the four corners (schematic, junction areas on every device), one ngspice thread each with two runs sharing a loaded 8-core machine. The CPU is the three decks together.
+Runs by hand of commit 2bf2597 at the four corners (schematic, junction areas on every device), one ngspice thread each with up to eight runs sharing an 8-core machine. The CPU is the three decks together.
 
 | Figure | ss_cold | ss_hot | tt | ff_cold |
 |---|---|---|---|---|
-| level_ratio (at least 0.92 at the slow corners) | 0.9970 | 0.9953 | 0.9929 | 0.9920 |
-| deemphasis_db (at least 7 dB) | 8.337 | 7.250 | 7.434 | 7.882 |
-| deemphasis_code0_db | -0.801 | -1.925 | -1.715 | -1.179 |
-| deemphasis_step_db (at most 1 dB), at code 0 to 1 at every corner | 0.829 | 0.757 | 0.933 | 0.934 |
-| main_ma against main_target_ma | 12.276 / 12.500 | 8.715 / 8.333 | 10.792 / 10.000 | 13.455 / 12.500 |
-| main_held_ma, main_full_taps_ma | 12.002, 11.289 | 8.501, 7.956 | 10.283, 9.518 | 13.017, 12.033 |
-| main_full_taps_ratio | 0.9406 | 0.9360 | 0.9256 | 0.9244 |
-| lowest_output_mv | 277.0 | 262.6 | 246.4 | 259.9 |
-| tail_full_taps_mv against tail_vdsat_mv | 147.7 / 126.1 | 164.9 / 129.5 | 167.2 / 112.5 | 182.3 / 106.8 |
+| level_ratio (at least 0.92 at the slow corners) | 0.9970 | 0.9951 | 0.9930 | 0.9920 |
+| deemphasis_db (at least 7 dB) | 8.292 | 7.161 | 7.392 | 7.855 |
+| deemphasis_code0_db | -0.825 | -1.989 | -1.735 | -1.187 |
+| deemphasis_step_db (at most 1 dB), at code 0 to 1 at every corner | 0.835 | 0.775 | 0.934 | 0.933 |
+| main_ma against main_target_ma | 12.290 / 12.500 | 8.747 / 8.333 | 10.800 / 10.000 | 13.457 / 12.500 |
+| main_held_ma, main_full_taps_ma | 12.002, 11.250 | 8.501, 7.930 | 10.283, 9.509 | 13.017, 12.034 |
+| main_full_taps_ratio | 0.9373 | 0.9329 | 0.9248 | 0.9245 |
+| lowest_output_mv | 273.0 | 258.9 | 245.3 | 260.1 |
+| tail_full_taps_mv against tail_vdsat_mv | 145.5 / 126.1 | 162.4 / 129.5 | 166.3 / 112.5 | 182.5 / 106.8 |
 | tail_taps_zero_mv | 206.0 | 247.0 | 292.4 | 328.0 |
-| supply_ma_taps_zero, supply_ma_full_taps | 8.760, 12.969 | 6.879, 9.891 | 8.626, 12.250 | 10.866, 15.425 |
+| supply_ma_taps_zero, supply_ma_full_taps | 8.839, 13.070 | 6.952, 9.984 | 8.681, 12.324 | 10.914, 15.494 |
 | settle_ps | 530 | 530 | 450 | 370 |
-| zero_diff_mv | -23.57 | -53.89 | -12.13 | -5.36 |
-| clock_swing_mvppd, clock_offset_ps | 234.9, 4.66 | 220.8, 4.85 | 249.6, 3.83 | 260.5, 38.60 |
-| CPU seconds | 175 | 159 | 127 | 140 |
+| zero_diff_mv, zero_cm_error_mv | -0.02, -4.2 | -0.09, -4.5 | -0.00, -2.1 | 0.00, -2.2 |
+| clock_swing_mvppd, clock_offset_ps | 234.9, 4.86 | 220.9, 5.03 | 249.6, 0.38 | 260.6, 38.76 |
+| CPU seconds | 266 | 297 | 278 | 275 |
 
-The main tails stay above the model's saturation voltage at the lowest output with full taps at every corner, by 21.6 mV at ss_cold. Their current still falls by 6 to 8 percent there against taps at zero, which is the output conductance of the 21 nm tails over the 58 to 146 mV that their drain moves, not a loss of saturation. main_ma runs 2 to 5 percent above main_held_ma. The excess grew with the tail width in the sizing runs, as the charge of a main tail that discharges while its window is closed and is charged again from the line when it opens would, but this was not measured apart. The range is smallest at ss_hot, where the line's own ISI puts code 0 at -1.9 dB. The first code's step is the largest at every corner. At tt (commit bc22b3b) code 1 lowered the steady level by 10.8 mV against 7.6 to 9.9 mV for each code above it, and raised the first symbol by 14.8 mV against 4.8 to 8.7 mV, so the first LSB alone counts for more than one LSB in both. The cause is not established. At ff_cold the data crossing now comes 1.4 ps after the forwarded clock's, so clock_offset_ps wraps to 38.60 (1.28 ps before these sizes).
+The main tails stay above the model's saturation voltage at the lowest output with full taps at every corner, by 19.4 mV at ss_cold. Their current still falls by 6 to 8 percent there against taps at zero, which is the output conductance of the 21 nm tails over the 58 to 146 mV that their drain moves, not a loss of saturation. main_ma runs 2 to 5 percent above main_held_ma. The excess grew with the tail width in the sizing runs, as the charge of a main tail that discharges while its window is closed and is charged again from the line when it opens would, but this was not measured apart. The range is smallest at ss_hot, where the line's own ISI puts code 0 at -2.0 dB. Zero mode holds both data gates of every leg high, so its differential stays within 0.1 mV of zero. The zero-mode trim testbench (`benches/zero_trim`) runs the same line in zero mode with the data running, through the channel, and holds the offset that the trim leaves to the specification's 8 mV. The first code's step is the largest at every corner. At tt (commit bc22b3b) code 1 lowered the steady level by 10.8 mV against 7.6 to 9.9 mV for each code above it, and raised the first symbol by 14.8 mV against 4.8 to 8.7 mV, so the first LSB alone counts for more than one LSB in both. The cause is not established. At ff_cold the data crossing comes 1.2 ps after the forwarded clock's, so clock_offset_ps wraps to 38.76.
 
-At two crossed corners of tools/crossed_corners.toml the range is 7.341 dB (x_ss_cold_rc_high) and 6.141 dB (x_ff_cold_rc_high), with the largest steps 0.798 and 0.945 dB and the level ratio 0.9951 and 0.9828 (same commit). x_ff_cold_rc_high misses 7 dB, as it did before these sizes (6.370 dB), because code 0 sits at -2.8 dB there and main_ma runs 7 percent above main_held_ma.
+At the crossed corner x_ff_cold_rc_high of tools/crossed_corners.toml the range is 6.105 dB, with the largest step 0.945 dB and the level ratio 0.9828 (same commit). It misses 7 dB, as it did before these sizes (6.370 dB), because code 0 sits at -2.8 dB there and main_ma runs 7 percent above main_held_ma. At x_ss_cold_rc_high the range was 7.341 dB with the largest step 0.798 dB and the level ratio 0.9951 at commit c221385, before tx_gate's data gates, and that corner was not run again.
 
 Before these sizes (window gates at fanout sixteen, tail units of 12 fins), the same testbench gave a range of 5.86 dB at ss_hot and 8.03 dB at ff_cold, and the held deck at ss_cold, at the lowest output of 255 mV that the sweep then gave, put the tails at 140 mV against a saturation voltage of 174 mV with the main current at 0.884 of its value at taps zero. The slow window gates alone cost 30 mV of dip at the lowest output at ss_cold and 1.45 dB of range at ss_hot.
 
