@@ -78,7 +78,7 @@ Die A
    * - ``tx_word``
      - out
      - LANES*64
-     - binary level bits {b1, b0} of each symbol
+     - binary level bits {b1, b0} of each symbol, b1 of symbol s at bit 2s+1. tx_core takes them the other way round, so bit 2s+1 connects to its port w(2s) and bit 2s to w(2s+1)
    * - ``zero``
      - out
      - LANES
@@ -168,7 +168,7 @@ Die B
    * - ``rx_word``
      - in
      - LANES*64
-     - Gray bits {msb, lsb} of each symbol, msb = t1, lsb = t0 xor t2, symbol s from phase s mod 4
+     - Gray bits {msb, lsb} of each symbol, msb = t1, lsb = t0 xor t2, symbol s from phase s mod 4, msb at bit 2s+1. rx_des gives the msb of symbol s on its port w(2s) and the lsb on w(2s+1), so its w(2s) connects to bit 2s+1 and w(2s+1) to bit 2s
    * - ``trim``
      - out
      - LANES*12*6
@@ -369,7 +369,7 @@ Both register blocks are read combinationally, so ``reg_rdata`` follows ``reg_ad
    * - 0x10 + l
      - TAPS
      - read, write
-     - [3:0] post-1 code, [6:4] post-2 code of lane l; reset 0
+     - [3:0] post-1 code, [6:4] post-2 code of lane l; reset 0. Must be written before ``start``, because training does not set them. The lane has been run with 8, 1 at tt, 10, 1 at ss_hot, 7, 2 at ss_cold and 6, 2 at ff_cold, and at the reset value it fails at ss_hot (the eye at the slicer input closed at every phase and 33 symbol errors in 172 of PRBS7, run by hand on the schematic before tx_gate's data gates)
 
 .. list-table:: Die B registers
    :header-rows: 1

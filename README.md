@@ -15,6 +15,8 @@ Every block is hand-written SPICE on ASAP7 0.7 V FinFETs (BSIM-CMG), simulated i
  die_a and die_b meet only through the sideband: sb_req, sb_cmd, sb_ack, wake_req, link_up
 ```
 
+The word bits cross over at the circuits. die_a's `tx_word` holds b1 of symbol s at bit 2s+1 and die_b's `rx_word` its msb at bit 2s+1, while tx_core takes b1 on its port w(2s) and rx_des gives the msb on w(2s). Word bit 2s+1 therefore connects to w(2s) and bit 2s to w(2s+1) at both tx_core and rx_des. Wiring bit i to w(i) exchanges -1 and +1 on the line and the msb and lsb at die B.
+
 ## Results
 
 Every figure below comes from the schematic (pre-layout transistors in ngspice) or, where the row says so, from the model. Every transistor carries its junction areas and the RX clock spine its wire (`doc/devices.rst`). Unless a row says otherwise, the figures come from the CI run on a clean clone of commit 6fd8750 under `signoff run`, which ended SIGNOFF OPEN with every open row on the pending list. `signoff/pending` lists every row and part that is not met, with its reason.
@@ -38,11 +40,12 @@ The eyes above come from the lane bench's PRBS runs at tt and at ss_cold (CI run
 | Level ratio into 100 ohm (driver) | at least 0.92, slow corner | 0.993 | 0.995 | 0.997 | 0.992 |
 | De-emphasis range from 0 dB (driver) | at least 7 dB | 7.43 dB | 7.25 dB | 8.34 dB | 7.88 dB |
 | Largest de-emphasis step (driver) | at most 1 dB | 0.93 dB | 0.76 dB | 0.83 dB | 0.93 dB |
-| Slicer offset after trim, 30 seeds (offset) | at most 8 mV | 3.02 mV | 3.16 mV | 2.88 mV | 2.74 mV |
+| Slicer offset after trim on an input of 0 V, 30 seeds (offset) | at most 8 mV | 3.02 mV | 3.16 mV | 2.88 mV | 2.74 mV |
+| Slicer offset after the logic's trim on zero mode's input, data running (zero_trim) | at most 8 mV | 3.00 mV | 3.00 mV | 3.00 mV | 3.00 mV |
 | Clock delay line range (delay) | at least 40 ps | 71.5 ps | 75.3 ps | 71.8 ps | 71.3 ps |
 | Largest delay step over 128 codes (delay) | at most 2.5 ps | 0.65 ps | 0.78 ps | 0.69 ps | 0.63 ps |
 | Model against transistors, eye height | within 20% | 7.7% | 18.0% | 11.0% | 3.2% |
-| Wake of eight lanes (model) | at most 64 word clocks | 47 word clocks on the model's typical test input (logic bench), no model bench yet | | | |
+| Wake of eight lanes (model) | at most 64 word clocks | 47 word clocks on the model's typical test input (logic bench), but 85 to 86 when the slicer clocks' lags differ by 2.5 ps between the divider's start states (listed misses), no model bench yet | | | |
 | Logic bench failures, cases, unknown outputs after reset in Icarus | 0, at least 6, 0 | 0, 40 (3 listed misses), 0 | | | |
 | Channel loss, far-end crosstalk, pad capacitance | 6.0 to 6.3 dB, -36 to -32 dB, 150 fF | 6.15 dB, -34.0 dB, 150 fF | | | |
 
@@ -78,6 +81,8 @@ The skew testbench runs the lane's seed at every corner and seeds 1 to 8 more at
 | Forwarded clock's swing at the RX pads | 110.6 mV | 89.0 mV | 100.2 mV | 121.3 mV |
 | Largest difference of the eye scans, -10 to +10 ps | 20.3 mV | 11.0 mV | 22.8 mV | 23.0 mV |
 
+The post-cursor codes are the lane bench's own choice from the pulse response that it measures, not a result of training, so TAPS must be written with them before `start`. At the reset value of 0, 0 the lane fails at ss_hot: the eye at the slicer input was closed at every phase and PRBS7 made 33 symbol errors in 172 (run by hand on the schematic before tx_gate's data gates).
+
 The lane bench prints each phase's own eye and level means at the trained instant, on transistors and in the model. They showed that the model's phases had sampled other drivers than the deck's, because t_0 was read modulo one UI, and t_0 is now taken over a whole slicer period. The eye scans give the smallest eye height when every slicer clock moves by a common offset. The neighbours carry the PRBS7 of the logic's seeds for lanes 7 and 1, from the victim's launch time, and their far-end terminations sit on a supply of their own, so the energy row charges only the lane.
 
 ![Training of lane 0 on the model at tt](doc/training_tt.png)
@@ -86,7 +91,7 @@ The training trace above comes from the lane bench's run at tt in the CI run on 
 
 ### Crossed corners
 
-Each block's shortest testbench ran once by hand at the crossings of tools/crossed_corners.toml, on junction loads. The divider divides at all four, with a window of 6 to 22 GHz at the narrowest (x_ss_hot_rc_low) and a worst seed of 1.15 ps (commit 396b49f). The driver's de-emphasis range is 7.34 dB at x_ss_cold_rc_high but 6.14 dB at x_ff_cold_rc_high, below the specification's 7 dB (commit c221385, `review-deemphasis-margin`). The other benches have not been run at the crossings on junction loads. Before them, the delay line spanned 71.6 to 77.5 ps at the crossings, the slicer offset after trim was 2.74 mV at x_ss_cold_rc_high, and the slicer's threshold and trim steps grew up to 20% above nominal at x_ss_cold_rc_high (`review-dac-step-corners`).
+Each block's shortest testbench ran once by hand at the crossings of tools/crossed_corners.toml, on junction loads. The divider divides at all four, with a window of 6 to 22 GHz at the narrowest (x_ss_hot_rc_low) and a worst seed of 1.15 ps (commit 396b49f). The driver's de-emphasis range is 6.11 dB at x_ff_cold_rc_high, below the specification's 7 dB (commit 2bf2597, `review-deemphasis-margin`), and was 7.34 dB at x_ss_cold_rc_high before tx_gate's data gates (commit c221385). The other benches have not been run at the crossings on junction loads. Before them, the delay line spanned 71.6 to 77.5 ps at the crossings, the slicer offset after trim was 2.74 mV at x_ss_cold_rc_high, and the slicer's threshold and trim steps grew up to 20% above nominal at x_ss_cold_rc_high (`review-dac-step-corners`).
 
 ### Cost
 
@@ -131,7 +136,7 @@ The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, cmake a
 | `channel/` | the package channel's generator and the generated RLGC ladder |
 | `rtl/` | the logic of both dies for eight lanes, one module a file (`doc/logic.rst`) |
 | `model/` | the C++ model around the Verilated logic, its lane program and the logic bench (`doc/model.rst`) |
-| `benches/` | testbenches: the lane, the channel, the driver, the divider, the delay line, the slicer clocks' skew, the slicer offset, the slicer, the transmitter core, the receiver data path and the logic's reset test |
+| `benches/` | testbenches: the lane, the channel, the driver, the divider, the delay line, the slicer clocks' skew, the slicer offset, zero mode's trim offset, the slicer, the transmitter core, the receiver data path and the logic's reset test |
 | `measure/` | the lane bench's measurements in C++ (PRBS reference, word comparison, eye, energy) with their tests |
 | `standins/` | behavioural stand-ins of the assemblies, used only to bring the lane bench up |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
