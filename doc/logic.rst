@@ -369,7 +369,7 @@ Both register blocks are read combinationally, so ``reg_rdata`` follows ``reg_ad
    * - 0x10 + l
      - TAPS
      - read, write
-     - [3:0] post-1 code, [6:4] post-2 code of lane l; reset 0. Must be written before ``start``, because training does not set them. The lane has been run with 8, 1 at tt, 10, 1 at ss_hot, 7, 2 at ss_cold and 6, 2 at ff_cold, and at the reset value it fails at ss_hot (the eye at the slicer input closed at every phase and 33 symbol errors in 172 of PRBS7, run by hand on the schematic before tx_gate's data gates)
+     - [3:0] post-1 code, [6:4] post-2 code of lane l; reset 0. Must be written before ``start``, because training does not set them. The lane bench chose 8, 1 at tt, 9, 1 at ss_hot, 7, 1 at ss_cold and 6, 2 at ff_cold (CI run on a clean clone of commit 64870b4), and at the reset value the lane fails at ss_hot (the eye at the slicer input closed at every phase and 33 symbol errors in 172 of PRBS7, run by hand on the schematic before tx_gate's data gates)
 
 .. list-table:: Die B registers
    :header-rows: 1

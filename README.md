@@ -19,7 +19,7 @@ The word bits cross over at the circuits. die_a's `tx_word` holds b1 of symbol s
 
 ## Results
 
-Every figure below comes from the schematic (pre-layout transistors in ngspice) or, where the row says so, from the model. Every transistor carries its junction areas and the RX clock spine its wire (`doc/devices.rst`). Unless a row says otherwise, the figures come from the CI run on a clean clone of commit 6fd8750 under `signoff run`, which ended SIGNOFF OPEN with every open row on the pending list. `signoff/pending` lists every row and part that is not met, with its reason.
+Every figure below comes from the schematic (pre-layout transistors in ngspice) or, where the row says so, from the model. Every transistor carries its junction areas and the RX clock spine its wire (`doc/devices.rst`). Unless a row says otherwise, the figures come from the CI run on a clean clone of commit 64870b4 under `signoff run`, which ended SIGNOFF OPEN with every open row on the pending list. `signoff/pending` lists every row and part that is not met, with its reason.
 
 Each phase of the receiver has a 5-bit phase trim at the end of its delay chain, which the logic centres on that phase's own error count after the common deskew. The logic keeps one set of phase trims for each of the divider's two start states and applies the set of the state that framing finds after each wake. The model knows the four drivers' pulses, both neighbours' crosstalk and each phase's lag and trim. The lane trains itself on the model at all four corners and carries PRBS7 on transistors without error over 128 symbols (256 bits) at every corner. A short run proves no low error rate. The compared symbols start about 270 ps after every phase's slicers have decided for two slicer periods, and the lane bench fails when one falls earlier. The model's eye lies within 20% of the transistors' at every corner.
 
@@ -27,29 +27,29 @@ Each phase of the receiver has a 5-bit phase trim at the end of its delay chain,
 
 ![Eye at the slicer input at ss_cold](doc/lane_eye_ss_cold.png)
 
-The eyes above come from the lane bench's PRBS runs at tt and at ss_cold (CI run on a clean clone of commit 6fd8750, schematic, drawn by `make plots`). Each overlays two UI around every slicer clock edge of the compared symbols, with the three thresholds of phase 0 dashed.
+The eyes above come from the lane bench's PRBS runs at tt and at ss_cold (CI run on a clean clone of commit 64870b4, schematic, drawn by `make plots`). Each overlays two UI around every slicer clock edge of the compared symbols, with the three thresholds of phase 0 dashed.
 
 ### Rows of the specification
 
 | Row | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 errors over at least 127 symbols (lane) | 0 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 |
-| Smallest eye height at the slicer input (lane) | at least 30 mVppd, slow corner | 73.3 mV | 58.3 mV | 62.5 mV | 69.8 mV |
-| Eye width at the slicer input (lane, stretch) | at least 0.4 UI, slow corner | 0.493 UI | 0.513 UI | 0.524 UI | 0.489 UI |
-| Lane energy (lane) | at most 0.8 pJ/bit at typical | 0.447 pJ/bit | 0.349 pJ/bit | 0.436 pJ/bit | 0.579 pJ/bit |
+| Smallest eye height at the slicer input (lane) | at least 30 mVppd, slow corner | 72.7 mV | 64.2 mV | 64.4 mV | 69.8 mV |
+| Eye width at the slicer input (lane, stretch) | at least 0.4 UI, slow corner | 0.487 UI | 0.496 UI | 0.506 UI | 0.486 UI |
+| Lane energy (lane) | at most 0.8 pJ/bit at typical | 0.449 pJ/bit | 0.351 pJ/bit | 0.434 pJ/bit | 0.580 pJ/bit |
 | Level ratio into 100 ohm (driver) | at least 0.92, slow corner | 0.993 | 0.995 | 0.997 | 0.992 |
-| De-emphasis range from 0 dB (driver) | at least 7 dB | 7.43 dB | 7.25 dB | 8.34 dB | 7.88 dB |
-| Largest de-emphasis step (driver) | at most 1 dB | 0.93 dB | 0.76 dB | 0.83 dB | 0.93 dB |
+| De-emphasis range from 0 dB (driver) | at least 7 dB | 7.39 dB | 7.16 dB | 8.29 dB | 7.86 dB |
+| Largest de-emphasis step (driver) | at most 1 dB | 0.93 dB | 0.78 dB | 0.84 dB | 0.93 dB |
 | Slicer offset after trim on an input of 0 V, 30 seeds (offset) | at most 8 mV | 3.02 mV | 3.16 mV | 2.88 mV | 2.74 mV |
 | Slicer offset after the logic's trim on zero mode's input, data running (zero_trim) | at most 8 mV | 3.00 mV | 3.00 mV | 3.00 mV | 3.00 mV |
 | Clock delay line range (delay) | at least 40 ps | 71.5 ps | 75.3 ps | 71.8 ps | 71.3 ps |
 | Largest delay step over 128 codes (delay) | at most 2.5 ps | 0.65 ps | 0.78 ps | 0.69 ps | 0.63 ps |
-| Model against transistors, eye height | within 20% | 7.7% | 18.0% | 11.0% | 3.2% |
+| Model against transistors, eye height | within 20% | 6.6% | 3.0% | 4.3% | 2.3% |
 | Wake of eight lanes (model) | at most 64 word clocks | 47 word clocks on the model's typical test input (logic bench), but 85 to 86 when the slicer clocks' lags differ by 2.5 ps between the divider's start states (listed misses), no model bench yet | | | |
 | Logic bench failures, cases, unknown outputs after reset in Icarus | 0, at least 6, 0 | 0, 40 (3 listed misses), 0 | | | |
 | Channel loss, far-end crosstalk, pad capacitance | 6.0 to 6.3 dB, -36 to -32 dB, 150 fF | 6.15 dB, -34.0 dB, 150 fF | | | |
 
-The de-emphasis range is now read at full post-1 code against 0 dB. It used to include the line's own ISI at code 0, which is 0.8 to 1.9 dB.
+The de-emphasis range is now read at full post-1 code against 0 dB. It used to include the line's own ISI at code 0, which is 0.8 to 2.0 dB.
 
 ### Rows of the project's own
 
@@ -63,7 +63,7 @@ The de-emphasis range is now read at full post-1 code against 0 dB. It used to i
 | Skew after the phase-trim search, every seed and divider state (skew) | at most 1.6 ps | 0.53 ps | 0.65 ps | 0.40 ps | 0.48 ps |
 | Raw skew before the trims (skew) | | 4.80 ps | 8.40 ps | 6.51 ps | 3.07 ps |
 | Skew difference between the divider's start states (skew) | at most 1.25 ps | 0.58 ps | 6.53 ps | 0.97 ps | 0.35 ps |
-| PRBS run's transistor-iterations (lane) | at most 1.2e8 | 1.143e8 | 1.105e8 | 1.138e8 | 1.702e8 at 1 ps |
+| PRBS run's transistor-iterations (lane) | at most 1.2e8 | 1.169e8 | 1.133e8 | 1.166e8 | 1.736e8 at 1 ps |
 
 The skew testbench runs the lane's seed at every corner and seeds 1 to 8 more at ss_hot, each in both divider start states. At ss_hot the forwarded clock's duty error has a sigma of 2.35 ps over the nine seeds, and the state difference is far above its row (`lane:spec:skew_states`). The lane does not rely on it, because the logic trains one set of phase trims per start state and labels each set by bit 1 of the framing rotation.
 
@@ -71,15 +71,15 @@ The skew testbench runs the lane's seed at every corner and seeds 1 to 8 more at
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Post-1 and post-2 codes | 8, 1 | 10, 1 | 7, 2 | 6, 2 |
-| Delay code and start state 0's phase trims found by the logic | 78; 20, 13, 15, 14 | 52; 23, 13, 17, 15 | 49; 21, 12, 15, 14 | 37; 18, 14, 16, 14 |
-| Model eye height (lane 0, start state 0), training time | 67.6 mV, 51,300 word clocks | 68.8 mV, 51,334 | 69.3 mV, 51,264 | 67.6 mV, 51,298 |
-| Each phase's own eye, transistors (model) | 78.9 (74.4), 78.5 (83.5), 83.3 (79.8), 79.9 (82.8) mV | 65.1 (74.8), 66.3 (77.7), 64.3 (75.4), 60.0 (73.7) mV | 67.9 (71.9), 66.1 (75.0), 67.2 (79.7), 65.5 (74.3) mV | 73.7 (70.0), 72.1 (84.5), 73.0 (69.1), 73.3 (71.5) mV |
-| Mean -3 and +3 levels at the slicer input | -146.0, +142.9 mV | -128.1, +124.9 mV | -127.7, +122.6 mV | -146.9, +143.3 mV |
-| First compared sample, and its distance past every phase's first two slicer periods | 1.248 ns, 275 ps | 1.338 ns, 274 ps | 1.295 ns, 275 ps | 1.159 ns, 277 ps |
-| Power of both dies, supply ripple over the compared symbols | 22.4 mW, 7.9 mV | 17.5 mW, 6.8 mV | 21.8 mW, 7.3 mV | 29.0 mW, 18.1 mV |
-| Forwarded clock's swing at the RX pads | 110.6 mV | 89.0 mV | 100.2 mV | 121.3 mV |
-| Largest difference of the eye scans, -10 to +10 ps | 20.3 mV | 11.0 mV | 22.8 mV | 23.0 mV |
+| Post-1 and post-2 codes | 8, 1 | 9, 1 | 7, 1 | 6, 2 |
+| Delay code and start state 0's phase trims found by the logic | 78; 20, 13, 15, 14 | 52; 23, 13, 17, 15 | 47; 21, 13, 16, 15 | 37; 18, 14, 16, 14 |
+| Model eye height (lane 0, start state 0), training time | 67.9 mV, 51,300 word clocks | 66.1 mV, 51,334 | 67.2 mV, 51,264 | 68.2 mV, 51,298 |
+| Each phase's own eye, transistors (model) | 78.5 (74.3), 77.9 (84.1), 82.6 (80.6), 79.3 (82.7) mV | 72.8 (74.4), 72.3 (77.8), 72.6 (68.0), 67.1 (74.2) mV | 71.2 (70.7), 67.6 (72.6), 71.2 (79.8), 70.5 (78.2) mV | 73.9 (70.3), 71.8 (84.7), 73.3 (69.8), 73.4 (71.7) mV |
+| Mean -3 and +3 levels at the slicer input | -146.4, +142.9 mV | -133.0, +124.2 mV | -129.1, +121.8 mV | -147.1, +143.5 mV |
+| First compared sample, and its distance past every phase's first two slicer periods | 1.248 ns, 276 ps | 1.338 ns, 274 ps | 1.294 ns, 274 ps | 1.159 ns, 277 ps |
+| Power of both dies, supply ripple over the compared symbols | 22.4 mW, 7.8 mV | 17.5 mW, 7.1 mV | 21.7 mW, 7.0 mV | 29.0 mW, 18.1 mV |
+| Forwarded clock's swing at the RX pads | 110.6 mV | 89.1 mV | 100.3 mV | 121.3 mV |
+| Largest difference of the eye scans, -10 to +10 ps | 20.8 mV | 9.2 mV | 17.0 mV | 23.0 mV |
 
 The post-cursor codes are the lane bench's own choice from the pulse response that it measures, not a result of training, so TAPS must be written with them before `start`. At the reset value of 0, 0 the lane fails at ss_hot: the eye at the slicer input was closed at every phase and PRBS7 made 33 symbol errors in 172 (run by hand on the schematic before tx_gate's data gates).
 
@@ -87,7 +87,7 @@ The lane bench prints each phase's own eye and level means at the trained instan
 
 ![Training of lane 0 on the model at tt](doc/training_tt.png)
 
-The training trace above comes from the lane bench's run at tt in the CI run on a clean clone of commit 6fd8750 (model, not transistors), drawn by `make plots`.
+The training trace above comes from the lane bench's run at tt in the CI run on a clean clone of commit 64870b4 (model, not transistors), drawn by `make plots`.
 
 ### Crossed corners
 
@@ -95,7 +95,7 @@ Each block's shortest testbench ran once by hand at the crossings of tools/cross
 
 ### Cost
 
-The CI run on a clean clone of commit 6fd8750 took 31 minutes on an 8-core machine and 172.5 CPU minutes (the shell's `times`, children included), under the 200 CPU minutes that a 2-core machine can give it in 120 minutes. For the first part of the run one more lane run by hand shared the machine. The lane bench took 19 to 20 CPU minutes a corner and 26 at ff_cold, whose PRBS run takes a 1 ps largest step. The PRBS run's 1.105e8 to 1.143e8 transistor-iterations meet the project's 1.2e8 at tt, ss_hot and ss_cold, and its 1.702e8 at ff_cold does not (`lane:spec:lane_cost`). The delay testbench took 7 CPU minutes a corner (7.3e7 to 7.7e7 transistor-iterations), the skew testbench about 3 a corner and 13 at ss_hot, the divider testbench 2 and the offset testbench 1.5. These are CPU times with eight simulations sharing the machine, so the counts of transistor-iterations are the figures to budget by.
+The CI run on a clean clone of commit 64870b4 took 61 minutes on an 8-core machine and 345.6 CPU minutes (the shell's `times`, children included), against the 200 CPU minutes that a 2-core machine can give it in 120 minutes (`review-lane-cpu`). The machine ran slower than at the earlier run. The delay testbench, which holds no changed block and took 7 CPU minutes a corner in the CI run of commit 6fd8750, took 13 here, and the zero-mode trim deck took 7.5 to 11.0 ms a Newton iteration over the day for the same count of iterations. The PRBS run's transistor-iterations rose by 2.3 to 2.6 percent with tx_gate's data gates, to 1.133e8 to 1.169e8 at tt, ss_hot and ss_cold, which meet the project's 1.2e8, and 1.736e8 at ff_cold, which does not (`lane:spec:lane_cost`). The lane bench took 34 to 37 CPU minutes a corner and 47 at ff_cold, whose PRBS run takes a 1 ps largest step, the skew testbench 6 a corner and 25 at ss_hot, the driver testbench 6, the zero-mode trim testbench 4 (about 2.3e4 Newton iterations on the driver line and the channel) and the divider testbench 4 to 5. These are CPU times with eight simulations sharing the machine, so the counts of transistor-iterations are the figures to budget by.
 
 ## Running it
 
