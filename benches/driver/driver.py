@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from measure_driver import (common_mode_error, crossings, current_ratio, deemphasis_db, deemphasis_range,  # noqa: E402
                             edge_offset, largest_step, level_ratio, sample, settling_time, window_means)
+import bench_setup  # noqa: E402
 import ngspice  # noqa: E402
 from ngspice_table import TableError, read_table  # noqa: E402
 
@@ -130,14 +131,11 @@ def static_pwl(values, vdd):
     return pwl(points)
 
 
-def deck(symbols, vdd, header, netlist, clock=False, enable_step=False, blocks=None):
-    lines = ["* driver bench", f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / 'circuits' / 'assembly' / name}.sp" for name in ASSEMBLIES]
-    lines += ["vtx vddtx 0 {vdd}", "vbuf vddbuf 0 {vdd}", "vfar vddfar 0 {vdd}", "vclk vddclk 0 {vdd}",
-              "vfarclk vddfarclk 0 {vdd}", ""]
-
-    # phases through real buffers; without the source's 5 fF the buffer input behind 50 ohm has a time constant
-    # of femtoseconds, and ngspice stopped there with a time step too small at ff_cold
+def phase_lines():
+    """The four phases and their complements from pulse sources through two kit inverters on vddbuf."""
+    # without the source's 5 fF the buffer input behind 50 ohm has a time constant of femtoseconds, and ngspice
+    # stopped there with a time step too small at ff_cold
+    lines = []
     for i in range(4):
         delay = f"{40 * i}p"
         lines += [f"vph{i} phs{i} 0 pulse(0 {{vdd}} {delay} 10p 10p 70p 160p)",
@@ -150,10 +148,12 @@ def deck(symbols, vdd, header, netlist, clock=False, enable_step=False, blocks=N
                   f"cphb{i} phbr{i} 0 5f",
                   f"xphb{i}a phbr{i} phbn{i} vddbuf 0 inv nf=4",
                   f"xphb{i}b phbn{i} phb{i} vddbuf 0 inv nf=16"]
-    lines.append("")
+    return lines
 
-    # data copies
-    copies = []
+
+def copy_sources(symbols, vdd):
+    """The copy nets in tx_line's port order, and a PWL source behind 200 ohm for each."""
+    copies, lines = [], []
     for i in range(4):
         for module, name in enumerate(("main", "post1", "post2")):
             for bit, label in ((0, "b1"), (1, "b0")):
@@ -161,6 +161,18 @@ def deck(symbols, vdd, header, netlist, clock=False, enable_step=False, blocks=N
                 copies.append(net)
                 lines += [f"v{net} s{net} 0 pwl({copy_pwl(symbols, i, module, bit, vdd)})",
                           f"r{net} s{net} {net} 200"]
+    return copies, lines
+
+
+def deck(symbols, vdd, header, netlist, clock=False, enable_step=False, blocks=None):
+    lines = ["* driver bench", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'circuits' / 'assembly' / name}.sp" for name in ASSEMBLIES]
+    lines += ["vtx vddtx 0 {vdd}", "vbuf vddbuf 0 {vdd}", "vfar vddfar 0 {vdd}", "vclk vddclk 0 {vdd}",
+              "vfarclk vddfarclk 0 {vdd}", ""]
+
+    lines += phase_lines() + [""]
+    copies, sources = copy_sources(symbols, vdd)
+    lines += sources
 
     # static inputs behind 1 kohm
     taps = [f"tap1_{bit}" for bit in range(4)] + [f"tap2_{bit}" for bit in range(3)]
@@ -392,29 +404,6 @@ def deemphasis_block(values, symbols, index):
     return deemphasis_db(average(peaks), average(steadies))
 
 
-# setting
-
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if value is None:
-        raise BenchError(f"SIGNOFF_{name.upper()} is not set; give --corner to run by hand")
-    return value
-
-
-def prepare(args):
-    if args.corner:
-        import corner_header
-        folder = pathlib.Path(args.dir or ROOT / "build" / "driver" / args.corner).resolve()
-        corner_header.main_for(args.corner, folder)
-        netlist = folder / "cells.spice"
-        netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
-        vdd = corner_header.corners()[args.corner]["vdd"]
-        return folder, folder / "header.spice", netlist, float(vdd)
-    folder = pathlib.Path(setting("dir")).resolve()
-    return folder, pathlib.Path(setting("header")).resolve(), pathlib.Path(setting("netlist")).resolve(), \
-        float(setting("vdd"))
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", help="run by hand at this corner of the limits or of tools/crossed_corners.toml")
@@ -423,12 +412,12 @@ def main():
     args = parser.parse_args()
     try:
         run_bench(args)
-    except (BenchError, ValueError, OSError) as error:
+    except (BenchError, bench_setup.SetupError, ValueError, OSError) as error:
         sys.exit(f"driver: {error}")
 
 
 def run_bench(args):
-    folder, header, netlist, vdd = prepare(args)
+    _, folder, header, netlist, vdd = bench_setup.prepare(args.corner, args.dir, "driver", CELLS)
     for path in (header, netlist):
         if not path.is_file():
             raise BenchError(f"{path} is missing")

@@ -6,7 +6,6 @@ Under signoff it runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 python3 benches/zero_trim/zero_trim.py --corner ss_hot --dir build/zero_trim/ss_hot
 """
 import argparse
-import os
 import pathlib
 import sys
 
@@ -16,10 +15,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "common"))
 sys.path.insert(0, str(ROOT / "benches" / "driver"))
 sys.path.insert(0, str(ROOT / "benches" / "lane"))
-sys.path.insert(0, str(ROOT / "tools"))
 
 import trim_rule  # noqa: E402
-from driver import UI, copy_pwl, pwl, run_ngspice, BenchError as DriverError  # noqa: E402
+import bench_setup  # noqa: E402
+from driver import UI, copy_sources, phase_lines, run_ngspice, BenchError as DriverError  # noqa: E402
 from decks import PRBS_PERIOD, generator_levels, lane_seed  # noqa: E402
 from ngspice_table import TableError, read_table  # noqa: E402
 
@@ -63,23 +62,10 @@ def deck(levels, vdd, header, netlist, taps):
              f".include {ROOT / 'circuits' / 'assembly' / 'tx_line.sp'}", f".include {ROOT / 'channel' / 'channel.sp'}",
              "vtx vddtx 0 {vdd}", "vbuf vddbuf 0 {vdd}", "vrx vddrx 0 {vdd}", "vfar vddfar 0 {vdd}", ""]
 
-    # phases through two kit inverters, as in the driver testbench
-    for i in range(4):
-        delay = f"{40 * i}p"
-        lines += [f"vph{i} phs{i} 0 pulse(0 {{vdd}} {delay} 10p 10p 70p 160p)", f"rph{i} phs{i} phr{i} 50",
-                  f"cph{i} phr{i} 0 5f", f"xph{i}a phr{i} phn{i} vddbuf 0 inv nf=4", f"xph{i}b phn{i} ph{i} vddbuf 0 inv nf=16",
-                  f"vphb{i} phbs{i} 0 pulse({{vdd}} 0 {delay} 10p 10p 70p 160p)", f"rphb{i} phbs{i} phbr{i} 50",
-                  f"cphb{i} phbr{i} 0 5f", f"xphb{i}a phbr{i} phbn{i} vddbuf 0 inv nf=4",
-                  f"xphb{i}b phbn{i} phb{i} vddbuf 0 inv nf=16"]
-
-    # the generator keeps running in zero mode
-    copies = []
-    for i in range(4):
-        for module, name in enumerate(("main", "post1", "post2")):
-            for bit, label in ((0, "b1"), (1, "b0")):
-                net = f"{name}_{label}_{i}"
-                copies.append(net)
-                lines += [f"v{net} s{net} 0 pwl({copy_pwl(levels, i, module, bit, vdd)})", f"r{net} s{net} {net} 200"]
+    # phases through two kit inverters and the copies as in the driver testbench, the generator running
+    lines += phase_lines()
+    copies, sources = copy_sources(levels, vdd)
+    lines += sources
 
     post1, post2 = taps
     statics = {f"tap1_{bit}": (post1 >> bit) & 1 for bit in range(4)}
@@ -115,26 +101,6 @@ def period_columns(time, difference, stop):
     return numpy.interp(at, time, difference)
 
 
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if value is None:
-        raise BenchError(f"SIGNOFF_{name.upper()} is not set; give --corner to run by hand")
-    return value
-
-
-def prepare(args):
-    if args.corner:
-        import corner_header
-        folder = pathlib.Path(args.dir or ROOT / "build" / "zero_trim" / args.corner).resolve()
-        corner_header.main_for(args.corner, folder)
-        netlist = folder / "cells.spice"
-        netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
-        vdd = corner_header.corners()[args.corner]["vdd"]
-        return args.corner, folder, folder / "header.spice", netlist, float(vdd)
-    return (setting("corner"), pathlib.Path(setting("dir")).resolve(), pathlib.Path(setting("header")).resolve(),
-            pathlib.Path(setting("netlist")).resolve(), float(setting("vdd")))
-
-
 def taps_for(corner, given):
     if given:
         return given
@@ -144,7 +110,7 @@ def taps_for(corner, given):
 
 
 def run_bench(args):
-    corner, folder, header, netlist, vdd = prepare(args)
+    corner, folder, header, netlist, vdd = bench_setup.prepare(args.corner, args.dir, "zero_trim", CELLS)
     for path in (header, netlist):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
@@ -189,7 +155,7 @@ def main():
     args = parser.parse_args()
     try:
         run_bench(args)
-    except (BenchError, trim_rule.RuleError, ValueError, OSError) as error:
+    except (BenchError, bench_setup.SetupError, trim_rule.RuleError, ValueError, OSError) as error:
         sys.exit(f"zero_trim: {error}")
 
 
