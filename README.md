@@ -95,7 +95,7 @@ Each block's shortest testbench ran once by hand at the crossings of tools/cross
 
 ### Cost
 
-The CI run on a clean clone of commit 64870b4 took 61 minutes on an 8-core machine and 345.6 CPU minutes (the shell's `times`, children included), against the 200 CPU minutes that a 2-core machine can give it in 120 minutes (`review-lane-cpu`). The machine ran slower than at the earlier run. The delay testbench, which holds no changed block and took 7 CPU minutes a corner in the CI run of commit 6fd8750, took 13 here, and the zero-mode trim deck took 7.5 to 11.0 ms a Newton iteration over the day for the same count of iterations. The PRBS run's transistor-iterations rose by 2.3 to 2.6 percent with tx_gate's data gates, to 1.133e8 to 1.169e8 at tt, ss_hot and ss_cold, which meet the project's 1.2e8, and 1.736e8 at ff_cold, which does not (`lane:spec:lane_cost`). The lane bench took 34 to 37 CPU minutes a corner and 47 at ff_cold, whose PRBS run takes a 1 ps largest step, the skew testbench 6 a corner and 25 at ss_hot, the driver testbench 6, the zero-mode trim testbench 4 (about 2.3e4 Newton iterations on the driver line and the channel) and the divider testbench 4 to 5. These are CPU times with eight simulations sharing the machine, so the counts of transistor-iterations are the figures to budget by.
+The CI run on a clean clone of commit 6138464 took 48 minutes on an 8-core machine and 281.1 CPU minutes (the shell's `times`, children included), against the 200 CPU minutes that a 2-core machine can give it in 120 minutes, so the lane misses that budget on this machine (`review-lane-cpu`). It gave the same figures as the run of commit 64870b4 above, which took 345.6 CPU minutes. The machine ran slower than at the run of commit 6fd8750, which took 172.5. The delay testbench, which holds no changed block, took 7 CPU minutes a corner there, 13 in the run of 64870b4 and 10.7 here, and the same zero-mode trim deck took 7.5 to 11.0 ms a Newton iteration over the day for the same count of iterations. The PRBS run's transistor-iterations rose by 2.3 to 2.6 percent with tx_gate's data gates, to 1.133e8 to 1.169e8 at tt, ss_hot and ss_cold, which meet the project's 1.2e8, and 1.736e8 at ff_cold, which does not (`lane:spec:lane_cost`). In the run of 6138464 the lane bench took 28 to 30 CPU minutes a corner and 38 at ff_cold, whose PRBS run takes a 1 ps largest step, the skew testbench 4 to 5 a corner and 20 at ss_hot, the driver testbench 4, the zero-mode trim testbench 3 to 4 (about 2.3e4 Newton iterations on the driver line and the channel) and the divider testbench 3 to 4. These are CPU times with eight simulations sharing the machine, so the counts of transistor-iterations are the figures to budget by.
 
 ## Running it
 
